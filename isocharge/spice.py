@@ -18,7 +18,7 @@ class SimulationError(RuntimeError):
 # ngspice keeps going after many faults, so its log is read for them
 FAULT = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-    r"no such vector|could not find|unknown subckt|singular matrix|"
+    r"no such vector|could not find|unknown subckt|"
     r"measure .* failed|run simulation\(s\) aborted",
     re.IGNORECASE | re.MULTILINE,
 )

@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+# ============================================================================
+# lane.py                  Transistor lane, PRBS7 through the interposer
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from isocharge import measure, spice                              # noqa: E402
+from isocharge.stimulus import (UI, PHASE_PERIOD, bit_source,     # noqa: E402
+                                level_source, phase_sources)
+
+CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+
+START = 1e-9                 # first rising edge of CK0
+DATA_LEAD = 1.5 * UI         # D0..D3 change this long before their CK0 edge
+PREAMBLE = 64
+PRBS_BITS = 160
+AGGRESSOR_SHIFTS = (42, 85)
+RESET_RELEASE = 24 * UI      # div4 reset held while the strobe settles
+PW_CODE = 4
+ENERGY_SKIP = 8              # UI into the PRBS before the energy window
+DELAY_CODES = (0, 16, 32, 48, 63)
+DELAY_RUN_UI = 16
+SHARED_OVER = 8
+LOAD_SLICERS = 5             # per edge, with the aggressors' 4 and the victim's 2 makes 16
+DESER_CLK_CAP = 6e-15        # deser4 CLK pin, from its block bench
+DESER_CLKDIV_CAP = 6e-15     # deser4 CLKDIV pin, from its block bench
+
+TOTAL_BITS = PREAMBLE + PRBS_BITS
+STOP = START + TOTAL_BITS * UI
+
+
+def supply(name, corner):
+    return f"vsup_{name} sup_{name} 0 {corner.vdd:.4g}"
+
+
+def levels(corner):
+    lines = level_source("lo", "lo", 0.0) + level_source("hi", "hi", corner.vdd)
+    for bit in range(3):
+        lines += level_source(f"pw{bit}", f"pw{bit}", corner.vdd * ((PW_CODE >> bit) & 1))
+    lines += level_source("rec", "rec", corner.vdd) + level_source("oe", "oe", corner.vdd)
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Blocks of the deck
+# ----------------------------------------------------------------------------
+
+def transmitter(prefix, pad, bits, corner, supplies=None):
+    """ser4, recpulse, dq_driver and pad_esd on their own supplies."""
+    supplies = supplies or {part: f"{prefix}_{part}" for part in ("ser", "rp", "drv", "pad")}
+    lines = []
+    if bits is None:
+        for index, level in enumerate((1, 0, 1, 0)):
+            lines += level_source(f"{prefix}_d{index}", f"{prefix}_d{index}", corner.vdd * level)
+    else:
+        for index in range(4):
+            group_bits = bits[index::4]
+            lines += bit_source(f"{prefix}_d{index}", f"{prefix}_d{index}", group_bits,
+                                corner.vdd, START - DATA_LEAD, PHASE_PERIOD)
+    lines += [
+        f"x{prefix}_ser {prefix}_d0 {prefix}_d1 {prefix}_d2 {prefix}_d3 ck0 ck90 ck180 ck270 "
+        f"{prefix}_dcur {prefix}_dnxt sup_{supplies['ser']} 0 ser4",
+        f"x{prefix}_rp {prefix}_dcur {prefix}_dnxt ck0 ck90 ck180 ck270 pw0 pw1 pw2 rec oe "
+        f"{prefix}_up {prefix}_dn {prefix}_swn {prefix}_swpb sup_{supplies['rp']} 0 recpulse",
+        f"x{prefix}_drv {prefix}_up {prefix}_dn {prefix}_swn {prefix}_swpb {pad} "
+        f"sup_{supplies['drv']} sup_{supplies['drv']} sup_{supplies['drv']} 0 dq_driver",
+        f"x{prefix}_esd {pad} sup_{supplies['pad']} 0 pad_esd",
+    ]
+    return lines
+
+
+def idle_driver(prefix, pad, rail):
+    return [f"x{prefix}_idle lo lo lo hi {pad} sup_{rail} sup_{rail} sup_{rail} 0 dq_driver",
+            f"x{prefix}_esd {pad} sup_{rail} 0 pad_esd"]
+
+
+def slicer(name, inp, inn, clock, q, rail, multiplier=1):
+    trims = " ".join(["lo"] * 6)
+    scale = f" m={multiplier}" if multiplier != 1 else ""
+    return [f"x{name} {inp} {inn} {clock} lo {trims} {q} {q}b sup_{rail} 0 strongarm{scale}"]
+
+
+def strobe_receiver(code, rail_rx, rail_delay):
+    thermometer = " ".join("hi" if k < code else "lo" for k in range(63))
+    return [
+        f"xsrx sf vmid hi lo lo lo lo lo srx_out sup_{rail_rx} 0 strobe_rx",
+        f"xdl srx_out {thermometer} clk_e clk_o sup_{rail_delay} 0 delay_line",
+    ]
+
+
+def clock_loads():
+    """The other seven pins' slicers and deserialisers on the clock spine.
+
+    The slicers are real, because their kickback lands on VREF. The other
+    pins' deserialisers are their measured clock-pin capacitance.
+    """
+    lines = level_source("vload", "vload", 0.9)
+    for edge, clock in (("e", "clk_e"), ("o", "clk_o")):
+        for index in range(LOAD_SLICERS):
+            lines += slicer(f"load_sa_{edge}{index}", "vload", "vref", clock,
+                            f"load_q{edge}{index}", "load")
+        lines.append(f"cload_des_{edge} {clock} 0 {7 * DESER_CLK_CAP:.4g}")
+    lines.append(f"cload_div {'clkdiv'} 0 {14 * DESER_CLKDIV_CAP:.4g}")
+    return lines
+
+
+def vref_ladder(code, rail):
+    lines = []
+    code_nodes = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(6))
+    lines.append(f"xref {code_nodes} vref vmid sup_{rail} 0 vref_ladder")
+    return lines
+
+
+def rails(corner, names):
+    return [supply(name, corner) for name in names]
+
+
+# ----------------------------------------------------------------------------
+# Short block runs
+# ----------------------------------------------------------------------------
+
+def measure_vref(corner):
+    """VREF of every code from operating points of the ladder alone."""
+    body = ["vsup_ref sup_ref 0 {:.4g}".format(corner.vdd)]
+    body += level_source("lo", "lo", 0.0) + level_source("hi", "hi", corner.vdd)
+    for bit in range(6):
+        body += level_source(f"r{bit}", f"r{bit}", 0.0)
+    body.append("xref r0 r1 r2 r3 r4 r5 vref vmid sup_ref 0 vref_ladder")
+    body.append(".control")
+    for code in range(64):
+        for bit in range(6):
+            body.append(f"alter vr{bit} dc = {corner.vdd * ((code >> bit) & 1):.4g}")
+        body.append("op")
+        body.append(f'echo "vref_{code} = $&v(vref)"')
+    body.append('echo "vmid_v = $&v(vmid)"')
+    body.append(".endc")
+    report = spice.run(corner, "lane_vref", spice.deck(corner, "lane VREF per code", "\n".join(body)))
+    figures = spice.read_figures(report, [f"vref_{code}" for code in range(64)] + ["vmid_v"])
+    return np.array([figures[f"vref_{code}"] for code in range(64)]), figures["vmid_v"]
+
+
+def measure_delay(corner, code):
+    """Strobe path delay and DQ-to-strobe skew at one delay code.
+
+    The victim toggles with the strobe, so the skew is the far-pad crossing of
+    DQ less that of the strobe, both at mid-rail.
+    """
+    body = phase_sources(corner.vdd, START) + levels(corner)
+    toggle = measure.toggle(4 * ((DELAY_RUN_UI + 7) // 4))
+    body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
+                           "far", "srx", "dl", "sa", "load", "ref", "div"])
+    body += transmitter("v", "vn", toggle, corner)
+    body += transmitter("s", "sn", None, corner)
+    body += [f"xchan lo_a1 vn lo_a2 a1f vf a2f interposer",
+             "ra1n lo_a1 0 100", "ra2n lo_a2 0 100",
+             "xchs sn sf interposer_strobe"]
+    body += idle_driver("vf", "vf", "far") + idle_driver("a1f", "a1f", "far")
+    body += idle_driver("a2f", "a2f", "far") + idle_driver("sf", "sf", "far")
+    body += strobe_receiver(code, "srx", "dl")
+    body += vref_ladder(32, "ref")
+    body += slicer("sa_e", "vf", "vref", "clk_e", "qe", "sa")
+    body += slicer("sa_o", "vf", "vref", "clk_o", "qo", "sa")
+    body += ["xdiv clk_e hi clkdiv sup_div 0 div4"]
+    body += clock_loads()
+    half = corner.vdd / 2
+    stop = START + (DELAY_RUN_UI + 6) * UI
+    after = START + DELAY_RUN_UI * UI
+    body += [f".tran 2p {stop:.6e}", ".control", "run",
+             f"meas tran sf_rise when v(sf)={half:.4g} rise=1 td={after:.6e}",
+             f"meas tran clk_rise when v(clk_e)={half:.4g} rise=1 td={after:.6e}",
+             f"meas tran vf_cross when v(vf)={half:.4g} cross=1 td={after:.6e}",
+             f"meas tran sf_cross when v(sf)={half:.4g} cross=1 td={after:.6e}",
+             'echo "strobe_delay = $&clk_rise $&sf_rise"',
+             'echo "skew_cross = $&vf_cross $&sf_cross"',
+             ".endc"]
+    text = spice.deck(corner, f"lane strobe delay at code {code}", "\n".join(body),
+                      includes=[CHANNEL])
+    report = spice.run(corner, f"lane_delay_{code}", text)
+    values = {}
+    for name in ("strobe_delay", "skew_cross"):
+        found = [line for line in report.splitlines() if line.strip().startswith(name + " =")]
+        if not found:
+            raise spice.SimulationError(f"delay run at code {code}: {name} missing")
+        parts = found[-1].split("=")[1].split()
+        values[name] = float(parts[0]) - float(parts[1])
+    delay = values["strobe_delay"]
+    while delay < 0:
+        delay += 2 * UI
+    return delay, values["skew_cross"]
+
+
+def choose_delay_code(codes, delays, skew):
+    """Least-delay code that puts the rising slicer clock mid-eye."""
+    table = np.interp(np.arange(64), codes, delays)
+    if np.any(np.diff(delays) <= 0):
+        raise spice.SimulationError("strobe delay is not monotonic over the measured codes")
+    target = skew + 0.5 * UI
+    while target < table[0] - 0.05 * UI:
+        target += UI
+    if target > table[-1]:
+        raise spice.SimulationError(f"no code reaches {target * 1e12:.0f} ps of strobe delay")
+    return int(np.argmin(np.abs(table - target))), table, target
+
+
+# ----------------------------------------------------------------------------
+# The whole lane
+# ----------------------------------------------------------------------------
+
+def lane_deck(corner, delay_code, vref_code, victim, aggressors):
+    body = phase_sources(corner.vdd, START) + levels(corner)
+    body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
+                           "a_tx", "far", "near", "srx", "dl", "sa", "des", "load", "ref", "div",
+                           "agg_rx"])
+    aggressor_rails = {part: "a_tx" for part in ("ser", "rp", "drv", "pad")}
+    body += transmitter("v", "vn", victim, corner)
+    body += transmitter("a1", "a1n", aggressors[0], corner, aggressor_rails)
+    body += transmitter("a2", "a2n", aggressors[1], corner, aggressor_rails)
+    body += transmitter("s", "sn", None, corner)
+    body += level_source("near_vref", "near_vref", corner.vdd / 2)
+    body += slicer("near_e", "vn", "near_vref", "lo", "near_qe", "near")
+    body += slicer("near_o", "vn", "near_vref", "lo", "near_qo", "near")
+    body += ["xchan a1n vn a2n a1f vf a2f interposer",
+             "xchs sn sf interposer_strobe"]
+    body += idle_driver("vf", "vf", "far") + idle_driver("a1f", "a1f", "far")
+    body += idle_driver("a2f", "a2f", "far") + idle_driver("sf", "sf", "far")
+    body += strobe_receiver(delay_code, "srx", "dl")
+    body += vref_ladder(vref_code, "ref")
+    body += slicer("sa_e", "vf", "vref", "clk_e", "qe", "sa")
+    body += slicer("sa_o", "vf", "vref", "clk_o", "qo", "sa")
+    for name, pad in (("a1", "a1f"), ("a2", "a2f")):
+        body += slicer(f"{name}_sa_e", pad, "vref", "clk_e", f"{name}_qe", "agg_rx")
+        body += slicer(f"{name}_sa_o", pad, "vref", "clk_o", f"{name}_qo", "agg_rx")
+    body += clock_loads()
+    reset = START + RESET_RELEASE
+    body += [f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + 50e-12:.6e} {corner.vdd:.4g})",
+             "rrstb rstb_src rstb 100",
+             "xdiv clk_e rstb clkdiv sup_div 0 div4",
+             "xdes_e qe clk_e clkdiv we0 we1 we2 we3 sup_des 0 deser4",
+             "xdes_o qo clk_o clkdiv wo0 wo1 wo2 wo3 sup_des 0 deser4"]
+    probes = ["v(vf)", "v(vref)", "v(clkdiv)", "v(xv_drv.store)"]
+    probes += [f"v(we{k})" for k in range(4)] + [f"v(wo{k})" for k in range(4)]
+    probes += [f"i(vsup_{name})" for name in ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp",
+                                                "s_drv", "s_pad", "srx", "dl", "sa", "des", "ref",
+                                                "div")]
+    body += [f".tran 2p {STOP:.6e}", ".control", "set wr_vecnames", "set wr_singlescale",
+             "run", f"wrdata lane_wave.txt {' '.join(probes)}", ".endc"]
+    return spice.deck(corner, "isocharge-dq lane", "\n".join(body), includes=[CHANNEL])
+
+
+def read_words(wave, vdd, after):
+    """Deserialiser words at every falling CLKDIV edge after reset."""
+    t = wave["time"]
+    falls = [x for x in measure.crossings(t, wave["v(clkdiv)"], vdd / 2)
+             if x > after and np.interp(x - 20e-12, t, wave["v(clkdiv)"]) > vdd / 2]
+    if len(falls) < 8:
+        raise spice.SimulationError(f"only {len(falls)} CLKDIV falling edges after reset")
+    even, odd = [], []
+    for edge in falls:
+        for stream, prefix in ((even, "we"), (odd, "wo")):
+            stream += [int(np.interp(edge, t, wave[f"v({prefix}{k})"]) > vdd / 2) for k in range(4)]
+    return even, odd
+
+
+def main():
+    corner = spice.Corner.from_env()
+
+    vref_table, vmid = measure_vref(corner)
+    vref_code = int(np.argmin(np.abs(vref_table - corner.vdd / 2)))
+
+    delays, skews = [], []
+    for code in DELAY_CODES:
+        delay, skew = measure_delay(corner, code)
+        delays.append(delay)
+        skews.append(skew)
+    skew = float(np.median(skews))
+    delay_code, table, target = choose_delay_code(np.array(DELAY_CODES), np.array(delays), skew)
+
+    prbs = measure.prbs7(PRBS_BITS + max(AGGRESSOR_SHIFTS))
+    victim = measure.toggle(PREAMBLE) + prbs[:PRBS_BITS]
+    aggressors = [measure.toggle(PREAMBLE) + prbs[shift:shift + PRBS_BITS]
+                  for shift in AGGRESSOR_SHIFTS]
+    spice.run(corner, "lane", lane_deck(corner, delay_code, vref_code, victim, aggressors),
+              outputs=["lane_wave.txt"])
+    wave = spice.read_wrdata(corner.workdir / "lane_wave.txt")
+    t = wave["time"]
+
+    # bits
+    even, odd = read_words(wave, corner.vdd, START + RESET_RELEASE + 4 * PHASE_PERIOD)
+    sent = prbs[:PRBS_BITS]
+    even_result = measure.compare_bits(even, sent, step=2, min_overlap=64)
+    odd_result = measure.compare_bits(odd, sent, step=2, min_overlap=63)
+    errors = even_result[0] + odd_result[0]
+    compared = even_result[1] + odd_result[1]
+    interleaved = (odd_result[2] - even_result[2]) % 127 in (1, 126)
+    if not interleaved:
+        errors = compared
+
+    # eye at the far pad
+    prbs_start = START + PREAMBLE * UI
+    vref_level = float(np.mean(wave["v(vref)"][t > prbs_start]))
+    eye = measure.eye_width(t, wave["v(vf)"], vref_level, UI, prbs_start,
+                            sent[:PRBS_BITS - 12], span=(-1.0, 8.0))
+
+    # energy
+    t0 = prbs_start + ENERGY_SKIP * UI
+    t1 = t0 + 127 * UI
+    rail = np.full_like(t, corner.vdd)
+    energy = {name: measure.supply_energy(t, rail, wave[f"i(vsup_{name})"], t0, t1) / 127
+              for name in ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
+                           "srx", "dl", "sa", "des", "ref", "div")}
+    own = sum(energy[name] for name in ("v_ser", "v_rp", "v_drv", "v_pad", "sa", "des"))
+    shared = sum(energy[name] for name in ("s_ser", "s_rp", "s_drv", "s_pad", "srx", "dl", "ref",
+                                           "div")) / SHARED_OVER
+    vref_window = wave["v(vref)"][(t > t0) & (t < t1)]
+    store = wave["v(xv_drv.store)"][(t > t0) & (t < t1)]
+
+    figures = {
+        "prbs_errors": errors,
+        "bits_compared": compared,
+        "alignment_ok": int(interleaved),
+        "eye_width_ui": eye,
+        "energy_pj_per_bit": (own + shared) * 1e12,
+        "energy_dq_pj_per_bit": own * 1e12,
+        "energy_shared_pj_per_bit": shared * 1e12,
+        "energy_driver_pj_per_bit": energy["v_drv"] * 1e12,
+        "energy_recpulse_pj_per_bit": energy["v_rp"] * 1e12,
+        "energy_ser4_pj_per_bit": energy["v_ser"] * 1e12,
+        "energy_slicers_pj_per_bit": energy["sa"] * 1e12,
+        "energy_deser_pj_per_bit": energy["des"] * 1e12,
+        "delay_code": delay_code,
+        "strobe_intrinsic_ps": delays[0] * 1e12,
+        "strobe_unit_ps": (delays[-1] - delays[0]) / 63 * 1e12,
+        "strobe_target_ps": target * 1e12,
+        "dq_strobe_skew_ps": skew * 1e12,
+        "vref_code": vref_code,
+        "vref_v": vref_level,
+        "vmid_v": vmid,
+        "vref_ripple_mv": (vref_window.max() - vref_window.min()) * 1e3,
+        "store_min_v": store.min(),
+        "store_max_v": store.max(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as fault:
+        print(f"lane: {fault}", file=sys.stderr)
+        sys.exit(1)
