@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from isocharge import measure, spice                              # noqa: E402
 from isocharge.stimulus import (UI, PHASE_PERIOD, bit_source,     # noqa: E402
-                                level_source, phase_sources)
+                                level_source, phase_sources, ramp)
 
 CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
 
@@ -21,26 +21,35 @@ CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
 # ----------------------------------------------------------------------------
 
 START = 1e-9                 # first rising edge of CK0
-DATA_LEAD = 1.5 * UI         # D0..D3 change this long before their CK0 edge
+DATA_LEAD = 0.0              # D0..D3 change on CK0 rising, two UI from ser4's CK180 capture
+SER_LATENCY = 4 * UI         # a group captured on CK180 leaves in the next phase period
+SER_DELAY = 60e-12           # ser4 clock to DCUR, for the aggressors' sources
 PREAMBLE = 64
 PRBS_BITS = 160
 AGGRESSOR_SHIFTS = (42, 85)
 RESET_RELEASE = 24 * UI      # div4 reset held while the strobe settles
 PW_CODE = 4
 ENERGY_SKIP = 8              # UI into the PRBS before the energy window
-DELAY_CODES = (0, 16, 32, 48, 63)
-DELAY_RUN_UI = 16
+DELAY_CODES = (0, 32, 63)
+VREF_CODES = (0, 28, 29, 30, 31, 32, 33, 34, 35, 63)
+TIME_STEP = 10e-12
+DELAY_SETTLE_UI = 10
+DELAY_STEP_UI = 6
 SHARED_OVER = 8
-LOAD_SLICERS = 5             # per edge, with the aggressors' 4 and the victim's 2 makes 16
 DESER_CLK_CAP = 6e-15        # deser4 CLK pin, from its block bench
 DESER_CLKDIV_CAP = 6e-15     # deser4 CLKDIV pin, from its block bench
+SLICER_CLK_CAP = 10e-15      # strongarm CLK pin, from its block bench
+SLICER_KICK = 12e-15         # strongarm kickback into INN per decision, coulombs
+FAR_PAD_LOAD = 100e-15       # two slicer inputs and an idle driver, from the channel bench
 
+ENERGY_RAILS = ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
+                "srx", "dl", "sa", "des", "ref", "div")
 TOTAL_BITS = PREAMBLE + PRBS_BITS
 STOP = START + TOTAL_BITS * UI
 
 
 def supply(name, corner):
-    return f"vsup_{name} sup_{name} 0 {corner.vdd:.4g}"
+    return f"vsup_{name} sup_{name} 0 {ramp(corner.vdd)}"
 
 
 def levels(corner):
@@ -67,16 +76,35 @@ def transmitter(prefix, pad, bits, corner, supplies=None):
             group_bits = bits[index::4]
             lines += bit_source(f"{prefix}_d{index}", f"{prefix}_d{index}", group_bits,
                                 corner.vdd, START - DATA_LEAD, PHASE_PERIOD)
-    lines += [
-        f"x{prefix}_ser {prefix}_d0 {prefix}_d1 {prefix}_d2 {prefix}_d3 ck0 ck90 ck180 ck270 "
-        f"{prefix}_dcur {prefix}_dnxt sup_{supplies['ser']} 0 ser4",
+    lines.append(f"x{prefix}_ser {prefix}_d0 {prefix}_d1 {prefix}_d2 {prefix}_d3 ck0 ck90 ck180 "
+                 f"ck270 {prefix}_dcur {prefix}_dnxt sup_{supplies['ser']} 0 ser4")
+    return lines + driver_stage(prefix, pad, supplies)
+
+
+def aggressor(prefix, pad, bits, corner, rail):
+    """An aggressor lane fed at recpulse with the bits that ser4 would give."""
+    first = START + SER_LATENCY + SER_DELAY
+    lines = bit_source(f"{prefix}_dcur", f"{prefix}_dcur", bits, corner.vdd, first, UI)
+    lines += bit_source(f"{prefix}_dnxt", f"{prefix}_dnxt", bits[1:] + bits[:1], corner.vdd,
+                        first, UI)
+    supplies = {part: rail for part in ("rp", "drv", "pad")}
+    return lines + driver_stage(prefix, pad, supplies)
+
+
+def driver_stage(prefix, pad, supplies):
+    return [
         f"x{prefix}_rp {prefix}_dcur {prefix}_dnxt ck0 ck90 ck180 ck270 pw0 pw1 pw2 rec oe "
         f"{prefix}_up {prefix}_dn {prefix}_swn {prefix}_swpb sup_{supplies['rp']} 0 recpulse",
         f"x{prefix}_drv {prefix}_up {prefix}_dn {prefix}_swn {prefix}_swpb {pad} "
         f"sup_{supplies['drv']} sup_{supplies['drv']} sup_{supplies['drv']} 0 dq_driver",
         f"x{prefix}_esd {pad} sup_{supplies['pad']} 0 pad_esd",
     ]
-    return lines
+
+
+def far_load(prefix, pad, rail):
+    """pad_esd with the rest of a far pad's load as its measured capacitance."""
+    return [f"x{prefix}_esd {pad} sup_{rail} 0 pad_esd",
+            f"c{prefix}_load {pad} 0 {FAR_PAD_LOAD:.4g}"]
 
 
 def idle_driver(prefix, pad, rail):
@@ -84,33 +112,34 @@ def idle_driver(prefix, pad, rail):
             f"x{prefix}_esd {pad} sup_{rail} 0 pad_esd"]
 
 
-def slicer(name, inp, inn, clock, q, rail, multiplier=1):
+def slicer(name, inp, inn, clock, q, rail):
     trims = " ".join(["lo"] * 6)
-    scale = f" m={multiplier}" if multiplier != 1 else ""
-    return [f"x{name} {inp} {inn} {clock} lo {trims} {q} {q}b sup_{rail} 0 strongarm{scale}"]
+    return [f"x{name} {inp} {inn} {clock} lo {trims} {q} {q}b sup_{rail} 0 strongarm"]
 
 
 def strobe_receiver(code, rail_rx, rail_delay):
-    thermometer = " ".join("hi" if k < code else "lo" for k in range(63))
+    """strobe_rx and the delay line, at a code or on thermometer nets."""
+    if isinstance(code, int):
+        thermometer = " ".join("hi" if k < code else "lo" for k in range(63))
+    else:
+        thermometer = " ".join(code)
     return [
         f"xsrx sf vmid hi lo lo lo lo lo srx_out sup_{rail_rx} 0 strobe_rx",
         f"xdl srx_out {thermometer} clk_e clk_o sup_{rail_delay} 0 delay_line",
     ]
 
 
-def clock_loads():
+def clock_loads(corner):
     """The other seven pins' slicers and deserialisers on the clock spine.
 
-    The slicers are real, because their kickback lands on VREF. The other
-    pins' deserialisers are their measured clock-pin capacitance.
+    Their clock pins are their measured capacitance, and their kickback is a
+    capacitor from each clock to VREF that moves the same charge per edge.
     """
-    lines = level_source("vload", "vload", 0.9)
-    for edge, clock in (("e", "clk_e"), ("o", "clk_o")):
-        for index in range(LOAD_SLICERS):
-            lines += slicer(f"load_sa_{edge}{index}", "vload", "vref", clock,
-                            f"load_q{edge}{index}", "load")
-        lines.append(f"cload_des_{edge} {clock} 0 {7 * DESER_CLK_CAP:.4g}")
-    lines.append(f"cload_div {'clkdiv'} 0 {14 * DESER_CLKDIV_CAP:.4g}")
+    lines = []
+    for clock in ("clk_e", "clk_o"):
+        lines.append(f"cload_{clock} {clock} 0 {7 * (DESER_CLK_CAP + SLICER_CLK_CAP):.4g}")
+        lines.append(f"ckick_{clock} {clock} vref {7 * SLICER_KICK / corner.vdd:.4g}")
+    lines.append(f"cload_div clkdiv 0 {14 * DESER_CLKDIV_CAP:.4g}")
     return lines
 
 
@@ -131,13 +160,12 @@ def rails(corner, names):
 
 def measure_vref(corner):
     """VREF of every code from operating points of the ladder alone."""
-    body = ["vsup_ref sup_ref 0 {:.4g}".format(corner.vdd)]
-    body += level_source("lo", "lo", 0.0) + level_source("hi", "hi", corner.vdd)
+    body = [f"vsup_ref sup_ref 0 {corner.vdd:.4g}"]
     for bit in range(6):
-        body += level_source(f"r{bit}", f"r{bit}", 0.0)
+        body += [f"vr{bit} r{bit}_src 0 0", f"rr{bit} r{bit}_src r{bit} 100"]
     body.append("xref r0 r1 r2 r3 r4 r5 vref vmid sup_ref 0 vref_ladder")
     body.append(".control")
-    for code in range(64):
+    for code in VREF_CODES:
         for bit in range(6):
             body.append(f"alter vr{bit} dc = {corner.vdd * ((code >> bit) & 1):.4g}")
         body.append("op")
@@ -145,58 +173,71 @@ def measure_vref(corner):
     body.append('echo "vmid_v = $&v(vmid)"')
     body.append(".endc")
     report = spice.run(corner, "lane_vref", spice.deck(corner, "lane VREF per code", "\n".join(body)))
-    figures = spice.read_figures(report, [f"vref_{code}" for code in range(64)] + ["vmid_v"])
-    return np.array([figures[f"vref_{code}"] for code in range(64)]), figures["vmid_v"]
+    figures = spice.read_figures(report, [f"vref_{code}" for code in VREF_CODES] + ["vmid_v"])
+    return {code: figures[f"vref_{code}"] for code in VREF_CODES}, figures["vmid_v"]
 
 
-def measure_delay(corner, code):
-    """Strobe path delay and DQ-to-strobe skew at one delay code.
+def measure_delay(corner):
+    """Strobe path delay at each of DELAY_CODES, and the DQ-to-strobe skew.
 
-    The victim toggles with the strobe, so the skew is the far-pad crossing of
-    DQ less that of the strobe, both at mid-rail.
+    One run steps the code, the way training does, and measures each code
+    after the step has settled. The victim toggles with the strobe, so the
+    skew is its far-pad crossing less that of the strobe, both at mid-rail.
     """
     body = phase_sources(corner.vdd, START) + levels(corner)
-    toggle = measure.toggle(4 * ((DELAY_RUN_UI + 7) // 4))
+    windows = [START + (DELAY_SETTLE_UI + DELAY_STEP_UI * k) * UI for k in range(len(DELAY_CODES))]
+    thermometer = []
+    for line in range(63):
+        bits = [int(code > line) for code in DELAY_CODES]
+        name = "t_" + "".join(map(str, bits))
+        if name not in thermometer:
+            levels_pwl = [(0.0, 0.0), (50e-12 + 150e-12, corner.vdd * bits[0])]
+            for index in range(1, len(bits)):
+                edge = windows[index] - (DELAY_STEP_UI - 2) * UI
+                levels_pwl += [(edge, corner.vdd * bits[index - 1]),
+                               (edge + 50e-12, corner.vdd * bits[index])]
+            pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in levels_pwl)
+            body += [f"v{name} {name}_src 0 pwl({pairs})", f"r{name} {name}_src {name} 100"]
+        thermometer.append(name)
+    stop = windows[-1] + 3 * UI
+    toggle = measure.toggle(4 * int(np.ceil((stop - START) / PHASE_PERIOD)))
     body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
-                           "far", "srx", "dl", "sa", "load", "ref", "div"])
+                           "far", "srx", "dl", "sa", "ref", "div"])
     body += transmitter("v", "vn", toggle, corner)
     body += transmitter("s", "sn", None, corner)
-    body += [f"xchan lo_a1 vn lo_a2 a1f vf a2f interposer",
-             "ra1n lo_a1 0 100", "ra2n lo_a2 0 100",
+    body += ["xchan a1n vn a2n a1f vf a2f interposer",
+             "ra1n a1n 0 100", "ra2n a2n 0 100",
              "xchs sn sf interposer_strobe"]
-    body += idle_driver("vf", "vf", "far") + idle_driver("a1f", "a1f", "far")
-    body += idle_driver("a2f", "a2f", "far") + idle_driver("sf", "sf", "far")
-    body += strobe_receiver(code, "srx", "dl")
+    body += idle_driver("vf", "vf", "far") + idle_driver("sf", "sf", "far")
+    body += far_load("a1f", "a1f", "far") + far_load("a2f", "a2f", "far")
+    body += strobe_receiver(thermometer, "srx", "dl")
     body += vref_ladder(32, "ref")
     body += slicer("sa_e", "vf", "vref", "clk_e", "qe", "sa")
     body += slicer("sa_o", "vf", "vref", "clk_o", "qo", "sa")
     body += ["xdiv clk_e hi clkdiv sup_div 0 div4"]
-    body += clock_loads()
+    body += clock_loads(corner)
     half = corner.vdd / 2
-    stop = START + (DELAY_RUN_UI + 6) * UI
-    after = START + DELAY_RUN_UI * UI
-    body += [f".tran 2p {stop:.6e}", ".control", "run",
-             f"meas tran sf_rise when v(sf)={half:.4g} rise=1 td={after:.6e}",
-             f"meas tran clk_rise when v(clk_e)={half:.4g} rise=1 td={after:.6e}",
-             f"meas tran vf_cross when v(vf)={half:.4g} cross=1 td={after:.6e}",
-             f"meas tran sf_cross when v(sf)={half:.4g} cross=1 td={after:.6e}",
-             'echo "strobe_delay = $&clk_rise $&sf_rise"',
-             'echo "skew_cross = $&vf_cross $&sf_cross"',
-             ".endc"]
-    text = spice.deck(corner, f"lane strobe delay at code {code}", "\n".join(body),
-                      includes=[CHANNEL])
-    report = spice.run(corner, f"lane_delay_{code}", text)
-    values = {}
-    for name in ("strobe_delay", "skew_cross"):
-        found = [line for line in report.splitlines() if line.strip().startswith(name + " =")]
-        if not found:
-            raise spice.SimulationError(f"delay run at code {code}: {name} missing")
-        parts = found[-1].split("=")[1].split()
-        values[name] = float(parts[0]) - float(parts[1])
-    delay = values["strobe_delay"]
-    while delay < 0:
-        delay += 2 * UI
-    return delay, values["skew_cross"]
+    body += [f".tran {TIME_STEP:.3e} {stop:.6e}", ".control", "run"]
+    for index, window in enumerate(windows):
+        body += [f"meas tran sf_{index} when v(sf)={half:.4g} rise=1 td={window:.6e}",
+                 f"meas tran clk_{index} when v(clk_e)={half:.4g} rise=1 td={window:.6e}",
+                 f'echo "strobe_{index} = $&sf_{index}"',
+                 f'echo "clock_{index} = $&clk_{index}"']
+    body += [f"meas tran vf_cross when v(vf)={half:.4g} cross=1 td={windows[0]:.6e}",
+             f"meas tran sf_cross when v(sf)={half:.4g} cross=1 td={windows[0]:.6e}",
+             'echo "dq_cross = $&vf_cross"', 'echo "strobe_cross = $&sf_cross"', ".endc"]
+    text = spice.deck(corner, "lane strobe delay per code", "\n".join(body), includes=[CHANNEL])
+    report = spice.run(corner, "lane_delay", text)
+    names = [f"strobe_{k}" for k in range(len(windows))] + [f"clock_{k}" for k in range(len(windows))]
+    figures = spice.read_figures(report, names + ["dq_cross", "strobe_cross"])
+    delays = []
+    for index in range(len(windows)):
+        delay = figures[f"clock_{index}"] - figures[f"strobe_{index}"]
+        floor = delays[-1] if delays else 0.0
+        while delay < floor:
+            delay += 2 * UI
+        delays.append(delay)
+    return np.array(delays), figures["dq_cross"] - figures["strobe_cross"]
 
 
 def choose_delay_code(codes, delays, skew):
@@ -219,28 +260,23 @@ def choose_delay_code(codes, delays, skew):
 def lane_deck(corner, delay_code, vref_code, victim, aggressors):
     body = phase_sources(corner.vdd, START) + levels(corner)
     body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
-                           "a_tx", "far", "near", "srx", "dl", "sa", "des", "load", "ref", "div",
-                           "agg_rx"])
-    aggressor_rails = {part: "a_tx" for part in ("ser", "rp", "drv", "pad")}
+                           "agg", "far", "near", "srx", "dl", "sa", "des", "ref", "div"])
     body += transmitter("v", "vn", victim, corner)
-    body += transmitter("a1", "a1n", aggressors[0], corner, aggressor_rails)
-    body += transmitter("a2", "a2n", aggressors[1], corner, aggressor_rails)
+    body += aggressor("a1", "a1n", aggressors[0], corner, "agg")
+    body += aggressor("a2", "a2n", aggressors[1], corner, "agg")
     body += transmitter("s", "sn", None, corner)
     body += level_source("near_vref", "near_vref", corner.vdd / 2)
     body += slicer("near_e", "vn", "near_vref", "lo", "near_qe", "near")
     body += slicer("near_o", "vn", "near_vref", "lo", "near_qo", "near")
     body += ["xchan a1n vn a2n a1f vf a2f interposer",
              "xchs sn sf interposer_strobe"]
-    body += idle_driver("vf", "vf", "far") + idle_driver("a1f", "a1f", "far")
-    body += idle_driver("a2f", "a2f", "far") + idle_driver("sf", "sf", "far")
+    body += idle_driver("vf", "vf", "far") + idle_driver("sf", "sf", "far")
+    body += far_load("a1f", "a1f", "far") + far_load("a2f", "a2f", "far")
     body += strobe_receiver(delay_code, "srx", "dl")
     body += vref_ladder(vref_code, "ref")
     body += slicer("sa_e", "vf", "vref", "clk_e", "qe", "sa")
     body += slicer("sa_o", "vf", "vref", "clk_o", "qo", "sa")
-    for name, pad in (("a1", "a1f"), ("a2", "a2f")):
-        body += slicer(f"{name}_sa_e", pad, "vref", "clk_e", f"{name}_qe", "agg_rx")
-        body += slicer(f"{name}_sa_o", pad, "vref", "clk_o", f"{name}_qo", "agg_rx")
-    body += clock_loads()
+    body += clock_loads(corner)
     reset = START + RESET_RELEASE
     body += [f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + 50e-12:.6e} {corner.vdd:.4g})",
              "rrstb rstb_src rstb 100",
@@ -249,10 +285,8 @@ def lane_deck(corner, delay_code, vref_code, victim, aggressors):
              "xdes_o qo clk_o clkdiv wo0 wo1 wo2 wo3 sup_des 0 deser4"]
     probes = ["v(vf)", "v(vref)", "v(clkdiv)", "v(xv_drv.store)"]
     probes += [f"v(we{k})" for k in range(4)] + [f"v(wo{k})" for k in range(4)]
-    probes += [f"i(vsup_{name})" for name in ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp",
-                                                "s_drv", "s_pad", "srx", "dl", "sa", "des", "ref",
-                                                "div")]
-    body += [f".tran 2p {STOP:.6e}", ".control", "set wr_vecnames", "set wr_singlescale",
+    probes += [f"i(vsup_{name})" for name in ENERGY_RAILS]
+    body += [f".tran {TIME_STEP:.3e} {STOP:.6e}", ".control", "set wr_vecnames", "set wr_singlescale",
              "run", f"wrdata lane_wave.txt {' '.join(probes)}", ".endc"]
     return spice.deck(corner, "isocharge-dq lane", "\n".join(body), includes=[CHANNEL])
 
@@ -275,15 +309,10 @@ def main():
     corner = spice.Corner.from_env()
 
     vref_table, vmid = measure_vref(corner)
-    vref_code = int(np.argmin(np.abs(vref_table - corner.vdd / 2)))
+    vref_code = min(vref_table, key=lambda code: abs(vref_table[code] - corner.vdd / 2))
 
-    delays, skews = [], []
-    for code in DELAY_CODES:
-        delay, skew = measure_delay(corner, code)
-        delays.append(delay)
-        skews.append(skew)
-    skew = float(np.median(skews))
-    delay_code, table, target = choose_delay_code(np.array(DELAY_CODES), np.array(delays), skew)
+    delays, skew = measure_delay(corner)
+    delay_code, table, target = choose_delay_code(np.array(DELAY_CODES), delays, skew)
 
     prbs = measure.prbs7(PRBS_BITS + max(AGGRESSOR_SHIFTS))
     victim = measure.toggle(PREAMBLE) + prbs[:PRBS_BITS]
@@ -316,8 +345,7 @@ def main():
     t1 = t0 + 127 * UI
     rail = np.full_like(t, corner.vdd)
     energy = {name: measure.supply_energy(t, rail, wave[f"i(vsup_{name})"], t0, t1) / 127
-              for name in ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
-                           "srx", "dl", "sa", "des", "ref", "div")}
+              for name in ENERGY_RAILS}
     own = sum(energy[name] for name in ("v_ser", "v_rp", "v_drv", "v_pad", "sa", "des"))
     shared = sum(energy[name] for name in ("s_ser", "s_rp", "s_drv", "s_pad", "srx", "dl", "ref",
                                            "div")) / SHARED_OVER

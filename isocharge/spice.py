@@ -19,7 +19,7 @@ class SimulationError(RuntimeError):
 FAULT = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
     r"no such vector|could not find|unknown subckt|"
-    r"measure .* failed|run simulation\(s\) aborted",
+    r"\bmeas\b.*\bfailed|operating point could not|run simulation\(s\) aborted",
     re.IGNORECASE | re.MULTILINE,
 )
 

@@ -6,6 +6,12 @@ UI = 781.25e-12
 PHASE_PERIOD = 4 * UI
 EDGE = 50e-12
 SOURCE_OHMS = 100
+POWER_UP = 200e-12
+
+
+def ramp(level):
+    """PWL that powers up from 0 V, so that the operating point is all zeros."""
+    return f"pwl(0 0 {POWER_UP:.3e} {level:.4g})"
 
 
 def phase_sources(vdd, start, nodes=("ck0", "ck90", "ck180", "ck270")):
@@ -28,7 +34,7 @@ def bit_source(name, node, bits, vdd, first_edge, period):
 
     bits[k] is driven from first_edge + k*period (mid-edge) onwards.
     """
-    points = [(0.0, vdd * bits[0])]
+    points = [(0.0, 0.0), (POWER_UP, vdd * bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             middle = first_edge + k * period
@@ -41,5 +47,5 @@ def bit_source(name, node, bits, vdd, first_edge, period):
 
 def level_source(name, node, level):
     """A static control level, as from a register, through the source resistance."""
-    return [f"v{name} {name}_src 0 {level:.4g}",
+    return [f"v{name} {name}_src 0 {ramp(level)}",
             f"r{name} {name}_src {node} {SOURCE_OHMS}"]
