@@ -3,7 +3,6 @@ channel: interposer loss, far-pad load and t50 by mode
 * channel.sp          Interposer loss, far-pad load and t50
 * ============================================================================
 
-.param vdd=1.2
 .include channel/interposer.spice
 
 * ----------------------------------------------------------------------------

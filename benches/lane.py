@@ -38,8 +38,8 @@ DELAY_STEP_UI = 6
 SHARED_OVER = 8
 DESER_CLK_CAP = 6e-15        # deser4 CLK pin, from its block bench
 DESER_CLKDIV_CAP = 6e-15     # deser4 CLKDIV pin, from its block bench
-SLICER_CLK_CAP = 10e-15      # strongarm CLK pin, from its block bench
-SLICER_KICK = 12e-15         # strongarm kickback into INN per decision, coulombs
+SLICER_CLK_CAP = 9.4e-15     # strongarm CLK pin, from its block bench at tt
+SLICER_KICK = 1.6e-15        # strongarm kickback into INN per decision at tt, coulombs
 FAR_PAD_LOAD = 100e-15       # two slicer inputs and an idle driver, from the channel bench
 
 ENERGY_RAILS = ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",

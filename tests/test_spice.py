@@ -60,3 +60,30 @@ def test_run_reports_ngspice_fault(tmp_path):
     bad = spice.deck(corner, "bad deck", "x1 a b nosuchcell\n.op\n.control\nrun\n.endc")
     with pytest.raises(SimulationError):
         spice.run(corner, "bad", bad)
+
+
+@pytest.mark.parametrize("line", [
+    " meas tran clk_rise when v(clk)=0.6 rise=1 td=1e-8 failed!",
+    "Error: The operating point could not be simulated successfully.",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+])
+def test_run_fails_on_log_faults(tmp_path, line):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* empty\n")
+    netlist.write_text("* empty\n")
+    corner = spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path)
+    text = spice.deck(corner, "echo deck", f"v1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\necho \"{line}\"\n.endc")
+    with pytest.raises(SimulationError):
+        spice.run(corner, "echo", text)
+
+
+def test_run_ignores_gmin_warning(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* empty\n")
+    netlist.write_text("* empty\n")
+    corner = spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path)
+    text = spice.deck(corner, "warning deck",
+                      "v1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\necho \"Warning: singular matrix:  check node x\"\n.endc")
+    assert "singular" in spice.run(corner, "warn", text)

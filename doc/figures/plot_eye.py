@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_eye.py              Makes eye_tt.png from the lane testbench
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from isocharge import spice                                    # noqa: E402
+from isocharge.stimulus import UI                              # noqa: E402
+
+OUTPUT = Path(__file__).resolve().parent / "eye_tt.png"
+SEARCH = "build/signoff/isocharge_dq*/spec/lane/tt/lane_wave.txt"
+START = 1e-9
+PREAMBLE = 64
+
+
+def newest_run():
+    found = sorted(ROOT.glob(SEARCH), key=lambda path: path.stat().st_mtime)
+    if not found:
+        sys.exit(f"no lane_wave.txt under {SEARCH}: run 'make lane' first")
+    return found[-1]
+
+
+def main():
+    path = newest_run()
+    wave = spice.read_wrdata(path)
+    t, far = wave["time"], wave["v(vf)"]
+    level = float(np.mean(wave["v(vref)"][t > START + PREAMBLE * UI]))
+
+    # fold two UI at a time, from the PRBS on
+    grid = np.arange(0, 2 * UI, UI / 100)
+    first = START + (PREAMBLE + 6) * UI
+    traces = []
+    while first + 2 * UI < t[-1]:
+        traces.append(np.interp(first + grid, t, far))
+        first += UI
+
+    times = np.tile(grid / UI, len(traces))
+    values = np.concatenate(traces)
+    density, x_edges, y_edges = np.histogram2d(times, values, bins=(200, 120),
+                                               range=((0, 2), (-0.1, 1.35)))
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.imshow(np.log1p(density.T), origin="lower", aspect="auto", cmap="Blues",
+                extent=(x_edges[0], x_edges[-1], y_edges[0], y_edges[-1]))
+    axes.axhline(level, color="tab:red", linewidth=1, label=f"VREF {level:.3f} V")
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("far pad (V)")
+    axes.set_title(f"Far-pad eye, transistor lane at tt, {len(traces)} UI of PRBS7")
+    axes.legend(loc="upper right")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUTPUT)
+    print(f"{OUTPUT.relative_to(ROOT)} from {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
