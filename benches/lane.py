@@ -28,7 +28,8 @@ PREAMBLE = 64
 PRBS_BITS = 160
 AGGRESSOR_SHIFTS = (42, 85)
 RESET_RELEASE = 24 * UI      # div4 reset held while the strobe settles
-PW_CODE = 4
+PW_TARGET = 300e-12          # recycle window at the driver's inputs
+PW_STEP_UI = 4
 ENERGY_SKIP = 8              # UI into the PRBS before the energy window
 DELAY_CODES = (0, 32, 63)
 VREF_CODES = (0, 28, 29, 30, 31, 32, 33, 34, 35, 63)
@@ -52,10 +53,10 @@ def supply(name, corner):
     return f"vsup_{name} sup_{name} 0 {ramp(corner.vdd)}"
 
 
-def levels(corner):
+def levels(corner, pw_code):
     lines = level_source("lo", "lo", 0.0) + level_source("hi", "hi", corner.vdd)
     for bit in range(3):
-        lines += level_source(f"pw{bit}", f"pw{bit}", corner.vdd * ((PW_CODE >> bit) & 1))
+        lines += level_source(f"pw{bit}", f"pw{bit}", corner.vdd * ((pw_code >> bit) & 1))
     lines += level_source("rec", "rec", corner.vdd) + level_source("oe", "oe", corner.vdd)
     return lines
 
@@ -177,14 +178,68 @@ def measure_vref(corner):
     return {code: figures[f"vref_{code}"] for code in VREF_CODES}, figures["vmid_v"]
 
 
-def measure_delay(corner):
+def measure_pw(corner):
+    """Recycle window per PW code, at recpulse's outputs into a dq_driver.
+
+    DCUR toggles every UI and the code steps every PW_STEP_UI. The window of
+    a rising edge runs from DN falling to UP rising, and of a falling edge
+    from UP falling to DN rising.
+    """
+    half = corner.vdd / 2
+    windows = [START + PW_STEP_UI * UI * (code + 1) for code in range(8)]
+    stop = windows[-1] + PW_STEP_UI * UI
+    body = phase_sources(corner.vdd, START)
+    body += level_source("lo", "lo", 0.0) + level_source("hi", "hi", corner.vdd)
+    body += [supply("rp", corner), supply("drv", corner)]
+    for bit in range(3):
+        points = [(0.0, 0.0)]
+        for code in range(8):
+            edge = windows[code] - PW_STEP_UI * UI + 0.5 * UI
+            points += [(edge, points[-1][1]), (edge + 50e-12, corner.vdd * ((code >> bit) & 1))]
+        pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points[1:])
+        body += [f"vpw{bit} pw{bit}_src 0 pwl(0 0 {pairs})", f"rpw{bit} pw{bit}_src pw{bit} 100"]
+    toggle = measure.toggle(int((stop - START) / UI) + 2)
+    body += bit_source("dcur", "dcur", toggle, corner.vdd, START + UI, UI)
+    body += bit_source("dnxt", "dnxt", toggle[1:], corner.vdd, START + UI, UI)
+    body += ["xrp dcur dnxt ck0 ck90 ck180 ck270 pw0 pw1 pw2 hi hi up dn swn swpb sup_rp 0 recpulse",
+             "xdrv up dn swn swpb pad sup_drv sup_drv sup_drv 0 dq_driver",
+             "xesd pad sup_drv 0 pad_esd", "cline pad 0 1.2p"]
+    body += [f".tran {TIME_STEP:.3e} {stop:.6e}", ".control", "run"]
+    for code, window in enumerate(windows):
+        after = window - 2.2 * UI
+        body += [f"meas tran dnf_{code} when v(dn)={half:.4g} fall=1 td={after:.6e}",
+                 f"meas tran upr_{code} when v(up)={half:.4g} rise=1 td={after:.6e}",
+                 f"meas tran upf_{code} when v(up)={half:.4g} fall=1 td={after:.6e}",
+                 f"meas tran dnr_{code} when v(dn)={half:.4g} rise=1 td={after:.6e}",
+                 f'echo "rise_{code} = $&dnf_{code} $&upr_{code}"',
+                 f'echo "fall_{code} = $&upf_{code} $&dnr_{code}"']
+    body.append(".endc")
+    report = spice.run(corner, "lane_pw", spice.deck(corner, "lane recycle window per code",
+                                                      "\n".join(body)))
+    widths = []
+    for code in range(8):
+        pairs = []
+        for edge in ("rise", "fall"):
+            found = [line for line in report.splitlines() if line.startswith(f"{edge}_{code} =")]
+            parts = found[-1].split("=")[1].split() if found else []
+            if len(parts) != 2:
+                raise spice.SimulationError(f"window of PW code {code} ({edge}) was not measured")
+            width = float(parts[1]) - float(parts[0])
+            if not 0 < width < UI:
+                raise spice.SimulationError(f"window of PW code {code} ({edge}) is {width:.3e} s")
+            pairs.append(width)
+        widths.append(sum(pairs) / 2)
+    return np.array(widths)
+
+
+def measure_delay(corner, pw_code):
     """Strobe path delay at each of DELAY_CODES, and the DQ-to-strobe skew.
 
     One run steps the code, the way training does, and measures each code
     after the step has settled. The victim toggles with the strobe, so the
     skew is its far-pad crossing less that of the strobe, both at mid-rail.
     """
-    body = phase_sources(corner.vdd, START) + levels(corner)
+    body = phase_sources(corner.vdd, START) + levels(corner, pw_code)
     windows = [START + (DELAY_SETTLE_UI + DELAY_STEP_UI * k) * UI for k in range(len(DELAY_CODES))]
     thermometer = []
     for line in range(63):
@@ -257,8 +312,8 @@ def choose_delay_code(codes, delays, skew):
 # The whole lane
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, delay_code, vref_code, victim, aggressors):
-    body = phase_sources(corner.vdd, START) + levels(corner)
+def lane_deck(corner, pw_code, delay_code, vref_code, victim, aggressors):
+    body = phase_sources(corner.vdd, START) + levels(corner, pw_code)
     body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
                            "agg", "far", "near", "srx", "dl", "sa", "des", "ref", "div"])
     body += transmitter("v", "vn", victim, corner)
@@ -311,14 +366,16 @@ def main():
     vref_table, vmid = measure_vref(corner)
     vref_code = min(vref_table, key=lambda code: abs(vref_table[code] - corner.vdd / 2))
 
-    delays, skew = measure_delay(corner)
+    pw_widths = measure_pw(corner)
+    pw_code = int(np.argmin(np.abs(pw_widths - PW_TARGET)))
+    delays, skew = measure_delay(corner, pw_code)
     delay_code, table, target = choose_delay_code(np.array(DELAY_CODES), delays, skew)
 
     prbs = measure.prbs7(PRBS_BITS + max(AGGRESSOR_SHIFTS))
     victim = measure.toggle(PREAMBLE) + prbs[:PRBS_BITS]
     aggressors = [measure.toggle(PREAMBLE) + prbs[shift:shift + PRBS_BITS]
                   for shift in AGGRESSOR_SHIFTS]
-    spice.run(corner, "lane", lane_deck(corner, delay_code, vref_code, victim, aggressors),
+    spice.run(corner, "lane", lane_deck(corner, pw_code, delay_code, vref_code, victim, aggressors),
               outputs=["lane_wave.txt"])
     wave = spice.read_wrdata(corner.workdir / "lane_wave.txt")
     t = wave["time"]
@@ -365,6 +422,8 @@ def main():
         "energy_ser4_pj_per_bit": energy["v_ser"] * 1e12,
         "energy_slicers_pj_per_bit": energy["sa"] * 1e12,
         "energy_deser_pj_per_bit": energy["des"] * 1e12,
+        "pw_code": pw_code,
+        "pw_window_ps": pw_widths[pw_code] * 1e12,
         "delay_code": delay_code,
         "strobe_intrinsic_ps": delays[0] * 1e12,
         "strobe_unit_ps": (delays[-1] - delays[0]) / 63 * 1e12,
