@@ -1,0 +1,203 @@
+delay_line testbench
+* ============================================================================
+* delay_line.sp            delay code sweep through the receiver
+* ============================================================================
+
+.param ui     = 781.25p
+.param swing  = 0.7
+.param code   = 0
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+VDDA   vdda   0      {vdd}
+VDDRX  vddrx  0      {vdd}
+VDDDL  vdddl  0      {vdd}
+VDDDV  vdddv  0      {vdd}
+VEN    en     0      {vdd}
+VRSTB  rstb   0      PWL(0 0 3n 0 3.05n {vdd})
+
+* ----------------------------------------------------------------------------
+* Strobe source, channel stand-in and receiver
+* ----------------------------------------------------------------------------
+
+* The source levels are set so that the far end settles to the given swing
+* about mid-rail after the 300 ohm, 1 pF stand-in.
+.param vsrc = {swing/tanh(ui/(2*300*1p))}
+VSRC   src    0      PULSE({vdd/2-vsrc/2} {vdd/2+vsrc/2} 0.5n 50p 50p {ui-50p} {2*ui})
+RCH    src    pad    300
+CCH    pad    0      1p
+
+VMT    mtap   0      {vdd/2}
+RMT    mtap   vmid   3k
+CMT    vmid   0      2p
+
+XRX    pad vmid en 0 0 0 0 0 dlin vddrx 0 strobe_rx
+
+* ----------------------------------------------------------------------------
+* Thermometer code
+* ----------------------------------------------------------------------------
+
+VT0    t0    0  {code > 0 ? vdd : 0}
+VT1    t1    0  {code > 1 ? vdd : 0}
+VT2    t2    0  {code > 2 ? vdd : 0}
+VT3    t3    0  {code > 3 ? vdd : 0}
+VT4    t4    0  {code > 4 ? vdd : 0}
+VT5    t5    0  {code > 5 ? vdd : 0}
+VT6    t6    0  {code > 6 ? vdd : 0}
+VT7    t7    0  {code > 7 ? vdd : 0}
+VT8    t8    0  {code > 8 ? vdd : 0}
+VT9    t9    0  {code > 9 ? vdd : 0}
+VT10   t10   0  {code > 10 ? vdd : 0}
+VT11   t11   0  {code > 11 ? vdd : 0}
+VT12   t12   0  {code > 12 ? vdd : 0}
+VT13   t13   0  {code > 13 ? vdd : 0}
+VT14   t14   0  {code > 14 ? vdd : 0}
+VT15   t15   0  {code > 15 ? vdd : 0}
+VT16   t16   0  {code > 16 ? vdd : 0}
+VT17   t17   0  {code > 17 ? vdd : 0}
+VT18   t18   0  {code > 18 ? vdd : 0}
+VT19   t19   0  {code > 19 ? vdd : 0}
+VT20   t20   0  {code > 20 ? vdd : 0}
+VT21   t21   0  {code > 21 ? vdd : 0}
+VT22   t22   0  {code > 22 ? vdd : 0}
+VT23   t23   0  {code > 23 ? vdd : 0}
+VT24   t24   0  {code > 24 ? vdd : 0}
+VT25   t25   0  {code > 25 ? vdd : 0}
+VT26   t26   0  {code > 26 ? vdd : 0}
+VT27   t27   0  {code > 27 ? vdd : 0}
+VT28   t28   0  {code > 28 ? vdd : 0}
+VT29   t29   0  {code > 29 ? vdd : 0}
+VT30   t30   0  {code > 30 ? vdd : 0}
+VT31   t31   0  {code > 31 ? vdd : 0}
+VT32   t32   0  {code > 32 ? vdd : 0}
+VT33   t33   0  {code > 33 ? vdd : 0}
+VT34   t34   0  {code > 34 ? vdd : 0}
+VT35   t35   0  {code > 35 ? vdd : 0}
+VT36   t36   0  {code > 36 ? vdd : 0}
+VT37   t37   0  {code > 37 ? vdd : 0}
+VT38   t38   0  {code > 38 ? vdd : 0}
+VT39   t39   0  {code > 39 ? vdd : 0}
+VT40   t40   0  {code > 40 ? vdd : 0}
+VT41   t41   0  {code > 41 ? vdd : 0}
+VT42   t42   0  {code > 42 ? vdd : 0}
+VT43   t43   0  {code > 43 ? vdd : 0}
+VT44   t44   0  {code > 44 ? vdd : 0}
+VT45   t45   0  {code > 45 ? vdd : 0}
+VT46   t46   0  {code > 46 ? vdd : 0}
+VT47   t47   0  {code > 47 ? vdd : 0}
+VT48   t48   0  {code > 48 ? vdd : 0}
+VT49   t49   0  {code > 49 ? vdd : 0}
+VT50   t50   0  {code > 50 ? vdd : 0}
+VT51   t51   0  {code > 51 ? vdd : 0}
+VT52   t52   0  {code > 52 ? vdd : 0}
+VT53   t53   0  {code > 53 ? vdd : 0}
+VT54   t54   0  {code > 54 ? vdd : 0}
+VT55   t55   0  {code > 55 ? vdd : 0}
+VT56   t56   0  {code > 56 ? vdd : 0}
+VT57   t57   0  {code > 57 ? vdd : 0}
+VT58   t58   0  {code > 58 ? vdd : 0}
+VT59   t59   0  {code > 59 ? vdd : 0}
+VT60   t60   0  {code > 60 ? vdd : 0}
+VT61   t61   0  {code > 61 ? vdd : 0}
+VT62   t62   0  {code > 62 ? vdd : 0}
+
+* ----------------------------------------------------------------------------
+* Delay line and its loads
+* ----------------------------------------------------------------------------
+
+XDL    dlin
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
++ t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39
++ t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
++ t59 t60 t61 t62
++ out outb vdddl 0 delay_line
+
+* Spine stand-ins of 200 fF on each phase: 8 slicer clocks at 7.5 fF,
+* 8 deserialiser clocks at 5 fF and 100 fF of wire. OUT also drives div4,
+* whose output carries 16 deserialiser clocks and 100 fF of wire.
+CSPA   out    0      200f
+CSPB   outb   0      200f
+XDIV   out rstb clkdiv vdddv 0 div4
+CDIV   clkdiv 0      180f
+
+* ----------------------------------------------------------------------------
+* Code sweep
+* ----------------------------------------------------------------------------
+
+* Delays run from the delay line input to OUT at the second strobe period.
+* OUT starts low and follows every input edge, so the second OUT edge belongs
+* to the second input edge even where the delay exceeds one period.
+.control
+set noaskquit
+op
+let vh = v(vdda)/2
+set vhalf = "$&vh"
+let vs = v(vdda)
+set vsup = "$&vs"
+setplot new
+set home = $curplot
+let per = 2*781.25e-12
+let rise = vector(64)
+let fall = vector(64)
+let dcd = vector(64)
+let energy = vector(64)
+let code = 0
+while code < 64
+  alterparam code = $&code
+  reset
+  tran 5p 5.6n
+  meas tran tin   WHEN v(dlin)=$vhalf RISE=2
+  meas tran tinf  WHEN v(dlin)=$vhalf FALL=2
+  meas tran tpad  WHEN v(pad)=$vhalf RISE=2
+  meas tran tout  WHEN v(out)=$vhalf RISE=2
+  meas tran toutf WHEN v(out)=$vhalf FALL=2
+  meas tran tbr   WHEN v(outb)=$vhalf RISE=1 FROM=$&tout
+  meas tran qdl   INTEG i(VDDDL) FROM=2n TO=5.125n
+  set run = $curplot
+  setplot $home
+  let r = {$run}.tout - {$run}.tin
+  let f = {$run}.toutf - {$run}.tinf
+  let rise[code] = r
+  let fall[code] = f
+  let dcd[code] = {$run}.tbr - {$run}.tout - per/2
+  let energy[code] = -{$run}.qdl*$vsup/2
+  if code = 0
+    let pad2out = r + {$run}.tin - {$run}.tpad
+  end
+  let rps = r*1e12
+  let fps = f*1e12
+  let dps = dcd[code]*1e12
+  echo code $&code rise_ps $&rps fall_ps $&fps dcd_ps $&dps
+  destroy $run
+  let code = code + 1
+end
+
+* steps over both edges
+let steps_r = rise[1,63] - rise[0,62]
+let steps_f = fall[1,63] - fall[0,62]
+let step_min_ps = min(vecmin(steps_r), vecmin(steps_f))*1e12
+let step_max_ps = max(vecmax(steps_r), vecmax(steps_f))*1e12
+let range_ps = (rise[63] - rise[0])*1e12
+let range_ui = range_ps/781.25
+let intrinsic_ps = (rise[0] + fall[0])/2*1e12
+let path_ps = pad2out*1e12
+let delay_c0_ps = rise[0]*1e12
+let delay_c1_ps = rise[1]*1e12
+let delay_c31_ps = rise[31]*1e12
+let delay_c32_ps = rise[32]*1e12
+let delay_c62_ps = rise[62]*1e12
+let delay_c63_ps = rise[63]*1e12
+let dcd_c0_ps = dcd[0]*1e12
+let dcd_c31_ps = dcd[31]*1e12
+let dcd_c63_ps = dcd[63]*1e12
+let dcd_max_ps = max(abs(vecmax(dcd)), abs(vecmin(dcd)))*1e12
+let energy_c0_pj = energy[0]*1e12
+let energy_c63_pj = energy[63]*1e12
+print step_min_ps step_max_ps range_ps range_ui intrinsic_ps path_ps
+print delay_c0_ps delay_c1_ps delay_c31_ps delay_c32_ps delay_c62_ps delay_c63_ps
+print dcd_c0_ps dcd_c31_ps dcd_c63_ps dcd_max_ps energy_c0_pj energy_c63_pj
+.endc
+
+.end
