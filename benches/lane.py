@@ -31,7 +31,7 @@ RESET_RELEASE = 24 * UI      # div4 reset held while the strobe settles
 PW_TARGET = 300e-12          # recycle window at the driver's inputs
 PW_STEP_UI = 4
 ENERGY_SKIP = 8              # UI into the PRBS before the energy window
-DELAY_CODES = (0, 32, 63)
+DELAY_CODES = (0, 16, 32)    # code 63 loses the strobe in the lane, see the design notes
 VREF_CODES = (0, 28, 29, 30, 31, 32, 33, 34, 35, 63)
 TIME_STEP = 10e-12
 DELAY_SETTLE_UI = 10
@@ -296,16 +296,17 @@ def measure_delay(corner, pw_code):
 
 
 def choose_delay_code(codes, delays, skew):
-    """Least-delay code that puts the rising slicer clock mid-eye."""
-    table = np.interp(np.arange(64), codes, delays)
+    """Least-delay measured code that puts the rising slicer clock mid-eye."""
     if np.any(np.diff(delays) <= 0):
         raise spice.SimulationError("strobe delay is not monotonic over the measured codes")
+    span = np.arange(codes[0], codes[-1] + 1)
+    table = np.interp(span, codes, delays)
     target = skew + 0.5 * UI
     while target < table[0] - 0.05 * UI:
         target += UI
-    if target > table[-1]:
-        raise spice.SimulationError(f"no code reaches {target * 1e12:.0f} ps of strobe delay")
-    return int(np.argmin(np.abs(table - target))), table, target
+    if target > table[-1] + 0.05 * UI:
+        raise spice.SimulationError(f"no measured code reaches {target * 1e12:.0f} ps of strobe delay")
+    return int(span[np.argmin(np.abs(table - target))]), table, target
 
 
 # ----------------------------------------------------------------------------
@@ -426,7 +427,7 @@ def main():
         "pw_window_ps": pw_widths[pw_code] * 1e12,
         "delay_code": delay_code,
         "strobe_intrinsic_ps": delays[0] * 1e12,
-        "strobe_unit_ps": (delays[-1] - delays[0]) / 63 * 1e12,
+        "strobe_unit_ps": (delays[-1] - delays[0]) / (DELAY_CODES[-1] - DELAY_CODES[0]) * 1e12,
         "strobe_target_ps": target * 1e12,
         "dq_strobe_skew_ps": skew * 1e12,
         "vref_code": vref_code,
