@@ -313,7 +313,7 @@ def choose_delay_code(codes, delays, skew):
 # The whole lane
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, pw_code, delay_code, vref_code, victim, aggressors):
+def lane_deck(corner, pw_code, delay_code, vref_code, vref_levels, victim, aggressors):
     body = phase_sources(corner.vdd, START) + levels(corner, pw_code)
     body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
                            "agg", "far", "near", "srx", "dl", "sa", "des", "ref", "div"])
@@ -342,6 +342,9 @@ def lane_deck(corner, pw_code, delay_code, vref_code, victim, aggressors):
     probes = ["v(vf)", "v(vref)", "v(clkdiv)", "v(xv_drv.store)"]
     probes += [f"v(we{k})" for k in range(4)] + [f"v(wo{k})" for k in range(4)]
     probes += [f"i(vsup_{name})" for name in ENERGY_RAILS]
+    # The reference is settled long before data flows on a real die, but its
+    # 60 pF of decoupling takes about 60 ns to charge from power-up here.
+    body.append(f".ic v(vref)={vref_levels[0]:.4g} v(vmid)={vref_levels[1]:.4g}")
     body += [f".tran {TIME_STEP:.3e} {STOP:.6e}", ".control", "set wr_vecnames", "set wr_singlescale",
              "run", f"wrdata lane_wave.txt {' '.join(probes)}", ".endc"]
     return spice.deck(corner, "isocharge-dq lane", "\n".join(body), includes=[CHANNEL])
@@ -376,7 +379,9 @@ def main():
     victim = measure.toggle(PREAMBLE) + prbs[:PRBS_BITS]
     aggressors = [measure.toggle(PREAMBLE) + prbs[shift:shift + PRBS_BITS]
                   for shift in AGGRESSOR_SHIFTS]
-    spice.run(corner, "lane", lane_deck(corner, pw_code, delay_code, vref_code, victim, aggressors),
+    levels_at_code = (vref_table[vref_code], vmid)
+    spice.run(corner, "lane", lane_deck(corner, pw_code, delay_code, vref_code, levels_at_code,
+                                        victim, aggressors),
               outputs=["lane_wave.txt"])
     wave = spice.read_wrdata(corner.workdir / "lane_wave.txt")
     t = wave["time"]
