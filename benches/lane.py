@@ -208,9 +208,9 @@ def measure_pw(corner):
     for code, window in enumerate(windows):
         after = window - 2.2 * UI
         body += [f"meas tran dnf_{code} when v(dn)={half:.4g} fall=1 td={after:.6e}",
-                 f"meas tran upr_{code} when v(up)={half:.4g} rise=1 td={after:.6e}",
+                 f"meas tran upr_{code} when v(up)={half:.4g} rise=1 td=$&dnf_{code}",
                  f"meas tran upf_{code} when v(up)={half:.4g} fall=1 td={after:.6e}",
-                 f"meas tran dnr_{code} when v(dn)={half:.4g} rise=1 td={after:.6e}",
+                 f"meas tran dnr_{code} when v(dn)={half:.4g} rise=1 td=$&upf_{code}",
                  f'echo "rise_{code} = $&dnf_{code} $&upr_{code}"',
                  f'echo "fall_{code} = $&upf_{code} $&dnr_{code}"']
     body.append(".endc")
