@@ -296,17 +296,19 @@ def measure_delay(corner, pw_code):
 
 
 def choose_delay_code(codes, delays, skew):
-    """Least-delay measured code that puts the rising slicer clock mid-eye."""
+    """Measured code whose rising slicer clock lands nearest mid-eye.
+
+    Mid-eye lies at skew + 0.5 UI + k UI after the far-pad strobe edge for
+    any whole k, because the two slicers take alternate bits either way.
+    The least delay wins a tie.
+    """
     if np.any(np.diff(delays) <= 0):
         raise spice.SimulationError("strobe delay is not monotonic over the measured codes")
     span = np.arange(codes[0], codes[-1] + 1)
     table = np.interp(span, codes, delays)
-    target = skew + 0.5 * UI
-    while target < table[0] - 0.05 * UI:
-        target += UI
-    if target > table[-1] + 0.05 * UI:
-        raise spice.SimulationError(f"no measured code reaches {target * 1e12:.0f} ps of strobe delay")
-    return int(span[np.argmin(np.abs(table - target))]), table, target
+    error = (table - skew - 0.5 * UI + 0.5 * UI) % UI - 0.5 * UI
+    best = int(np.argmin(np.abs(error)))
+    return int(span[best]), table, table[best] - error[best]
 
 
 # ----------------------------------------------------------------------------
