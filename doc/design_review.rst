@@ -141,13 +141,15 @@ about it.
        the fast corner and 105 C loses its store and the next two edges move.
      - high
      - The keeper divider is on in every state.
-     - Pending as ``driver_static``.
+     - Pending as ``driver_static`` (not simulated yet).
    * - 14
      - PW was chosen per corner, but no step on the die can find it, so a slow
        die would keep the typical code.
      - high
      - Pending design: delay_line counted as a ring oscillator against the
-       word clock, and PW chosen from the measured unit delay.
+       word clock, and PW chosen from the measured unit delay. Meanwhile the
+       lane measures the window of every PW code at its corner and uses the
+       code nearest 300 ps.
      - Pending as ``pw_search``.
    * - 15
      - At the fast and typical corners the visible passing runs are cut by
@@ -155,18 +157,21 @@ about it.
      - medium
      - Pending design: codes per UI from the ring-oscillator count, centring
        from the visible failing run.
-     - Pending as ``logic``.
+     - Pending as ``training_edges``.
    * - 16
      - The intrinsic strobe path of 0.4 UI is hard to reach at the slow corner,
        and the supply term then grows to 0.125 UI.
      - medium
      - Pending design: train to the first run whose centre is a valid code,
        budget the supply term at 1.5 UI.
-     - The lane prints ``strobe_intrinsic_ps``. Pending as ``make_drift``.
+     - Held: the delay-line testbench gives 838 ps from the strobe_rx input
+       to OUT at code 0 (tt). The lane prints ``strobe_intrinsic_ps`` and an
+       own goal row bounds it at 312.5 ps (open). Pending as
+       ``train_first_valid`` and ``make_drift``.
    * - 17
      - The strobe receiver's trim cannot be observed through div4, so the
        bring-up step decides nothing.
      - medium
      - Pending design: trim after the first delay sweep until the even and odd
        eye edges coincide.
-     - Pending as ``logic`` and ``strobe_rx_mismatch``.
+     - Pending as ``strobe_rx_trim`` and ``strobe_rx_mismatch``.

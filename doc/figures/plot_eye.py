@@ -47,10 +47,10 @@ def main():
 
     times = np.tile(grid / UI, len(traces))
     values = np.concatenate(traces)
-    density, x_edges, y_edges = np.histogram2d(times, values, bins=(200, 120),
+    density, x_edges, y_edges = np.histogram2d(times, values, bins=(100, 60),
                                                range=((0, 2), (-0.1, 1.35)))
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.imshow(np.log1p(density.T), origin="lower", aspect="auto", cmap="Blues",
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    axes.imshow(np.log1p(density.T), origin="lower", aspect="auto", cmap="Blues", interpolation="nearest",
                 extent=(x_edges[0], x_edges[-1], y_edges[0], y_edges[-1]))
     axes.axhline(level, color="tab:red", linewidth=1, label=f"VREF {level:.3f} V")
     axes.set_xlabel("time (UI)")

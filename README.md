@@ -29,12 +29,46 @@ kit's sg13_lv devices, rppd, cap_cmim and ESD diodes. The channel model is in
 
 ## 2. Results
 
-The table below gives every figure of the specification that this release
-measures, at typical unless stated. All figures come from schematic
-simulation (no layout is drawn yet). Rows marked *open* stand in
-`signoff/pending` with their reasons.
+The table below gives every row of the specification with the value this
+release reaches. Rows marked *open* stand in `signoff/pending` with their
+reasons.
 
-RESULTS_TABLE
+All of them come from the run of `.ci/run` on a clean clone of this release
+(`signoff run signoff/isocharge_dq.toml`, 19 December 2026, 55 minutes on 8
+cores), from the schematic of every cell with the kit's models; no layout is
+drawn yet, and the models are not written yet. The lane compares 149 bits at
+typical, which proves no low error rate.
+
+| Figure | Value | Limit (budget) | Source | Run | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors, transistor lane, tt | 6 of 149 bits (all on the odd slicer) | 0 | schematic | lane, tt | *open* |
+| PRBS7 errors, transistor lane, ff | 0 of 142 bits | 0 at every corner, extracted driver | schematic | lane, ff | *open* (ss does not run) |
+| Bits compared | 149 (tt), 142 (ff) | at least 127 | schematic | lane | *open* at ss |
+| Eye width at the far pad at VREF | 0.64 UI (tt), 0.81 UI (ff) | 0.6 UI at ss (budget 0.77) | schematic | lane | *open*, ss does not run |
+| DQ slice energy, strobe path over 8 | 1.10 pJ/b (tt) | 8 pJ/b (stretch 5, budget 1.11) | schematic | lane, tt | met |
+| Recycling saving, REC high against low | -1.3 % | 15 % (stretch 25, budget 20) | schematic | driver, tt | *open* |
+| Channel loss at 640 MHz | 2.004 dB (far pad 304 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
+| Slicer offset after trim | not measured | 12 mV | none | none | *open* |
+| Delay step (ss) and range (ff) | 22.9 ps largest step and 1.53 UI range, at tt only | 40 ps, 1.1 UI | schematic | delay-line block testbench | *open* |
+| Drift margin, training time, logic, flow | not built | see `signoff/pending` | none | none | *open* |
+
+The lane and driver benches also give the following at typical. The slice
+energy splits into 0.82 pJ/b for the pin's own cells (driver 0.47, recpulse
+0.05, ser4 0.02, two slicers 0.22, two deserialisers 0.06) and 0.28 pJ/b for
+its share of the strobe path and reference. The channel t50 is 196, 223 and
+253 ps in even, quiet and odd mode (spread 57 ps). The lane chose PW code 3
+(304 ps window), delay code 30 and VREF code 32 (0.610 V); the intrinsic
+strobe path is 698 ps, the reference moves by 11 mV, and the store runs from
+0.76 to 0.98 V. The driver bench splits the dq_driver energy into load
+0.352/0.384, pre-drive 0.068/0.068 and switch drive 0.038/0 pJ/b with REC high
+and low, beside 0.050/0.041 pJ/b in recpulse.
+
+The far-pad eye of the typical lane is shown below, and the channel loss
+after it.
+
+![far-pad eye at tt](doc/figures/eye_tt.png)
+
+![channel loss](doc/figures/channel_loss.png)
 
 ## 3. Set-up and use
 
@@ -53,8 +87,17 @@ in `signoff/`, and prints the open items.
 
 Both install the Python packages of `requirements.txt` first. CI runs
 `.ci/run`, which installs make where it is missing and then runs `make test`.
+A whole run takes about 55 minutes on 8 cores, because the transistor lane
+takes about 50 minutes a corner on one core.
 
-## 4. Open items
+## 4. Design documents
+
+The project's review of the plan, with the test or run that covers each
+finding, is in `doc/design_review.rst`. Every design failure met while the
+cells were built is in `doc/design_notes.rst`, with its cause and fix, and so
+are the twelve recorded attempts at the recycling saving.
+
+## 5. Open items
 
 `signoff/pending` lists every row not met and every part not built yet,
 each with its reason. CI prints it after the sign-off verdict.
