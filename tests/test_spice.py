@@ -9,6 +9,15 @@ from isocharge import spice
 from isocharge.spice import SimulationError
 
 
+def bare_corner(folder):
+    """A corner whose header and netlist are empty, for decks without the kit."""
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text("* empty\n")
+    netlist.write_text("* empty\n")
+    return spice.Corner("tt", "tt", 1.2, 27, header, netlist, folder)
+
+
 def test_wrdata_columns(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(a) i(vdd)\n 0 0.5 -1e-3\n 1e-9 0.7 -2e-3\n 2e-9 0.9 0\n")
@@ -50,11 +59,7 @@ def test_corner_needs_signoff(monkeypatch):
 
 
 def test_run_reports_ngspice_fault(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* empty\n")
-    netlist.write_text("* empty\n")
-    corner = spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path)
+    corner = bare_corner(tmp_path)
     good = spice.deck(corner, "good deck", "v1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nprint v(a)\n.endc")
     assert "v(a)" in spice.run(corner, "good", good)
     bad = spice.deck(corner, "bad deck", "x1 a b nosuchcell\n.op\n.control\nrun\n.endc")
@@ -68,22 +73,14 @@ def test_run_reports_ngspice_fault(tmp_path):
     "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
 ])
 def test_run_fails_on_log_faults(tmp_path, line):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* empty\n")
-    netlist.write_text("* empty\n")
-    corner = spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path)
+    corner = bare_corner(tmp_path)
     text = spice.deck(corner, "echo deck", f"v1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\necho \"{line}\"\n.endc")
     with pytest.raises(SimulationError):
         spice.run(corner, "echo", text)
 
 
 def test_run_ignores_gmin_warning(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* empty\n")
-    netlist.write_text("* empty\n")
-    corner = spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path)
+    corner = bare_corner(tmp_path)
     text = spice.deck(corner, "warning deck",
                       "v1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\necho \"Warning: singular matrix:  check node x\"\n.endc")
     assert "singular" in spice.run(corner, "warn", text)
