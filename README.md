@@ -5,8 +5,8 @@ HBM) for the base die of a stacked memory. It runs at 1.28 Gb/s per pin over a
 4 mm silicon interposer in SG13G2 1.2 V CMOS, from 1.14 to 1.26 V and from 0
 to 105 C. Its transmitter recycles charge. At each transition a switch first
 shares the pad charge with an on-die cap_cmim store of about 3.7 pF, which
-settles near mid-rail, and only then does the pull-up or pull-down finish the
-edge. The receive side samples the far pad with two slicers on opposite edges
+is meant to settle near mid-rail, and only then does the pull-up or pull-down
+finish the edge. The receive side samples the far pad with two slicers on opposite edges
 of a delayed strobe and deserialises each to 4 bits at 160 MHz.
 
 ## 1. Block diagram
@@ -33,9 +33,9 @@ The table below gives every row of the specification with the value this
 release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
-All of them come from the run of `.ci/run` on a clean clone of this release
-(`signoff run signoff/isocharge_dq.toml`, 19 December 2026, 55 minutes on 8
-cores), from the schematic of every cell with the kit's models; no layout is
+All of them come from a run of `.ci/run` on a clean clone of commit 80d9e8d,
+whose cells and benches this release keeps (`signoff run
+signoff/isocharge_dq.toml`, 19 December 2026, 55 minutes on 8 cores), from the schematic of every cell with the kit's models; no layout is
 drawn yet, and the models are not written yet. The lane compares 149 bits at
 typical, which proves no low error rate.
 
