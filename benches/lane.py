@@ -37,11 +37,15 @@ TIME_STEP = 10e-12
 DELAY_SETTLE_UI = 10
 DELAY_STEP_UI = 6
 SHARED_OVER = 8
-DESER_CLK_CAP = 6e-15        # deser4 CLK pin, from its block bench
-DESER_CLKDIV_CAP = 6e-15     # deser4 CLKDIV pin, from its block bench
-SLICER_CLK_CAP = 9.4e-15     # strongarm CLK pin, from its block bench at tt
-SLICER_KICK = 1.6e-15        # strongarm kickback into INN per decision at tt, coulombs
-FAR_PAD_LOAD = 100e-15       # two slicer inputs and an idle driver, from the channel bench
+# Stand-in loads for the byte's other pins, held at every corner. The deser4
+# pins are estimates that no bench has measured yet; the slicer figures come
+# from its block testbench at tt, and the far-pad load is the channel bench's
+# 304 fF at tt less the 200 fF of pad_esd.
+DESER_CLK_CAP = 6e-15        # deser4 CLK pin, estimate
+DESER_CLKDIV_CAP = 6e-15     # deser4 CLKDIV pin, estimate
+SLICER_CLK_CAP = 9.4e-15     # strongarm CLK pin
+SLICER_KICK = 1.6e-15        # strongarm kickback into INN per decision, coulombs
+FAR_PAD_LOAD = 100e-15       # two slicer inputs and an idle driver
 
 ENERGY_RAILS = ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
                 "srx", "dl", "sa", "des", "ref", "div")
