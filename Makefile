@@ -3,33 +3,52 @@
 # ============================================================================
 
 CORNER  ?= tt
+SEED    ?= 3
 CONFIG  := signoff/isocharge_dq.toml
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 
-.PHONY: setup lane driver channel test unit signoff pending plots clean
+# Command benches call python3, so the project's environment goes first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: setup lane driver channel delay slicer strobe model logic sweep train drift \
+        test unit signoff pending plots clean
 
 # ----------------------------------------------------------------------------
 # Set-up
 # ----------------------------------------------------------------------------
 
-setup:
+# The environment is the project's own, because a system Python may refuse
+# pip outside a virtual environment.
+$(VENV)/ready: requirements.txt
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+setup: $(VENV)/ready
 
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
 
-lane: setup
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+lane driver channel delay slicer strobe model logic: setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-driver: setup
-	signoff sim $(CONFIG) driver --corner $(CORNER)
+# ----------------------------------------------------------------------------
+# Longer runs, results recorded in the design notes
+# ----------------------------------------------------------------------------
 
-channel: setup
-	signoff sim $(CONFIG) channel --corner $(CORNER)
+sweep: setup
+	signoff sim $(CONFIG) sweep --corner $(CORNER)
+
+train: setup
+	$(PYTHON) benches/model.py --train --seed $(SEED)
+
+drift: setup
+	$(PYTHON) benches/model.py --drift
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -59,7 +78,7 @@ pending:
 # Plots
 # ----------------------------------------------------------------------------
 
-plots:
+plots: setup
 	$(PYTHON) doc/figures/plot_channel_loss.py
 	$(PYTHON) doc/figures/plot_eye.py
 
