@@ -1,19 +1,21 @@
 #!/usr/bin/env python3
 # ============================================================================
-# driver.py                Recycling saving of the DQ driver on PRBS7
+# driver.py                Recycling saving and timing of the DQ driver
 # ============================================================================
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from isocharge import measure, spice                              # noqa: E402
-from isocharge.stimulus import (UI, PHASE_PERIOD, bit_source,     # noqa: E402
-                                level_source, phase_sources)
+from isocharge import driver, measure, spice                      # noqa: E402
+from isocharge.stimulus import (EDGE, SOURCE_OHMS, UI,  # noqa: E402
+                                PHASE_PERIOD, bit_source, level_source,
+                                phase_sources)
 
 CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
 
@@ -23,12 +25,15 @@ CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
 
 START = 1e-9                 # first rising edge of CK0
 DATA_LEAD = 1.5 * UI         # D0..D3 change this long before their CK0 edge
-PREAMBLE = 64
+PREAMBLE = 32                # toggling bits, the strobe's pattern
 PERIOD = 127
 SKIP = 4                     # PRBS bits before the energy window
 TAIL = 8                     # bits after the window, for the pipeline
-PW_CODE = 3
-OFF_FRACTION = 0.1           # a gate within this share of VDD of its off rail is off
+TOGGLE_SPAN = (12, 28)       # preamble bits judged for duty and store
+PW_CODES = {"tt": 2, "ss": 0, "ff": 6}
+SHORTEST = 0
+STATIC_TIME = 5e-6
+STATIC_BURST = 8             # toggling bits after each static run
 
 STREAM = measure.toggle(PREAMBLE, first=1) + (measure.prbs7(PERIOD) * 2)[:SKIP + PERIOD + TAIL]
 STOP = START + len(STREAM) * UI
@@ -51,30 +56,46 @@ SUPPLIES = {                 # figure, source
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck_body(corner, rec, pw_code, wave, far_load):
-    vdd = corner.vdd
+def paused_pwl(points, pause_at, pause):
+    """Shift every breakpoint after pause_at by pause, holding the level."""
+    return [(t if t <= pause_at else t + pause, v) for t, v in points]
+
+
+def phase_points(vdd, start, index, stop):
+    """Breakpoints of one quarter-rate phase, as phase_sources draws it."""
+    points = [(0.0, 0.0)]
+    edge = start + index * UI
+    while edge < stop:
+        for level, at in ((vdd, edge), (0.0, edge + 2 * UI)):
+            points += [(at - EDGE / 2, vdd - level), (at + EDGE / 2, level)]
+        edge += PHASE_PERIOD
+    return points
+
+
+def pwl_line(name, node, points):
+    pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return [f"v{name} {name}_src 0 pwl({pairs})", f"r{name} {name}_src {node} {SOURCE_OHMS}"]
+
+
+def transmitter(vdd, rec, pw_code, params=""):
     lines = [f".include {CHANNEL}"]
 
     # supplies
     for name in ("vdd", "pre", "sw", "rp", "ser", "pad", "far"):
         lines.append(f"vsup_{name} sup_{name} 0 {vdd:.4g}")
 
-    # controls and phases
+    # controls
     lines += level_source("lo", "lo", 0.0) + level_source("hi", "hi", vdd)
     lines += level_source("vref", "vref", vdd / 2)
     for bit in range(3):
         lines += level_source(f"pw{bit}", f"pw{bit}", vdd * ((pw_code >> bit) & 1))
     lines += level_source("rec", "rec", vdd * rec) + level_source("oe", "oe", vdd)
-    lines += phase_sources(vdd, START)
 
     # transmitter
-    for index in range(4):
-        lines += bit_source(f"d{index}", f"d{index}", STREAM[index::4], vdd,
-                            START - DATA_LEAD, PHASE_PERIOD)
     lines += [
         "xser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dcur dnxt sup_ser 0 ser4",
         "xrp dcur dnxt ck0 ck90 ck180 ck270 pw0 pw1 pw2 rec oe up dn swn swpb sup_rp 0 recpulse",
-        "xdrv up dn swn swpb padn sup_vdd sup_pre sup_sw 0 dq_driver",
+        f"xdrv up dn swn swpb padn sup_vdd sup_pre sup_sw 0 dq_driver {params}",
         "xesdn padn sup_pad 0 pad_esd",
     ]
 
@@ -86,10 +107,13 @@ def deck_body(corner, rec, pw_code, wave, far_load):
         "xesda1n a1n sup_pad 0 pad_esd",
         "xesda2n a2n sup_pad 0 pad_esd",
     ]
+    return lines
 
-    # far pads: the victim's with an idle driver and two slicer inputs (clock
-    # low), the quiet aggressors' with a capacitor stand-in of the same load
-    lines += [
+
+def far_end(far_load):
+    # The victim's far pad has an idle driver and two slicer inputs (clock
+    # low); the quiet aggressors' far pads carry a capacitor of the same load.
+    lines = [
         "xesd_padf padf sup_far 0 pad_esd",
         "xidle_padf lo lo lo hi padf sup_far sup_far sup_far 0 dq_driver",
         "xsa_even padf vref lo lo lo lo lo lo lo lo q_even qb_even sup_far 0 strongarm",
@@ -98,21 +122,73 @@ def deck_body(corner, rec, pw_code, wave, far_load):
     for pad in ("a1f", "a2f"):
         lines += [f"xesd_{pad} {pad} sup_far 0 pad_esd",
                   f"cstandin_{pad} {pad} 0 {far_load * 1e15:.2f}f"]
+    return lines
 
-    probes = ["v(dcur)", "v(padn)", "v(padf)", "v(xdrv.store)"]
-    probes += [f"v({node})" for node, _ in GATES.values()]
-    for source in SUPPLIES.values():
-        probes += [f"v({source.replace('vsup_', 'sup_')})", f"i({source})"]
-    lines += [
+
+def analysis(vdd, wave, stop, probes, max_step=None):
+    step = f"tran 20p {stop:.6e}" + (f" 0 {max_step:.3e}" if max_step else "")
+    return [
+        # The keeper holds the store at mid-rail while the pin is idle, so the
+        # run starts it there instead of spending bits on the settling.
+        f".ic v(xdrv.store)={vdd / 2:.4g}",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
         "option numdgt=8",
-        f"tran 20p {STOP:.6e}",
+        step,
         f"wrdata {wave} " + " ".join(probes),
         ".endc",
     ]
+
+
+def stream_deck(corner, rec, pw_code, wave, far_load, params=""):
+    vdd = corner.vdd
+    lines = transmitter(vdd, rec, pw_code, params) + far_end(far_load)
+    lines += phase_sources(vdd, START)
+    for index in range(4):
+        lines += bit_source(f"d{index}", f"d{index}", STREAM[index::4], vdd,
+                            START - DATA_LEAD, PHASE_PERIOD)
+    probes = ["v(dcur)", "v(padn)", "v(padf)", "v(xdrv.store)"]
+    probes += [f"v({node})" for node, _ in GATES.values()]
+    probes += [f"i({source})" for source in SUPPLIES.values()]
+    lines += analysis(vdd, wave, STOP, probes)
     return "\n".join(lines)
+
+
+def static_plan():
+    """Bits and pause times of the keeper run: toggle, hold 0, burst, hold 1, burst."""
+    settle = measure.toggle(16, first=1)
+    low = [0] * 8 + measure.toggle(STATIC_BURST, first=1) + [1] * 8
+    bits = settle + low + measure.toggle(STATIC_BURST, first=0) + [0] * 8
+    # pauses in the middle of the two runs of equal bits, counted in DCUR bits
+    holds = (len(settle) + 4, len(settle) + 8 + STATIC_BURST + 4)
+    return bits, holds
+
+
+def static_deck(corner, pw_code, wave, far_load):
+    """Both pauses stop phases and data together, as a held clock would."""
+    vdd = corner.vdd
+    bits, holds = static_plan()
+    plain_stop = START + (len(bits) + 4) * UI
+    lines = transmitter(vdd, 1, pw_code) + far_end(far_load)
+    pause = round(STATIC_TIME / PHASE_PERIOD) * PHASE_PERIOD
+    marks = [START + (hold + 0.5) * UI for hold in holds]
+    for index, node in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        points = phase_points(vdd, START, index, plain_stop)
+        for shift, mark in enumerate(marks):
+            points = paused_pwl(points, mark + shift * pause, pause)
+        lines += pwl_line(f"{node}_src", node, points)
+    for index in range(4):
+        source = bit_source(f"d{index}", f"d{index}", bits[index::4], vdd,
+                            START - DATA_LEAD, PHASE_PERIOD)[0]
+        text = source[source.index("pwl(") + 4:-1].split()
+        points = [(float(text[k]), float(text[k + 1])) for k in range(0, len(text), 2)]
+        for shift, mark in enumerate(marks):
+            points = paused_pwl(points, mark + shift * pause, pause)
+        lines += pwl_line(f"d{index}", f"d{index}", points)
+    probes = ["v(dcur)", "v(padn)", "v(padf)", "v(xdrv.store)"]
+    lines += analysis(vdd, wave, plain_stop + 2 * pause, probes, max_step=1e-9)
+    return "\n".join(lines), marks, pause
 
 
 def far_load_capacitance(corner):
@@ -138,11 +214,48 @@ def far_load_capacitance(corner):
     return value
 
 
-def simulate(corner, rec, pw_code, far_load):
-    name = f"driver_rec{rec}"
-    wave = f"{name}.txt"
-    text = spice.deck(corner, f"dq_driver recycling bench, REC={rec}, PW={pw_code}",
-                      deck_body(corner, rec, pw_code, wave, far_load))
+def ring_frequencies(corner):
+    """pw_ring's divided output per PW code, which the logic counts against the word clock."""
+    vdd = corner.vdd
+    body = [".param code=0", f"vsup sup 0 {vdd:.4g}"]
+    body += level_source("en", "en", vdd)
+    for bit in range(3):
+        level = f"floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})"
+        body += [f"vpw{bit} pw{bit}_src 0 {{{vdd:.4g}*({level})}}",
+                 f"rpw{bit} pw{bit}_src pw{bit} {SOURCE_OHMS}"]
+    body += ["xring en pw0 pw1 pw2 out sup 0 pw_ring",
+             "cload out 0 5f",
+             ".control",
+             "let k = 0",
+             "while k < 8",
+             "alterparam code = $&k",
+             "reset",
+             "tran 5p 36n",
+             f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise=5 "
+             f"targ v(xring.r0) val={vdd / 2:.4g} rise=25",
+             f"meas tran out_t trig v(out) val={vdd / 2:.4g} rise=1 "
+             f"targ v(out) val={vdd / 2:.4g} rise=2",
+             "let ring_mhz = 20/ring_t/1e6",
+             "let out_mhz = 1/out_t/1e6",
+             'echo "ring_mhz_$&k = $&ring_mhz"',
+             'echo "out_mhz_$&k = $&out_mhz"',
+             "let k = k + 1",
+             "end",
+             ".endc"]
+    report = spice.run(corner, "driver_pw_ring",
+                       spice.deck(corner, "pw_ring per code", "\n".join(body)))
+    names = [f"{kind}_mhz_{code}" for code in range(8) for kind in ("ring", "out")]
+    values = spice.read_figures(report, names)
+    figures = {}
+    for code in range(8):
+        ring, out = values[f"ring_mhz_{code}"], values[f"out_mhz_{code}"]
+        if abs(out * 16 / ring - 1) > 0.02:
+            raise spice.SimulationError(f"pw_ring divides by {ring / out:.2f} at code {code}")
+        figures[f"pw_ring_out_mhz_code{code}"] = out
+    return figures
+
+
+def simulate(corner, name, text, wave):
     spice.run(corner, name, text, outputs=[wave])
     return spice.read_wrdata(corner.workdir / wave)
 
@@ -154,7 +267,7 @@ def simulate(corner, rec, pw_code, far_load):
 def bit_phase(t, dcur, vdd):
     """Offset of the DCUR bit boundaries from START, modulo one UI."""
     edges = measure.crossings(t, dcur, vdd / 2)
-    edges = edges[edges > START + PREAMBLE * UI / 2]
+    edges = edges[edges > START + 8 * UI]
     if edges.size < 16:
         raise spice.SimulationError("DCUR hardly toggles")
     angle = 2 * np.pi * (edges - START) / UI
@@ -162,88 +275,69 @@ def bit_phase(t, dcur, vdd):
     return phase % UI
 
 
-def align(t, dcur, vdd):
+def align(t, dcur, vdd, stream=None):
     """Time at which stream bit 0 starts on DCUR, from the bits themselves."""
+    stream = STREAM if stream is None else stream
     phase = bit_phase(t, dcur, vdd)
     first = START + phase
     count = int((t[-1] - first) / UI) - 1
     samples = np.interp(first + (np.arange(count) + 0.5) * UI, t, dcur)
     received = (samples > vdd / 2).astype(int)
-    errors, compared, lag = measure.compare_bits(received, STREAM, min_overlap=PERIOD)
+    errors, compared, lag = measure.compare_bits(received, stream, min_overlap=PERIOD)
     if errors:
         raise spice.SimulationError(f"DCUR carries {errors} wrong bits of {compared}")
     return first - lag * UI
 
 
-def on_intervals(t, v, vdd, off_rail):
-    """Intervals in which a gate is away from its off rail by more than the threshold."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    level = OFF_FRACTION * vdd if off_rail == 0 else (1 - OFF_FRACTION) * vdd
-    on = v > level if off_rail == 0 else v < level
-    starts = [t[0]] if on[0] else []
-    ends = []
-    for index in np.nonzero(on[1:] != on[:-1])[0]:
-        v0, v1 = v[index], v[index + 1]
-        time = t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
-        (starts if on[index + 1] else ends).append(time)
-    if on[-1]:
-        ends.append(t[-1])
-    return list(zip(starts, ends))
-
-
-def least_gap(switch, output):
-    """Least separation between any switch interval and any output interval.
-
-    An overlap counts as a negative gap.
-    """
-    if not switch or not output:
-        raise measure.MeasureError("no switch pulse or no output-device interval")
-    best = None
-    for a, b in switch:
-        for x, y in output:
-            if y <= a:
-                gap = a - y
-            elif x >= b:
-                gap = x - b
-            else:
-                gap = -(min(b, y) - max(a, x))
-            best = gap if best is None else min(best, gap)
-    return best
-
-
-def window_of(data, t0, t1):
-    t = data["time"]
-    keep = (t >= t0) & (t <= t1)
-    return {name: values[keep] for name, values in data.items()}
-
-
-def energies(data, t0, t1):
-    t = data["time"]
-    split = {}
-    for figure, source in SUPPLIES.items():
-        node = source.replace("vsup_", "sup_")
-        joules = measure.supply_energy(t, data[f"v({node})"], data[f"i({source})"], t0, t1)
-        split[figure] = joules / PERIOD * 1e12
-    return split
+def supplies_of(data, vdd):
+    return {name: (np.full_like(data["time"], vdd), data[f"i({source})"])
+            for name, source in SUPPLIES.items()}
 
 
 def evaluate(data, vdd):
     t = data["time"]
     first = align(t, data["v(dcur)"], vdd)
-    t0 = first + SKIP * UI + PREAMBLE * UI
+    t0 = first + (PREAMBLE + SKIP) * UI
     t1 = t0 + PERIOD * UI
     if t1 > t[-1]:
         raise spice.SimulationError("the run ends before the energy window")
-    result = {"energy": energies(data, t0, t1)}
-    part = window_of(data, t0, t1)
-    store = part["v(xdrv.store)"]
-    result["store"] = (float(store.min()), float(store.max()),
-                       measure.window_integral(t, data["v(xdrv.store)"], t0, t1) / (t1 - t0))
-    gates = {name: on_intervals(part["time"], part[f"v({node})"], vdd, rail)
+    toggle0 = first + TOGGLE_SPAN[0] * UI
+    toggle1 = first + TOGGLE_SPAN[1] * UI
+    keep = (t >= t0) & (t <= t1)
+    store = data["v(xdrv.store)"]
+    gates = {name: driver.on_intervals(t[keep], data[f"v({node})"][keep], vdd, rail)
              for name, (node, rail) in GATES.items()}
-    result["gates"] = gates
-    return result
+    return {
+        "energy": driver.energy_split(t, supplies_of(data, vdd), t0, t1, PERIOD),
+        "store": (float(store[keep].min()), float(store[keep].max()),
+                  driver.mean_level(t, store, t0, t1)),
+        "store_toggle": driver.mean_level(t, store, toggle0, toggle1),
+        "gates": gates,
+        "span": (t0, t1),
+        "toggle": (toggle0, toggle1),
+        "first": first,
+    }
+
+
+def duty(data, vdd, run):
+    t = data["time"]
+    toggle0, toggle1 = run["toggle"]
+    high, low = driver.high_low_times(t, data["v(padn)"], vdd / 2, toggle0, toggle1)
+    far = driver.mean_level(t, data["v(padf)"], toggle0, toggle1)
+    return high, low, far
+
+
+def static_crossings(data, vdd, marks, pause):
+    """Lag of the first far-pad crossing after each pause against the burst's timing."""
+    t = data["time"]
+    figures = {}
+    for label, mark in zip(("static0", "static1"), (marks[0], marks[1] + pause)):
+        resume = mark + pause
+        edges = measure.crossings(t, data["v(padf)"], vdd / 2)
+        edges = edges[edges > resume]
+        figures[f"{label}_shift_ps"] = driver.first_edge_shift(edges, UI, STATIC_BURST) * 1e12
+        figures[f"{label}_store_v"] = float(np.interp(resume, t, data["v(xdrv.store)"]))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -252,48 +346,98 @@ def evaluate(data, vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--pw", type=int, default=PW_CODE)
+    parser.add_argument("--pw", type=int, default=None)
+    parser.add_argument("--static", action="store_true",
+                        help="run the keeper case at any corner")
+    parser.add_argument("--no-static", action="store_true",
+                        help="skip the keeper case at ff")
+    parser.add_argument("--params", default="", help="dq_driver instance parameters")
     args = parser.parse_args()
 
     corner = spice.Corner.from_env()
     vdd = corner.vdd
+    pw_code = PW_CODES.get(corner.process, PW_CODES["tt"]) if args.pw is None else args.pw
+    if not 0 <= pw_code <= 7:
+        raise spice.SimulationError(f"PW code {pw_code} is out of range")
     far_load = far_load_capacitance(corner)
-    on = evaluate(simulate(corner, 1, args.pw, far_load), vdd)
-    off = evaluate(simulate(corner, 0, args.pw, far_load), vdd)
 
-    if off["gates"]["sn"] or off["gates"]["sp"]:
-        raise spice.SimulationError("the switch turned on with REC low")
+    # the three stream runs, two at a time
+    plans = [("driver_rec1", 1, pw_code), ("driver_rec0", 0, pw_code),
+             ("driver_rec0_short", 0, SHORTEST)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(simulate, corner, name,
+                            spice.deck(corner, f"dq_driver bench, REC={rec}, PW={code}",
+                                       stream_deck(corner, rec, code, f"{name}.txt",
+                                                   far_load, args.params)),
+                            f"{name}.txt")
+                for name, rec, code in plans]
+        waves = [job.result() for job in jobs]
+    on, off, short = (evaluate(wave, vdd) for wave in waves)
 
-    total_on = on["energy"]["load"] + on["energy"]["predrive"] + on["energy"]["switchdrive"]
-    total_off = off["energy"]["load"] + off["energy"]["predrive"] + off["energy"]["switchdrive"]
-    if not total_off > 0:
-        raise spice.SimulationError("no driver energy with REC low")
-    saving = (total_off - total_on) / total_off * 100
+    for run in (off, short):
+        if run["gates"]["sn"] or run["gates"]["sp"]:
+            raise spice.SimulationError("the switch turned on with REC low")
+    if not on["gates"]["sn"] or not on["gates"]["sp"]:
+        raise spice.SimulationError("a switch never turned on with REC high")
 
     gates = on["gates"]
-    switch = gates["sn"] + gates["sp"]
-    outputs = gates["pg"] + gates["ng"]
-    gap = least_gap(sorted(switch), sorted(outputs))
+    t0, t1 = on["span"]
+    sn = driver.pulse_widths(gates["sn"], t0, t1)
+    sp = driver.pulse_widths(gates["sp"], t0, t1)
+    outputs = sorted(gates["pg"] + gates["ng"])
+    rise = driver.gate_windows(gates["ng"], gates["pg"], UI)
+    fall = driver.gate_windows(gates["pg"], gates["ng"], UI)
+    high, low, far = duty(waves[1], vdd, off)
 
     figures = {
-        "saving_pct": saving,
-        "driver_pj_on": total_on,
-        "driver_pj_off": total_off,
+        "saving_pct": driver.saving_pct(on["energy"], off["energy"]),
+        "saving_shortest_pct": driver.saving_pct(on["energy"], short["energy"]),
+        "pw_code": pw_code,
+        "pw_shortest": SHORTEST,
+        "driver_pj_on": driver.driver_energy(on["energy"]),
+        "driver_pj_off": driver.driver_energy(off["energy"]),
+        "driver_pj_off_shortest": driver.driver_energy(short["energy"]),
     }
     for name in SUPPLIES:
         figures[f"{name}_pj_on"] = on["energy"][name]
         figures[f"{name}_pj_off"] = off["energy"][name]
     figures["store_min_v"], figures["store_max_v"], figures["store_mean_v"] = on["store"]
-    figures["gap_min_ps"] = gap * 1e12
-    figures["gap_threshold_pct"] = OFF_FRACTION * 100
-    figures["pw_code"] = args.pw
+    figures["store_toggle_mean_v"] = on["store_toggle"]
+    figures["store_offset_mv"] = (on["store"][2] - vdd / 2) * 1e3
+    figures["store_toggle_offset_mv"] = (on["store_toggle"] - vdd / 2) * 1e3
+    figures["sn_conduction_ps"] = sn.mean() * 1e12
+    figures["sn_conduction_min_ps"] = sn.min() * 1e12
+    figures["sp_conduction_ps"] = sp.mean() * 1e12
+    figures["sp_conduction_min_ps"] = sp.min() * 1e12
+    figures["conduction_mismatch_pct"] = driver.mismatch_pct(sn.mean(), sp.mean())
+    figures["window_rise_ps"] = rise.mean() * 1e12
+    figures["window_fall_ps"] = fall.mean() * 1e12
+    figures["gap_min_ps"] = driver.least_gap(sorted(gates["sn"] + gates["sp"]), outputs) * 1e12
+    figures["near_high_ps"] = high * 1e12
+    figures["near_low_ps"] = low * 1e12
+    figures["near_high_low_diff_ps"] = (high - low) * 1e12
+    figures["far_mean_v"] = far
+    figures["far_mean_offset_mv"] = (far - vdd / 2) * 1e3
     figures["far_standin_ff"] = far_load * 1e15
     figures["bits"] = PERIOD
 
+    report(figures)
+    report(ring_frequencies(corner))
+
+    # keeper case after long static data
+    if args.static or (corner.process == "ff" and not args.no_static):
+        text, marks, pause = static_deck(corner, pw_code, "driver_static.txt", far_load)
+        data = simulate(corner, "driver_static",
+                        spice.deck(corner, "dq_driver bench, static data", text),
+                        "driver_static.txt")
+        report(static_crossings(data, vdd, marks, pause))
+
+
+def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -94,4 +94,8 @@ XMPC DCUR XCUR VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u  $ drives recpulse input a
 XMNC DCUR XCUR VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ drives recpulse input and route
 XMPN DNXT XNXT VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u  $ drives recpulse input and route
 XMNN DNXT XNXT VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ drives recpulse input and route
+
+* routes to recpulse, estimated from the floorplan
+CDCUR DCUR VSS 4f
+CDNXT DNXT VSS 4f
 .ends ser4

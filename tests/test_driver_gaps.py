@@ -1,5 +1,5 @@
 # ============================================================================
-# test_driver_gaps.py      Gate gaps and bit alignment of the driver bench
+# test_driver_gaps.py      Gate intervals, gaps and DCUR alignment
 # ============================================================================
 
 import importlib.util
@@ -9,6 +9,8 @@ import numpy as np
 import pytest
 
 from isocharge import measure, spice
+
+from isocharge import driver as gates
 
 SPEC = importlib.util.spec_from_file_location(
     "driver_bench", Path(__file__).resolve().parents[1] / "benches" / "driver.py")
@@ -32,7 +34,7 @@ def trapezoid(t, start, stop, edge, high, low):
 def test_nmos_gate_interval_uses_ten_percent():
     t = np.linspace(0, 1e-9, 10001)
     v = trapezoid(t, 200e-12, 600e-12, 100e-12, VDD, 0.0)
-    (start, stop), = driver.on_intervals(t, v, VDD, 0)
+    (start, stop), = gates.on_intervals(t, v, VDD, 0)
     assert start == pytest.approx(210e-12, abs=0.2e-12)
     assert stop == pytest.approx(690e-12, abs=0.2e-12)
 
@@ -40,7 +42,7 @@ def test_nmos_gate_interval_uses_ten_percent():
 def test_pmos_gate_interval_is_low_going():
     t = np.linspace(0, 1e-9, 10001)
     v = trapezoid(t, 200e-12, 600e-12, 100e-12, 0.0, VDD)
-    (start, stop), = driver.on_intervals(t, v, VDD, 1)
+    (start, stop), = gates.on_intervals(t, v, VDD, 1)
     assert start == pytest.approx(210e-12, abs=0.2e-12)
     assert stop == pytest.approx(690e-12, abs=0.2e-12)
 
@@ -48,8 +50,8 @@ def test_pmos_gate_interval_is_low_going():
 def test_gate_on_at_both_ends():
     t = np.linspace(0, 1e-9, 1001)
     v = np.full_like(t, VDD)
-    assert driver.on_intervals(t, v, VDD, 0) == [(t[0], t[-1])]
-    assert driver.on_intervals(t, v, VDD, 1) == []
+    assert gates.on_intervals(t, v, VDD, 0) == [(t[0], t[-1])]
+    assert gates.on_intervals(t, v, VDD, 1) == []
 
 
 # ----------------------------------------------------------------------------
@@ -59,22 +61,22 @@ def test_gate_on_at_both_ends():
 def test_gap_either_side_and_worst_taken():
     switch = [(100e-12, 300e-12)]
     outputs = [(0.0, 60e-12), (345e-12, 900e-12)]
-    assert driver.least_gap(switch, outputs) == pytest.approx(40e-12)
+    assert gates.least_gap(switch, outputs) == pytest.approx(40e-12)
     outputs = [(0.0, 75e-12), (330e-12, 900e-12)]
-    assert driver.least_gap(switch, outputs) == pytest.approx(25e-12)
-    assert driver.least_gap(switch, list(reversed(outputs))) == pytest.approx(25e-12)
+    assert gates.least_gap(switch, outputs) == pytest.approx(25e-12)
+    assert gates.least_gap(switch, list(reversed(outputs))) == pytest.approx(25e-12)
 
 
 def test_overlap_is_negative():
-    assert driver.least_gap([(100e-12, 300e-12)], [(280e-12, 500e-12)]) == pytest.approx(-20e-12)
-    assert driver.least_gap([(280e-12, 500e-12)], [(100e-12, 300e-12)]) == pytest.approx(-20e-12)
+    assert gates.least_gap([(100e-12, 300e-12)], [(280e-12, 500e-12)]) == pytest.approx(-20e-12)
+    assert gates.least_gap([(280e-12, 500e-12)], [(100e-12, 300e-12)]) == pytest.approx(-20e-12)
 
 
 def test_gap_needs_both_sets():
     with pytest.raises(measure.MeasureError):
-        driver.least_gap([], [(0.0, 1e-9)])
+        gates.least_gap([], [(0.0, 1e-9)])
     with pytest.raises(measure.MeasureError):
-        driver.least_gap([(0.0, 1e-9)], [])
+        gates.least_gap([(0.0, 1e-9)], [])
 
 
 def test_gap_from_waveforms_known_answer():
@@ -82,10 +84,10 @@ def test_gap_from_waveforms_known_answer():
     ng = trapezoid(t, -1e-9, 100e-12, 50e-12, VDD, 0.0)
     sn = trapezoid(t, 170e-12, 420e-12, 50e-12, VDD, 0.0)
     pg = VDD - trapezoid(t, 520e-12, 5e-9, 50e-12, VDD, 0.0)
-    switch = driver.on_intervals(t, sn, VDD, 0)
-    outputs = driver.on_intervals(t, ng, VDD, 0) + driver.on_intervals(t, pg, VDD, 1)
+    switch = gates.on_intervals(t, sn, VDD, 0)
+    outputs = gates.on_intervals(t, ng, VDD, 0) + gates.on_intervals(t, pg, VDD, 1)
     # NG off at 145 ps, SN on from 175 ps to 465 ps, PG on from 525 ps
-    assert driver.least_gap(switch, outputs) == pytest.approx(30e-12, abs=0.5e-12)
+    assert gates.least_gap(switch, outputs) == pytest.approx(30e-12, abs=0.5e-12)
 
 
 # ----------------------------------------------------------------------------

@@ -75,8 +75,6 @@ RD3    d3_s     d3     100
 * ----------------------------------------------------------------------------
 
 XSER   d0 d1 d2 d3 ck0 ck90 ck180 ck270 dcur dnxt vdd_ser 0 ser4
-CWCUR  dcur     0  4f                             $ wire, 20 um to recpulse
-CWNXT  dnxt     0  4f                             $ wire, 20 um to recpulse
 
 XREP   dcur dnxt ck0 ck90 ck180 ck270 pw0 pw1 pw2 rec oe up dn swn swpb vdd_rep 0 recpulse
 
