@@ -1,126 +1,165 @@
 * ============================================================================
-* delay_line.spice         63-unit switched-load strobe delay
+* delay_line.spice         63-unit switched-load strobe delay on VREG
 * ============================================================================
 
 .subckt delay_line IN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34
 + T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53
-+ T54 T55 T56 T57 T58 T59 T60 T61 T62 OUT OUTB VDD VSS
++ T54 T55 T56 T57 T58 T59 T60 T61 T62 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9
++ TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 TB19 TB20 TB21 TB22 TB23 TB24
++ TB25 TB26 TB27 TB28 TB29 TB30 TB31 TB32 TB33 TB34 TB35 TB36 TB37 TB38 TB39
++ TB40 TB41 TB42 TB43 TB44 TB45 TB46 TB47 TB48 TB49 TB50 TB51 TB52 TB53 TB54
++ TB55 TB56 TB57 TB58 TB59 TB60 TB61 TB62 OUT OUTB VDD VSS
 
 * ----------------------------------------------------------------------------
 * Loaded stages
 * ----------------------------------------------------------------------------
 
-* Unit j hangs on node n(j mod 8). Every stage then carries the same number
-* of units to within one, and as the stages alternate in polarity the rise
-* and fall delays stay matched at every code.
-XS0     IN    n0    VDD  VSS  delay_line_stage
-XS1     n0    n1    VDD  VSS  delay_line_stage
-XS2     n1    n2    VDD  VSS  delay_line_stage
-XS3     n2    n3    VDD  VSS  delay_line_stage
-XS4     n3    n4    VDD  VSS  delay_line_stage
-XS5     n4    n5    VDD  VSS  delay_line_stage
-XS6     n5    n6    VDD  VSS  delay_line_stage
-XS7     n6    n7    VDD  VSS  delay_line_stage
+* XI takes the VDD-level strobe, so that every loaded stage sees a VREG-level
+* input and the steps on n0 match the others.
+XI     IN     n_in   VDD    VSS    delay_line_stage
+XS0    n_in   n0     VDD    VSS    delay_line_stage
+XS1    n0     n1     VDD    VSS    delay_line_stage
+XS2    n1     n2     VDD    VSS    delay_line_stage
+XS3    n2     n3     VDD    VSS    delay_line_stage
+XS4    n3     n4     VDD    VSS    delay_line_stage
+XS5    n4     n5     VDD    VSS    delay_line_stage
+XS6    n5     n6     VDD    VSS    delay_line_stage
+XS7    n6     n7     VDD    VSS    delay_line_stage
+XS8    n7     n8     VDD    VSS    delay_line_stage
+XS9    n8     n9     VDD    VSS    delay_line_stage
+XS10   n9     n10    VDD    VSS    delay_line_stage
+XS11   n10    n11    VDD    VSS    delay_line_stage
+XS12   n11    n12    VDD    VSS    delay_line_stage
+XS13   n12    n13    VDD    VSS    delay_line_stage
+XS14   n13    n14    VDD    VSS    delay_line_stage
+XS15   n14    n15    VDD    VSS    delay_line_stage
 
-CW0    n0    VSS   5f                                            $ wire, about 25 um along the units
-CW1    n1    VSS   5f                                            $ wire, about 25 um along the units
-CW2    n2    VSS   5f                                            $ wire, about 25 um along the units
-CW3    n3    VSS   5f                                            $ wire, about 25 um along the units
-CW4    n4    VSS   5f                                            $ wire, about 25 um along the units
-CW5    n5    VSS   5f                                            $ wire, about 25 um along the units
-CW6    n6    VSS   5f                                            $ wire, about 25 um along the units
-CW7    n7    VSS   5f                                            $ wire, about 25 um along the units
+* routes, estimated from the floorplan
+CW0    n0     VSS    3f
+CW1    n1     VSS    3f
+CW2    n2     VSS    3f
+CW3    n3     VSS    3f
+CW4    n4     VSS    3f
+CW5    n5     VSS    3f
+CW6    n6     VSS    3f
+CW7    n7     VSS    3f
+CW8    n8     VSS    3f
+CW9    n9     VSS    3f
+CW10   n10    VSS    3f
+CW11   n11    VSS    3f
+CW12   n12    VSS    3f
+CW13   n13    VSS    3f
+CW14   n14    VSS    3f
+CW15   n15    VSS    3f
 
-XU0     n0    T0    VDD  VSS  delay_line_unit
-XU1     n1    T1    VDD  VSS  delay_line_unit
-XU2     n2    T2    VDD  VSS  delay_line_unit
-XU3     n3    T3    VDD  VSS  delay_line_unit
-XU4     n4    T4    VDD  VSS  delay_line_unit
-XU5     n5    T5    VDD  VSS  delay_line_unit
-XU6     n6    T6    VDD  VSS  delay_line_unit
-XU7     n7    T7    VDD  VSS  delay_line_unit
-XU8     n0    T8    VDD  VSS  delay_line_unit
-XU9     n1    T9    VDD  VSS  delay_line_unit
-XU10    n2    T10   VDD  VSS  delay_line_unit
-XU11    n3    T11   VDD  VSS  delay_line_unit
-XU12    n4    T12   VDD  VSS  delay_line_unit
-XU13    n5    T13   VDD  VSS  delay_line_unit
-XU14    n6    T14   VDD  VSS  delay_line_unit
-XU15    n7    T15   VDD  VSS  delay_line_unit
-XU16    n0    T16   VDD  VSS  delay_line_unit
-XU17    n1    T17   VDD  VSS  delay_line_unit
-XU18    n2    T18   VDD  VSS  delay_line_unit
-XU19    n3    T19   VDD  VSS  delay_line_unit
-XU20    n4    T20   VDD  VSS  delay_line_unit
-XU21    n5    T21   VDD  VSS  delay_line_unit
-XU22    n6    T22   VDD  VSS  delay_line_unit
-XU23    n7    T23   VDD  VSS  delay_line_unit
-XU24    n0    T24   VDD  VSS  delay_line_unit
-XU25    n1    T25   VDD  VSS  delay_line_unit
-XU26    n2    T26   VDD  VSS  delay_line_unit
-XU27    n3    T27   VDD  VSS  delay_line_unit
-XU28    n4    T28   VDD  VSS  delay_line_unit
-XU29    n5    T29   VDD  VSS  delay_line_unit
-XU30    n6    T30   VDD  VSS  delay_line_unit
-XU31    n7    T31   VDD  VSS  delay_line_unit
-XU32    n0    T32   VDD  VSS  delay_line_unit
-XU33    n1    T33   VDD  VSS  delay_line_unit
-XU34    n2    T34   VDD  VSS  delay_line_unit
-XU35    n3    T35   VDD  VSS  delay_line_unit
-XU36    n4    T36   VDD  VSS  delay_line_unit
-XU37    n5    T37   VDD  VSS  delay_line_unit
-XU38    n6    T38   VDD  VSS  delay_line_unit
-XU39    n7    T39   VDD  VSS  delay_line_unit
-XU40    n0    T40   VDD  VSS  delay_line_unit
-XU41    n1    T41   VDD  VSS  delay_line_unit
-XU42    n2    T42   VDD  VSS  delay_line_unit
-XU43    n3    T43   VDD  VSS  delay_line_unit
-XU44    n4    T44   VDD  VSS  delay_line_unit
-XU45    n5    T45   VDD  VSS  delay_line_unit
-XU46    n6    T46   VDD  VSS  delay_line_unit
-XU47    n7    T47   VDD  VSS  delay_line_unit
-XU48    n0    T48   VDD  VSS  delay_line_unit
-XU49    n1    T49   VDD  VSS  delay_line_unit
-XU50    n2    T50   VDD  VSS  delay_line_unit
-XU51    n3    T51   VDD  VSS  delay_line_unit
-XU52    n4    T52   VDD  VSS  delay_line_unit
-XU53    n5    T53   VDD  VSS  delay_line_unit
-XU54    n6    T54   VDD  VSS  delay_line_unit
-XU55    n7    T55   VDD  VSS  delay_line_unit
-XU56    n0    T56   VDD  VSS  delay_line_unit
-XU57    n1    T57   VDD  VSS  delay_line_unit
-XU58    n2    T58   VDD  VSS  delay_line_unit
-XU59    n3    T59   VDD  VSS  delay_line_unit
-XU60    n4    T60   VDD  VSS  delay_line_unit
-XU61    n5    T61   VDD  VSS  delay_line_unit
-XU62    n6    T62   VDD  VSS  delay_line_unit
+* Unit j loads n(j mod 16), so a code step moves to the next stage and the
+* stages fill in turn. Sixteen stages of four units keep every loaded
+* transition near 40% of the strobe half period at ss on the lowest VREG.
+XU0    n0     T0     TB0    VDD    VSS    delay_line_unit
+XU1    n1     T1     TB1    VDD    VSS    delay_line_unit
+XU2    n2     T2     TB2    VDD    VSS    delay_line_unit
+XU3    n3     T3     TB3    VDD    VSS    delay_line_unit
+XU4    n4     T4     TB4    VDD    VSS    delay_line_unit
+XU5    n5     T5     TB5    VDD    VSS    delay_line_unit
+XU6    n6     T6     TB6    VDD    VSS    delay_line_unit
+XU7    n7     T7     TB7    VDD    VSS    delay_line_unit
+XU8    n8     T8     TB8    VDD    VSS    delay_line_unit
+XU9    n9     T9     TB9    VDD    VSS    delay_line_unit
+XU10   n10    T10    TB10   VDD    VSS    delay_line_unit
+XU11   n11    T11    TB11   VDD    VSS    delay_line_unit
+XU12   n12    T12    TB12   VDD    VSS    delay_line_unit
+XU13   n13    T13    TB13   VDD    VSS    delay_line_unit
+XU14   n14    T14    TB14   VDD    VSS    delay_line_unit
+XU15   n15    T15    TB15   VDD    VSS    delay_line_unit
+XU16   n0     T16    TB16   VDD    VSS    delay_line_unit
+XU17   n1     T17    TB17   VDD    VSS    delay_line_unit
+XU18   n2     T18    TB18   VDD    VSS    delay_line_unit
+XU19   n3     T19    TB19   VDD    VSS    delay_line_unit
+XU20   n4     T20    TB20   VDD    VSS    delay_line_unit
+XU21   n5     T21    TB21   VDD    VSS    delay_line_unit
+XU22   n6     T22    TB22   VDD    VSS    delay_line_unit
+XU23   n7     T23    TB23   VDD    VSS    delay_line_unit
+XU24   n8     T24    TB24   VDD    VSS    delay_line_unit
+XU25   n9     T25    TB25   VDD    VSS    delay_line_unit
+XU26   n10    T26    TB26   VDD    VSS    delay_line_unit
+XU27   n11    T27    TB27   VDD    VSS    delay_line_unit
+XU28   n12    T28    TB28   VDD    VSS    delay_line_unit
+XU29   n13    T29    TB29   VDD    VSS    delay_line_unit
+XU30   n14    T30    TB30   VDD    VSS    delay_line_unit
+XU31   n15    T31    TB31   VDD    VSS    delay_line_unit
+XU32   n0     T32    TB32   VDD    VSS    delay_line_unit
+XU33   n1     T33    TB33   VDD    VSS    delay_line_unit
+XU34   n2     T34    TB34   VDD    VSS    delay_line_unit
+XU35   n3     T35    TB35   VDD    VSS    delay_line_unit
+XU36   n4     T36    TB36   VDD    VSS    delay_line_unit
+XU37   n5     T37    TB37   VDD    VSS    delay_line_unit
+XU38   n6     T38    TB38   VDD    VSS    delay_line_unit
+XU39   n7     T39    TB39   VDD    VSS    delay_line_unit
+XU40   n8     T40    TB40   VDD    VSS    delay_line_unit
+XU41   n9     T41    TB41   VDD    VSS    delay_line_unit
+XU42   n10    T42    TB42   VDD    VSS    delay_line_unit
+XU43   n11    T43    TB43   VDD    VSS    delay_line_unit
+XU44   n12    T44    TB44   VDD    VSS    delay_line_unit
+XU45   n13    T45    TB45   VDD    VSS    delay_line_unit
+XU46   n14    T46    TB46   VDD    VSS    delay_line_unit
+XU47   n15    T47    TB47   VDD    VSS    delay_line_unit
+XU48   n0     T48    TB48   VDD    VSS    delay_line_unit
+XU49   n1     T49    TB49   VDD    VSS    delay_line_unit
+XU50   n2     T50    TB50   VDD    VSS    delay_line_unit
+XU51   n3     T51    TB51   VDD    VSS    delay_line_unit
+XU52   n4     T52    TB52   VDD    VSS    delay_line_unit
+XU53   n5     T53    TB53   VDD    VSS    delay_line_unit
+XU54   n6     T54    TB54   VDD    VSS    delay_line_unit
+XU55   n7     T55    TB55   VDD    VSS    delay_line_unit
+XU56   n8     T56    TB56   VDD    VSS    delay_line_unit
+XU57   n9     T57    TB57   VDD    VSS    delay_line_unit
+XU58   n10    T58    TB58   VDD    VSS    delay_line_unit
+XU59   n11    T59    TB59   VDD    VSS    delay_line_unit
+XU60   n12    T60    TB60   VDD    VSS    delay_line_unit
+XU61   n13    T61    TB61   VDD    VSS    delay_line_unit
+XU62   n14    T62    TB62   VDD    VSS    delay_line_unit
 
 * ----------------------------------------------------------------------------
 * Phase splitter
 * ----------------------------------------------------------------------------
 
+* The last loaded edge slows with the code, and the splitter delays a slow
+* falling n15 more than a slow rising one. The skewed buffer cancels that
+* drift of the duty cycle.
+XMPO   nb     n15    VDD    VDD    sg13_lv_pmos w=3.5u l=0.13u        $ skewed, see above
+XMNO   nb     n15    VSS    VSS    sg13_lv_nmos w=0.7u l=0.13u
+
 * The pass gate stands in for one inverter, and the weak cross-coupled pair
 * pulls a1 and b1 into complementary crossings.
-XMPA1  a1    n7    VDD   VDD   sg13_lv_pmos w=1u l=0.13u         $ light load on the last stage
-XMNA1  a1    n7    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u       $ half of XMPA1
-XMPB1  b1    VSS   n7    VDD   sg13_lv_pmos w=1u l=0.13u         $ pass gate, as strong as XMPA1
-XMNB1  b1    VDD   n7    VSS   sg13_lv_nmos w=0.5u l=0.13u       $ pass gate, as strong as XMNA1
-XMPX1  a1    b1    VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u       $ a third of XMPA1
-XMNX1  a1    b1    VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u      $ a third of XMNA1
-XMPX2  b1    a1    VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u       $ a third of XMPA1
-XMNX2  b1    a1    VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u      $ a third of XMNA1
+XMPA1  a1     nb     VDD    VDD    sg13_lv_pmos w=1.6u l=0.13u
+XMNA1  a1     nb     VSS    VSS    sg13_lv_nmos w=0.55u l=0.13u       $ slows OUT rising to match OUTB
+XMPB1  b1     VSS    nb     VDD    sg13_lv_pmos w=1u l=0.13u
+XMNB1  b1     VDD    nb     VSS    sg13_lv_nmos w=0.5u l=0.13u
+XMPX1  a1     b1     VDD    VDD    sg13_lv_pmos w=0.3u l=0.13u
+XMNX1  a1     b1     VSS    VSS    sg13_lv_nmos w=0.15u l=0.13u
+XMPX2  b1     a1     VDD    VDD    sg13_lv_pmos w=0.3u l=0.13u
+XMNX2  b1     a1     VSS    VSS    sg13_lv_nmos w=0.15u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Spine drivers
 * ----------------------------------------------------------------------------
 
-XA2    a1     a2    VDD  VSS  delay_line_buf2
-XA3    a2     a3    VDD  VSS  delay_line_buf3
-XA4    a3     OUT   VDD  VSS  delay_line_buf4
-XB2    b1     b2    VDD  VSS  delay_line_buf2
-XB3    b2     b3    VDD  VSS  delay_line_buf3
-XB4    b3     OUTB  VDD  VSS  delay_line_buf4
+* Only the rising edges clock the slicers, so the OUTB chain is skewed to
+* bring its rising edge level with the one on OUT.
+XA2    a1     a2     VDD    VSS    delay_line_buf2
+XA3    a2     a3     VDD    VSS    delay_line_buf3
+XA4    a3     OUT    VDD    VSS    delay_line_buf4
+
+XMPB2  b2     b1     VDD    VDD    sg13_lv_pmos w=3.35u l=0.13u
+XMNB2  b2     b1     VSS    VSS    sg13_lv_nmos w=0.46u l=0.13u
+XMPB3  b3     b2     VDD    VDD    sg13_lv_pmos w=4.4u l=0.13u ng=4
+XMNB3  b3     b2     VSS    VSS    sg13_lv_nmos w=7.6u l=0.13u ng=4
+XB4    b3     OUTB   VDD    VSS    delay_line_buf4
+
+* spine routes to 16 slicers, 16 deserialisers and div4, estimated from the floorplan
+CSA    OUT    VSS    100f
+CSB    OUTB   VSS    100f
 
 .ends delay_line
 
@@ -129,31 +168,30 @@ XB4    b3     OUTB  VDD  VSS  delay_line_buf4
 * ----------------------------------------------------------------------------
 
 .subckt delay_line_stage A Y VDD VSS
-XMP    Y     A     VDD   VDD   sg13_lv_pmos w=2u l=0.13u         $ twice XMN for equal edges
-XMN    Y     A     VSS   VSS   sg13_lv_nmos w=1u l=0.13u         $ sets the step with the unit cap
+XMP    Y      A      VDD    VDD    sg13_lv_pmos w=2u l=0.13u
+XMN    Y      A      VSS    VSS    sg13_lv_nmos w=1.25u l=0.13u
 .ends delay_line_stage
 
-* The cap is tied low while its unit is off, so that no node floats.
-.subckt delay_line_unit N T VDD VSS
-XMPI   tb    T     VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u       $ static, two gates
-XMNI   tb    T     VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u      $ static, two gates
-XMNS   N     T     c     VSS   sg13_lv_nmos w=0.4u l=0.13u       $ pass gate, full swing on c
-XMPS   N     tb    c     VDD   sg13_lv_pmos w=0.4u l=0.13u       $ pass gate, full swing on c
-XMT    c     tb    VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u      $ holds the idle cap low
-XC     c     VSS   cap_cmim w=2.0u l=2.0u                        $ 6 fF, one 19 ps step with the stage
+* The idle cap is held low, because a cap behind an open pass gate leaves a
+* node with no DC path and the operating point fails.
+.subckt delay_line_unit N T TB VDD VSS
+XMNS   N      T      c      VSS    sg13_lv_nmos w=0.4u l=0.13u
+XMPS   N      TB     c      VDD    sg13_lv_pmos w=0.4u l=0.13u
+XMT    c      TB     VSS    VSS    sg13_lv_nmos w=0.15u l=0.13u
+XC     c      VSS    cap_cmim w=1.55u l=1.55u                          $ 3.6 fF, range 1.24 UI at ff
 .ends delay_line_unit
 
 .subckt delay_line_buf2 A Y VDD VSS
-XMP    Y     A     VDD   VDD   sg13_lv_pmos w=3u l=0.13u ng=2    $ fanout 3
-XMN    Y     A     VSS   VSS   sg13_lv_nmos w=1.5u l=0.13u ng=1  $ half of XMP
+XMP    Y      A      VDD    VDD    sg13_lv_pmos w=2u l=0.13u
+XMN    Y      A      VSS    VSS    sg13_lv_nmos w=1u l=0.13u
 .ends delay_line_buf2
 
 .subckt delay_line_buf3 A Y VDD VSS
-XMP    Y     A     VDD   VDD   sg13_lv_pmos w=8u l=0.13u ng=4    $ fanout 3
-XMN    Y     A     VSS   VSS   sg13_lv_nmos w=4u l=0.13u ng=2    $ half of XMP
+XMP    Y      A      VDD    VDD    sg13_lv_pmos w=8u l=0.13u ng=4
+XMN    Y      A      VSS    VSS    sg13_lv_nmos w=4u l=0.13u ng=2
 .ends delay_line_buf3
 
 .subckt delay_line_buf4 A Y VDD VSS
-XMP    Y     A     VDD   VDD   sg13_lv_pmos w=20u l=0.13u ng=10  $ 205 fF of spine, fanout 3.5
-XMN    Y     A     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5   $ half of XMP
+XMP    Y      A      VDD    VDD    sg13_lv_pmos w=28u l=0.13u ng=14
+XMN    Y      A      VSS    VSS    sg13_lv_nmos w=14u l=0.13u ng=7
 .ends delay_line_buf4

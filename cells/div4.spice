@@ -8,8 +8,11 @@
 * Clock and reset
 * ----------------------------------------------------------------------------
 
-XMPC1  ckb    CLK    VDD    VDD    sg13_lv_pmos w=1u l=0.13u         $ drives eight pass-gate gates
-XMNC1  ckb    CLK    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u       $ half of XMPC1
+* CLK swings only to VREG while div4 runs on VDD, so the first inverter is
+* skewed down to bring its trip point near VREG/2 and to keep the PMOS, which
+* stays slightly on at a high CLK, from lifting ckb.
+XMPC1  ckb    CLK    VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u       $ skewed for a 0 to VREG clock
+XMNC1  ckb    CLK    VSS    VSS    sg13_lv_nmos w=1u l=0.13u         $ skewed for a 0 to VREG clock
 XMPC2  ck     ckb    VDD    VDD    sg13_lv_pmos w=1u l=0.13u         $ drives eight pass-gate gates
 XMNC2  ck     ckb    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u       $ half of XMPC2
 
@@ -33,8 +36,11 @@ XF2    d2     ck     ckb    q2     q2b    VDD  VSS  div4_dff
 
 XMPO1  ob     q2     VDD    VDD    sg13_lv_pmos w=1.2u l=0.13u       $ FO4 into XMPO2 and XMNO2
 XMNO1  ob     q2     VSS    VSS    sg13_lv_nmos w=0.6u l=0.13u       $ half of XMPO1
-XMPO2  CLKDIV ob     VDD    VDD    sg13_lv_pmos w=5u l=0.13u ng=4    $ 180 fF of deserialiser clocks
+XMPO2  CLKDIV ob     VDD    VDD    sg13_lv_pmos w=5u l=0.13u ng=4    $ 100 fF of route and 16 deserialiser pins
 XMNO2  CLKDIV ob     VSS    VSS    sg13_lv_nmos w=2.5u l=0.13u ng=2  $ half of XMPO2
+
+* route to 16 deserialisers, estimated from the floorplan
+CWO    CLKDIV VSS    100f
 
 .ends div4
 

@@ -6,6 +6,7 @@ delay_line testbench
 .param ui     = 781.25p
 .param swing  = 0.7
 .param code   = 0
+.param vreg   = 0.95
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -13,7 +14,10 @@ delay_line testbench
 
 VDDA   vdda   0      {vdd}
 VDDRX  vddrx  0      {vdd}
-VDDDL  vdddl  0      {vdd}
+* VREG stand-in, the regulator's output resistance and decoupling
+VREG   vregs  0      {vreg}
+RREG   vregs  vdddl  2
+CREG   vdddl  0      200p
 VDDDV  vdddv  0      {vdd}
 VEN    en     0      {vdd}
 VRSTB  rstb   0      PWL(0 0 3n 0 3.05n {vdd})
@@ -103,6 +107,70 @@ VT60   t60   0  {code > 60 ? vdd : 0}
 VT61   t61   0  {code > 61 ? vdd : 0}
 VT62   t62   0  {code > 62 ? vdd : 0}
 
+VTB0   tb0    0  {code > 0 ? 0 : vdd}
+VTB1   tb1    0  {code > 1 ? 0 : vdd}
+VTB2   tb2    0  {code > 2 ? 0 : vdd}
+VTB3   tb3    0  {code > 3 ? 0 : vdd}
+VTB4   tb4    0  {code > 4 ? 0 : vdd}
+VTB5   tb5    0  {code > 5 ? 0 : vdd}
+VTB6   tb6    0  {code > 6 ? 0 : vdd}
+VTB7   tb7    0  {code > 7 ? 0 : vdd}
+VTB8   tb8    0  {code > 8 ? 0 : vdd}
+VTB9   tb9    0  {code > 9 ? 0 : vdd}
+VTB10  tb10   0  {code > 10 ? 0 : vdd}
+VTB11  tb11   0  {code > 11 ? 0 : vdd}
+VTB12  tb12   0  {code > 12 ? 0 : vdd}
+VTB13  tb13   0  {code > 13 ? 0 : vdd}
+VTB14  tb14   0  {code > 14 ? 0 : vdd}
+VTB15  tb15   0  {code > 15 ? 0 : vdd}
+VTB16  tb16   0  {code > 16 ? 0 : vdd}
+VTB17  tb17   0  {code > 17 ? 0 : vdd}
+VTB18  tb18   0  {code > 18 ? 0 : vdd}
+VTB19  tb19   0  {code > 19 ? 0 : vdd}
+VTB20  tb20   0  {code > 20 ? 0 : vdd}
+VTB21  tb21   0  {code > 21 ? 0 : vdd}
+VTB22  tb22   0  {code > 22 ? 0 : vdd}
+VTB23  tb23   0  {code > 23 ? 0 : vdd}
+VTB24  tb24   0  {code > 24 ? 0 : vdd}
+VTB25  tb25   0  {code > 25 ? 0 : vdd}
+VTB26  tb26   0  {code > 26 ? 0 : vdd}
+VTB27  tb27   0  {code > 27 ? 0 : vdd}
+VTB28  tb28   0  {code > 28 ? 0 : vdd}
+VTB29  tb29   0  {code > 29 ? 0 : vdd}
+VTB30  tb30   0  {code > 30 ? 0 : vdd}
+VTB31  tb31   0  {code > 31 ? 0 : vdd}
+VTB32  tb32   0  {code > 32 ? 0 : vdd}
+VTB33  tb33   0  {code > 33 ? 0 : vdd}
+VTB34  tb34   0  {code > 34 ? 0 : vdd}
+VTB35  tb35   0  {code > 35 ? 0 : vdd}
+VTB36  tb36   0  {code > 36 ? 0 : vdd}
+VTB37  tb37   0  {code > 37 ? 0 : vdd}
+VTB38  tb38   0  {code > 38 ? 0 : vdd}
+VTB39  tb39   0  {code > 39 ? 0 : vdd}
+VTB40  tb40   0  {code > 40 ? 0 : vdd}
+VTB41  tb41   0  {code > 41 ? 0 : vdd}
+VTB42  tb42   0  {code > 42 ? 0 : vdd}
+VTB43  tb43   0  {code > 43 ? 0 : vdd}
+VTB44  tb44   0  {code > 44 ? 0 : vdd}
+VTB45  tb45   0  {code > 45 ? 0 : vdd}
+VTB46  tb46   0  {code > 46 ? 0 : vdd}
+VTB47  tb47   0  {code > 47 ? 0 : vdd}
+VTB48  tb48   0  {code > 48 ? 0 : vdd}
+VTB49  tb49   0  {code > 49 ? 0 : vdd}
+VTB50  tb50   0  {code > 50 ? 0 : vdd}
+VTB51  tb51   0  {code > 51 ? 0 : vdd}
+VTB52  tb52   0  {code > 52 ? 0 : vdd}
+VTB53  tb53   0  {code > 53 ? 0 : vdd}
+VTB54  tb54   0  {code > 54 ? 0 : vdd}
+VTB55  tb55   0  {code > 55 ? 0 : vdd}
+VTB56  tb56   0  {code > 56 ? 0 : vdd}
+VTB57  tb57   0  {code > 57 ? 0 : vdd}
+VTB58  tb58   0  {code > 58 ? 0 : vdd}
+VTB59  tb59   0  {code > 59 ? 0 : vdd}
+VTB60  tb60   0  {code > 60 ? 0 : vdd}
+VTB61  tb61   0  {code > 61 ? 0 : vdd}
+VTB62  tb62   0  {code > 62 ? 0 : vdd}
+
 * ----------------------------------------------------------------------------
 * Delay line and its loads
 * ----------------------------------------------------------------------------
@@ -112,15 +180,18 @@ XDL    dlin
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39
 + t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
 + t59 t60 t61 t62
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17
++ tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 tb32 tb33
++ tb34 tb35 tb36 tb37 tb38 tb39 tb40 tb41 tb42 tb43 tb44 tb45 tb46 tb47 tb48 tb49
++ tb50 tb51 tb52 tb53 tb54 tb55 tb56 tb57 tb58 tb59 tb60 tb61 tb62
 + out outb vdddl 0 delay_line
 
-* Spine stand-ins of 200 fF on each phase: 8 slicer clocks at 7.5 fF,
-* 8 deserialiser clocks at 5 fF and 100 fF of wire. OUT also drives div4,
-* whose output carries 16 deserialiser clocks and 100 fF of wire.
-CSPA   out    0      200f
-CSPB   outb   0      200f
+* Clock pins on each phase: 8 slicers at 10 fF and 8 deserialisers at 5 fF.
+* OUT also drives div4, whose output carries 16 deserialiser pins.
+CSPA   out    0      120f
+CSPB   outb   0      120f
 XDIV   out rstb clkdiv vdddv 0 div4
-CDIV   clkdiv 0      180f
+CDIV   clkdiv 0      80f
 
 * ----------------------------------------------------------------------------
 * Code sweep
@@ -134,8 +205,10 @@ set noaskquit
 op
 let vh = v(vdda)/2
 set vhalf = "$&vh"
-let vs = v(vdda)
+let vs = v(vdddl)
 set vsup = "$&vs"
+let vq = v(vdddl)/2
+set qhalf = "$&vq"
 setplot new
 set home = $curplot
 let per = 2*781.25e-12
@@ -147,14 +220,14 @@ let code = 0
 while code < 64
   alterparam code = $&code
   reset
-  tran 5p 5.6n
+  tran 5p 7.2n
   meas tran tin   WHEN v(dlin)=$vhalf RISE=2
   meas tran tinf  WHEN v(dlin)=$vhalf FALL=2
   meas tran tpad  WHEN v(pad)=$vhalf RISE=2
-  meas tran tout  WHEN v(out)=$vhalf RISE=2
-  meas tran toutf WHEN v(out)=$vhalf FALL=2
-  meas tran tbr   WHEN v(outb)=$vhalf RISE=1 FROM=$&tout
-  meas tran qdl   INTEG i(VDDDL) FROM=2n TO=5.125n
+  meas tran tout  WHEN v(out)=$qhalf RISE=2
+  meas tran toutf WHEN v(out)=$qhalf FALL=2
+  meas tran tbr   WHEN v(outb)=$qhalf RISE=1 FROM=$&tout
+  meas tran qdl   INTEG i(VREG) FROM=2n TO=5.125n
   set run = $curplot
   setplot $home
   let r = {$run}.tout - {$run}.tin

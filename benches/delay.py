@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+# ============================================================================
+# delay.py                 Strobe delay per code, steps and supply steps
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from isocharge import delay, spice                                # noqa: E402
+from isocharge.delay import DelayError                            # noqa: E402
+from isocharge.stimulus import EDGE, SOURCE_OHMS, UI              # noqa: E402
+
+CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+
+PERIOD = 2 * UI
+START = 0.5e-9                    # first rising edge of the strobe source
+SETTLE = 40e-9                    # VREG takes the line's load this long after START
+SPACING = 2.125 * PERIOD          # each switch lands 1/8 period later in the strobe phase
+CODES = 64
+STAGES = 16
+GUARD = 250e-12                   # an edge this close before a switch at its stage is mixed
+SETTLE_UNIT = 0.6 * PERIOD        # and one this close after it
+SPREAD = 6e-12                    # edges that saw one code must agree this well
+CLEAR = 7e-9                      # after a switch, for clean edges of the new code
+TIME_STEP = 10e-12
+RESET_RELEASE = START + 2.25 * PERIOD
+
+SUPPLY_STEP = 0.05
+SUPPLY_CODES = (0, 32, 63)
+RAMP = 10e-9
+HOLD = 30e-9
+
+RING_EN = 1e-9
+RING_STOP = 120e-9
+RING_SETTLED = 50e-9              # VREG has taken the ring's load by then
+RING_STAGES = 5
+
+PAD_BAND = 0.08                   # far-pad edge thresholds about VMID, volts
+SLICERS_PER_PHASE = 8
+DESERIALISERS_PER_PHASE = 8
+DESERIALISERS = 16
+
+
+def plan():
+    """Switch times, the supply step at code 63 and the end of the sweep run.
+
+    Code 0 settles first, then one line switches every SPACING. Once code
+    63 has given clean edges, VDD steps down by 5% over RAMP and holds.
+    """
+    switches = START + SETTLE + SPACING * np.arange(CODES - 1)
+    down = switches[-1] + CLEAR
+    return switches, down, down + RAMP + HOLD
+
+
+def supply_wave(vdd, down):
+    low = vdd * (1 - SUPPLY_STEP)
+    return f"pwl(0 {vdd:.5g} {down:.6e} {vdd:.5g} {down + RAMP:.6e} {low:.5g})"
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def levels():
+    """The low level of the strobe_rx trim bits, through the source resistance."""
+    return ["vlo lo_src 0 0", f"rlo lo_src lo {SOURCE_OHMS}"]
+
+
+def receiver(vdd_wave, vdd):
+    """Receiving die's supply, regulator, strobe channel and strobe_rx.
+
+    The far die's driver is a source with real edges through its own
+    resistance. VMID stands in for the ladder's mid tap and follows the
+    receiving die's supply.
+    """
+    high = UI - EDGE
+    return [
+        f"vsup sup 0 {vdd_wave}",
+        f"vtx sup_tx 0 {vdd:.4g}",
+        f"vstrobe strobe_src 0 pulse(0 {vdd:.4g} {START - EDGE / 2:.4e} {EDGE:.3e} "
+        f"{EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        f"rstrobe strobe_src sn {SOURCE_OHMS}",
+        "xesd_near sn sup_tx 0 pad_esd",
+        "xchs sn sf interposer_strobe",
+        "xesd_far sf sup 0 pad_esd",
+        "rmid_top sup vmid 6k",
+        "rmid_bot vmid 0 6k",
+        "cmid vmid 0 2p",
+        "xreg sup vreg_reg sup 0 strobe_reg",
+        "vload vreg_reg vreg 0",
+        "xsrx sf vmid sup lo lo lo lo lo dlin sup 0 strobe_rx",
+    ]
+
+
+def thermometer(switch_times, vdd, code=None):
+    """Lines T0..T62 and their complements from the logic, at VDD levels."""
+    lines = []
+    for j in range(CODES - 1):
+        if code is not None:
+            on = j < code
+            lines += [f"vt{j} t{j}_src 0 {vdd * on:.4g}",
+                      f"vtb{j} tb{j}_src 0 {vdd * (not on):.4g}"]
+        else:
+            at = switch_times[j]
+            lines += [f"vt{j} t{j}_src 0 pwl(0 0 {at - EDGE / 2:.6e} 0 {at + EDGE / 2:.6e} {vdd:.4g})",
+                      f"vtb{j} tb{j}_src 0 pwl(0 {vdd:.4g} {at - EDGE / 2:.6e} {vdd:.4g} "
+                      f"{at + EDGE / 2:.6e} 0)"]
+        lines += [f"rt{j} t{j}_src t{j} {SOURCE_OHMS}", f"rtb{j} tb{j}_src tb{j} {SOURCE_OHMS}"]
+    nets = " ".join(f"t{j}" for j in range(CODES - 1)) + " " + " ".join(f"tb{j}" for j in range(CODES - 1))
+    lines.append(f"xdl dlin {nets} out outb vreg 0 delay_line")
+    return lines
+
+
+def spine_loads(pins):
+    """Slicer and deserialiser clock pins as their measured capacitance, div4 as itself."""
+    per_phase = SLICERS_PER_PHASE * pins["slicer_clk"] + DESERIALISERS_PER_PHASE * pins["deser_clk"]
+    return [
+        f"cpins_out out 0 {per_phase:.4g}",
+        f"cpins_outb outb 0 {per_phase:.4g}",
+        f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + EDGE:.6e} {{vdd}})",
+        f"rrstb rstb_src rstb {SOURCE_OHMS}",
+        "xdiv out rstb clkdiv sup 0 div4",
+        f"cpins_div clkdiv 0 {DESERIALISERS * pins['deser_clkdiv']:.4g}",
+    ]
+
+
+PROBES = (["v(sf)", "v(vmid)", "v(dlin)", "v(xdl.n_in)"]
+          + [f"v(xdl.n{k})" for k in range(STAGES)]
+          + ["v(xdl.nb)", "v(out)", "v(outb)", "v(clkdiv)", "v(vreg)", "v(sup)", "i(vload)"])
+
+
+def analysis(stop, wave):
+    return [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=8",
+            f"tran {TIME_STEP:.3e} {stop:.6e}", f"wrdata {wave} " + " ".join(PROBES), ".endc"]
+
+
+def simulate(corner, name, title, body, stop):
+    wave = f"{name}.txt"
+    text = spice.deck(corner, title, "\n".join(body + analysis(stop, wave)), includes=[CHANNEL])
+    spice.run(corner, name, text, outputs=[wave])
+    return spice.read_wrdata(corner.workdir / wave)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def measure_pins(corner):
+    """Clock-pin capacitance of a slicer and a deserialiser, charge over swing."""
+    vdd = corner.vdd
+    swing = 0.95
+    rise = 1e-9
+    fall = 3e-9
+    body = levels() + [
+        f"vsup sup 0 {vdd:.4g}",
+        "vmid mid 0 {vdd/2}",
+    ]
+    pins = {"slicer_clk": "xsa", "deser_clk": "xdes", "deser_clkdiv": "xdes2"}
+    for name in pins:
+        body += [f"v{name} {name}_src 0 pwl(0 0 {rise:.3e} 0 {rise + EDGE:.3e} {swing} "
+                 f"{fall:.3e} {swing} {fall + EDGE:.3e} 0)",
+                 f"r{name} {name}_src {name} {SOURCE_OHMS}"]
+    trims = " ".join(["lo"] * 6)
+    body += [f"xsa mid mid slicer_clk lo {trims} q qb sup 0 strongarm",
+             "xdes lo deser_clk lo d0 d1 d2 d3 sup 0 deser4",
+             "xdes2 lo lo deser_clkdiv e0 e1 e2 e3 sup 0 deser4",
+             ".control", "tran 5p 5n"]
+    for name in pins:
+        body += [f"meas tran q_{name}_r integ i(v{name}) from={rise - EDGE:.3e} to={fall - EDGE:.3e}",
+                 f"meas tran q_{name}_f integ i(v{name}) from={fall - EDGE:.3e} to=5n",
+                 f"let c_{name} = (q_{name}_f - q_{name}_r)/2/{swing}",
+                 f'echo "pin_{name} = $&c_{name}"']
+    body.append(".endc")
+    report = spice.run(corner, "delay_pins", spice.deck(corner, "delay clock pins", "\n".join(body)))
+    figures = spice.read_figures(report, [f"pin_{name}" for name in pins])
+    values = {name: figures[f"pin_{name}"] for name in pins}
+    for name, value in values.items():
+        if not 0.2e-15 < value < 100e-15:
+            raise spice.SimulationError(f"{name} pin measured {value:.3e} F")
+    return values
+
+
+def chains(data, vdd):
+    """Pad, strobe_rx, every stage and the clock outputs as edge lists."""
+    t = data["time"]
+    vreg = float(np.median(data["v(vreg)"]))
+    pad = delay.edges(t, data["v(sf)"] - data["v(vmid)"], -PAD_BAND, PAD_BAND)
+    receiver_out = delay.edges(t, data["v(dlin)"], 0.2 * vdd, 0.8 * vdd)
+    nodes = ["v(xdl.n_in)"] + [f"v(xdl.n{k})" for k in range(STAGES)] + ["v(xdl.nb)"]
+    inner = [delay.edges(t, data[node], 0.2 * vreg, 0.8 * vreg) for node in nodes]
+    out = delay.edges(t, data["v(out)"], 0.2 * vreg, 0.8 * vreg)
+    outb = delay.edges(t, data["v(outb)"], 0.2 * vreg, 0.8 * vreg)
+
+    # n_in inverts the strobe, and the stages alternate from there
+    rising = [receiver_out.rise] + [edge.fall if k % 2 == 0 else edge.rise
+                                    for k, edge in enumerate(inner)] + [out.rise]
+    falling = [receiver_out.fall] + [edge.rise if k % 2 == 0 else edge.fall
+                                     for k, edge in enumerate(inner)] + [outb.rise]
+    runts = pad.runts + receiver_out.runts + out.runts + outb.runts + sum(e.runts for e in inner)
+    return {"rise": (pad.rise, rising), "fall": (pad.fall, falling), "runts": runts, "vreg": vreg}
+
+
+def paths(data, vdd, settled):
+    """Crossings of every edge through the path, per polarity, from the settled part."""
+    edge_lists = chains(data, vdd)
+    result = {"runts": edge_lists["runts"], "vreg": edge_lists["vreg"]}
+    for polarity in ("rise", "fall"):
+        start, stages = edge_lists[polarity]
+        crossings = delay.follow(start, stages, PERIOD / 2)
+        launch = start[:crossings.shape[0]]
+        keep = launch >= settled
+        if np.count_nonzero(keep) < 2:
+            raise DelayError(f"fewer than two settled {polarity} edges came through")
+        result[polarity] = (launch[keep], crossings[keep])
+    return result
+
+
+def supply_change(launch, exits, delays, down):
+    """Delay change through a supply step that starts at down.
+
+    The reference is the mean of the last two edges out before the step, the
+    transient figure the worst change of any edge out during the ramp and
+    the hold, and the static one the mean of the last two edges.
+    """
+    before = exits < down
+    during = exits >= down
+    tail = during & (exits > down + RAMP + HOLD - 10e-9)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(tail) < 4:
+        raise DelayError("too few edges either side of the supply step")
+    nominal = float(np.mean(delays[before][-2:]))
+    return {
+        "transient": delay.worst(delays[during] - nominal),
+        "static": float(np.mean(delays[tail][-2:]) - nominal),
+        "drift": float(np.ptp(delays[tail])),
+    }
+
+
+def stepped_run(corner, pins):
+    vdd = corner.vdd
+    switch_times, down, stop = plan()
+    body = (levels() + receiver(supply_wave(vdd, down), vdd)
+            + thermometer(switch_times, vdd) + spine_loads(pins))
+    data = simulate(corner, "delay_steps", "delay per code, one line switched at a time", body, stop)
+    # VREG is still settling slowly, so code 0 takes only its last edges
+    result = paths(data, vdd, START + SETTLE - 1.5 * PERIOD)
+    stage_of_line = np.arange(CODES - 1) % STAGES
+
+    tables, jumps, mixed, runs = {}, [], 0, {}
+    for polarity in ("rise", "fall"):
+        launch, crossings = result[polarity]
+        delays = crossings[:, -1] - launch
+        exits = crossings[:, -1]
+        codes = delay.seen_codes(crossings[:, 2:2 + STAGES], switch_times, stage_of_line, GUARD,
+                                 SETTLE_UNIT)
+        nominal = exits < down
+        tables[polarity] = delay.code_table(codes[nominal], delays[nominal], CODES, SPREAD)
+        jumps.append(delay.largest_jump(delays[nominal]))
+        mixed += int(np.count_nonzero(codes[nominal] < 0))
+        runs[polarity] = (launch, crossings, exits, delays, codes)
+
+    launch, crossings, exits, delays, codes = runs["rise"]
+    supply = supply_change(launch, exits, delays, down)
+
+    # transitions of the loaded stages on the last clean edge at code 63
+    t = data["time"]
+    last = np.nonzero((codes == CODES - 1) & (exits < down))[0]
+    if last.size == 0:
+        raise DelayError("no clean edge at code 63 before the supply step")
+    worst_transition = 0.0
+    for k in range(STAGES):
+        level = result["vreg"]
+        worst_transition = max(worst_transition, delay.transition_time(
+            t, data[f"v(xdl.n{k})"], crossings[last[-1], 2 + k], 0.1 * level, 0.9 * level))
+
+    # divider on the delayed strobe, from its release
+    divided = delay.edges(t, data["v(clkdiv)"], 0.2 * vdd, 0.8 * vdd)
+    ratios = np.diff(divided.rise[divided.rise > RESET_RELEASE + 2 * PERIOD]) / PERIOD
+    if ratios.size < 10:
+        raise DelayError(f"div4 gave only {ratios.size + 1} rising edges after its release")
+    if divided.runts or np.any(np.abs(ratios - 4) > 0.25):
+        raise DelayError(f"div4 did not divide by 4 (ratios {ratios.min():.3f} to {ratios.max():.3f}, "
+                         f"{divided.runts} runts)")
+
+    return {
+        "tables": tables,
+        "supply": supply,
+        "jump": max(jumps),
+        "mixed": mixed,
+        "runts": result["runts"],
+        "phases": delay.phases_covered(switch_times, START, PERIOD),
+        "transition": worst_transition,
+        "vreg": result["vreg"],
+        "div_min": float(ratios.min()),
+        "div_max": float(ratios.max()),
+        "edges": sum(result[p][0].size for p in ("rise", "fall")),
+    }
+
+
+def supply_run(corner, pins, code):
+    """A static code through the same supply step as at code 63."""
+    vdd = corner.vdd
+    down = START + SETTLE
+    body = (levels() + receiver(supply_wave(vdd, down), vdd)
+            + thermometer(None, vdd, code) + spine_loads(pins))
+    data = simulate(corner, f"delay_supply_c{code}", f"delay at code {code} through a supply step",
+                    body, down + RAMP + HOLD)
+    result = paths(data, vdd, START + SETTLE - 4 * PERIOD)
+    launch, crossings = result["rise"]
+    return supply_change(launch, crossings[:, -1], crossings[:, -1] - launch, down)
+
+
+def ring(corner):
+    vdd = corner.vdd
+    body = [f"vsup sup 0 {vdd:.4g}",
+            f"ven en_src 0 pwl(0 0 {RING_EN:.3e} 0 {RING_EN + EDGE:.3e} {vdd:.4g})",
+            f"ren en_src en {SOURCE_OHMS}",
+            "xreg sup vreg sup 0 strobe_reg",
+            "xring en ring_out vreg sup 0 delay_ring",
+            ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=8",
+            f"tran {TIME_STEP:.3e} {RING_STOP:.6e}",
+            "wrdata delay_ring.txt v(xring.r4) v(ring_out) v(vreg)", ".endc"]
+    text = spice.deck(corner, "delay_line stage ring", "\n".join(body))
+    spice.run(corner, "delay_ring", text, outputs=["delay_ring.txt"])
+    data = spice.read_wrdata(corner.workdir / "delay_ring.txt")
+    t = data["time"]
+    vreg = float(np.median(data["v(vreg)"]))
+    inner = delay.edges(t, data["v(xring.r4)"], 0.2 * vreg, 0.8 * vreg).rise
+    outer = delay.edges(t, data["v(ring_out)"], 0.2 * vdd, 0.8 * vdd)
+    inner = inner[inner > RING_SETTLED]
+    if inner.size < 8 or outer.rise.size < 3 or outer.runts:
+        raise DelayError("the ring or its divider did not run")
+    ring_period = float(np.mean(np.diff(inner)))
+    out_period = float(outer.rise[-1] - outer.rise[-2])
+    return ring_period, out_period
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = spice.Corner.from_env()
+    pins = measure_pins(corner)
+    stepped = stepped_run(corner, pins)
+    rise, fall = stepped["tables"]["rise"], stepped["tables"]["fall"]
+    both = delay.both_edges(rise, fall)
+    duty = fall - rise
+
+    figures = {
+        "step_max_ps": both.step_max * 1e12,
+        "step_min_ps": both.step_min * 1e12,
+        "range_ui": both.range / UI,
+        "unit_ps": both.unit * 1e12,
+        "codes_per_ui": UI / both.unit,
+        "intrinsic_ps": rise[0] * 1e12,
+        "delay_c63_ps": rise[-1] * 1e12,
+        "dcd_ps": delay.worst(duty) * 1e12,
+        "dcd_c0_ps": duty[0] * 1e12,
+        "dcd_c63_ps": duty[-1] * 1e12,
+        "transition_max_ps": stepped["transition"] * 1e12,
+        "transition_pct_half": stepped["transition"] / UI * 100,
+        "switch_phases": stepped["phases"],
+        "switch_edges": stepped["mixed"],
+        "switch_jump_ps": stepped["jump"] * 1e12,
+        "runts": stepped["runts"],
+        "edges_paired": stepped["edges"],
+        "div_ratio_min": stepped["div_min"],
+        "div_ratio_max": stepped["div_max"],
+        "vreg_v": stepped["vreg"],
+    }
+    for name, value in pins.items():
+        figures[f"pin_{name}_ff"] = value * 1e15
+
+    changes = {code: supply_run(corner, pins, code) for code in SUPPLY_CODES[:-1]}
+    changes[SUPPLY_CODES[-1]] = stepped["supply"]
+    for code, change in changes.items():
+        figures[f"supply_step_ui_c{code}"] = change["static"] / UI
+        figures[f"supply_step_transient_ui_c{code}"] = change["transient"] / UI
+    figures["supply_hold_drift_ps"] = max(change["drift"] for change in changes.values()) * 1e12
+
+    ring_period, out_period = ring(corner)
+    figures["ring_mhz"] = 1e-6 / out_period
+    figures["ring_divide"] = out_period / ring_period
+    figures["ring_stage_ps"] = ring_period / (2 * RING_STAGES) * 1e12
+    figures["ring_unit_ratio"] = both.unit / (ring_period / (2 * RING_STAGES))
+
+    if stepped["runts"]:
+        raise DelayError(f"{stepped['runts']} runts on the strobe path")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise DelayError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, DelayError) as fault:
+        print(f"delay bench failed: {fault}", file=sys.stderr)
+        sys.exit(1)

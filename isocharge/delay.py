@@ -1,0 +1,266 @@
+# ============================================================================
+# delay.py                 Strobe delay per code from paired edges
+# ============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class DelayError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Edges:
+    rise: np.ndarray
+    fall: np.ndarray
+    runts: int
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise DelayError("waveform needs equal 1-D time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise DelayError("waveform holds non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise DelayError("time runs backwards")
+    return t, v
+
+
+def edges(t, v, low, high):
+    """Full-swing edges, timed where they cross the middle of low and high.
+
+    An edge counts only once the waveform has gone from beyond one threshold
+    to beyond the other. A swing that crosses the middle and turns back is a
+    runt.
+    """
+    if not low < high:
+        raise DelayError("the low threshold must lie below the high one")
+    t, v = _waveform(t, v)
+    middle = 0.5 * (low + high)
+    rise, fall = [], []
+    runts = 0
+    state = 0 if v[0] < low else 1 if v[0] > high else None
+    crossing = None
+    for k in range(1, v.size):
+        v0, v1 = v[k - 1], v[k]
+        if (v0 - middle) * (v1 - middle) < 0 or (v1 == middle and v0 != middle):
+            at = t[k - 1] + (middle - v0) / (v1 - v0) * (t[k] - t[k - 1])
+            if crossing is not None and crossing[1] != (v1 > v0):
+                runts += 1
+            crossing = (at, v1 > v0)
+        if v1 > high and state != 1:
+            if state == 0:
+                rise.append(crossing[0])
+            state, crossing = 1, None
+        elif v1 < low and state != 0:
+            if state == 1:
+                fall.append(crossing[0])
+            state, crossing = 0, None
+    return Edges(np.array(rise), np.array(fall), runts)
+
+
+# ----------------------------------------------------------------------------
+# Pairing
+# ----------------------------------------------------------------------------
+
+def follow(start, stages, max_hop):
+    """Carry each start edge through a chain of stages, pairing by time.
+
+    stages[k] holds the edge times of stage k, in the polarity that the
+    start edges cause there. Each edge is taken as the first one of stage k
+    after its crossing at stage k - 1 and must come within max_hop of it, so
+    a lost edge shows as a hop of a period. Every edge of every stage must
+    be explained by exactly one edge before it, so a double edge shows too.
+    Start edges that have not reached the last stage by the end of the
+    record are dropped.
+
+    Returns the crossing times, one row per start edge kept and one column
+    per stage.
+    """
+    start = np.asarray(start, dtype=float)
+    if start.ndim != 1 or start.size == 0:
+        raise DelayError("no start edges")
+    if max_hop <= 0:
+        raise DelayError("max_hop must be positive")
+    columns = []
+    previous = start
+    for index, times in enumerate(stages):
+        times = np.asarray(times, dtype=float)
+        if times.ndim != 1:
+            raise DelayError(f"stage {index} edges are not a list of times")
+        if np.any(np.diff(times) <= 0):
+            raise DelayError(f"stage {index} edges are not in order")
+        position = np.searchsorted(times, previous, side="right")
+        kept = position < times.size
+        position = position[kept]
+        if position.size == 0:
+            raise DelayError(f"no edge reached stage {index}")
+        if np.any(np.diff(position) != 1):
+            raise DelayError(f"stage {index} lost an edge, or two edges merged")
+        if position[0] != 0 or position[-1] != times.size - 1:
+            raise DelayError(f"stage {index} has an edge that nothing before it explains")
+        hop = times[position] - previous[kept]
+        if np.any(hop > max_hop):
+            worst = int(np.argmax(hop))
+            raise DelayError(f"stage {index}: edge {worst} took {hop[worst]:.3e} s, "
+                             f"beyond {max_hop:.3e} s")
+        columns = [column[kept] for column in columns]
+        columns.append(times[position])
+        previous = times[position]
+    return np.column_stack(columns)
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+
+def seen_codes(crossings, switch_times, switch_stage, guard, settle=None):
+    """The thermometer code that each edge saw on its way through the line.
+
+    crossings[e, k] is edge e's crossing at stage k; line j switched on at
+    switch_times[j] and loads stage switch_stage[j]. An edge sees line j
+    when it crosses that stage more than settle (guard if not given) after
+    the switch, and misses it when it crosses more than guard before. An
+    edge in between for any line, or whose lines seen are not 0..c-1, gets
+    -1.
+    """
+    crossings = np.atleast_2d(np.asarray(crossings, dtype=float))
+    switch_times = np.asarray(switch_times, dtype=float)
+    switch_stage = np.asarray(switch_stage, dtype=int)
+    if switch_times.shape != switch_stage.shape or switch_times.ndim != 1:
+        raise DelayError("switch times and stages must be equal 1-D arrays")
+    if np.any(np.diff(switch_times) <= 0):
+        raise DelayError("switch times must rise with the line number")
+    if np.any(switch_stage < 0) or np.any(switch_stage >= crossings.shape[1]):
+        raise DelayError("a line loads a stage outside the chain")
+    settle = guard if settle is None else settle
+    if guard < 0 or settle < 0:
+        raise DelayError("guard and settle must not be negative")
+    margin = crossings[:, switch_stage] - switch_times[None, :]
+    seen = margin > settle
+    missed = margin < -guard
+    clear = np.all(seen | missed, axis=1)
+    count = seen.sum(axis=1)
+    prefix = np.arange(switch_times.size)[None, :] < count[:, None]
+    valid = clear & np.all(seen == prefix, axis=1)
+    return np.where(valid, count, -1)
+
+
+def code_table(codes, delays, code_count, spread):
+    """Mean delay of each code 0..code_count-1 from the edges that saw it.
+
+    Every code must have an edge, and the edges of one code must agree
+    within spread.
+    """
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.ndim != 1:
+        raise DelayError("codes and delays must be equal 1-D arrays")
+    table = np.empty(code_count)
+    for code in range(code_count):
+        samples = delays[codes == code]
+        if samples.size == 0:
+            raise DelayError(f"no clean edge saw code {code}")
+        if samples.max() - samples.min() > spread:
+            raise DelayError(f"edges of code {code} differ by "
+                             f"{samples.max() - samples.min():.3e} s")
+        table[code] = samples.mean()
+    return table
+
+
+@dataclass
+class Steps:
+    step_max: float
+    step_min: float
+    range: float
+    unit: float
+
+
+def steps(table):
+    """Largest and smallest step, range and mean unit of a delay table."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size < 2:
+        raise DelayError("a delay table needs two codes or more")
+    if not np.all(np.isfinite(table)):
+        raise DelayError("the delay table holds non-finite values")
+    difference = np.diff(table)
+    span = table[-1] - table[0]
+    return Steps(float(difference.max()), float(difference.min()), float(span),
+                 float(span / (table.size - 1)))
+
+
+def largest_jump(delays):
+    """Largest change of delay between consecutive edges."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2:
+        raise DelayError("a jump needs two edges or more")
+    return float(np.max(np.abs(np.diff(delays))))
+
+
+def transition_time(t, v, crossing, low, high):
+    """Transition time of the edge through one mid crossing, low to high.
+
+    The edge starts at the last crossing of its starting level before the
+    mid crossing and ends at the first crossing of its final level after it.
+    """
+    t, v = _waveform(t, v)
+    if not low < high:
+        raise DelayError("the low threshold must lie below the high one")
+    if not t[0] < crossing < t[-1]:
+        raise DelayError("the crossing lies outside the waveform")
+    rising = np.interp(crossing + 1e-15, t, v) > np.interp(crossing - 1e-15, t, v)
+    start_level, end_level = (low, high) if rising else (high, low)
+    starts = _crossing_times(t, v, start_level)
+    ends = _crossing_times(t, v, end_level)
+    starts, ends = starts[starts <= crossing], ends[ends >= crossing]
+    if starts.size == 0 or ends.size == 0:
+        raise DelayError(f"the edge at {crossing:.4e} s is not a full swing")
+    return float(ends[0] - starts[-1])
+
+
+def _crossing_times(t, v, level):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def phases_covered(switch_times, first_edge, period, count=8):
+    """How many of count equal phases of the strobe the switch times fall in."""
+    switch_times = np.asarray(switch_times, dtype=float)
+    if period <= 0 or count < 1:
+        raise DelayError("period and count must be positive")
+    phase = np.mod(switch_times - first_edge, period) / period
+    return int(np.unique(np.floor(phase * count).astype(int) % count).size)
+
+
+def both_edges(rise_table, fall_table):
+    """Steps over the rising and the falling strobe together.
+
+    The largest step and smallest step are the worse of the two tables, and
+    the range and mean unit are the smaller.
+    """
+    rise, fall = steps(rise_table), steps(fall_table)
+    if len(rise_table) != len(fall_table):
+        raise DelayError("the rising and falling tables differ in length")
+    narrow = rise if rise.range <= fall.range else fall
+    return Steps(max(rise.step_max, fall.step_max), min(rise.step_min, fall.step_min),
+                 narrow.range, narrow.unit)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise DelayError("no values to pick from")
+    if not np.all(np.isfinite(values)):
+        raise DelayError("values are not finite")
+    return float(values[np.argmax(np.abs(values))])
