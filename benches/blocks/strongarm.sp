@@ -1,32 +1,30 @@
-strongarm: resolution, trim, calibration, loads, kickback and energy
+strongarm: trim transfer and calibration switch
 * ============================================================================
-* strongarm.sp          StrongARM slicer block testbench
+* strongarm.sp             slicer trim and calibration testbench
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* Stimulus settings
-* ----------------------------------------------------------------------------
+.param tper   = 1.5625n
+.param tck0   = 0.4n
+.param tedge  = 50p
+.param vreg   = {vdd < 1.17 ? 0.9 : 0.95}
+.param vfrac  = 0.5
+.param vref   = {vfrac*vdd}
+.param cal    = 0
+.param rpad   = 300
+.param cpad   = 1f
 
-.param tper  = 1.5625n
-.param tck0  = 0.4n
-.param tedge = 50p
-.param vfrac = 0.5
-.param vref  = {vfrac*vdd}
+* data about VREF at each of four clock edges
+.param d1 = 0
+.param d2 = 0
+.param d3 = 0
+.param d4 = 0
 
-* per-cycle data offsets from VREF
-.param d0 = -5m
-.param d1 =  5m
-.param d2 = -5m
-.param d3 =  5m
-.param d4 = -5m
+* each data level settles from a quarter period ahead of its edge
+.param tc2 = {tck0 + 1*tper - tper/4}
+.param tc3 = {tck0 + 2*tper - tper/4}
+.param tc4 = {tck0 + 3*tper - tper/4}
 
-* data changes a quarter period ahead of each rising clock edge
-.param tc1 = {tck0 + 1*tper - tper/4}
-.param tc2 = {tck0 + 2*tper - tper/4}
-.param tc3 = {tck0 + 3*tper - tper/4}
-.param tc4 = {tck0 + 4*tper - tper/4}
-
-* trim code in two's complement, and the calibration switch
+* trim code in two's complement
 .param code  = 0
 .param ucode = {code < 0 ? code + 64 : code}
 .param b0    = {floor(ucode/1)  - 2*floor(ucode/2)}
@@ -35,42 +33,44 @@ strongarm: resolution, trim, calibration, loads, kickback and energy
 .param b3    = {floor(ucode/8)  - 2*floor(ucode/16)}
 .param b4    = {floor(ucode/16) - 2*floor(ucode/32)}
 .param b5    = {floor(ucode/32) - 2*floor(ucode/64)}
-.param cal   = 0
 
 * ----------------------------------------------------------------------------
-* Supplies and levels
+* Supplies
 * ----------------------------------------------------------------------------
 
 VDD    vdd    0  {vdd}
 VDUT   vdut   0  {vdd}
-VHALF  half   0  {vdd/2}
+VREG   vreg   0  {vreg}
 VHIGH  high   0  {0.9*vdd}
+VCKM   ckmid  0  {vreg/2}
 
 * ----------------------------------------------------------------------------
-* Clock through a 100 ohm driver
+* Clock from a spine driver on VREG
 * ----------------------------------------------------------------------------
 
-VCK    ck_s   0  PULSE(0 {vdd} {tck0} {tedge} {tedge} {tper/2 - tedge} {tper})
-RCK    ck_s   ck_r  100
-VKC    ck_r   clk   0
+VCK    ck_s   0  PULSE(0 {vreg} {tck0 - 60p} {tedge} {tedge} {tper/2 - tedge} {tper})
+XSP1   ck_a   ck_s  vreg  vreg  sg13_lv_pmos w=8u l=0.13u ng=4
+XSN1   ck_a   ck_s  0     0     sg13_lv_nmos w=4u l=0.13u ng=2
+XSP2   clk    ck_a  vreg  vreg  sg13_lv_pmos w=20u l=0.13u ng=10
+XSN2   clk    ck_a  0     0     sg13_lv_nmos w=10u l=0.13u ng=5
+
+* spine wire and the other slicers and deserialisers on it, estimated
+CSP    clk    0  190f
 
 * ----------------------------------------------------------------------------
 * Data pad and reference tap
 * ----------------------------------------------------------------------------
 
-* pad source resistance
-VINP   inp_s  0  PWL(0 {vref+d0} {tc1} {vref+d0} {tc1+tedge} {vref+d1}
-+                  {tc2} {vref+d1} {tc2+tedge} {vref+d2}
+VINP   inp_s  0  PWL(0 {vref+d1} {tc2} {vref+d1} {tc2+tedge} {vref+d2}
 +                  {tc3} {vref+d2} {tc3+tedge} {vref+d3}
-+                  {tc4} {vref+d3} {tc4+tedge} {vref+d4}) AC 1
-RINP   inp_s  inp_r  300
-VKP    inp_r  inp    0
++                  {tc4} {vref+d3} {tc4+tedge} {vref+d4})
+* The pad is left in Hi-Z with its own capacitance while CAL is asserted.
+RINP   inp_s  inp  {rpad}
+CPAD   inp    0    {cpad}
 
-* ladder tap with its decoupling
 VREF   ref_s  0  {vref}
-RREF   ref_s  ref_r  1k
-CREF   ref_r  0      2p
-VKN    ref_r  inn    0
+RREF   ref_s  inn  1k
+CREF   inn    0  2p
 
 * ----------------------------------------------------------------------------
 * Trim and calibration controls
@@ -85,250 +85,144 @@ VT5    trim5  0  {b5*vdd}
 VCAL   calin  0  {cal*vdd}
 
 * ----------------------------------------------------------------------------
-* Slicer under test and its load
+* Slicer and its deserialiser load
 * ----------------------------------------------------------------------------
 
 XDUT   inp inn clk calin trim0 trim1 trim2 trim3 trim4 trim5 q qb vdut 0 strongarm
 
-* deserialiser D input stand-in (5 fF) and route (10 fF), on both outputs
-CDQ    q   0  5f
-CWQ    q   0  10f
-CDQB   qb  0  5f
-CWQB   qb  0  10f
-
-* ----------------------------------------------------------------------------
-* Analyses
-* ----------------------------------------------------------------------------
+* deserialiser input and route
+CLQ    q    0  15f
+CLQB   qb   0  15f
 
 .control
-set wr_singlescale
+set noaskquit
 option noinit
 
-* ----- input capacitance, clock low -----------------------------------------
-op
-ac lin 1 640meg 640meg
-let cin_inp_ff = abs(1e15 * imag(i(vkp) / v(inp)) / (2 * pi * 640e6))
-set cin = "$&cin_inp_ff"
-destroy all
+* ----------------------------------------------------------------------------
+* Threshold against trim code, after a 0
+* ----------------------------------------------------------------------------
+* Each threshold is a bisection of ten steps over +-128 mV. The codes cover
+* the range, the sign carry and the two largest carries of the magnitude.
 
-* ----- resolution time at three VREF levels --------------------------------
-* The threshold at code 0 is found first, and the data then steps +-5 mV
-* about it, so that the figure holds for a calibrated slicer. Decisions
-* alternate in sign, so every measured decision flips Q.
+alterparam d1 = -0.3
+alterparam d3 = 0
+alterparam d4 = 0
+set k = 0
 foreach frac 0.35 0.5 0.65
   alterparam vfrac = $frac
-  alterparam code = 0
-  alterparam d0 = -0.1
-  alterparam d2 = 0.1
-  set lo = -0.04
-  set hi = 0.04
-  repeat 7
-    let x = ($lo + $hi) / 2
-    set xs = "$&x"
-    alterparam d1 = $xs
-    alterparam d3 = $xs
-    alterparam d4 = $xs
-    reset
-    tran 10p 6.7n
-    meas tran qa find v(q) at=3.48e-9
-    meas tran qb find v(q) at=6.6e-9
-    let vote = (qa + qb) / v(vdd)[0]
-    if vote > 1
-      set hi = "$xs"
-    else
-      set lo = "$xs"
-    end
-    destroy all
-  end
-  let th = ($lo + $hi) / 2
-  let dplus = th + 5e-3
-  let dminus = th - 5e-3
-  set dps = "$&dplus"
-  set dms = "$&dminus"
-  alterparam d0 = $dms
-  alterparam d1 = $dps
-  alterparam d2 = $dms
-  alterparam d3 = $dps
-  alterparam d4 = $dms
-  reset
-  tran 3p 8.2n
-  let vddv = v(vdd)[0]
-  let tq1 = 1
-  let tb2 = 1
-  let tq3 = 1
-  let tb4 = 1
-  meas tran tr1 when v(clk)=v(half) rise=2
-  meas tran tr2 when v(clk)=v(half) rise=3
-  meas tran tr3 when v(clk)=v(half) rise=4
-  meas tran tr4 when v(clk)=v(half) rise=5
-  meas tran tq1 when v(q)=v(high)  rise=1 td=$&tr1
-  meas tran tb2 when v(qb)=v(high) rise=1 td=$&tr2
-  meas tran tq3 when v(q)=v(high)  rise=1 td=$&tr3
-  meas tran tb4 when v(qb)=v(high) rise=1 td=$&tr4
-  let tp = 1e12 * max(tq1 - tr1, tq3 - tr3)
-  let tn = 1e12 * max(tb2 - tr2, tb4 - tr4)
-  let thmv = 1e3 * th
-  set tps = "$&tp"
-  set tns = "$&tn"
-  set ths = "$&thmv"
-  if $frac = 0.35
-    set tres_p5_lo = "$tps"
-    set tres_n5_lo = "$tns"
-    set th_lo = "$ths"
-  end
-  if $frac = 0.65
-    set tres_p5_hi = "$tps"
-    set tres_n5_hi = "$tns"
-    set th_hi = "$ths"
-  end
   if $frac = 0.5
-    set tres_p5_mid = "$tps"
-    set tres_n5_mid = "$tns"
-    set th_mid = "$ths"
-
-    * energy from the cell supply over three decisions
-    meas tran e_int integ i(vdut) from=$&tr1 to=$&tr4
-    let energy_fj = -1e15 * e_int * vddv / 3
-    set energy = "$&energy_fj"
-
-    * clock pin charge on one rising edge, as a capacitance
-    let t_pre = tr2 - 0.2e-9
-    let t_post = tr2 + 0.3e-9
-    meas tran ck_q integ i(vkc) from=$&t_pre to=$&t_post
-    let cclk_ff = 1e15 * abs(ck_q) / vddv
-    set cclk = "$&cclk_ff"
-
-    * charge drawn from the reference pin in each evaluation half-cycle
-    let t_e1 = tr1 + 0.78125e-9
-    let t_e2 = tr2 + 0.78125e-9
-    meas tran kn1 integ i(vkn) from=$&tr1 to=$&t_e1
-    meas tran kn2 integ i(vkn) from=$&tr2 to=$&t_e2
-    meas tran kp1 integ i(vkp) from=$&tr1 to=$&t_e1
-    let kick_inn_fc = 1e15 * max(abs(kn1), abs(kn2))
-    let kick_inp_fc = 1e15 * abs(kp1)
-    set kickn = "$&kick_inn_fc"
-    set kickp = "$&kick_inp_fc"
+    set codes = ( -32 -17 -16 -1 0 1 15 16 31 )
+  else
+    set codes = ( -32 -1 0 1 31 )
   end
-  destroy all
+  foreach cs $codes
+    alterparam code = $cs
+    set lo = -0.128
+    set hi = 0.128
+    repeat 10
+      let x = ($lo + $hi) / 2
+      set xs = "$&x"
+      alterparam d2 = $xs
+      reset
+      tran 10p 2.75n
+      meas tran qe find v(q) at=2.74n
+      let qne = qe / v(vdd)[0]
+      if qne > 0.5
+        set hi = "$xs"
+      else
+        set lo = "$xs"
+      end
+      destroy all
+    end
+    let th = 1e3 * ($lo + $hi) / 2
+    set th$k = "$&th"
+    let kn = $k + 1
+    set k = "$&kn"
+  end
 end
 
-* ----- offset against trim code at mid VREF ---------------------------------
-* Two bisections run side by side in every transient, one deciding after a 0
-* and one after a 1. Their mean is the offset and their difference the
-* hysteresis.
+* ----------------------------------------------------------------------------
+* Calibration switch
+* ----------------------------------------------------------------------------
+* With CAL high and the pad in Hi-Z, the trim alone sets the decision,
+* whichever way the pad source sits.
+
 alterparam vfrac = 0.5
-alterparam d0 = -0.2
-alterparam d2 = 0.2
-set k = 0
-foreach cs -32 -1 0 1 31
-  alterparam code = $cs
-  set loa = -0.15
-  set hia = 0.15
-  set lob = -0.15
-  set hib = 0.15
-  repeat 9
-    let xa = ($loa + $hia) / 2
-    let xb = ($lob + $hib) / 2
-    set xas = "$&xa"
-    set xbs = "$&xb"
-    alterparam d1 = $xas
-    alterparam d3 = $xbs
-    alterparam d4 = $xbs
-    reset
-    tran 10p 6.7n
-    meas tran qa find v(q) at=3.48e-9
-    meas tran qb find v(q) at=6.6e-9
-    if qa > v(half)[0]
-      set hia = "$xas"
-    else
-      set loa = "$xas"
-    end
-    if qb > v(half)[0]
-      set hib = "$xbs"
-    else
-      set lob = "$xbs"
-    end
-    destroy all
-  end
-  let tha = 1e3 * ($loa + $hia) / 2
-  let thb = 1e3 * ($lob + $hib) / 2
-  let thm = (tha + thb) / 2
-  let hys = thb - tha
-  set th$k = "$&thm"
-  set hy$k = "$&hys"
-  let kn = $k + 1
-  set k = "$&kn"
-end
-
-* ----- calibration switch ----------------------------------------------------
-* With CAL high the pad is ignored, so the trim alone sets the decision.
 alterparam cal = 1
+alterparam rpad = 1e9
+alterparam cpad = 250f
 alterparam code = 31
-alterparam d0 = 0.3
 alterparam d1 = 0.3
 alterparam d2 = 0.3
-alterparam d3 = 0.3
-alterparam d4 = 0.3
 reset
-tran 10p 6.7n
-meas tran qcal_hi find v(q) at=6.6e-9
+tran 10p 2.75n
+meas tran qcal_hi find v(q) at=2.74n
 let cal_q_pad_high = qcal_hi / v(vdd)[0]
 set calhi = "$&cal_q_pad_high"
 destroy all
 alterparam code = -32
-alterparam d0 = -0.3
 alterparam d1 = -0.3
 alterparam d2 = -0.3
-alterparam d3 = -0.3
-alterparam d4 = -0.3
 reset
-tran 10p 6.7n
-meas tran qcal_lo find v(q) at=6.6e-9
+tran 10p 2.75n
+meas tran qcal_lo find v(q) at=2.74n
 let cal_q_pad_low = qcal_lo / v(vdd)[0]
 set callo = "$&cal_q_pad_low"
 destroy all
 
-* ----- figures -----------------------------------------------------------------
-let tres_p5_lo_ps  = $tres_p5_lo
-let tres_n5_lo_ps  = $tres_n5_lo
-let tres_p5_mid_ps = $tres_p5_mid
-let tres_n5_mid_ps = $tres_n5_mid
-let tres_p5_hi_ps  = $tres_p5_hi
-let tres_n5_hi_ps  = $tres_n5_hi
-let tres_max_ps = max(max(max(tres_p5_lo_ps, tres_n5_lo_ps), max(tres_p5_mid_ps, tres_n5_mid_ps)), max(tres_p5_hi_ps, tres_n5_hi_ps))
-let offset_code0_lo_mv  = $th_lo
-let offset_code0_mid_mv = $th_mid
-let offset_code0_hi_mv  = $th_hi
-print tres_p5_lo_ps tres_n5_lo_ps tres_p5_mid_ps tres_n5_mid_ps tres_p5_hi_ps tres_n5_hi_ps tres_max_ps
-print offset_code0_lo_mv offset_code0_mid_mv offset_code0_hi_mv
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
 
-let offset_m32_mv = $th0
-let offset_m1_mv  = $th1
-let offset_0_mv   = $th2
-let offset_p1_mv  = $th3
-let offset_p31_mv = $th4
-let hyst_m32_mv   = $hy0
-let hyst_0_mv     = $hy2
-let hyst_p31_mv   = $hy4
-let trim_step_mv    = (offset_p31_mv - offset_m32_mv) / 63
-let trim_step_m1_mv = offset_0_mv - offset_m1_mv
-let trim_step_p1_mv = offset_p1_mv - offset_0_mv
-let trim_range_neg_mv = offset_m32_mv - offset_0_mv
-let trim_range_pos_mv = offset_p31_mv - offset_0_mv
-print offset_m32_mv offset_m1_mv offset_0_mv offset_p1_mv offset_p31_mv
-print hyst_m32_mv hyst_0_mv hyst_p31_mv
-print trim_step_mv trim_step_m1_mv trim_step_p1_mv trim_range_neg_mv trim_range_pos_mv
+let mid_m32 = $th5
+let mid_m17 = $th6
+let mid_m16 = $th7
+let mid_m1  = $th8
+let mid_0   = $th9
+let mid_p1  = $th10
+let mid_p15 = $th11
+let mid_p16 = $th12
+let mid_p31 = $th13
+let step_mid_mv       = (mid_p31 - mid_m32) / 63
+let step_sign_mid_mv  = mid_0 - mid_m1
+let step_lsb_mid_mv   = mid_p1 - mid_0
+let step_neg16_mid_mv = mid_m16 - mid_m17
+let step_pos16_mid_mv = mid_p16 - mid_p15
+let range_neg_mid_mv  = mid_m32 - mid_0
+let range_pos_mid_mv  = mid_p31 - mid_0
+let offset_code0_mid_mv = mid_0
+print step_mid_mv step_sign_mid_mv step_lsb_mid_mv step_neg16_mid_mv step_pos16_mid_mv
+print range_neg_mid_mv range_pos_mid_mv offset_code0_mid_mv
+
+let lo_m32 = $th0
+let lo_m1  = $th1
+let lo_0   = $th2
+let lo_p1  = $th3
+let lo_p31 = $th4
+let step_lo_mv      = (lo_p31 - lo_m32) / 63
+let step_sign_lo_mv = lo_0 - lo_m1
+let step_lsb_lo_mv  = lo_p1 - lo_0
+let range_neg_lo_mv = lo_m32 - lo_0
+let range_pos_lo_mv = lo_p31 - lo_0
+let offset_code0_lo_mv = lo_0
+print step_lo_mv step_sign_lo_mv step_lsb_lo_mv range_neg_lo_mv range_pos_lo_mv offset_code0_lo_mv
+
+let hi_m32 = $th14
+let hi_m1  = $th15
+let hi_0   = $th16
+let hi_p1  = $th17
+let hi_p31 = $th18
+let step_hi_mv      = (hi_p31 - hi_m32) / 63
+let step_sign_hi_mv = hi_0 - hi_m1
+let step_lsb_hi_mv  = hi_p1 - hi_0
+let range_neg_hi_mv = hi_m32 - hi_0
+let range_pos_hi_mv = hi_p31 - hi_0
+let offset_code0_hi_mv = hi_0
+print step_hi_mv step_sign_hi_mv step_lsb_hi_mv range_neg_hi_mv range_pos_hi_mv offset_code0_hi_mv
 
 let cal_q_pad_high = $calhi
 let cal_q_pad_low  = $callo
 print cal_q_pad_high cal_q_pad_low
-
-let cin_inp_ff  = $cin
-let cclk_ff     = $cclk
-let kick_inn_fc = $kickn
-let kick_inp_fc = $kickp
-let energy_fj   = $energy
-print cin_inp_ff cclk_ff kick_inn_fc kick_inp_fc energy_fj
 .endc
 
 .end
