@@ -1,80 +1,22 @@
 * ============================================================================
-* vref_ladder.spice        reference ladder with 64:1 coarse/fine tap tree
+* vref_ladder.spice        reference ladder with a 64:1 single-type tap tree
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Decoder gates
+* Code gates
 * ----------------------------------------------------------------------------
 
 .subckt vref_ladder_inv A Y VDD VSS
-XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u     $ code inputs, static
-XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u       $ code inputs, static
+XMN    Y      A      VSS    VSS    sg13_lv_nmos w=1u l=0.13u
+XMP    Y      A      VDD    VDD    sg13_lv_pmos w=2u l=0.13u
 .ends vref_ladder_inv
 
-.subckt vref_ladder_drv A Y VDD VSS
-XMN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  $ drives eight switch gates, ns edge is fine
-XMP Y A VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ drives eight switch gates, ns edge is fine
-.ends vref_ladder_drv
-
-.subckt vref_ladder_nor3 A B C Y VDD VSS
-XMN1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u    $ parallel pull-down
-XMN2 Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u    $ parallel pull-down
-XMN3 Y C VSS VSS sg13_lv_nmos w=0.5u l=0.13u    $ parallel pull-down
-XMP1 Y A X1 VDD sg13_lv_pmos w=1.5u l=0.13u     $ three in series
-XMP2 X1 B X2 VDD sg13_lv_pmos w=1.5u l=0.13u    $ three in series
-XMP3 X2 C VDD VDD sg13_lv_pmos w=1.5u l=0.13u   $ three in series
-.ends vref_ladder_nor3
-
-* 3-to-8 one-hot decoder, S high and SB low on the selected line
-.subckt vref_ladder_dec A0 A1 A2 S0 S1 S2 S3 S4 S5 S6 S7
-+ SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 VDD VSS
-XI0 A0 N0 VDD VSS vref_ladder_inv
-XI1 A1 N1 VDD VSS vref_ladder_inv
-XI2 A2 N2 VDD VSS vref_ladder_inv
-XT0 N0 P0 VDD VSS vref_ladder_inv
-XT1 N1 P1 VDD VSS vref_ladder_inv
-XT2 N2 P2 VDD VSS vref_ladder_inv
-
-XG0 P0 P1 P2 Y0 VDD VSS vref_ladder_nor3
-XG1 N0 P1 P2 Y1 VDD VSS vref_ladder_nor3
-XG2 P0 N1 P2 Y2 VDD VSS vref_ladder_nor3
-XG3 N0 N1 P2 Y3 VDD VSS vref_ladder_nor3
-XG4 P0 P1 N2 Y4 VDD VSS vref_ladder_nor3
-XG5 N0 P1 N2 Y5 VDD VSS vref_ladder_nor3
-XG6 P0 N1 N2 Y6 VDD VSS vref_ladder_nor3
-XG7 N0 N1 N2 Y7 VDD VSS vref_ladder_nor3
-
-XB0 Y0 SB0 VDD VSS vref_ladder_drv
-XB1 Y1 SB1 VDD VSS vref_ladder_drv
-XB2 Y2 SB2 VDD VSS vref_ladder_drv
-XB3 Y3 SB3 VDD VSS vref_ladder_drv
-XB4 Y4 SB4 VDD VSS vref_ladder_drv
-XB5 Y5 SB5 VDD VSS vref_ladder_drv
-XB6 Y6 SB6 VDD VSS vref_ladder_drv
-XB7 Y7 SB7 VDD VSS vref_ladder_drv
-XD0 SB0 S0 VDD VSS vref_ladder_drv
-XD1 SB1 S1 VDD VSS vref_ladder_drv
-XD2 SB2 S2 VDD VSS vref_ladder_drv
-XD3 SB3 S3 VDD VSS vref_ladder_drv
-XD4 SB4 S4 VDD VSS vref_ladder_drv
-XD5 SB5 S5 VDD VSS vref_ladder_drv
-XD6 SB6 S6 VDD VSS vref_ladder_drv
-XD7 SB7 S7 VDD VSS vref_ladder_drv
-.ends vref_ladder_dec
-
-* ----------------------------------------------------------------------------
-* Tap switches
-* ----------------------------------------------------------------------------
-
-.subckt vref_ladder_fine A B S SB VDD VSS
-XMN A S B VSS sg13_lv_nmos w=16u l=0.13u ng=4   $ about 600 ohm with the PMOS at mid-rail, ss
-XMP A SB B VDD sg13_lv_pmos w=24u l=0.13u ng=6  $ 1.5x, the PMOS is the weaker side above mid-rail
-.ends vref_ladder_fine
-
-.subckt vref_ladder_coarse A B S SB VDD VSS
-XMN A S B VSS sg13_lv_nmos w=40u l=0.13u ng=10  $ about 240 ohm with the PMOS at mid-rail, ss
-XMP A SB B VDD sg13_lv_pmos w=60u l=0.13u ng=15 $ 1.5x, the PMOS is the weaker side above mid-rail
-.ends vref_ladder_coarse
+.subckt vref_ladder_nand A B Y VDD VSS
+XMN1   Y      A      x      VSS    sg13_lv_nmos w=2u l=0.13u
+XMN2   x      B      VSS    VSS    sg13_lv_nmos w=2u l=0.13u
+XMP1   Y      A      VDD    VDD    sg13_lv_pmos w=2u l=0.13u
+XMP2   Y      B      VDD    VDD    sg13_lv_pmos w=2u l=0.13u
+.ends vref_ladder_nand
 
 * ----------------------------------------------------------------------------
 * Reference ladder
@@ -82,198 +24,248 @@ XMP A SB B VDD sg13_lv_pmos w=60u l=0.13u ng=15 $ 1.5x, the PMOS is the weaker s
 
 .subckt vref_ladder R0 R1 R2 R3 R4 R5 VREF VMID VDD VSS
 
-* Decoupling alone can't hold both the kickback and the settling time, so
-* the source impedance is lowered as well. The ladder runs at 0.45 mA and the
-* tap tree is two 8:1 levels of wide transmission gates, so that about 60 pF
-* of decoupling keeps the kickback under 2 mV and still settles a code step
-* with a time constant near 60 ns.
+* Taps below VDD/2 pass through NMOS switches only and taps above it through
+* PMOS switches only, so every node of the tree stays on one side of mid-rail
+* and each switch needs one device. R1 and R0 pick one tap of four, and R2 to
+* R5 then halve the sixteen groups in a binary tree.
 
-* code decode, R2..R0 fine and R5..R3 coarse
-XDF R0 R1 R2 FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7
-+ FSB0 FSB1 FSB2 FSB3 FSB4 FSB5 FSB6 FSB7 VDD VSS vref_ladder_dec
-XDC R3 R4 R5 CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7
-+ CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 VDD VSS vref_ladder_dec
+* code inputs and select lines
+XIR0   R0     r0b    VDD    VSS    vref_ladder_inv
+XIR1   R1     r1b    VDD    VSS    vref_ladder_inv
+XIR2   R2     r2b    VDD    VSS    vref_ladder_inv
+XIR3   R3     r3b    VDD    VSS    vref_ladder_inv
+XIR4   R4     r4b    VDD    VSS    vref_ladder_inv
+XIR5   R5     r5b    VDD    VSS    vref_ladder_inv
+XNF0   r1b    r0b    sb0    VDD    VSS    vref_ladder_nand
+XNF1   r1b    R0     sb1    VDD    VSS    vref_ladder_nand
+XNF2   R1     r0b    sb2    VDD    VSS    vref_ladder_nand
+XNF3   R1     R0     sb3    VDD    VSS    vref_ladder_nand
+XIF0   sb0    s0     VDD    VSS    vref_ladder_inv
+XIF1   sb1    s1     VDD    VSS    vref_ladder_inv
+XIF2   sb2    s2     VDD    VSS    vref_ladder_inv
+XIF3   sb3    s3     VDD    VSS    vref_ladder_inv
 
-* fine select lines run past all eight groups
-CWS0 FS0 VSS 40f                                $ wire, about 200 um
-CWS1 FS1 VSS 40f                                $ wire, about 200 um
-CWS2 FS2 VSS 40f                                $ wire, about 200 um
-CWS3 FS3 VSS 40f                                $ wire, about 200 um
-CWS4 FS4 VSS 40f                                $ wire, about 200 um
-CWS5 FS5 VSS 40f                                $ wire, about 200 um
-CWS6 FS6 VSS 40f                                $ wire, about 200 um
-CWS7 FS7 VSS 40f                                $ wire, about 200 um
-CWB0 FSB0 VSS 40f                               $ wire, about 200 um
-CWB1 FSB1 VSS 40f                               $ wire, about 200 um
-CWB2 FSB2 VSS 40f                               $ wire, about 200 um
-CWB3 FSB3 VSS 40f                               $ wire, about 200 um
-CWB4 FSB4 VSS 40f                               $ wire, about 200 um
-CWB5 FSB5 VSS 40f                               $ wire, about 200 um
-CWB6 FSB6 VSS 40f                               $ wire, about 200 um
-CWB7 FSB7 VSS 40f                               $ wire, about 200 um
+* select lines run past all sixteen groups, estimated from the floorplan
+CWS0   s0     VSS    40f
+CWS1   s1     VSS    40f
+CWS2   s2     VSS    40f
+CWS3   s3     VSS    40f
+CWB0   sb0    VSS    40f
+CWB1   sb1    VSS    40f
+CWB2   sb2    VSS    40f
+CWB3   sb3    VSS    40f
 
-* ladder, 73.5 units at each end and 63 units of 12.7 ohm between taps
-XRB VSS T0 VSS rppd w=4u l=14.1u b=0            $ 73.5 units, 0.35 VDD at T0
-XR0 T0 T1 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR1 T1 T2 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR2 T2 T3 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR3 T3 T4 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR4 T4 T5 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR5 T5 T6 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR6 T6 T7 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR7 T7 T8 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR8 T8 T9 VSS rppd w=26u l=1u b=0               $ one unit, 0.45 mA over 210 units
-XR9 T9 T10 VSS rppd w=26u l=1u b=0              $ one unit, 0.45 mA over 210 units
-XR10 T10 T11 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR11 T11 T12 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR12 T12 T13 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR13 T13 T14 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR14 T14 T15 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR15 T15 T16 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR16 T16 T17 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR17 T17 T18 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR18 T18 T19 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR19 T19 T20 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR20 T20 T21 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR21 T21 T22 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR22 T22 T23 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR23 T23 T24 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR24 T24 T25 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR25 T25 T26 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR26 T26 T27 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR27 T27 T28 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR28 T28 T29 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR29 T29 T30 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR30 T30 T31 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XRM1 T31 VMID VSS rppd w=52u l=1u b=0           $ half unit, mid tap at 0.5 VDD
-XRM2 VMID T32 VSS rppd w=52u l=1u b=0           $ half unit, mid tap at 0.5 VDD
-XR32 T32 T33 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR33 T33 T34 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR34 T34 T35 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR35 T35 T36 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR36 T36 T37 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR37 T37 T38 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR38 T38 T39 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR39 T39 T40 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR40 T40 T41 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR41 T41 T42 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR42 T42 T43 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR43 T43 T44 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR44 T44 T45 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR45 T45 T46 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR46 T46 T47 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR47 T47 T48 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR48 T48 T49 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR49 T49 T50 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR50 T50 T51 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR51 T51 T52 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR52 T52 T53 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR53 T53 T54 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR54 T54 T55 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR55 T55 T56 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR56 T56 T57 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR57 T57 T58 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR58 T58 T59 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR59 T59 T60 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR60 T60 T61 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR61 T61 T62 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XR62 T62 T63 VSS rppd w=26u l=1u b=0            $ one unit, 0.45 mA over 210 units
-XRT T63 VDD VSS rppd w=4u l=14.1u b=0           $ 73.5 units, 0.65 VDD at T63
+* resistor string, 73.5 units below tap 0 and above tap 63, 42 ohm units
+XRB    VSS    t0     VSS    rppd   w=14u l=166.4u b=0
+XR0    t0     t1     VSS    rppd   w=14u l=2u b=0
+XR1    t1     t2     VSS    rppd   w=14u l=2u b=0
+XR2    t2     t3     VSS    rppd   w=14u l=2u b=0
+XR3    t3     t4     VSS    rppd   w=14u l=2u b=0
+XR4    t4     t5     VSS    rppd   w=14u l=2u b=0
+XR5    t5     t6     VSS    rppd   w=14u l=2u b=0
+XR6    t6     t7     VSS    rppd   w=14u l=2u b=0
+XR7    t7     t8     VSS    rppd   w=14u l=2u b=0
+XR8    t8     t9     VSS    rppd   w=14u l=2u b=0
+XR9    t9     t10    VSS    rppd   w=14u l=2u b=0
+XR10   t10    t11    VSS    rppd   w=14u l=2u b=0
+XR11   t11    t12    VSS    rppd   w=14u l=2u b=0
+XR12   t12    t13    VSS    rppd   w=14u l=2u b=0
+XR13   t13    t14    VSS    rppd   w=14u l=2u b=0
+XR14   t14    t15    VSS    rppd   w=14u l=2u b=0
+XR15   t15    t16    VSS    rppd   w=14u l=2u b=0
+XR16   t16    t17    VSS    rppd   w=14u l=2u b=0
+XR17   t17    t18    VSS    rppd   w=14u l=2u b=0
+XR18   t18    t19    VSS    rppd   w=14u l=2u b=0
+XR19   t19    t20    VSS    rppd   w=14u l=2u b=0
+XR20   t20    t21    VSS    rppd   w=14u l=2u b=0
+XR21   t21    t22    VSS    rppd   w=14u l=2u b=0
+XR22   t22    t23    VSS    rppd   w=14u l=2u b=0
+XR23   t23    t24    VSS    rppd   w=14u l=2u b=0
+XR24   t24    t25    VSS    rppd   w=14u l=2u b=0
+XR25   t25    t26    VSS    rppd   w=14u l=2u b=0
+XR26   t26    t27    VSS    rppd   w=14u l=2u b=0
+XR27   t27    t28    VSS    rppd   w=14u l=2u b=0
+XR28   t28    t29    VSS    rppd   w=14u l=2u b=0
+XR29   t29    t30    VSS    rppd   w=14u l=2u b=0
+XR30   t30    t31    VSS    rppd   w=14u l=2u b=0
+XRM0   t31    VMID   VSS    rppd   w=28u l=2u b=0
+XRM1   VMID   t32    VSS    rppd   w=28u l=2u b=0
+XR32   t32    t33    VSS    rppd   w=14u l=2u b=0
+XR33   t33    t34    VSS    rppd   w=14u l=2u b=0
+XR34   t34    t35    VSS    rppd   w=14u l=2u b=0
+XR35   t35    t36    VSS    rppd   w=14u l=2u b=0
+XR36   t36    t37    VSS    rppd   w=14u l=2u b=0
+XR37   t37    t38    VSS    rppd   w=14u l=2u b=0
+XR38   t38    t39    VSS    rppd   w=14u l=2u b=0
+XR39   t39    t40    VSS    rppd   w=14u l=2u b=0
+XR40   t40    t41    VSS    rppd   w=14u l=2u b=0
+XR41   t41    t42    VSS    rppd   w=14u l=2u b=0
+XR42   t42    t43    VSS    rppd   w=14u l=2u b=0
+XR43   t43    t44    VSS    rppd   w=14u l=2u b=0
+XR44   t44    t45    VSS    rppd   w=14u l=2u b=0
+XR45   t45    t46    VSS    rppd   w=14u l=2u b=0
+XR46   t46    t47    VSS    rppd   w=14u l=2u b=0
+XR47   t47    t48    VSS    rppd   w=14u l=2u b=0
+XR48   t48    t49    VSS    rppd   w=14u l=2u b=0
+XR49   t49    t50    VSS    rppd   w=14u l=2u b=0
+XR50   t50    t51    VSS    rppd   w=14u l=2u b=0
+XR51   t51    t52    VSS    rppd   w=14u l=2u b=0
+XR52   t52    t53    VSS    rppd   w=14u l=2u b=0
+XR53   t53    t54    VSS    rppd   w=14u l=2u b=0
+XR54   t54    t55    VSS    rppd   w=14u l=2u b=0
+XR55   t55    t56    VSS    rppd   w=14u l=2u b=0
+XR56   t56    t57    VSS    rppd   w=14u l=2u b=0
+XR57   t57    t58    VSS    rppd   w=14u l=2u b=0
+XR58   t58    t59    VSS    rppd   w=14u l=2u b=0
+XR59   t59    t60    VSS    rppd   w=14u l=2u b=0
+XR60   t60    t61    VSS    rppd   w=14u l=2u b=0
+XR61   t61    t62    VSS    rppd   w=14u l=2u b=0
+XR62   t62    t63    VSS    rppd   w=14u l=2u b=0
+XRT    t63    VDD    VSS    rppd   w=14u l=166.4u b=0
 
-* fine level, tap 8g+f to group node G<g>
-XF0 T0 G0 FS0 FSB0 VDD VSS vref_ladder_fine
-XF1 T1 G0 FS1 FSB1 VDD VSS vref_ladder_fine
-XF2 T2 G0 FS2 FSB2 VDD VSS vref_ladder_fine
-XF3 T3 G0 FS3 FSB3 VDD VSS vref_ladder_fine
-XF4 T4 G0 FS4 FSB4 VDD VSS vref_ladder_fine
-XF5 T5 G0 FS5 FSB5 VDD VSS vref_ladder_fine
-XF6 T6 G0 FS6 FSB6 VDD VSS vref_ladder_fine
-XF7 T7 G0 FS7 FSB7 VDD VSS vref_ladder_fine
-XF8 T8 G1 FS0 FSB0 VDD VSS vref_ladder_fine
-XF9 T9 G1 FS1 FSB1 VDD VSS vref_ladder_fine
-XF10 T10 G1 FS2 FSB2 VDD VSS vref_ladder_fine
-XF11 T11 G1 FS3 FSB3 VDD VSS vref_ladder_fine
-XF12 T12 G1 FS4 FSB4 VDD VSS vref_ladder_fine
-XF13 T13 G1 FS5 FSB5 VDD VSS vref_ladder_fine
-XF14 T14 G1 FS6 FSB6 VDD VSS vref_ladder_fine
-XF15 T15 G1 FS7 FSB7 VDD VSS vref_ladder_fine
-XF16 T16 G2 FS0 FSB0 VDD VSS vref_ladder_fine
-XF17 T17 G2 FS1 FSB1 VDD VSS vref_ladder_fine
-XF18 T18 G2 FS2 FSB2 VDD VSS vref_ladder_fine
-XF19 T19 G2 FS3 FSB3 VDD VSS vref_ladder_fine
-XF20 T20 G2 FS4 FSB4 VDD VSS vref_ladder_fine
-XF21 T21 G2 FS5 FSB5 VDD VSS vref_ladder_fine
-XF22 T22 G2 FS6 FSB6 VDD VSS vref_ladder_fine
-XF23 T23 G2 FS7 FSB7 VDD VSS vref_ladder_fine
-XF24 T24 G3 FS0 FSB0 VDD VSS vref_ladder_fine
-XF25 T25 G3 FS1 FSB1 VDD VSS vref_ladder_fine
-XF26 T26 G3 FS2 FSB2 VDD VSS vref_ladder_fine
-XF27 T27 G3 FS3 FSB3 VDD VSS vref_ladder_fine
-XF28 T28 G3 FS4 FSB4 VDD VSS vref_ladder_fine
-XF29 T29 G3 FS5 FSB5 VDD VSS vref_ladder_fine
-XF30 T30 G3 FS6 FSB6 VDD VSS vref_ladder_fine
-XF31 T31 G3 FS7 FSB7 VDD VSS vref_ladder_fine
-XF32 T32 G4 FS0 FSB0 VDD VSS vref_ladder_fine
-XF33 T33 G4 FS1 FSB1 VDD VSS vref_ladder_fine
-XF34 T34 G4 FS2 FSB2 VDD VSS vref_ladder_fine
-XF35 T35 G4 FS3 FSB3 VDD VSS vref_ladder_fine
-XF36 T36 G4 FS4 FSB4 VDD VSS vref_ladder_fine
-XF37 T37 G4 FS5 FSB5 VDD VSS vref_ladder_fine
-XF38 T38 G4 FS6 FSB6 VDD VSS vref_ladder_fine
-XF39 T39 G4 FS7 FSB7 VDD VSS vref_ladder_fine
-XF40 T40 G5 FS0 FSB0 VDD VSS vref_ladder_fine
-XF41 T41 G5 FS1 FSB1 VDD VSS vref_ladder_fine
-XF42 T42 G5 FS2 FSB2 VDD VSS vref_ladder_fine
-XF43 T43 G5 FS3 FSB3 VDD VSS vref_ladder_fine
-XF44 T44 G5 FS4 FSB4 VDD VSS vref_ladder_fine
-XF45 T45 G5 FS5 FSB5 VDD VSS vref_ladder_fine
-XF46 T46 G5 FS6 FSB6 VDD VSS vref_ladder_fine
-XF47 T47 G5 FS7 FSB7 VDD VSS vref_ladder_fine
-XF48 T48 G6 FS0 FSB0 VDD VSS vref_ladder_fine
-XF49 T49 G6 FS1 FSB1 VDD VSS vref_ladder_fine
-XF50 T50 G6 FS2 FSB2 VDD VSS vref_ladder_fine
-XF51 T51 G6 FS3 FSB3 VDD VSS vref_ladder_fine
-XF52 T52 G6 FS4 FSB4 VDD VSS vref_ladder_fine
-XF53 T53 G6 FS5 FSB5 VDD VSS vref_ladder_fine
-XF54 T54 G6 FS6 FSB6 VDD VSS vref_ladder_fine
-XF55 T55 G6 FS7 FSB7 VDD VSS vref_ladder_fine
-XF56 T56 G7 FS0 FSB0 VDD VSS vref_ladder_fine
-XF57 T57 G7 FS1 FSB1 VDD VSS vref_ladder_fine
-XF58 T58 G7 FS2 FSB2 VDD VSS vref_ladder_fine
-XF59 T59 G7 FS3 FSB3 VDD VSS vref_ladder_fine
-XF60 T60 G7 FS4 FSB4 VDD VSS vref_ladder_fine
-XF61 T61 G7 FS5 FSB5 VDD VSS vref_ladder_fine
-XF62 T62 G7 FS6 FSB6 VDD VSS vref_ladder_fine
-XF63 T63 G7 FS7 FSB7 VDD VSS vref_ladder_fine
+* Tap switches, about 0.9 kohm each at mid-rail at the slow corner and 0 C.
+* Every PMOS switch sits in its own well tied to its ladder side, because
+* the body effect at mid-rail leaves a PMOS with its well at VDD four times
+* as resistive there.
+XMF0   t0     s0     g0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF1   t1     s1     g0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF2   t2     s2     g0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF3   t3     s3     g0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF4   t4     s0     g1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF5   t5     s1     g1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF6   t6     s2     g1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF7   t7     s3     g1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF8   t8     s0     g2     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF9   t9     s1     g2     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF10  t10    s2     g2     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF11  t11    s3     g2     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF12  t12    s0     g3     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF13  t13    s1     g3     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF14  t14    s2     g3     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF15  t15    s3     g3     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF16  t16    s0     g4     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF17  t17    s1     g4     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF18  t18    s2     g4     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF19  t19    s3     g4     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF20  t20    s0     g5     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF21  t21    s1     g5     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF22  t22    s2     g5     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF23  t23    s3     g5     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF24  t24    s0     g6     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF25  t25    s1     g6     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF26  t26    s2     g6     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF27  t27    s3     g6     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF28  t28    s0     g7     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF29  t29    s1     g7     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF30  t30    s2     g7     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF31  t31    s3     g7     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMF32  t32    sb0    g8     t32    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF33  t33    sb1    g8     t33    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF34  t34    sb2    g8     t34    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF35  t35    sb3    g8     t35    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF36  t36    sb0    g9     t36    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF37  t37    sb1    g9     t37    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF38  t38    sb2    g9     t38    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF39  t39    sb3    g9     t39    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF40  t40    sb0    g10    t40    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF41  t41    sb1    g10    t41    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF42  t42    sb2    g10    t42    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF43  t43    sb3    g10    t43    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF44  t44    sb0    g11    t44    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF45  t45    sb1    g11    t45    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF46  t46    sb2    g11    t46    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF47  t47    sb3    g11    t47    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF48  t48    sb0    g12    t48    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF49  t49    sb1    g12    t49    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF50  t50    sb2    g12    t50    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF51  t51    sb3    g12    t51    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF52  t52    sb0    g13    t52    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF53  t53    sb1    g13    t53    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF54  t54    sb2    g13    t54    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF55  t55    sb3    g13    t55    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF56  t56    sb0    g14    t56    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF57  t57    sb1    g14    t57    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF58  t58    sb2    g14    t58    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF59  t59    sb3    g14    t59    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF60  t60    sb0    g15    t60    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF61  t61    sb1    g15    t61    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF62  t62    sb2    g15    t62    sg13_lv_pmos w=30u l=0.13u ng=6
+XMF63  t63    sb3    g15    t63    sg13_lv_pmos w=30u l=0.13u ng=6
 
-* group nodes run along the ladder
-CWG0 G0 VSS 20f                                 $ wire, about 100 um
-CWG1 G1 VSS 20f                                 $ wire, about 100 um
-CWG2 G2 VSS 20f                                 $ wire, about 100 um
-CWG3 G3 VSS 20f                                 $ wire, about 100 um
-CWG4 G4 VSS 20f                                 $ wire, about 100 um
-CWG5 G5 VSS 20f                                 $ wire, about 100 um
-CWG6 G6 VSS 20f                                 $ wire, about 100 um
-CWG7 G7 VSS 20f                                 $ wire, about 100 um
+* binary tree, R2 to R5
+XMG0   g0     r2b    h0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG1   g1     R2     h0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG2   g2     r2b    h1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG3   g3     R2     h1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG4   g4     r2b    h2     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG5   g5     R2     h2     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG6   g6     r2b    h3     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG7   g7     R2     h3     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMG8   g8     R2     h4     g8     sg13_lv_pmos w=30u l=0.13u ng=6
+XMG9   g9     r2b    h4     g9     sg13_lv_pmos w=30u l=0.13u ng=6
+XMG10  g10    R2     h5     g10    sg13_lv_pmos w=30u l=0.13u ng=6
+XMG11  g11    r2b    h5     g11    sg13_lv_pmos w=30u l=0.13u ng=6
+XMG12  g12    R2     h6     g12    sg13_lv_pmos w=30u l=0.13u ng=6
+XMG13  g13    r2b    h6     g13    sg13_lv_pmos w=30u l=0.13u ng=6
+XMG14  g14    R2     h7     g14    sg13_lv_pmos w=30u l=0.13u ng=6
+XMG15  g15    r2b    h7     g15    sg13_lv_pmos w=30u l=0.13u ng=6
+XMH0   h0     r3b    j0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMH1   h1     R3     j0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMH2   h2     r3b    j1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMH3   h3     R3     j1     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMH4   h4     R3     j2     h4     sg13_lv_pmos w=30u l=0.13u ng=6
+XMH5   h5     r3b    j2     h5     sg13_lv_pmos w=30u l=0.13u ng=6
+XMH6   h6     R3     j3     h6     sg13_lv_pmos w=30u l=0.13u ng=6
+XMH7   h7     r3b    j3     h7     sg13_lv_pmos w=30u l=0.13u ng=6
+XMJ0   j0     r4b    k0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMJ1   j1     R4     k0     VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMJ2   j2     R4     k1     j2     sg13_lv_pmos w=30u l=0.13u ng=6
+XMJ3   j3     r4b    k1     j3     sg13_lv_pmos w=30u l=0.13u ng=6
+XMK0   k0     r5b    VREF   VSS    sg13_lv_nmos w=30u l=0.13u ng=6
+XMK1   k1     r5b    VREF   k1     sg13_lv_pmos w=30u l=0.13u ng=6
 
-* coarse level
-XC0 G0 VREF CS0 CSB0 VDD VSS vref_ladder_coarse
-XC1 G1 VREF CS1 CSB1 VDD VSS vref_ladder_coarse
-XC2 G2 VREF CS2 CSB2 VDD VSS vref_ladder_coarse
-XC3 G3 VREF CS3 CSB3 VDD VSS vref_ladder_coarse
-XC4 G4 VREF CS4 CSB4 VDD VSS vref_ladder_coarse
-XC5 G5 VREF CS5 CSB5 VDD VSS vref_ladder_coarse
-XC6 G6 VREF CS6 CSB6 VDD VSS vref_ladder_coarse
-XC7 G7 VREF CS7 CSB7 VDD VSS vref_ladder_coarse
+* tree nodes, estimated from the floorplan
+CWG0   g0     VSS    10f
+CWG1   g1     VSS    10f
+CWG2   g2     VSS    10f
+CWG3   g3     VSS    10f
+CWG4   g4     VSS    10f
+CWG5   g5     VSS    10f
+CWG6   g6     VSS    10f
+CWG7   g7     VSS    10f
+CWG8   g8     VSS    10f
+CWG9   g9     VSS    10f
+CWG10  g10    VSS    10f
+CWG11  g11    VSS    10f
+CWG12  g12    VSS    10f
+CWG13  g13    VSS    10f
+CWG14  g14    VSS    10f
+CWG15  g15    VSS    10f
+CWH0   h0     VSS    20f
+CWH1   h1     VSS    20f
+CWH2   h2     VSS    20f
+CWH3   h3     VSS    20f
+CWH4   h4     VSS    20f
+CWH5   h5     VSS    20f
+CWH6   h6     VSS    20f
+CWH7   h7     VSS    20f
+CWJ0   j0     VSS    30f
+CWJ1   j1     VSS    30f
+CWJ2   j2     VSS    30f
+CWJ3   j3     VSS    30f
+CWK0   k0     VSS    40f
+CWK1   k1     VSS    40f
+
+* VREF runs to the sixteen slicers and VMID to the strobe receiver,
+* estimated from the floorplan
+CWREF  VREF   VSS    100f
+CWMID  VMID   VSS    20f
 
 * decoupling
-XCR0 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCR1 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCR2 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCR3 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCR4 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCR5 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCR6 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCR7 VREF VSS cap_cmim w=70u l=70u              $ 7.4 pF, eight hold the kickback
-XCM VMID VSS cap_cmim w=36u l=36u               $ 2 pF, quiets the strobe receiver input
+XCR0   VREF   VSS    cap_cmim w=36u l=36u
+XCR1   VREF   VSS    cap_cmim w=36u l=36u
+XCR2   VREF   VSS    cap_cmim w=36u l=36u
+XCR3   VREF   VSS    cap_cmim w=36u l=36u
+XCM    VMID   VSS    cap_cmim w=36u l=36u
+
 .ends vref_ladder

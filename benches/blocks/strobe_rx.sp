@@ -16,7 +16,7 @@ strobe_rx testbench
 * Supplies
 * ----------------------------------------------------------------------------
 
-VDDA   vdda   0      {vdd}
+VREG   vreg   0      0.95
 VDDRX  vddrx  0      {vdd}
 VEN    en     0      {en*vdd}
 
@@ -49,16 +49,21 @@ VT4    tr4    0      {t4*vdd}
 
 XRX    in vmid en tr0 tr1 tr2 tr3 tr4 rxout vddrx 0 strobe_rx
 
-* stand-in of the delay line's first stage, plus its wire
-XMPL   rxl    rxout  vdda   vdda  sg13_lv_pmos w=2u l=0.13u
+* delay line input stage on the regulated supply, with its next stage
+XMPL   rxl    rxout  vreg   vreg  sg13_lv_pmos w=2u l=0.13u
 XMNL   rxl    rxout  0      0     sg13_lv_nmos w=1u l=0.13u
-CWL    rxout  0      3f
+XMPL2  rxl2   rxl    vreg   vreg  sg13_lv_pmos w=2u l=0.13u
+XMNL2  rxl2   rxl    0      0     sg13_lv_nmos w=1u l=0.13u
+CWL    rxl    0      10f
+CWL2   rxl2   0      10f
 
 .control
 set noaskquit
 op
-let vh = v(vdda)/2
+let vh = v(vddrx)/2
 set vhalf = "$&vh"
+let vr = v(vreg)/2
+set vrhalf = "$&vr"
 setplot new
 set home = $curplot
 
@@ -66,7 +71,7 @@ set home = $curplot
 * Offset against trim code
 * ----------------------------------------------------------------------------
 
-* The trip point is found by a slow DC sweep of IN, code by code in two's
+* The trip point is found by a DC sweep of IN, code by code in two's
 * complement order from -16 to +15.
 let offs = vector(32)
 let n = 0
@@ -95,12 +100,12 @@ while n < 32
   destroy $run
   let n = n + 1
 end
-let trim_steps = offs[0,30] - offs[1,31]
-let trim_step_mv = (offs[0] - offs[31])/31
+let trim_steps = offs[1,31] - offs[0,30]
+let trim_step_mv = (offs[31] - offs[0])/31
 let trim_step_min_mv = vecmin(trim_steps)
 let trim_step_max_mv = vecmax(trim_steps)
-let trim_low_mv = offs[31]
-let trim_high_mv = offs[0]
+let trim_low_mv = offs[0]
+let trim_high_mv = offs[31]
 let offset_c0_mv = offs[16]
 print trim_step_mv trim_step_min_mv trim_step_max_mv trim_low_mv trim_high_mv offset_c0_mv
 
@@ -115,22 +120,25 @@ alterparam t3 = 0
 alterparam t4 = 0
 reset
 tran 1p 12n 0 2p
-meas tran thigh TRIG v(rxout) VAL=$vhalf RISE=5 TARG v(rxout) VAL=$vhalf FALL=5
-meas tran tper  TRIG v(rxout) VAL=$vhalf RISE=5 TARG v(rxout) VAL=$vhalf RISE=6
+meas tran thigh TRIG v(rxout) VAL=$vrhalf RISE=5 TARG v(rxout) VAL=$vrhalf FALL=5
+meas tran tper  TRIG v(rxout) VAL=$vrhalf RISE=5 TARG v(rxout) VAL=$vrhalf RISE=6
+meas tran tstf  WHEN v(rxl)=$vrhalf FALL=5
+meas tran tstr  WHEN v(rxl)=$vrhalf RISE=1 FROM=$&tstf
 meas tran tinr  WHEN v(in)=v(vmid) RISE=5
 meas tran tinf  WHEN v(in)=v(vmid) FALL=5
-meas tran toutr WHEN v(rxout)=$vhalf RISE=1 FROM=$&tinr
-meas tran toutf WHEN v(rxout)=$vhalf FALL=1 FROM=$&tinf
+meas tran toutr WHEN v(rxout)=$vrhalf RISE=1 FROM=$&tinr
+meas tran toutf WHEN v(rxout)=$vrhalf FALL=1 FROM=$&tinf
 meas tran in_low  MIN v(in) FROM=6n TO=12n
 meas tran in_high MAX v(in) FROM=6n TO=12n
 let tend = tinr + 4*781.25e-12
 meas tran qrx INTEG i(VDDRX) FROM=$&tinr TO=$&tend
 let dcd_ps = (thigh - tper/2)*1e12
+let dcd_stage_ps = (tstr - tstf - tper/2)*1e12
 let delay_rise_ps = (toutr - tinr)*1e12
 let delay_fall_ps = (toutf - tinf)*1e12
-let energy_pj = -qrx*v(vdda)[0]/2*1e12
+let energy_pj = -qrx*v(vddrx)[0]/2*1e12
 let power_uw = energy_pj*640
-print dcd_ps delay_rise_ps delay_fall_ps in_low in_high energy_pj power_uw
+print dcd_ps dcd_stage_ps delay_rise_ps delay_fall_ps in_low in_high energy_pj power_uw
 
 * ----------------------------------------------------------------------------
 * Disabled

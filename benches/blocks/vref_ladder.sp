@@ -5,7 +5,7 @@ vref_ladder testbench: code sweep, one-step settling, kickback and current
 * ============================================================================
 
 .param tclk=1.5625n t0=1n tedge=50p
-.param qkick=96f tkick=100n
+.param qkick=8f tkick=120n
 
 * ----------------------------------------------------------------------------
 * Supply and code inputs
@@ -34,18 +34,17 @@ RR5 r5s r5 100
 
 XDUT r0 r1 r2 r3 r4 r5 vref vmid vdut 0 vref_ladder
 
-* 16 slicer input gates and the VREF route across the byte, stand-in
+* 16 slicer input gates, stand-in; the cell carries the route
 CSLICE vref 0 80f
-CROUTE vref 0 100f
 
 * strobe receiver input gate, stand-in
 CSTROBE vmid 0 5f
 
 * Kickback stand-in for the 16 slicers, eight on each strobe edge. Each group
-* is a charge-injection capacitor that draws 8 x 12 fC in a 50 ps edge when
+* is a charge-injection capacitor that draws 8 x 1 fC in a 50 ps edge when
 * its slicers evaluate and gives it back as a slow ramp through the reset
 * phase, so the two groups never cancel on a shared edge. The kicks start at
-* 100 ns, after the code step has settled.
+* 120 ns, after the code step has settled.
 CKEVEN vref kicke {qkick/vdd}
 CKODD  vref kicko {qkick/vdd}
 VKEVEN kickes 0 PULSE({vdd} 0 {tkick - tedge/2} {tedge} 700p {tclk/2 - tedge} {tclk})
@@ -120,25 +119,44 @@ let vmid_shift_mv   = 1e3 * (vmid_code63 - vmid_code0)
 let level_half      = (vcode[31] + vcode[32]) / 2
 set half = $&level_half
 
-* code 31 to 32 at 1 ns, then kickback from 100 ns
+* code 31 to 32 at 1 ns, then kickback from 120 ns
 alter VR0 dc = $&supply
 alter VR1 dc = $&supply
 alter VR2 dc = $&supply
 alter VR3 dc = $&supply
 alter VR4 dc = $&supply
 alter VR5 dc = 0
-tran 100p 160n
-meas tran thalf when v(vref)=$half rise=1
-meas tran ripple_lo min v(vref) from=150n to=153.125n
-meas tran ripple_hi max v(vref) from=150n to=153.125n
-meas tran vref_end avg v(vref) from=90n to=100n
+tran 100p 170n
+meas tran thalf when v(vref)=$half cross=last from=1n to=115n
+meas tran ripple_lo min v(vref) from=160n to=163.125n
+meas tran ripple_hi max v(vref) from=160n to=163.125n
+meas tran vref_end avg v(vref) from=105n to=115n
 let const.thalf    = thalf
 let const.ripple   = ripple_hi - ripple_lo
 let const.vref_end = vref_end
 setplot const
-let settle_ns  = 1e9 * (thalf - 1n)
+let settle_up_ns = 1e9 * (thalf - 1n)
 let ripple_mv  = 1e3 * ripple
 let residue_mv = 1e3 * (vref_end - vcode[32])
+
+* code 32 to 31 at 1 ns, R5 again 60 ps late, so the tree passes through
+* code 63 on the way
+let tdown = 0
+alter @VR0[pwl] = [ 0 0 1n 0 1.05n $&supply ]
+alter @VR1[pwl] = [ 0 0 1n 0 1.05n $&supply ]
+alter @VR2[pwl] = [ 0 0 1n 0 1.05n $&supply ]
+alter @VR3[pwl] = [ 0 0 1n 0 1.05n $&supply ]
+alter @VR4[pwl] = [ 0 0 1n 0 1.05n $&supply ]
+alter @VR5[pwl] = [ 0 $&supply 1.06n $&supply 1.11n 0 ]
+tran 100p 115n
+meas tran tfall when v(vref)=$half cross=last from=1n to=115n
+let const.tdown = tfall
+setplot const
+let settle_down_ns = 1e9 * (tdown - 1n)
+let settle_ns = settle_up_ns
+if settle_down_ns gt settle_up_ns
+  let settle_ns = settle_down_ns
+end
 
 echo "vref_code0_v = $&vref_code0"
 echo "vref_code1_v = $&vref_code1"
@@ -154,6 +172,8 @@ echo "step_min_mv = $&step_min_mv"
 echo "vmid_v = $&vmid_code0"
 echo "vmid_error_mv = $&vmid_error_mv"
 echo "vmid_shift_mv = $&vmid_shift_mv"
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
 echo "settle_half_step_ns = $&settle_ns"
 echo "residue_at_100ns_mv = $&residue_mv"
 echo "kick_ripple_mv = $&ripple_mv"
