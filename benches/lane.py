@@ -3,16 +3,19 @@
 # lane.py                  Transistor lane, PRBS7 through the interposer
 # ============================================================================
 
+import resource
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from isocharge import measure, spice                              # noqa: E402
-from isocharge.stimulus import (UI, PHASE_PERIOD, bit_source,     # noqa: E402
-                                level_source, phase_sources, ramp)
+from isocharge import lane, measure, spice                        # noqa: E402
+from isocharge.stimulus import (UI, PHASE_PERIOD, EDGE, POWER_UP,  # noqa: E402
+                                bit_source, level_source, phase_sources, ramp)
 
 CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
 
@@ -20,436 +23,938 @@ CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
 # Run plan
 # ----------------------------------------------------------------------------
 
-START = 1e-9                 # first rising edge of CK0
-DATA_LEAD = 0.0              # D0..D3 change on CK0 rising, two UI from ser4's CK180 capture
-SER_LATENCY = 4 * UI         # a group captured on CK180 leaves in the next phase period
-SER_DELAY = 60e-12           # ser4 clock to DCUR, for the aggressors' sources
-PREAMBLE = 64
-PRBS_BITS = 160
+START            = 1e-9       # first rising edge of CK0
+SER_LATENCY      = 4 * UI     # a group captured on CK180 leaves in the next phase period
+TIME_STEP        = 10e-12
+PROGRESS_STEP    = 10e-9
+PROCESSES        = 2
+
+SEGMENT_BITS     = (64, 63)   # PRBS bits owned by each segment, one period in all
+PREAMBLE         = 20         # UI of the preceding sequence before the owned bits
+TAIL             = 17         # UI after the owned bits, until the last word is read
+RESET_RELEASE    = 8 * UI     # div4 reset held while the strobe path settles
+WORDS_AFTER      = 16 * UI    # two words of pipeline after reset
 AGGRESSOR_SHIFTS = (42, 85)
-RESET_RELEASE = 24 * UI      # div4 reset held while the strobe settles
-PW_TARGET = 300e-12          # recycle window at the driver's inputs
-PW_STEP_UI = 4
-ENERGY_SKIP = 8              # UI into the PRBS before the energy window
-DELAY_CODES = (0, 16, 32)    # code 63 loses the strobe in the lane, see the design notes
-VREF_CODES = (0, 28, 29, 30, 31, 32, 33, 34, 35, 63)
-TIME_STEP = 10e-12
-DELAY_SETTLE_UI = 10
-DELAY_STEP_UI = 6
-SHARED_OVER = 8
-# Stand-in loads for the byte's other pins, held at every corner. The deser4
-# pins are estimates that no bench has measured yet; the slicer figures come
-# from its block testbench at tt, and the far-pad load is the channel bench's
-# 304 fF at tt less the 200 fF of pad_esd.
-DESER_CLK_CAP = 6e-15        # deser4 CLK pin, estimate
-DESER_CLKDIV_CAP = 6e-15     # deser4 CLKDIV pin, estimate
-SLICER_CLK_CAP = 9.4e-15     # strongarm CLK pin
-SLICER_KICK = 1.6e-15        # strongarm kickback into INN per decision, coulombs
-FAR_PAD_LOAD = 100e-15       # two slicer inputs and an idle driver
 
-ENERGY_RAILS = ("v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
-                "srx", "dl", "sa", "des", "ref", "div")
-TOTAL_BITS = PREAMBLE + PRBS_BITS
-STOP = START + TOTAL_BITS * UI
+SETTLE_TOGGLE    = 16         # UI of toggling that settles a store from mid-rail
+SETTLE_PRBS      = 48         # PRBS bits of the transmitter run
+SHAPE_BEFORE     = 0.35 * UI  # replayed edge, before and after the mean crossing
+SHAPE_AFTER      = 0.6 * UI
+REPLAY_OHMS      = 2
+REPLAY_TOLERANCE = 0.01       # V, largest error of a replayed edge
+REPLAY_SPACING   = 40e-12     # closest corners of a replayed edge
+
+PW_CODE          = 3          # the driver bench's code, until the logic chooses it
+DELAY_CODES      = (0, 8, 16, 24, 32, 40, 48, 56)
+DELAY_SETTLE     = 12         # UI before the first code
+DELAY_STEP_UI    = 5
+LOAD_UI          = 12
+RIPPLE_WINDOW    = 8 * UI     # one word; slower movement of VREF counts as drift
+
+OWN_RAILS        = ("v_ser", "v_rp", "v_drv", "v_pad", "sa", "des")
+SHARED_RAILS     = ("s_ser", "s_rp", "s_drv", "s_pad", "srx", "dl", "ref", "div")
+OTHER_PINS       = 7
 
 
-def supply(name, corner):
-    return f"vsup_{name} sup_{name} 0 {ramp(corner.vdd)}"
+class Lane:
+    """Cells of the corner's netlist and the nets that every deck shares."""
 
+    def __init__(self, corner):
+        self.corner = corner
+        self.cells = lane.subcircuits(corner.netlist.read_text())
+        missing = [cell for cell in ("ser4", "recpulse", "dq_driver", "pad_esd", "strobe_rx",
+                                     "delay_line", "strongarm", "vref_ladder", "deser4", "div4")
+                   if cell not in self.cells]
+        if missing:
+            raise spice.SimulationError("netlist lacks " + ", ".join(missing))
+        self.regulated = "strobe_reg" in self.cells
+        self.reg_levels = {}
+        self.ref_levels = {}
+        self.vdd = corner.vdd
+        self.half = corner.vdd / 2
 
-def levels(corner, pw_code):
-    lines = level_source("lo", "lo", 0.0) + level_source("hi", "hi", corner.vdd)
-    for bit in range(3):
-        lines += level_source(f"pw{bit}", f"pw{bit}", corner.vdd * ((pw_code >> bit) & 1))
-    lines += level_source("rec", "rec", corner.vdd) + level_source("oe", "oe", corner.vdd)
-    return lines
+    def x(self, name, cell, **nets):
+        return lane.instance(name, cell, self.cells, nets)
+
+    def rails(self, names):
+        """Supplies that ramp from 0 V, so that the operating point is all zeros.
+
+        The regulated strobe path and the reference ladder are the
+        exceptions: their rails, code lines and inner nodes start at their
+        own operating points, because a bandgap started from zero would not
+        settle within the preamble, and the ladder's decoupling takes about
+        60 ns to recover from a power-up kick.
+        """
+        lines = []
+        for name in names:
+            static = (self.regulated and name == "dl") or (self.ref_levels and name == "ref")
+            level = f"{self.vdd:.4g}" if static else ramp(self.vdd)
+            lines.append(f"vsup_{name} sup_{name} 0 {level}")
+        return lines
+
+    def regulator_ic(self):
+        if not self.regulated:
+            return []
+        if not self.reg_levels:
+            raise spice.SimulationError("the regulator's operating point was not read")
+        pairs = " ".join(f"v({node})={value:.5g}" for node, value in self.reg_levels.items())
+        return [f".ic {pairs}"]
+
+    # ------------------------------------------------------------------------
+    # Blocks
+    # ------------------------------------------------------------------------
+
+    def levels(self, pw_code):
+        lines = level_source("lo", "lo", 0.0) + level_source("hi", "hi", self.vdd)
+        for bit in range(3):
+            lines += level_source(f"pw{bit}", f"pw{bit}", self.vdd * ((pw_code >> bit) & 1))
+        return lines
+
+    def transmitter(self, prefix, pad, bits):
+        """ser4, recpulse, dq_driver and pad_esd on their own rails."""
+        lines = []
+        if bits is None:
+            for index, level in enumerate((1, 0, 1, 0)):
+                lines += level_source(f"{prefix}_d{index}", f"{prefix}_d{index}", self.vdd * level)
+        else:
+            for index in range(4):
+                lines += bit_source(f"{prefix}_d{index}", f"{prefix}_d{index}", bits[index::4],
+                                    self.vdd, START, PHASE_PERIOD)
+        ser = {f"D{k}": f"{prefix}_d{k}" for k in range(4)}
+        ser.update(CK0="ck0", CK90="ck90", CK180="ck180", CK270="ck270", DCUR=f"{prefix}_dcur",
+                   DNXT=f"{prefix}_dnxt", VDD=f"sup_{prefix}_ser", VSS="0")
+        lines.append(self.x(f"x{prefix}_ser", "ser4", **ser))
+        lines.append(self.x(f"x{prefix}_rp", "recpulse", DCUR=f"{prefix}_dcur",
+                            DNXT=f"{prefix}_dnxt", CK0="ck0", CK90="ck90", CK180="ck180",
+                            CK270="ck270", PW0="pw0", PW1="pw1", PW2="pw2", REC="hi", OE="hi",
+                            UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn",
+                            SWPB=f"{prefix}_swpb", VDD=f"sup_{prefix}_rp", VSS="0"))
+        lines.append(self.x(f"x{prefix}_drv", "dq_driver", UP=f"{prefix}_up", DN=f"{prefix}_dn",
+                            SWN=f"{prefix}_swn", SWPB=f"{prefix}_swpb", PAD=pad,
+                            VDD=f"sup_{prefix}_drv", VDDPRE=f"sup_{prefix}_drv",
+                            VDDSW=f"sup_{prefix}_drv", VSS="0"))
+        lines.append(self.x(f"x{prefix}_esd", "pad_esd", PAD=pad, VDD=f"sup_{prefix}_pad", VSS="0"))
+        return lines
+
+    def idle_pad(self, prefix, pad, rail):
+        """A far pad with its driver in Hi-Z, as on a bidirectional pin."""
+        return [self.x(f"x{prefix}_idle", "dq_driver", UP="lo", DN="lo", SWN="lo", SWPB="hi",
+                       PAD=pad, VDD=f"sup_{rail}", VDDPRE=f"sup_{rail}", VDDSW=f"sup_{rail}",
+                       VSS="0"),
+                self.x(f"x{prefix}_esd", "pad_esd", PAD=pad, VDD=f"sup_{rail}", VSS="0")]
+
+    def slicer(self, name, inp, inn, clock, q, trim, rail):
+        nets = dict(INP=inp, INN=inn, CLK=clock, CAL="lo", Q=q, QB=f"{q}b",
+                    VDD=f"sup_{rail}", VSS="0")
+        for bit in range(6):
+            nets[f"TRIM{bit}"] = "hi" if (trim >> bit) & 1 else "lo"
+        return [self.x(name, "strongarm", **nets)]
+
+    def strobe_path(self, thermometer, strobe_trim, spine_rail):
+        """strobe_rx, the delay line and strobe_reg where the netlist has it."""
+        lines = []
+        nets = dict(IN="sf", VMID="vmid", EN="hi", OUT="srx_out", VDD="sup_srx", VSS="0")
+        for bit in range(5):
+            nets[f"TRIM{bit}"] = "hi" if (strobe_trim >> bit) & 1 else "lo"
+        lines.append(self.x("xsrx", "strobe_rx", **nets))
+        nets = dict(IN="srx_out", OUT="clk_e", OUTB="clk_o", VDD=spine_rail, VSS="0")
+        ports = self.cells["delay_line"]["ports"]
+        for line, net in enumerate(thermometer):
+            nets[f"T{line}"] = net
+            if f"TB{line}" in ports:
+                nets[f"TB{line}"] = {"hi": "lo", "lo": "hi"}.get(net, f"{net}_b")
+        lines.append(self.x("xdl", "delay_line", **nets))
+        if self.regulated:
+            lines += [f"ven_reg en_reg_src 0 {self.vdd:.4g}", "ren_reg en_reg_src en_reg 100",
+                      self.x("xreg", "strobe_reg", EN="en_reg", VREG="vreg", VDD="sup_dl",
+                             VSS="0")]
+            lines += self.regulator_ic()
+        return lines
+
+    @property
+    def spine(self):
+        return "vreg" if self.regulated else "sup_dl"
+
+    def vref_ladder(self, code):
+        """The ladder on static code lines, from its loaded operating point."""
+        nets = {f"R{bit}": "ref_hi" if (code >> bit) & 1 else "lo" for bit in range(6)}
+        lines = [f"vref_hi ref_hi_src 0 {self.vdd:.4g}", "rref_hi ref_hi_src ref_hi 100",
+                 self.x("xref", "vref_ladder", VREF="vref", VMID="vmid", VDD="sup_ref", VSS="0",
+                        **nets)]
+        if self.ref_levels:
+            pairs = " ".join(f"v({node})={value:.5g}" for node, value in self.ref_levels.items())
+            lines.append(f".ic {pairs}")
+        return lines
+
+    def spine_loads(self, loads, pins):
+        """Stand-ins for the slicers and deserialisers of the other pins.
+
+        Each clock carries their measured clock-pin capacitance. A slicer
+        puts a charge into VREF as its clock rises and takes it back as it
+        falls, so each clock also gets a capacitor to VREF that moves the
+        measured charge of its slicers (from the other clock if that charge
+        is negative). The even and odd kicks then cancel at each strobe edge
+        as the real ones do, up to their timing.
+        """
+        lines = []
+        for clock, other in (("clk_e", "clk_o"), ("clk_o", "clk_e")):
+            lines.append(f"cstandin_{clock} {clock} 0 "
+                         f"{pins * (loads['slicer_clk'] + loads['deser_clk']):.4g}")
+            kick = pins * loads["kick"] / loads["swing"]
+            source = clock if kick > 0 else other
+            lines.append(f"cstandin_kick_{clock} {source} vref {abs(kick):.4g}")
+        lines.append(f"cstandin_div clkdiv 0 {2 * pins * loads['deser_clkdiv']:.4g}")
+        return lines
+
+    def thermometer_static(self, code):
+        return ["hi" if line < code else "lo" for line in range(63)]
 
 
 # ----------------------------------------------------------------------------
-# Blocks of the deck
+# Parallel ngspice runs
 # ----------------------------------------------------------------------------
 
-def transmitter(prefix, pad, bits, corner, supplies=None):
-    """ser4, recpulse, dq_driver and pad_esd on their own supplies."""
-    supplies = supplies or {part: f"{prefix}_{part}" for part in ("ser", "rp", "drv", "pad")}
-    lines = []
-    if bits is None:
-        for index, level in enumerate((1, 0, 1, 0)):
-            lines += level_source(f"{prefix}_d{index}", f"{prefix}_d{index}", corner.vdd * level)
-    else:
-        for index in range(4):
-            group_bits = bits[index::4]
-            lines += bit_source(f"{prefix}_d{index}", f"{prefix}_d{index}", group_bits,
-                                corner.vdd, START - DATA_LEAD, PHASE_PERIOD)
-    lines.append(f"x{prefix}_ser {prefix}_d0 {prefix}_d1 {prefix}_d2 {prefix}_d3 ck0 ck90 ck180 "
-                 f"ck270 {prefix}_dcur {prefix}_dnxt sup_{supplies['ser']} 0 ser4")
-    return lines + driver_stage(prefix, pad, supplies)
+def run_decks(corner, jobs, label="lane"):
+    """Run decks at most PROCESSES at a time and report their progress.
 
-
-def aggressor(prefix, pad, bits, corner, rail):
-    """An aggressor lane fed at recpulse with the bits that ser4 would give."""
-    first = START + SER_LATENCY + SER_DELAY
-    lines = bit_source(f"{prefix}_dcur", f"{prefix}_dcur", bits, corner.vdd, first, UI)
-    lines += bit_source(f"{prefix}_dnxt", f"{prefix}_dnxt", bits[1:] + bits[:1], corner.vdd,
-                        first, UI)
-    supplies = {part: rail for part in ("rp", "drv", "pad")}
-    return lines + driver_stage(prefix, pad, supplies)
-
-
-def driver_stage(prefix, pad, supplies):
-    return [
-        f"x{prefix}_rp {prefix}_dcur {prefix}_dnxt ck0 ck90 ck180 ck270 pw0 pw1 pw2 rec oe "
-        f"{prefix}_up {prefix}_dn {prefix}_swn {prefix}_swpb sup_{supplies['rp']} 0 recpulse",
-        f"x{prefix}_drv {prefix}_up {prefix}_dn {prefix}_swn {prefix}_swpb {pad} "
-        f"sup_{supplies['drv']} sup_{supplies['drv']} sup_{supplies['drv']} 0 dq_driver",
-        f"x{prefix}_esd {pad} sup_{supplies['pad']} 0 pad_esd",
-    ]
-
-
-def far_load(prefix, pad, rail):
-    """pad_esd with the rest of a far pad's load as its measured capacitance."""
-    return [f"x{prefix}_esd {pad} sup_{rail} 0 pad_esd",
-            f"c{prefix}_load {pad} 0 {FAR_PAD_LOAD:.4g}"]
-
-
-def idle_driver(prefix, pad, rail):
-    return [f"x{prefix}_idle lo lo lo hi {pad} sup_{rail} sup_{rail} sup_{rail} 0 dq_driver",
-            f"x{prefix}_esd {pad} sup_{rail} 0 pad_esd"]
-
-
-def slicer(name, inp, inn, clock, q, rail):
-    trims = " ".join(["lo"] * 6)
-    return [f"x{name} {inp} {inn} {clock} lo {trims} {q} {q}b sup_{rail} 0 strongarm"]
-
-
-def strobe_receiver(code, rail_rx, rail_delay):
-    """strobe_rx and the delay line, at a code or on thermometer nets."""
-    if isinstance(code, int):
-        thermometer = " ".join("hi" if k < code else "lo" for k in range(63))
-    else:
-        thermometer = " ".join(code)
-    return [
-        f"xsrx sf vmid hi lo lo lo lo lo srx_out sup_{rail_rx} 0 strobe_rx",
-        f"xdl srx_out {thermometer} clk_e clk_o sup_{rail_delay} 0 delay_line",
-    ]
-
-
-def clock_loads(corner):
-    """The other seven pins' slicers and deserialisers on the clock spine.
-
-    Their clock pins are their measured capacitance, and their kickback is a
-    capacitor from each clock to VREF that moves the same charge per edge.
+    Each job is (name, text, outputs). Progress lines echoed by a deck
+    ("progress T") are passed on to stderr as they arrive. A failed run
+    stops the others, so that no ngspice outlives the bench.
     """
-    lines = []
-    for clock in ("clk_e", "clk_o"):
-        lines.append(f"cload_{clock} {clock} 0 {7 * (DESER_CLK_CAP + SLICER_CLK_CAP):.4g}")
-        lines.append(f"ckick_{clock} {clock} vref {7 * SLICER_KICK / corner.vdd:.4g}")
-    lines.append(f"cload_div clkdiv 0 {14 * DESER_CLKDIV_CAP:.4g}")
+    pending = list(jobs)
+    running = {}
+    reports = {}
+    seen = {}
+    try:
+        while pending or running:
+            while pending and len(running) < PROCESSES:
+                name, text, outputs = pending.pop(0)
+                (corner.workdir / f"{name}.sp").write_text(text)
+                for output in outputs:
+                    (corner.workdir / output).unlink(missing_ok=True)
+                log = corner.workdir / f"{name}.log"
+                log.unlink(missing_ok=True)
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", log.name],
+                                           cwd=corner.workdir, stdout=subprocess.DEVNULL,
+                                           stderr=subprocess.STDOUT)
+                running[name] = (process, outputs, time.time())
+                seen[name] = 0
+            time.sleep(2)
+            for name in list(running):
+                process, outputs, started = running[name]
+                text = read_log(corner.workdir / f"{name}.log")
+                marks = [line.split()[1] for line in text.splitlines()
+                         if line.startswith("progress ")]
+                for mark in marks[seen[name]:]:
+                    print(f"{label}: {name} at {float(mark) * 1e9:.0f} ns after "
+                          f"{time.time() - started:.0f} s", file=sys.stderr, flush=True)
+                seen[name] = len(marks)
+                if process.poll() is None:
+                    continue
+                del running[name]
+                check_run(corner, name, process.returncode, text, outputs)
+                print(f"{label}: {name} done in {time.time() - started:.0f} s", file=sys.stderr,
+                      flush=True)
+                reports[name] = text
+    finally:
+        for process, _, _ in running.values():
+            process.kill()
+            process.wait()
+    return reports
+
+
+def read_log(path):
+    return path.read_text(errors="replace") if path.exists() else ""
+
+
+def check_run(corner, name, returncode, text, outputs):
+    if returncode != 0:
+        raise spice.SimulationError(f"{name}: ngspice exited with {returncode}")
+    fault = spice.FAULT.search(text)
+    if fault:
+        raise spice.SimulationError(f"{name}: ngspice reported '{fault.group(0).strip()}'")
+    for output in outputs:
+        path = corner.workdir / output
+        if not path.is_file() or path.stat().st_size == 0:
+            raise spice.SimulationError(f"{name}: {output} was not written")
+
+
+def transient(stop, probes, wave):
+    """A transient that echoes its progress and writes its probes."""
+    # The step cap, not the tolerances, sets the time points here; these
+    # tolerances save about 6% of the iterations and move edges by 0.02 ps.
+    lines = [".options reltol=2e-3 abstol=1e-10 vntol=1e-5",
+             f".tran {TIME_STEP:.3e} {stop:.6e}", ".control", "set wr_vecnames",
+             "set wr_singlescale", "option klu"]
+    marks = np.arange(PROGRESS_STEP, stop, PROGRESS_STEP)
+    for index, mark in enumerate(marks):
+        lines.append(f"stop when time > {mark:.4e}")
+        lines.append("run" if index == 0 else "resume")
+        lines += [f"echo progress {mark:.4e}", "delete all"]
+    lines.append("run" if not len(marks) else "resume")
+    lines += [f"wrdata {wave} {' '.join(probes)}", "rusage all", ".endc"]
     return lines
 
 
-def vref_ladder(code, rail):
-    lines = []
-    code_nodes = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(6))
-    lines.append(f"xref {code_nodes} vref vmid sup_{rail} 0 vref_ladder")
-    return lines
-
-
-def rails(corner, names):
-    return [supply(name, corner) for name in names]
-
-
 # ----------------------------------------------------------------------------
-# Short block runs
+# Short runs at the corner
 # ----------------------------------------------------------------------------
 
-def measure_vref(corner):
-    """VREF of every code from operating points of the ladder alone."""
+def vref_deck(cell):
+    """VREF of every code and VMID, from operating points with the decoder powered."""
+    corner = cell.corner
     body = [f"vsup_ref sup_ref 0 {corner.vdd:.4g}"]
     for bit in range(6):
         body += [f"vr{bit} r{bit}_src 0 0", f"rr{bit} r{bit}_src r{bit} 100"]
-    body.append("xref r0 r1 r2 r3 r4 r5 vref vmid sup_ref 0 vref_ladder")
+    body.append(cell.x("xref", "vref_ladder", VREF="vref", VMID="vmid", VDD="sup_ref", VSS="0",
+                       **{f"R{bit}": f"r{bit}" for bit in range(6)}))
     body.append(".control")
-    for code in VREF_CODES:
+    for code in range(64):
         for bit in range(6):
             body.append(f"alter vr{bit} dc = {corner.vdd * ((code >> bit) & 1):.4g}")
-        body.append("op")
-        body.append(f'echo "vref_{code} = $&v(vref)"')
-    body.append('echo "vmid_v = $&v(vmid)"')
-    body.append(".endc")
-    report = spice.run(corner, "lane_vref", spice.deck(corner, "lane VREF per code", "\n".join(body)))
-    figures = spice.read_figures(report, [f"vref_{code}" for code in VREF_CODES] + ["vmid_v"])
-    return {code: figures[f"vref_{code}"] for code in VREF_CODES}, figures["vmid_v"]
+        body += ["op", f'echo "vref_{code} = $&v(vref)"']
+    body += ['echo "vmid_v = $&v(vmid)"', ".endc"]
+    return spice.deck(corner, "lane VREF per code", "\n".join(body))
 
 
-def measure_pw(corner):
-    """Recycle window per PW code, at recpulse's outputs into a dq_driver.
+def read_vref(report):
+    figures = spice.read_figures(report, [f"vref_{code}" for code in range(64)] + ["vmid_v"])
+    return {code: figures[f"vref_{code}"] for code in range(64)}, figures["vmid_v"]
 
-    DCUR toggles every UI and the code steps every PW_STEP_UI. The window of
-    a rising edge runs from DN falling to UP rising, and of a falling edge
-    from UP falling to DN rising.
+
+def loads_deck(cell, spine_level, vref_level):
+    """Input loads of the cells that the lane replaces by stand-ins.
+
+    One slicer and one deserialiser run on clock sources at the spine
+    level; two more slicers hold their clocks low and high while a ramp on
+    their inputs gives the pad load, as do an idle driver and strobe_rx.
     """
-    half = corner.vdd / 2
-    windows = [START + PW_STEP_UI * UI * (code + 1) for code in range(8)]
-    stop = windows[-1] + PW_STEP_UI * UI
-    body = phase_sources(corner.vdd, START)
-    body += level_source("lo", "lo", 0.0) + level_source("hi", "hi", corner.vdd)
-    body += [supply("rp", corner), supply("drv", corner)]
-    for bit in range(3):
-        points = [(0.0, 0.0)]
-        for code in range(8):
-            edge = windows[code] - PW_STEP_UI * UI + 0.5 * UI
-            points += [(edge, points[-1][1]), (edge + 50e-12, corner.vdd * ((code >> bit) & 1))]
-        pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points[1:])
-        body += [f"vpw{bit} pw{bit}_src 0 pwl(0 0 {pairs})", f"rpw{bit} pw{bit}_src pw{bit} 100"]
-    toggle = measure.toggle(int((stop - START) / UI) + 2)
-    body += bit_source("dcur", "dcur", toggle, corner.vdd, START + UI, UI)
-    body += bit_source("dnxt", "dnxt", toggle[1:], corner.vdd, START + UI, UI)
-    body += ["xrp dcur dnxt ck0 ck90 ck180 ck270 pw0 pw1 pw2 hi hi up dn swn swpb sup_rp 0 recpulse",
-             "xdrv up dn swn swpb pad sup_drv sup_drv sup_drv 0 dq_driver",
-             "xesd pad sup_drv 0 pad_esd", "cline pad 0 1.2p"]
-    body += [f".tran {TIME_STEP:.3e} {stop:.6e}", ".control", "run"]
-    for code, window in enumerate(windows):
-        after = window - 2.2 * UI
-        body += [f"meas tran dnf_{code} when v(dn)={half:.4g} fall=1 td={after:.6e}",
-                 f"meas tran upr_{code} when v(up)={half:.4g} rise=1 td=$&dnf_{code}",
-                 f"meas tran upf_{code} when v(up)={half:.4g} fall=1 td={after:.6e}",
-                 f"meas tran dnr_{code} when v(dn)={half:.4g} rise=1 td=$&upf_{code}",
-                 f'echo "rise_{code} = $&dnf_{code} $&upr_{code}"',
-                 f'echo "fall_{code} = $&upf_{code} $&dnr_{code}"']
+    corner = cell.corner
+    vdd = corner.vdd
+    period = 2 * UI
+    stop = START + LOAD_UI * UI
+    body = [f"vsup sup 0 {vdd:.4g}", f"vspine spine 0 {spine_level:.4g}",
+            f"vvref vref 0 {vref_level:.4g}", f"vvmid vmid 0 {vdd / 2:.4g}"]
+    body += level_source("lo", "lo", 0.0) + level_source("hi", "hi", vdd)
+    high = UI - EDGE
+    clock = (f"pulse(0 {spine_level:.4g} {START:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} "
+             f"{period:.4e})")
+    body += [f"vclk clk 0 {clock}", f"vclkd clkd 0 {clock}",
+             f"vdiv clkdiv 0 pulse(0 {vdd:.4g} {START + 150e-12:.4e} {EDGE:.3e} {EDGE:.3e} "
+             f"{2 * period - EDGE:.4e} {4 * period:.4e})",
+             f"vdata data 0 pulse(0 {vdd:.4g} {START + 300e-12:.4e} {EDGE:.3e} {EDGE:.3e} "
+             f"{period - EDGE:.4e} {2 * period:.4e})",
+             f"vinp inp 0 {vdd / 2 + 0.01:.4g}"]
+
+    # slow triangle on the pad-load pins, 0.4 to 0.8 V
+    points = f"0 0.4 {START:.4e} 0.4 {START + 4 * UI:.4e} 0.8 {START + 8 * UI:.4e} 0.4"
+    for pin in ("pin_r", "pin_e", "pin_idle", "pin_srx"):
+        body.append(f"v{pin} {pin} 0 pwl({points})")
+    trims = {f"TRIM{b}": "lo" for b in range(6)}
+    body.append(cell.x("xsa_clk", "strongarm", INP="inp", INN="vref", CLK="clk", CAL="lo",
+                       Q="q_clk", QB="qb_clk", VDD="sup", VSS="0", **trims))
+    body.append(cell.x("xsa_r", "strongarm", INP="pin_r", INN="vmid", CLK="lo", CAL="lo",
+                       Q="q_r", QB="qb_r", VDD="sup", VSS="0", **trims))
+    body.append(cell.x("xsa_e", "strongarm", INP="pin_e", INN="vmid", CLK="spine", CAL="lo",
+                       Q="q_e", QB="qb_e", VDD="sup", VSS="0", **trims))
+    body.append(cell.x("xdes", "deser4", D="data", CLK="clkd", CLKDIV="clkdiv", Q0="w0", Q1="w1",
+                       Q2="w2", Q3="w3", VDD="sup", VSS="0"))
+    body.append(cell.x("xidle", "dq_driver", UP="lo", DN="lo", SWN="lo", SWPB="hi", PAD="pin_idle",
+                       VDD="sup", VDDPRE="sup", VDDSW="sup", VSS="0"))
+    body.append(cell.x("xsrx", "strobe_rx", IN="pin_srx", VMID="vmid", EN="hi", OUT="srx_out",
+                       VDD="sup", VSS="0", **{f"TRIM{b}": "lo" for b in range(5)}))
+    body += [f"cword{k} w{k} 0 10f" for k in range(4)]
+    probes = ["v(clk)", "v(clkdiv)", "i(vclk)", "i(vclkd)", "i(vdiv)", "i(vvref)", "i(vpin_r)",
+              "i(vpin_e)", "i(vpin_idle)", "i(vpin_srx)"]
+    body.append(f".tran {TIME_STEP:.3e} {stop:.6e}")
+    body += [".control", "set wr_vecnames", "set wr_singlescale", "option klu", "run",
+             f"wrdata lane_loads.txt {' '.join(probes)}", ".endc"]
+    return spice.deck(corner, "lane stand-in loads", "\n".join(body))
+
+
+def read_loads(cell, spine_level):
+    wave = spice.read_wrdata(cell.corner.workdir / "lane_loads.txt")
+    t = wave["time"]
+    after = START + 2 * UI
+    rises = lane.edges(t, wave["v(clk)"], spine_level / 2, 1)
+    rises = rises[rises > after] - EDGE
+    div_rises = lane.edges(t, wave["v(clkdiv)"], cell.half, 1) - EDGE
+
+    # charge that the slicer puts into VREF as its clock rises; it takes the
+    # same back as the clock falls, so nothing flows on average
+    kick = -lane.charge_per_edge(t, wave["i(vvref)"], rises, UI - EDGE)
+
+    def pad_cap(name):
+        rising = (t > START + 0.5 * UI) & (t < START + 3.5 * UI)
+        falling = (t > START + 4.5 * UI) & (t < START + 7.5 * UI)
+        values = []
+        for window, sign in ((rising, 1), (falling, -1)):
+            charge = -np.trapezoid(wave[f"i(v{name})"][window], t[window])
+            values.append(sign * charge / (0.4 * 3 / 4))
+        return float(np.mean(values))
+
+    return {
+        "swing": spine_level,
+        "slicer_clk": lane.charge_per_edge(t, wave["i(vclk)"], rises, UI - EDGE) / spine_level,
+        "deser_clk": lane.charge_per_edge(t, wave["i(vclkd)"], rises, UI - EDGE) / spine_level,
+        "deser_clkdiv": lane.charge_per_edge(t, wave["i(vdiv)"], div_rises[div_rises > START],
+                                             2 * UI) / cell.vdd,
+        "kick": kick,
+        "reset_input": pad_cap("pin_r"),
+        "eval_input": pad_cap("pin_e"),
+        "idle_pad": pad_cap("pin_idle"),
+        "srx_input": pad_cap("pin_srx"),
+    }
+
+
+def inner_nodes(cell, name):
+    """Internal nets of a cell, as seen from an instance of it."""
+    definition = cell.cells[name]
+    nets = set()
+    for words in definition["lines"]:
+        names = [w for w in words if "=" not in w]
+        if words[0][0].lower() == "x":
+            nets.update(n.lower() for n in names[1:-1])
+        elif words[0][0].lower() in "rcld":
+            nets.update(n.lower() for n in names[1:3])
+    ports = {port.lower() for port in definition["ports"]}
+    return sorted(net for net in nets - ports if net != "0")
+
+
+def regulator_nodes(cell):
+    return inner_nodes(cell, "strobe_reg")
+
+
+def ref_deck(cell, code):
+    """The ladder's operating point at a code, with its decoder powered."""
+    corner = cell.corner
+    body = [f"vsup_ref sup_ref 0 {corner.vdd:.4g}", "vlo lo 0 0"]
+    body += cell.vref_ladder(code)
+    body += [".control", "op", 'echo "vref_v = $&v(vref)"', 'echo "vmid_v = $&v(vmid)"']
+    body += [f'echo "node {net} = $&v(xref.{net})"' for net in inner_nodes(cell, "vref_ladder")]
     body.append(".endc")
-    report = spice.run(corner, "lane_pw", spice.deck(corner, "lane recycle window per code",
-                                                      "\n".join(body)))
-    widths = []
-    for code in range(8):
-        pairs = []
-        for edge in ("rise", "fall"):
-            found = [line for line in report.splitlines() if line.startswith(f"{edge}_{code} =")]
-            parts = found[-1].split("=")[1].split() if found else []
-            if len(parts) != 2:
-                raise spice.SimulationError(f"window of PW code {code} ({edge}) was not measured")
-            width = float(parts[1]) - float(parts[0])
-            if not 0 < width < UI:
-                raise spice.SimulationError(f"window of PW code {code} ({edge}) is {width:.3e} s")
-            pairs.append(width)
-        widths.append(sum(pairs) / 2)
-    return np.array(widths)
+    return spice.deck(corner, "lane reference operating point", "\n".join(body))
 
 
-def measure_delay(corner, pw_code):
-    """Strobe path delay at each of DELAY_CODES, and the DQ-to-strobe skew.
+def read_ref(cell, report):
+    figures = spice.read_figures(report, ["vref_v", "vmid_v"])
+    levels = {"vref": figures["vref_v"], "vmid": figures["vmid_v"]}
+    for net in inner_nodes(cell, "vref_ladder"):
+        levels[f"xref.{net}"] = spice.read_figures(report, [f"node {net}"])[f"node {net}"]
+    return levels
 
-    One run steps the code, the way training does, and measures each code
-    after the step has settled. The victim toggles with the strobe, so the
-    skew is its far-pad crossing less that of the strobe, both at mid-rail.
-    """
-    body = phase_sources(corner.vdd, START) + levels(corner, pw_code)
-    windows = [START + (DELAY_SETTLE_UI + DELAY_STEP_UI * k) * UI for k in range(len(DELAY_CODES))]
+
+def vreg_deck(cell):
+    """strobe_reg's operating point under the line and spine's mean current."""
+    corner = cell.corner
+    body = [f"vsup sup 0 {corner.vdd:.4g}", f"vhi hi 0 {corner.vdd:.4g}",
+            cell.x("xreg", "strobe_reg", EN="hi", VREG="vreg", VDD="sup", VSS="0"),
+            f"rload vreg 0 {0.95 / 1.3e-3:.4g}", ".control", "op", 'echo "vreg_v = $&v(vreg)"']
+    body += [f'echo "node {net} = $&v(xreg.{net})"' for net in regulator_nodes(cell)]
+    body.append(".endc")
+    return spice.deck(corner, "lane strobe_reg level", "\n".join(body))
+
+
+def read_regulator(cell, report):
+    levels = {"vreg": spice.read_figures(report, ["vreg_v"])["vreg_v"]}
+    if not 0.5 * cell.vdd < levels["vreg"] < cell.vdd:
+        raise spice.SimulationError(f"strobe_reg settled at {levels['vreg']:.3f} V")
+    for net in regulator_nodes(cell):
+        levels[f"xreg.{net}"] = spice.read_figures(report, [f"node {net}"])[f"node {net}"]
+    return levels
+
+
+def boundaries(count, shift=0.0):
+    """Nominal start of each bit at the near pad."""
+    return START + SER_LATENCY + np.arange(count) * UI + shift
+
+
+def transmitter_deck(cell, pw_code, loads, bits):
+    """The victim transmitter alone, settling its store and giving its edges."""
+    corner = cell.corner
+    stop = START + SER_LATENCY + (len(bits) + 2) * UI
+    body = phase_sources(corner.vdd, START) + cell.levels(pw_code)
+    body += cell.rails(["v_ser", "v_rp", "v_drv", "v_pad", "far", "agg"])
+    body += cell.transmitter("v", "vn", bits)
+    body.append(f"cstandin_near vn 0 {2 * loads['reset_input']:.4g}")
+    body += ["xchan a1n vn a2n a1f vf a2f interposer"]
+    for pad in ("a1n", "a2n"):
+        body += [cell.x(f"x{pad}_esd", "pad_esd", PAD=pad, VDD="sup_agg", VSS="0"),
+                 f"r{pad}_quiet {pad} 0 {REPLAY_OHMS}"]
+    body += cell.idle_pad("vf", "vf", "far")
+    body.append(f"cstandin_vf vf 0 {loads['reset_input'] + loads['eval_input']:.4g}")
+    for pad in ("a1f", "a2f"):
+        body += far_standin(cell, pad, loads)
+    body.append(f".ic v(xv_drv.store)={cell.half:.4g}")
+    body += transient(stop, ["v(vn)", "v(vf)", "v(xv_drv.store)"], "lane_tx.txt")
+    return spice.deck(corner, "lane transmitter settle run", "\n".join(body), includes=[CHANNEL])
+
+
+def far_standin(cell, pad, loads):
+    """Far pad of an aggressor pin, its receiver and idle driver as their load."""
+    return [cell.x(f"x{pad}_esd", "pad_esd", PAD=pad, VDD="sup_far", VSS="0"),
+            f"cstandin_{pad} {pad} 0 "
+            f"{loads['reset_input'] + loads['eval_input'] + loads['idle_pad']:.4g}"]
+
+
+def strobe_deck(cell, pw_code, loads, vref_levels):
+    """The strobe path alone, settling the strobe store and timing each code."""
+    corner = cell.corner
+    windows = [START + (DELAY_SETTLE + DELAY_STEP_UI * k) * UI for k in range(len(DELAY_CODES))]
+    stop = windows[-1] + (DELAY_STEP_UI + 3) * UI
+    body = phase_sources(corner.vdd, START) + cell.levels(pw_code)
+    body += cell.rails(["s_ser", "s_rp", "s_drv", "s_pad", "far", "srx", "dl", "div",
+                        "ref"])
+    body += [f"vvref vref 0 {vref_levels[0]:.4g}", f"vvmid vmid_src 0 {vref_levels[1]:.4g}",
+             "rvmid vmid_src vmid 1k", "cvmid vmid 0 2p"]
     thermometer = []
     for line in range(63):
         bits = [int(code > line) for code in DELAY_CODES]
         name = "t_" + "".join(map(str, bits))
         if name not in thermometer:
-            levels_pwl = [(0.0, 0.0), (50e-12 + 150e-12, corner.vdd * bits[0])]
+            points = [(0.0, 0.0), (POWER_UP, corner.vdd * bits[0])]
             for index in range(1, len(bits)):
-                edge = windows[index] - (DELAY_STEP_UI - 2) * UI
-                levels_pwl += [(edge, corner.vdd * bits[index - 1]),
-                               (edge + 50e-12, corner.vdd * bits[index])]
-            pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in levels_pwl)
+                edge = windows[index]
+                points += [(edge, corner.vdd * bits[index - 1]),
+                           (edge + EDGE, corner.vdd * bits[index])]
+            pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
             body += [f"v{name} {name}_src 0 pwl({pairs})", f"r{name} {name}_src {name} 100"]
+            complement = [(t, corner.vdd - v) for t, v in points[1:]]
+            pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in [(0.0, 0.0)] + complement)
+            body += [f"v{name}_b {name}_b_src 0 pwl({pairs})",
+                     f"r{name}_b {name}_b_src {name}_b 100"]
         thermometer.append(name)
-    stop = windows[-1] + 3 * UI
-    toggle = measure.toggle(4 * int(np.ceil((stop - START) / PHASE_PERIOD)))
-    body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
-                           "far", "srx", "dl", "sa", "ref", "div"])
-    body += transmitter("v", "vn", toggle, corner)
-    body += transmitter("s", "sn", None, corner)
-    body += ["xchan a1n vn a2n a1f vf a2f interposer",
-             "ra1n a1n 0 100", "ra2n a2n 0 100",
-             "xchs sn sf interposer_strobe"]
-    body += idle_driver("vf", "vf", "far") + idle_driver("sf", "sf", "far")
-    body += far_load("a1f", "a1f", "far") + far_load("a2f", "a2f", "far")
-    body += strobe_receiver(thermometer, "srx", "dl")
-    body += vref_ladder(32, "ref")
-    body += slicer("sa_e", "vf", "vref", "clk_e", "qe", "sa")
-    body += slicer("sa_o", "vf", "vref", "clk_o", "qo", "sa")
-    body += ["xdiv clk_e hi clkdiv sup_div 0 div4"]
-    body += clock_loads(corner)
-    half = corner.vdd / 2
-    body += [f".tran {TIME_STEP:.3e} {stop:.6e}", ".control", "run"]
-    for index, window in enumerate(windows):
-        body += [f"meas tran sf_{index} when v(sf)={half:.4g} rise=1 td={window:.6e}",
-                 f"meas tran clk_{index} when v(clk_e)={half:.4g} rise=1 td={window:.6e}",
-                 f'echo "strobe_{index} = $&sf_{index}"',
-                 f'echo "clock_{index} = $&clk_{index}"']
-    body += [f"meas tran vf_cross when v(vf)={half:.4g} cross=1 td={windows[0]:.6e}",
-             f"meas tran sf_cross when v(sf)={half:.4g} cross=1 td={windows[0]:.6e}",
-             'echo "dq_cross = $&vf_cross"', 'echo "strobe_cross = $&sf_cross"', ".endc"]
-    text = spice.deck(corner, "lane strobe delay per code", "\n".join(body), includes=[CHANNEL])
-    report = spice.run(corner, "lane_delay", text)
-    names = [f"strobe_{k}" for k in range(len(windows))] + [f"clock_{k}" for k in range(len(windows))]
-    figures = spice.read_figures(report, names + ["dq_cross", "strobe_cross"])
-    delays = []
-    for index in range(len(windows)):
-        delay = figures[f"clock_{index}"] - figures[f"strobe_{index}"]
-        floor = delays[-1] if delays else 0.0
-        while delay < floor:
-            delay += 2 * UI
-        delays.append(delay)
-    return np.array(delays), figures["dq_cross"] - figures["strobe_cross"]
+    body += cell.transmitter("s", "sn", None)
+    body.append(f"cstandin_near sn 0 {loads['srx_input']:.4g}")
+    body += ["xchs sn sf interposer_strobe"]
+    body += cell.idle_pad("sf", "sf", "far")
+    body += cell.strobe_path(thermometer, 0, cell.spine)
+    body.append(cell.x("xdiv", "div4", CLK="clk_e", RSTB="hi", CLKDIV="clkdiv", VDD="sup_div",
+                       VSS="0"))
+    body += cell.spine_loads(loads, OTHER_PINS + 1)
+    body.append(f".ic v(xs_drv.store)={cell.half:.4g}")
+    body += transient(stop, ["v(sf)", "v(clk_e)", "v(xs_drv.store)"], "lane_strobe.txt")
+    return spice.deck(corner, "lane strobe path settle run", "\n".join(body),
+                      includes=[CHANNEL]), windows
+
+
+
+def read_delays(cell, windows, spine_level):
+    """Strobe path delay of each code, unwrapped over the strobe period.
+
+    Within a window the slicer clock keeps one phase against the far-pad
+    strobe, which gives the delay less whole strobe periods. The clock edge
+    taken is the last one launched before the next code step. Code 0 takes
+    its whole periods from the first edges of the run, and the other codes
+    are unwrapped from it, since no step between measured codes reaches a
+    strobe period.
+    """
+    wave = spice.read_wrdata(cell.corner.workdir / "lane_strobe.txt")
+    t = wave["time"]
+    strobe = lane.edges(t, wave["v(sf)"], cell.half, 1)
+    clock = lane.edges(t, wave["v(clk_e)"], spine_level / 2, 1)
+    ends = list(windows[1:]) + [windows[-1] + DELAY_STEP_UI * UI]
+    delays, working = [], []
+    for code, start, end in zip(DELAY_CODES, windows, ends):
+        limit = end + (delays[0] - 0.1 * UI if delays else 0.0)
+        edges_before = clock[clock < limit]
+        # A code step stretches one clock period, so the last edge may lie up
+        # to 2.5 UI before the limit; a stuck clock leaves none there.
+        if edges_before.size < 2 or edges_before[-1] < limit - 2.5 * UI or \
+                abs(edges_before[-1] - edges_before[-2] - 2 * UI) > 0.5 * UI:
+            print(f"lane: delay code {code} did not pass the strobe", file=sys.stderr)
+            continue
+        taken = edges_before[-1]
+        launch = strobe[strobe < taken]
+        if launch.size == 0:
+            continue
+        phase = (taken - launch[-1]) % (2 * UI)
+        if delays:
+            phase = delays[-1] + (phase - delays[-1]) % (2 * UI)
+        else:
+            # The first slicer-clock edge after the first real strobe edge
+            # (power-up makes a runt before it) is that edge's own, which
+            # fixes the whole strobe periods of code 0's delay.
+            first = strobe[strobe > START + 2 * UI]
+            after = clock[clock > first[0]] if first.size else clock[:0]
+            if after.size == 0:
+                raise spice.SimulationError("no slicer clock follows the strobe")
+            phase += 2 * UI * round((after[0] - first[0] - phase) / (2 * UI))
+        delays.append(phase)
+        working.append(code)
+    if len(working) < 2:
+        raise spice.SimulationError("the strobe path toggled at fewer than two delay codes")
+    settle = (t > windows[0] - 4 * UI) & (t < windows[-1])
+    return np.array(working), np.array(delays), float(np.mean(wave["v(xs_drv.store)"][settle]))
+
+
+def settle(cell, pw_code, loads, spine_level):
+    """Stores, reference, edges and strobe delays from short runs at the corner."""
+    corner = cell.corner
+    prbs = measure.prbs7(lane.PRBS_PERIOD)
+    tx_bits = measure.toggle(SETTLE_TOGGLE) + prbs[:SETTLE_PRBS]
+    strobe_text, windows = strobe_deck(cell, pw_code, loads, (cell.half, cell.half))
+    reports = run_decks(corner, [("lane_strobe", strobe_text, ["lane_strobe.txt"]),
+                                 ("lane_tx", transmitter_deck(cell, pw_code, loads, tx_bits),
+                                  ["lane_tx.txt"]),
+                                 ("lane_vref", vref_deck(cell), [])])
+    vref_table, vmid = read_vref(reports["lane_vref"])
+    delay_codes, delays, strobe_store = read_delays(cell, windows, spine_level)
+
+    # far-pad strobe against the victim's far pad
+    strobe = spice.read_wrdata(corner.workdir / "lane_strobe.txt")
+    strobe_bits = measure.toggle(int((strobe["time"][-1] - START - SER_LATENCY) / UI) - 2)
+    strobe_delay = lane.crossing_delay(strobe["time"], strobe["v(sf)"], cell.half,
+                                       boundaries(len(strobe_bits))[4:], strobe_bits[4:])
+    tx = spice.read_wrdata(corner.workdir / "lane_tx.txt")
+    t = tx["time"]
+    prbs_part = boundaries(len(tx_bits))[SETTLE_TOGGLE:]
+    prbs_bits = tx_bits[SETTLE_TOGGLE:]
+    near_delay = lane.crossing_delay(t, tx["v(vn)"], cell.half, prbs_part, prbs_bits)
+    far_delay = lane.crossing_delay(t, tx["v(vf)"], cell.half, prbs_part, prbs_bits)
+
+    # victim edges for the aggressors
+    offsets, rise, fall = lane.edge_shapes(t, tx["v(vn)"], prbs_part + near_delay, prbs_bits,
+                                           SHAPE_BEFORE, SHAPE_AFTER)
+    window = (t > prbs_part[0]) & (t < prbs_part[-1])
+    far = tx["v(vf)"][window]
+    return {
+        "vref_table": vref_table, "vmid": vmid,
+        "delay_codes": delay_codes, "delays": delays, "skew": far_delay - strobe_delay,
+        "strobe_store": strobe_store, "store": float(np.mean(tx["v(xv_drv.store)"][window])),
+        "eye_centre": 0.5 * (np.percentile(far, 95) + np.percentile(far, 5)),
+        "shapes": {"offsets": offsets, "rise": rise, "fall": fall, "delay": near_delay},
+    }
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+
+def choose_codes(corner, measured):
+    """Codes for the lane and where each came from.
+
+    The codes are the measured choice of this script until the logic's
+    choice on the model replaces it: return model_codes(corner) instead.
+    """
+    return measured_codes(corner, measured)
+
+
+def model_codes(corner):
+    """The codes that the logic found on the model at this corner."""
+    from isocharge import model_flow
+    found = model_flow.find_codes(corner, log=lambda text: print(text, file=sys.stderr))[0]
+    source = found["source"]
+    trims = found["slicer_trims"]
+    return {
+        "pw":          (found["pw_code"], source),
+        "delay":       (found["delay_code"], source),
+        "vref":        (found["vref_code"], source),
+        "trims":       ((trims[0], trims[1]), source),
+        "strobe_trim": (found["srx_trim"], source),
+        "target":      float("nan"),
+    }
+
+
+def measured_codes(corner, measured):
+    delay, target = choose_delay_code(measured["delay_codes"], measured["delays"],
+                                      measured["skew"])
+    vref_table = measured["vref_table"]
+    vref = min(vref_table, key=lambda code: abs(vref_table[code] - measured["eye_centre"]))
+    return {
+        "pw":          (PW_CODE, "the driver bench's code"),
+        "delay":       (delay, "measured code nearest mid-eye"),
+        "vref":        (vref, "code nearest the far-pad eye centre, by operating point"),
+        "trims":       ((0, 0), "zero, the slicers are not calibrated in the lane"),
+        "strobe_trim": (0, "zero, strobe_rx is not calibrated in the lane"),
+        "target":      target,
+    }
 
 
 def choose_delay_code(codes, delays, skew):
-    """Measured code whose rising slicer clock lands nearest mid-eye.
+    """Simulated code whose rising slicer clock lands nearest mid-eye.
 
     Mid-eye lies at skew + 0.5 UI + k UI after the far-pad strobe edge for
     any whole k, because the two slicers take alternate bits either way.
-    The least delay wins a tie.
+    Only codes that were simulated are candidates; the least delay wins a tie.
     """
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size == 0 or codes.size != delays.size:
+        raise spice.SimulationError("no measured delay codes to choose from")
     if np.any(np.diff(delays) <= 0):
         raise spice.SimulationError("strobe delay is not monotonic over the measured codes")
-    span = np.arange(codes[0], codes[-1] + 1)
-    table = np.interp(span, codes, delays)
-    error = (table - skew - 0.5 * UI + 0.5 * UI) % UI - 0.5 * UI
+    error = (delays - skew - 0.5 * UI + 0.5 * UI) % UI - 0.5 * UI
     best = int(np.argmin(np.abs(error)))
-    return int(span[best]), table, table[best] - error[best]
+    return int(codes[best]), float(delays[best] - error[best])
 
 
 # ----------------------------------------------------------------------------
-# The whole lane
+# Segments
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, pw_code, delay_code, vref_code, vref_levels, victim, aggressors):
-    body = phase_sources(corner.vdd, START) + levels(corner, pw_code)
-    body += rails(corner, ["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
-                           "agg", "far", "near", "srx", "dl", "sa", "des", "ref", "div"])
-    body += transmitter("v", "vn", victim, corner)
-    body += aggressor("a1", "a1n", aggressors[0], corner, "agg")
-    body += aggressor("a2", "a2n", aggressors[1], corner, "agg")
-    body += transmitter("s", "sn", None, corner)
-    body += level_source("near_vref", "near_vref", corner.vdd / 2)
-    body += slicer("near_e", "vn", "near_vref", "lo", "near_qe", "near")
-    body += slicer("near_o", "vn", "near_vref", "lo", "near_qo", "near")
-    body += ["xchan a1n vn a2n a1f vf a2f interposer",
-             "xchs sn sf interposer_strobe"]
-    body += idle_driver("vf", "vf", "far") + idle_driver("sf", "sf", "far")
-    body += far_load("a1f", "a1f", "far") + far_load("a2f", "a2f", "far")
-    body += strobe_receiver(delay_code, "srx", "dl")
-    body += vref_ladder(vref_code, "ref")
-    body += slicer("sa_e", "vf", "vref", "clk_e", "qe", "sa")
-    body += slicer("sa_o", "vf", "vref", "clk_o", "qo", "sa")
-    body += clock_loads(corner)
+def segment_plan():
+    """First PRBS index and owned bits of each segment."""
+    plan, first = [], 0
+    for bits in SEGMENT_BITS:
+        plan.append((first, bits))
+        first += bits
+    if first != lane.PRBS_PERIOD:
+        raise spice.SimulationError("segments must own one PRBS period between them")
+    return plan
+
+
+def segment_deck(cell, number, first, owned, codes, settled, loads, shapes):
+    corner = cell.corner
+    prbs = measure.prbs7(lane.PRBS_PERIOD)
+    count = PREAMBLE + owned + TAIL
+    indices = [(first - PREAMBLE + k) % lane.PRBS_PERIOD for k in range(count)]
+    victim = [prbs[i] for i in indices]
+    stop = START + SER_LATENCY + count * UI
+    body = phase_sources(corner.vdd, START) + cell.levels(codes["pw"][0])
+    body += cell.rails(["v_ser", "v_rp", "v_drv", "v_pad", "s_ser", "s_rp", "s_drv", "s_pad",
+                        "agg", "far", "srx", "dl", "sa", "des", "ref", "div"])
+
+    # transmitters
+    body += cell.transmitter("v", "vn", victim)
+    body += cell.transmitter("s", "sn", None)
+    body.append(f"cstandin_near_vn vn 0 {2 * loads['reset_input']:.4g}")
+    body.append(f"cstandin_near_sn sn 0 {loads['srx_input']:.4g}")
+
+    # aggressor stand-ins
+    offsets = shapes["offsets"]
+    edges = {}
+    for name in ("rise", "fall"):
+        corners = lane.simplify(offsets, shapes[name], REPLAY_TOLERANCE, REPLAY_SPACING)
+        edges[name] = (offsets[corners], shapes[name][corners])
+    times = boundaries(count, shapes["delay"])
+    for number_a, shift in enumerate(AGGRESSOR_SHIFTS, start=1):
+        bits = [prbs[(i + shift) % lane.PRBS_PERIOD] for i in indices]
+        points = lane.replay_points(bits, times, edges["rise"], edges["fall"])
+        points = [(0.0, 0.0), (POWER_UP, points[0][1])] + \
+            [(t, v) for t, v in points if t > POWER_UP]
+        pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        pad = f"a{number_a}n"
+        body += [f"vstandin_{pad} {pad}_src 0 pwl({pairs})",
+                 f"rstandin_{pad} {pad}_src {pad} {REPLAY_OHMS}",
+                 cell.x(f"x{pad}_esd", "pad_esd", PAD=pad, VDD="sup_agg", VSS="0"),
+                 f"cstandin_near_{pad} {pad} 0 {2 * loads['reset_input']:.4g}"]
+
+    # channel and far pads
+    body += ["xchan a1n vn a2n a1f vf a2f interposer", "xchs sn sf interposer_strobe"]
+    body += cell.idle_pad("vf", "vf", "far") + cell.idle_pad("sf", "sf", "far")
+    for pad in ("a1f", "a2f"):
+        body += far_standin(cell, pad, loads)
+
+    # receiver
+    body += cell.strobe_path(cell.thermometer_static(codes["delay"][0]), codes["strobe_trim"][0],
+                             cell.spine)
+    body += cell.vref_ladder(codes["vref"][0])
+    trims = codes["trims"][0]
+    body += cell.slicer("xsa_e", "vf", "vref", "clk_e", "qe", trims[0], "sa")
+    body += cell.slicer("xsa_o", "vf", "vref", "clk_o", "qo", trims[1], "sa")
+    body += cell.spine_loads(loads, OTHER_PINS)
     reset = START + RESET_RELEASE
-    body += [f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + 50e-12:.6e} {corner.vdd:.4g})",
+    body += [f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + EDGE:.6e} {corner.vdd:.4g})",
              "rrstb rstb_src rstb 100",
-             "xdiv clk_e rstb clkdiv sup_div 0 div4",
-             "xdes_e qe clk_e clkdiv we0 we1 we2 we3 sup_des 0 deser4",
-             "xdes_o qo clk_o clkdiv wo0 wo1 wo2 wo3 sup_des 0 deser4"]
-    probes = ["v(vf)", "v(vref)", "v(clkdiv)", "v(xv_drv.store)"]
-    probes += [f"v(we{k})" for k in range(4)] + [f"v(wo{k})" for k in range(4)]
-    probes += [f"i(vsup_{name})" for name in ENERGY_RAILS]
-    # The reference is settled long before data flows on a real die, but its
-    # 60 pF of decoupling takes about 60 ns to charge from power-up here.
-    body.append(f".ic v(vref)={vref_levels[0]:.4g} v(vmid)={vref_levels[1]:.4g}")
-    body += [f".tran {TIME_STEP:.3e} {STOP:.6e}", ".control", "set wr_vecnames", "set wr_singlescale",
-             "run", f"wrdata lane_wave.txt {' '.join(probes)}", ".endc"]
-    return spice.deck(corner, "isocharge-dq lane", "\n".join(body), includes=[CHANNEL])
+             cell.x("xdiv", "div4", CLK="clk_e", RSTB="rstb", CLKDIV="clkdiv", VDD="sup_div",
+                    VSS="0"),
+             cell.x("xdes_e", "deser4", D="qe", CLK="clk_e", CLKDIV="clkdiv", Q0="we0", Q1="we1",
+                    Q2="we2", Q3="we3", VDD="sup_des", VSS="0"),
+             cell.x("xdes_o", "deser4", D="qo", CLK="clk_o", CLKDIV="clkdiv", Q0="wo0", Q1="wo1",
+                    Q2="wo2", Q3="wo3", VDD="sup_des", VSS="0")]
+    body += [f"cword_{w}{k} {w}{k} 0 10f" for w in ("we", "wo") for k in range(4)]
+
+    # Start the stores where the short runs left them, as on a die whose
+    # stores settled before this stretch; the ladder starts from its own
+    # operating point.
+    body.append(f".ic v(xv_drv.store)={settled['store']:.4g} "
+                f"v(xs_drv.store)={settled['strobe_store']:.4g}")
+    probes = ["v(vn)", "v(vf)", "v(a1n)", "v(a2n)", "v(vref)", "v(clkdiv)", "v(qe)", "v(qo)",
+              "v(xv_drv.store)"]
+    probes += [f"v({w}{k})" for w in ("we", "wo") for k in range(4)]
+    probes += [f"v({d}.{e})" for d in ("xdes_e", "xdes_o") for e in ("e00", "e10", "e11", "e01")]
+    probes += [f"i(vsup_{name})" for name in OWN_RAILS + SHARED_RAILS]
+    body += transient(stop, probes, f"lane_seg{number}.txt")
+    text = spice.deck(corner, f"isocharge-dq lane, segment {number}", "\n".join(body),
+                      includes=[CHANNEL])
+    return text, victim, indices, body
 
 
-def read_words(wave, vdd, after):
-    """Deserialiser words at every falling CLKDIV edge after reset."""
-    t = wave["time"]
-    falls = [x for x in measure.crossings(t, wave["v(clkdiv)"], vdd / 2)
-             if x > after and np.interp(x - 20e-12, t, wave["v(clkdiv)"]) > vdd / 2]
-    if len(falls) < 8:
-        raise spice.SimulationError(f"only {len(falls)} CLKDIV falling edges after reset")
-    even, odd = [], []
-    for edge in falls:
-        for stream, prefix in ((even, "we"), (odd, "wo")):
-            stream += [int(np.interp(edge, t, wave[f"v({prefix}{k})"]) > vdd / 2) for k in range(4)]
-    return even, odd
+def judge_segments(cell, plans, shapes):
+    """Bits, eye, energy and the lane's other figures from the segments' waves."""
+    segments, eye_runs, energy, vref_windows, vref_means, store_windows = [], [], {}, [], [], []
+    margins = {name: [] for name in ("e00", "e10", "e11", "e01")}
+    skews = []
+    for number, (first, owned, victim) in enumerate(plans, start=1):
+        wave = spice.read_wrdata(cell.corner.workdir / f"lane_seg{number}.txt")
+        t = wave["time"]
+        after = START + RESET_RELEASE + WORDS_AFTER
+        even, _ = lane.read_words(t, wave["v(clkdiv)"], [wave[f"v(we{k})"] for k in range(4)],
+                                  cell.half, after)
+        odd, _ = lane.read_words(t, wave["v(clkdiv)"], [wave[f"v(wo{k})"] for k in range(4)],
+                                 cell.half, after)
+        segments.append(lane.Segment(even, odd, victim, (first - PREAMBLE) % lane.PRBS_PERIOD,
+                                     PREAMBLE, PREAMBLE + owned))
+        own_first = START + SER_LATENCY + PREAMBLE * UI
+        eye_runs.append((t, wave["v(vf)"], own_first, victim[PREAMBLE:PREAMBLE + owned]))
+        t0 = own_first + shapes["delay"]
+        t1 = t0 + owned * UI
+        rail = np.full_like(t, cell.vdd)
+        for name in OWN_RAILS + SHARED_RAILS:
+            energy[name] = energy.get(name, 0.0) + measure.supply_energy(
+                t, rail, wave[f"i(vsup_{name})"], t0, t1)
+        inside = (t > t0) & (t < t1)
+        for start in np.arange(t0, t1 - 0.5 * RIPPLE_WINDOW, RIPPLE_WINDOW):
+            word = (t > start) & (t < start + RIPPLE_WINDOW)
+            vref_windows.append(wave["v(vref)"][word])
+            vref_means.append(float(np.mean(wave["v(vref)"][word])))
+        store_windows.append(wave["v(xv_drv.store)"][inside])
+        # capture-latch setup over the owned bits, after the power-up runts
+        late = t > own_first
+        for deser, data in (("xdes_e", "v(qe)"), ("xdes_o", "v(qo)")):
+            for name in margins:
+                try:
+                    margins[name].append(lane.setup_margins(
+                        t[late], wave[data][late], wave[f"v({deser}.{name})"][late], cell.half,
+                        2 * UI))
+                except measure.MeasureError:
+                    pass
+        for pad in ("v(a1n)", "v(a2n)"):
+            pairs = []
+            for direction in (1, -1):
+                victim_cross = lane.edges(t, wave["v(vn)"], cell.half, direction)
+                aggressor = lane.edges(t, wave[pad], cell.half, direction)
+                pairs.append((victim_cross[victim_cross > own_first],
+                              aggressor[aggressor > own_first]))
+            skews.append(lane.crossing_skew(pairs, 0.4 * UI))
 
+    errors, compared, interleave_ok = lane.judge_bits(segments)
+    for number, segment in enumerate(segments, start=1):
+        for name, (wrong, count, lag) in segment.matches.items():
+            print(f"lane: segment {number} {name} slicer at lag {lag}, {wrong} of {count} "
+                  f"bits of the whole run wrong", file=sys.stderr)
+    eye = lane.eye_width_segments(eye_runs, float(np.mean(vref_means)), UI)
+    total, own, shared = lane.slice_energy(energy, OWN_RAILS, SHARED_RAILS, lane.PRBS_PERIOD)
+    store_all = np.concatenate(store_windows)
+    if not all(margins.values()):
+        raise measure.MeasureError("a capture latch of deser4 never took a changed bit")
+
+    return {
+        "errors": errors, "compared": compared, "interleave_ok": interleave_ok, "eye": eye,
+        "energy": energy, "total": total, "own": own, "shared": shared,
+        "vref_ripple": lane.ripple(vref_windows), "vref_drift": max(vref_means) - min(vref_means),
+        "store_min": float(store_all.min()), "store_max": float(store_all.max()),
+        "margins": margins, "skews": skews,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
 
 def main():
+    started = time.time()
     corner = spice.Corner.from_env()
+    cell = Lane(corner)
+    print(f"lane: corner {corner.name}, strobe_reg "
+          f"{'present' if cell.regulated else 'absent, delay line on its own VDD rail'}",
+          file=sys.stderr, flush=True)
 
-    vref_table, vmid = measure_vref(corner)
-    vref_code = min(vref_table, key=lambda code: abs(vref_table[code] - corner.vdd / 2))
+    # regulator and stand-in loads
+    pw_code = PW_CODE
+    spine_level = corner.vdd
+    if cell.regulated:
+        reports = run_decks(corner, [("lane_vreg", vreg_deck(cell), [])])
+        cell.reg_levels = read_regulator(cell, reports["lane_vreg"])
+        spine_level = cell.reg_levels["vreg"]
+    run_decks(corner, [("lane_loads", loads_deck(cell, spine_level, cell.half),
+                        ["lane_loads.txt"])])
+    loads = read_loads(cell, spine_level)
 
-    pw_widths = measure_pw(corner)
-    pw_code = int(np.argmin(np.abs(pw_widths - PW_TARGET)))
-    delays, skew = measure_delay(corner, pw_code)
-    delay_code, table, target = choose_delay_code(np.array(DELAY_CODES), delays, skew)
+    # settle runs and codes
+    measured = settle(cell, pw_code, loads, spine_level)
+    codes = choose_codes(corner, measured)
+    for key in ("pw", "delay", "vref", "trims", "strobe_trim"):
+        print(f"lane: {key} code {codes[key][0]}, {codes[key][1]}", flush=True)
+    if codes["pw"][0] != pw_code:
+        print(f"lane: settling again at PW code {codes['pw'][0]}", file=sys.stderr, flush=True)
+        measured.update(settle(cell, codes["pw"][0], loads, spine_level))
+    shapes, store, strobe_store = measured["shapes"], measured["store"], measured["strobe_store"]
+    delay_codes, delays, skew = measured["delay_codes"], measured["delays"], measured["skew"]
+    vmid = measured["vmid"]
+    reports = run_decks(corner, [("lane_ref", ref_deck(cell, codes["vref"][0]), [])])
+    cell.ref_levels = read_ref(cell, reports["lane_ref"])
+    settled = {"store": store, "strobe_store": strobe_store, "vref": cell.ref_levels["vref"],
+               "vmid": cell.ref_levels["vmid"]}
 
-    prbs = measure.prbs7(PRBS_BITS + max(AGGRESSOR_SHIFTS))
-    victim = measure.toggle(PREAMBLE) + prbs[:PRBS_BITS]
-    aggressors = [measure.toggle(PREAMBLE) + prbs[shift:shift + PRBS_BITS]
-                  for shift in AGGRESSOR_SHIFTS]
-    levels_at_code = (vref_table[vref_code], vmid)
-    spice.run(corner, "lane", lane_deck(corner, pw_code, delay_code, vref_code, levels_at_code,
-                                        victim, aggressors),
-              outputs=["lane_wave.txt"])
-    wave = spice.read_wrdata(corner.workdir / "lane_wave.txt")
-    t = wave["time"]
+    # segments
+    jobs, plans, device_count = [], [], 0
+    for number, (first, owned) in enumerate(segment_plan(), start=1):
+        text, victim, indices, body = segment_deck(cell, number, first, owned, codes, settled,
+                                                   loads, shapes)
+        jobs.append((f"lane_seg{number}", text, [f"lane_seg{number}.txt"]))
+        plans.append((first, owned, victim))
+        device_count = lane.count_devices(body, cell.cells)
+    run_decks(corner, jobs)
 
-    # bits
-    even, odd = read_words(wave, corner.vdd, START + RESET_RELEASE + 4 * PHASE_PERIOD)
-    sent = prbs[:PRBS_BITS]
-    even_result = measure.compare_bits(even, sent, step=2, min_overlap=64)
-    odd_result = measure.compare_bits(odd, sent, step=2, min_overlap=63)
-    errors = even_result[0] + odd_result[0]
-    compared = even_result[1] + odd_result[1]
-    interleaved = (odd_result[2] - even_result[2]) % 127 in (1, 126)
-    if not interleaved:
-        errors = compared
-
-    # eye at the far pad
-    prbs_start = START + PREAMBLE * UI
-    vref_level = float(np.mean(wave["v(vref)"][t > prbs_start]))
-    eye = measure.eye_width(t, wave["v(vf)"], vref_level, UI, prbs_start,
-                            sent[:PRBS_BITS - 12], span=(-1.0, 8.0))
-
-    # energy
-    t0 = prbs_start + ENERGY_SKIP * UI
-    t1 = t0 + 127 * UI
-    rail = np.full_like(t, corner.vdd)
-    energy = {name: measure.supply_energy(t, rail, wave[f"i(vsup_{name})"], t0, t1) / 127
-              for name in ENERGY_RAILS}
-    own = sum(energy[name] for name in ("v_ser", "v_rp", "v_drv", "v_pad", "sa", "des"))
-    shared = sum(energy[name] for name in ("s_ser", "s_rp", "s_drv", "s_pad", "srx", "dl", "ref",
-                                           "div")) / SHARED_OVER
-    vref_window = wave["v(vref)"][(t > t0) & (t < t1)]
-    store = wave["v(xv_drv.store)"][(t > t0) & (t < t1)]
+    result = judge_segments(cell, plans, shapes)
+    energy, margins, skews = result["energy"], result["margins"], result["skews"]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = {
-        "prbs_errors": errors,
-        "bits_compared": compared,
-        "alignment_ok": int(interleaved),
-        "eye_width_ui": eye,
-        "energy_pj_per_bit": (own + shared) * 1e12,
-        "energy_dq_pj_per_bit": own * 1e12,
-        "energy_shared_pj_per_bit": shared * 1e12,
-        "energy_driver_pj_per_bit": energy["v_drv"] * 1e12,
-        "energy_recpulse_pj_per_bit": energy["v_rp"] * 1e12,
-        "energy_ser4_pj_per_bit": energy["v_ser"] * 1e12,
-        "energy_slicers_pj_per_bit": energy["sa"] * 1e12,
-        "energy_deser_pj_per_bit": energy["des"] * 1e12,
-        "pw_code": pw_code,
-        "pw_window_ps": pw_widths[pw_code] * 1e12,
-        "delay_code": delay_code,
+        "prbs_errors": result["errors"],
+        "bits_compared": result["compared"],
+        "alignment_ok": result["interleave_ok"],
+        "eye_width_ui": result["eye"],
+        "energy_pj_per_bit": result["total"] * 1e12,
+        "energy_dq_pj_per_bit": result["own"] * 1e12,
+        "energy_shared_pj_per_bit": result["shared"] * 1e12,
+        "energy_driver_pj_per_bit": energy["v_drv"] / lane.PRBS_PERIOD * 1e12,
+        "energy_recpulse_pj_per_bit": energy["v_rp"] / lane.PRBS_PERIOD * 1e12,
+        "energy_ser4_pj_per_bit": energy["v_ser"] / lane.PRBS_PERIOD * 1e12,
+        "energy_slicers_pj_per_bit": energy["sa"] / lane.PRBS_PERIOD * 1e12,
+        "energy_deser_pj_per_bit": energy["des"] / lane.PRBS_PERIOD * 1e12,
+        "pw_code": codes["pw"][0],
+        "delay_code": codes["delay"][0],
+        "vref_code": codes["vref"][0],
+        "slicer_trim_even": codes["trims"][0][0],
+        "slicer_trim_odd": codes["trims"][0][1],
+        "strobe_trim": codes["strobe_trim"][0],
         "strobe_intrinsic_ps": delays[0] * 1e12,
-        "strobe_unit_ps": (delays[-1] - delays[0]) / (DELAY_CODES[-1] - DELAY_CODES[0]) * 1e12,
-        "strobe_target_ps": target * 1e12,
+        "strobe_unit_ps": (delays[-1] - delays[0]) / (delay_codes[-1] - delay_codes[0]) * 1e12,
+        "strobe_target_ps": codes["target"] * 1e12,
         "dq_strobe_skew_ps": skew * 1e12,
-        "vref_code": vref_code,
-        "vref_v": vref_level,
+        "vref_v": settled["vref"],
         "vmid_v": vmid,
-        "vref_ripple_mv": (vref_window.max() - vref_window.min()) * 1e3,
-        "store_min_v": store.min(),
-        "store_max_v": store.max(),
+        "vref_ripple_mv": result["vref_ripple"] * 1e3,
+        "vref_drift_mv": result["vref_drift"] * 1e3,
+        "store_settled_v": store,
+        "strobe_store_settled_v": strobe_store,
+        "store_min_v": result["store_min"],
+        "store_max_v": result["store_max"],
+        "deser_setup_ps": min(min(v) for v in margins.values()) * 1e12,
+        "deser_setup_state00_ps": min(margins["e00"]) * 1e12,
+        "standin_aggressor_skew_ps": float(np.mean([s[0] for s in skews])) * 1e12,
+        "standin_aggressor_skew_max_ps": max((s[1] for s in skews), key=abs) * 1e12,
+        "standin_replay_ohms": REPLAY_OHMS,
+        "standin_near_pad_delay_ps": shapes["delay"] * 1e12,
+        "standin_near_rx_ff": 2 * loads["reset_input"] * 1e15,
+        "standin_far_pad_ff": (loads["reset_input"] + loads["eval_input"]
+                               + loads["idle_pad"]) * 1e15,
+        "standin_strobe_rx_in_ff": loads["srx_input"] * 1e15,
+        "standin_slicer_clk_ff": loads["slicer_clk"] * 1e15,
+        "standin_deser_clk_ff": loads["deser_clk"] * 1e15,
+        "standin_deser_clkdiv_ff": loads["deser_clkdiv"] * 1e15,
+        "standin_kick_fc": loads["kick"] * 1e15,
+        "spine_v": spine_level,
+        "devices": device_count,
+        "wall_minutes": (time.time() - started) / 60,
+        "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
     }
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -7,61 +7,38 @@
 * ----------------------------------------------------------------------------
 
 .subckt deser4_inv A Y VDD VSS
-XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u     $ near minimum, local loads only
-XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ 2x for rise/fall balance
+XN0  Y  A  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP0  Y  A  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends deser4_inv
 
-.subckt deser4_nand2 A B Y VDD VSS
-XMN1 Y A X VSS sg13_lv_nmos w=0.3u l=0.13u     $ stacked, minimum for a slow state line
-XMN2 X B VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ stacked, minimum for a slow state line
-XMP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ parallel pull-up, minimum
-XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ parallel pull-up, minimum
-.ends deser4_nand2
-
 .subckt deser4_nand3 A B C Y VDD VSS
-XMN1 Y A X1 VSS sg13_lv_nmos w=0.3u l=0.13u    $ clock input, light to save clock energy
-XMN2 X1 B X2 VSS sg13_lv_nmos w=0.3u l=0.13u   $ three in series
-XMN3 X2 C VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ three in series
-XMP1 Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ clock input, minimum
-XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ parallel pull-up, minimum
-XMP3 Y C VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ parallel pull-up, minimum
+XN0  Y  A  X1  VSS sg13_lv_nmos w=0.45u l=0.13u
+XN1  X1 B  X2  VSS sg13_lv_nmos w=0.45u l=0.13u
+XN2  X2 C  VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XP0  Y  A  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP1  Y  B  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP2  Y  C  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends deser4_nand3
 
-* Static latch, transparent while G is high, output inverted
+* Dynamic latch, transparent while G is high, output inverted. The strobe
+* runs whenever words are read, so no node holds for more than a word.
 .subckt deser4_latch D G GB QB VDD VSS
-XMN1 D G X VSS sg13_lv_nmos w=0.3u l=0.13u      $ input gate, minimum
-XMP1 D GB X VDD sg13_lv_pmos w=0.3u l=0.13u     $ input gate, minimum
-XMN2 QB X VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ near minimum
-XMP2 QB X VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ near minimum
-XMP3 X1 QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ weak keeper
-XMP4 X G X1 VDD sg13_lv_pmos w=0.15u l=0.13u    $ weak keeper, minimum clock load
-XMN3 X GB X2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ weak keeper, minimum clock load
-XMN4 X2 QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
+XN0  D  G  X   VSS sg13_lv_nmos w=0.3u l=0.13u
+XP0  D  GB X   VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1  QB X  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP1  QB X  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends deser4_latch
 
-* Static master-slave flip-flop, Q follows D at the rising edge of CP (CN is
-* the complement of CP)
+* Dynamic master-slave flip-flop, Q takes D at the rising edge of CP
 .subckt deser4_dff D CP CN Q VDD VSS
-
-* master
-XMN1 D CN M VSS sg13_lv_nmos w=0.3u l=0.13u     $ input gate, minimum
-XMP1 D CP M VDD sg13_lv_pmos w=0.3u l=0.13u     $ input gate, minimum
-XMN2 MB M VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ near minimum
-XMP2 MB M VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ near minimum
-XMP3 M1 MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ weak keeper
-XMP4 M CN M1 VDD sg13_lv_pmos w=0.15u l=0.13u   $ weak keeper, minimum clock load
-XMN3 M CP M2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ weak keeper, minimum clock load
-XMN4 M2 MB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
-
-* slave
-XMN5 MB CP S VSS sg13_lv_nmos w=0.3u l=0.13u    $ transfer gate, minimum
-XMP5 MB CN S VDD sg13_lv_pmos w=0.3u l=0.13u    $ transfer gate, minimum
-XMN6 Q S VSS VSS sg13_lv_nmos w=0.4u l=0.13u    $ drives output and keeper
-XMP6 Q S VDD VDD sg13_lv_pmos w=0.8u l=0.13u    $ drives output and keeper
-XMP7 S1 Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ weak keeper
-XMP8 S CP S1 VDD sg13_lv_pmos w=0.15u l=0.13u   $ weak keeper, minimum clock load
-XMN7 S CN S2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ weak keeper, minimum clock load
-XMN8 S2 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ weak keeper
+XN0  D  CN M   VSS sg13_lv_nmos w=0.3u l=0.13u
+XP0  D  CP M   VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1  MB M  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP1  MB M  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XN2  MB CP S   VSS sg13_lv_nmos w=0.3u l=0.13u
+XP2  MB CN S   VDD sg13_lv_pmos w=0.3u l=0.13u
+XN3  Q  S  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XP3  Q  S  VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 .ends deser4_dff
 
 * ----------------------------------------------------------------------------
@@ -70,18 +47,20 @@ XMN8 S2 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ weak keeper
 
 .subckt deser4 D CLK CLKDIV Q0 Q1 Q2 Q3 VDD VSS
 
-* local clock phases
+* local clock
 XCK1 CLK CKB VDD VSS deser4_inv
 XCK2 CKB CK  VDD VSS deser4_inv
-CW1  CK  VSS 3f                                 $ wire, about 15 um of clock route
-CW2  CKB VSS 3f                                 $ wire, about 15 um of clock route
+
+* routes, estimated from the floorplan
+CW1  CK  VSS 3f
+CW2  CKB VSS 3f
+CW3  LD  VSS 2f
 
 * CLKDIV retiming
 * CLKDIV rises 50 to 300 ps after a rising edge of OUT, which is a falling
-* CLK edge for the odd slicer (CLK = OUTB) and a rising one for the even
-* slicer. It is delayed here by about 170 ps and then sampled on the falling
-* CLK edge, which puts its edge 0.2 to 0.45 ns inside the 0.78 ns gap between
-* CLK edges for both slicers. Nothing else in the cell is clocked by CLKDIV.
+* CLK edge for the odd slicer and a rising one for the even slicer. It is
+* delayed here by about 170 ps and then sampled on the falling CLK edge, which
+* keeps at least 0.2 ns of setup and hold for both slicers.
 XDL1 CLKDIV DV1  VDD VSS deser4_inv
 XDL2 DV1    DV2  VDD VSS deser4_inv
 XDL3 DV2    DV3  VDD VSS deser4_inv
@@ -94,33 +73,39 @@ XIA  RA RAB VDD VSS deser4_inv
 XIB  RB RBB VDD VSS deser4_inv
 
 * capture enables
-* RA and RB step through 10, 11, 01, 00 once a word, each state one CLK
-* period long, and each state opens its own latch, which shuts a little after
-* the next falling CLK edge, in mid-bit. The latch for 00 opens
-* only on the high half of CLK, so that it is still shut when E01 falls and
-* the output register loads.
-XN10 RA  RBB E10B VDD VSS deser4_nand2
-XN11 RA  RB  E11B VDD VSS deser4_nand2
-XN01 RAB RB  E01B VDD VSS deser4_nand2
+* RA and RB step through 10, 11, 01, 00 on falling CLK edges. Every latch
+* opens on the high half of CLK in its own state and shuts on the falling CLK
+* edge through the same gate, so all four bits have the same setup time and
+* all four latches are shut for the low half of every state.
+XN10 CK RA  RBB E10B VDD VSS deser4_nand3
+XN11 CK RA  RB  E11B VDD VSS deser4_nand3
+XN01 CK RAB RB  E01B VDD VSS deser4_nand3
 XN00 CK RAB RBB E00B VDD VSS deser4_nand3
 XE10 E10B E10 VDD VSS deser4_inv
 XE11 E11B E11 VDD VSS deser4_inv
 XE01 E01B E01 VDD VSS deser4_inv
 XE00 E00B E00 VDD VSS deser4_inv
 
-* capture latches, D inverted once here and again in the latch
-XDI D DB VDD VSS deser4_inv
+* capture latches
+XDI  D  DB VDD VSS deser4_inv
 XL00 DB E00 E00B C0 VDD VSS deser4_latch
 XL10 DB E10 E10B C1 VDD VSS deser4_latch
 XL11 DB E11 E11B C2 VDD VSS deser4_latch
 XL01 DB E01 E01B C3 VDD VSS deser4_latch
 
 * output register
-* It loads on the falling edge of E01, as the last latch closes and while
-* the other three hold. Q then moves once a word, near a CLKDIV rising edge,
-* and is still for more than 2.3 ns either side of each falling edge.
-XQ0 C0 E01B E01 Q0 VDD VSS deser4_dff
-XQ1 C1 E01B E01 Q1 VDD VSS deser4_dff
-XQ2 C2 E01B E01 Q2 VDD VSS deser4_dff
-XQ3 C3 E01B E01 Q3 VDD VSS deser4_dff
+* It loads when RB falls at the start of state 00, while every latch is shut.
+* XLD1 is long so that the load comes about 0.1 ns after the last latch
+* has settled and long before the state-00 latch opens.
+XLD1 RBB LDB VDD VSS deser4_inv_slow
+XLD2 LDB LD  VDD VSS deser4_inv
+XQ0  C0 LD LDB Q0 VDD VSS deser4_dff
+XQ1  C1 LD LDB Q1 VDD VSS deser4_dff
+XQ2  C2 LD LDB Q2 VDD VSS deser4_dff
+XQ3  C3 LD LDB Q3 VDD VSS deser4_dff
 .ends deser4
+
+.subckt deser4_inv_slow A Y VDD VSS
+XN0  Y  A  VSS VSS sg13_lv_nmos w=0.3u l=0.39u
+XP0  Y  A  VDD VDD sg13_lv_pmos w=0.6u l=0.39u
+.ends deser4_inv_slow

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_lane_choice.py      Delay-code choice of the lane bench
+# test_lane_choice.py      Code choice of the lane bench
 # ============================================================================
 
 import sys
@@ -16,22 +16,117 @@ from isocharge.spice import SimulationError                       # noqa: E402
 UI = lane.UI
 
 
-def test_code_lands_mid_eye():
+def test_code_lands_mid_eye_on_a_simulated_code():
     codes = np.array([0, 16, 32])
     delays = np.array([700e-12, 1000e-12, 1300e-12])
-    code, _, target = lane.choose_delay_code(codes, delays, 20e-12)
+    code, target = lane.choose_delay_code(codes, delays, 20e-12)
+    # mid-eye lies at 20 ps + 1.5 UI = 1192 ps, and 1300 ps is the nearest code
+    assert code == 32
     assert target == pytest.approx(20e-12 + 1.5 * UI)
-    assert code == round((target - 700e-12) / (600e-12 / 32))
 
 
-@pytest.mark.parametrize("skew,expected", [(0.0, 0), (0.3 * UI, 12)])
+@pytest.mark.parametrize("skew,expected", [(0.0, 0), (0.3 * UI, 16), (-0.3 * UI, 32)])
 def test_nearest_phase_wins(skew, expected):
-    codes = np.array([0, 32])
-    delays = np.array([0.5 * UI, 0.5 * UI + 32 * 0.025 * UI])
-    code, _, _ = lane.choose_delay_code(codes, delays, skew)
-    assert code == expected
+    codes = np.array([0, 16, 32])
+    delays = np.array([0.5 * UI, 0.8 * UI, 1.2 * UI])
+    assert lane.choose_delay_code(codes, delays, skew)[0] == expected
 
 
 def test_non_monotonic_delay_fails():
     with pytest.raises(SimulationError):
         lane.choose_delay_code(np.array([0, 16, 32]), np.array([700e-12, 690e-12, 900e-12]), 0.0)
+    with pytest.raises(SimulationError):
+        lane.choose_delay_code(np.array([]), np.array([]), 0.0)
+
+
+def test_codes_name_their_source():
+    measured = {"delay_codes": np.array([0, 8, 16]),
+                "delays": np.array([0.5 * UI, 0.7 * UI, 0.9 * UI]),
+                "skew": 0.0,
+                "vref_table": {code: 0.42 + code * 0.0057 for code in range(64)},
+                "eye_centre": 0.60}
+    codes = lane.choose_codes(None, measured)
+    assert codes["pw"][0] == lane.PW_CODE
+    assert codes["delay"][0] == 0
+    assert codes["vref"][0] == 32
+    assert codes["trims"][0] == (0, 0) and codes["strobe_trim"][0] == 0
+    for key in ("pw", "delay", "vref", "trims", "strobe_trim"):
+        assert isinstance(codes[key][1], str) and codes[key][1]
+
+
+def test_strobe_path_rails_are_shared():
+    own, shared = set(lane.OWN_RAILS), set(lane.SHARED_RAILS)
+    assert not own & shared
+    assert {"s_ser", "s_rp", "s_drv", "s_pad", "srx", "dl", "ref", "div"} <= shared
+    assert {"v_ser", "v_rp", "v_drv", "sa", "des"} <= own
+
+
+def test_segments_own_the_period_once():
+    plan = lane.segment_plan()
+    owned = [index for first, count in plan for index in range(first, first + count)]
+    assert sorted(owned) == list(range(127))
+    assert lane.PREAMBLE >= 20
+
+
+def test_model_codes_take_pin_zero(monkeypatch):
+    from isocharge import model_flow
+    found = {"pw_code": 5, "delay_code": 23, "vref_code": 30, "srx_trim": -3,
+             "slicer_trims": [4, -2] + [9] * 14, "source": "dq_ctrl trained on slice_rnm"}
+    monkeypatch.setattr(model_flow, "find_codes", lambda corner, log=print: (found, {}, {}, None,
+                                                                              None))
+    codes = lane.model_codes(None)
+    assert (codes["pw"][0], codes["delay"][0], codes["vref"][0]) == (5, 23, 30)
+    assert codes["trims"][0] == (4, -2)
+    assert codes["strobe_trim"][0] == -3
+    assert codes["delay"][1] == "dq_ctrl trained on slice_rnm"
+
+
+STUBS = {
+    "ser4": "D0 D1 D2 D3 CK0 CK90 CK180 CK270 DCUR DNXT VDD VSS",
+    "recpulse": "DCUR DNXT CK0 CK90 CK180 CK270 PW0 PW1 PW2 REC OE UP DN SWN SWPB VDD VSS",
+    "dq_driver": "UP DN SWN SWPB PAD VDD VDDPRE VDDSW VSS",
+    "pad_esd": "PAD VDD VSS",
+    "strobe_rx": "IN VMID EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT VDD VSS",
+    "delay_line": "IN " + " ".join(f"T{k}" for k in range(63)) + " "
+                  + " ".join(f"TB{k}" for k in range(63)) + " OUT OUTB VDD VSS",
+    "strongarm": "INP INN CLK CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 Q QB VDD VSS",
+    "vref_ladder": "R0 R1 R2 R3 R4 R5 VREF VMID VDD VSS",
+    "deser4": "D CLK CLKDIV Q0 Q1 Q2 Q3 VDD VSS",
+    "div4": "CLK RSTB CLKDIV VDD VSS",
+}
+
+
+def stub_lane(tmp_path):
+    from isocharge import spice
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(f".subckt {name} {ports}\n.ends {name}"
+                                 for name, ports in STUBS.items()))
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    return lane.Lane(spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path))
+
+
+def test_trims_are_twos_complement(tmp_path):
+    cell = stub_lane(tmp_path)
+    words = cell.slicer("xs", "a", "b", "c", "q", -2, "sa")[0].split()
+    assert words[5:11] == ["lo", "hi", "hi", "hi", "hi", "hi"]
+    words = cell.strobe_path(cell.thermometer_static(2), -3, "sup_dl")[0].split()
+    assert words[4:9] == ["hi", "lo", "hi", "hi", "hi"]
+
+
+def test_delay_line_gets_complements(tmp_path):
+    cell = stub_lane(tmp_path)
+    words = cell.strobe_path(cell.thermometer_static(2), 0, "sup_dl")[1].split()
+    assert words[1:5] == ["srx_out", "hi", "hi", "lo"]
+    assert words[64:68] == ["lo", "lo", "lo", "hi"]
+
+
+@pytest.mark.parametrize("kick,source", [(0.4e-15, "clk_e"), (-0.4e-15, "clk_o")])
+def test_kick_capacitor_follows_the_charge_sign(tmp_path, kick, source):
+    cell = stub_lane(tmp_path)
+    loads = {"slicer_clk": 10e-15, "deser_clk": 2e-15, "deser_clkdiv": 2e-15, "kick": kick,
+             "swing": 1.0}
+    lines = cell.spine_loads(loads, 7)
+    kick_line = [line for line in lines if line.startswith("cstandin_kick_clk_e")][0].split()
+    assert kick_line[1] == source and kick_line[2] == "vref"
+    assert float(kick_line[3]) == pytest.approx(7 * 0.4e-15)

@@ -7,10 +7,11 @@ deser4 testbench: even and odd slicer clocks, word check and energy
 .param tclk=1.5625n t0=1n tedge=50p
 
 * ----------------------------------------------------------------------------
-* Six copies, one per clock case
+* Eight copies, one per clock and data case
 * ----------------------------------------------------------------------------
 
-* Sources have 100 ohm and 50 ps edges. D moves 0.3 ns after each CLK rise,
+* Sources have 100 ohm and 50 ps edges. D moves 0.3 ns after each CLK rise
+* (0.65 ns in the last two cases, 0.13 ns before the falling edge),
 * and each output carries 10 fF as a stand-in for a gearbox flop and its route.
 
 * case 0: CLK = OUT, CLKDIV 150 ps after OUT rises
@@ -367,13 +368,131 @@ CL1_5 q1_5 0 10f
 CL2_5 q2_5 0 10f
 CL3_5 q3_5 0 10f
 
+* case 6: CLK = OUT, CLKDIV 150 ps after OUT rises, D late
+VDUT6 vdut6 0 {vdd}
+VCLK6 clksrc6 0 PULSE(0 {vdd} {t0 - tedge/2 + 0*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+RCLK6 clksrc6 clk6 100
+VDIV6 divsrc6 0 PULSE(0 {vdd} {t0 + 150p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+RDIV6 divsrc6 clkdiv6 100
+VD6 dsrc6 0 PWL(
++   0.0000n     0   0.0500n {vdd}
++   1.5625n {vdd}   1.6125n     0
++   3.1250n     0   3.1750n {vdd}
++   4.6875n {vdd}   4.7375n {vdd}
++   6.2500n {vdd}   6.3000n     0
++   7.8125n     0   7.8625n     0
++   9.3750n     0   9.4250n {vdd}
++  10.9375n {vdd}  10.9875n {vdd}
++  12.5000n {vdd}  12.5500n {vdd}
++  14.0625n {vdd}  14.1125n     0
++  15.6250n     0  15.6750n     0
++  17.1875n     0  17.2375n     0
++  18.7500n     0  18.8000n {vdd}
++  20.3125n {vdd}  20.3625n {vdd}
++  21.8750n {vdd}  21.9250n {vdd}
++  23.4375n {vdd}  23.4875n {vdd}
++  25.0000n {vdd}  25.0500n     0
++  26.5625n     0  26.6125n     0
++  28.1250n     0  28.1750n     0
++  29.6875n     0  29.7375n     0
++  31.2500n     0  31.3000n {vdd}
++  32.8125n {vdd}  32.8625n     0
++  34.3750n     0  34.4250n {vdd}
++  35.9375n {vdd}  35.9875n     0
++  37.5000n     0  37.5500n     0
++  39.0625n     0  39.1125n {vdd}
++  40.6250n {vdd}  40.6750n {vdd}
++  42.1875n {vdd}  42.2375n     0
++  43.7500n     0  43.8000n {vdd}
++  45.3125n {vdd}  45.3625n     0
++  46.8750n     0  46.9250n     0
++  48.4375n     0  48.4875n {vdd}
++  50.0000n {vdd}  50.0500n {vdd}
++  51.5625n {vdd}  51.6125n     0
++  53.1250n     0  53.1750n {vdd}
++  54.6875n {vdd}  54.7375n {vdd}
++  56.2500n {vdd}  56.3000n     0
++  57.8125n     0  57.8625n     0
++  59.3750n     0  59.4250n {vdd}
++  60.9375n {vdd}  60.9875n {vdd}
++  62.5000n {vdd}  62.5500n {vdd}
++  64.0625n {vdd}  64.1125n     0
++  65.6250n     0  65.6750n     0
++  67.1875n     0  67.2375n     0
++ ) td={t0 + 0*tclk/2 + 0.65n - tedge/2}
+RD6 dsrc6 d6 100
+XDUT6 d6 clk6 clkdiv6 q0_6 q1_6 q2_6 q3_6 vdut6 0 deser4
+CL0_6 q0_6 0 10f
+CL1_6 q1_6 0 10f
+CL2_6 q2_6 0 10f
+CL3_6 q3_6 0 10f
+
+* case 7: CLK = OUTB, CLKDIV 150 ps after OUT rises, D late
+VDUT7 vdut7 0 {vdd}
+VCLK7 clksrc7 0 PULSE(0 {vdd} {t0 - tedge/2 + 1*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+RCLK7 clksrc7 clk7 100
+VDIV7 divsrc7 0 PULSE(0 {vdd} {t0 + 150p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+RDIV7 divsrc7 clkdiv7 100
+VD7 dsrc7 0 PWL(
++   0.0000n     0   0.0500n {vdd}
++   1.5625n {vdd}   1.6125n     0
++   3.1250n     0   3.1750n {vdd}
++   4.6875n {vdd}   4.7375n {vdd}
++   6.2500n {vdd}   6.3000n     0
++   7.8125n     0   7.8625n     0
++   9.3750n     0   9.4250n {vdd}
++  10.9375n {vdd}  10.9875n {vdd}
++  12.5000n {vdd}  12.5500n {vdd}
++  14.0625n {vdd}  14.1125n     0
++  15.6250n     0  15.6750n     0
++  17.1875n     0  17.2375n     0
++  18.7500n     0  18.8000n {vdd}
++  20.3125n {vdd}  20.3625n {vdd}
++  21.8750n {vdd}  21.9250n {vdd}
++  23.4375n {vdd}  23.4875n {vdd}
++  25.0000n {vdd}  25.0500n     0
++  26.5625n     0  26.6125n     0
++  28.1250n     0  28.1750n     0
++  29.6875n     0  29.7375n     0
++  31.2500n     0  31.3000n {vdd}
++  32.8125n {vdd}  32.8625n     0
++  34.3750n     0  34.4250n {vdd}
++  35.9375n {vdd}  35.9875n     0
++  37.5000n     0  37.5500n     0
++  39.0625n     0  39.1125n {vdd}
++  40.6250n {vdd}  40.6750n {vdd}
++  42.1875n {vdd}  42.2375n     0
++  43.7500n     0  43.8000n {vdd}
++  45.3125n {vdd}  45.3625n     0
++  46.8750n     0  46.9250n     0
++  48.4375n     0  48.4875n {vdd}
++  50.0000n {vdd}  50.0500n {vdd}
++  51.5625n {vdd}  51.6125n     0
++  53.1250n     0  53.1750n {vdd}
++  54.6875n {vdd}  54.7375n {vdd}
++  56.2500n {vdd}  56.3000n     0
++  57.8125n     0  57.8625n     0
++  59.3750n     0  59.4250n {vdd}
++  60.9375n {vdd}  60.9875n {vdd}
++  62.5000n {vdd}  62.5500n {vdd}
++  64.0625n {vdd}  64.1125n     0
++  65.6250n     0  65.6750n     0
++  67.1875n     0  67.2375n     0
++ ) td={t0 + 1*tclk/2 + 0.65n - tedge/2}
+RD7 dsrc7 d7 100
+XDUT7 d7 clk7 clkdiv7 q0_7 q1_7 q2_7 q3_7 vdut7 0 deser4
+CL0_7 q0_7 0 10f
+CL1_7 q1_7 0 10f
+CL2_7 q2_7 0 10f
+CL3_7 q3_7 0 10f
+
 * ----------------------------------------------------------------------------
 * Word check at every CLKDIV falling edge
 * ----------------------------------------------------------------------------
 
 .control
 compose pattern values 1 0 1 1 0 0 1 1 1 0 0 0 1 1 1 1 0 0 0 0 1 0 1 0 0 1 1 0 1 0 0 1 1 0 1 1 0 0 1 1 1 0 0 0
-compose case_tdiv values 150p 150p 50p 50p 300p 300p
+compose case_tdiv values 150p 150p 50p 50p 300p 300p 150p 150p
 let tclk = 1.5625n
 let t0   = 1n
 let worst_before = 1
@@ -394,7 +513,7 @@ let energy_pj_per_word = -1e12 * vsup * charge / 7
 let energy_fj_per_bit  = 1e3 * energy_pj_per_word / 4
 
 set index = 0
-foreach name even_t150 odd_t150 even_t50 odd_t50 even_t300 odd_t300
+foreach name even_t150 odd_t150 even_t50 odd_t50 even_t300 odd_t300 even_late odd_late
   let td = case_tdiv[$index]
   let b0 = v(q0_$index) gt vhalf
   let b1 = v(q1_$index) gt vhalf
