@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py                 Logic trained on the slice model at a corner
+# ============================================================================
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from isocharge import measure, model_flow, spice                  # noqa: E402
+
+RUN_PARAMS = "build/signoff/isocharge_dq*/spec/model/tt/model_params.txt"
+CASE_PARAMS = ROOT / "tests/cases/model_params_tt.txt"
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def newest_params():
+    """Parameters of the newest model bench run at tt, else the committed ones."""
+    found = sorted(ROOT.glob(RUN_PARAMS), key=lambda path: path.stat().st_mtime)
+    return found[-1] if found else CASE_PARAMS
+
+
+def plot(script, args):
+    params = args.params or newest_params()
+    command = [sys.executable, str(ROOT / "doc/figures" / script), "--params", str(params),
+               "--seed", str(args.seed)]
+    return subprocess.run(command).returncode
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--seed", type=int, default=3)
+    parser.add_argument("--ramp-words", type=int, default=200000)
+    parser.add_argument("--train", action="store_true", help="plot a training run on the model")
+    parser.add_argument("--drift", action="store_true", help="plot a drift run on the model")
+    parser.add_argument("--params", help="parameter file for --train and --drift")
+    args = parser.parse_args()
+
+    if args.train or args.drift:
+        status = plot("plot_train.py", args) if args.train else 0
+        if args.drift and status == 0:
+            status = plot("plot_drift.py", args)
+        sys.exit(status)
+
+    corner = spice.Corner.from_env()
+    workdir = Path(corner.workdir)
+    begin = time.monotonic()
+
+    # block measurements
+    blocks = model_flow.measure_blocks(corner, model_flow.PW_FIRST, args.jobs)
+    params_path = workdir / "model_params.txt"
+    model_flow.write_params(params_path, blocks["params"], corner, model_flow.PW_FIRST, blocks["missing"])
+    for name, value in model_flow.block_figures(blocks).items():
+        show(f"block_{name}", value)
+    show("block_minutes", (time.monotonic() - begin) / 60)
+    if blocks["missing"]:
+        raise model_flow.CellMissing("not measured: " + "; ".join(blocks["missing"]))
+
+    # training, with the channel measured again if the logic picks another PW code
+    start = time.monotonic()
+    codes, figures, blocks, executable, params_path = model_flow.find_codes_from(
+        corner, blocks, args.seed)
+    show("train_minutes", (time.monotonic() - start) / 60)
+
+    # drift
+    start = time.monotonic()
+    drift = model_flow.drift(executable, params_path, workdir, args.seed,
+                             trace=workdir / "drift_trace.txt", ramp_words=args.ramp_words)
+    show("drift_minutes", (time.monotonic() - start) / 60)
+
+    show("train_word_clocks", figures["train_word_clocks"])
+    show("drift_margin_ui", drift["drift_margin_ui"])
+    show("margin_after_step_ui", drift["margin_after_step_ui"])
+    show("eye_width_ui", codes["eye_width_ui"])
+    show("trained_margin_ui", figures["margin_ui"])
+    show("pw_code", codes["pw_code"])
+    show("delay_code", codes["delay_code"])
+    show("vref_code", codes["vref_code"])
+    show("srx_trim", codes["srx_trim"])
+    for k, trim in enumerate(codes["slicer_trims"]):
+        show(f"slicer_trim_{k}", trim)
+    show("cal_failed", figures["cal_failed"])
+    show("ber_estimate_log10", model_flow.ber_estimate_log10(drift["drift_margin_ui"]))
+    show("noise_sigma_mv", model_flow.NOISE_SIGMA_V * 1e3)
+    show("jitter_sigma_ps", model_flow.JITTER_SIGMA_PS)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as fault:
+        print(f"model bench failed: {fault}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1324 @@
+# ============================================================================
+# model_flow.py            Block measurements and runs of the slice model
+# ============================================================================
+
+import math
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from isocharge import measure, spice
+from isocharge.stimulus import (EDGE, PHASE_PERIOD, SOURCE_OHMS, UI, bit_source,
+                                level_source, phase_sources)
+
+ROOT = Path(__file__).resolve().parents[1]
+CHANNEL = ROOT / "channel" / "interposer.spice"
+MODEL_DIR = ROOT / "model"
+RTL_DIR = ROOT / "rtl"
+MODEL_SOURCES = ["rnm_pkg.sv", "dq_driver_rnm.sv", "channel_rnm.sv", "receiver_rnm.sv",
+                 "slice_rnm.sv"]
+
+UI_PS = UI * 1e12
+STEP = 10e-12
+START = 1e-9                       # first rising edge of CK0
+
+# Assumed, because ngspice devices are silent in transient and the slicer's
+# mismatch run does not feed this flow. Every error-rate figure of the model
+# is an estimate under these numbers.
+NOISE_SIGMA_V = 1.0e-3             # input-referred noise of a slicer decision, rms
+JITTER_SIGMA_PS = 3.0              # random jitter of a sampling instant, rms
+OFFSET_SIGMA_V = 10e-3             # slicer offset before trim, one sigma
+
+# Internal node probed for the store, the only name below the cells' ports
+STORE_NODE = "store"
+
+KIT_DEVICE = re.compile(r"\b(sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos|npn13G2\w*|"
+                        r"cap_cmim|rppd|rhigh|rsil|diodevdd_\w+|diodevss_\w+|dantenna|dpantenna)\b",
+                        re.IGNORECASE)
+
+
+class CellMissing(spice.SimulationError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist and instances
+# ----------------------------------------------------------------------------
+
+class Netlist:
+    """Subcircuits of the corner's netlist, so that decks wire cells by port name."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise spice.SimulationError(f"{self.path} is missing")
+        self.cells = {}
+        current = None
+        lines = []
+        for raw in self.path.read_text(errors="replace").splitlines():
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        for line in lines:
+            words = line.split()
+            if not words or line.startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                current = words[1].lower()
+                self.cells[current] = {"ports": ports, "body": []}
+            elif keyword == ".ends":
+                current = None
+            elif current is not None:
+                self.cells[current]["body"].append(line)
+
+    def ports(self, cell):
+        if cell.lower() not in self.cells:
+            raise CellMissing(f"{cell} is not in {self.path.name}")
+        return self.cells[cell.lower()]["ports"]
+
+    def has_devices(self, cell, seen=None):
+        """True when the cell, or a cell it instantiates, holds a kit device."""
+        seen = set() if seen is None else seen
+        name = cell.lower()
+        if name not in self.cells or name in seen:
+            return False
+        seen.add(name)
+        for line in self.cells[name]["body"]:
+            if KIT_DEVICE.search(line.split("$")[0]):
+                return True
+            words = line.split("$")[0].split()
+            if words and words[0][0] in "xX":
+                children = [word for word in words[1:] if "=" not in word]
+                if children and self.has_devices(children[-1], seen):
+                    return True
+        return False
+
+    def require(self, cell):
+        if not self.has_devices(cell):
+            raise CellMissing(f"{cell} holds no kit device in this netlist, so it is not built yet")
+
+    def inner_nodes(self, cell):
+        """Nets of a cell's own devices that are not its ports."""
+        ports = {port.upper() for port in self.ports(cell)}
+        nodes = []
+        for line in self.cells[cell.lower()]["body"]:
+            words = [word for word in line.split("$")[0].split() if "=" not in word]
+            if not words or words[0][0] not in "xXrRcCmM":
+                continue
+            nets = words[1:-1] if words[0][0] in "xXmM" else words[1:3]
+            for net in nets:
+                if net.upper() not in ports and net != "0" and net.lower() not in nodes:
+                    nodes.append(net.lower())
+        return nodes
+
+    def instance(self, name, cell, nets):
+        """An instance line; every port must have a net, matched without case."""
+        table = {key.upper(): value for key, value in nets.items()}
+        missing = [port for port in self.ports(cell) if port.upper() not in table]
+        if missing:
+            raise spice.SimulationError(f"{cell} ports {' '.join(missing)} have no net in {name}")
+        return f"x{name} " + " ".join(table[port.upper()] for port in self.ports(cell)) + f" {cell}"
+
+
+def thermometer_nets(prefix):
+    nets = {f"T{k}": f"{prefix}{k}" for k in range(63)}
+    nets.update({f"TB{k}": f"{prefix}b{k}" for k in range(63)})
+    return nets
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def crossings(t, v, level, direction):
+    """Crossings of a level in one direction (+1 rising, -1 falling)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise measure.MeasureError("waveform needs sorted, equal time and value arrays")
+    if direction not in (1, -1):
+        raise measure.MeasureError("direction must be +1 or -1")
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == (direction > 0)]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def step_response(t, v, edge, length, step):
+    """Change of v after an edge, sampled every step from the edge on."""
+    t = np.asarray(t, dtype=float)
+    if edge < t[0] or edge + length > t[-1]:
+        raise measure.MeasureError(f"response at {edge:.4e} s runs outside the wave")
+    samples = edge + np.arange(int(round(length / step))) * step
+    return np.interp(samples, t, v) - np.interp(edge, t, v)
+
+
+def slope_at(t, v, when, span=10e-12):
+    return (np.interp(when + span, t, v) - np.interp(when - span, t, v)) / (2 * span)
+
+
+def pair_delays(inputs, outputs, floor):
+    """Delay from each input edge to the first output edge at least floor later."""
+    outputs = np.sort(np.asarray(outputs))
+    delays = []
+    for edge in inputs:
+        later = outputs[outputs >= edge + floor]
+        if later.size:
+            delays.append(later[0] - edge)
+    return np.array(delays)
+
+
+# ----------------------------------------------------------------------------
+# Pad loads
+# ----------------------------------------------------------------------------
+
+def pad_loads(corner, netlist):
+    """Capacitance at 640 MHz of the receive loads that the transients replace.
+
+    near: two slicer inputs. far: an idle driver and two slicer inputs.
+    strobe: an idle driver and the strobe receiver input.
+    """
+    vdd = corner.vdd
+    lo, hi, mid = "0", "sup", "mid"
+    body = [f"vsup sup 0 {vdd:.4g}", f"vmid mid 0 {vdd / 2:.4g}"]
+    groups = {"near": ("slicers",), "far": ("idle", "slicers"), "strobe": ("idle", "strobe_rx")}
+    for group, parts in groups.items():
+        pad = f"p_{group}"
+        body.append(f"v{group} {pad} 0 dc {vdd / 2:.4g} ac 1")
+        if "idle" in parts:
+            body.append(netlist.instance(f"idle_{group}", "dq_driver", {
+                "UP": lo, "DN": lo, "SWN": lo, "SWPB": hi, "PAD": pad, "VDD": hi,
+                "VDDPRE": hi, "VDDSW": hi, "VSS": "0"}))
+        if "slicers" in parts:
+            for name, clock in (("even", hi), ("odd", lo)):
+                nets = {"INP": pad, "INN": mid, "CLK": clock, "CAL": lo, "Q": f"q_{group}_{name}",
+                        "QB": f"qb_{group}_{name}", "VDD": hi, "VSS": "0"}
+                nets.update({f"TRIM{k}": lo for k in range(6)})
+                body.append(netlist.instance(f"sa_{group}_{name}", "strongarm", nets))
+        if "strobe_rx" in parts:
+            nets = {"IN": pad, "VMID": mid, "EN": hi, "OUT": f"srx_{group}", "VDD": hi, "VSS": "0"}
+            nets.update({f"TRIM{k}": lo for k in range(5)})
+            body.append(netlist.instance(f"srx_{group}", "strobe_rx", nets))
+    body += [".control", "ac lin 1 640e6 640e6"]
+    for group in groups:
+        body += [f"let c_{group} = -imag(i(v{group}))/(2*pi*640e6)", f'echo "load_{group}_f = $&c_{group}"']
+    body.append(".endc")
+    report = spice.run(corner, "model_loads", spice.deck(corner, "model pad loads", "\n".join(body)))
+    figures = spice.read_figures(report, [f"load_{group}_f" for group in groups])
+    loads = {group: figures[f"load_{group}_f"] for group in groups}
+    for group, value in loads.items():
+        if not 1e-15 < value < 1e-12:
+            raise spice.SimulationError(f"{group} pad load of {value:g} F is implausible")
+    return loads
+
+
+# ----------------------------------------------------------------------------
+# Channel with the real driver
+# ----------------------------------------------------------------------------
+
+PREAMBLE = 12                      # toggling UI that settle the store from .ic
+HOLD = 4                           # UI between the edges of a response run
+RESPONSE_UI = 3.5
+RESPONSE_STEP = 5e-12
+SER_DELAY = 60e-12                 # ser4 clock to DCUR, for the recpulse sources
+FIRST_BOUNDARY = START + 4 * UI + SER_DELAY
+REPLAY_OHMS = 2
+REPLAY_SPACING = 25e-12
+STROBE_SPREAD = 50e-12             # far-pad strobe edges of the four phases and a settling store
+
+# Run A, aggressors held low by their drivers: victim edges with and
+# without recycling, and the strobe lane. Run B, aggressors replayed from
+# run A's near-pad edges: even, odd and aggressor-only edges.
+QUIET_SEGMENTS = [(0, 0, 1), (1, 0, 1), (0, 0, 1), (1, 0, 0), (0, 0, 0)]
+QUIET_EDGES = {"rise_self": 1, "fall_self": 2, "rise_norec": 3}
+COUPLED_SEGMENTS = [(0, 0), (1, 1), (0, 0), (0, 1), (1, 0), (0, 1), (0, 0)]
+COUPLED_EDGES = {"rise_even": 1, "fall_even": 2, "rise_agg": 3, "rise_odd": 4, "fall_odd": 5,
+                 "fall_agg": 6}
+
+
+def segment_bits(segments, column):
+    bits = measure.toggle(PREAMBLE)
+    for segment in segments:
+        bits += [segment[column]] * HOLD
+    return bits + [bits[-1]] * 3
+
+
+def edge_times(edges):
+    return {name: FIRST_BOUNDARY + (PREAMBLE + HOLD * index) * UI for name, index in edges.items()}
+
+
+def driver_lane(netlist, prefix, pad, bits, vdd, rails):
+    """recpulse fed at DCUR and DNXT as ser4 would, dq_driver and pad_esd."""
+    lines = bit_source(f"{prefix}_dcur", f"{prefix}_dcur", bits, vdd, FIRST_BOUNDARY, UI)
+    lines += bit_source(f"{prefix}_dnxt", f"{prefix}_dnxt", bits[1:] + bits[-1:], vdd, FIRST_BOUNDARY, UI)
+    phases = {"CK0": "ck0", "CK90": "ck90", "CK180": "ck180", "CK270": "ck270"}
+    lines.append(netlist.instance(f"{prefix}_rp", "recpulse", dict(
+        phases, DCUR=f"{prefix}_dcur", DNXT=f"{prefix}_dnxt", PW0="pw0", PW1="pw1", PW2="pw2",
+        REC="rec", OE="oe", UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn",
+        SWPB=f"{prefix}_swpb", VDD=rails["rp"], VSS="0")))
+    lines.append(netlist.instance(f"{prefix}_drv", "dq_driver", dict(
+        UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn", SWPB=f"{prefix}_swpb", PAD=pad,
+        VDD=rails["drv"], VDDPRE=rails["pre"], VDDSW=rails["sw"], VSS="0")))
+    lines.append(netlist.instance(f"{prefix}_esd", "pad_esd", dict(PAD=pad, VDD=rails["rp"], VSS="0")))
+    return lines
+
+
+def controls(vdd, pw_code, rec_off=None):
+    """PW and REC, with REC and PW dropping together at rec_off."""
+    lines = level_source("oe", "oe", vdd) + level_source("hi", "hi", vdd) + level_source("lo", "lo", 0.0)
+    for name, level in [(f"pw{bit}", vdd * ((pw_code >> bit) & 1)) for bit in range(3)] + [("rec", vdd)]:
+        if rec_off is None:
+            lines += level_source(name, name, level)
+        else:
+            lines += [f"v{name} {name}_src 0 pwl(0 {level:.4g} {rec_off:.6e} {level:.4g} "
+                      f"{rec_off + EDGE:.6e} 0)", f"r{name} {name}_src {name} {SOURCE_OHMS}"]
+    return lines
+
+
+def far_pads(netlist, loads, pads):
+    lines = []
+    for pad, load in pads:
+        lines.append(netlist.instance(f"esd_{pad}", "pad_esd", dict(PAD=pad, VDD="sup_far", VSS="0")))
+        lines.append(f"cfar_{pad} {pad} 0 {loads[load]:.4e}")
+    return lines
+
+
+def transient(stop, probes, name):
+    return [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=8",
+            f"tran {STEP:.3e} {stop:.6e}", f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
+
+
+def quiet_deck(corner, netlist, pw_code, loads):
+    vdd = corner.vdd
+    victim = segment_bits(QUIET_SEGMENTS, 0)
+    strobe = measure.toggle(len(victim))
+    rec_off = FIRST_BOUNDARY + (PREAMBLE + HOLD * QUIET_EDGES["rise_norec"] - 2) * UI
+    stop = FIRST_BOUNDARY + (len(victim) - 1) * UI
+    body = [f"vsup_{name} sup_{name} 0 {vdd:.4g}" for name in ("drv", "pre", "sw", "tx", "far")]
+    body += phase_sources(vdd, START) + controls(vdd, pw_code, rec_off)
+    body += driver_lane(netlist, "v", "vn", victim, vdd,
+                        {"rp": "sup_tx", "drv": "sup_drv", "pre": "sup_pre", "sw": "sup_sw"})
+    body += driver_lane(netlist, "s", "sn", strobe, vdd,
+                        {"rp": "sup_tx", "drv": "sup_tx", "pre": "sup_tx", "sw": "sup_tx"})
+    for pad in ("a1n", "a2n"):
+        body.append(netlist.instance(f"hold_{pad}", "dq_driver", dict(
+            UP="lo", DN="hi", SWN="lo", SWPB="hi", PAD=pad, VDD="sup_tx", VDDPRE="sup_tx",
+            VDDSW="sup_tx", VSS="0")))
+        body.append(netlist.instance(f"esd_{pad}", "pad_esd", dict(PAD=pad, VDD="sup_tx", VSS="0")))
+    body += [f"cnear_{pad} {pad} 0 {loads['near']:.4e}" for pad in ("vn", "a1n", "a2n", "sn")]
+    body += ["xchan a1n vn a2n a1f vf a2f interposer", "xchs sn sf interposer_strobe"]
+    body += far_pads(netlist, loads, [("vf", "far"), ("a1f", "far"), ("a2f", "far"), ("sf", "strobe")])
+    body.append(f".ic v(xv_drv.{STORE_NODE})={vdd / 2:.4g} v(xs_drv.{STORE_NODE})={vdd / 2:.4g}")
+    body += transient(stop, ["v(vn)", "v(vf)", "v(sf)", f"v(xv_drv.{STORE_NODE})", "i(vsup_drv)"],
+                      "model_quiet")
+    return spice.deck(corner, "model channel, victim and strobe with quiet aggressors",
+                      "\n".join(body), includes=[CHANNEL]), rec_off
+
+
+def quiet_figures(wave, vdd, rec_off):
+    t = wave["time"]
+    edge = edge_times(QUIET_EDGES)
+    length = RESPONSE_UI * UI
+    far = wave["v(vf)"]
+    result = {name: step_response(t, far, edge[name], length, RESPONSE_STEP)
+              for name in ("rise_self", "fall_self")}
+    result["far_low_v"] = float(np.interp(edge["rise_self"], t, far))
+    result["far_high_v"] = float(np.interp(edge["fall_self"], t, far))
+    if not result["far_high_v"] - result["far_low_v"] > 0.5 * vdd:
+        raise spice.SimulationError("the far pad does not swing")
+
+    # near-pad edges to replay on the aggressors
+    offsets = np.arange(-0.2 * UI, 1.6 * UI, REPLAY_SPACING)
+    for name, key in (("rise_self", "near_rise"), ("fall_self", "near_fall")):
+        result[key] = (offsets, np.interp(edge[name] + offsets, t, wave["v(vn)"]))
+
+    # strobe at the far pad: mid-rail crossings after their launching boundary
+    strobe = wave["v(sf)"]
+    begin = FIRST_BOUNDARY + PREAMBLE * UI / 2
+    for name, direction, offset in (("rise", 1, 0.0), ("fall", -1, UI)):
+        times = crossings(t, strobe, vdd / 2, direction)
+        times = times[(times > begin) & (times < rec_off)][-8:]
+        if times.size < 6:
+            raise spice.SimulationError(f"the far-pad strobe has {times.size} {name} crossings")
+        delays = (times - FIRST_BOUNDARY - offset) % (2 * UI)
+        if np.ptp(delays) > STROBE_SPREAD:
+            raise spice.SimulationError(f"the far-pad strobe {name} moves by {np.ptp(delays) * 1e12:.0f} ps")
+        result[f"strobe_{name}_ps"] = float(np.median(delays)) * 1e12
+        slopes = np.array([abs(slope_at(t, strobe, x)) for x in times])
+        result[f"strobe_{name}_slew_v_per_ps"] = float(np.median(slopes)) * 1e-12
+    window = (t > begin) & (t < rec_off)
+    result["strobe_swing_v"] = float(strobe[window].max() - strobe[window].min())
+
+    # charge from the output stage's rail over a rising edge, with and
+    # without recycling, gives C_IO and the pad level that sharing leaves
+    current = wave["i(vsup_drv)"]
+    def charge(name):
+        return -measure.window_integral(t, current, edge[name] - 0.5 * UI, edge[name] + (HOLD - 0.5) * UI)
+    recycled, plain = charge("rise_self"), charge("rise_norec")
+    store = wave[f"v(xv_drv.{STORE_NODE})"]
+    before = float(np.interp(edge["rise_self"] - 0.2 * UI, t, store))
+    after = float(np.interp(edge["rise_self"] + (HOLD - 0.5) * UI, t, store))
+    load_cap = plain / vdd
+    shared = vdd - recycled / load_cap
+    efficiency = shared / before
+    if not (0 < efficiency <= 1.05 and after < before and load_cap > 0):
+        raise spice.SimulationError(f"sharing efficiency {efficiency:.3f} with the store from "
+                                    f"{before:.3f} to {after:.3f} V is not physical")
+    result["load_cap_f"] = load_cap
+    result["store_cap_f"] = load_cap * shared / (before - after)
+    result["share_efficiency"] = min(efficiency, 1.0)
+    preamble = (t > FIRST_BOUNDARY + 4 * UI) & (t < FIRST_BOUNDARY + PREAMBLE * UI)
+    result["store_mean_v"] = float(np.mean(store[preamble]))
+    result["rise_energy_pj"] = recycled * vdd * 1e12
+    result["rise_energy_norec_pj"] = plain * vdd * 1e12
+    result["latency_ps"] = (FIRST_BOUNDARY - START) * 1e12
+    return result
+
+
+def replay_source(name, node, bits, rise, fall, vdd):
+    """A PWL source that repeats the measured near-pad edges on another pattern."""
+    level = {0: float(fall[1][-1]), 1: float(rise[1][-1])}
+    points = [(0.0, 0.0), (50e-12, level[bits[0]])]
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        offsets, values = rise if bits[k] else fall
+        boundary = FIRST_BOUNDARY + k * UI
+        for offset, value in zip(offsets, values):
+            if boundary + offset > points[-1][0]:
+                points.append((boundary + offset, float(value)))
+    pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return [f"v{name} {name}_src 0 pwl({pairs})", f"r{name} {name}_src {node} {REPLAY_OHMS}"]
+
+
+def coupled_deck(corner, netlist, pw_code, loads, quiet):
+    vdd = corner.vdd
+    victim = segment_bits(COUPLED_SEGMENTS, 0)
+    aggressor = segment_bits(COUPLED_SEGMENTS, 1)
+    stop = FIRST_BOUNDARY + (len(victim) - 1) * UI
+    body = [f"vsup_{name} sup_{name} 0 {vdd:.4g}" for name in ("tx", "far")]
+    body += phase_sources(vdd, START) + controls(vdd, pw_code)
+    body += driver_lane(netlist, "v", "vn", victim, vdd,
+                        {"rp": "sup_tx", "drv": "sup_tx", "pre": "sup_tx", "sw": "sup_tx"})
+    for pad in ("a1n", "a2n"):
+        body += replay_source(f"replay_{pad}", pad, aggressor, quiet["near_rise"], quiet["near_fall"], vdd)
+        body.append(netlist.instance(f"esd_{pad}", "pad_esd", dict(PAD=pad, VDD="sup_tx", VSS="0")))
+    body += [f"cnear_{pad} {pad} 0 {loads['near']:.4e}" for pad in ("vn", "a1n", "a2n")]
+    body += ["xchan a1n vn a2n a1f vf a2f interposer"]
+    body += far_pads(netlist, loads, [("vf", "far"), ("a1f", "far"), ("a2f", "far")])
+    body.append(f".ic v(xv_drv.{STORE_NODE})={vdd / 2:.4g}")
+    body += transient(stop, ["v(vf)"], "model_coupled")
+    return spice.deck(corner, "model channel, victim with replayed aggressors", "\n".join(body),
+                      includes=[CHANNEL])
+
+
+def coupled_figures(wave):
+    t = wave["time"]
+    edge = edge_times(COUPLED_EDGES)
+    length = RESPONSE_UI * UI
+    far = wave["v(vf)"]
+    result = {name: step_response(t, far, edge[name], length, RESPONSE_STEP)
+              for name in ("rise_even", "fall_even", "rise_odd", "fall_odd")}
+    result["rise_cross"] = step_response(t, far, edge["rise_agg"], length, RESPONSE_STEP) / 2
+    result["fall_cross"] = step_response(t, far, edge["fall_agg"], length, RESPONSE_STEP) / 2
+    return result
+
+
+def measure_quiet(corner, netlist, pw_code, loads):
+    for cell in ("recpulse", "dq_driver", "pad_esd"):
+        netlist.require(cell)
+    text, rec_off = quiet_deck(corner, netlist, pw_code, loads)
+    spice.run(corner, "model_quiet", text, outputs=["model_quiet.txt"])
+    return quiet_figures(spice.read_wrdata(corner.workdir / "model_quiet.txt"), corner.vdd, rec_off)
+
+
+def measure_coupled(corner, netlist, pw_code, loads, quiet):
+    spice.run(corner, "model_coupled", coupled_deck(corner, netlist, pw_code, loads, quiet),
+              outputs=["model_coupled.txt"])
+    return coupled_figures(spice.read_wrdata(corner.workdir / "model_coupled.txt"))
+
+
+def measure_channel(corner, netlist, pw_code, loads):
+    quiet = measure_quiet(corner, netlist, pw_code, loads)
+    return dict(quiet, **measure_coupled(corner, netlist, pw_code, loads, quiet))
+
+
+# ----------------------------------------------------------------------------
+# Strobe path: strobe_rx, strobe_reg and delay_line
+# ----------------------------------------------------------------------------
+
+PATH_CODES = (0, 32, 63)
+LOW_CODES = PATH_CODES
+HOT_CODES = PATH_CODES
+CODE_UI = 8                        # UI held at each code
+WINDOW_UI = (0.5, 3.5)             # strobe edges measured, UI after the hold starts
+LEAD_UI = 4                        # UI before the first hold
+SETTLED = 12e-12                   # spread of the delays within a hold; VREG recovers from each code step
+SUPPLY_DRIFT = 5e-3               # the path supply may move this much over one hold
+REGULATED_LEAD_UI = 16             # the same behind strobe_reg, whose loop settles to the line's load
+STEP_PCT = -5.0
+STEP_EDGE = 10e-9
+REGULATOR_LOAD = 0.75e-3           # line and spine at 640 MHz, A, from this flow's own tt run
+REGULATOR_START = 12e-6
+START_DRIFT = 5e-3                 # VREG may still move this much over the last 20% of its start-up
+REGULATOR_TRACK = 300e-9
+
+
+def path_schedule(codes, regulated):
+    """(code, first UI) of each hold, and the UI at which the run stops.
+
+    The code lines move one UI before their hold, and a hold is long enough
+    that its last measured edge leaves the line before the next move.
+    """
+    ui = REGULATED_LEAD_UI if regulated else LEAD_UI
+    schedule = []
+    for code in codes:
+        schedule.append((code, ui))
+        ui += CODE_UI
+    return schedule, ui
+
+
+def initial_state(state, instance):
+    """A .ic line that starts an instance of strobe_reg where regulator_state left it."""
+    if not state:
+        return []
+    parts = [f"v({instance}.{node[5:]})={value:.5g}" for node, value in state.items()
+             if node.startswith("xreg.")]
+    return [f".ic v(vreg)={state['vreg']:.5g} " + " ".join(parts)]
+
+
+def regulator_deck(corner, netlist, supply, load, temp=None, state=None, step=False):
+    body = [] if temp is None else [f".temp {temp:.4g}"]
+    if step:
+        body.append(f"vsup sup 0 pwl(0 {supply:.4g} 20n {supply:.4g} {20e-9 + STEP_EDGE:.4e} "
+                    f"{supply * (1 + STEP_PCT / 100):.4g})")
+        body.append(f"iload vreg 0 {load:.4g}")
+    else:
+        body.append(f"vsup sup 0 pwl(0 0 10n {supply:.4g})")
+        body.append(f"iload vreg 0 pwl(0 0 50n {load:.4g})")
+    body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VDD="sup", VSS="0")))
+    return body + initial_state(state, "xreg")
+
+
+def regulator_state(corner, netlist, supply, temp=None, load=REGULATOR_LOAD):
+    """strobe_reg's node voltages after start-up into the line's current.
+
+    Its reference starts slowly behind large decoupling, so the decks with
+    the delay line start it from these voltages with .ic instead of
+    simulating the start-up beside the line. A start-up is run once per
+    supply, temperature and load within one bench run.
+    """
+    key = (str(corner.workdir), round(supply, 6), temp, round(load, 9))
+    if key not in STARTED:
+        STARTED[key] = start_regulator(corner, netlist, supply, temp, load)
+    return STARTED[key]
+
+
+STARTED = {}
+
+
+def start_regulator(corner, netlist, supply, temp, load):
+    nodes = netlist.inner_nodes("strobe_reg")
+    body = regulator_deck(corner, netlist, supply, load, temp)
+    body += [".control", f"tran 1n {REGULATOR_START:.4e}",
+             f"meas tran vreg_late find v(vreg) at={0.8 * REGULATOR_START:.4e}",
+             'echo "reg_settle = $&vreg_late"']
+    for node in ["vreg"] + [f"xreg.{node}" for node in nodes]:
+        label = node.replace(".", "__")
+        body += [f"let {label}_end = v({node})[length(v({node}))-1]",
+                 f'echo "reg_{label} = $&{label}_end"']
+    body.append(".endc")
+    name = f"model_reg_{supply * 1000:.0f}mv" + ("" if temp is None else f"_{temp:.0f}c")
+    report = spice.run(corner, name, spice.deck(corner, "model strobe_reg start-up", "\n".join(body)))
+    labels = ["vreg"] + [f"xreg__{node}" for node in nodes]
+    figures = spice.read_figures(report, [f"reg_{label}" for label in labels] + ["reg_settle"])
+    state = {label.replace("__", "."): figures[f"reg_{label}"] for label in labels}
+    if not 0.5 * corner.vdd < state["vreg"] < supply:
+        raise spice.SimulationError(f"strobe_reg settles at {state['vreg']:.3f} V")
+    moving = abs(state["vreg"] - figures["reg_settle"])
+    if moving > START_DRIFT:
+        raise spice.SimulationError(f"strobe_reg still moves {moving * 1e3:.1f} mV in the last "
+                                    f"{0.2 * REGULATOR_START * 1e9:.0f} ns of its start-up")
+    return state
+
+
+def regulator_step(corner, netlist, state):
+    """VREG after a 5% supply step with a 10 ns edge: time constant and static change."""
+    body = regulator_deck(corner, netlist, corner.vdd, REGULATOR_LOAD, state=state, step=True)
+    body += [".control", "set wr_vecnames", "set wr_singlescale", f"tran 0.2n {REGULATOR_TRACK:.4e}",
+             "wrdata model_reg_step.txt v(vreg)", ".endc"]
+    spice.run(corner, "model_reg_step", spice.deck(corner, "model strobe_reg supply step", "\n".join(body)),
+              outputs=["model_reg_step.txt"])
+    wave = spice.read_wrdata(corner.workdir / "model_reg_step.txt")
+    return settling(wave["time"], wave["v(vreg)"], 20e-9, 20e-9 + STEP_EDGE)
+
+
+def settling(t, v, step_start, step_end):
+    """Time constant and static change of a node after a supply ramp.
+
+    The time constant runs from the end of the ramp to the last time that
+    the node lies further than 1/e of its total change from its final value.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t[-1] <= step_end:
+        raise measure.MeasureError("the run ends before the supply ramp does")
+    before = float(np.interp(step_start, t, v))
+    final = float(np.mean(v[t > t[-1] - 0.1 * (t[-1] - step_end)]))
+    change = final - before
+    if abs(change) < 1e-5:
+        return 0.0, change
+    after = t > step_end
+    far = np.abs(v[after] - final) > abs(change) / math.e
+    if not np.any(far):
+        return 0.0, change
+    return float(t[after][np.nonzero(far)[0][-1]] - step_end) * 1e12, change
+
+
+def path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp=None, state=None):
+    vdd = corner.vdd
+    regulated = state is not None
+    body = [] if temp is None else [f".temp {temp:.4g}"]
+    body += [f"vsup_rx sup_rx 0 {supply:.4g}", f"vsup_div sup_div 0 {vdd:.4g}"]
+    body += level_source("hi", "hi", vdd) + level_source("lo", "lo", 0.0)
+
+    # strobe at the far pad: a toggling source behind 300 ohm and 1 pF,
+    # sized for the swing that the channel run measured
+    source = swing / math.tanh(UI / (2 * 300 * 1e-12))
+    body += [f"vstrobe strobe_src 0 pulse({vdd / 2 - source / 2:.4g} {vdd / 2 + source / 2:.4g} "
+             f"{START:.6e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.6e} {2 * UI:.6e})",
+             "rstrobe strobe_src pad 300", "cstrobe pad 0 1p",
+             f"vmid_src vmid_src 0 {supply / 2:.4g}", "rmid vmid_src vmid 3k", "cmid vmid 0 2p"]
+
+    # thermometer lines and their complements from the code schedule
+    for line in range(63):
+        points = [(0.0, 0.0)]
+        for code, first_ui in schedule:
+            level = vdd if code > line else 0.0
+            edge = max(START + (first_ui - 1) * UI, 1e-12)
+            points += [(edge, points[-1][1]), (edge + EDGE, level)]
+        pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points[1:])
+        inverse = " ".join(f"{t:.6e} {vdd - v:.4g}" for t, v in points[1:])
+        body += [f"vt{line} t{line}_src 0 pwl({pairs})", f"rt{line} t{line}_src t{line} {SOURCE_OHMS}",
+                 f"vtb{line} tb{line}_src 0 pwl({inverse})", f"rtb{line} tb{line}_src tb{line} {SOURCE_OHMS}"]
+
+    rail = "vreg" if regulated else "sup_rx"
+    if regulated:
+        body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup_rx", VREG="vreg", VDD="sup_rx",
+                                                               VSS="0")))
+        body += initial_state(state, "xreg")
+    body.append(f"vline {rail} line 0")
+    nets = {"IN": "pad", "VMID": "vmid", "EN": "sup_rx", "OUT": "dlin", "VDD": "sup_rx", "VSS": "0"}
+    nets.update({f"TRIM{k}": "lo" for k in range(5)})
+    body.append(netlist.instance("srx", "strobe_rx", nets))
+    nets = dict(thermometer_nets("t"), IN="dlin", OUT="out", OUTB="outb", VDD="line", VSS="0", VREG="line")
+    body.append(netlist.instance("dl", "delay_line", nets))
+    # spine of 8 slicer and 8 deserialiser clocks with wire on each phase,
+    # and div4 with its 16 deserialiser clocks, as in the delay testbench
+    body += ["cspine_out out 0 200f", "cspine_outb outb 0 200f", "cdiv clkdiv 0 180f",
+             netlist.instance("div", "div4", dict(CLK="out", RSTB="hi", CLKDIV="clkdiv", VDD="sup_div",
+                                                  VSS="0"))]
+    stop = START + (stop_ui + 1) * UI
+    body += transient(stop, ["v(pad)", "v(out)", "v(outb)", f"v({rail})", "i(vline)"], "model_path")
+    return "\n".join(body), rail
+
+
+def path_figures(wave, vdd, schedule, rail):
+    """Rising and falling path delay of every hold, from pad crossing to OUT or OUTB rising.
+
+    Edges are paired by time. The line is quiet before the first strobe edge,
+    so the first OUT edge belongs to it, which fixes the delay of the first
+    code even where it exceeds a strobe period. Every hold then takes the
+    first output edge no earlier than the previous delay less 60 ps.
+    """
+    t = wave["time"]
+    pad_rise = crossings(t, wave["v(pad)"], vdd / 2, 1)
+    pad_fall = crossings(t, wave["v(pad)"], vdd / 2, -1)
+    supply = wave[f"v({rail})"]
+    half = float(supply[0]) / 2
+    first_out = crossings(t, wave["v(out)"], half, 1)
+    first_out = first_out[first_out > pad_rise[0]] if pad_rise.size else first_out[:0]
+    if first_out.size == 0:
+        raise spice.SimulationError("the strobe path gives no OUT edge")
+    results = []
+    floor = first_out[0] - pad_rise[0] - 60e-12
+    for code, first_ui in schedule:
+        begin = START + (first_ui + WINDOW_UI[0]) * UI
+        end = START + (first_ui + WINDOW_UI[1]) * UI
+        half = float(np.interp(end, t, supply)) / 2
+        out_rise = crossings(t, wave["v(out)"], half, 1)
+        outb_rise = crossings(t, wave["v(outb)"], half, 1)
+        rise = pair_delays(pad_rise[(pad_rise >= begin) & (pad_rise < end)], out_rise, floor)
+        fall = pair_delays(pad_fall[(pad_fall >= begin) & (pad_fall < end)], outb_rise, floor)
+        if rise.size == 0 or fall.size == 0:
+            raise spice.SimulationError(f"the strobe path loses its edges at code {code}")
+        if np.ptp(rise) > SETTLED or np.ptp(fall) > SETTLED:
+            raise spice.SimulationError(f"the path delay at code {code} has not settled")
+        drift = abs(float(np.interp(end, t, supply) - np.interp(begin, t, supply)))
+        if drift > SUPPLY_DRIFT:
+            raise spice.SimulationError(f"the path's supply moves {drift * 1e3:.1f} mV at code {code}")
+        current = measure.window_integral(t, wave["i(vline)"], begin, end) / (end - begin)
+        results.append({"code": code, "rise": float(np.mean(rise)), "fall": float(np.mean(fall)),
+                        "supply": 2 * half, "current": current})
+        floor = results[-1]["rise"] - 60e-12
+    return results
+
+
+def measure_path(corner, netlist, swing, supply_scale=1.0, temp=None):
+    """Strobe path delay at the corner, at a lower supply, or at another temperature."""
+    for cell in ("strobe_rx", "delay_line", "div4"):
+        netlist.require(cell)
+    regulated = netlist.has_devices("strobe_reg")
+    supply = corner.vdd * supply_scale
+    if temp is not None:
+        codes = HOT_CODES
+    elif supply_scale != 1.0:
+        codes = LOW_CODES
+    else:
+        codes = PATH_CODES
+    schedule, stop_ui = path_schedule(codes, regulated)
+    name = "model_path" + ("" if supply_scale == 1.0 else "_low") + ("" if temp is None else "_temp")
+    load = REGULATOR_LOAD
+    for attempt in range(2):
+        state = regulator_state(corner, netlist, supply, temp, load) if regulated else None
+        body, rail = path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp, state)
+        body = body.replace("model_path.txt", f"{name}.txt")
+        spice.run(corner, name, spice.deck(corner, "model strobe path delay", body), outputs=[f"{name}.txt"])
+        wave = spice.read_wrdata(corner.workdir / f"{name}.txt")
+        drawn = measure.window_integral(wave["time"], wave["i(vline)"], wave["time"][0],
+                                         wave["time"][-1]) / (wave["time"][-1] - wave["time"][0])
+        # The regulator was started into an assumed load; where the line draws
+        # another current its loop needs longer to settle than the run lasts,
+        # so the run is repeated from a start-up into the measured current.
+        if not regulated or abs(drawn - load) < 0.1 * load or attempt == 1:
+            break
+        load = drawn
+    holds = path_figures(wave, corner.vdd, schedule, rail)
+    return holds, state
+
+
+def path_tables(nominal, low, hot, temp, hot_temp):
+    """Delay, supply and temperature coefficients on the measured codes."""
+    nominal = {h["code"]: h for h in nominal}
+    low = {h["code"]: h for h in low}
+    hot = {h["code"]: h for h in hot}
+    codes = sorted(nominal)
+    for previous, code in zip(codes, codes[1:]):
+        if nominal[code]["rise"] <= nominal[previous]["rise"]:
+            raise spice.SimulationError(f"strobe path delay is not monotonic at code {code}")
+
+    def coefficient(table, code, scale):
+        points = sorted(table)
+        values = [(table[c]["rise"] / nominal[c]["rise"] - 1) / scale for c in points]
+        return float(np.interp(code, points, values))
+
+    return {
+        "delay_codes": codes,
+        "delay_rise_ps": [nominal[c]["rise"] * 1e12 for c in codes],
+        "delay_fall_ps": [nominal[c]["fall"] * 1e12 for c in codes],
+        "delay_supply_coefficient": [coefficient(low, c, STEP_PCT / 100) for c in codes],
+        "delay_temp_coefficient_per_c": [coefficient(hot, c, hot_temp - temp) for c in codes],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Reference ladder
+# ----------------------------------------------------------------------------
+
+VREF_CODES = tuple(range(0, 64, 4)) + (63,)
+
+
+def measure_vref(corner, netlist):
+    """VREF/VDD on every fourth code and code 63, linear in between, and VMID/VDD."""
+    netlist.require("vref_ladder")
+    vdd = corner.vdd
+    body = [f"vsup sup 0 {vdd:.4g}"]
+    for bit in range(6):
+        body += [f"vr{bit} r{bit}_src 0 0", f"rr{bit} r{bit}_src r{bit} {SOURCE_OHMS}"]
+    body.append(netlist.instance("ref", "vref_ladder", dict(
+        R0="r0", R1="r1", R2="r2", R3="r3", R4="r4", R5="r5", VREF="vref", VMID="vmid",
+        VDD="sup", VSS="0")))
+    body.append(".control")
+    for code in VREF_CODES:
+        for bit in range(6):
+            body.append(f"alter vr{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
+        body += ["op", f'echo "vref_{code} = $&v(vref)"']
+    body += ['echo "vmid_v = $&v(vmid)"', f"alter vsup dc = {vdd * (1 + STEP_PCT / 100):.4g}", "op",
+             'echo "vref_low_63 = $&v(vref)"', ".endc"]
+    report = spice.run(corner, "model_vref", spice.deck(corner, "model VREF per code", "\n".join(body)))
+    figures = spice.read_figures(report, [f"vref_{c}" for c in VREF_CODES] + ["vmid_v", "vref_low_63"])
+    measured = np.array([figures[f"vref_{c}"] for c in VREF_CODES])
+    if np.any(np.diff(measured) <= 0):
+        raise spice.SimulationError("VREF is not monotonic in its code")
+    table = np.interp(np.arange(64), VREF_CODES, measured)
+    tracking = figures["vref_low_63"] / (1 + STEP_PCT / 100) / table[63]
+    return table / vdd, figures["vmid_v"] / vdd, tracking
+
+
+# ----------------------------------------------------------------------------
+# Slicer
+# ----------------------------------------------------------------------------
+
+SLICER_PERIOD = 2 * UI
+TRIM_CODES = (-16, 0, 15)
+BISECTIONS = 9
+
+
+def slicer_deck(corner, netlist, clock_high):
+    """One slicer clocked at 640 MHz; the control block bisects the input."""
+    vdd = corner.vdd
+    mid = vdd / 2
+    first = START + 0.25 * SLICER_PERIOD
+    decide = first + SLICER_PERIOD + 0.4 * SLICER_PERIOD
+    stop = first + SLICER_PERIOD + 0.5 * SLICER_PERIOD
+    body = [f"vsup sup 0 {vdd:.4g}",
+            f"vclk clk_src 0 pulse(0 {clock_high:.4g} {first - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{SLICER_PERIOD / 2 - EDGE:.6e} {SLICER_PERIOD:.6e})", f"rclk clk_src clk {SOURCE_OHMS}",
+            f"vinn inn_src 0 {mid:.4g}", f"rinn inn_src inn {SOURCE_OHMS}",
+            f"vinp inp_src 0 pwl(0 {mid:.4g} 1 {mid:.4g})", f"rinp inp_src inp {SOURCE_OHMS}",
+            "vcal cal 0 0"]
+    for bit in range(6):
+        body.append(f"vtrim{bit} trim{bit} 0 0")
+    nets = {"INP": "inp", "INN": "inn", "CLK": "clk", "CAL": "cal", "Q": "q", "QB": "qb",
+            "VDD": "sup", "VSS": "0"}
+    nets.update({f"TRIM{k}": f"trim{k}" for k in range(6)})
+    body += [netlist.instance("sa", "strongarm", nets), "cq q 0 5f", "cqb qb 0 5f"]
+    edge = first + SLICER_PERIOD                       # the clock edge that decides
+    return body, edge, decide, stop
+
+
+def bisect_block(name, set_lines, low, high, decide, stop, half, invert=False):
+    """ngspice lines that bisect a value between low and high on the decision at decide."""
+    lines = [f"let {name}_lo = {low:.6e}", f"let {name}_hi = {high:.6e}", "let step = 0",
+             f"while step < {BISECTIONS}", f"let {name}_x = ({name}_lo + {name}_hi)/2"]
+    lines += set_lines
+    lines += [f"tran {STEP:.3e} {stop:.6e}", f"meas tran qd find v(q) at={decide:.6e}",
+              "set run = $curplot", "setplot $home",
+              f"let qv = {{$run}}.qd"]
+    test = "qv > " + f"{half:.4g}"
+    lines += [f"if {test}"] + ([f"let {name}_lo = {name}_x"] if invert else [f"let {name}_hi = {name}_x"])
+    lines += ["else"] + ([f"let {name}_hi = {name}_x"] if invert else [f"let {name}_lo = {name}_x"])
+    lines += ["end", "destroy $run", "let step = step + 1", "end",
+              f"let {name}_result = ({name}_lo + {name}_hi)/2", f'echo "{name} = $&{name}_result"']
+    return lines
+
+
+def measure_slicer(corner, netlist, clock_high):
+    """Threshold at three trim codes, and the sampling instant of a rising and a falling input."""
+    netlist.require("strongarm")
+    vdd = corner.vdd
+    mid = vdd / 2
+    body, edge, decide, stop = slicer_deck(corner, netlist, clock_high)
+    control = [".control", "setplot new", "set home = $curplot"]
+    for code in TRIM_CODES:
+        word = code & 0x3F
+        for bit in range(6):
+            control.append(f"alter vtrim{bit} dc = {vdd * ((word >> bit) & 1):.4g}")
+        label = f"threshold_{'m' if code < 0 else 'p'}{abs(code)}"
+        setter = [f"let vin = {mid:.6e} + {label}_x",
+                  f"alter @vinp[pwl] = [ 0 $&vin 1 $&vin ]"]
+        control += bisect_block(label, setter, -0.12, 0.12, decide, stop, vdd / 2)
+    for bit in range(6):
+        control.append(f"alter vtrim{bit} dc = 0")
+    # input steps of 20 mV either way with 100 ps ramps, timed against the edge
+    for name, before, after, invert in (("instant_rise", -0.02, 0.02, True),
+                                        ("instant_fall", 0.02, -0.02, False)):
+        setter = [f"let ta = {edge:.6e} + {name}_x - 50e-12", "let tb = ta + 100e-12",
+                  f"alter @vinp[pwl] = [ 0 {mid + before:.6e} $&ta {mid + before:.6e} "
+                  f"$&tb {mid + after:.6e} 1 {mid + after:.6e} ]"]
+        control += bisect_block(name, setter, -250e-12, 250e-12, decide, stop, vdd / 2, invert)
+    control.append(".endc")
+    report = spice.run(corner, "model_slicer", spice.deck(corner, "model slicer threshold and aperture",
+                                                            "\n".join(body + control)))
+    names = [f"threshold_{'m' if c < 0 else 'p'}{abs(c)}" for c in TRIM_CODES]
+    names += ["instant_rise", "instant_fall"]
+    figures = spice.read_figures(report, names)
+    low, zero, high = (figures[name] for name in names[:3])
+    for name in names[:3]:
+        if abs(figures[name]) > 0.119:
+            raise spice.SimulationError(f"{name} reached the end of its search")
+    step = (high - low) / (TRIM_CODES[2] - TRIM_CODES[0])
+    if not step > 0:
+        raise spice.SimulationError(f"slicer trim step {step * 1e3:.3f} mV is not positive")
+    rise, fall = figures["instant_rise"], figures["instant_fall"]
+    for name in ("instant_rise", "instant_fall"):
+        if abs(figures[name]) > 249e-12:
+            raise spice.SimulationError(f"{name} reached the end of its search")
+    return {"trim_step_v": step, "offset_v": zero, "sample_offset_ps": (rise + fall) / 2 * 1e12,
+            "aperture_ps": abs(rise - fall) * 1e12}
+
+
+# ----------------------------------------------------------------------------
+# Strobe receiver threshold
+# ----------------------------------------------------------------------------
+
+SRX_CODES = (-8, 0, 7)
+
+
+def measure_strobe_rx(corner, netlist):
+    netlist.require("strobe_rx")
+    vdd = corner.vdd
+    body = [f"vsup sup 0 {vdd:.4g}", f"vmid vmid 0 {vdd / 2:.4g}", f"vin in 0 {vdd / 2:.4g}",
+            f"ven en 0 {vdd:.4g}"]
+    for bit in range(5):
+        body.append(f"vtrim{bit} trim{bit} 0 0")
+    nets = {"IN": "in", "VMID": "vmid", "EN": "en", "OUT": "out", "VDD": "sup", "VSS": "0"}
+    nets.update({f"TRIM{k}": f"trim{k}" for k in range(5)})
+    body += [netlist.instance("srx", "strobe_rx", nets), "cout out 0 5f"]
+    body += [".control", "setplot new", "set home = $curplot"]
+    names = []
+    for code in SRX_CODES:
+        word = code & 0x1F
+        for bit in range(5):
+            body.append(f"alter vtrim{bit} dc = {vdd * ((word >> bit) & 1):.4g}")
+        name = f"srx_{'m' if code < 0 else 'p'}{abs(code)}"
+        names.append(name)
+        body += [f"dc vin {vdd / 2 - 0.15:.4g} {vdd / 2 + 0.15:.4g} 0.0005",
+                 f"meas dc th when v(out)={vdd / 2:.4g} cross=1", "set run = $curplot",
+                 "setplot $home", f"let {name}_v = {{$run}}.th - {vdd / 2:.6e}",
+                 f'echo "{name} = $&{name}_v"', "destroy $run"]
+    body.append(".endc")
+    report = spice.run(corner, "model_srx", spice.deck(corner, "model strobe_rx threshold", "\n".join(body)))
+    figures = spice.read_figures(report, names)
+    low, zero, high = (figures[name] for name in names)
+    step = (high - low) / (SRX_CODES[2] - SRX_CODES[0])
+    if not step > 0:
+        raise spice.SimulationError(f"strobe_rx trim step {step * 1e3:.3f} mV is not positive")
+    return {"offset_v": zero, "trim_step_v": step}
+
+
+# ----------------------------------------------------------------------------
+# Ring oscillators
+# ----------------------------------------------------------------------------
+
+PW_RING_CODES = (0, 3, 7)
+RING_TIME = 60e-9
+
+
+def ring_period(t, out, vdd):
+    """Mean OUT period over the rising edges after the enable."""
+    edges = crossings(t, out, vdd / 2, 1)
+    edges = edges[edges > START]
+    if edges.size < 2:
+        raise spice.SimulationError(f"ring OUT gave {edges.size} rising edges in {RING_TIME * 1e9:.0f} ns")
+    return float(np.mean(np.diff(edges)))
+
+
+def ring_deck(corner, netlist, temp, cells):
+    vdd = corner.vdd
+    body = [] if temp is None else [f".temp {temp:.4g}"]
+    body += [f"vsup sup 0 {vdd:.4g}", f"ven en_src 0 pwl(0 0 {START:.6e} 0 {START + EDGE:.6e} {vdd:.4g})",
+             f"ren en_src en {SOURCE_OHMS}"]
+    return body + cells + [".control", "set wr_vecnames", "set wr_singlescale",
+                           f"tran {STEP:.3e} {RING_TIME:.6e}"]
+
+
+def measure_delay_ring(corner, netlist, temp=None):
+    """OUT frequency of delay_ring on VREG."""
+    netlist.require("delay_ring")
+    cells = []
+    rail = "sup"
+    if netlist.has_devices("strobe_reg"):
+        cells.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VDD="sup", VSS="0")))
+        cells += initial_state(regulator_state(corner, netlist, corner.vdd, temp), "xreg")
+        rail = "vreg"
+    cells += [netlist.instance("dring", "delay_ring", dict(EN="en", OUT="dout", VREG=rail, VDD="sup",
+                                                          VSS="0")), "cdout dout 0 5f"]
+    name = "model_delay_ring" + ("" if temp is None else "_temp")
+    body = ring_deck(corner, netlist, temp, cells) + [f"wrdata {name}.txt v(dout)", ".endc"]
+    spice.run(corner, name, spice.deck(corner, "model delay_ring", "\n".join(body)), outputs=[f"{name}.txt"])
+    wave = spice.read_wrdata(corner.workdir / f"{name}.txt")
+    return 1 / ring_period(wave["time"], wave["v(dout)"], corner.vdd)
+
+
+def measure_pw_ring(corner, netlist, temp=None):
+    """OUT frequency of pw_ring at PW codes 0, 3 and 7, linear in period between them."""
+    netlist.require("pw_ring")
+    cells = []
+    for code in PW_RING_CODES:
+        bits = {f"PW{bit}": ("sup" if (code >> bit) & 1 else "0") for bit in range(3)}
+        cells += [netlist.instance(f"pring{code}", "pw_ring", dict(bits, EN="en", OUT=f"pout{code}",
+                                                                  VDD="sup", VSS="0")),
+                  f"cpout{code} pout{code} 0 5f"]
+    name = "model_pw_ring" + ("" if temp is None else "_temp")
+    probes = " ".join(f"v(pout{code})" for code in PW_RING_CODES)
+    body = ring_deck(corner, netlist, temp, cells) + [f"wrdata {name}.txt {probes}", ".endc"]
+    spice.run(corner, name, spice.deck(corner, "model pw_ring", "\n".join(body)), outputs=[f"{name}.txt"])
+    wave = spice.read_wrdata(corner.workdir / f"{name}.txt")
+    periods = [ring_period(wave["time"], wave[f"v(pout{code})"], corner.vdd) for code in PW_RING_CODES]
+    return list(1 / np.interp(np.arange(8), PW_RING_CODES, periods))
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def format_params(params, header):
+    lines = [f"# {line}" for line in header]
+    width = max(len(name) for name in params)
+    for name, value in params.items():
+        values = np.atleast_1d(np.asarray(value, dtype=float))
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise spice.SimulationError(f"model parameter {name} is empty or not finite")
+        lines.append(f"{name:<{width}} {values.size:4d} " + " ".join(f"{x:.7g}" for x in values))
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """The parameter file back as a dict of float arrays."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            count = int(words[1])
+            values = [float(word) for word in words[2:]]
+        except (IndexError, ValueError):
+            raise spice.SimulationError(f"{path}:{number} is not 'name count values'") from None
+        if count != len(values) or count < 1:
+            raise spice.SimulationError(f"{path}:{number} holds {len(values)} values for {count}")
+        if words[0] in params:
+            raise spice.SimulationError(f"{path}:{number} repeats {words[0]}")
+        params[words[0]] = np.array(values)
+    return params
+
+
+def model_params(corner, temp_other, channel, path_table, regulator, vref, slicer, srx, rings):
+    """Parameters of the slice model; a ring that is not built leaves its entries out."""
+    vref_ratio, vmid_ratio, _ = vref
+    # The model reads ser_d at the CK0 edge after the logic sets it, one period
+    # after the bench sources change, so that period comes off the latency.
+    params = {
+        "vdd_v": corner.vdd,
+        "temp_c": corner.temp,
+        "serialiser_latency_ps": channel["latency_ps"] - PHASE_PERIOD * 1e12,
+        "driver_load_cap_f": channel["load_cap_f"],
+        "driver_store_cap_f": channel["store_cap_f"],
+        "driver_share_efficiency": channel["share_efficiency"],
+        "driver_store_mean_v": channel["store_mean_v"],
+        "channel_step_ps": RESPONSE_STEP * 1e12,
+    }
+    for name in ("rise_self", "fall_self", "rise_cross", "fall_cross", "rise_even", "fall_even",
+                 "rise_odd", "fall_odd"):
+        params[f"channel_{name}_v"] = channel[name]
+    params.update({
+        "channel_far_low_v": channel["far_low_v"],
+        "channel_far_high_v": channel["far_high_v"],
+        "strobe_far_rise_ps": channel["strobe_rise_ps"],
+        "strobe_far_fall_ps": channel["strobe_fall_ps"],
+        "strobe_far_rise_slew_v_per_ps": channel["strobe_rise_slew_v_per_ps"],
+        "strobe_far_fall_slew_v_per_ps": channel["strobe_fall_slew_v_per_ps"],
+        "vmid_ratio": vmid_ratio,
+        "vref_ratio": vref_ratio,
+        "srx_offset_v": srx["offset_v"],
+        "srx_trim_step_v": srx["trim_step_v"],
+        "regulator_settle_ps": regulator["settle_ps"],
+        "slicer_trim_step_v": slicer["trim_step_v"],
+        "slicer_sample_offset_ps": slicer["sample_offset_ps"],
+        "slicer_aperture_ps": slicer["aperture_ps"],
+        "slicer_offset_sigma_v": OFFSET_SIGMA_V,
+        "noise_sigma_v": NOISE_SIGMA_V,
+        "jitter_sigma_ps": JITTER_SIGMA_PS,
+    })
+    params.update(path_table)
+    span = temp_other - corner.temp
+    if rings.get("delay") is not None and rings.get("delay_other") is not None:
+        params["ring_delay_out_hz"] = rings["delay"]
+        params["ring_delay_supply_coefficient"] = path_table["delay_supply_coefficient"][0]
+        params["ring_delay_temp_coefficient_per_c"] = (rings["delay"] / rings["delay_other"] - 1) / span
+    if rings.get("pw") is not None and rings.get("pw_other") is not None:
+        params["ring_pw_out_hz"] = rings["pw"]
+        params["ring_pw_temp_coefficient_per_c"] = (rings["pw"][3] / rings["pw_other"][3] - 1) / span
+    return params
+
+
+# ----------------------------------------------------------------------------
+# Block measurements at a corner
+# ----------------------------------------------------------------------------
+
+PW_FIRST = 1
+
+
+def other_temperature(temp):
+    """The far end of the 0 to 105 C range, for the temperature coefficients."""
+    return 0.0 if temp > 52.5 else 105.0
+
+
+def regulator_figures(corner, netlist):
+    """VREG, its settling after a supply step and its static change; VDD where strobe_reg is missing."""
+    if not netlist.has_devices("strobe_reg"):
+        return {"present": False, "vreg_v": corner.vdd, "settle_ps": 0.0, "step_change_v": 0.0}
+    state = regulator_state(corner, netlist, corner.vdd)
+    settle, change = regulator_step(corner, netlist, state)
+    return {"present": True, "vreg_v": state["vreg"], "settle_ps": settle, "step_change_v": change}
+
+
+def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print):
+    """Every block figure that the model takes, with independent runs on up to jobs processes.
+
+    Returns the results and the list of measurements that could not run
+    because a cell is not built; any other failure raises.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    netlist = Netlist(corner.netlist)
+    timings = {}
+    missing = []
+    temp_other = other_temperature(corner.temp)
+
+    def timed(name, function, *args):
+        begin = time.monotonic()
+        try:
+            value = function(*args)
+        except CellMissing as reason:
+            missing.append(f"{name}: {reason}")
+            value = None
+        timings[name] = time.monotonic() - begin
+        log(f"model: {name} {'measured' if value is not None else 'not measured'} "
+            f"in {timings[name]:.1f} s")
+        return value
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        loads = pool.submit(timed, "pad loads", pad_loads, corner, netlist)
+        regulator = pool.submit(timed, "strobe_reg", regulator_figures, corner, netlist)
+        vref = pool.submit(timed, "VREF", measure_vref, corner, netlist)
+        srx = pool.submit(timed, "strobe_rx threshold", measure_strobe_rx, corner, netlist)
+        quiet = pool.submit(timed, "channel, quiet aggressors", measure_quiet, corner, netlist, pw_code,
+                            loads.result())
+        clock_high = regulator.result()["vreg_v"] if regulator.result() else corner.vdd
+        slicer = pool.submit(timed, "slicer", measure_slicer, corner, netlist, clock_high)
+        rings = {key: pool.submit(timed, name, function, corner, netlist, *args)
+                 for key, name, function, args in (
+                     ("delay", "delay_ring", measure_delay_ring, ()),
+                     ("delay_other", "delay_ring at the other temperature", measure_delay_ring,
+                      (temp_other,)),
+                     ("pw", "pw_ring", measure_pw_ring, ()),
+                     ("pw_other", "pw_ring at the other temperature", measure_pw_ring, (temp_other,)))}
+        if quiet.result() is None:
+            raise spice.SimulationError("the channel could not be measured: " + "; ".join(missing))
+        swing = quiet.result()["strobe_swing_v"]
+        coupled = pool.submit(timed, "channel, replayed aggressors", measure_coupled, corner, netlist,
+                              pw_code, loads.result(), quiet.result())
+        paths = [pool.submit(timed, name, measure_path, corner, netlist, swing, *args)
+                 for name, args in (("strobe path", (1.0,)),
+                                    ("strobe path at 95% supply", (1 + STEP_PCT / 100,)),
+                                    ("strobe path at the other temperature", (1.0, temp_other)))]
+        results = {"loads": loads.result(), "regulator": regulator.result(), "vref": vref.result(),
+                   "srx": srx.result(), "slicer": slicer.result(), "quiet": quiet.result(),
+                   "coupled": coupled.result(), "paths": [path.result() for path in paths],
+                   "rings": {key: future.result() for key, future in rings.items()}}
+
+    essential = [name for name in ("loads", "regulator", "vref", "srx", "slicer", "coupled")
+                 if results[name] is None] + ["paths"] * any(path is None for path in results["paths"])
+    if essential:
+        raise spice.SimulationError("no model without " + ", ".join(essential) + ": " + "; ".join(missing))
+    channel = dict(results["quiet"], **results["coupled"])
+    nominal, low, hot = (path[0] for path in results["paths"])
+    path = path_tables(nominal, low, hot, corner.temp, temp_other)
+    results.update({
+        "channel": channel, "path": path, "holds": (nominal, low, hot), "temp_other": temp_other,
+        "params": model_params(corner, temp_other, channel, path, results["regulator"], results["vref"],
+                               results["slicer"], results["srx"], results["rings"]),
+        "timings": timings, "missing": missing, "pw_code_measured": pw_code,
+    })
+    return results
+
+
+def write_params(path, params, corner, pw_code, missing=()):
+    header = [f"Slice model parameters at corner {corner.name}, do not edit.",
+              f"Generated by benches/model.py through isocharge/model_flow.py from block simulations",
+              f"at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), channel at PW code {pw_code}.",
+              "Each line is: name count values. Noise, jitter and the slicer offset sigma are",
+              "assumptions, not simulation results."]
+    header += [f"Not measured, so absent: {reason}" for reason in missing]
+    Path(path).write_text(format_params(params, header))
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+
+
+def rtl_sources():
+    if not (RTL_DIR / "dq_ctrl.sv").is_file():
+        raise spice.SimulationError("rtl/dq_ctrl.sv is missing, so the logic can't run on the model")
+    files = sorted(RTL_DIR.glob("*.sv"))
+    packages = [path for path in files if path.name.endswith("_pkg.sv")]
+    return packages + [path for path in files if path not in packages]
+
+
+def build_harness(workdir, top="model_harness", extra=()):
+    """Verilator build of the logic and the model; returns the executable."""
+    if shutil.which("verilator") is None:
+        raise spice.SimulationError("verilator is not installed")
+    sources = [MODEL_DIR / name for name in MODEL_SOURCES] + [MODEL_DIR / f"{top}.sv"]
+    if top == "model_harness":
+        sources = rtl_sources() + sources
+    sources += [Path(path) for path in extra]
+    build = Path(workdir).resolve() / f"obj_{top}"
+    command = ["verilator", *VERILATOR_FLAGS, "--top-module", top, "-Mdir", str(build), "-o", top]
+    command += [str(path) for path in sources]
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (Path(workdir) / f"verilator_{top}.log").write_text(result.stdout)
+    executable = build / top
+    if result.returncode != 0 or not executable.is_file():
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise spice.SimulationError(f"verilator build of {top} failed:\n{tail}")
+    return executable
+
+
+def run_model(executable, params_path, seed, workdir, name, options=()):
+    """One model run; its 'name = number' lines become a dict."""
+    log = Path(workdir) / f"{name}.log"
+    command = [str(Path(executable).resolve()), f"+params={Path(params_path).resolve()}", f"+seed={seed}",
+               *options]
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            cwd=workdir)
+    log.write_text(result.stdout)
+    if result.returncode != 0 or re.search(r"%(Error|Fatal)", result.stdout):
+        tail = "\n".join(result.stdout.splitlines()[-12:])
+        raise spice.SimulationError(f"model run {name} failed (exit {result.returncode}):\n{tail}")
+    figures = {}
+    for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def ber_estimate_log10(margin_ui, jitter_sigma_ps=JITTER_SIGMA_PS):
+    """log10 of the Gaussian tail beyond a timing margin, for random jitter alone.
+
+    This is an estimate under the assumed jitter, never a measured rate.
+    """
+    if jitter_sigma_ps <= 0:
+        raise measure.MeasureError("jitter sigma must be positive")
+    q = margin_ui * UI_PS / jitter_sigma_ps
+    if q <= 0:
+        return 0.0
+    if q < 30:
+        return math.log10(max(0.5 * math.erfc(q / math.sqrt(2)), 1e-300))
+    return -(q * q / 2) / math.log(10) - math.log10(q * math.sqrt(2 * math.pi))
+
+
+def train(executable, params_path, workdir, seed=3, trace=None, corner_temp=None):
+    options = ["+trace_every=16"]
+    if trace:
+        options.append(f"+trace={Path(trace).resolve()}")
+    if corner_temp is not None:
+        options.append(f"+temp_start={corner_temp:g}")
+    figures = run_model(executable, params_path, seed, workdir, "model_train", options)
+    if "train_word_clocks" not in figures or figures["train_word_clocks"] < 0:
+        raise spice.SimulationError("the training run printed no training time")
+    return figures
+
+
+def drift(executable, params_path, workdir, seed=3, trace=None, ramp_words=200000):
+    options = ["+drift=1", "+temp_start=0", "+temp_stop=105", f"+ramp_words={ramp_words}",
+               "+step_pct=-5", "+trace_every=256"]
+    if trace:
+        options.append(f"+trace={Path(trace).resolve()}")
+    figures = run_model(executable, params_path, seed, workdir, "model_drift", options)
+    if "drift_margin_ui" not in figures:
+        raise spice.SimulationError("the drift run printed no margin")
+    return figures
+
+
+def find_codes(corner, seed=3, jobs=1, log=print):
+    """Measure the blocks at a corner, run the logic on the model, return the codes.
+
+    Returns the codes with their source and the model's eye width, the
+    training run's figures, the block results, the executable and the
+    parameter file.
+    """
+    blocks = measure_blocks(corner, PW_FIRST, jobs, log)
+    write_params(Path(corner.workdir) / "model_params.txt", blocks["params"], corner, PW_FIRST,
+                 blocks["missing"])
+    return find_codes_from(corner, blocks, seed, log)
+
+
+def find_codes_from(corner, blocks, seed=3, log=print):
+    """Training on measured blocks.
+
+    The channel is measured first at PW_FIRST; if the logic then picks another
+    PW code, the channel is measured again at that code and training rerun.
+    """
+    workdir = Path(corner.workdir)
+    if blocks["missing"]:
+        raise CellMissing("the model can't run the logic: " + "; ".join(blocks["missing"]))
+    params_path = workdir / "model_params.txt"
+    executable = build_harness(workdir)
+    figures = train(executable, params_path, workdir, seed, trace=workdir / "train_trace.txt",
+                    corner_temp=corner.temp)
+    chosen = int(figures["pw_code"])
+    if chosen != blocks["pw_code_measured"]:
+        log(f"model: the logic chose PW code {chosen}, so the channel is measured again there")
+        netlist = Netlist(corner.netlist)
+        blocks["channel"] = measure_channel(corner, netlist, chosen, blocks["loads"])
+        blocks["params"] = model_params(corner, blocks["temp_other"], blocks["channel"], blocks["path"],
+                                        blocks["regulator"], blocks["vref"], blocks["slicer"],
+                                        blocks["srx"], blocks["rings"])
+        blocks["pw_code_measured"] = chosen
+        write_params(params_path, blocks["params"], corner, chosen)
+        figures = train(executable, params_path, workdir, seed, trace=workdir / "train_trace.txt",
+                        corner_temp=corner.temp)
+        if int(figures["pw_code"]) != chosen:
+            raise spice.SimulationError("the PW code moved again after the channel was remeasured")
+    codes = {
+        "pw_code": int(figures["pw_code"]),
+        "delay_code": int(figures["delay_code"]),
+        "vref_code": int(figures["vref_code"]),
+        "srx_trim": int(figures["srx_trim"]),
+        "slicer_trims": [int(figures[f"slicer_trim_{k}"]) for k in range(16)],
+        "source": f"dq_ctrl trained on slice_rnm with parameters from block runs at {corner.name}",
+        "eye_width_ui": figures["eye_width_ui"],
+    }
+    return codes, figures, blocks, executable, params_path
+
+
+def block_figures(blocks):
+    """Block figures worth printing beside the model's own."""
+    channel = blocks["channel"]
+    nominal, low, hot = blocks["holds"]
+    params = blocks["params"]
+    figures = {
+        "load_cap_pf": channel["load_cap_f"] * 1e12,
+        "store_cap_pf": channel["store_cap_f"] * 1e12,
+        "share_efficiency": channel["share_efficiency"],
+        "store_mean_v": channel["store_mean_v"],
+        "rise_energy_pj": channel["rise_energy_pj"],
+        "rise_energy_norec_pj": channel["rise_energy_norec_pj"],
+        "strobe_far_rise_ps": channel["strobe_rise_ps"],
+        "strobe_far_fall_ps": channel["strobe_fall_ps"],
+        "path_code0_ps": nominal[0]["rise"] * 1e12,
+        "path_code63_ps": nominal[-1]["rise"] * 1e12,
+        "path_unit_ps": (nominal[-1]["rise"] - nominal[0]["rise"]) / 63 * 1e12,
+        "path_supply_coefficient_c0": params["delay_supply_coefficient"][0],
+        "path_supply_coefficient_c63": params["delay_supply_coefficient"][-1],
+        "path_temp_coefficient_ppm_per_c": params["delay_temp_coefficient_per_c"][0] * 1e6,
+        "path_line_ma": nominal[0]["current"] * 1e3,
+        "vreg_v": blocks["regulator"]["vreg_v"],
+        "regulator_settle_ps": blocks["regulator"]["settle_ps"],
+        "vref_code0_v": params["vref_ratio"][0] * params["vdd_v"],
+        "vref_code63_v": params["vref_ratio"][63] * params["vdd_v"],
+        "slicer_trim_step_mv": params["slicer_trim_step_v"] * 1e3,
+        "slicer_sample_offset_ps": params["slicer_sample_offset_ps"],
+        "slicer_aperture_ps": params["slicer_aperture_ps"],
+        "srx_trim_step_mv": params["srx_trim_step_v"] * 1e3,
+        "srx_offset_mv": params["srx_offset_v"] * 1e3,
+    }
+    if "ring_delay_out_hz" in params:
+        figures["ring_delay_mhz"] = float(params["ring_delay_out_hz"]) / 1e6
+    if "ring_pw_out_hz" in params:
+        figures["ring_pw_code0_mhz"] = params["ring_pw_out_hz"][0] / 1e6
+        figures["ring_pw_code7_mhz"] = params["ring_pw_out_hz"][7] / 1e6
+    return figures

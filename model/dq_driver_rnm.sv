@@ -1,0 +1,111 @@
+// ============================================================================
+// dq_driver_rnm.sv         Recycling driver, store charge and energy
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module dq_driver_rnm
+  import rnm_pkg::*;
+#(
+  parameter int Lines = 9
+) (
+  input  logic                  clk_ser,
+  input  logic [Lines-1:0][3:0] line_d,
+  input  logic                  oe,
+  input  logic                  rec,
+  input  logic [2:0]            pw_code,
+
+  output longint                newest_ui,
+  output real                   origin_ps,
+  output logic [Lines-1:0]      wire_bits [HistoryUi],
+  output real                   store_v [Lines],
+  output real                   energy_j,
+  output longint                rising_edges
+);
+
+  // --------------------------------------------------------------------------
+  // Parameters from the block benches
+  // --------------------------------------------------------------------------
+
+  real vdd_tx_v;              // transmitting die's supply, V
+  real load_cap_f;            // C_IO, pad, line and far pad, F
+  real store_cap_f;           // C_S, F
+  real share_efficiency;      // share of the pad-to-store gap closed in the window
+  real latency_ps;            // capturing CK0 edge to its group's first boundary, ps
+
+  initial begin
+    vdd_tx_v         = scalar("vdd_v");
+    load_cap_f       = scalar("driver_load_cap_f");
+    store_cap_f      = scalar("driver_store_cap_f");
+    share_efficiency = scalar("driver_share_efficiency");
+    latency_ps       = scalar("serialiser_latency_ps");
+    assert (share_efficiency > 0.0 && share_efficiency <= 1.0)
+      else $fatal(1, "dq_driver_rnm: sharing efficiency %f out of (0, 1]", share_efficiency);
+    assert (load_cap_f > 0.0 && store_cap_f > load_cap_f)
+      else $fatal(1, "dq_driver_rnm: C_IO %e and C_S %e implausible", load_cap_f, store_cap_f);
+    for (int line = 0; line < Lines; line++) store_v[line] = scalar("driver_store_mean_v");
+    for (int u = 0; u < HistoryUi; u++) wire_bits[u] = '0;
+    newest_ui    = -1;
+    origin_ps    = -1.0;
+    energy_j     = 0.0;
+    rising_edges = 0;
+  end
+
+  // --------------------------------------------------------------------------
+  // One transition
+  // --------------------------------------------------------------------------
+
+  function automatic void transition(int line, bit rising, bit recycle);
+    real pad_before_v;        // settled pad before the edge, V
+    real pad_shared_v;        // pad at the end of the window, V
+    real store_before_v;      // store before the edge, V
+    real charge_c;            // charge moved from the store into the pad, C
+
+    pad_before_v   = rising ? 0.0 : vdd_tx_v;
+    store_before_v = store_v[line];
+    pad_shared_v   = recycle ? pad_before_v + share_efficiency * (store_before_v - pad_before_v)
+                             : pad_before_v;
+    charge_c       = load_cap_f * (pad_shared_v - pad_before_v);
+    store_v[line]  = store_before_v - charge_c / store_cap_f;
+
+    assert (magnitude(store_cap_f * (store_v[line] - store_before_v) + charge_c) < 1e-18)
+      else $error("dq_driver_rnm: charge not conserved on line %0d", line);
+    assert (store_v[line] >= 0.0 && store_v[line] <= vdd_tx_v)
+      else $error("dq_driver_rnm: store at %f V outside the rails", store_v[line]);
+
+    if (rising) begin
+      energy_j     += load_cap_f * vdd_tx_v * (vdd_tx_v - pad_shared_v);
+      rising_edges += 1;
+    end
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Serialised groups
+  // --------------------------------------------------------------------------
+
+  // The bits of a group are placed in the history as soon as they are
+  // captured, ahead of their boundaries, and the channel only reads a bit
+  // once its boundary has passed.
+  always @(posedge clk_ser) begin
+    longint u;
+    logic [Lines-1:0] previous;
+    logic [Lines-1:0] present;
+
+    if (origin_ps < 0.0) origin_ps = $realtime + latency_ps;
+    u = longint'(($realtime + latency_ps - origin_ps) / UiPs + 0.5);
+    assert (u == newest_ui + 1 || newest_ui < 0)
+      else $error("dq_driver_rnm: group lands at UI %0d after UI %0d", u, newest_ui);
+
+    for (int k = 0; k < 4; k++) begin
+      previous = (u + k == 0) ? '0 : wire_bits[(u + k - 1) % HistoryUi];
+      for (int line = 0; line < Lines; line++) begin
+        present[line] = oe ? line_d[line][k] : previous[line];
+        if (present[line] != previous[line])
+          transition(line, present[line], rec && pw_code != 0);
+      end
+      wire_bits[(u + k) % HistoryUi] = present;
+    end
+    newest_ui = u + 3;
+  end
+
+endmodule

@@ -1,0 +1,250 @@
+# ============================================================================
+# test_model_flow.py       Known answers for the model's block measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from isocharge import model_flow as flow
+from isocharge.measure import MeasureError
+from isocharge.spice import SimulationError
+
+UI = 781.25e-12
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+NETLIST = """* cells
+.subckt inv A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends inv
+.subckt pair IN OUT
++ VDD VSS
+X1 IN mid VDD VSS inv
+X2 mid OUT VDD VSS inv
+C1 mid VSS 2f
+.ends pair
+.subckt stub EN VREG VDD VSS
+R1 VREG VSS 1meg
+.ends stub
+"""
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    return flow.Netlist(path)
+
+
+def test_ports_follow_continuation_lines(netlist):
+    assert netlist.ports("pair") == ["IN", "OUT", "VDD", "VSS"]
+
+
+def test_devices_found_through_children_only(netlist):
+    assert netlist.has_devices("pair")
+    assert not netlist.has_devices("stub")
+    with pytest.raises(flow.CellMissing):
+        netlist.require("stub")
+    with pytest.raises(flow.CellMissing):
+        netlist.ports("nokit_cell")
+
+
+def test_instance_by_port_name(netlist):
+    line = netlist.instance("a", "pair", {"out": "o", "IN": "i", "VDD": "s", "VSS": "0", "EXTRA": "x"})
+    assert line == "xa i o s 0 pair"
+    with pytest.raises(SimulationError):
+        netlist.instance("b", "pair", {"IN": "i", "VDD": "s", "VSS": "0"})
+
+
+def test_inner_nodes_leave_out_ports(netlist):
+    assert netlist.inner_nodes("pair") == ["mid"]
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def test_crossings_by_direction():
+    t = np.linspace(0, 4e-9, 4001)
+    v = 0.6 - 0.5 * np.cos(2 * np.pi * t / 2e-9)
+    rising = flow.crossings(t, v, 0.6, 1)
+    falling = flow.crossings(t, v, 0.6, -1)
+    assert rising == pytest.approx([0.5e-9, 2.5e-9], abs=2e-12)
+    assert falling == pytest.approx([1.5e-9, 3.5e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        flow.crossings(t[::-1], v, 0.6, 1)
+    with pytest.raises(MeasureError):
+        flow.crossings(t, v, 0.6, 0)
+
+
+def test_step_response_of_an_rc_edge():
+    t = np.linspace(0, 10e-9, 10001)
+    edge, tau = 2e-9, 300e-12
+    v = 0.1 + np.where(t > edge, 1.0 * (1 - np.exp(-(t - edge) / tau)), 0.0)
+    response = flow.step_response(t, v, edge, 3e-9, 5e-12)
+    assert response.size == 600
+    assert response[0] == pytest.approx(0.0, abs=1e-6)
+    assert response[60] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    with pytest.raises(MeasureError):
+        flow.step_response(t, v, 9e-9, 3e-9, 5e-12)
+
+
+def test_pair_delays_respects_the_floor():
+    inputs = np.array([0.0, 2e-9])
+    outputs = np.array([0.4e-9, 1.9e-9, 2.4e-9, 3.9e-9])
+    assert flow.pair_delays(inputs, outputs, 0.0) == pytest.approx([0.4e-9, 0.4e-9])
+    assert flow.pair_delays(inputs, outputs, 1.0e-9) == pytest.approx([1.9e-9, 1.9e-9])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_constant(sign):
+    t = np.linspace(0, 300e-9, 30001)
+    start, end, tau = 20e-9, 30e-9, 8e-9
+    change = sign * 5e-3
+    v = 0.95 + np.where(t > end, change * (1 - np.exp(-(t - end) / tau)), 0.0)
+    settle, measured = flow.settling(t, v, start, end)
+    assert measured == pytest.approx(change, rel=1e-3)
+    assert settle == pytest.approx(tau * 1e12, rel=0.02)
+
+
+def test_settling_needs_the_ramp_inside_the_run():
+    t = np.linspace(0, 20e-9, 101)
+    with pytest.raises(MeasureError):
+        flow.settling(t, np.zeros_like(t), 20e-9, 30e-9)
+
+
+# ----------------------------------------------------------------------------
+# Strobe path
+# ----------------------------------------------------------------------------
+
+def square(t, first, period, delay, vdd, duty=0.5):
+    phase = ((t - first - delay) % period) / period
+    return np.where((t >= first + delay) & (phase < duty), vdd, 0.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(700e-12, 650e-12), (1810e-12, 1790e-12)])
+def test_path_figures_pair_rise_and_fall_apart(rise, fall):
+    vdd = 1.2
+    schedule, stop_ui = flow.path_schedule((0,), False)
+    t = np.arange(0, flow.START + (stop_ui + 2) * UI, 1e-12)
+    pad = square(t, flow.START, 2 * UI, 0.0, vdd)
+    out = square(t, flow.START, 2 * UI, rise, vdd)
+    outb = square(t, flow.START + UI, 2 * UI, fall, vdd)
+    wave = {"time": t, "v(pad)": pad, "v(out)": out, "v(outb)": outb,
+            "v(sup_rx)": np.full_like(t, vdd), "i(vline)": np.full_like(t, 1e-3)}
+    holds = flow.path_figures(wave, vdd, schedule, "sup_rx")
+    assert holds[0]["rise"] == pytest.approx(rise, abs=2e-12)
+    assert holds[0]["fall"] == pytest.approx(fall, abs=2e-12)
+    assert holds[0]["current"] == pytest.approx(1e-3)
+
+
+def hold(code, rise, fall=None):
+    return {"code": code, "rise": rise, "fall": fall or rise, "supply": 1.0, "current": 1e-3}
+
+
+def test_path_tables_coefficients():
+    nominal = [hold(0, 1.0e-9), hold(32, 1.6e-9), hold(63, 2.2e-9)]
+    low = [hold(0, 1.02e-9), hold(32, 1.64e-9), hold(63, 2.2e-9)]
+    hot = [hold(0, 1.1e-9), hold(32, 1.6e-9), hold(63, 2.2e-9)]
+    table = flow.path_tables(nominal, low, hot, 27.0, 105.0)
+    assert table["delay_codes"] == [0, 32, 63]
+    # 2% longer for a 5% lower supply is S = -0.4
+    assert table["delay_supply_coefficient"][0] == pytest.approx(-0.4)
+    assert table["delay_supply_coefficient"][2] == pytest.approx(0.0)
+    assert table["delay_temp_coefficient_per_c"][0] == pytest.approx(0.1 / 78)
+
+
+def test_path_tables_refuse_a_falling_delay():
+    nominal = [hold(0, 1.6e-9), hold(32, 1.0e-9), hold(63, 2.2e-9)]
+    with pytest.raises(SimulationError):
+        flow.path_tables(nominal, nominal, nominal, 27.0, 105.0)
+
+
+def test_other_temperature_takes_the_far_end():
+    assert flow.other_temperature(105.0) == 0.0
+    assert flow.other_temperature(0.0) == 105.0
+    assert flow.other_temperature(27.0) == 105.0
+
+
+# ----------------------------------------------------------------------------
+# Channel
+# ----------------------------------------------------------------------------
+
+def test_coupled_figures_halve_the_two_aggressors():
+    edges = flow.edge_times(flow.COUPLED_EDGES)
+    t = np.arange(0, max(edges.values()) + 5 * UI, 2e-12)
+    far = np.zeros_like(t)
+    for name, peak in (("rise_agg", 0.04), ("fall_agg", -0.04)):
+        x = np.clip(t - edges[name], 0, None) / 200e-12
+        far += peak * x * np.exp(1 - x)
+    result = flow.coupled_figures({"time": t, "v(vf)": far})
+    assert result["rise_cross"].max() == pytest.approx(0.02, abs=1e-3)
+    assert result["fall_cross"].min() == pytest.approx(-0.02, abs=1e-3)
+
+
+def test_replay_source_keeps_time_increasing():
+    offsets = np.arange(-0.2 * UI, 1.6 * UI, 25e-12)
+    rise = (offsets, np.clip(offsets / 200e-12, 0, 1) * 1.2)
+    fall = (offsets, 1.2 - np.clip(offsets / 200e-12, 0, 1) * 1.2)
+    lines = flow.replay_source("r", "n", [0, 1, 1, 0, 1, 0], rise, fall, 1.2)
+    values = [float(x) for x in lines[0].split("pwl(")[1].rstrip(")").split()]
+    times = values[0::2]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert lines[1].endswith(f"n {flow.REPLAY_OHMS}")
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(flow.format_params({"vdd_v": 1.2, "table": [1.0, 2.5, -3e-12]}, ["generated"]))
+    params = flow.read_params(path)
+    assert params["vdd_v"] == pytest.approx([1.2])
+    assert params["table"] == pytest.approx([1.0, 2.5, -3e-12])
+
+
+@pytest.mark.parametrize("text", ["a 2 1.0\n", "a x 1.0\n", "a 1 one\n", "a 1 1\na 1 2\n"])
+def test_params_refuse_garbled_lines(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        flow.read_params(path)
+
+
+def test_params_refuse_non_finite_values():
+    with pytest.raises(SimulationError):
+        flow.format_params({"bad": [1.0, float("nan")]}, [])
+
+
+# ----------------------------------------------------------------------------
+# Error-rate estimate
+# ----------------------------------------------------------------------------
+
+def test_ber_estimate_known_answer():
+    # a margin of seven sigma leaves 1.28e-12 in one tail
+    margin_ui = 7 * 3.0 / (UI * 1e12)
+    assert flow.ber_estimate_log10(margin_ui, 3.0) == pytest.approx(math.log10(1.28e-12), abs=0.01)
+    assert flow.ber_estimate_log10(2 * margin_ui, 3.0) < flow.ber_estimate_log10(margin_ui, 3.0)
+    assert flow.ber_estimate_log10(-0.1, 3.0) == 0.0
+    with pytest.raises(MeasureError):
+        flow.ber_estimate_log10(0.1, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Rings
+# ----------------------------------------------------------------------------
+
+def test_ring_period_of_a_divided_output():
+    t = np.arange(0, 100e-9, 5e-12)
+    out = square(t, flow.START + 3e-9, 23.6e-9, 0.0, 1.2)
+    assert flow.ring_period(t, out, 1.2) == pytest.approx(23.6e-9, abs=10e-12)
+    with pytest.raises(SimulationError):
+        flow.ring_period(t, square(t, flow.START + 3e-9, 120e-9, 0.0, 1.2), 1.2)
