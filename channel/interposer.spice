@@ -6,7 +6,7 @@
 * loaded by pad_esd, two strongarm inputs (one in evaluation, one in reset)
 * and a dq_driver in Hi-Z. The channel testbench measured that load at
 * mid-rail and 640 MHz (typical corner) as
-* 303.3 fF with 33.8 uS, and channel/fit_rpm.py solved 77.2 ohm/mm from it.
+* 294.1 fF with 2.6 uS, and channel/fit_rpm.py solved 79.7 ohm/mm from it.
 * Refit whenever a far-pad cell changes, because 0.1 dB is only about 20 fF.
 *
 * Copper resistance is referred to 27 C (the simulator's nominal temperature)
@@ -41,7 +41,7 @@ CG M 0 32f
 * ----------------------------------------------------------------------------
 * Coupled DQ lines, aggressor 1, victim, aggressor 2
 * ----------------------------------------------------------------------------
-.subckt interposer A1N VN A2N A1F VF A2F rpm=77.2
+.subckt interposer A1N VN A2N A1F VF A2F rpm=79.7
 X01 A1N   VN    A2N   A1_01 V_01  A2_01 interposer_section3 rsec={rpm*0.2}
 X02 A1_01 V_01  A2_01 A1_02 V_02  A2_02 interposer_section3 rsec={rpm*0.2}
 X03 A1_02 V_02  A2_02 A1_03 V_03  A2_03 interposer_section3 rsec={rpm*0.2}
@@ -67,7 +67,7 @@ X20 A1_19 V_19  A2_19 A1F   VF    A2F   interposer_section3 rsec={rpm*0.2}
 * ----------------------------------------------------------------------------
 * Strobe line, uncoupled
 * ----------------------------------------------------------------------------
-.subckt interposer_strobe SN SF rpm=77.2
+.subckt interposer_strobe SN SF rpm=79.7
 X01 SN   S_01 interposer_section1 rsec={rpm*0.2}
 X02 S_01 S_02 interposer_section1 rsec={rpm*0.2}
 X03 S_02 S_03 interposer_section1 rsec={rpm*0.2}
