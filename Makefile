@@ -42,7 +42,7 @@ lane driver channel delay slicer strobe model logic: setup
 # ----------------------------------------------------------------------------
 
 sweep: setup
-	signoff sim $(CONFIG) sweep --corner $(CORNER)
+	signoff sim benches/sweep.toml sweep --corner $(CORNER) -j 2
 
 train: setup
 	$(PYTHON) benches/model.py --train --seed $(SEED)

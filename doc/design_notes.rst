@@ -9,13 +9,16 @@ isocharge-dq design notes
 This file keeps every design failure met while the cells of the first lane
 were built, each with its symptom, its cause and its fix, or its status where
 no fix was made. It also holds the recorded attempts at the recycling saving
-and the rework of the strobe receiver and the reference ladder that followed
-the first lane. Figures come from schematic runs with the kit's models at tt
-(1.20 V, 27 C) unless an entry names another corner. The ss corner runs at
-1.14 V and 105 C, and the ff corner at 1.26 V and 0 C. A corner written as
-ss, 0 C changes only what it names. Two further corners set the passives
-against the process. The corner ss_rbcs is ss with resistors and capacitors
-at bcs, and ff_rwcs is ff with them at wcs.
+and the rework that followed the first lane, in a sub-section of each block
+(ser4, recpulse and pw_ring, dq_driver, strongarm, strobe_rx, the delay line,
+vref_ladder, deser4 and the lane bench), the new strobe regulator, and the
+design failures of the logic and of the models. Figures in sections 1 to 11
+come from schematic runs with the kit's models at tt (1.20 V, 27 C) unless an
+entry names another corner, and those in sections 12 and 13 from the
+real-number model. The ss corner runs at 1.14 V and 105 C, and the ff corner
+at 1.26 V and 0 C. A corner written as ss, 0 C changes only what it names. Two
+further corners set the passives against the process. The corner ss_rbcs is ss
+with resistors and capacitors at bcs, and ff_rwcs is ff with them at wcs.
 
 1. Channel
 ==========
@@ -211,6 +214,135 @@ at bcs, and ff_rwcs is ff with them at wcs.
    by up to 12 ps and was withdrawn. The DN input load and the DN output
    stage must be settled together.
 
+2.12 Rework of ser4, recpulse and pw_ring
+-----------------------------------------
+
+The transmit cells were reworked after the first lane. Their figures come
+from schematic runs of the driver bench (benches/driver.py) and of a quick
+development deck, which places ser4, recpulse, dq_driver and pad_esd on the
+interposer with 100 fF far-pad stand-ins and runs 16 to 40 toggling bits and
+24 PRBS7 bits. Entries that name no other run come from the quick deck at tt.
+
+2.12.1 Design
+~~~~~~~~~~~~~
+
+recpulse launches the recycle window from the serialiser's phase edges. Each
+of the four phases drives its own edge chain of two fast stages, two starved
+stages with switched MOS-gate loads and three fast stages. The window runs
+from the phase edge to the last tap and the switch pulse from the second tap
+to the fifth. Every bit boundary passes a rising phase edge through an
+identical chain, so the window does not depend on the direction of the data.
+The four windows and the four pulses are merged in two NAND2 levels and one
+NOR2 level, and a rising and a falling boundary of the toggling pattern share
+each stack position.
+
+DCUR and DNXT give the direction of the next boundary a whole UI ahead. Two
+level latches hold the rise and fall flags from the opening of each window to
+its end and drive the output gates directly. UP and DN are held off for the
+window of a boundary with a transition, and only the switch of that direction
+is pulsed (SWN on a rise, SWPB on a fall). With REC low the window is kept and
+the switch stays off, which is the reference of the saving.
+
+pw_ring copies recpulse's two loaded stages into a ring closed by a NAND on EN
+and divides the ring by 16. ser4 drives DCUR and DNXT through 4 fF routes and
+recpulse drives UP, DN, SWN and SWPB through 4 fF routes. The block testbench
+benches/blocks/ser4_recpulse.sp still measures the first lane's DCUR-launched
+window and was not rerun with these cells.
+
+2.12.2 pw_ring output
+~~~~~~~~~~~~~~~~~~~~~
+
+The ring's divided output at each PW code is given in the table below
+(schematic, 5 fF load, OUT within 2 % of the ring frequency over 16). The ff
+column comes from the driver bench at ff and the tt column from a hand run of
+an equivalent deck (36 ns a code, ring edges 5 to 25).
+
+====  =========  =========
+Code  tt (MHz)   ff (MHz)
+====  =========  =========
+0     132.4      185.2
+1     109.8      150.2
+2     95.1       128.8
+3     83.5       112.0
+4     76.7       102.8
+5     69.0       92.1
+6     63.0       83.9
+7     57.8       76.8
+====  =========  =========
+
+The driver bench's code 2 at tt gives 95 MHz and its code 6 at ff gives
+84 MHz, so a count against the 80 MHz word clock does not map to one window
+in the same way at both corners. The logic needs a table from count to code,
+and entry 2.12.7 limits that table at ss.
+
+2.12.3 Windows longer than a UI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The loaded stages took 350 and 840 ps and each window lasted
+   1.14 ns, so the merged window never closed.
+:Cause: The first edge chain used starved inverters (0.15/0.15 um,
+   l = 0.5 um) for the loaded stages, and their PMOS rose four times slower
+   than their NMOS fell.
+:Fix: The loaded stages were made 0.5/1.5 um at minimum length with a 2 um
+   long load unit, which gives 366 to 667 ps per phase at tt over the eight
+   codes.
+
+2.12.4 Latch closed after DCUR moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: UP and DN toggled together with no window between them, and the
+   toggling pattern showed 0.92 pJ/b of crowbar.
+:Cause: The merged window closed 189 ps after the phase edge and DCUR moved
+   at 186 ps, so the latch took the next boundary's direction.
+:Fix: The merge gates were enlarged, and the latch inputs were taken through
+   an inverter of l = 0.3 um so that they move 100 ps or more after the latch
+   has closed.
+
+2.12.5 Output devices left on after the switch turned on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The gaps were -68 ps at SN and -97 ps at SP.
+:Cause: A chain of minimum NOR2 gates (window, flag, output) took 270 ps from
+   the merged window to NG, against 170 ps from the merged pulse to SN.
+:Fix: UP and DN were taken from one AOI gate on the two pair-merged windows,
+   which removed two stages from the output path.
+
+2.12.6 Gap that depended on the data history
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: NG turned off up to 464 ps after the boundary instead of 330 ps,
+   and the least gap fell to -32 ps in the PRBS part while the toggling part
+   held 60 ps.
+:Cause: After a boundary without a transition the latch opens only at the
+   end of that window, about 100 ps before the next one opens, and the flag
+   then reached the AOI through a NAND2 about 60 ps late.
+:Fix: The AOI was made to take the rise and fall flags directly on two
+   parallel inputs, and the latch's clocked stage was made 1.2/2.4 um. The
+   spread of the NG turn-off fell to about 40 ps.
+
+2.12.7 PW range short of the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At code 0 the window per phase is 366 ps at tt, 515 to 524 ps at ss
+   and 259 ps at ff. At ss and PW 0 the output devices are on for only about
+   190 ps of each UI, UP reaches only 0.93 V, PG never turns on and the pad
+   does not toggle with REC low or high (quick deck, ss).
+:Cause: The fixed part of each chain (the fast stages, the NAND and the
+   self-load of the loaded stages) scales by about 2.4 between ff and ss,
+   while the load bank changes the window by only 1.8 to 2.2 over the eight
+   codes. Stronger loaded stages did not help, because their own drain and
+   the next stage's gate dominate the node at code 0.
+:Status: Not repaired. The lane cannot run at ss with these cells.
+
+2.12.8 recpulse energy
+~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: recpulse draws 0.27 pJ/b with REC high (driver bench, tt) and
+   0.379 pJ/b at ff, against 0.05 pJ/b budgeted.
+:Cause: Most of it goes to the four edge chains and their load banks, which
+   all run at every boundary.
+:Status: Open.
+
 3. Driver and pad
 =================
 
@@ -343,9 +475,12 @@ at bcs, and ff_rwcs is ff with them at wcs.
 -------------------------------------
 
 The saving is (E_off - E_on) / E_off over the driver's VDD, VDDPRE and VDDSW,
-with REC high against REC low. Every attempt used 36 um PMOS and 16 um NMOS
-output devices, a 16 um NMOS and 32 um PMOS switch, a store of
-2 x 35 x 35 um cap_cmim and a keeper of 2 x 200 kohm rppd.
+with REC high against REC low at the same PW code. Attempts 1 to 12 were made
+on the cells of the first lane, with 36 um PMOS and 16 um NMOS output devices,
+a 16 um NMOS and 32 um PMOS switch, a store of 2 x 35 x 35 um cap_cmim and a
+keeper of 2 x 200 kohm rppd. Attempts 13 to 15 were made on the reworked
+recpulse and dq_driver (entries 2.12 and 3.12), with the same switch, a 39 um
+pull-up, the 3.7 pF cap_cmim store and the same keeper.
 
 The benches used are listed in the table below.
 
@@ -357,12 +492,15 @@ stand-in 16+32  development deck with PWL stand-ins for recpulse (30 ps edges, w
                 first 32 PRBS7 bits and real far-pad cells on all three lines
 quick 24+48     benches/driver.py with the real ser4 and recpulse at PW 3, shortened
                 to a 24 UI preamble and 48 PRBS7 bits
-full            benches/driver.py as committed, with a 64 UI preamble and one PRBS7
-                period
+full            benches/driver.py of the first lane, with a 64 UI preamble and one
+                PRBS7 period
+driver          benches/driver.py with the reworked cells, a 32-bit toggling
+                preamble and one PRBS7 period
+sweep           benches/sweep.py, the same stimulus as driver at one point a run
 ==============  =====================================================================
 
 The attempts are listed below in the order they were run, with energies in
-pJ/b.
+pJ/b. Every run was a schematic run at tt.
 
 ===  ==============  ===============================================  ======  =================  =================  =====  =====
 No.  Bench           Change                                           Saving  On                 Off                Store  Gap
@@ -379,17 +517,195 @@ No.  Bench           Change                                           Saving  On
 9    quick 24+48     as 8, skewed first-stage thresholds               5.5 %  0.278/0.055/0.032  0.329/0.055/0.000  0.66      15
 10   full, PW 3      attempt 9 sizes, plain inverters on SWN, SWPB     1.4 %  0.341/0.068/0.037  0.384/0.068/0.000  0.83     -33
 11   full, PW 3      stacked SWN and SWPB stages restored              0.3 %  0.345/0.068/0.038  0.384/0.068/0.000  0.82      26
-12   full, PW 3      as 11, SWN stack 0.6 um (committed cell)         -1.3 %  0.352/0.068/0.038  0.384/0.068/0.000  0.89      30
+12   full, PW 3      as 11, SWN stack 0.6 um (first lane's cell)      -1.3 %  0.352/0.068/0.038  0.384/0.068/0.000  0.89      30
+13   driver, PW 2    reworked recpulse and dq_driver                   2.0 %  0.303/0.075/0.046  0.357/0.076/0.000  0.532    46
+14   sweep, PW 3     as 13 at PW 3                                    -0.3 %  0.269/0.074/0.046  0.314/0.074/0.000  0.584    45
+15   sweep, PW 3     as 14, switch drivers scaled by 0.7               1.8 %  0.268/0.074/0.039  0.314/0.074/0.000  0.584    32
 ===  ==============  ===============================================  ======  =================  =================  =====  =====
 
 Attempts 1, 9 and 10 were not valid designs because their gaps were below
 20 ps. In the full runs recpulse drew 0.047 to 0.051 pJ/b with REC high and
 0.039 to 0.041 pJ/b with REC low. The best valid full-bench result was 0.3 %
-(attempt 11), and the committed cell gave -1.3 % (attempt 12), so the row
-recycle_saving (15 %) was not met. The gross load saving of the full runs was
-8 to 10 % against a switch drive of 0.037 to 0.043 pJ/b (8 to 9 % of the
-driver energy). The ideal-drive bound of entry 3.6 put the gross saving at
-about 18 to 21 % for a 300 ps window on this channel.
+(attempt 11), and the committed cell of the first lane gave -1.3 %
+(attempt 12). The gross load saving of the full runs was 8 to 10 % against a
+switch drive of 0.037 to 0.043 pJ/b (8 to 9 % of the driver energy). The
+ideal-drive bound of entry 3.6 put the gross saving at about 18 to 21 % for a
+300 ps window on this channel.
+
+The windows and conduction times of attempts 13 to 15 at the gates are given
+in the table below. The window runs from one output device off to the other
+on (rising and falling transitions), and the conduction time is taken at the
+10 % points.
+
+===  ===================  ==================  ==========
+No.  Window, rise/fall    SN/SP conduction    Store mean
+===  ===================  ==================  ==========
+13   472/457 ps           354/344 ps          0.532 V
+14   526/507 ps           397/391 ps          0.584 V
+15   526/507 ps           406/400 ps          0.584 V
+===  ===================  ==================  ==========
+
+recpulse drew 0.27 to 0.28 pJ/b with REC high in attempts 13 to 15, which is
+not part of the saving (entry 2.12.8). The row recycle_saving (15 %) is not
+met, and the best result of the reworked cells is 2.0 % (attempt 13).
+
+The gross load saving of attempts 13 and 14 is 0.054 pJ/b at PW 2 and
+0.045 pJ/b at PW 3, which is 12.4 % and 11.5 % of the reference driver
+energy, while the switch drive costs 0.039 to 0.046 pJ/b (10 to 12 %). A
+longer window lowers the reference itself from 0.433 to 0.388 pJ/b, because
+the output devices have less of the UI left to swing the pad. The saving
+therefore does not grow with the window.
+
+The bound follows from *isocharge-dq architecture*, section 5.1. Against the
+switch held open over the same window, ideal gate drive gives about 23 %
+gross at a window of 450 to 500 ps. The gates' own 0.026 pJ/b brings this to
+about 15 % net, and a driver chain of 1.5 times the gate load to about
+12.5 %. The reworked cells reach about half of the ideal gross saving and pay
+1.5 to 1.8 times the gates' own drive. The row is out of reach with this
+switch, store and channel. Measured against REC low at PW 0, the cells of
+attempt 13 give 12.5 % at tt, but the row's definition excludes that
+reference.
+
+3.12 Rework of dq_driver
+------------------------
+
+The driver was reworked after the first lane, together with recpulse. Its
+figures come from schematic runs of the driver bench (benches/driver.py) and
+the sweep bench (benches/sweep.py) at the corner named with each.
+
+3.12.1 Design
+~~~~~~~~~~~~~
+
+dq_driver has a three-stage pull-up pre-driver (PG is active low), two-stage
+pull-down and switch pre-drivers, the 16/32 um switch, the 3.7 pF cap_cmim
+store and the 2 x 200 kohm rppd keeper. The output devices, the switch and
+the strength of the final switch drivers are instance parameters (wpu, wpd,
+wsn, wsp, sdrive) for the sweep. PAD carries a 6 fF route inside the cell.
+
+3.12.2 Results
+~~~~~~~~~~~~~~
+
+The driver bench chooses the PW code per corner (2 at tt, 6 at ff, 0 at ss),
+which stands in for the code that the logic sets from the pw_ring count. Its
+figures are given in the table below.
+
+==============================  ============  ============  ==========================
+Figure                          tt, PW 2      ff, PW 6      Limit or aim
+==============================  ============  ============  ==========================
+Near-pad high/low, REC low      778.6/784.5   788.3/775.1   within 10 ps
+Far-pad mean, REC low           0.589 V       0.639 V       VDD/2 within 30 mV
+Window at the gates, rise       472 ps        478 ps        450 to 500 ps at tt
+Window at the gates, fall       457 ps        469 ps
+SN/SP conduction (10 %)         354/344 ps    403/394 ps    400 ps, matched within 10 %
+Least gap at the gates          46 ps         26 ps         20 ps
+Store mean, PRBS7               0.532 V       0.612 V       VDD/2 within 100 mV
+Store mean, toggling            0.542 V       0.616 V       VDD/2 within 100 mV
+Store range, PRBS7              0.36-0.72 V   0.44-0.80 V
+Saving, same PW code            2.0 %         10.0 %        15 % at tt
+Saving against PW 0             12.5 %        22.4 %        information only
+recpulse energy, REC high       0.271 pJ/b    0.379 pJ/b    0.05 pJ/b budget
+Far-pad eye at VDD/2, REC high  0.903 UI      0.928 UI
+Far-pad eye, REC low            0.803 UI      0.873 UI
+Far-pad eye, REC low, PW 0      0.855 UI      0.948 UI
+==============================  ============  ============  ==========================
+
+The eye widths were taken afterwards from the waveforms of the same runs with
+the sweep's eye function (measure.eye_width over the PRBS7 part). At ss the
+driver bench was not run to the end, because the pad does not toggle at PW 0
+(entry 2.12.7).
+
+After 5 us of static data at ff (clocks paused, REC high, PW 6) the store sat
+at 0.630 V, and the first far-pad crossing of the next burst came 16 ps
+(after static 0) and 22 ps (after static 1) later than the steady timing of
+the burst (driver bench, ff).
+
+The sweep bench runs REC high and REC low at each point and prints the
+saving, the far-pad eye at VDD/2 with REC high and low, the mean conduction
+time, the least gap and the store mean. Its two points at tt are given in the
+table below.
+
+==================  ======  ==========  ==========  ==========  =======  =======
+Point               Saving  Eye, REC    Eye, REC    Conduction  Gap      Store
+                            high (UI)   low (UI)    (ps)        (ps)     (V)
+==================  ======  ==========  ==========  ==========  =======  =======
+PW 3                -0.3 %  0.843       0           394         45       0.584
+PW 3, drivers 0.7    1.8 %  0.843       0           403         32       0.584
+==================  ======  ==========  ==========  ==========  =======  =======
+
+With REC low at PW 3 the far-pad eye is closed, because the pad floats for
+about two thirds of each UI. REC low must therefore come with the shortest
+window. The rest of the planned sweep (PW 0 to 7, the switch at 12/24 and
+20/40 um, the output devices at 30/12 and 48/20 um) was not run.
+
+3.12.3 Parity of the pull-up path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: From any common window node the PG path had one inversion more
+   than the NG path, and SP one more than SN.
+:Cause: PG and SP are active low, and NG and SN active high, so the stage
+   counts cannot be equal.
+:Fix: The NG path was slowed by sizing (XOD and XD1) to match PG, and the
+   first stages of the switch paths (XS1, XT1) were skewed so that the switch
+   turns on at least 20 ps after either output device is off. The gap is
+   tightest at ff (26 ps, driver bench).
+
+3.12.4 Duty cycle with REC low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A first balance by on-time alone gave a near-pad high time of
+   802 ps and a low time of 760 ps, with the far-pad mean at 0.604 V.
+:Cause: With a 450 to 500 ps window the output devices drive the pad for
+   only about 280 ps of each UI and the pad floats for the rest. The far-pad
+   mean then follows the balance of pull-up and pull-down charge, about
+   2.3 mV per ps of difference in their on-times, and the on-times and the
+   device strengths set the mean and the crossings differently.
+:Fix: The pull-up was made 39 um and the on-times were trimmed with XU1 and
+   XD1, which gave 778.6 and 784.5 ps with the far-pad mean at 0.589 V
+   (driver bench, tt).
+
+3.12.5 Near-pad duty cycle at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ff the near-pad high and low times differ by 13 ps with REC
+   low, over the 10 ps limit, while the far-pad mean holds (driver bench,
+   ff, PW 6).
+:Cause: Not found. The on-times were trimmed at tt only.
+:Status: Open.
+
+3.12.6 Switch-gate edges over 40 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: SN and SP rise and fall in 43 to 66 ps (10 to 90 %).
+:Cause: The skewed first stages (entry 3.12.3) and the Miller charge of the
+   switch gate set the edge.
+:Status: Final stages 1.5 times wider (4.5/10 and 7/14 um) moved the edges by
+   only 3 ps and raised the switch drive by 25 %, so they were not kept. The
+   edges are not within 40 ps.
+
+3.12.7 Pad stuck at the fast process, 1.14 V and 105 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The driver bench at ff, 1.14 V and 105 C took PW 6 from the
+   process, as at ff, and failed. With REC low the near pad stayed between
+   0.45 and 1.14 V and never crossed mid-rail, because PG was on for only
+   135 ps and NG for 50 ps of each UI.
+:Cause: The window at code 6 is too long at that supply and temperature, and
+   the pull-down path, slowed to match the pull-up at tt, loses most of the
+   short on-time.
+:Status: The code must come from the pw_ring count at the operating point
+   itself. The bench was not rerun with a shorter code, so the keeper case at
+   105 C was not reached. The crossed corners ss at 0 C, ss_rbcs and ff_rwcs
+   were not run.
+
+3.12.8 Driver bench run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The driver bench takes 6.2 minutes of wall time at tt without the
+   pw_ring run (9.6 CPU minutes), and 12.7 minutes at ff with the ring and the
+   keeper case (16 CPU minutes), with two ngspice runs at a time.
+:Cause: Each corner runs REC high and REC low over a toggling preamble and
+   one PRBS7 period with the real ser4 and recpulse.
+:Status: Open.
 
 4. Slicer
 =========
@@ -540,6 +856,268 @@ The figures come from the strongarm schematic in its block testbench
 :Fix: The deck was made to find the code-0 threshold by bisection at each
    VREF and to step the data by +-5 mV about it, which is the case of a
    calibrated slicer.
+
+4.15 Rework of strongarm
+------------------------
+
+The slicer was reworked after the first lane. Its figures come from
+schematic runs of the slicer bench (benches/slicer.sp), the block testbench
+(benches/blocks/strongarm.sp) and the load deck
+(benches/blocks/strongarm_loads.sp), at the corner named with each. The
+crossed corners were run outside CI.
+
+4.15.1 Design
+~~~~~~~~~~~~~
+
+The cell is a two-stage comparator. A complementary input stage, an NMOS
+pair with a PMOS pair folded onto its outputs dn1 and dn2, discharges dn1 and
+dn2, which release a separately clocked latch stage. An SR stage holds Q and
+QB through precharge. CLK comes from the clock spine on VREG, so it swings
+only from 0 to VREG while the cell runs on VDD. The NMOS tail takes CLK
+directly, and every clocked PMOS takes clkb or clkd, which swing to VDD. The
+pair gates take INP and INN directly.
+
+CAL closes a shunt gate from INP to INN, so the pad must be in Hi-Z while CAL
+is asserted. The offset trim steers binary-weighted units of current between
+dn1 and dn2. The legs have their sources on VSS and no clocked device, and
+each leg is steered by a pair of switches, one 0.15 um switch unit for each
+unit of leg.
+
+4.15.2 Results
+~~~~~~~~~~~~~~
+
+The slicer bench runs the calibration that the logic runs at mid VREF, finds
+the remaining threshold by bisection after a 0 and after a 1, and times
+decisions of +-5 mV about each VREF's own threshold. Its runs over 30
+mismatch samples are given in the table below.
+
+==============================  ===================  ===================
+Figure                          tt, 30 samples       ss, 30 samples
+==============================  ===================  ===================
+Offset after trim, worst        6.41 mV              7.03 mV
+Threshold after trim            -6.25 to -2.50 mV    -6.88 to -0.31 mV
+Hysteresis, after 0 - after 1   -0.31 to 0.31 mV     -0.63 to 0.94 mV
+Resolution of +-5 mV, worst     307 to 342 ps        433 to 455 ps
+Trim code found                 -12 to 17            -11 to 15
+Threshold at 0.35 VDD           -23.6 to -3.4 mV     -21.4 to 1.9 mV
+Threshold at 0.65 VDD           -12.4 to 14.6 mV     -10.1 to 12.4 mV
+CPU time per sample             26 s                 28 s
+==============================  ===================  ===================
+
+In these two runs the threshold search at the VREF ends covered +-24 mV, and
+some samples at 0.35 VDD reached that bound, so their figures there are
+bounds and their resolution times are pessimistic. The search now covers
++-48 mV.
+
+The slicer bench on the nominal devices gives the figures in the table
+below. Rows marked (a) were run before the bench held the pad in Hi-Z during
+the calibration, with the pad source at VREF through 300 ohm instead.
+
+=====================================  ==========  ===========  ==========
+Corner                                 Resolution  Hysteresis   Offset
+=====================================  ==========  ===========  ==========
+tt                                     311 ps      -0.31 mV     3.91 mV
+ss (a)                                 438 ps      0 mV         0.47 mV
+ff (a)                                 228 ps      -0.63 mV     1.09 mV
+ss, 0 C                                485 ps      0.94 mV      0.78 mV
+ff, 105 C, 1.14 V                      260 ps      0 mV         6.09 mV
+ss_rbcs                                441 ps      0 mV         1.72 mV
+ff_rwcs                                228 ps      -0.31 mV     7.03 mV
+=====================================  ==========  ===========  ==========
+
+At ss and 0 C a run over ten mismatch samples gave an offset after trim of at
+most 7.97 mV, a hysteresis of 0.63 to 1.25 mV and a resolution time of 474 to
+497 ps.
+
+The block testbench gives the trim transfer on the nominal devices from the
+threshold after a 0 at selected codes, with a bisection that resolves
+0.25 mV. Its figures are given in the table below, with the ranges in mV from
+code 0 to codes -32 and +31.
+
+=============================  ============  ============  ============
+Figure                         tt            ss            ff
+=============================  ============  ============  ============
+Average step, 0.50 VDD         1.80 mV       2.07 mV       1.40 mV
+Step 0 to +1, 0.50 VDD         2.0 mV        2.25 mV       1.5 mV
+Step -1 to 0, 0.50 VDD         0.25 mV       0 mV          0.25 mV
+Step -1 to 0, 0.65 VDD         -0.25 mV      -0.75 mV      1.25 mV
+Range, 0.50 VDD                -53.8, 59.8   -64.8, 65.8   -41.8, 46.3
+Range, 0.35 VDD                -40.0, 34.8   -42.8, 37.0   -40.5, 34.5
+Range, 0.65 VDD                -37.3, 35.5   -43.5, 40.0   -31.8, 28.5
+Threshold at code 0, 0.50 VDD  -5.9 mV       -4.1 mV       -9.9 mV
+=============================  ============  ============  ============
+
+With CAL asserted and the pad in Hi-Z, Q followed the trim alone at codes +31
+and -32.
+
+The load deck measures what the rest of the byte sees of one slicer, with the
+clock from the spine stand-in on VREG. Its figures are given in the table
+below. The kickback is the charge that enters the pin during one evaluation
+half period, and it returns during precharge.
+
+====================================  ========  ========  ========  ========
+Load                                  tt        ss        ff        ss, 0 C
+====================================  ========  ========  ========  ========
+INP capacitance, 640 MHz, CLK low     12.0 fF   11.8 fF   12.2 fF   11.9 fF
+INP capacitance, CLK high             19.0 fF   17.7 fF   20.1 fF   17.4 fF
+INP conductance, CLK low (uS)         0.4       0.6       0.4       0.5
+INP conductance, CLK high (uS)        1.0       1.3       0.8       1.5
+INN capacitance, CLK low              12.7 fF   12.6 fF   12.9 fF   12.7 fF
+INN capacitance, CLK high             19.7 fF   18.5 fF   20.8 fF   18.2 fF
+CLK pin, charge over VREG             20.5 fF   19.3 fF   22.3 fF   19.3 fF
+Kickback into INN per decision        0.24 fC   0.31 fC   0.30 fC   0.19 fC
+Kickback into INP per decision        0.28 fC   0.35 fC   0.33 fC   0.26 fC
+Energy per decision, cell supply      419 fJ    369 fJ    485 fJ    359 fJ
+====================================  ========  ========  ========  ========
+
+4.15.3 Trim bias remembered the data
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the first lane the threshold after a 0 and after a 1 differed by
+   1.8 mV at code 0 at tt and 17.6 mV at ss and 0 C (entry 4.9).
+:Cause: The legs shared a clocked foot, which kicked the 170 kohm bias node
+   through about 350 fF of leg gate at every decision.
+:Fix: The legs were given sources on VSS and no clocked device, and each leg
+   is steered to dn1 or dn2 by a pair of switches, so the total is the same
+   at every code. dn1 and dn2 both end every evaluation at VSS, so the charge
+   coupled into vb is the same in every cycle. The hysteresis is now within
+   +-0.31 mV over 30 samples (slicer bench, tt).
+
+4.15.4 Trim switches not scaled with their legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the first lane the step from code -1 to 0 was 9.1 mV against
+   2.3 mV from 0 to +1 (entry 4.10).
+:Cause: Every switch was 0.3 um, so the 32-unit leg lost current as dn fell.
+:Fix: One 0.15 um switch unit was placed for each unit of leg, so that every
+   leg and its switches are copies of one unit.
+
+4.15.5 Step at the sign carry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The step from code -1 to 0 is 0.25 mV against 2.5 mV from 0 to +1
+   at 0.5 VDD (block testbench, tt), with the wide switches folded or not.
+:Cause: Not found. Every leg is a copy of one unit, so the error is not in
+   the weights.
+:Status: Accepted, because a small step leaves no gap in the trim and the
+   calibration is not harmed.
+
+4.15.6 Trim range too small
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: After the pairs and the tail were enlarged, the trim covered only
+   -23 to +23 mV at 0.5 VDD (block testbench, tt). With the mirror input cut
+   from 16 units to 5 it covered -72 to +69 mV, and after the series
+   calibration gates were removed it covers -54 to +60 mV at tt, -65 to
+   +66 mV at ss and -42 to +46 mV at ff.
+:Cause: The step follows the gain of the input stage, which is about 1.5
+   times higher at ff than at ss, while the leg current follows a resistor.
+   The step at the VREF ends is also about half of that at mid VREF.
+:Status: Open. A mirror input of 4 units gave -53 to +58 mV at ff (block
+   testbench, ff) with a step of about 2.25 mV expected at ss, so a fixed leg
+   current cannot give +-60 mV at ff and steps of at most 3 mV at ss
+   together. The leg current must track the gain of the input stage, for
+   example from a replica of the tail. The offset row holds meanwhile,
+   because the codes used over 30 samples stay within -12 to 17.
+
+4.15.7 Precharge incomplete with the VREG clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The hysteresis read 39.7 mV and every resolution run lost a
+   decision (slicer bench, ss, nominal devices). dn1 and dn2 reached only
+   0.81 V before the next edge.
+:Cause: The 0.5 um resets had to recharge dn1, dn2 and, through the pair, the
+   tail, which a 0.3 um device parked at VDD. The parked tail also cost the
+   first stage about 100 ps at each edge, because the pair stayed off until
+   XMT had pulled it down.
+:Fix: The resets were made 1.5 um and neither tail is parked. The tails now
+   float during precharge to a level set by the present data.
+
+4.15.8 Weak clock input inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The hysteresis read 27 mV and resolution failed (slicer bench, ss,
+   nominal devices).
+:Cause: A 0.6 um PMOS in the CLK inverter, chosen to lower its trip point
+   under the 0.9 V swing, delayed the start of precharge by about 500 ps.
+:Fix: XMCKP was made 2 um and XMCKN 6 um. With CLK at VREG, XMCKP is not
+   fully off, and XMCKN holds clkb within a few mV of VSS.
+
+4.15.9 Calibration gate nearly off at the slow process and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The hysteresis read 35.6 mV, the offset after trim 19.8 mV, and a
+   +5 mV decision was lost (slicer bench, ss, 0 C). Before each edge the pair
+   gate on the VREF side sat 25 mV above INN.
+:Cause: The pair gates were fed through transmission gates (2 um NMOS and
+   3 um PMOS). At mid-rail, 1.14 V and 0 C both devices sit near threshold,
+   so the kickback did not settle within a cycle.
+:Fix: The pair gates were made to take INP and INN directly, and CAL closes a
+   shunt gate from INP to INN, which only has to settle over the
+   calibration. The pad must be in Hi-Z while CAL is asserted, and the bench
+   holds it so with an estimated 250 fF of pad. At ss the nominal hysteresis
+   fell from 2.8 mV to 0 mV and the resolution time by 17 ps.
+
+4.15.10 Latch stage fired before the input stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the latch devices upsized, ``on`` rose about 200 ps after the
+   edge at every VREF, before dn1 or dn2 had fallen, so every decision went
+   the same way.
+:Cause: The 1 um hold devices could no longer hold ``op`` and ``on`` against
+   the 3 um latch PMOS.
+:Fix: The hold devices were made 2 um.
+
+4.15.11 Input stage too fast at high VREF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With a 4 um NMOS tail driven from clkd, a 20 mV decision at
+   0.65 VDD took 607 ps at ss against 411 ps at 0.35 VDD.
+:Cause: dn1 and dn2 fell together within 10 ps, which left the latch stage
+   little imbalance.
+:Fix: The tail was made to take CLK directly. With its gate at 0.9 V it
+   limits the current at high VREF, and it starts the pair two inverter
+   delays earlier.
+
+4.15.12 Offset between calibration and data
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the first version the threshold after trim averaged +6 mV
+   over 30 samples (slicer bench, tt). With the shunt gate it lies within
+   -6.25 to -2.5 mV.
+:Cause: During calibration the pad is in Hi-Z, and in operation it is
+   driven. The two gates meet different impedances in the two cases, so the
+   kickback shifts the threshold differently.
+:Status: No fix is needed for the offset row, which holds with about 5 mV of
+   margin at tt.
+
+4.15.13 Resolution time at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The nominal slicer resolves +-5 mV in 438 ps at ss and 485 ps at ss
+   and 0 C, against 311 ps at tt and 228 ps at ff (slicer bench), and the
+   limit is 400 ps.
+:Cause: The spine's edge at 0.9 V is slow (about 150 ps from 10 to 90 %),
+   clkd rises about 135 ps after CLK crosses VREG/2, the input stage needs
+   about 170 ps more with both pairs near threshold at mid VREF, and the
+   latch and SR stage take about 100 ps. The trim switches on dn1 and dn2
+   cost about 19 ps.
+:Status: Open. Larger pairs, a larger tail, a second clock inverter for the
+   resets, a later latch clock and resized latch, hold and output devices
+   took the figure from 545 ps to 438 ps. Precharging dn1 and dn2 to VREG
+   through resets driven by CLK itself would remove the clock inverters from
+   the path, but it needs a VREG port and loads the regulator.
+
+4.15.14 Offset moves with VREF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: After a trim at 0.5 VDD the threshold at 0.35 and 0.65 VDD lies
+   within about -24 to 15 mV over 30 samples (slicer bench, tt).
+:Cause: The NMOS pair carries most of the gain at high VREF and the PMOS pair
+   at low VREF, and their offsets differ.
+:Fix: The calibration must run at the VREF in use, so the logic repeats it
+   after the VREF search. The resolution time is therefore taken about each
+   VREF's own threshold.
 
 5. Strobe receiver
 ==================
@@ -844,6 +1422,193 @@ and odd edges coincide, not the first code at which they do. A trim code of
 :Fix: The bench was made to take the first CLKDIV fall after the measured
    rise.
 
+6.7 Rework of delay_line, delay_ring and div4
+---------------------------------------------
+
+The strobe delay line, its ring and the divider were reworked after the first
+lane to run on the regulated supply VREG. Their figures come from schematic
+runs of the delay bench (benches/delay.py), which places strobe_reg,
+strobe_rx, the channel and the spine pins in the path, at the corner named
+with each.
+
+6.7.1 Design
+~~~~~~~~~~~~
+
+delay_line is a chain of an input stage and sixteen loaded inverters on VREG.
+Unit j, a CMOS pass gate and a 1.55 um square of cap_cmim, loads stage
+j mod 16, so the thermometer lines fill the stages in turn. The logic
+supplies T0..T62 and their complements TB0..TB62 at VDD levels. A skewed
+buffer, the first lane's pass-gate splitter and two spine chains on VREG
+drive OUT (even slicers) and OUTB (odd slicers), and the cell carries 100 fF
+of spine route on each.
+
+delay_ring is a five-stage ring of the same loaded stage at full code,
+divided by 16 on VREG and shifted to VDD. div4 stays on VDD with its first
+inverter skewed for a clock that swings to VREG only, and it carries its own
+100 fF CLKDIV route.
+
+6.7.2 Results
+~~~~~~~~~~~~~
+
+The delay bench gave the figures in the table below, one run at each corner
+with the cells as they stood at the time.
+
+=============================  =========  =========  =========
+Figure                         tt         ss         ff
+=============================  =========  =========  =========
+VREG under load (V)            0.949      0.970      0.952
+Largest step (ps)              26.0       32.2       18.0
+Smallest step (ps)             16.7       18.3       12.8
+Mean unit (ps)                 21.8       25.7       15.4
+Range (UI)                     1.75       2.07       1.24
+Pad to OUT at code 0 (ps)      1724       2138       1303
+Pad to OUT at code 63 (ps)     3095       3758       2274
+Worst duty-cycle error (ps)    11.5       -12.4      12.3
+Slowest loaded edge, code 63   229 ps     309 ps     163 ps
+Largest jump between edges     25.9 ps    31.9 ps    17.9 ps
+Runts                          0          0          0
+div4 period (strobe periods)   4.00-4.05  3.99-4.06  4.00-4.02
+5 % VDD step, code 0 (UI)      0.022      0.020      0.013
+5 % VDD step, code 32 (UI)     0.017      0.002      0.011
+5 % VDD step, code 63 (UI)     0.036      0.093      0.021
+Transient, code 0 (UI)         0.032      0.024      0.022
+Transient, code 32 (UI)        0.032      -0.037     0.021
+Transient, code 63 (UI)        0.042      0.096      0.026
+Delay drift at end of hold     1.8 ps     28.9 ps    1.4 ps
+delay_ring output (MHz)        42.1       35.5       56.2
+Ring stage delay (ps)          148.5      175.5      111.2
+=============================  =========  =========  =========
+
+The static supply figure is the delay at the end of a 30 ns hold at the lower
+VDD. At ss the regulator was still moving there (28.9 ps of drift over the
+last 10 ns), so that column is not a settled value. The ss ring figures come
+from a separate run of the ring alone at ss with four units per ring stage,
+because the ss bench run still had five. The mean unit is 0.139 to 0.147 of
+the ring's stage delay at every corner, which is the ratio that the logic
+needs to turn its ring count into codes per UI.
+
+The same bench was run outside CI at the four crossed corners, with the
+results in the table below. Steps and duty-cycle errors are in ps and ranges
+in UI.
+
+====================  ======  =====  =====  ======  =====================================
+Corner                VREG    Step   Range  Duty    Result
+====================  ======  =====  =====  ======  =====================================
+ss, 0 C               0.939   38.4   2.54   -19.7   bench stopped (entry 6.7.7)
+ff, 105 C, 1.14 V     1.042   15.0   0.98   -23.8   range under 1.1 UI, VREG 10 % high
+ss_rbcs               1.029   26.2   1.72   -28.2   duty-cycle error over 25 ps
+ff_rwcs               0.936   21.4   1.49   15.9    every figure within its limit
+====================  ======  =====  =====  ======  =====================================
+
+VREG moved from 0.936 to 1.042 V over these corners, against 0.949 to 0.970 V
+at tt, ss and ff. The line was sized for the low end, so the fast process on
+a high VREG loses range. During the 5 % step to 1.083 V a regulator with
+1.03 to 1.04 V out is in dropout, and the step then cost 0.05 to 0.10 UI. Neither was mended in the line, because
+both follow from the output level of strobe_reg (entry 11.1.10).
+
+6.7.3 Loaded stages lost the strobe on VREG
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A chain of eight loaded stages with four 6 fF units each (the first
+   lane's unit on 1u/2u inverters) stopped passing edges at ss on 0.92 V, and
+   at ff the unit step was 28 ps (development deck).
+:Cause: On VREG the unit load is about 1.3 to 2 times slower than on VDD, so
+   the first lane's unit overshot both the step and the transition budget.
+:Fix: The unit was cut to a 1.55 um square of cap_cmim (3.6 fF), and the line
+   was spread over twelve loaded stages of five or six units.
+
+6.7.4 Small steps on the first loaded node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The five units on n0 gave steps of 14 to 16 ps at ss against 24 to
+   30 ps elsewhere.
+:Cause: The first loaded stage took the strobe_rx output directly, whose VDD
+   swing overdrives its gates compared with the VREG swing that the other
+   stages see.
+:Fix: An unloaded stage on VREG (XI) now takes the strobe, so every loaded
+   stage sees a VREG-level input and VDD stays out of the drive of the first
+   loaded stage.
+
+6.7.5 Duty-cycle error drifting with the code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The line alone, with a VDD inverter at its input and the first
+   lane's splitter on the last loaded node, gave a duty-cycle error of 63 ps
+   at code 0 and 46 ps at code 63 at ss, and 49 ps against 30 ps at tt.
+:Cause: The splitter's pass gate and inverter answer a slow falling n11 later
+   than a slow rising one, and n11 slows with the code. Changing the stage's
+   N/P ratio (1.0 to 1.4 um NMOS) or the unit's PMOS width did not move the
+   drift. The pass gate also hung the first spine buffer on n11.
+:Fix: A buffer skewed towards its PMOS (XMPO, XMNO) was placed between n11 and
+   the splitter, which held the error flat over the code (89 ps at codes 0 and
+   63 at tt). The static part was taken out by skewing the OUTB chain, whose
+   falling edge no slicer uses, which left 17 to 18 ps at codes 0 and 63.
+
+6.7.6 VREG settles slowly under the line's load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the first run of the delay bench at tt, the edges that saw code 2
+   differed by 13 ps, and samples of one code agreed only from about code 16.
+:Cause: strobe_reg gave 1.039 V at the operating point with the line static,
+   then drooped to 0.972 V over about 40 ns once the strobe ran (0.71 mA). A
+   preload of the measured mean current at the operating point gave 0.986 V,
+   not 0.972 V, and a static run at code 0 then read 56 ps short.
+:Fix: The bench runs the strobe for 40 ns before the first code step and
+   measures the supply steps inside the same run, so that the regulator
+   settles once. The preload was dropped. The droop itself belongs to
+   strobe_reg.
+
+6.7.7 A unit switched in acts up to half a period late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With codes switched 1.625 strobe periods apart (delay bench, tt),
+   two edges that both saw code 50 differed by 10 ps. Edges that crossed the
+   switched stage up to 900 ps after the switch still carried the delay of
+   the old code in about half the cases, and none did beyond 910 ps.
+:Cause: Not found. VREG stayed flat to 0.1 mV across these codes, so the
+   regulator is not the cause, and the unit's capacitor and hold device were
+   not probed. Training moves the line once per divided strobe period, so a
+   unit that takes effect one edge late only shifts the point at which the
+   new code applies.
+:Status: The bench counts an edge as seeing a code only when it crosses that
+   code's stage more than 0.6 of a strobe period after the switch, and the
+   codes were spaced 2.125 periods apart so that every code still has a clean
+   rising and falling edge. At ss and 0 C (delay bench, crossed corner) edges
+   1.2 to 1.6 ns after a switch still read up to 32 ps short, and the bench
+   stopped because two edges of code 52 differed by 8.8 ps. With the check
+   relaxed to 12 ps by hand on the same waveforms, the largest step there is
+   38.4 ps and the duty-cycle error -19.7 ps.
+
+6.7.8 Twelve stages lost the strobe at ss on 0.93 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the line on a 0.93 V source at ss and code 63 (strobe_rx,
+   spine loads and div4 as in the bench), the even nodes peaked at 0.87 to
+   0.92 V, n10 and n11 gave runts, and no edge reached OUT after n11. The
+   same line passed on 0.985 V. VREG had meanwhile come down to 0.934 V at tt
+   under the line's load.
+:Cause: Five or six units per stage gave 10-to-90 % transitions of 390 to
+   450 ps, and their tails had not settled when the next edge arrived, so the
+   pulse shrank from stage to stage.
+:Fix: The line was rebuilt as sixteen stages of four units (three on n15).
+   At ss on 0.91 V the slowest loaded transition at code 63 is 336 ps and the
+   strobe passes. The intrinsic delay rose by about 350 ps at tt.
+
+6.7.9 Delay bench run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The delay bench takes 9.3 CPU minutes at tt, 9.5 at ss and 10.4 at
+   ff, against the 3 minutes aimed at.
+:Cause: About 330 PSP devices run for 293 ns in the sweep, 40 ns of it only
+   to let VREG take the load, then 63 switches 2.125 periods apart and the
+   supply step. Two 80 ns supply runs and a 120 ns ring run follow. A spacing
+   of 1.625 periods left codes without a clean edge once the late-acting
+   units of entry 6.7.7 were allowed for.
+:Status: Not met. Most of the time goes to waiting for strobe_reg, which
+   needs about 40 ns to take the line's load and more than 30 ns to settle
+   after a supply step at ss. A regulator that settles within a few ns would
+   remove the 40 ns settle from three runs and shorten each hold.
+
 7. Reference ladder
 ===================
 
@@ -1002,6 +1767,57 @@ settling at ss and 0 C (57 ns against 100 ns).
    models.
 :Fix: The bench was given one copy of the cell for each clock case instead.
 
+8.6 Rework of deser4
+--------------------
+
+The deserialiser was reworked after the first lane. Its figures come from
+schematic runs of the block testbench and of the lane bench, at the corner
+named with each.
+
+8.6.1 Design
+~~~~~~~~~~~~
+
+Every capture latch is opened by the high half of CLK in its own state and
+shut on the falling CLK edge through one identical NAND3, so the four bits
+have equal setup time. All four latches are shut during the low half of every
+state, and the output register loads when RB falls, about 0.1 ns after the
+last latch has settled (XLD1 is long for that). The capture latches and the
+flip-flops are dynamic, because the strobe runs whenever a word is read and no
+node holds for more than a word. The cell went from 176 to 122 devices.
+
+8.6.2 Results
+~~~~~~~~~~~~~
+
+The block testbench was extended with two cases in which D moves 0.13 ns
+before the falling CLK edge, and it made no error in any of its eight cases
+at tt, ss and ff. Its figures are given in the table below, together with the
+least setup time of the capture latches over the owned bits in the lane bench
+(lane.deser_setup_ps and lane.deser_setup_state00_ps).
+
+===================================  =============  =============  =============
+Figure                               tt             ss             ff
+===================================  =============  =============  =============
+Q still before/after CLKDIV falls    2.60/2.60 ns   2.36/2.84 ns   2.76/2.45 ns
+Energy                               71.8 fJ/b
+Least setup, any latch (lane)        810 ps         720 ps         879 ps
+Least setup, state-00 latch (lane)   830 ps         738 ps         885 ps
+===================================  =============  =============  =============
+
+The energy was 69.5 fJ/b at tt before the rework. The ff run of the lane
+first printed 380 ps, taken from a latch closing at 1.9 ns during power-up,
+so only the closings within the owned bits are now counted. The ff figures
+above were taken again from the same waveforms.
+
+8.6.3 Capture latch of state 00
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The state-00 latch had less setup time than the other three.
+:Cause: Three capture latches shut when the state flip-flops moved, but the
+   state-00 latch shut earlier, on the falling CLK edge through the 0.15 um
+   PMOS of its NAND.
+:Fix: Every latch was given the same opening and closing (entry 8.6.1), which
+   also removed the load race of entry 8.3.
+
 9. Lane
 =======
 
@@ -1159,6 +1975,168 @@ settling at ss and 0 C (57 ns against 100 ns).
 :Status: The fix lay in the store balance of the driver, and after it in
    the strobe_rx trim step of bring-up. The row stayed open.
 
+9.14 Rework of the lane bench
+-----------------------------
+
+The lane bench was rebuilt for the reworked cells. Its figures come from
+schematic runs of the lane bench at the corner named with each.
+
+9.14.1 Design
+~~~~~~~~~~~~~
+
+The lane carries one PRBS7 period from the victim's serialiser through the
+interposer to the far-pad slicers and deserialisers. The period is split into
+two segments of 64 and 63 owned bits, which run as two ngspice processes at
+once. Each segment sends the 20 bits that precede its own bits as its
+preamble and 17 bits after them as its tail, and it starts its stores and the
+reference at the levels that short runs of the same script measured at the
+same corner. The cells that are in neither the victim's data path nor the
+strobe path are replaced by stand-ins, measured by the same script at the same
+corner. The stand-ins and the measurement behind each are listed in the table
+below.
+
+===========================  ===================================================  ====================================
+Stand-in                     Stands for                                           Measured by
+===========================  ===================================================  ====================================
+Aggressor replay source      ser4, recpulse and dq_driver of each aggressor       lane_tx, the victim transmitter alone
+Near-pad capacitor           the two slicer inputs at each near pad, in reset     lane_loads, slicers with CLK low
+Strobe near-pad capacitor    strobe_rx input at the strobe's near pad             lane_loads, ramp on strobe_rx IN
+Aggressor far-pad capacitor  two slicer inputs and an idle driver                 lane_loads, ramps on the real cells
+Clock-spine capacitors       CLK pins of the other seven pins' slicers and        lane_loads, clock sources at the
+                             deserialisers, and their CLKDIV pins                 spine level
+Kickback capacitors          charge that the other pins' slicers put into VREF    lane_loads, VREF source charge per
+                             at each clock edge                                   rising clock edge
+===========================  ===================================================  ====================================
+
+The aggressors' near pads are driven through 2 ohm by PWL sources that repeat
+the victim's mean rising and falling near-pad edges. The edges are taken in
+lane_tx around each bit boundary, shifted by the victim's mean near-pad delay,
+and laid on the aggressors' own bits (PRBS7 shifted by 42 and 85) at the same
+boundaries. The lane prints the skew between the aggressor and victim
+near-pad crossings (lane.standin_aggressor_skew_ps).
+
+The first lane held 2,353 PSP devices. With the cells of the first lane, the
+stand-ins remove 390 of them (the aggressors' recpulse and dq_driver, and the
+near-end slicers), and the leaner deser4 removes another 108. With the
+reworked cells the lane holds 1,878 to 1,890 devices (the cells changed
+between runs), where the first lane's arrangement would hold about 2,710. The
+delay and transmitter runs, the stand-in loads and the two segments of one
+corner take 29 to 31 CPU minutes, about 15 minutes of wall time on two free
+cores.
+
+9.14.2 Segments ran at half speed with the replayed edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first segment took 134 s for its first 10 ns and more than 20 s
+   for each further nanosecond, against about 9 s/ns with the aggressor
+   sources held at 0 V (development runs of the segment, tt).
+:Cause: ngspice makes every PWL corner a breakpoint and cuts the next step to
+   a tenth of the gap to the following corner, and each replayed edge had 64
+   corners 12 ps apart.
+:Fix: The edges are reduced to the corners that keep them within 10 mV
+   (Douglas-Peucker, no two closer than 40 ps), about eight an edge, which
+   costs about 10 % of run time against quiet aggressors.
+
+9.14.3 Victim near-pad delay beyond one UI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The victim's near-pad crossings came 818 ps after their nominal bit
+   boundaries (lane_tx, tt), more than one UI.
+:Cause: A delay taken from the latest boundary before each crossing slipped
+   by a whole bit, and the replayed edges would have landed one bit early on
+   the wrong transitions.
+:Fix: Each transition is paired with the first crossing in its own direction
+   after its boundary, which is unambiguous up to two UI
+   (lane.crossing_delay).
+
+9.14.4 Reference drifting through the segments
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the first run of the segments at tt, VREF jumped from the 0.603 V
+   it was started at to 0.642 V during power-up and then sank to 0.591 V over
+   80 ns, so vref_ripple_mv read 32.9.
+:Cause: The ladder's rail and code lines ramped up under a VREF held by an
+   initial condition. The kickback stand-in was also a resistor to ground
+   drawing 5.6 uA, sized from charges integrated over half a clock period
+   each. Over a whole period the charge of a slicer into VREF sums to zero,
+   because it puts about 0.42 fC in as its clock rises (tt) and takes it back
+   as the clock falls.
+:Fix: The ladder runs from its own operating point at the chosen code, with
+   its rail and code lines static from time zero and every inner node started
+   there. Each clock carries a capacitor to VREF that moves the measured
+   charge of the other pins' slicers, so the even and odd kicks cancel at each
+   strobe edge as the real ones do.
+
+9.14.5 Delay codes measured on edges launched under the previous code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With codes stepped every 4 UI, an edge seen 2 UI after a step had
+   entered the line before the step whenever the path was longer than 2 UI
+   (code 56 at tt is about 2.4 UI). A later version rejected code 24 at tt
+   and code 40 at ff.
+:Cause: At tt the search window was longer than one strobe period and held
+   two clock edges. At ff the next code step stretched one clock period past
+   a window of exactly one period.
+:Fix: Each code is held for 5 UI, and the clock edge taken is the last one
+   launched before the next step, paired with the strobe edges by time and
+   unwrapped from code 0. The last clock edge before the limit is taken as
+   long as it lies within 2.5 UI of the limit and one strobe period after the
+   edge before it. On the saved waveforms of every corner this measures all
+   eight codes and leaves every chosen code unchanged.
+
+9.14.6 Last delay code cut off by the end of the run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the first regulated run at tt, code 56 was reported as not
+   passing the strobe.
+:Cause: The clock edge taken for the last code is launched just before the
+   code's window ends and arrives one path delay later (1.26 ns at code 0 on
+   VREG), after the run had stopped.
+:Fix: The strobe run continues for 3 UI after the last window.
+
+9.14.7 Strobe path read 2 UI short at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The regulated lane at ss printed strobe_intrinsic_ps = 246, while
+   the path on VREG at ss is about 1.81 ns.
+:Cause: The phase of code 0 was taken as its whole delay, which holds only
+   below one strobe period (2 UI).
+:Fix: The whole periods come from the first slicer-clock edge after the first
+   real strobe edge of the run, with the power-up runt at 0.18 ns skipped, and
+   the same data then give 1809 ps. The choice of code did not change, since
+   mid-eye repeats every UI.
+
+9.14.8 Aggressor skew taken across directions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The largest aggressor-to-victim skew read 300 ps (lane bench, ss).
+:Cause: An aggressor fall was paired with a nearby victim rise. At ss the
+   victim's near-pad falls come about 230 ps after its rises.
+:Fix: Crossings are paired within one direction.
+
+9.14.9 Tail too short for the last word
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With a 14 UI tail at tt the last word read held exactly the last
+   owned bit of segment 1, so the longer strobe path at ss would have lost
+   bits and bits_compared would have fallen below 127.
+:Cause: A word is loaded up to 8 UI after its last bit is decided and read
+   4 UI after that.
+:Fix: The tail was made 17 UI, and at tt the last word read reaches 9 bits
+   past the owned ones.
+
+9.14.10 PW windows of the reworked recpulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Codes 5 to 7 gave a 1.5 ns rising window at tt (lane_pw), and at ss
+   no DN edge came at all, so every measure failed and stopped the bench.
+:Cause: The first lane chose PW from windows measured at recpulse's outputs
+   (DN falling to UP rising, UP falling to DN rising) with DCUR and DNXT from
+   sources, and that measurement no longer matches the reworked cell.
+:Status: The lane takes PW code 3 at every corner until the logic's choice
+   on the model replaces it. Note that the driver bench now chooses code 2 at
+   tt, 6 at ff and 0 at ss (entry 3.12.2).
+
 10. Testbenches and tools
 =========================
 
@@ -1222,3 +2200,340 @@ settling at ss and 0 C (57 ns against 100 ns).
 :Symptom: On the channel bench ``print -db(vf) -db(sf)`` printed 3.64 dB.
 :Cause: ngspice read the two expressions as one difference.
 :Fix: Each figure was computed with ``let`` and printed by name.
+
+11. Strobe regulator
+====================
+
+11.1 Rework of strobe_reg
+-------------------------
+
+strobe_reg is new in this release. It supplies the delay line and the clock
+spine from about 0.95 V. Its figures come from schematic runs of the block
+testbench (benches/blocks/strobe_reg.sp) and of development decks, at the
+corner named with each. The crossed corners were run outside CI.
+
+11.1.1 Design
+~~~~~~~~~~~~~
+
+A current-mode bandgap on two npn13G2 diodes (area ratio 8) gives a 0.60 V
+reference that needs only one Vbe and the drop of one source for headroom, so
+it still works with VDD at 1.083 V. The reference reaches the error amplifier
+through its own RC filter.
+
+The pass device is a PMOS of 800 um at 0.2 um, mirrored from a diode of a
+32nd of its size. The fast path is an NMOS pair whose two drain currents are
+subtracted into that diode, so the gate sits one Vsg below VDD and follows
+it, and the loop has no high-impedance node before the output. The output
+pole, set by 150 pF of cap_cmim on VREG, is dominant. A PMOS-input
+integrating path, working from half of the reference and half of the
+feedback, sets a sink on the gate node and reduces the offset that the fast
+path alone leaves when the load changes. A capacitive divider beside the
+resistive one gives the feedback node the same ratio at high frequency. EN
+low turns the bandgap, the gate and the integrator off and discharges VREG
+through a 10 um NMOS.
+
+11.1.2 Results
+~~~~~~~~~~~~~~
+
+The loop was checked broken at the divider input in a development deck with
+a resistive load of 1.1 and 1.4 kohm. The figures of the final loop are given
+in the table below. They were run before the last trim of the reference
+resistor (1.7 %) and before the 50 fF route capacitor was added.
+
+=====================  ===========  ===========  =============  ============
+Corner                 DC gain      Crossover    Phase margin   Gain margin
+=====================  ===========  ===========  =============  ============
+tt                     30 dB        23 MHz       74 deg         34 dB
+ss, 1.083 V, 0 C       27 dB        16 MHz       80 deg         36 dB
+ss, 1.083 V            15 dB        9 MHz        93 deg         42 dB
+ff                     32 dB        31 MHz       70 deg         32 dB
+ff, 105 C              24 dB        16 MHz       82 deg         39 dB
+=====================  ===========  ===========  =============  ============
+
+The block testbench loads the regulator with the delay line of
+cells/delay_line.spice and 185 fF of spine on each phase, toggled at
+640 MHz, and steps the supply by 5 % and back with 10 ns edges at code 63 and
+at code 0. Changes are averages over whole strobe periods against the settled
+level before the step. The worse of the two codes is given in the table
+below.
+
+==================  ======  ==========  ==========  ========  ========  ======  =======  ======
+Corner              VREG    Static      Transient   S static  S step    Settle  Ripple   Iq
+                    (V)     change      change                          (ns)    (mV)     (uA)
+==================  ======  ==========  ==========  ========  ========  ======  =======  ======
+tt                  0.948   0.17 %      0.17 %      0.032     0.032     28      1.3      380
+ss                  0.956   0.37 %      0.47 %      0.073     0.091     83      1.1      362
+ss, 0 C             0.940   0.23 %      0.36 %      0.044     0.069     125     1.2      281
+ff                  0.953   0.13 %      0.13 %      0.025     0.024     31      1.6      482
+ss, 1.083 V, 0 C    0.939   0.40 %      0.66 %      0.075     0.125     175     1.2      281
+==================  ======  ==========  ==========  ========  ========  ======  =======  ======
+
+VREG is given at code 63, where the line and spine draw 0.90 mA (0.70 mA at
+code 0). The last row is the crossed corner with the slow supply itself at
+1.083 V, stepped to 1.029 V. A step of the whole line from code 0 to code 63
+(0.2 mA) dips VREG by 4.6 to 8.5 mV, and VREG recovers without overshoot.
+Start-up with EN high reaches 99 % of VREG 125 to 190 ns after the start of a
+100 ns supply ramp, and EN low brings VREG below 1 mV within 150 ns.
+
+The crossed corners were also run with a resistive load of 1.1 kohm in a
+development deck, which gave the figures in the table below.
+
+=====================================  ======  ==========  ==========
+Corner                                 VREG    Static      Transient
+                                       (V)     change      change
+=====================================  ======  ==========  ==========
+ss, 1.083 V, 0 C, passives wcs         0.942   0.37 %      0.64 %
+ff, 1.14 V, 105 C, passives bcs        1.039   0.37 %      0.75 %
+tt, res, cap and hbt at bcs            0.955   0.11 %      0.11 %
+tt, res, cap and hbt at wcs            0.950   0.12 %      0.16 %
+=====================================  ======  ==========  ==========
+
+11.1.3 Bandgap rested with both diodes off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A power-up with EN high left the reference at 0.20 V and VREG at
+   0.10 V at tt, and at 0.15 V and 0.18 V at ff and 105 C (power-up deck).
+:Cause: With both diodes off the two branches are bare resistors, so va = vb
+   holds for any current and the amplifier is satisfied.
+:Fix: A PMOS of a sixteenth of the branch size adds to the current of Q1,
+   which unbalances the false state and leaves only a fixed ratio change in
+   the true one.
+
+11.1.4 Start-up trickle moved the reference with VDD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The reference moved 0.5 % for a 5 % supply step (S of 0.10 from the
+   reference alone in the static sweep at tt).
+:Cause: The first trickle was a long PMOS at full Vsg, about 100 nA into Q1,
+   and its current followed VDD.
+:Fix: The trickle was taken from the core's own mirror, which moves the
+   reference by 0.12 % for the same step.
+
+11.1.5 Current-mirror drive left a load-dependent offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the fast path alone VREG was 0.90 V at tt against 0.95 V.
+:Cause: The pair must unbalance to carry the diode's current. A fixed sink on
+   the gate node only moved the error around (0.95 V at ss and 0 C, 1.12 V at
+   ff and 105 C).
+:Fix: The integrating path was made to set that sink.
+
+11.1.6 Integrator could not turn its sink off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: VREG stayed at 1.16 V at ff and 105 C.
+:Cause: An NMOS-input integrator at the full reference could not pull its
+   output below its own tail (0.43 V), where the sink still drew too much.
+:Fix: The integrator was given PMOS inputs at half the reference, which lets
+   its output reach ground, and a smaller sink.
+
+11.1.7 Bandgap node kicked by the pass gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first supply steps at ss and 0 C gave a transient change of
+   1.3 % and a tail of 230 ns (block testbench). A resistive-load deck showed
+   the reference dropping 4 mV during the edge and recovering with the 90 ns
+   time constant of its own resistor and capacitor.
+:Cause: The overlap capacitance of the input pair coupled the pass gate,
+   which moves with VDD, into its gate.
+:Fix: The pair takes the reference through a 50 kohm and 4 pF filter, which
+   leaves 0.5 mV.
+
+11.1.8 Feedback node kicked the same way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: After the fix of entry 11.1.7, VREG still rose 3.4 mV as VDD fell.
+:Cause: The kick of ``mir`` reached ``fb`` through the other input device.
+:Fix: Capacitors of 2.4 pF and 1.3 pF in the divider's ratio make ``fb``
+   stiff at high frequency, and the transient change at ss and 0 C fell to
+   0.35 % on the resistive load.
+
+11.1.9 Block testbench too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first deck had not finished two codes in 18 minutes.
+:Cause: It ran 2.6 us of transient from power-up at a 10 ps step limit.
+:Fix: The deck starts from the operating point, steps the supply at 300 ns
+   and 650 ns, runs the start-up and enable cases apart, and saves only the
+   four vectors that it uses. It takes about 13 minutes a corner.
+
+11.1.10 VREG high at the fast process and 105 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ff, 105 C and 1.14 V, VREG settles at 1.039 V (resistive-load
+   deck), about 9 % above the other corners, although it still rejects the
+   supply step.
+:Cause: The integrator's output reaches its floor there, and the smallest
+   current of the gate-node sink is still more than the 32nd of the load that
+   the diode needs, so the fast pair holds a standing offset.
+:Status: Open. A weaker or degenerated sink is the likely fix.
+
+12. Logic
+=========
+
+The design of the logic (dq_ctrl) is given in the document *isocharge-dq
+logic*. The entries below come from the logic bench (benches/logic.py) on
+the real-number model of the slice.
+
+12.1 Point started in the last count clock
+------------------------------------------
+
+:Symptom: The sequencer hung in the first edge probe with the eye cut at
+   code 0, and the assertion beside the point machine fired (logic bench on
+   placeholder model parameters).
+:Cause: A point started in the last count clock of the previous point was
+   dropped.
+:Fix: The point machine was made to take a start in its last count clock.
+
+12.2 Codes per UI scaled by the wrong ring unit
+-----------------------------------------------
+
+:Symptom: The count gave 2 codes per UI, no eye width could be formed, and
+   the sequencer stopped with the eye lost.
+:Cause: The codes per UI were scaled as if ring_out were one unit delay.
+:Fix: The scale was made the number of unit delays in one period of
+   ring_out (RING_UNITS), a constant of the ring's design.
+
+12.3 Constructs refused by Icarus
+---------------------------------
+
+:Symptom: Icarus refused two variable indexes into a two-level packed array
+   and the properties written with an implication.
+:Cause: Icarus does not support these constructs.
+:Fix: The per-pin logic was placed in generate blocks, and the assertions
+   were written as plain Boolean properties.
+
+12.4 Edge probe walked past code 63
+-----------------------------------
+
+:Symptom: With the eye drifted past code 63, the low-edge probe at code 63
+   failed, the walk inward went to code 64, and the assertion beside the probe
+   fired (warming case on a copy with the planted fault).
+:Cause: The walk did not stop at the end of the line.
+:Fix: An edge at the far end now marks the eye lost instead of walking. The
+   bench also counts every assertion that fires as a failed check, because
+   Verilator stopped the run at the first one.
+
+12.5 Trim search stopped at the first agreement
+-----------------------------------------------
+
+:Symptom: Up to a code of duty-cycle error was left, 18.6 ps at tt (logic
+   bench, tt).
+:Cause: The strobe_rx trim search stopped as soon as the even and odd
+   slicers agreed at the probe code.
+:Fix: The search centres the trim in the span where they agree, and the
+   error left is 0 to 7.5 ps.
+
+12.6 Slow Verilator build
+-------------------------
+
+:Symptom: One bring-up took 8 s, at 7.8 us of simulated time per second.
+:Cause: Verilator's default -Os.
+:Fix: The model is built with -O3 and -O1 for the C++ compiler, which runs it
+   at 55 to 75 us/s. The whole bench fits in about 2.5 CPU minutes.
+
+13. Models
+==========
+
+The real-number models of the slice are given in the document
+*isocharge-dq models*. The entries below come from the model bench
+(benches/model.py) and its schematic runs of the cells.
+
+13.1 Four full lanes in one channel run
+---------------------------------------
+
+:Symptom: The first channel run took 530 s at tt.
+:Cause: ser4 (192 devices) and recpulse (260) ran on each of four lanes.
+:Fix: recpulse is fed at DCUR and DNXT. The aggressors of the coupled run are
+   sources that replay the victim's own near-pad edges through 2 ohm, and the
+   quiet run holds them low with idle drivers. The two runs take 108 s.
+
+13.2 Pad did not swing on the toggling preamble at PW code 4
+------------------------------------------------------------
+
+:Symptom: UP and DN stayed low through most of each UI, and the pad sat at
+   the store's level.
+:Cause: The window of the reworked recpulse at code 4 covers most of a UI on
+   a pattern that toggles every UI.
+:Fix: The first channel run uses PW code 1, and the channel is measured
+   again at the code that the logic finds.
+
+13.3 strobe_reg started too slowly for the delay runs
+-----------------------------------------------------
+
+:Symptom: VREG rose from 0 to 0.44 V over the 65 ns of the first path run.
+:Cause: The reference charges behind large decoupling, in about 1 us.
+:Fix: A start-up run of strobe_reg alone into the line's current gives every
+   inner node, and the path and ring decks start from them with .ic.
+
+13.4 strobe_reg start-up at ff
+------------------------------
+
+:Symptom: VREG still moved 29.6 mV in the last 400 ns of a 2 us start-up at
+   ff, so the flow stopped.
+:Cause: The reworked regulator starts more slowly at 0 C.
+:Fix: The start-up runs 12 us (ss needs about 10 us) and is run once per
+   supply, temperature and load within a bench run. Its last 20 % must stay
+   within 5 mV, because the tt regulator still crept 3.3 mV at 6 us.
+
+13.5 Assumed regulator load
+---------------------------
+
+:Symptom: VREG moved 36 mV during a path run.
+:Cause: The start-up run drew 1.3 mA, and the line and spine draw 0.73 mA.
+:Fix: The path run measures the line's current and repeats the start-up at
+   that current when it differs by more than 10 %.
+
+13.6 Strobe path longer than a strobe period at ss
+--------------------------------------------------
+
+:Symptom: Code 0 at ss gave 246 ps.
+:Cause: The path at code 0 is 1809 ps at ss, more than one strobe period, and
+   the first pairing took the next strobe edge.
+:Fix: The line is quiet before the first strobe edge, so the first OUT edge
+   fixes the delay of the first code.
+
+13.7 Delay pairing after a jump from code 0 to 63
+-------------------------------------------------
+
+:Symptom: The delay at code 63 of the 95 % supply run did not settle.
+:Cause: Edges in flight across the code change gave intermediate delays, so
+   pairing by time took the wrong output edge.
+:Fix: Every path run steps through codes 0, 32 and 63.
+
+13.8 Verilator spent its time copying tables
+--------------------------------------------
+
+:Symptom: The model ran at 11 us of simulated time per second.
+:Cause: The response tables were passed by value as queues and copied at
+   every lookup.
+:Fix: Fixed arrays are selected inside one function, which runs at 78 us/s.
+
+13.9 Eye search span
+--------------------
+
+:Symptom: The eye assertion fired on the tt parameters.
+:Cause: recpulse launches an edge about one UI after DCUR, so the eye lies
+   beyond the two UI first searched.
+:Fix: The search spans four UI, the memory of the responses.
+
+13.10 Margin in retraining windows
+----------------------------------
+
+:Symptom: The drift margin was negative though no live bit failed.
+:Cause: The retraining probes move the code to the eye edges on purpose.
+:Fix: The harness takes the least margin only while rx_valid has been high
+   for two word clocks.
+
+13.11 Channel not measured again at the logic's PW code
+-------------------------------------------------------
+
+:Symptom: At tt the logic chose PW code 7, where the reworked transmitter does
+   not swing the toggling strobe, so the channel could not be measured again
+   and the bench failed after its first training run. At ss the toggling
+   preamble and strobe did not swing the pads at PW code 1, the pads sat at
+   the store's 0.71 V, and no model exists at ss (model bench, tt and ss).
+:Cause: The logic's PW target (78 counts) lies below the pw_ring count at
+   every code at tt. The window of the reworked recpulse is too long at ss
+   (entry 2.12.7).
+:Status: Open. The model bench passes at ff only.

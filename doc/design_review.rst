@@ -33,39 +33,42 @@ instead, and the finding stays open there.
        pulsed (NMOS on a rise, PMOS on a fall), switch drive on its own supply
        pin (VDDSW) and budget line.
      - ``driver`` bench: ``saving_pct`` with the split into load, pre-drive,
-       switch drive and recpulse, REC high and low. The size and PW sweep is
-       pending as ``make_sweep``.
+       switch drive and recpulse, REC high and low. ``benches/sweep.py``
+       sweeps PW and sizes (``make sweep``).
    * - 2
      - The delay range exceeds one UI, so centring between the first and last
        passing codes lands on a data crossing (code 31 at typical).
      - high
      - Training centres in the passing run of least delay and takes a hidden
        edge from a measured eye width.
-     - Pending as ``logic``: the logic-bench case that steps the strobe
-       insertion over one UI. The lane bench already picks the least-delay
-       eye from measured delays.
+     - ``logic`` bench cases ``insertion_tt``, ``insertion_ss`` and
+       ``insertion_ff`` (strobe insertion stepped over one UI in 16 steps)
+       on the model.
    * - 3
      - A refinement of 8 codes either side never reaches an edge, so the code
        settles 8 codes from the leading edge (0.146 UI at the fast corner).
      - high
      - Retraining tracks both edges one code either side in a short PRBS
        window every 4,096 word clocks.
-     - Pending as ``logic`` and ``make_drift``.
+     - ``logic`` bench case ``delay_ramp`` (0.3 UI ramp) and the model's
+       drift run (``make drift``).
    * - 4
      - A 5% supply step on a long strobe path costs 0.126 to 0.236 UI at the
        slow corner against 0.08 UI budgeted, and VREF moves 29 mV.
      - high
      - Edge-aligned strobe, least-delay eye, intrinsic path budgeted at
        0.4 UI, own budget line for the VREF shift.
-     - Pending as ``isocharge_dq:spec:delay_step`` (delay bench, supply step
-       at codes 0, 32 and 63) and ``make_drift``.
+     - ``delay`` bench (supply step at codes 0, 32 and 63, static and with a
+       10 ns edge) and the model's drift run. Open as ``supply_step_ss`` and
+       ``isocharge_dq:spec:drift_margin``.
    * - 5
      - A binary delay code changed from the word-clock domain passes through
        000000 or 111111 and glitches the strobe.
      - medium
      - ``delay_line`` takes 63 thermometer lines, moved one at a time.
-     - The cell has thermometer inputs (schematic). The glitch run of the
-       delay bench is pending as ``isocharge_dq:spec:delay_monotonic``.
+     - ``delay`` bench: one line switched at each eighth of the strobe
+       period, edges counted and the largest jump printed (no runt at tt, ss
+       or ff).
    * - 6
      - 75 ohm/mm and 0.2 pF/mm with a 0.35 pF far pad give 2.21 dB, outside
        1.9 to 2.1 dB, and the loss was not defined.
@@ -89,9 +92,8 @@ instead, and the finding stays open there.
      - high
      - Complementary input pairs in ``strongarm``, ``strobe_rx`` on the fixed
        mid tap VMID.
-     - Slicer block testbench (resolution at 0.35, 0.5 and 0.65 VDD). The
-       signed-off slicer bench is pending as
-       ``isocharge_dq:spec:slicer_offset``.
+     - ``slicer`` bench (resolution at VREF codes 0, 32 and 63 over 30
+       samples). Open at the slow corner as ``slicer_resolution``.
    * - 9
      - Sketched cells saved only 5 to 13% net, against the 15% row.
      - high
@@ -103,22 +105,24 @@ instead, and the finding stays open there.
        40 ps of duty-cycle error against 25 ps.
      - high
      - ``strobe_rx`` on VMID with a 5-bit offset trim.
-     - Pending as ``strobe_rx_mismatch`` (strobe receiver bench over the
-       mismatch run) and ``logic`` (the trim step of bring-up).
+     - ``strobe`` bench over 30 samples with the trim search (own row
+       ``strobe_dcd_trimmed``), and the trim step of bring-up in the ``logic``
+       bench.
    * - 11
      - 16 slicers kick VREF by -69/+41 mV on 1 pF, and 16 pF cannot settle a
        code step in time.
      - medium
      - Low-impedance ladder and tap tree for VREF.
-     - The lane prints ``vref_ripple_mv`` with the byte's 16 slicers on VREF.
-       The ladder step-settling run is in the ladder block testbench.
+     - ``ladder`` bench (own rows ``vref_settle`` and ``vref_kick``), and the
+       lane's ``vref_ripple_mv`` with the byte's 16 slicers on VREF.
    * - 12
      - The store drifts towards a rail during a receive burst and shifts the
        first crossings of the next burst by up to 190 ps.
      - medium
      - A weak rppd keeper holds the store at mid-rail in every state.
-     - Pending as ``driver_static`` (first crossings after 5 us of static
-       data and of OE low at the fast corner and 105 C).
+     - ``driver`` bench at ff: first crossings after 5 us of static 0 and 1
+       (16 and 22 ps late at 0 C). The 105 C case is open as
+       ``driver_static``.
 
 2. Cases from the second review
 ===============================
@@ -141,37 +145,303 @@ about it.
        the fast corner and 105 C loses its store and the next two edges move.
      - high
      - The keeper divider is on in every state.
-     - Pending as ``driver_static`` (not simulated yet).
+     - ``driver`` bench at ff (static 0 and 1 for 5 us). The 105 C case is
+       open as ``driver_static``.
    * - 14
      - PW was chosen per corner, but no step on the die can find it, so a slow
        die would keep the typical code.
      - high
-     - Pending design: delay_line counted as a ring oscillator against the
-       word clock, and PW chosen from the measured unit delay. Meanwhile the
-       lane measures the window of every PW code at its corner and uses the
-       code nearest 300 ps.
-     - Pending as ``pw_search``.
+     - pw_ring, a replica of recpulse's delay cell on VDD, is counted against
+       the word clock, and the logic chooses PW from that count.
+     - ``logic`` bench (bring-up at each corner's model parameters). The
+       target count is open as ``pw_target``.
    * - 15
      - At the fast and typical corners the visible passing runs are cut by
        both ends of the range, so the hidden edge cannot be placed.
      - medium
-     - Pending design: codes per UI from the ring-oscillator count, centring
-       from the visible failing run.
-     - Pending as ``training_edges``.
+     - Codes per UI from the delay_ring count, a cut run centred from its one
+       visible edge.
+     - ``logic`` bench cases ``bringup_tt`` (eye cut at code 0) and
+       ``warming``.
    * - 16
      - The intrinsic strobe path of 0.4 UI is hard to reach at the slow corner,
        and the supply term then grows to 0.125 UI.
      - medium
-     - Pending design: train to the first run whose centre is a valid code,
-       budget the supply term at 1.5 UI.
-     - Held: the delay-line testbench gives 838 ps from the strobe_rx input
-       to OUT at code 0 (tt). The lane prints ``strobe_intrinsic_ps`` and an
-       own goal row bounds it at 312.5 ps (open). Pending as
-       ``train_first_valid`` and ``make_drift``.
+     - Training takes the first eye whose centre is a valid code, and the
+       strobe path runs on strobe_reg, so the supply term stays small on a
+       long path.
+     - ``delay`` bench (pad to OUT 1724 ps at tt and 2138 ps at ss) and the
+       ``logic`` bench's insertion cases. Open as ``strobe_intrinsic``.
    * - 17
      - The strobe receiver's trim cannot be observed through div4, so the
        bring-up step decides nothing.
      - medium
-     - Pending design: trim after the first delay sweep until the even and odd
+     - The trim is stepped after the first delay sweep until the even and odd
        eye edges coincide.
-     - Pending as ``strobe_rx_trim`` and ``strobe_rx_mismatch``.
+     - ``logic`` bench (bring-up at ff with 60 mV added to strobe_rx's offset)
+       and the ``strobe`` bench over 30 samples.
+
+3. Findings on the first lane
+=============================
+
+The first transistor lane was read cell by cell, its CI run was repeated on a
+clean clone, and the transmit and receive cells were run again at typical, at
+the slow corner and at the slow process at 0 C and 1.14 V. The findings below
+changed the plan, and each is kept with the test or run that covers it.
+
+.. list-table:: Findings on the first lane
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On the toggling pattern with REC low the near pad was high for 933 ps
+       and low for 629 ps, and the far-pad mean sat at 0.75 V, which moved the
+       strobe 65 mV above VMID.
+     - high
+     - UP and DN paths, the two windows and ser4's output matched.
+     - ``driver`` bench: near-pad high and low times and far-pad mean with REC
+       low (778.6/784.5 ps and 0.589 V at tt, schematic). Open at ff
+       (``duty_ff``) and ss (``pw_range_ss``); the lane rows at every
+       corner.
+   * - L2
+     - The NMOS switch's gate driver delayed turn-on by 189 ps, SN was 126 ps
+       wide against 211 ps for SP, and the store settled at 0.885 V.
+     - high
+     - Switch gate edges of 40 ps or less, conduction times matched within
+       10% at the gates.
+     - ``driver`` bench: conduction of each switch at its gate (354/344 ps at tt)
+       and the store mean (0.532 V). Gate edges of 43 to 66 ps stay open
+       as ``switch_edges``.
+   * - L3
+     - A 300 ps window cannot give 15% net even with ideal drive.
+     - high
+     - A longer window, the PW code found on the die, the eye checked at
+       each code.
+     - ``driver`` bench at the same PW code and ``benches/sweep.py`` (PW and
+       sizes). The row stays open as ``isocharge_dq:spec:recycle_saving``.
+   * - L4
+     - The delay line lost the strobe from code 57 at the slow corner and at
+       code 63 at typical.
+     - high
+     - Units spread so that no stage's transition at full code exceeds about
+       60% of the half period at the slow corner.
+     - ``delay`` bench: every code over at least 10 strobe periods at tt, ss and
+       ff, edges carried stage by stage, no runt (rows ``delay_step``,
+       ``delay_range``, ``delay_monotonic``).
+   * - L5
+     - At the slow process, 0 C and 1.14 V the slicer's trim bias remembered
+       the data, the hysteresis was 17.6 mV and +5 mV decisions were lost.
+     - high
+     - Low-impedance trim bias, crossed corner added to the slicer runs.
+     - ``slicer`` bench (hysteresis and resolution over 30 samples) and a hand
+       run at the slow process, 0 C and 1.14 V (design notes section 4).
+       Resolution stays open as ``slicer_resolution``.
+   * - L6
+     - A strobe path of 1.5 to 2.5 UI with S = 1.66 loses up to 0.21 UI to a
+       5% supply step.
+     - high
+     - Strobe path designed for S x P of at most 1.3 UI (see L14).
+     - ``delay`` bench supply step at codes 0, 32 and 63, and the model's drift
+       run. Open as ``supply_step_ss`` and
+       ``isocharge_dq:spec:drift_margin``.
+   * - L7
+     - strobe_rx's trim spanned +36 to -33 mV while the strobe sat 65 to
+       155 mV off VMID.
+     - high
+     - Transmitter duty cycle fixed first, then a wider trim.
+     - ``strobe`` bench over 30 samples with the trim search (own row
+       ``strobe_dcd_trimmed`` at ss). The static window stays open as
+       ``strobe_rx_window``.
+   * - L8
+     - About 2,350 devices over 224 UI took about 50 minutes a corner.
+     - medium
+     - Measured stand-ins outside the data and strobe paths, lean cells, the
+       PRBS period split over two parallel runs.
+     - ``lane`` bench in two parallel segments, 1,878 devices, about 31 CPU-
+       minutes a corner. Open as ``runtime``.
+   * - L9
+     - The aggressor sources led the victim by about 0.18 UI at the near pads.
+     - medium
+     - Aggressors replay the victim's own near-pad edges, aligned to its bit
+       boundaries.
+     - The lane prints the skew between aggressor and victim near-pad crossings
+       (``standin_aggressor_skew_ps``).
+   * - L10
+     - 22 of 45 planted single-line errors survived the unit tests.
+     - medium
+     - Judged figures moved into the measurement package with known-answer
+       tests.
+     - ``driver`` bench: near-pad high and low times and far-pad mean with REC
+       low (778.6/784.5 ps and 0.589 V at tt, schematic). Open at ff
+       (``duty_ff``) and ss (``pw_range_ss``); the lane rows at every
+       corner.0
+   * - L11
+     - The delay testbench printed stale figures when a measure failed at the
+       slow corner.
+     - medium
+     - Any failed measure fails the run, edges paired by time.
+     - ``driver`` bench: near-pad high and low times and far-pad mean with REC
+       low (778.6/784.5 ps and 0.589 V at tt, schematic). Open at ff
+       (``duty_ff``) and ss (``pw_range_ss``); the lane rows at every
+       corner.1
+   * - L12
+     - Unscaled trim switches gave a 9.1 mV step from code -1 to 0 against
+       2.3 mV from 0 to +1.
+     - medium
+     - Switch width proportional to the leg's weight.
+     - ``driver`` bench: near-pad high and low times and far-pad mean with REC
+       low (778.6/784.5 ps and 0.589 V at tt, schematic). Open at ff
+       (``duty_ff``) and ss (``pw_range_ss``); the lane rows at every
+       corner.2
+   * - L13
+     - Against the switch held open over the same window, a longer window
+       buys almost no saving (20.4 to 23.4% gross with ideal drive).
+     - high
+     - A window of 400 to 450 ps, switch drive near its gates' own cost, and
+       the row named as the first candidate to be shown out of reach.
+     - ``driver`` bench: near-pad high and low times and far-pad mean with REC
+       low (778.6/784.5 ps and 0.589 V at tt, schematic). Open at ff
+       (``duty_ff``) and ss (``pw_range_ss``); the lane rows at every
+       corner.3
+   * - L14
+     - strobe_rx and delay_line have S of about -2 at every corner and code,
+       so S x P is 3.2 to 5.0 UI at the slow corner.
+     - high
+     - delay_line and the clock spine on a local regulated supply
+       (strobe_reg) whose reference does not follow VDD.
+     - ``driver`` bench: near-pad high and low times and far-pad mean with REC
+       low (778.6/784.5 ps and 0.589 V at tt, schematic). Open at ff
+       (``duty_ff``) and ss (``pw_range_ss``); the lane rows at every
+       corner.4
+
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read again by a fresh reviewer, and later once more after the
+regulator and the longer window were taken into it. Each finding is kept below.
+
+.. list-table:: Findings on the revised plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A load and pre-drive line of 0.36 pJ/b gives only 11.5% net.
+     - high
+     - Window of 450 to 500 ps with at least 400 ps of conduction.
+     - ``driver`` bench: 472/457 ps windows with 354/344 ps of conduction at
+       tt. Open with the saving row.
+   * - R2
+     - The drift budget closed at 0.171 UI without the VREF and quantisation
+       terms.
+     - high
+     - Both terms carried, S x P held to 1.3 UI.
+     - The model's drift run (``model`` bench). Open as
+       ``isocharge_dq:spec:drift_margin``.
+   * - R3
+     - A cut eye re-centred with the bring-up count drifts 0.056 UI over the
+       temperature ramp.
+     - high
+     - Every eighth retraining window repeats the ring count.
+     - ``logic`` bench case ``warming`` (0 to 105 C with the eye cut at code
+       0) on the model.
+   * - R4
+     - A 5% step moves the edges by 1.3 to 5.2 codes, beyond a one-code
+       probe.
+     - medium
+     - A probe that finds no edge steps outward up to 8 codes.
+     - ``logic`` bench case ``supply_step`` at the fast corner's step size.
+   * - R5
+     - Two segments that each repeat a 64-UI preamble exceed 15 minutes a
+       corner.
+     - medium
+     - Segments start from the store and VREF levels measured by the same
+       script, with a 20-UI preamble.
+     - ``lane`` bench; its wall time per corner is in the README.
+   * - R6
+     - A regulator sized for 1.14 V drops out at 1.083 V and VREG follows
+       VDD.
+     - high
+     - VREG about 0.95 V, the 1% rule down to 1.083 V at 0 C and 105 C.
+     - ``strobe_reg`` block testbench: 0.36 to 0.47% for a 5% step at ss.
+       Open at ff, 105 C, 1.14 V as ``strobe_reg_ff_hot``.
+   * - R7
+     - On about 1.0 V the slow corner's largest step grows to about 50 ps.
+     - high
+     - The line sized at VREG's lowest value at the slow corner.
+     - ``delay`` bench: largest step 32.2 ps at ss, range 1.24 UI at ff.
+   * - R8
+     - A saving measured against the shortest window reads about 5 points
+       high.
+     - high
+     - The row is measured against REC low at the same PW code, the other
+       figure printed for information.
+     - ``driver`` bench (``saving_pct`` and ``saving_shortest_pct``).
+   * - R9
+     - Switch drive of 0.03 pJ/b cannot coexist with 40 ps gate edges.
+     - medium
+     - Switch drive budgeted at 0.038 pJ/b, the saving row named as the first
+       candidate for out of reach.
+     - ``driver`` bench energy split (0.046 pJ/b at tt) and the attempts in
+       design notes section 3.
+   * - R10
+     - A PW code from delay_line's count on VREG misses the window at the
+       corners.
+     - low
+     - PW counted on pw_ring, a replica of recpulse's own delay cell on VDD.
+     - ``pw_ring`` frequency per code in the ``driver`` bench. The target
+       count stays open as ``pw_target``.
+
+5. Lesser findings on the first lane
+====================================
+
+The smaller findings of the same reading are kept below.
+
+.. list-table:: Lesser findings
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The lane's delay code was interpolated and VREF chosen by DC.
+     - medium
+     - Every code the lane uses is a simulated one, and the codes come from
+       the logic on the model once that runs at every corner.
+     - ``lane`` bench; open as ``lane_codes``.
+   * - X2
+     - The nets between cells carried no route capacitance.
+     - medium
+     - Each driving cell carries its output route as a capacitor.
+     - The cells (schematic).
+   * - X3
+     - .ci/run relied on the image's Python.
+     - low
+     - The Makefile builds the project's own environment under build/.
+     - ``.ci/run`` on a clean clone.
+   * - X4
+     - deser4's state-00 capture latch had less setup margin than the other
+       three.
+     - medium
+     - All four capture latches close through one identical gate.
+     - deser4 block testbench at tt, ss and ff, and the lane's
+       ``deser_setup_ps``.
+   * - X5
+     - The channel bench does not itself compare its pulse response with the
+       FFT of its AC response.
+     - low
+     - None yet. ``tests/test_channel.py`` checks it on a stand-in load.
+     - Open as ``channel_fft``.
