@@ -247,7 +247,8 @@ pw_ring copies recpulse's two loaded stages into a ring closed by a NAND on EN
 and divides the ring by 16. ser4 drives DCUR and DNXT through 4 fF routes and
 recpulse drives UP, DN, SWN and SWPB through 4 fF routes. The block testbench
 benches/blocks/ser4_recpulse.sp still measures the first lane's DCUR-launched
-window and was not rerun with these cells.
+window and was not rerun with these cells. A second rework of the load bank
+and pw_ring (entry 2.13) is not in the cells yet.
 
 2.12.2 pw_ring output
 ~~~~~~~~~~~~~~~~~~~~~
@@ -273,7 +274,8 @@ Code  tt (MHz)   ff (MHz)
 The driver bench's code 2 at tt gives 95 MHz and its code 6 at ff gives
 84 MHz, so a count against the 80 MHz word clock does not map to one window
 in the same way at both corners. The logic needs a table from count to code,
-and entry 2.12.7 limits that table at ss.
+and entry 2.12.7 limits that table at ss. Entry 2.13.3 gives the frequencies
+of the second rework, which is not in the cells yet.
 
 2.12.3 Windows longer than a UI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -285,7 +287,7 @@ and entry 2.12.7 limits that table at ss.
    than their NMOS fell.
 :Fix: The loaded stages were made 0.5/1.5 um at minimum length with a 2 um
    long load unit, which gives 366 to 667 ps per phase at tt over the eight
-   codes.
+   codes. Entry 2.13.2 gives the windows of the second rework.
 
 2.12.4 Latch closed after DCUR moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -332,7 +334,9 @@ and entry 2.12.7 limits that table at ss.
    while the load bank changes the window by only 1.8 to 2.2 over the eight
    codes. Stronger loaded stages did not help, because their own drain and
    the next stage's gate dominate the node at code 0.
-:Status: Not repaired. The lane cannot run at ss with these cells.
+:Status: Not repaired. The lane cannot run at ss with these cells. The
+   second rework (entry 2.13), not in the cells yet, brings code 0 to 388 ps
+   per phase at ss, and the pad toggles there at codes 1 and 2.
 
 2.12.8 recpulse energy
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -341,7 +345,195 @@ and entry 2.12.7 limits that table at ss.
    0.379 pJ/b at ff, against 0.05 pJ/b budgeted.
 :Cause: Most of it goes to the four edge chains and their load banks, which
    all run at every boundary.
-:Status: Open.
+:Status: Open. With the second rework (entry 2.13.4) recpulse drew 0.343 pJ/b
+   at tt and PW 4.
+
+2.13 Second rework of the window bank
+-------------------------------------
+
+The switched-load bank of recpulse and the ring of pw_ring were reworked a
+second time, because the cells of entry 2.12 left code 0 too long for the
+slow corner (entry 2.12.7), and the logic's PW target was set again for the
+new ring. The figures come from schematic runs with the kit's models. The edge
+deck holds one recpulse_edge per code, loaded by a merge NAND, and takes the
+window on WINB. The quick deck is the one of entry 2.12, run with 32 toggling
+bits and REC high. The ring deck runs pw_ring at every code into a 5 fF load.
+
+The rework is not in the present cells. It was run at tt in the driver bench
+and at the other corners in the edge, quick and ring decks only, and it was
+taken back out of recpulse, pw_ring, the logic's PW target and the benches'
+PW codes until the lane and the model bench have been run on it at every
+corner. It is kept in the project's history under the commit titled
+"recpulse: switched-capacitor window bank that covers 450 ps at ss".
+
+2.13.1 Design
+~~~~~~~~~~~~~
+
+The switched-load delay of each edge chain is set by two loaded stages (XI3,
+XI4). The output node of each carries a three-bit bank of MOS gate capacitors
+behind NMOS switches, with 1, 2 and 4 units of a 1/2 um capacitor and a
+0.6 um switch. A disabled unit leaves only the drain of its switch on the
+node. Only the edge launched by a rising phase is timed, so XI3 (1/1 um) and
+XI5 (0.8/0.7 um) favour their pull-downs. XI4 keeps 0.5/1.5 um, because it
+must reset its heavily loaded node while the phase is low. The opening gap
+(XI1, XI2), the closing gap (XI6, XI7), the latches, the merge and the output
+gates are those of entry 2.12.1.
+
+pw_ring holds copies of XI3 to XI7 with their banks, closed into a ring by the
+NAND on EN and one more inverter that makes the loop odd, and divides the ring
+by 16.
+
+2.13.2 Window per code
+~~~~~~~~~~~~~~~~~~~~~~
+
+The window per phase (edge deck, low time of WINB) is given in the table
+below. The last column is the fast process at 1.14 V and 105 C.
+
+====  =========  =========  =========  ==========================
+Code  tt (ps)    ss (ps)    ff (ps)    ff, 1.14 V, 105 C (ps)
+====  =========  =========  =========  ==========================
+0     273        388        194        239
+1     300        426        216        267
+2     342        481        251        314
+3     392        545        295        373
+4     444        610        342        435
+5     495        675        390        497
+6     545        738        437        560
+7     595        798        484        620
+====  =========  =========  =========  ==========================
+
+The window at the gates (NG off to PG on and PG off to NG on, at the 10 %
+points) is given in the next table. At tt it lies within 20 ps of the window
+per phase. At ss it is 11 ps shorter to 27 ps longer at code 1, and 38 to
+91 ps longer at code 2, where UP and DN no longer reach the rail (1.00 and
+1.05 V).
+
+=====  ====  =========  =========  ========  ================
+Point  Code  Rise (ps)  Fall (ps)  Gap (ps)  Run
+=====  ====  =========  =========  ========  ================
+tt     3     409        385        59        quick deck, tt
+tt     4     459        443        54        driver bench, tt
+ss     1     453        415        none      quick deck, ss
+ss     2     572        519        111       quick deck, ss
+=====  ====  =========  =========  ========  ================
+
+At ss the pad now toggles with REC high, from 0.08 to 1.01 V at code 1 and
+from 0.10 to 0.92 V at code 2 (near pad, quick deck, ss).
+
+2.13.3 pw_ring output and the PW target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divided output of pw_ring at each code is given in the table below, with
+the count over 256 word clocks of 80 MHz in parentheses (ring deck).
+
+====  ==============  ==============  ==============
+Code  tt (MHz)        ss (MHz)        ff (MHz)
+====  ==============  ==============  ==============
+0     103.23 (330)    72.31 (231)     142.39 (456)
+1     93.48 (299)     65.61 (210)     128.26 (410)
+2     84.03 (269)     59.16 (189)     115.44 (369)
+3     76.85 (246)     54.13 (173)     106.30 (340)
+4     71.64 (229)     50.48 (162)     99.15 (317)
+5     67.35 (216)     47.51 (152)     93.79 (300)
+6     63.78 (204)     45.02 (144)     89.47 (286)
+7     60.90 (195)     42.96 (137)     85.53 (274)
+====  ==============  ==============  ==============
+
+With this ring PwTargetDefault would be 230 (the present logic keeps 361), the count of code 4 at tt (71.80 MHz in the driver
+bench at tt and 71.64 MHz in the ring deck). Code 4 was taken because its
+window at the gates (459/443 ps) lies nearest 475 ps, the middle of the aim
+of entry 3.12.2. The sequencer takes the shortest code whose count is at or
+below the target. This gives code 4 at tt, code 1 at ss (453/415 ps at the
+gates) and code 7 at ff (484 ps per phase). Note that a count of 231 at
+code 4 will select code 5 at tt. The ring's count falls less from tt to ss
+than the window grows, and at ss the target lies just below the count of
+code 0 (231). At ff every code counts above the target, and code 7 is taken
+by default. The driver bench would take code 4 at tt, 2 at ss and 7 at ff.
+
+2.13.4 Driver bench at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver bench ran at tt with PW 4 and passed (driver bench, tt). Its main
+figures are given in the table below.
+
+==============================  ==============
+Figure                          tt, PW 4
+==============================  ==============
+Window at the gates, rise       459 ps
+Window at the gates, fall       443 ps
+Least gap at the gates          54 ps
+SN/SP conduction (10 %)         331/322 ps
+Near-pad high/low, REC low      777.1/785.8 ps
+Far-pad mean, REC low           0.587 V
+Store mean, PRBS7               0.522 V
+Store mean, toggling            0.536 V
+Saving, same PW code            1.9 %
+Saving against PW 0             16.4 %
+recpulse energy, REC high       0.343 pJ/b
+==============================  ==============
+
+The bench was not run at ss, at ff or at the crossed point with these cells.
+
+2.13.5 Code 0 too long at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the cells of entry 2.12 the window per phase at code 0 was
+   366 ps at tt and 524 ps at ss. At ss the output devices were on for about
+   190 ps of each UI and the pad did not toggle.
+:Cause: Timing taps showed that every stage sees only one timed edge, and
+   that the disabled bank units set much of the delay at code 0. A unit with
+   its channel tied to a code line keeps much of its capacitance when it is
+   disabled.
+:Fix: Skewing XI3 and XI5 towards their timed edges with a 3.5 um bank unit
+   brought code 0 to 336 ps at tt but left it at 479 ps at ss, because every
+   picosecond added to the step cost 1.7 ps at code 0 (edge deck, tt and
+   ss). The bank was then changed to MOS gate capacitors behind NMOS
+   switches, which gives 273 ps at code 0 at tt and 388 ps at ss, with steps
+   of 27 to 52 ps at tt (edge deck).
+
+2.13.6 Chain did not reset at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With XI4 skewed to 0.3/1.7 um the window per phase at ss fell from
+   784 ps at code 5 to 672 ps at code 7 (edge deck, ss).
+:Cause: The weak pull-down of XI4 did not reset its heavily loaded node
+   within the 1.5 ns that the phase is low, and the next rising edge found
+   the chain still busy.
+:Fix: XI4 keeps 0.5/1.5 um, and the windows rise monotonically up to code 7
+   at ss.
+
+2.13.7 Ring stopped at long codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A three-stage pw_ring (the NAND and the two loaded stages) with the
+   new bank oscillated at codes 0 to 2 and settled at mid-rail at longer
+   codes (r0 0.58 V, r1 0.64 V and r2 0.58 V at code 4, ring deck, tt).
+:Cause: The loaded nodes could not finish their swing within so short a
+   loop.
+:Fix: Copies of XI5 and XI6 were added, and the five-stage ring ran at every
+   code (entry 2.13.8).
+
+2.13.8 Ring fast in its first cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the five-stage ring r2 swung only 0.41 to 1.07 V at code 7, and
+   the driver bench failed its divider check, with pw_ring dividing by 15.63
+   at code 7 (driver bench, tt, first run).
+:Cause: The ring period was the same over edges 5 to 25 and 30 to 50, while
+   the first OUT period, which begins 1.5 ns after EN, was 0.3 ns short. The
+   ring most likely ran fast for its first cycles.
+:Fix: The ring now carries copies of XI3 to XI7 and one more inverter to make
+   the loop odd. It divides by 16 within 0.03 % at every code at tt, ss and
+   ff (ring deck).
+
+2.13.9 Falling edges not recycled at ss and code 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and code 1, the code that the target selects there, SP never
+   turns on and only the rising edges recycle (quick deck, ss).
+:Cause: The switch pulse of the falling edge is too short to reach the SP
+   gate.
+:Status: Not repaired. Both switches turn on at code 2.
 
 3. Driver and pad
 =================
@@ -587,7 +779,8 @@ wsn, wsp, sdrive) for the sweep. PAD carries a 6 fF route inside the cell.
 
 The driver bench chooses the PW code per corner (2 at tt, 6 at ff, 0 at ss),
 which stands in for the code that the logic sets from the pw_ring count. Its
-figures are given in the table below.
+figures are given in the table below. The second rework of the window bank
+(entry 2.13.3), not in the cells yet, would take 4 at tt, 2 at ss and 7 at ff.
 
 ==============================  ============  ============  ==========================
 Figure                          tt, PW 2      ff, PW 6      Limit or aim
@@ -695,7 +888,8 @@ window. The rest of the planned sweep (PW 0 to 7, the switch at 12/24 and
 :Status: The code must come from the pw_ring count at the operating point
    itself. The bench was not rerun with a shorter code, so the keeper case at
    105 C was not reached. The crossed corners ss at 0 C, ss_rbcs and ff_rwcs
-   were not run.
+   were not run. Entry 2.13.2 gives the windows of the second rework at this
+   point, which is not in the cells yet.
 
 3.12.8 Driver bench run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2134,7 +2328,7 @@ cores.
    (DN falling to UP rising, UP falling to DN rising) with DCUR and DNXT from
    sources, and that measurement no longer matches the reworked cell.
 :Status: The lane takes PW code 3 at every corner until the logic's choice
-   on the model replaces it. Note that the driver bench now chooses code 2 at
+   on the model replaces it. Note that the driver bench chooses code 2 at
    tt, 6 at ff and 0 at ss (entry 3.12.2).
 
 10. Testbenches and tools
