@@ -19,31 +19,35 @@ from isocharge import spice                                    # noqa: E402
 from isocharge.stimulus import UI                              # noqa: E402
 
 OUTPUT = Path(__file__).resolve().parent / "eye_tt.png"
-SEARCH = "build/signoff/isocharge_dq*/spec/lane/tt/lane_wave.txt"
+SEARCH = "build/signoff/isocharge_dq*/spec/lane/tt/lane_seg1.txt"
+SEGMENTS = ("lane_seg1.txt", "lane_seg2.txt")
+SEGMENT_BITS = (64, 63)
 START = 1e-9
-PREAMBLE = 64
+SER_LATENCY = 4 * UI
+PREAMBLE = 20
 
 
 def newest_run():
     found = sorted(ROOT.glob(SEARCH), key=lambda path: path.stat().st_mtime)
     if not found:
-        sys.exit(f"no lane_wave.txt under {SEARCH}: run 'make lane' first")
+        sys.exit(f"no lane_seg1.txt under {SEARCH}: run 'make lane' first")
     return found[-1]
 
 
 def main():
     path = newest_run()
-    wave = spice.read_wrdata(path)
-    t, far = wave["time"], wave["v(vf)"]
-    level = float(np.mean(wave["v(vref)"][t > START + PREAMBLE * UI]))
 
-    # fold two UI at a time, from the PRBS on
+    # fold two UI at a time over each segment's own bits
     grid = np.arange(0, 2 * UI, UI / 100)
-    first = START + (PREAMBLE + 6) * UI
-    traces = []
-    while first + 2 * UI < t[-1]:
-        traces.append(np.interp(first + grid, t, far))
-        first += UI
+    traces, levels = [], []
+    for name, owned in zip(SEGMENTS, SEGMENT_BITS):
+        wave = spice.read_wrdata(path.with_name(name))
+        t, far = wave["time"], wave["v(vf)"]
+        first = START + SER_LATENCY + PREAMBLE * UI
+        levels.append(np.mean(wave["v(vref)"][t > first]))
+        for bit in range(owned - 1):
+            traces.append(np.interp(first + (bit - 0.5) * UI + grid, t, far))
+    level = float(np.mean(levels))
 
     times = np.tile(grid / UI, len(traces))
     values = np.concatenate(traces)

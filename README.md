@@ -37,11 +37,62 @@ The table below gives every row of the specification with the value this
 release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
-RESULTS_SOURCE
+All of them come from a run of `.ci/run` on a clean clone of commit 5a0b0a8,
+whose cells and benches this release keeps (`signoff run
+signoff/isocharge_dq.toml`, 20 December 2026), from the schematic of every
+cell with the kit's models, except the rows marked model, which come from the
+real-number models with parameters measured at the same corner. No layout is
+drawn yet. The lane compares the 127 bits of one PRBS7 period at each corner,
+which proves no low error rate. The delay rows come from the delay bench run
+by itself at each corner on the same cells, because that CI run stopped the
+delay bench at its time-out while the machine was loaded.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Source | Run | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
+| PRBS7 errors, transistor lane, every corner | 0 (tt), 5 (ss, odd slicer), 0 (ff) of 127 | 0, extracted driver | schematic | lane | *open* |
+| Bits compared | 127 at tt, ss and ff | at least 127 | schematic | lane | met |
+| Eye width at the far pad at VREF | 0.85 (tt), 0.52 (ss), 0.92 (ff) UI | 0.6 UI at ss | schematic | lane | *open* |
+| DQ slice energy, strobe path over 8 | 1.41 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| Recycling saving, REC high against low at the same PW code | 2.0 % (PW 2, 472/457 ps window) | 15 % (stretch 25) | schematic | driver, tt | *open* |
+| Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
+| Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer, tt | met |
+| Delay step at ss | 32.2 ps largest | 40 ps | schematic | delay, ss | met |
+| Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
+| Smallest delay step | 16.7 (tt), 18.3 (ss), 12.8 (ff) ps | above 0 | schematic | delay | met |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.369 (tt), 0.380 (ff) UI; ss stops | 0.2 UI | model | model | *open* at ss |
+| Training time | 4,862 (tt), 4,934 (ff) word clocks; ss stops | 20,000 | model | model | *open* at ss |
+| Model against transistors, eye width | not compared yet | 20 % | none | none | *open* |
+| Logic bench failures | 2 (the ss cases, which have no parameter file) | 0 | model | logic | *open* |
+| Logic bench cases | 10 | at least 3 | model | logic | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
+| OpenROAD flow, routing and slack | not built | see `signoff/pending` | none | none | *open* |
 
-RESULTS_EXTRA
+The project's own rows add the strobe receiver's duty-cycle error after
+trim, 4.3 ps worst over 30 samples at ss (limit 10 ps), one VREF code step
+settled to half an LSB in 25.6 ns at ss (limit 100 ns), and a VREF kickback
+ripple of 1.04 mV at ff (limit 2 mV).
+
+The lane and driver benches also give the following at typical. The slice
+energy splits into 1.10 pJ/b for the pin's own cells and 0.31 pJ/b for its
+share of the strobe path and reference. recpulse draws 0.27 pJ/b of it
+against a budget line of 0.05 pJ/b. With REC low on the toggling pattern the
+near pad is high for 778.6 ps and low for 784.5 ps, and the far-pad mean is
+0.589 V. The switches conduct for 354 ps (NMOS) and 344 ps (PMOS) at their
+gates, the least gap to an output device is 46 ps, and the store averages
+0.532 V. The driver's energy is 0.420 pJ/b with REC high and 0.429 pJ/b with
+REC low at the same code (load 0.299 against 0.353, pre-drive 0.075, switch
+drive 0.046 pJ/b), which is 12.5% below REC low at the shortest window, a
+figure printed for information only. The strobe path from the pad to the
+delay line's output is 1.72 ns at code 0 at typical (delay bench). At the
+model's codes, training on the model at typical chose PW code 1, delay code
+11 and VREF code 31, and it assumes 1 mV rms of slicer noise and 3 ps rms of
+random jitter, which no run has measured. The lane takes about 30 minutes of
+wall time and 32 CPU-minutes a corner on a loaded machine.
+
+The far-pad eye below is folded from the two segments' own bits of the
+typical lane in that CI run, and the channel loss after it comes from the
+channel bench at typical on the same cells.
 
 ![far-pad eye at tt](doc/figures/eye_tt.png)
 
