@@ -59,8 +59,8 @@ instead, and the finding stays open there.
      - Edge-aligned strobe, least-delay eye, intrinsic path budgeted at
        0.4 UI, own budget line for the VREF shift.
      - ``delay`` bench (supply step at codes 0, 32 and 63, static and with a
-       10 ns edge) and the model's drift run. Open as ``supply_step_ss`` and
-       ``isocharge_dq:spec:drift_margin``.
+       10 ns edge, at most 0.054 UI at ss) and the model's drift run. The
+       drift row stays open at ss as ``isocharge_dq:spec:drift_margin``.
    * - 5
      - A binary delay code changed from the word-clock domain passes through
        000000 or 111111 and glitches the strobe.
@@ -246,8 +246,8 @@ changed the plan, and each is kept with the test or run that covers it.
        5% supply step.
      - high
      - Strobe path designed for S x P of at most 1.3 UI (see L14).
-     - ``delay`` bench supply step at codes 0, 32 and 63, and the model's drift
-       run. Open as ``supply_step_ss`` and
+     - ``delay`` bench supply step at codes 0, 32 and 63 (at most 0.054 UI at
+       ss), and the model's drift run. The drift row stays open at ss as
        ``isocharge_dq:spec:drift_margin``.
    * - L7
      - strobe_rx's trim spanned +36 to -33 mV while the strobe sat 65 to

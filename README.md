@@ -37,15 +37,13 @@ The table below gives every row of the specification with the value this
 release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
-All of them come from a run of `.ci/run` on a clean clone of commit 5a0b0a8,
+All of them come from a run of `.ci/run` on a clean clone of commit 5e784d3,
 whose cells and benches this release keeps (`signoff run
 signoff/isocharge_dq.toml`, 20 December 2026), from the schematic of every
 cell with the kit's models, except the rows marked model, which come from the
 real-number models with parameters measured at the same corner. No layout is
 drawn yet. The lane compares the 127 bits of one PRBS7 period at each corner,
-which proves no low error rate. The delay rows come from the delay bench run
-by itself at each corner on the same cells, because that CI run stopped the
-delay bench at its time-out while the machine was loaded.
+which proves no low error rate.
 
 | Figure | Value | Limit | Source | Run | Status |
 |---|---|---|---|---|---|
@@ -57,9 +55,10 @@ delay bench at its time-out while the machine was loaded.
 | Recycling saving, REC high against low at the same PW code | 2.0 % (PW 2, 472/457 ps window) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer, tt | met |
-| Delay step at ss | 32.2 ps largest | 40 ps | schematic | delay, ss | met |
+| Delay step at ss | 34.5 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
-| Smallest delay step | 16.7 (tt), 18.3 (ss), 12.8 (ff) ps | above 0 | schematic | delay | met |
+| Smallest delay step | 16.8 (tt), 22.4 (ss), 12.7 (ff) ps | above 0 | schematic | delay | met |
+| Delay change for a 5% supply step, codes 0, 32, 63 | at most 0.054 UI (ss, 10 ns edge) | 0.065 UI at the trained code (plan) | schematic | delay | met |
 | Drift margin, 5% step in a 0 to 105 C ramp | 0.369 (tt), 0.380 (ff) UI; ss stops | 0.2 UI | model | model | *open* at ss |
 | Training time | 4,862 (tt), 4,934 (ff) word clocks; ss stops | 20,000 | model | model | *open* at ss |
 | Model against transistors, eye width | not compared yet | 20 % | none | none | *open* |
@@ -87,8 +86,9 @@ figure printed for information only. The strobe path from the pad to the
 delay line's output is 1.72 ns at code 0 at typical (delay bench). At the
 model's codes, training on the model at typical chose PW code 1, delay code
 11 and VREF code 31, and it assumes 1 mV rms of slicer noise and 3 ps rms of
-random jitter, which no run has measured. The lane takes about 30 minutes of
-wall time and 32 CPU-minutes a corner on a loaded machine.
+random jitter, which no run has measured. In that CI run the lane took 18.5 to 20.2 minutes of
+wall time and 26 to 29 CPU-minutes a corner, and the whole of `.ci/run` took 39 minutes of
+wall time and 204 CPU-minutes on 8 cores.
 
 The far-pad eye below is folded from the two segments' own bits of the
 typical lane in that CI run, and the channel loss after it comes from the
