@@ -44,7 +44,7 @@ REPLAY_OHMS      = 2
 REPLAY_TOLERANCE = 0.01       # V, largest error of a replayed edge
 REPLAY_SPACING   = 40e-12     # closest corners of a replayed edge
 
-PW_CODE          = 3          # the driver bench's code, until the logic chooses it
+PW_CODES         = {"tt": 4, "ss": 2, "ff": 7}   # the driver bench's codes, until the logic chooses PW
 DELAY_CODES      = (0, 8, 16, 24, 32, 40, 48, 56)
 DELAY_SETTLE     = 12         # UI before the first code
 DELAY_STEP_UI    = 5
@@ -662,7 +662,7 @@ def measured_codes(corner, measured):
     vref_table = measured["vref_table"]
     vref = min(vref_table, key=lambda code: abs(vref_table[code] - measured["eye_centre"]))
     return {
-        "pw":          (PW_CODE, "the driver bench's code"),
+        "pw":          (PW_CODES[corner.process], "the driver bench's code for this process"),
         "delay":       (delay, "measured code nearest mid-eye"),
         "vref":        (vref, "code nearest the far-pad eye centre, by operating point"),
         "trims":       ((0, 0), "zero, the slicers are not calibrated in the lane"),
@@ -862,7 +862,7 @@ def main():
           file=sys.stderr, flush=True)
 
     # regulator and stand-in loads
-    pw_code = PW_CODE
+    pw_code = PW_CODES[corner.process]
     spine_level = corner.vdd
     if cell.regulated:
         reports = run_decks(corner, [("lane_vreg", vreg_deck(cell), [])])

@@ -10,13 +10,13 @@ XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
 * ----------------------------------------------------------------------------
 * Switched load, as in recpulse
 * ----------------------------------------------------------------------------
-.subckt pw_ring_bank N PW0 PW1 PW2 PWB0 PWB1 PWB2 VDD VSS
-XN0  PWB0 N    PWB0 VSS  sg13_lv_nmos w=0.15u l=2u m=1
-XP0  PW0  N    PW0  VDD  sg13_lv_pmos w=0.15u l=2u m=1
-XN1  PWB1 N    PWB1 VSS  sg13_lv_nmos w=0.15u l=2u m=2
-XP1  PW1  N    PW1  VDD  sg13_lv_pmos w=0.15u l=2u m=2
-XN2  PWB2 N    PWB2 VSS  sg13_lv_nmos w=0.15u l=2u m=4
-XP2  PW2  N    PW2  VDD  sg13_lv_pmos w=0.15u l=2u m=4
+.subckt pw_ring_bank N PW0 PW1 PW2 VSS
+XS0  N    PW0  x0   VSS  sg13_lv_nmos w=0.6u l=0.13u m=1
+XC0  VSS  x0   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=1
+XS1  N    PW1  x1   VSS  sg13_lv_nmos w=0.6u l=0.13u m=2
+XC1  VSS  x1   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=2
+XS2  N    PW2  x2   VSS  sg13_lv_nmos w=0.6u l=0.13u m=4
+XC2  VSS  x2   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=4
 .ends pw_ring_bank
 
 * ----------------------------------------------------------------------------
@@ -46,24 +46,25 @@ XPS1 sk   CK   s    VDD  sg13_lv_pmos w=0.15u l=0.13u
 * ----------------------------------------------------------------------------
 * Ring and divider
 * ----------------------------------------------------------------------------
-* The two loaded stages copy recpulse_edge (XI3, XI4 and their banks), so the
-* ring period tracks the switched part of the window at every corner and code.
+* XI1 to XI5 copy recpulse_edge's XI3 to XI7, so the ring period tracks the
+* switched part of the window at every corner and code. XI6 only makes the
+* loop odd. A shorter loop left the loaded nodes short of a full swing, and
+* the ring stalled or took several cycles to settle at long codes.
 .subckt pw_ring EN PW0 PW1 PW2 OUT VDD VSS
-
-* code lines
-XIP0 PW0  PWB0 VDD VSS pw_ring_inv
-XIP1 PW1  PWB1 VDD VSS pw_ring_inv
-XIP2 PW2  PWB2 VDD VSS pw_ring_inv
 
 * ring, held with r0 high while EN is low
 XN0  r0   EN   n0   VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN1  n0   r2   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN1  n0   r6   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP0  r0   EN   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
-XP1  r0   r2   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
-XI1  r0   r1   VDD VSS pw_ring_inv wn=0.5u wp=1.5u
-XB1  r1   PW0 PW1 PW2 PWB0 PWB1 PWB2 VDD VSS pw_ring_bank
+XP1  r0   r6   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
+XI1  r0   r1   VDD VSS pw_ring_inv wn=1u   wp=1u
+XB1  r1   PW0 PW1 PW2 VSS pw_ring_bank
 XI2  r1   r2   VDD VSS pw_ring_inv wn=0.5u wp=1.5u
-XB2  r2   PW0 PW1 PW2 PWB0 PWB1 PWB2 VDD VSS pw_ring_bank
+XB2  r2   PW0 PW1 PW2 VSS pw_ring_bank
+XI3  r2   r3   VDD VSS pw_ring_inv wn=0.8u wp=0.7u
+XI4  r3   r4   VDD VSS pw_ring_inv wn=0.4u wp=0.8u
+XI5  r4   r5   VDD VSS pw_ring_inv wn=0.4u wp=0.8u
+XI6  r5   r6   VDD VSS pw_ring_inv wn=0.4u wp=0.8u
 
 * divide by 16
 XIB  r0   ck0  VDD VSS pw_ring_inv wn=0.3u wp=0.6u

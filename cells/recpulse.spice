@@ -65,16 +65,17 @@ XP4  Y    G    p1   VDD  sg13_lv_pmos w=0.15u l=0.13u
 * ----------------------------------------------------------------------------
 * Switched load
 * ----------------------------------------------------------------------------
-* MOS gates on the node with their channels tied to the code lines, so that
-* no switch junction sits on the node. An enabled unit adds about 2.6 fF and
-* a disabled one about 0.7 fF.
-.subckt recpulse_bank N PW0 PW1 PW2 PWB0 PWB1 PWB2 VDD VSS wu=0.15u lu=1u
-XN0  PWB0 N    PWB0 VSS  sg13_lv_nmos w={wu} l={lu} m=1
-XP0  PW0  N    PW0  VDD  sg13_lv_pmos w={wu} l={lu} m=1
-XN1  PWB1 N    PWB1 VSS  sg13_lv_nmos w={wu} l={lu} m=2
-XP1  PW1  N    PW1  VDD  sg13_lv_pmos w={wu} l={lu} m=2
-XN2  PWB2 N    PWB2 VSS  sg13_lv_nmos w={wu} l={lu} m=4
-XP2  PW2  N    PW2  VDD  sg13_lv_pmos w={wu} l={lu} m=4
+* Each unit is a MOS gate capacitor behind an NMOS switch, so a disabled
+* unit leaves only the switch's drain on the node. Gates with their channels
+* tied to the code lines kept much of their load when disabled, which made
+* code 0 too long for the slow corner.
+.subckt recpulse_bank N PW0 PW1 PW2 VSS
+XS0  N    PW0  x0   VSS  sg13_lv_nmos w=0.6u l=0.13u m=1
+XC0  VSS  x0   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=1
+XS1  N    PW1  x1   VSS  sg13_lv_nmos w=0.6u l=0.13u m=2
+XC1  VSS  x1   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=2
+XS2  N    PW2  x2   VSS  sg13_lv_nmos w=0.6u l=0.13u m=4
+XC2  VSS  x2   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=4
 .ends recpulse_bank
 
 * ----------------------------------------------------------------------------
@@ -83,18 +84,20 @@ XP2  PW2  N    PW2  VDD  sg13_lv_pmos w={wu} l={lu} m=4
 * Each phase launches the window of its own bit boundary on its rising edge,
 * so every boundary passes the same kind of edge through the same kind of
 * chain and the two data directions get equal windows.
-.subckt recpulse_edge CK PW0 PW1 PW2 PWB0 PWB1 PWB2 WINB PULB VDD VSS
+.subckt recpulse_edge CK PW0 PW1 PW2 WINB PULB VDD VSS
 
 * opening gap
 XI1  CK   c1   VDD VSS recpulse_inv
 XI2  c1   c2   VDD VSS recpulse_inv
 
 * switched-load delay
-XI3  c2   c3   VDD VSS recpulse_inv wn=0.5u wp=1.5u
-XB3  c3   PW0 PW1 PW2 PWB0 PWB1 PWB2 VDD VSS recpulse_bank lu=2u
+* Only the edge launched by a rising CK is timed, so XI3 and XI5 favour
+* their pull-downs. The reset edges still settle within CK low at ss, code 7.
+XI3  c2   c3   VDD VSS recpulse_inv wn=1u   wp=1u
+XB3  c3   PW0 PW1 PW2 VSS recpulse_bank
 XI4  c3   c4   VDD VSS recpulse_inv wn=0.5u wp=1.5u
-XB4  c4   PW0 PW1 PW2 PWB0 PWB1 PWB2 VDD VSS recpulse_bank lu=2u
-XI5  c4   c5   VDD VSS recpulse_inv wn=0.5u wp=1u
+XB4  c4   PW0 PW1 PW2 VSS recpulse_bank
+XI5  c4   c5   VDD VSS recpulse_inv wn=0.8u wp=0.7u
 
 * closing gap
 XI6  c5   c6   VDD VSS recpulse_inv wn=0.4u wp=0.8u
@@ -110,17 +113,14 @@ XAP  c2   c5   PULB VDD VSS recpulse_nand2 wn=0.6u wp=0.3u   $ slow release hold
 .subckt recpulse DCUR DNXT CK0 CK90 CK180 CK270 PW0 PW1 PW2 REC OE UP DN SWN SWPB VDD VSS
 
 * static controls
-XIP0 PW0  PWB0 VDD VSS recpulse_inv
-XIP1 PW1  PWB1 VDD VSS recpulse_inv
-XIP2 PW2  PWB2 VDD VSS recpulse_inv
 XAEN REC  OE   ENB  VDD VSS recpulse_nand2
 XIEN ENB  EN   VDD VSS recpulse_inv
 
 * one chain per phase
-XE0  CK0   PW0 PW1 PW2 PWB0 PWB1 PWB2 winb0   pulb0   VDD VSS recpulse_edge
-XE1  CK90  PW0 PW1 PW2 PWB0 PWB1 PWB2 winb90  pulb90  VDD VSS recpulse_edge
-XE2  CK180 PW0 PW1 PW2 PWB0 PWB1 PWB2 winb180 pulb180 VDD VSS recpulse_edge
-XE3  CK270 PW0 PW1 PW2 PWB0 PWB1 PWB2 winb270 pulb270 VDD VSS recpulse_edge
+XE0  CK0   PW0 PW1 PW2 winb0   pulb0   VDD VSS recpulse_edge
+XE1  CK90  PW0 PW1 PW2 winb90  pulb90  VDD VSS recpulse_edge
+XE2  CK180 PW0 PW1 PW2 winb180 pulb180 VDD VSS recpulse_edge
+XE3  CK270 PW0 PW1 PW2 winb270 pulb270 VDD VSS recpulse_edge
 
 * Merge the four boundaries. A rising and a falling boundary of the toggling
 * pattern share each stack position, so the stack adds no duty error.

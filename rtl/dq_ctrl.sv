@@ -4,15 +4,15 @@
 
 // RingUnits is the number of delay_line unit delays in one period of
 // ring_out, and PwTargetDefault the pw_ring count over RingWindow word clocks
-// 2% above its count at PW code 1. Both come from the replica rings at
-// typical.
+// at PW code 4, the code nearest a 475 ps window. Both come from the replica
+// rings at typical.
 module dq_ctrl
   import dq_pkg::*;
 #(
   parameter int unsigned   RingWindow      = 256,
   parameter int unsigned   RingUnits       = 1089,
   parameter int unsigned   RingShift       = 8,
-  parameter logic [15:0]   PwTargetDefault = 16'd361,
+  parameter logic [15:0]   PwTargetDefault = 16'd230,
   parameter int unsigned   RetrainClocks   = 4096,
   parameter bit            AutoStart       = 1'b1
 ) (

@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import types
+
 import numpy as np
 import pytest
 
@@ -45,8 +47,10 @@ def test_codes_name_their_source():
                 "skew": 0.0,
                 "vref_table": {code: 0.42 + code * 0.0057 for code in range(64)},
                 "eye_centre": 0.60}
-    codes = lane.choose_codes(None, measured)
-    assert codes["pw"][0] == lane.PW_CODE
+    for process in ("tt", "ss", "ff"):
+        corner = types.SimpleNamespace(process=process)
+        assert lane.choose_codes(corner, measured)["pw"][0] == lane.PW_CODES[process]
+    codes = lane.choose_codes(types.SimpleNamespace(process="tt"), measured)
     assert codes["delay"][0] == 0
     assert codes["vref"][0] == 32
     assert codes["trims"][0] == (0, 0) and codes["strobe_trim"][0] == 0
