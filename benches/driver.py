@@ -230,7 +230,7 @@ def ring_frequencies(corner):
              "while k < 8",
              "alterparam code = $&k",
              "reset",
-             "tran 5p 36n",
+             "tran 5p 60n",
              f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise=5 "
              f"targ v(xring.r0) val={vdd / 2:.4g} rise=25",
              f"meas tran out_t trig v(out) val={vdd / 2:.4g} rise=1 "
