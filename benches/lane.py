@@ -7,13 +7,14 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from isocharge import lane, measure, spice                        # noqa: E402
+from isocharge import lane, measure, model_flow, spice            # noqa: E402
 from isocharge.stimulus import (UI, PHASE_PERIOD, EDGE, POWER_UP,  # noqa: E402
                                 bit_source, level_source, phase_sources, ramp)
 
@@ -44,7 +45,6 @@ REPLAY_OHMS      = 2
 REPLAY_TOLERANCE = 0.01       # V, largest error of a replayed edge
 REPLAY_SPACING   = 40e-12     # closest corners of a replayed edge
 
-PW_CODES         = {"tt": 4, "ss": 2, "ff": 7}   # the driver bench's codes, until the logic chooses PW
 DELAY_CODES      = (0, 8, 16, 24, 32, 40, 48, 56)
 DELAY_SETTLE     = 12         # UI before the first code
 DELAY_STEP_UI    = 5
@@ -67,6 +67,12 @@ class Lane:
                    if cell not in self.cells]
         if missing:
             raise spice.SimulationError("netlist lacks " + ", ".join(missing))
+        # The rings are not in the lane, but the logic counts them on the
+        # model, so the bench must list them among its cells.
+        rings = [cell for cell in ("pw_ring", "delay_ring") if cell not in self.cells]
+        if rings:
+            raise spice.SimulationError("netlist lacks " + ", ".join(rings) + ", which the logic "
+                                        "counts on the model to find the lane's codes")
         self.regulated = "strobe_reg" in self.cells
         self.reg_levels = {}
         self.ref_levels = {}
@@ -299,28 +305,6 @@ def transient(stop, probes, wave):
 # ----------------------------------------------------------------------------
 # Short runs at the corner
 # ----------------------------------------------------------------------------
-
-def vref_deck(cell):
-    """VREF of every code and VMID, from operating points with the decoder powered."""
-    corner = cell.corner
-    body = [f"vsup_ref sup_ref 0 {corner.vdd:.4g}"]
-    for bit in range(6):
-        body += [f"vr{bit} r{bit}_src 0 0", f"rr{bit} r{bit}_src r{bit} 100"]
-    body.append(cell.x("xref", "vref_ladder", VREF="vref", VMID="vmid", VDD="sup_ref", VSS="0",
-                       **{f"R{bit}": f"r{bit}" for bit in range(6)}))
-    body.append(".control")
-    for code in range(64):
-        for bit in range(6):
-            body.append(f"alter vr{bit} dc = {corner.vdd * ((code >> bit) & 1):.4g}")
-        body += ["op", f'echo "vref_{code} = $&v(vref)"']
-    body += ['echo "vmid_v = $&v(vmid)"', ".endc"]
-    return spice.deck(corner, "lane VREF per code", "\n".join(body))
-
-
-def read_vref(report):
-    figures = spice.read_figures(report, [f"vref_{code}" for code in range(64)] + ["vmid_v"])
-    return {code: figures[f"vref_{code}"] for code in range(64)}, figures["vmid_v"]
-
 
 def loads_deck(cell, spine_level, vref_level):
     """Input loads of the cells that the lane replaces by stand-ins.
@@ -589,16 +573,14 @@ def read_delays(cell, windows, spine_level):
 
 
 def settle(cell, pw_code, loads, spine_level):
-    """Stores, reference, edges and strobe delays from short runs at the corner."""
+    """Stores, edges and strobe delays from short runs at the corner."""
     corner = cell.corner
     prbs = measure.prbs7(lane.PRBS_PERIOD)
     tx_bits = measure.toggle(SETTLE_TOGGLE) + prbs[:SETTLE_PRBS]
     strobe_text, windows = strobe_deck(cell, pw_code, loads, (cell.half, cell.half))
-    reports = run_decks(corner, [("lane_strobe", strobe_text, ["lane_strobe.txt"]),
-                                 ("lane_tx", transmitter_deck(cell, pw_code, loads, tx_bits),
-                                  ["lane_tx.txt"]),
-                                 ("lane_vref", vref_deck(cell), [])])
-    vref_table, vmid = read_vref(reports["lane_vref"])
+    run_decks(corner, [("lane_strobe", strobe_text, ["lane_strobe.txt"]),
+                       ("lane_tx", transmitter_deck(cell, pw_code, loads, tx_bits),
+                        ["lane_tx.txt"])])
     delay_codes, delays, strobe_store = read_delays(cell, windows, spine_level)
 
     # far-pad strobe against the victim's far pad
@@ -619,7 +601,6 @@ def settle(cell, pw_code, loads, spine_level):
     window = (t > prbs_part[0]) & (t < prbs_part[-1])
     far = tx["v(vf)"][window]
     return {
-        "vref_table": vref_table, "vmid": vmid,
         "delay_codes": delay_codes, "delays": delays, "skew": far_delay - strobe_delay,
         "strobe_store": strobe_store, "store": float(np.mean(tx["v(xv_drv.store)"][window])),
         "eye_centre": 0.5 * (np.percentile(far, 95) + np.percentile(far, 5)),
@@ -628,22 +609,29 @@ def settle(cell, pw_code, loads, spine_level):
 
 
 # ----------------------------------------------------------------------------
-# Codes
+# Codes from the logic on the model
 # ----------------------------------------------------------------------------
 
-def choose_codes(corner, measured):
-    """Codes for the lane and where each came from.
+def model_log(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
 
-    The codes are the measured choice of this script until the logic's
-    choice on the model replaces it: return model_codes(corner) instead.
+
+def model_blocks(corner):
+    """The model's training set at the corner, and its wall minutes."""
+    begin = time.time()
+    blocks = model_flow.measure_blocks(corner, model_flow.PW_FIRST, PROCESSES, model_log,
+                                       drift=False, offset_sigma_v=0.0)
+    minutes = (time.time() - begin) / 60
+    model_log(f"model: training set measured in {minutes:.1f} min")
+    return blocks, minutes
+
+
+def model_codes(found):
+    """The codes that the logic found on the model, and their source.
+
+    The lane's two slicers are pin 0's, which are slicers 0 (even) and 1
+    (odd) of the model.
     """
-    return measured_codes(corner, measured)
-
-
-def model_codes(corner):
-    """The codes that the logic found on the model at this corner."""
-    from isocharge import model_flow
-    found = model_flow.find_codes(corner, log=lambda text: print(text, file=sys.stderr))[0]
     source = found["source"]
     trims = found["slicer_trims"]
     return {
@@ -652,41 +640,25 @@ def model_codes(corner):
         "vref":        (found["vref_code"], source),
         "trims":       ((trims[0], trims[1]), source),
         "strobe_trim": (found["srx_trim"], source),
-        "target":      float("nan"),
     }
 
 
-def measured_codes(corner, measured):
-    delay, target = choose_delay_code(measured["delay_codes"], measured["delays"],
-                                      measured["skew"])
-    vref_table = measured["vref_table"]
-    vref = min(vref_table, key=lambda code: abs(vref_table[code] - measured["eye_centre"]))
-    return {
-        "pw":          (PW_CODES[corner.process], "the driver bench's code for this process"),
-        "delay":       (delay, "measured code nearest mid-eye"),
-        "vref":        (vref, "code nearest the far-pad eye centre, by operating point"),
-        "trims":       ((0, 0), "zero, the slicers are not calibrated in the lane"),
-        "strobe_trim": (0, "zero, strobe_rx is not calibrated in the lane"),
-        "target":      target,
-    }
+def train_on_model(cell, blocks, executable, pool, settle_at):
+    """The logic's codes on the model, with the lane settled at its PW code.
 
-
-def choose_delay_code(codes, delays, skew):
-    """Simulated code whose rising slicer clock lands nearest mid-eye.
-
-    Mid-eye lies at skew + 0.5 UI + k UI after the far-pad strobe edge for
-    any whole k, because the two slicers take alternate bits either way.
-    Only codes that were simulated are candidates; the least delay wins a tie.
+    The settle runs start as soon as the first training run has chosen the
+    PW code, while the channel is measured again at that code.
     """
-    codes = np.asarray(codes)
-    delays = np.asarray(delays, dtype=float)
-    if codes.size == 0 or codes.size != delays.size:
-        raise spice.SimulationError("no measured delay codes to choose from")
-    if np.any(np.diff(delays) <= 0):
-        raise spice.SimulationError("strobe delay is not monotonic over the measured codes")
-    error = (delays - skew - 0.5 * UI + 0.5 * UI) % UI - 0.5 * UI
-    best = int(np.argmin(np.abs(error)))
-    return int(codes[best]), float(delays[best] - error[best])
+    corner = cell.corner
+    picked = Future()
+    training = pool.submit(model_flow.find_codes_from, corner, blocks, log=model_log,
+                           executable=executable, picked=picked.set_result)
+    wait([picked, training], return_when=FIRST_COMPLETED)
+    if not picked.done():
+        training.result()
+        raise spice.SimulationError("training on the model chose no PW code")
+    measured = settle_at(picked.result())
+    return training.result()[0], measured
 
 
 # ----------------------------------------------------------------------------
@@ -861,28 +833,38 @@ def main():
           f"{'present' if cell.regulated else 'absent, delay line on its own VDD rail'}",
           file=sys.stderr, flush=True)
 
-    # regulator and stand-in loads
-    pw_code = PW_CODES[corner.process]
-    spine_level = corner.vdd
-    if cell.regulated:
-        reports = run_decks(corner, [("lane_vreg", vreg_deck(cell), [])])
-        cell.reg_levels = read_regulator(cell, reports["lane_vreg"])
-        spine_level = cell.reg_levels["vreg"]
-    run_decks(corner, [("lane_loads", loads_deck(cell, spine_level, cell.half),
-                        ["lane_loads.txt"])])
-    loads = read_loads(cell, spine_level)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # The model's block runs go beside the runs that need no code. Its
+        # slicers are given no random offset, because the lane's slicers
+        # have no mismatch and their trims must not correct one.
+        blocks = pool.submit(model_blocks, corner)
 
-    # settle runs and codes
-    measured = settle(cell, pw_code, loads, spine_level)
-    codes = choose_codes(corner, measured)
+        # regulator and stand-in loads
+        spine_level = corner.vdd
+        if cell.regulated:
+            reports = run_decks(corner, [("lane_vreg", vreg_deck(cell), [])])
+            cell.reg_levels = read_regulator(cell, reports["lane_vreg"])
+            spine_level = cell.reg_levels["vreg"]
+        run_decks(corner, [("lane_loads", loads_deck(cell, spine_level, cell.half),
+                            ["lane_loads.txt"])])
+        loads = read_loads(cell, spine_level)
+        begin = time.time()
+        executable = model_flow.build_harness(corner.workdir)
+        model_log(f"model: logic and model built in {time.time() - begin:.0f} s")
+        blocks, block_minutes = blocks.result()
+
+        # codes from the logic, and settle runs at its PW code
+        model_flow.write_params(corner.workdir / "model_params.txt", blocks["params"], corner,
+                                model_flow.PW_FIRST, blocks["missing"], blocks["notes"])
+        found, measured = train_on_model(
+            cell, blocks, executable, pool,
+            lambda pw_code: settle(cell, pw_code, loads, spine_level))
+        model_minutes = (time.time() - started) / 60
+    codes = model_codes(found)
     for key in ("pw", "delay", "vref", "trims", "strobe_trim"):
         print(f"lane: {key} code {codes[key][0]}, {codes[key][1]}", flush=True)
-    if codes["pw"][0] != pw_code:
-        print(f"lane: settling again at PW code {codes['pw'][0]}", file=sys.stderr, flush=True)
-        measured.update(settle(cell, codes["pw"][0], loads, spine_level))
     shapes, store, strobe_store = measured["shapes"], measured["store"], measured["strobe_store"]
     delay_codes, delays, skew = measured["delay_codes"], measured["delays"], measured["skew"]
-    vmid = measured["vmid"]
     reports = run_decks(corner, [("lane_ref", ref_deck(cell, codes["vref"][0]), [])])
     cell.ref_levels = read_ref(cell, reports["lane_ref"])
     settled = {"store": store, "strobe_store": strobe_store, "vref": cell.ref_levels["vref"],
@@ -900,7 +882,13 @@ def main():
 
     result = judge_segments(cell, plans, shapes)
     energy, margins, skews = result["energy"], result["margins"], result["skews"]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # A comparison that can't be made fails the run after the other figures are out.
+    try:
+        eye_error, fault = lane.model_eye_error_pct(found["eye_width_ui"], result["eye"]), None
+    except measure.MeasureError as error:
+        eye_error, fault = float("nan"), error
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
 
     figures = {
         "prbs_errors": result["errors"],
@@ -923,10 +911,14 @@ def main():
         "strobe_trim": codes["strobe_trim"][0],
         "strobe_intrinsic_ps": delays[0] * 1e12,
         "strobe_unit_ps": (delays[-1] - delays[0]) / (delay_codes[-1] - delay_codes[0]) * 1e12,
-        "strobe_target_ps": codes["target"] * 1e12,
+        "vref_from_eye_centre_mv": (settled["vref"] - measured["eye_centre"]) * 1e3,
+        "model_eye_width_ui": found["eye_width_ui"],
+        "model_eye_error_pct": eye_error,
+        "slicer_offset_nominal_mv": blocks["slicer"]["offset_v"] * 1e3,
+        "slicer_trim_step_mv": blocks["slicer"]["trim_step_v"] * 1e3,
         "dq_strobe_skew_ps": skew * 1e12,
         "vref_v": settled["vref"],
-        "vmid_v": vmid,
+        "vmid_v": settled["vmid"],
         "vref_ripple_mv": result["vref_ripple"] * 1e3,
         "vref_drift_mv": result["vref_drift"] * 1e3,
         "store_settled_v": store,
@@ -949,12 +941,16 @@ def main():
         "standin_kick_fc": loads["kick"] * 1e15,
         "spine_v": spine_level,
         "devices": device_count,
+        "model_block_minutes": block_minutes,
+        "model_minutes": model_minutes,
         "wall_minutes": (time.time() - started) / 60,
-        "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
+        "cpu_minutes": sum(part.ru_utime + part.ru_stime for part in usage) / 60,
     }
     for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
+    if fault:
+        raise measure.MeasureError(f"no model eye error: {fault}")
 
 
 if __name__ == "__main__":

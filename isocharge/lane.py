@@ -159,6 +159,23 @@ def eye_width_segments(runs, level, ui, span=(-1.0, 8.0), points_per_ui=400):
     return best[0] / points_per_ui
 
 
+def model_eye_error_pct(model_eye, lane_eye):
+    """Eye width of the model against the transistor lane's, in percent of the lane's."""
+    widths = []
+    for name, value in (("model", model_eye), ("lane", lane_eye)):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"the {name} eye width {value!r} is not a number") from None
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"the {name} eye width {value} is not a width")
+        widths.append(value)
+    model_eye, lane_eye = widths
+    if lane_eye == 0:
+        raise MeasureError("the lane's eye is closed, so there is nothing to compare with")
+    return 100 * abs(model_eye - lane_eye) / lane_eye
+
+
 # ----------------------------------------------------------------------------
 # Energy and reference
 # ----------------------------------------------------------------------------

@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -32,6 +33,12 @@ START = 1e-9                       # first rising edge of CK0
 NOISE_SIGMA_V = 1.0e-3             # input-referred noise of a slicer decision, rms
 JITTER_SIGMA_PS = 3.0              # random jitter of a sampling instant, rms
 OFFSET_SIGMA_V = 10e-3             # slicer offset before trim, one sigma
+
+# Training holds the supply and the temperature at the corner's, where the
+# model multiplies the supply and temperature coefficients and the regulator's
+# time constant by a zero change. A training-only parameter file therefore
+# carries this value for them, and it can't run drift.
+DRIFT_DEFAULT = 0.0
 
 # Internal node probed for the store, the only name below the cells' ports
 STORE_NODE = "store"
@@ -228,8 +235,9 @@ PREAMBLE = 12                      # toggling UI that settle the store from .ic
 HOLD = 4                           # UI between the edges of a response run
 RESPONSE_UI = 3.5
 RESPONSE_STEP = 5e-12
-SER_DELAY = 60e-12                 # ser4 clock to DCUR, for the recpulse sources
-FIRST_BOUNDARY = START + 4 * UI + SER_DELAY
+SER_LATENCY = 4 * UI               # a group captured on CK180 leaves in the next phase period
+DATA_LEAD = 1.5 * UI               # D0..D3 change this long before their CK0 edge
+FIRST_BOUNDARY = START + SER_LATENCY
 REPLAY_OHMS = 2
 REPLAY_SPACING = 25e-12
 STROBE_SPREAD = 50e-12             # far-pad strobe edges of the four phases and a settling store
@@ -256,10 +264,21 @@ def edge_times(edges):
 
 
 def driver_lane(netlist, prefix, pad, bits, vdd, rails):
-    """recpulse fed at DCUR and DNXT as ser4 would, dq_driver and pad_esd."""
-    lines = bit_source(f"{prefix}_dcur", f"{prefix}_dcur", bits, vdd, FIRST_BOUNDARY, UI)
-    lines += bit_source(f"{prefix}_dnxt", f"{prefix}_dnxt", bits[1:] + bits[-1:], vdd, FIRST_BOUNDARY, UI)
+    """ser4, recpulse, dq_driver and pad_esd, fed at D0..D3 a phase period at a time.
+
+    ser4 stays in, because recpulse latches the direction against the DCUR
+    and DNXT edges that ser4 gives at the corner, and a fixed source delay
+    that suits tt leaves the window late at ss.
+    """
+    bits = bits + [bits[-1]] * (-len(bits) % 4)
+    lines = []
+    for index in range(4):
+        lines += bit_source(f"{prefix}_d{index}", f"{prefix}_d{index}", bits[index::4], vdd,
+                            START - DATA_LEAD, PHASE_PERIOD)
     phases = {"CK0": "ck0", "CK90": "ck90", "CK180": "ck180", "CK270": "ck270"}
+    lines.append(netlist.instance(f"{prefix}_ser", "ser4", dict(
+        phases, D0=f"{prefix}_d0", D1=f"{prefix}_d1", D2=f"{prefix}_d2", D3=f"{prefix}_d3",
+        DCUR=f"{prefix}_dcur", DNXT=f"{prefix}_dnxt", VDD=rails["rp"], VSS="0")))
     lines.append(netlist.instance(f"{prefix}_rp", "recpulse", dict(
         phases, DCUR=f"{prefix}_dcur", DNXT=f"{prefix}_dnxt", PW0="pw0", PW1="pw1", PW2="pw2",
         REC="rec", OE="oe", UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn",
@@ -517,12 +536,19 @@ def regulator_state(corner, netlist, supply, temp=None, load=REGULATOR_LOAD):
     supply, temperature and load within one bench run.
     """
     key = (str(corner.workdir), round(supply, 6), temp, round(load, 9))
-    if key not in STARTED:
-        STARTED[key] = start_regulator(corner, netlist, supply, temp, load)
+    # Two block threads may ask for the same start-up, and both would write
+    # the same deck, so the second waits for the first.
+    with STARTING:
+        lock = STARTED_LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in STARTED:
+            STARTED[key] = start_regulator(corner, netlist, supply, temp, load)
     return STARTED[key]
 
 
 STARTED = {}
+STARTED_LOCKS = {}
+STARTING = threading.Lock()
 
 
 def start_regulator(corner, netlist, supply, temp, load):
@@ -706,16 +732,22 @@ def measure_path(corner, netlist, swing, supply_scale=1.0, temp=None):
 
 
 def path_tables(nominal, low, hot, temp, hot_temp):
-    """Delay, supply and temperature coefficients on the measured codes."""
+    """Delay, supply and temperature coefficients on the measured codes.
+
+    A training set has no low-supply or other-temperature holds (low and
+    hot are None), and its coefficients are DRIFT_DEFAULT.
+    """
     nominal = {h["code"]: h for h in nominal}
-    low = {h["code"]: h for h in low}
-    hot = {h["code"]: h for h in hot}
+    low = None if low is None else {h["code"]: h for h in low}
+    hot = None if hot is None else {h["code"]: h for h in hot}
     codes = sorted(nominal)
     for previous, code in zip(codes, codes[1:]):
         if nominal[code]["rise"] <= nominal[previous]["rise"]:
             raise spice.SimulationError(f"strobe path delay is not monotonic at code {code}")
 
     def coefficient(table, code, scale):
+        if table is None:
+            return DRIFT_DEFAULT
         points = sorted(table)
         values = [(table[c]["rise"] / nominal[c]["rise"] - 1) / scale for c in points]
         return float(np.interp(code, points, values))
@@ -992,8 +1024,14 @@ def read_params(path):
     return params
 
 
-def model_params(corner, temp_other, channel, path_table, regulator, vref, slicer, srx, rings):
-    """Parameters of the slice model; a ring that is not built leaves its entries out."""
+def model_params(corner, temp_other, channel, path_table, regulator, vref, slicer, srx, rings,
+                 drift=True, offset_sigma_v=OFFSET_SIGMA_V):
+    """Parameters of the slice model; a ring that is not built leaves its entries out.
+
+    Without drift the file holds the training set, and DRIFT_DEFAULT stands
+    for the regulator's time constant and every supply and temperature
+    coefficient.
+    """
     vref_ratio, vmid_ratio, _ = vref
     # The model reads ser_d at the CK0 edge after the logic sets it, one period
     # after the bench sources change, so that period comes off the latency.
@@ -1021,24 +1059,43 @@ def model_params(corner, temp_other, channel, path_table, regulator, vref, slice
         "vref_ratio": vref_ratio,
         "srx_offset_v": srx["offset_v"],
         "srx_trim_step_v": srx["trim_step_v"],
-        "regulator_settle_ps": regulator["settle_ps"],
+        "regulator_settle_ps": regulator["settle_ps"] if drift else DRIFT_DEFAULT,
         "slicer_trim_step_v": slicer["trim_step_v"],
         "slicer_sample_offset_ps": slicer["sample_offset_ps"],
         "slicer_aperture_ps": slicer["aperture_ps"],
-        "slicer_offset_sigma_v": OFFSET_SIGMA_V,
+        "slicer_offset_sigma_v": offset_sigma_v,
         "noise_sigma_v": NOISE_SIGMA_V,
         "jitter_sigma_ps": JITTER_SIGMA_PS,
     })
     params.update(path_table)
     span = temp_other - corner.temp
-    if rings.get("delay") is not None and rings.get("delay_other") is not None:
+
+    def built(name):
+        return rings.get(name) is not None and (not drift or rings.get(f"{name}_other") is not None)
+
+    def temp_coefficient(name, index=None):
+        if not drift:
+            return DRIFT_DEFAULT
+        now, other = rings[name], rings[f"{name}_other"]
+        if index is not None:
+            now, other = now[index], other[index]
+        return (now / other - 1) / span
+
+    if built("delay"):
         params["ring_delay_out_hz"] = rings["delay"]
         params["ring_delay_supply_coefficient"] = path_table["delay_supply_coefficient"][0]
-        params["ring_delay_temp_coefficient_per_c"] = (rings["delay"] / rings["delay_other"] - 1) / span
-    if rings.get("pw") is not None and rings.get("pw_other") is not None:
+        params["ring_delay_temp_coefficient_per_c"] = temp_coefficient("delay")
+    if built("pw"):
         params["ring_pw_out_hz"] = rings["pw"]
-        params["ring_pw_temp_coefficient_per_c"] = (rings["pw"][3] / rings["pw_other"][3] - 1) / span
+        params["ring_pw_temp_coefficient_per_c"] = temp_coefficient("pw", 3)
     return params
+
+
+def blocks_params(corner, blocks):
+    """model_params on the results of measure_blocks."""
+    return model_params(corner, blocks["temp_other"], blocks["channel"], blocks["path"],
+                        blocks["regulator"], blocks["vref"], blocks["slicer"], blocks["srx"],
+                        blocks["rings"], blocks["drift"], blocks["offset_sigma_v"])
 
 
 # ----------------------------------------------------------------------------
@@ -1053,20 +1110,27 @@ def other_temperature(temp):
     return 0.0 if temp > 52.5 else 105.0
 
 
-def regulator_figures(corner, netlist):
-    """VREG, its settling after a supply step and its static change; VDD where strobe_reg is missing."""
+def regulator_figures(corner, netlist, step=True):
+    """VREG, its settling after a supply step and its static change; VDD where strobe_reg is missing.
+
+    Without step the supply step is not run, and its two figures are None.
+    """
     if not netlist.has_devices("strobe_reg"):
         return {"present": False, "vreg_v": corner.vdd, "settle_ps": 0.0, "step_change_v": 0.0}
     state = regulator_state(corner, netlist, corner.vdd)
-    settle, change = regulator_step(corner, netlist, state)
+    settle, change = regulator_step(corner, netlist, state) if step else (None, None)
     return {"present": True, "vreg_v": state["vreg"], "settle_ps": settle, "step_change_v": change}
 
 
-def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print):
+def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print, drift=True,
+                   offset_sigma_v=OFFSET_SIGMA_V):
     """Every block figure that the model takes, with independent runs on up to jobs processes.
 
-    Returns the results and the list of measurements that could not run
-    because a cell is not built; any other failure raises.
+    Without drift only the training set is measured. The supply step of
+    strobe_reg, the strobe path at 95% supply and at the other temperature,
+    and the rings at the other temperature are left out, and the parameter
+    file cannot run drift. Returns the results and the list of measurements
+    that could not run because a cell is not built; any other failure raises.
     """
     from concurrent.futures import ThreadPoolExecutor
 
@@ -1089,29 +1153,33 @@ def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         loads = pool.submit(timed, "pad loads", pad_loads, corner, netlist)
-        regulator = pool.submit(timed, "strobe_reg", regulator_figures, corner, netlist)
+        regulator = pool.submit(timed, "strobe_reg", regulator_figures, corner, netlist, drift)
         vref = pool.submit(timed, "VREF", measure_vref, corner, netlist)
         srx = pool.submit(timed, "strobe_rx threshold", measure_strobe_rx, corner, netlist)
         quiet = pool.submit(timed, "channel, quiet aggressors", measure_quiet, corner, netlist, pw_code,
                             loads.result())
         clock_high = regulator.result()["vreg_v"] if regulator.result() else corner.vdd
         slicer = pool.submit(timed, "slicer", measure_slicer, corner, netlist, clock_high)
+        ring_runs = [("delay", "delay_ring", measure_delay_ring, ()),
+                     ("pw", "pw_ring", measure_pw_ring, ())]
+        if drift:
+            ring_runs += [("delay_other", "delay_ring at the other temperature", measure_delay_ring,
+                           (temp_other,)),
+                          ("pw_other", "pw_ring at the other temperature", measure_pw_ring,
+                           (temp_other,))]
         rings = {key: pool.submit(timed, name, function, corner, netlist, *args)
-                 for key, name, function, args in (
-                     ("delay", "delay_ring", measure_delay_ring, ()),
-                     ("delay_other", "delay_ring at the other temperature", measure_delay_ring,
-                      (temp_other,)),
-                     ("pw", "pw_ring", measure_pw_ring, ()),
-                     ("pw_other", "pw_ring at the other temperature", measure_pw_ring, (temp_other,)))}
+                 for key, name, function, args in ring_runs}
         if quiet.result() is None:
             raise spice.SimulationError("the channel could not be measured: " + "; ".join(missing))
         swing = quiet.result()["strobe_swing_v"]
         coupled = pool.submit(timed, "channel, replayed aggressors", measure_coupled, corner, netlist,
                               pw_code, loads.result(), quiet.result())
+        path_runs = [("strobe path", (1.0,))]
+        if drift:
+            path_runs += [("strobe path at 95% supply", (1 + STEP_PCT / 100,)),
+                          ("strobe path at the other temperature", (1.0, temp_other))]
         paths = [pool.submit(timed, name, measure_path, corner, netlist, swing, *args)
-                 for name, args in (("strobe path", (1.0,)),
-                                    ("strobe path at 95% supply", (1 + STEP_PCT / 100,)),
-                                    ("strobe path at the other temperature", (1.0, temp_other)))]
+                 for name, args in path_runs]
         results = {"loads": loads.result(), "regulator": regulator.result(), "vref": vref.result(),
                    "srx": srx.result(), "slicer": slicer.result(), "quiet": quiet.result(),
                    "coupled": coupled.result(), "paths": [path.result() for path in paths],
@@ -1122,23 +1190,37 @@ def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print):
     if essential:
         raise spice.SimulationError("no model without " + ", ".join(essential) + ": " + "; ".join(missing))
     channel = dict(results["quiet"], **results["coupled"])
-    nominal, low, hot = (path[0] for path in results["paths"])
-    path = path_tables(nominal, low, hot, corner.temp, temp_other)
+    holds = [path[0] for path in results["paths"]]
+    nominal, low, hot = holds if drift else (holds[0], None, None)
     results.update({
-        "channel": channel, "path": path, "holds": (nominal, low, hot), "temp_other": temp_other,
-        "params": model_params(corner, temp_other, channel, path, results["regulator"], results["vref"],
-                               results["slicer"], results["srx"], results["rings"]),
-        "timings": timings, "missing": missing, "pw_code_measured": pw_code,
+        "channel": channel, "path": path_tables(nominal, low, hot, corner.temp, temp_other),
+        "holds": (nominal, low, hot), "temp_other": temp_other, "timings": timings,
+        "missing": missing, "pw_code_measured": pw_code, "drift": drift,
+        "offset_sigma_v": offset_sigma_v, "notes": params_notes(drift, offset_sigma_v),
     })
+    results["params"] = blocks_params(corner, results)
     return results
 
 
-def write_params(path, params, corner, pw_code, missing=()):
+def params_notes(drift, offset_sigma_v):
+    """Header lines of a parameter file that is not the full set."""
+    notes = []
+    if not drift:
+        notes.append(f"Training set only: the supply and temperature coefficients and "
+                     f"regulator_settle_ps are {DRIFT_DEFAULT:g},")
+        notes.append("not measured, so this file can't run drift.")
+    if offset_sigma_v != OFFSET_SIGMA_V:
+        notes.append(f"slicer_offset_sigma_v is {offset_sigma_v:g} V, for slicers without mismatch.")
+    return notes
+
+
+def write_params(path, params, corner, pw_code, missing=(), notes=()):
     header = [f"Slice model parameters at corner {corner.name}, do not edit.",
-              f"Generated by benches/model.py through isocharge/model_flow.py from block simulations",
+              "Generated through isocharge/model_flow.py from block simulations",
               f"at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), channel at PW code {pw_code}.",
               "Each line is: name count values. Noise, jitter and the slicer offset sigma are",
               "assumptions, not simulation results."]
+    header += list(notes)
     header += [f"Not measured, so absent: {reason}" for reason in missing]
     Path(path).write_text(format_params(params, header))
 
@@ -1233,42 +1315,36 @@ def drift(executable, params_path, workdir, seed=3, trace=None, ramp_words=20000
     return figures
 
 
-def find_codes(corner, seed=3, jobs=1, log=print):
-    """Measure the blocks at a corner, run the logic on the model, return the codes.
+def find_codes_from(corner, blocks, seed=3, log=print, executable=None, picked=None):
+    """Training on measured blocks, whose parameters are in the corner's model_params.txt.
 
     Returns the codes with their source and the model's eye width, the
     training run's figures, the block results, the executable and the
-    parameter file.
-    """
-    blocks = measure_blocks(corner, PW_FIRST, jobs, log)
-    write_params(Path(corner.workdir) / "model_params.txt", blocks["params"], corner, PW_FIRST,
-                 blocks["missing"])
-    return find_codes_from(corner, blocks, seed, log)
-
-
-def find_codes_from(corner, blocks, seed=3, log=print):
-    """Training on measured blocks.
-
-    The channel is measured first at PW_FIRST; if the logic then picks another
-    PW code, the channel is measured again at that code and training rerun.
+    parameter file. The channel is measured first at PW_FIRST; if the logic
+    then picks another PW code, the channel is measured again at that code
+    and training rerun. picked, where given, is called with the PW code as
+    soon as the first training run has chosen it.
     """
     workdir = Path(corner.workdir)
     if blocks["missing"]:
         raise CellMissing("the model can't run the logic: " + "; ".join(blocks["missing"]))
     params_path = workdir / "model_params.txt"
-    executable = build_harness(workdir)
+    if executable is None:
+        executable = build_harness(workdir)
     figures = train(executable, params_path, workdir, seed, trace=workdir / "train_trace.txt",
                     corner_temp=corner.temp)
     chosen = int(figures["pw_code"])
+    if picked is not None:
+        picked(chosen)
     if chosen != blocks["pw_code_measured"]:
         log(f"model: the logic chose PW code {chosen}, so the channel is measured again there")
+        begin = time.monotonic()
         netlist = Netlist(corner.netlist)
         blocks["channel"] = measure_channel(corner, netlist, chosen, blocks["loads"])
-        blocks["params"] = model_params(corner, blocks["temp_other"], blocks["channel"], blocks["path"],
-                                        blocks["regulator"], blocks["vref"], blocks["slicer"],
-                                        blocks["srx"], blocks["rings"])
+        log(f"model: channel at PW code {chosen} measured in {time.monotonic() - begin:.1f} s")
+        blocks["params"] = blocks_params(corner, blocks)
         blocks["pw_code_measured"] = chosen
-        write_params(params_path, blocks["params"], corner, chosen)
+        write_params(params_path, blocks["params"], corner, chosen, notes=blocks["notes"])
         figures = train(executable, params_path, workdir, seed, trace=workdir / "train_trace.txt",
                         corner_temp=corner.temp)
         if int(figures["pw_code"]) != chosen:

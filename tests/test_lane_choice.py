@@ -3,59 +3,16 @@
 # ============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import types
-
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import lane                                                       # noqa: E402
+from isocharge import model_flow                                  # noqa: E402
 from isocharge.spice import SimulationError                       # noqa: E402
-
-UI = lane.UI
-
-
-def test_code_lands_mid_eye_on_a_simulated_code():
-    codes = np.array([0, 16, 32])
-    delays = np.array([700e-12, 1000e-12, 1300e-12])
-    code, target = lane.choose_delay_code(codes, delays, 20e-12)
-    # mid-eye lies at 20 ps + 1.5 UI = 1192 ps, and 1300 ps is the nearest code
-    assert code == 32
-    assert target == pytest.approx(20e-12 + 1.5 * UI)
-
-
-@pytest.mark.parametrize("skew,expected", [(0.0, 0), (0.3 * UI, 16), (-0.3 * UI, 32)])
-def test_nearest_phase_wins(skew, expected):
-    codes = np.array([0, 16, 32])
-    delays = np.array([0.5 * UI, 0.8 * UI, 1.2 * UI])
-    assert lane.choose_delay_code(codes, delays, skew)[0] == expected
-
-
-def test_non_monotonic_delay_fails():
-    with pytest.raises(SimulationError):
-        lane.choose_delay_code(np.array([0, 16, 32]), np.array([700e-12, 690e-12, 900e-12]), 0.0)
-    with pytest.raises(SimulationError):
-        lane.choose_delay_code(np.array([]), np.array([]), 0.0)
-
-
-def test_codes_name_their_source():
-    measured = {"delay_codes": np.array([0, 8, 16]),
-                "delays": np.array([0.5 * UI, 0.7 * UI, 0.9 * UI]),
-                "skew": 0.0,
-                "vref_table": {code: 0.42 + code * 0.0057 for code in range(64)},
-                "eye_centre": 0.60}
-    for process in ("tt", "ss", "ff"):
-        corner = types.SimpleNamespace(process=process)
-        assert lane.choose_codes(corner, measured)["pw"][0] == lane.PW_CODES[process]
-    codes = lane.choose_codes(types.SimpleNamespace(process="tt"), measured)
-    assert codes["delay"][0] == 0
-    assert codes["vref"][0] == 32
-    assert codes["trims"][0] == (0, 0) and codes["strobe_trim"][0] == 0
-    for key in ("pw", "delay", "vref", "trims", "strobe_trim"):
-        assert isinstance(codes[key][1], str) and codes[key][1]
 
 
 def test_strobe_path_rails_are_shared():
@@ -72,17 +29,43 @@ def test_segments_own_the_period_once():
     assert lane.PREAMBLE >= 20
 
 
-def test_model_codes_take_pin_zero(monkeypatch):
-    from isocharge import model_flow
+def test_model_codes_take_pin_zero():
     found = {"pw_code": 5, "delay_code": 23, "vref_code": 30, "srx_trim": -3,
              "slicer_trims": [4, -2] + [9] * 14, "source": "dq_ctrl trained on slice_rnm"}
-    monkeypatch.setattr(model_flow, "find_codes", lambda corner, log=print: (found, {}, {}, None,
-                                                                              None))
-    codes = lane.model_codes(None)
+    codes = lane.model_codes(found)
     assert (codes["pw"][0], codes["delay"][0], codes["vref"][0]) == (5, 23, 30)
     assert codes["trims"][0] == (4, -2)
     assert codes["strobe_trim"][0] == -3
-    assert codes["delay"][1] == "dq_ctrl trained on slice_rnm"
+    for key in ("pw", "delay", "vref", "trims", "strobe_trim"):
+        assert codes[key][1] == "dq_ctrl trained on slice_rnm"
+
+
+def training_stub(chosen, fault=None):
+    """find_codes_from that picks a PW code, or fails before it does."""
+    def run(corner, blocks, log=print, executable=None, picked=None):
+        if fault:
+            raise fault
+        picked(chosen)
+        return {"pw_code": chosen}, {}, blocks, executable, None
+    return run
+
+
+def test_lane_settles_once_at_the_logic_pw_code(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_flow, "find_codes_from", training_stub(6))
+    settled = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found, measured = lane.train_on_model(stub_lane(tmp_path), {}, None, pool,
+                                              lambda code: settled.append(code) or "runs")
+    assert settled == [6] and measured == "runs" and found["pw_code"] == 6
+
+
+def test_lane_does_not_settle_when_training_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_flow, "find_codes_from",
+                        training_stub(6, fault=model_flow.CellMissing("pw_ring is not built")))
+    settled = []
+    with ThreadPoolExecutor(max_workers=1) as pool, pytest.raises(model_flow.CellMissing):
+        lane.train_on_model(stub_lane(tmp_path), {}, None, pool, settled.append)
+    assert settled == []
 
 
 STUBS = {
@@ -97,14 +80,16 @@ STUBS = {
     "vref_ladder": "R0 R1 R2 R3 R4 R5 VREF VMID VDD VSS",
     "deser4": "D CLK CLKDIV Q0 Q1 Q2 Q3 VDD VSS",
     "div4": "CLK RSTB CLKDIV VDD VSS",
+    "pw_ring": "PW0 PW1 PW2 EN OUT VDD VSS",
+    "delay_ring": "EN OUT VREG VDD VSS",
 }
 
 
-def stub_lane(tmp_path):
+def stub_lane(tmp_path, leave_out=()):
     from isocharge import spice
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join(f".subckt {name} {ports}\n.ends {name}"
-                                 for name, ports in STUBS.items()))
+                                 for name, ports in STUBS.items() if name not in leave_out))
     header = tmp_path / "header.spice"
     header.write_text("* nokit\n")
     return lane.Lane(spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path))
@@ -134,3 +119,8 @@ def test_kick_capacitor_follows_the_charge_sign(tmp_path, kick, source):
     kick_line = [line for line in lines if line.startswith("cstandin_kick_clk_e")][0].split()
     assert kick_line[1] == source and kick_line[2] == "vref"
     assert float(kick_line[3]) == pytest.approx(7 * 0.4e-15)
+
+
+def test_lane_needs_the_rings_that_the_logic_counts(tmp_path):
+    with pytest.raises(SimulationError, match="pw_ring"):
+        stub_lane(tmp_path, leave_out=("pw_ring",))
