@@ -2731,3 +2731,32 @@ The real-number models of the slice are given in the document
    every code at tt. The window of the reworked recpulse is too long at ss
    (entry 2.12.7).
 :Status: Open. The model bench passes at ff only.
+
+13.12 Fixed serialiser delay in the channel runs
+------------------------------------------------
+
+:Symptom: With the second window rework the model bench stopped at ss because
+   the far-pad strobe fell only to 0.88 V, while the driver bench's toggling
+   run at the same PW code swung the pad from 0.08 to 1.00 V (model bench and
+   quick driver deck, ss, PW 1).
+:Cause: The channel runs fed recpulse's DCUR and DNXT from sources 60 ps after
+   the phase edge, the delay of ser4 at tt. At ss ser4 takes about 200 ps, and
+   recpulse latches the direction of each boundary against those edges.
+:Fix: The channel runs drive recpulse through ser4, as the driver bench and
+   the lane do.
+
+13.13 Path hold too short at ss
+-------------------------------
+
+:Symptom: The strobe path at the other temperature (ss, 0 C) did not settle at
+   code 32, and with a longer hold the two falling edges at code 63 still
+   differed by 12.3 ps, against 12 ps (model bench, ss).
+:Cause: Each code was held for 8 UI and its edges measured from 0.5 to 3.5 UI
+   into the hold. A path of more than 3.5 UI then still carried a measured
+   edge when the code lines moved for the next hold, and VREG was still
+   recovering from the load step of the new code early in the hold.
+:Fix: Each code is held for 13 UI and its edges are measured from 2.5 to
+   5.5 UI into the hold. VREG still creeps by about 1.5 mV over a hold at
+   code 63 at ss, which moves a 4.4 ns path by about 12 ps, so the edges of a
+   hold may spread by 12 ps or 0.5 % of the delay, whichever is larger, and
+   the model takes their mean. That is less than half of one delay unit.

@@ -105,12 +105,16 @@ def judge_bits(segments, period=PRBS_PERIOD):
                 if not segment.own_start <= position < segment.own_stop:
                     continue
                 index = (segment.first_index + position) % period
-                if index in judged:
-                    raise MeasureError(f"PRBS bit {index} is judged by two runs")
                 wrong = bit != sent[position] or not ok
-                judged[index] = int(wrong)
+                if index in judged:
+                    # Slicers of one run on the same bits have already failed
+                    # to interleave, so the bit counts once, as an error.
+                    if judged[index][0] != number:
+                        raise MeasureError(f"PRBS bit {index} is judged by two runs")
+                    wrong = True
+                judged[index] = (number, int(wrong))
     compared = len(judged)
-    errors = sum(judged.values())
+    errors = sum(wrong for _, wrong in judged.values())
     return errors, compared, int(all_interleaved)
 
 

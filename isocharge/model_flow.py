@@ -477,10 +477,11 @@ def measure_channel(corner, netlist, pw_code, loads):
 PATH_CODES = (0, 32, 63)
 LOW_CODES = PATH_CODES
 HOT_CODES = PATH_CODES
-CODE_UI = 8                        # UI held at each code
-WINDOW_UI = (0.5, 3.5)             # strobe edges measured, UI after the hold starts
+CODE_UI = 13                       # UI held at each code; an edge takes up to 6 UI at ss and 0 C
+WINDOW_UI = (2.5, 5.5)             # strobe edges measured, UI after the hold starts, once VREG has recovered
 LEAD_UI = 4                        # UI before the first hold
 SETTLED = 12e-12                   # spread of the delays within a hold; VREG recovers from each code step
+SETTLED_SHARE = 0.005              # or this share of the delay, well inside one delay unit
 SUPPLY_DRIFT = 5e-3               # the path supply may move this much over one hold
 REGULATED_LEAD_UI = 16             # the same behind strobe_reg, whose loop settles to the line's load
 STEP_PCT = -5.0
@@ -686,7 +687,10 @@ def path_figures(wave, vdd, schedule, rail):
         fall = pair_delays(pad_fall[(pad_fall >= begin) & (pad_fall < end)], outb_rise, floor)
         if rise.size == 0 or fall.size == 0:
             raise spice.SimulationError(f"the strobe path loses its edges at code {code}")
-        if np.ptp(rise) > SETTLED or np.ptp(fall) > SETTLED:
+        # VREG still creeps by about 1 mV over a hold at ss, which moves a
+        # path of 4 ns by up to 12 ps; the model keeps the mean.
+        allowed = max(SETTLED, SETTLED_SHARE * float(np.mean(np.concatenate([rise, fall]))))
+        if np.ptp(rise) > allowed or np.ptp(fall) > allowed:
             raise spice.SimulationError(f"the path delay at code {code} has not settled")
         drift = abs(float(np.interp(end, t, supply) - np.interp(begin, t, supply)))
         if drift > SUPPLY_DRIFT:

@@ -110,6 +110,15 @@ def test_failed_interleave_counts_every_bit():
     assert errors == 63 and compared == 127
 
 
+def test_slicers_on_the_same_bits_count_each_bit_once():
+    good = make_segment(0, 64)
+    same = make_segment(64, 63, lag_even=3, lag_odd=5)
+    for order in ([good, same], [same, good]):
+        errors, compared, ok = lane.judge_bits(order)
+        assert ok == 0
+        assert 64 < compared < 127 and errors == compared - 64
+
+
 def test_bit_owned_twice_fails():
     with pytest.raises(MeasureError):
         lane.judge_bits([make_segment(0, 64), make_segment(60, 67)])

@@ -144,6 +144,24 @@ def test_path_figures_pair_rise_and_fall_apart(rise, fall):
     assert holds[0]["current"] == pytest.approx(1e-3)
 
 
+@pytest.mark.parametrize("creep, settles", [(4e-12, True), (12e-12, False)])
+def test_path_figures_allow_a_creep_in_proportion_to_the_delay(creep, settles):
+    vdd = 1.2
+    schedule, stop_ui = flow.path_schedule((0,), False)
+    t = np.arange(0, flow.START + (stop_ui + 8) * UI, 1e-12)
+    delay = 4e-9 + creep * (t - flow.START) / UI
+    pad = square(t, flow.START, 2 * UI, 0.0, vdd)
+    out = square(t, flow.START, 2 * UI, delay, vdd)
+    outb = square(t, flow.START + UI, 2 * UI, delay, vdd)
+    wave = {"time": t, "v(pad)": pad, "v(out)": out, "v(outb)": outb,
+            "v(sup_rx)": np.full_like(t, vdd), "i(vline)": np.full_like(t, 1e-3)}
+    if settles:
+        assert flow.path_figures(wave, vdd, schedule, "sup_rx")[0]["rise"] > 4e-9
+    else:
+        with pytest.raises(SimulationError):
+            flow.path_figures(wave, vdd, schedule, "sup_rx")
+
+
 def hold(code, rise, fall=None):
     return {"code": code, "rise": rise, "fall": fall or rise, "supply": 1.0, "current": 1e-3}
 
