@@ -2760,3 +2760,12 @@ The real-number models of the slice are given in the document
    code 63 at ss, which moves a 4.4 ns path by about 12 ps, so the edges of a
    hold may spread by 12 ps or 0.5 % of the delay, whichever is larger, and
    the model takes their mean. That is less than half of one delay unit.
+
+13.14 delay_ring too slow for its run at ss and 0 C
+---------------------------------------------------
+
+:Symptom: The ring run at the other temperature gave one rising OUT edge in
+   60 ns (model bench, ss).
+:Cause: delay_ring divided by 16 runs at about 30 MHz at ss and 0 C, so its
+   second rising edge falls after the run.
+:Fix: The delay_ring run lasts 100 ns; the pw_ring run keeps 60 ns.

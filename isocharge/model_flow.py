@@ -937,6 +937,7 @@ def measure_strobe_rx(corner, netlist):
 
 PW_RING_CODES = (0, 3, 7)
 RING_TIME = 60e-9
+DELAY_RING_TIME = 100e-9           # delay_ring's OUT period reaches about 35 ns at ss and 0 C
 
 
 def ring_period(t, out, vdd):
@@ -944,17 +945,17 @@ def ring_period(t, out, vdd):
     edges = crossings(t, out, vdd / 2, 1)
     edges = edges[edges > START]
     if edges.size < 2:
-        raise spice.SimulationError(f"ring OUT gave {edges.size} rising edges in {RING_TIME * 1e9:.0f} ns")
+        raise spice.SimulationError(f"ring OUT gave {edges.size} rising edges in {t[-1] * 1e9:.0f} ns")
     return float(np.mean(np.diff(edges)))
 
 
-def ring_deck(corner, netlist, temp, cells):
+def ring_deck(corner, netlist, temp, cells, stop=RING_TIME):
     vdd = corner.vdd
     body = [] if temp is None else [f".temp {temp:.4g}"]
     body += [f"vsup sup 0 {vdd:.4g}", f"ven en_src 0 pwl(0 0 {START:.6e} 0 {START + EDGE:.6e} {vdd:.4g})",
              f"ren en_src en {SOURCE_OHMS}"]
     return body + cells + [".control", "set wr_vecnames", "set wr_singlescale",
-                           f"tran {STEP:.3e} {RING_TIME:.6e}"]
+                           f"tran {STEP:.3e} {stop:.6e}"]
 
 
 def measure_delay_ring(corner, netlist, temp=None):
@@ -969,7 +970,7 @@ def measure_delay_ring(corner, netlist, temp=None):
     cells += [netlist.instance("dring", "delay_ring", dict(EN="en", OUT="dout", VREG=rail, VDD="sup",
                                                           VSS="0")), "cdout dout 0 5f"]
     name = "model_delay_ring" + ("" if temp is None else "_temp")
-    body = ring_deck(corner, netlist, temp, cells) + [f"wrdata {name}.txt v(dout)", ".endc"]
+    body = ring_deck(corner, netlist, temp, cells, DELAY_RING_TIME) + [f"wrdata {name}.txt v(dout)", ".endc"]
     spice.run(corner, name, spice.deck(corner, "model delay_ring", "\n".join(body)), outputs=[f"{name}.txt"])
     wave = spice.read_wrdata(corner.workdir / f"{name}.txt")
     return 1 / ring_period(wave["time"], wave["v(dout)"], corner.vdd)
