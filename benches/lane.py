@@ -26,7 +26,8 @@ CHANNEL = Path(__file__).resolve().parents[1] / "channel" / "interposer.spice"
 
 START            = 1e-9       # first rising edge of CK0
 SER_LATENCY      = 4 * UI     # a group captured on CK180 leaves in the next phase period
-TIME_STEP        = 10e-12
+TIME_STEP        = 10e-12     # short runs, whose edges are replayed
+SEGMENT_STEP     = 20e-12     # segments; edges move by about 2 ps against 10e-12
 PROGRESS_STEP    = 10e-9
 PROCESSES        = 2
 
@@ -285,12 +286,12 @@ def check_run(corner, name, returncode, text, outputs):
             raise spice.SimulationError(f"{name}: {output} was not written")
 
 
-def transient(stop, probes, wave):
+def transient(stop, probes, wave, step=TIME_STEP):
     """A transient that echoes its progress and writes its probes."""
     # The step cap, not the tolerances, sets the time points here; these
     # tolerances save about 6% of the iterations and move edges by 0.02 ps.
     lines = [".options reltol=2e-3 abstol=1e-10 vntol=1e-5",
-             f".tran {TIME_STEP:.3e} {stop:.6e}", ".control", "set wr_vecnames",
+             f".tran {step:.3e} {stop:.6e}", ".control", "set wr_vecnames",
              "set wr_singlescale", "option klu"]
     marks = np.arange(PROGRESS_STEP, stop, PROGRESS_STEP)
     for index, mark in enumerate(marks):
@@ -747,7 +748,7 @@ def segment_deck(cell, number, first, owned, codes, settled, loads, shapes):
     probes += [f"v({w}{k})" for w in ("we", "wo") for k in range(4)]
     probes += [f"v({d}.{e})" for d in ("xdes_e", "xdes_o") for e in ("e00", "e10", "e11", "e01")]
     probes += [f"i(vsup_{name})" for name in OWN_RAILS + SHARED_RAILS]
-    body += transient(stop, probes, f"lane_seg{number}.txt")
+    body += transient(stop, probes, f"lane_seg{number}.txt", SEGMENT_STEP)
     text = spice.deck(corner, f"isocharge-dq lane, segment {number}", "\n".join(body),
                       includes=[CHANNEL])
     return text, victim, indices, body

@@ -2329,7 +2329,35 @@ cores.
    sources, and that measurement no longer matches the reworked cell.
 :Status: The lane takes PW code 3 at every corner until the logic's choice
    on the model replaces it. Note that the driver bench chooses code 2 at
-   tt, 6 at ff and 0 at ss (entry 3.12.2).
+   tt, 6 at ff and 0 at ss (entry 3.12.2). The lane now takes every code
+   from the logic trained on the model at its corner (entry 9.16).
+
+9.15 Segments held to a 10 ps step
+----------------------------------
+
+:Symptom: With the model's block runs added, the lane took 34.5 CPU-minutes at
+   tt, 26 of them in the two segments (lane bench, tt).
+:Cause: The print step of each segment (10 ps) also capped ngspice's time step,
+   so each segment took about 12,000 time points whether or not anything
+   switched.
+:Fix: The segments print at 20 ps, which takes about 7,500 time points. Segment
+   1 at tt, run again from the same deck at 10 ps, gives far-pad rising edges
+   within 2.5 ps and an eye of 0.875 UI against 0.8725 UI at 20 ps. The short
+   runs, whose edges the aggressors replay, keep 10 ps.
+
+9.16 Codes from the logic on the model
+--------------------------------------
+
+:Symptom: The lane printed no model eye, because it chose its own codes from
+   its settle runs, with PW fixed by process.
+:Cause: The logic and the model existed, but the lane did not run them.
+:Fix: The lane measures the model's training set at its corner beside its own
+   short runs, trains the logic on the model, settles once at the PW code that
+   the logic picks, and applies the logic's delay, VREF, slicer and strobe_rx
+   codes. The model's slicers get no random offset there, because the lane's
+   slicers have no mismatch. The model has no term for the slicer's own
+   nominal offset (-1.17 mV at trim 0 at tt), so the lane prints it beside the
+   trims that it applies.
 
 10. Testbenches and tools
 =========================
