@@ -620,7 +620,7 @@ def model_log(text):
 def model_blocks(corner):
     """The model's training set at the corner, and its wall minutes."""
     begin = time.time()
-    blocks = model_flow.measure_blocks(corner, model_flow.PW_FIRST, PROCESSES, model_log,
+    blocks = model_flow.measure_blocks(corner, None, PROCESSES, model_log,
                                        drift=False, offset_sigma_v=0.0)
     minutes = (time.time() - begin) / 60
     model_log(f"model: training set measured in {minutes:.1f} min")
@@ -856,7 +856,7 @@ def main():
 
         # codes from the logic, and settle runs at its PW code
         model_flow.write_params(corner.workdir / "model_params.txt", blocks["params"], corner,
-                                model_flow.PW_FIRST, blocks["missing"], blocks["notes"])
+                                blocks["pw_code_measured"], blocks["missing"], blocks["notes"])
         found, measured = train_on_model(
             cell, blocks, executable, pool,
             lambda pw_code: settle(cell, pw_code, loads, spine_level))

@@ -56,9 +56,10 @@ def main():
     begin = time.monotonic()
 
     # block measurements
-    blocks = model_flow.measure_blocks(corner, model_flow.PW_FIRST, args.jobs)
+    blocks = model_flow.measure_blocks(corner, None, args.jobs)
     params_path = workdir / "model_params.txt"
-    model_flow.write_params(params_path, blocks["params"], corner, model_flow.PW_FIRST, blocks["missing"])
+    model_flow.write_params(params_path, blocks["params"], corner, blocks["pw_code_measured"],
+                            blocks["missing"], blocks["notes"])
     for name, value in model_flow.block_figures(blocks).items():
         show(f"block_{name}", value)
     show("block_minutes", (time.monotonic() - begin) / 60)

@@ -1107,7 +1107,8 @@ def blocks_params(corner, blocks):
 # Block measurements at a corner
 # ----------------------------------------------------------------------------
 
-PW_FIRST = 1
+PW_FIRST = 1                       # channel code when pw_ring is not built
+WORD_CLOCK_HZ = 80e6
 
 
 def other_temperature(temp):
@@ -1127,15 +1128,43 @@ def regulator_figures(corner, netlist, step=True):
     return {"present": True, "vreg_v": state["vreg"], "settle_ps": settle, "step_change_v": change}
 
 
-def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print, drift=True,
+def rtl_parameter(name):
+    """Default value of one of dq_ctrl's integer parameters, read from its source."""
+    text = (RTL_DIR / "dq_ctrl.sv").read_text()
+    match = re.search(rf"parameter\b[^;=]*\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*[,)]", text)
+    if not match:
+        raise spice.SimulationError(f"dq_ctrl has no integer parameter {name}")
+    return int(match.group(1))
+
+
+def expected_pw_code(ring_pw_hz):
+    """The PW code that the sequencer should take from these pw_ring frequencies.
+
+    The shortest code whose count over RingWindow word clocks is at or below
+    the target, else the longest. The channel runs start there; the logic's
+    own choice on the model still decides.
+    """
+    window, target = rtl_parameter("RingWindow"), rtl_parameter("PwTargetDefault")
+    hz = np.asarray(ring_pw_hz, dtype=float)
+    if hz.shape != (8,) or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
+        raise measure.MeasureError("pw_ring frequencies must be eight positive numbers")
+    for code, frequency in enumerate(hz):
+        if math.floor(frequency * window / WORD_CLOCK_HZ) <= target:
+            return code
+    return 7
+
+
+def measure_blocks(corner, pw_code=None, jobs=1, log=print, drift=True,
                    offset_sigma_v=OFFSET_SIGMA_V):
     """Every block figure that the model takes, with independent runs on up to jobs processes.
 
     Without drift only the training set is measured. The supply step of
     strobe_reg, the strobe path at 95% supply and at the other temperature,
     and the rings at the other temperature are left out, and the parameter
-    file cannot run drift. Returns the results and the list of measurements
-    that could not run because a cell is not built; any other failure raises.
+    file cannot run drift. The channel runs at pw_code, or else at the code
+    that the sequencer should take from pw_ring. Returns the results and the
+    list of measurements that could not run because a cell is not built; any
+    other failure raises.
     """
     from concurrent.futures import ThreadPoolExecutor
 
@@ -1161,12 +1190,15 @@ def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print, drift=True,
         regulator = pool.submit(timed, "strobe_reg", regulator_figures, corner, netlist, drift)
         vref = pool.submit(timed, "VREF", measure_vref, corner, netlist)
         srx = pool.submit(timed, "strobe_rx threshold", measure_strobe_rx, corner, netlist)
+        pw_ring = pool.submit(timed, "pw_ring", measure_pw_ring, corner, netlist)
+        if pw_code is None:
+            pw_code = expected_pw_code(pw_ring.result()) if pw_ring.result() else PW_FIRST
+            log(f"model: channel runs at PW code {pw_code}")
         quiet = pool.submit(timed, "channel, quiet aggressors", measure_quiet, corner, netlist, pw_code,
                             loads.result())
         clock_high = regulator.result()["vreg_v"] if regulator.result() else corner.vdd
         slicer = pool.submit(timed, "slicer", measure_slicer, corner, netlist, clock_high)
-        ring_runs = [("delay", "delay_ring", measure_delay_ring, ()),
-                     ("pw", "pw_ring", measure_pw_ring, ())]
+        ring_runs = [("delay", "delay_ring", measure_delay_ring, ())]
         if drift:
             ring_runs += [("delay_other", "delay_ring at the other temperature", measure_delay_ring,
                            (temp_other,)),
@@ -1174,6 +1206,7 @@ def measure_blocks(corner, pw_code=PW_FIRST, jobs=1, log=print, drift=True,
                            (temp_other,))]
         rings = {key: pool.submit(timed, name, function, corner, netlist, *args)
                  for key, name, function, args in ring_runs}
+        rings["pw"] = pw_ring
         if quiet.result() is None:
             raise spice.SimulationError("the channel could not be measured: " + "; ".join(missing))
         swing = quiet.result()["strobe_swing_v"]
@@ -1325,8 +1358,8 @@ def find_codes_from(corner, blocks, seed=3, log=print, executable=None, picked=N
 
     Returns the codes with their source and the model's eye width, the
     training run's figures, the block results, the executable and the
-    parameter file. The channel is measured first at PW_FIRST; if the logic
-    then picks another PW code, the channel is measured again at that code
+    parameter file. The channel is measured first at the code that
+    measure_blocks chose; if the logic then picks another PW code, the channel is measured again at that code
     and training rerun. picked, where given, is called with the PW code as
     soon as the first training run has chosen it.
     """

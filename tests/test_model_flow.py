@@ -266,3 +266,35 @@ def test_ring_period_of_a_divided_output():
     assert flow.ring_period(t, out, 1.2) == pytest.approx(23.6e-9, abs=10e-12)
     with pytest.raises(SimulationError):
         flow.ring_period(t, square(t, flow.START + 3e-9, 120e-9, 0.0, 1.2), 1.2)
+
+
+# ----------------------------------------------------------------------------
+# First PW code for the channel runs
+# ----------------------------------------------------------------------------
+
+def ring_for_counts(counts):
+    window = flow.rtl_parameter("RingWindow")
+    return [(count + 0.5) * flow.WORD_CLOCK_HZ / window for count in counts]
+
+
+def test_rtl_parameters_are_read_from_dq_ctrl():
+    assert flow.rtl_parameter("RingWindow") == 256
+    assert 100 < flow.rtl_parameter("PwTargetDefault") < 1000
+    with pytest.raises(SimulationError):
+        flow.rtl_parameter("NoSuchParameter")
+
+
+def test_expected_pw_code_takes_the_shortest_code_at_or_below_the_target():
+    target = flow.rtl_parameter("PwTargetDefault")
+    counts = [target + 100 - 20 * code for code in range(8)]
+    assert flow.expected_pw_code(ring_for_counts(counts)) == 5
+    counts = [target + 1, target] + [target - 10] * 6
+    assert flow.expected_pw_code(ring_for_counts(counts)) == 1
+    assert flow.expected_pw_code(ring_for_counts([target + 50] * 8)) == 7
+    assert flow.expected_pw_code(ring_for_counts([target - 50] * 8)) == 0
+
+
+@pytest.mark.parametrize("rings", [[1e8] * 7, [1e8] * 7 + [float("nan")], [1e8] * 7 + [-1.0]])
+def test_expected_pw_code_refuses_garbled_rings(rings):
+    with pytest.raises(MeasureError):
+        flow.expected_pw_code(rings)
