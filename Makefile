@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # Command benches call python3, so the project's environment goes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup lane driver channel delay slicer strobe model logic sweep train drift \
+.PHONY: setup lane driver channel delay delay_supply slicer strobe model logic sweep train drift \
         test unit signoff pending plots clean
 
 # ----------------------------------------------------------------------------
@@ -34,7 +34,7 @@ setup: $(VENV)/ready
 # Benches at one corner
 # ----------------------------------------------------------------------------
 
-lane driver channel delay slicer strobe model logic: setup
+lane driver channel delay delay_supply slicer strobe model logic: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # delay.py                 Strobe delay per code, steps and supply steps
 # ============================================================================
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -50,18 +51,17 @@ DESERIALISERS = 16
 
 
 def plan():
-    """Switch times, the supply step at code 63 and the end of the sweep run.
+    """Switch times and the end of the sweep run.
 
-    Code 0 settles first, then one line switches every SPACING. Once code
-    63 has given clean edges, VDD steps down by 5% over RAMP and holds.
+    Code 0 settles first, then one line switches every SPACING, and the run
+    ends once code 63 has given clean edges.
     """
     switches = START + SETTLE + SPACING * np.arange(CODES - 1)
-    down = switches[-1] + CLEAR
-    return switches, down, down + RAMP + HOLD
+    return switches, switches[-1] + CLEAR
 
 
-def supply_wave(vdd, down):
-    low = vdd * (1 - SUPPLY_STEP)
+def supply_wave(vdd, down, step=SUPPLY_STEP):
+    low = vdd * (1 - step)
     return f"pwl(0 {vdd:.5g} {down:.6e} {vdd:.5g} {down + RAMP:.6e} {low:.5g})"
 
 
@@ -223,30 +223,10 @@ def paths(data, vdd, settled):
     return result
 
 
-def supply_change(launch, exits, delays, down):
-    """Delay change through a supply step that starts at down.
-
-    The reference is the mean of the last two edges out before the step, the
-    transient figure the worst change of any edge out during the ramp and
-    the hold, and the static one the mean of the last two edges.
-    """
-    before = exits < down
-    during = exits >= down
-    tail = during & (exits > down + RAMP + HOLD - 10e-9)
-    if np.count_nonzero(before) < 2 or np.count_nonzero(tail) < 4:
-        raise DelayError("too few edges either side of the supply step")
-    nominal = float(np.mean(delays[before][-2:]))
-    return {
-        "transient": delay.worst(delays[during] - nominal),
-        "static": float(np.mean(delays[tail][-2:]) - nominal),
-        "drift": float(np.ptp(delays[tail])),
-    }
-
-
 def stepped_run(corner, pins):
     vdd = corner.vdd
-    switch_times, down, stop = plan()
-    body = (levels() + receiver(supply_wave(vdd, down), vdd)
+    switch_times, stop = plan()
+    body = (levels() + receiver(f"{vdd:.4g}", vdd)
             + thermometer(switch_times, vdd) + spine_loads(pins))
     data = simulate(corner, "delay_steps", "delay per code, one line switched at a time", body, stop)
     # VREG is still settling slowly, so code 0 takes only its last edges
@@ -257,23 +237,19 @@ def stepped_run(corner, pins):
     for polarity in ("rise", "fall"):
         launch, crossings = result[polarity]
         delays = crossings[:, -1] - launch
-        exits = crossings[:, -1]
         codes = delay.seen_codes(crossings[:, 2:2 + STAGES], switch_times, stage_of_line, GUARD,
                                  SETTLE_UNIT)
-        nominal = exits < down
-        tables[polarity] = delay.code_table(codes[nominal], delays[nominal], CODES, SPREAD)
-        jumps.append(delay.largest_jump(delays[nominal]))
-        mixed += int(np.count_nonzero(codes[nominal] < 0))
-        runs[polarity] = (launch, crossings, exits, delays, codes)
-
-    launch, crossings, exits, delays, codes = runs["rise"]
-    supply = supply_change(launch, exits, delays, down)
+        tables[polarity] = delay.code_table(codes, delays, CODES, SPREAD)
+        jumps.append(delay.largest_jump(delays))
+        mixed += int(np.count_nonzero(codes < 0))
+        runs[polarity] = (crossings, codes)
 
     # transitions of the loaded stages on the last clean edge at code 63
+    crossings, codes = runs["rise"]
     t = data["time"]
-    last = np.nonzero((codes == CODES - 1) & (exits < down))[0]
+    last = np.nonzero(codes == CODES - 1)[0]
     if last.size == 0:
-        raise DelayError("no clean edge at code 63 before the supply step")
+        raise DelayError("no clean edge at code 63")
     worst_transition = 0.0
     for k in range(STAGES):
         level = result["vreg"]
@@ -291,7 +267,6 @@ def stepped_run(corner, pins):
 
     return {
         "tables": tables,
-        "supply": supply,
         "jump": max(jumps),
         "mixed": mixed,
         "runts": result["runts"],
@@ -305,16 +280,30 @@ def stepped_run(corner, pins):
 
 
 def supply_run(corner, pins, code):
-    """A static code through the same supply step as at code 63."""
+    """A static code through a 5% step of VDD with a 10 ns edge, and without it.
+
+    VREG is still settling 40 ns after the strobe starts (the delay at code
+    63 falls by about 0.5 ps/ns at tt), so the step is measured against a
+    run that holds VDD, with the same breakpoints so that both take the
+    same steps until then.
+    """
     vdd = corner.vdd
     down = START + SETTLE
-    body = (levels() + receiver(supply_wave(vdd, down), vdd)
-            + thermometer(None, vdd, code) + spine_loads(pins))
-    data = simulate(corner, f"delay_supply_c{code}", f"delay at code {code} through a supply step",
-                    body, down + RAMP + HOLD)
-    result = paths(data, vdd, START + SETTLE - 4 * PERIOD)
-    launch, crossings = result["rise"]
-    return supply_change(launch, crossings[:, -1], crossings[:, -1] - launch, down)
+    stop = down + RAMP + HOLD
+    runs = {}
+    for name, step, title in (("", SUPPLY_STEP, "through a supply step"),
+                              ("_held", 0.0, "with VDD held")):
+        body = (levels() + receiver(supply_wave(vdd, down, step), vdd)
+                + thermometer(None, vdd, code) + spine_loads(pins))
+        data = simulate(corner, f"delay_supply_c{code}{name}", f"delay at code {code} {title}",
+                        body, stop)
+        # code 63 takes 3.9 ns at ss, so two edges launched this early are out before the step
+        result = paths(data, vdd, START + SETTLE - 6 * PERIOD)
+        if result["runts"]:
+            raise DelayError(f"{result['runts']} runts on the strobe path at code {code}")
+        launch, crossings = result["rise"]
+        runs[name] = (launch, crossings[:, -1] - launch)
+    return delay.supply_change(*runs[""], *runs["_held"], down, stop)
 
 
 def ring(corner):
@@ -346,9 +335,14 @@ def ring(corner):
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
-    corner = spice.Corner.from_env()
-    pins = measure_pins(corner)
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise DelayError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def steps_bench(corner, pins):
     stepped = stepped_run(corner, pins)
     rise, fall = stepped["tables"]["rise"], stepped["tables"]["fall"]
     both = delay.both_edges(rise, fall)
@@ -379,25 +373,41 @@ def main():
     for name, value in pins.items():
         figures[f"pin_{name}_ff"] = value * 1e15
 
-    changes = {code: supply_run(corner, pins, code) for code in SUPPLY_CODES[:-1]}
-    changes[SUPPLY_CODES[-1]] = stepped["supply"]
+    if stepped["runts"]:
+        raise DelayError(f"{stepped['runts']} runts on the strobe path")
+    return figures
+
+
+def supply_bench(corner, pins):
+    changes = {code: supply_run(corner, pins, code) for code in SUPPLY_CODES}
+    figures = {}
     for code, change in changes.items():
         figures[f"supply_step_ui_c{code}"] = change["static"] / UI
         figures[f"supply_step_transient_ui_c{code}"] = change["transient"] / UI
+    worst_code, worst_change = delay.worst_code({code: change["transient"]
+                                                 for code, change in changes.items()})
+    figures["supply_step_worst_ui"] = worst_change / UI
+    figures["supply_step_worst_code"] = worst_code
     figures["supply_hold_drift_ps"] = max(change["drift"] for change in changes.values()) * 1e12
 
     ring_period, out_period = ring(corner)
     figures["ring_mhz"] = 1e-6 / out_period
     figures["ring_divide"] = out_period / ring_period
     figures["ring_stage_ps"] = ring_period / (2 * RING_STAGES) * 1e12
-    figures["ring_unit_ratio"] = both.unit / (ring_period / (2 * RING_STAGES))
+    return figures
 
-    if stepped["runts"]:
-        raise DelayError(f"{stepped['runts']} runts on the strobe path")
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise DelayError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--supply", action="store_true",
+                        help="supply steps at codes 0, 32 and 63, and the ring")
+    options = parser.parse_args()
+    corner = spice.Corner.from_env()
+    pins = measure_pins(corner)
+    if options.supply:
+        report(supply_bench(corner, pins))
+    else:
+        report(steps_bench(corner, pins))
 
 
 if __name__ == "__main__":

@@ -92,7 +92,20 @@ let residue = 0.030
 let ui = 781.25e-12
 let tedge = 50e-12
 
-dc VSTB 0.40 0.80 0.05m
+* A 1 mV sweep finds the trip point, and only the 4 mV about it is swept on
+* the 0.05 mV grid, because that grid over the whole range took a quarter of
+* the run.
+dc VSTB 0.40 0.80 1m
+meas dc vcoarse WHEN v(rxout)=$vhalf CROSS=1
+let from = 0.40 + 0.05e-3 * floor((vcoarse - 0.40) / 0.05e-3 - 40)
+let to = from + 4e-3
+set vfrom = "$&from"
+set vto = "$&to"
+set run = $curplot
+setplot $home
+destroy $run
+
+dc VSTB $vfrom $vto 0.05m
 meas dc vtrip FIND v(far) WHEN v(rxout)=$vhalf CROSS=1
 let vm = v(vmid)[0]
 set run = $curplot
@@ -138,8 +151,10 @@ alter @VSTB[pulse] = [ $&supply 0 0.2n $&tedge $&tedge $&width $&period ]
 
 * The search below steps the code as the logic does, one code at a time
 * until the duty-cycle error changes sign. It starts from the code that a
-* nominal 5.5 ps a code predicts from code 0, which lands on the same code as
-* a walk from 0 because the error falls monotonically with the code.
+* nominal 5.5 ps a code predicts from code 0, and where that jump crosses
+* zero it takes the secant through the two codes before it walks. Both land
+* on the same code as a walk from 0 because the error falls monotonically
+* with the code.
 let dcd = vector(32)
 let dcd_stage = vector(32)
 let done = vector(32)
@@ -225,23 +240,42 @@ while searching gt 0
         end
       end
     end
+    let jumped = 0
+    if flipped eq 0
+      if visits eq 2
+        if d*pd lt 0
+          let target = floor(code - d*(code - last)/(d - pd) + 0.5)
+          if target eq last
+            let target = last + (code - last)/abs(code - last)
+          end
+          if target ne code
+            let last = code
+            let code = target
+            let jumped = 1
+          end
+        end
+      end
+    end
     if flipped eq 1
       let searching = 0
-    else
-      let step = 1
-      if d lt 0
-        let step = -1
-      end
-      let next = code + step
-      if next gt 15
-        let searching = 0
-      end
-      if next lt -16
-        let searching = 0
-      end
-      if searching gt 0
-        let last = code
-        let code = next
+    end
+    if searching gt 0
+      if jumped eq 0
+        let step = 1
+        if d lt 0
+          let step = -1
+        end
+        let next = code + step
+        if next gt 15
+          let searching = 0
+        end
+        if next lt -16
+          let searching = 0
+        end
+        if searching gt 0
+          let last = code
+          let code = next
+        end
       end
     end
   end

@@ -1313,6 +1313,29 @@ Energy per decision, cell supply      419 fJ    369 fJ    485 fJ    359 fJ
    after the VREF search. The resolution time is therefore taken about each
    VREF's own threshold.
 
+4.15.15 Slicer bench run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The slicer bench took 23 to 26 s a sample, about 37 CPU minutes for
+   its 90 samples in the sign-off.
+:Cause: Every search step set its sources with alterparam and reset, which
+   read the kit's model files again, and the first clock edge came 0.4 ns
+   into each run.
+:Fix: The sources are set with alter, the first clock edge comes at 0.1 ns,
+   and each search starts on half its range on the same grid, falling back to
+   the full range where a threshold lies outside. The same seeds give
+   bit-identical trims, offsets, thresholds and resolution times at tt, ss
+   and ff, in 16 to 18 s a sample. A time-step cap of 20 ps instead of 10 ps
+   moved thresholds by one or two search steps and was not taken.
+
+4.15.16 Vectors lost between transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first faster slicer deck stopped with vector qn not available.
+:Cause: Vectors made after a transient belong to its plot and go with it, and
+   let const.x does nothing unless x already exists.
+:Fix: The vectors are made in the const plot at the start of the deck.
+
 5. Strobe receiver
 ==================
 
@@ -1553,6 +1576,17 @@ and odd edges coincide, not the first code at which they do. A trim code of
 :Cause: The stand-in's own edge delays change with the stretch.
 :Fix: The bench measures the mean twice and corrects the stretch by the
    measured slope, which puts it within 0.1 mV of the target.
+
+5.7.10 Strobe bench run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The strobe bench took 23 s a sample at ss, a quarter of it in an
+   8,001-point DC sweep.
+:Cause: The threshold search swept the whole range at 0.05 mV.
+:Fix: A 1 mV sweep finds the threshold, a 0.05 mV sweep over 4 mV about it
+   on the same grid refines it, and the trim search takes a secant step after
+   its first jump. Every figure is unchanged at tt, ss and ff, in 10 s a
+   sample at ss.
 
 6. Delay line and divider
 =========================
@@ -1801,7 +1835,37 @@ both follow from the output level of strobe_reg (entry 11.1.10).
 :Status: Not met. Most of the time goes to waiting for strobe_reg, which
    needs about 40 ns to take the line's load and more than 30 ns to settle
    after a supply step at ss. A regulator that settles within a few ns would
-   remove the 40 ns settle from three runs and shorten each hold.
+   remove the 40 ns settle from three runs and shorten each hold. The supply
+   runs and the ring now form a bench of their own, delay_supply, which the
+   sign-off runs at ss only, and the delay bench itself takes 4.2 to 5.3 CPU
+   minutes a corner (delay bench, tt, ss and ff).
+
+6.7.10 Regulator drift counted as supply-step change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The supply runs at codes 0 and 32 gave 0.0539 UI at ss, while a run
+   that stepped VDD and a run that held it, at the same code, gave 0.0428 UI.
+   At tt a static run at code 63 gave 0.0329 UI against 0.0427 UI from the
+   settled code sweep (delay bench, tt and ss).
+:Cause: Each supply run started from the operating point and stepped VDD
+   after 40 ns, while strobe_reg's integrating path needs about 100 ns to
+   settle. A 400 ns run at code 63 with VDD held shows the delay falling from
+   3150 ps at 21 ns to 3087 ps at 400 ns (tt). That drift was counted as part
+   of the step, with the sign of the drift at each corner.
+:Fix: Each code runs twice with the same breakpoints, once with the step and
+   once with VDD held, and the change is taken edge by edge. The bench fails
+   if the two runs disagree by more than 1 ps before the step. Code 63 then
+   gives 0.0421 UI at tt, and the worst of the three codes is 0.0451 UI at ss
+   (delay_supply bench, tt and ss).
+
+6.7.11 Too few edges before the step at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first delay_supply run at ss failed with too few paired edges
+   either side of the supply step.
+:Cause: Code 63 takes 3.9 ns at ss, so only one edge left the line within the
+   four periods kept before the step.
+:Fix: Edges are kept from six periods before the step.
 
 7. Reference ladder
 ===================

@@ -264,3 +264,83 @@ def worst(values):
     if not np.all(np.isfinite(values)):
         raise DelayError("values are not finite")
     return float(values[np.argmax(np.abs(values))])
+
+
+# ----------------------------------------------------------------------------
+# Supply step
+# ----------------------------------------------------------------------------
+
+def supply_change(launch, delays, reference_launch, reference_delays, down, stop,
+                  tail=10e-9, skew=100e-12, agree=1e-12):
+    """Delay change through a supply step that starts at down, against a run without it.
+
+    The regulator is still settling when the step comes, so each edge is
+    compared with the edge of the reference run launched within skew of it,
+    and only the first and last edge may have none. Before down the two
+    runs must agree within agree. The transient change
+    is the worst change of any edge out from down to stop, the static one
+    the mean of the last two, and the drift the spread of the changes of
+    the edges out in the last tail before stop.
+    """
+    launch, delays = _edge_list(launch, delays, "step run")
+    reference_launch, reference_delays = _edge_list(reference_launch, reference_delays,
+                                                    "reference run")
+    if not down < stop - tail:
+        raise DelayError("the hold after the supply step is shorter than its tail")
+    if skew <= 0 or agree <= 0:
+        raise DelayError("skew and agree must be positive")
+
+    nearest = np.clip(np.searchsorted(reference_launch, launch), 1, reference_launch.size - 1)
+    nearest -= ((launch - reference_launch[nearest - 1])
+                < (reference_launch[nearest] - launch)).astype(int)
+    paired = np.abs(reference_launch[nearest] - launch) <= skew
+    if not np.all(paired[1:-1]):
+        raise DelayError("an edge of the step run has no partner in the reference run")
+    if np.unique(nearest[paired]).size != np.count_nonzero(paired):
+        raise DelayError("two edges paired with one reference edge")
+    exits = launch[paired] + delays[paired]
+    change = delays[paired] - reference_delays[nearest[paired]]
+
+    before = exits < down
+    during = (exits >= down) & (exits <= stop)
+    last = during & (exits > stop - tail)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(last) < 4:
+        raise DelayError("too few paired edges either side of the supply step")
+    if np.any(np.abs(change[before]) > agree):
+        raise DelayError(f"the runs differ by {np.max(np.abs(change[before])):.3e} s "
+                         "before the supply step")
+    return {
+        "transient": worst(change[during]),
+        "static": float(np.mean(change[last][-2:])),
+        "drift": float(np.ptp(change[last])),
+    }
+
+
+def _edge_list(launch, delays, name):
+    launch = np.asarray(launch, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if launch.ndim != 1 or launch.shape != delays.shape or launch.size < 2:
+        raise DelayError(f"{name}: launch times and delays must be equal 1-D arrays")
+    if not (np.all(np.isfinite(launch)) and np.all(np.isfinite(delays))):
+        raise DelayError(f"{name}: launch times or delays are not finite")
+    if np.any(np.diff(launch) <= 0):
+        raise DelayError(f"{name}: launch times are not in order")
+    return launch, delays
+
+
+def worst_code(changes):
+    """The code whose change is largest in magnitude, and that magnitude.
+
+    changes maps each code to its change. A tie goes to the lower code.
+    """
+    if not changes:
+        raise DelayError("no codes to pick from")
+    codes = sorted(changes)
+    try:
+        values = np.array([changes[code] for code in codes], dtype=float)
+    except (TypeError, ValueError):
+        raise DelayError("every code needs one finite change") from None
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise DelayError("every code needs one finite change")
+    index = int(np.argmax(np.abs(values)))
+    return codes[index], float(abs(values[index]))

@@ -204,3 +204,98 @@ def test_settle_after_switch_is_separate():
     crossings = np.array([[1.5e-9], [1.1e-9], [0.7e-9]])
     codes = delay.seen_codes(crossings, np.array([1e-9]), np.array([0]), 0.2e-9, 0.4e-9)
     assert list(codes) == [1, -1, 0]
+
+
+# ----------------------------------------------------------------------------
+# Supply step
+# ----------------------------------------------------------------------------
+
+STEP_DOWN = 20e-9
+STEP_STOP = 60e-9
+
+
+def supply_runs(sag=40e-12, peak=50e-12):
+    """A reference run whose delay drifts down, and the same run with a step.
+
+    Edges are launched every period with 1 ns of delay, falling 0.5 ps an
+    edge. The step run adds a ramp to peak over 10 ns from STEP_DOWN, then
+    holds at sag, and its launches after the step come 2 ps late.
+    """
+    launch = np.arange(1e-9, STEP_STOP - 1e-9, PERIOD)
+    reference = 1e-9 - 0.5e-12 * np.arange(launch.size)
+    exits = launch + reference
+    step = np.zeros(launch.size)
+    ramp = (exits >= STEP_DOWN) & (exits < STEP_DOWN + 10e-9)
+    step[ramp] = np.linspace(0, peak, np.count_nonzero(ramp))
+    step[exits >= STEP_DOWN + 10e-9] = sag
+    late = np.where(exits >= STEP_DOWN, 2e-12, 0)
+    return launch + late, reference + step, launch, reference
+
+
+def test_supply_change_known():
+    found = delay.supply_change(*supply_runs(), STEP_DOWN, STEP_STOP)
+    assert found["transient"] == pytest.approx(50e-12)
+    assert found["static"] == pytest.approx(40e-12)
+    assert found["drift"] == pytest.approx(0, abs=1e-18)
+
+
+def test_supply_change_keeps_sign():
+    found = delay.supply_change(*supply_runs(sag=-40e-12, peak=-50e-12), STEP_DOWN, STEP_STOP)
+    assert found["transient"] == pytest.approx(-50e-12)
+    assert found["static"] == pytest.approx(-40e-12)
+
+
+def test_supply_change_runs_swapped():
+    launch, delays, reference_launch, reference = supply_runs()
+    found = delay.supply_change(reference_launch, reference, launch, delays, STEP_DOWN, STEP_STOP)
+    assert found["transient"] == pytest.approx(-50e-12)
+
+
+def test_supply_change_pairs_around_a_missing_edge():
+    launch, delays, reference_launch, reference = supply_runs()
+    found = delay.supply_change(np.delete(launch, 20), np.delete(delays, 20),
+                                reference_launch, reference, STEP_DOWN, STEP_STOP)
+    assert found["static"] == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("change", ["nan", "order", "short", "late", "differ", "shifted",
+                                    "unpaired"])
+def test_supply_change_garbled_fails(change):
+    launch, delays, reference_launch, reference = supply_runs()
+    down, stop = STEP_DOWN, STEP_STOP
+    if change == "nan":
+        delays[5] = np.nan
+    elif change == "order":
+        launch[3], launch[4] = launch[4], launch[3]
+    elif change == "short":
+        launch, delays = launch[:-10], delays[:-10]
+    elif change == "late":
+        down = stop - 5e-9
+    elif change == "differ":
+        delays[3] += 2e-12
+    elif change == "unpaired":
+        reference_launch, reference = np.delete(reference_launch, 20), np.delete(reference, 20)
+    else:
+        # the reference taken half a period off, as from the other polarity
+        reference_launch = reference_launch + PERIOD / 2
+    with pytest.raises(DelayError):
+        delay.supply_change(launch, delays, reference_launch, reference, down, stop)
+
+
+def test_worst_code_either_order():
+    changes = {0: 30e-12, 32: -45e-12, 63: 40e-12}
+    reverse = dict(reversed(list(changes.items())))
+    for table in (changes, reverse):
+        assert delay.worst_code(table) == (32, pytest.approx(45e-12))
+
+
+def test_worst_code_sign_does_not_hide():
+    # the largest change is a fall, and the figure is its magnitude
+    assert delay.worst_code({0: 20e-12, 63: -20.5e-12}) == (63, pytest.approx(20.5e-12))
+    assert delay.worst_code({0: -20.5e-12, 63: 20e-12}) == (0, pytest.approx(20.5e-12))
+
+
+@pytest.mark.parametrize("changes", [{}, {0: np.nan, 32: 1e-12}, {0: "fast"}, {0: [1e-12, 2e-12]}])
+def test_worst_code_garbled_fails(changes):
+    with pytest.raises(DelayError):
+        delay.worst_code(changes)

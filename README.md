@@ -146,7 +146,7 @@ Both build the project's own Python environment under `build/venv` from
 `requirements.txt` first. CI runs `.ci/run`, which installs make, python3 and
 its venv module where they are missing and then runs `make test`.
 
-Other targets run one bench at one corner (`make driver`, `delay`, `slicer`,
+Other targets run one bench at one corner (`make driver`, `delay`, `delay_supply`, `slicer`,
 `strobe`, `model`, `logic`, `channel`), the recycling sweep (`make sweep`),
 and training and drift on the model (`make train SEED=3`, `make drift`).
 
