@@ -359,12 +359,9 @@ deck holds one recpulse_edge per code, loaded by a merge NAND, and takes the
 window on WINB. The quick deck is the one of entry 2.12, run with 32 toggling
 bits and REC high. The ring deck runs pw_ring at every code into a 5 fF load.
 
-The rework is not in the present cells. It was run at tt in the driver bench
-and at the other corners in the edge, quick and ring decks only, and it was
-taken back out of recpulse, pw_ring, the logic's PW target and the benches'
-PW codes until the lane and the model bench have been run on it at every
-corner. It is kept in the project's history under the commit titled
-"recpulse: switched-capacitor window bank that covers 450 ps at ss".
+The rework is in the present cells. It was first taken back out until the
+lane and the model bench could run on it at every corner, and was then put
+back with the lane and the model bench run at tt, ss and ff.
 
 2.13.1 Design
 ~~~~~~~~~~~~~
@@ -533,7 +530,79 @@ The bench was not run at ss, at ff or at the crossed point with these cells.
    turns on and only the rising edges recycle (quick deck, ss).
 :Cause: The switch pulse of the falling edge is too short to reach the SP
    gate.
-:Status: Not repaired. Both switches turn on at code 2.
+:Status: Not repaired. Both switches turn on at code 2. Entry 2.13.10 gives
+   the cause in full and entry 2.14 the attempt to repair it.
+
+2.13.10 Fixed overhead of the window at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and code 1 neither switch gate rose above 0.11 V, and at
+   code 2 every other rising edge failed with REC low, the pad was high for
+   360 ps and low for 2769 ps in each 4 UI, and the store sank to 0.33 V with
+   REC high (quick driver deck, ss).
+:Cause: The merged window winn followed the window of the phase by about
+   200 ps, because the merge NAND gates rise slowly on their 1.2 um
+   pull-ups, and DN took about 200 ps more through its AOI stack, so NG
+   turned off about 490 ps after the phase edge. The pulse NAND(c2, c5) was
+   only about 200 ps wide at code 1, and the NOR gates after it and
+   dq_driver's deliberately weak XS1 swallowed it. At code 2 the drive time
+   left between windows (about 250 ps at winn) was too short for the
+   three-stage PG path. pw_ring copies only the loaded stages, not these
+   logic paths, which are 1.4 times slower at ss than at tt.
+:Status: Not repaired. The lane at ss runs at code 1, where the pad toggles
+   without recycling.
+
+2.14 Switch drive interlocked with the output gates
+---------------------------------------------------
+
+A third rework tried to remove the fixed overhead of entry 2.13.10. In
+dq_driver each switch turned on only once its output device was off (SN
+sensed NG and SP sensed PG through a sense inverter and a NAND or NOR), and
+the deliberately weak first stages of the switch drivers went. In recpulse
+the pulse started with the window (NAND of CK and c5), the switch flags got
+latches of their own, closed while the pulse runs, and the window merge and
+AOI gates were widened. The figures below come from the driver bench with
+these cells (tt PW 4, ss PW 1, ff PW 7).
+
+===============================  ============  ============  ============
+Figure                           tt            ss            ff
+===============================  ============  ============  ============
+Saving, same PW code             -1.67 %       -8.0 %        3.85 %
+SN/SP conduction                 354/364 ps    206/193 ps    418/427 ps
+Window at the gates, rise/fall   434/444 ps    370/410 ps    474/494 ps
+Least gap                        19.1 ps       61 ps         19.2 ps
+Near-pad high/low, REC low       780/783 ps    831/731 ps    797/766 ps
+Store, PRBS                      0.528 V       0.263 V       0.619 V
+===============================  ============  ============  ============
+
+The interlock made the gaps follow the corner, and at tt the window,
+conduction and duty met their aims, but the saving at tt fell from 1.9 % to
+-1.67 %, the least gap fell below 20 ps at tt and ff, SP fired on only 28 of
+49 edges at ss with PRBS, so the store sank to 0.26 V, and switch drive
+nearly doubled (0.082 against 0.046 pJ/b at tt). The cells were not taken.
+The design failures met on the way were these.
+
+:Interlock on both switch edges: With the output device also waiting for
+   the switch to turn off, NG was on for only 150 to 190 ps a UI at tt, so
+   the interlock was kept only where the switch turns on.
+:Timing-based gaps with strong first stages: The SN opening gap was 28 ps at
+   tt and 6 ps at ff, because it is the difference of two paths of about
+   350 ps that scale differently. Sensing NG and PG directly gave 48 to 77 ps
+   over the corners.
+:Slow sense: A small sense inverter driving 7 um of gate gave opening gaps of
+   80 to 90 ps at tt; strong sense inverters and asymmetric gates fixed it.
+:Load on c2: About 1 fF more on c2 moved the window by about 30 ps and left
+   PG on for 114 ps, so the pulse NAND took CK instead of c2.
+:Flag cut at ss: The pulse outlasted the window at ss and the window latches
+   reopened under it, which cut SWPB short. Separate flag latches, clocked by
+   the pulse, fixed it.
+:Output turn-on latency: PG turned on 276 ps after the window closed through
+   the AOI's three series PMOS, and the duty went to 739/823 ps until the
+   AOI PMOS were widened and XU1 and XD1 retrimmed at tt.
+:SP closing gap against store balance: A wide NOR on SWPB made SP turn off
+   late (-4 ps gap at tt). At equal conduction the PMOS switch moves less
+   charge, so the ss store sat low, and balancing it needed SP about 1.3
+   times SN, which breaks the 10 % matching aim.
 
 3. Driver and pad
 =================
