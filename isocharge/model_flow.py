@@ -1141,15 +1141,16 @@ def expected_pw_code(ring_pw_hz):
     """The PW code that the sequencer should take from these pw_ring frequencies.
 
     The shortest code whose count over RingWindow word clocks is at or below
-    the target, else the longest. The channel runs start there; the logic's
-    own choice on the model still decides.
+    the target, else the longest. A count window catches the nearest whole
+    number of edges more often than not, so the count is rounded. The channel
+    runs start there; the logic's own choice on the model still decides.
     """
     window, target = rtl_parameter("RingWindow"), rtl_parameter("PwTargetDefault")
     hz = np.asarray(ring_pw_hz, dtype=float)
     if hz.shape != (8,) or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
         raise measure.MeasureError("pw_ring frequencies must be eight positive numbers")
     for code, frequency in enumerate(hz):
-        if math.floor(frequency * window / WORD_CLOCK_HZ) <= target:
+        if round(frequency * window / WORD_CLOCK_HZ) <= target:
             return code
     return 7
 

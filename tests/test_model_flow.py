@@ -274,7 +274,7 @@ def test_ring_period_of_a_divided_output():
 
 def ring_for_counts(counts):
     window = flow.rtl_parameter("RingWindow")
-    return [(count + 0.5) * flow.WORD_CLOCK_HZ / window for count in counts]
+    return [(count + 0.2) * flow.WORD_CLOCK_HZ / window for count in counts]
 
 
 def test_rtl_parameters_are_read_from_dq_ctrl():
@@ -292,6 +292,9 @@ def test_expected_pw_code_takes_the_shortest_code_at_or_below_the_target():
     assert flow.expected_pw_code(ring_for_counts(counts)) == 1
     assert flow.expected_pw_code(ring_for_counts([target + 50] * 8)) == 7
     assert flow.expected_pw_code(ring_for_counts([target - 50] * 8)) == 0
+    window = flow.rtl_parameter("RingWindow")
+    near = [(target + 0.8) * flow.WORD_CLOCK_HZ / window] + ring_for_counts([target - 10] * 7)
+    assert flow.expected_pw_code(near) == 1
 
 
 @pytest.mark.parametrize("rings", [[1e8] * 7, [1e8] * 7 + [float("nan")], [1e8] * 7 + [-1.0]])
