@@ -419,9 +419,10 @@ The smaller findings of the same reading are kept below.
    * - X1
      - The lane's delay code was interpolated and VREF chosen by DC.
      - medium
-     - Every code the lane uses is a simulated one, and the codes come from
-       the logic on the model once that runs at every corner.
-     - ``lane`` bench; open as ``lane_codes``.
+     - The lane takes every code (PW, delay, VREF, slicer and strobe_rx
+       trims) from the logic trained on the model at its corner, and prints
+       the model's eye beside its own.
+     - ``lane`` bench at tt, ss and ff (row model_agreement).
    * - X2
      - The nets between cells carried no route capacitance.
      - medium

@@ -104,93 +104,92 @@ Every run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every cell is
 instantiated by the port names read from its netlist, so a port change needs
 no edit in the flow. A cell that holds no kit device is reported as not
 measured and fails the bench. The runs are listed in the table below with
-their CPU time in the model bench at tt. T2 is the far end of the 0 to 105 C
+their wall time in one ngspice process in the model bench at tt, on a
+machine loaded with other runs. T2 is the far end of the 0 to 105 C
 range from the corner's temperature.
 
 ==================================  =========================================  ==========
 Run                                 Gives                                      tt (s)
 ==================================  =========================================  ==========
-Pad loads (AC, 640 MHz)             near, far and strobe receive loads         2.4
-strobe_reg start-up and step        VREG, tau_reg                              11.2
-VREF (17 operating points)          ratio(code), VMID/VDD                      8.0
-strobe_rx (DC at 3 trims)           V_os, s_srx                                1.7
-Channel A, aggressors held low      quiet responses, strobe, C_IO, C_S, eta    70
-Channel B, aggressors replayed      even, odd and crosstalk responses          54
-Strobe path at VDD, 95 % VDD, T2    d, S, K_T at codes 0, 32 and 63            47, 60, 51
+Pad loads (AC, 640 MHz)             near, far and strobe receive loads         1.6
+strobe_reg start-up and step        VREG, tau_reg                              10.0
+VREF (17 operating points)          ratio(code), VMID/VDD                      7.3
+strobe_rx (DC at 3 trims)           V_os, s_srx                                1.2
+Channel A, aggressors held low      quiet responses, strobe, C_IO, C_S, eta    126
+Channel B, aggressors replayed      even, odd and crosstalk responses          86
+Strobe path at VDD, 95 % VDD, T2    d, S, K_T at codes 0, 32 and 63            45, 54, 46
 Slicer (bisection)                  s_trim, t_sample, aperture                 31
-delay_ring at T and T2              ring frequency and its coefficient         51, 64
-pw_ring at T and T2                 ring frequency at PW codes 0, 3 and 7      109, 98
+delay_ring at T and T2              ring frequency and its coefficient         39, 42
+pw_ring at T and T2                 ring frequency at PW codes 0, 3 and 7      53, 53
 ==================================  =========================================  ==========
 
-The ring runs were 100 ns long in that run and are now 60 ns. With one ngspice
-process the block runs took 10.9 minutes at tt and 9.1 minutes at ff. The
-bench's --jobs option runs independent decks at once, but it was not used
-above 1.
+The pw_ring run now lasts 60 ns and the delay_ring run 100 ns. pw_ring runs
+first, and the channel runs start at the PW code that the sequencer should
+take from its counts (a rounded count over 256 word clocks against the
+target), so that the channel is measured once wherever the logic agrees.
+With one ngspice process the block runs took 9.5 to 10.3 minutes a corner on
+the present cells (model bench at tt, ss and ff).
 
 6. Results
 ==========
 
-The results of the model bench are given in the table below. The parameters
-come from schematic runs of the cells, and the training and drift figures
-from the logic run on the model. The cells were being reworked while these
-runs were made, and earlier runs of the same corner gave other figures (for
-example S of -0.19 to -0.25 at tt with an earlier strobe_reg).
+The results of the model bench are given in the table below, from the model
+bench at each corner on the present cells (schematic block runs, training and
+drift on the model). The lane bench runs the same training at its corner and
+prints the model's eye beside its own.
 
 =======================================  ================  ================  ================
-Figure                                   tt                ff                ss
+Figure                                   tt                ss                ff
 =======================================  ================  ================  ================
-Bench result                             fail              pass              fail
-PW code of the channel run               1                 3                 1 (failed)
-Training (word clocks)                   4812 (PW 1 run)   4934              not run
-Least live margin in the drift run       0.347 UI (1)      0.382 UI          not run
-Model eye width at VREF                  0.909 UI (PW 1)   0.922 UI          not run
-Codes found: PW, delay, VREF, srx_trim   7, 13, 31, 9      3, 40, 31, 8      not run
-C_IO                                     1.476 pF          1.445 pF          not run
-C_S (from the store step)                3.713 pF          3.352 pF          not run
-Sharing efficiency eta (PW code 1)       0.350             0.352             not run
-Far-pad strobe rising / falling          905.7 / 943.6 ps  679.1 / 702.3 ps  not run
-Strobe path, code 0 / 63                 1749 / 3114 ps    1304 / 2272 ps    not run
-Path unit (mean over 63 codes)           21.66 ps          15.37 ps          not run
-Path S, code 0 / 63                      -0.028 / -0.032   +0.049 / +0.022   not run
-Path K_T                                 -1124 ppm/C       -1038 ppm/C       not run
-VREG / tau_reg                           0.951 V / 26 ns   0.956 V / 46 ns   0.963 V / 57 ns
-VREF, code 0 / 63                        0.420 / 0.780 V   0.439 / 0.821 V   0.401 / 0.739 V
-Slicer trim step                         2.34 mV           1.26 mV           2.04 mV
-Slicer sampling instant / aperture       32.2 / 6.8 ps     61.0 / 2.0 ps     89.8 / 14.6 ps
-strobe_rx trim step / offset             4.27 / 8.98 mV    4.43 / 12.6 mV    4.03 / 8.25 mV
-pw_ring OUT, code 0 / 7                  132.3 / 57.7 MHz  not printed       not run
-delay_ring OUT                           42.4 MHz          not printed       35.0 MHz
+PW code of the channel runs              4, then 5         1                 7
+Training (word clocks)                   4551              4908              4748
+Least live margin in the drift run       0.391 UI          0.363 UI          0.398 UI
+Model eye width at VREF                  0.934 UI          0.883 UI          0.951 UI
+Codes found: PW, delay, VREF, srx_trim   5, 11, 31, 0      1, 23, 31, -16    7, 39, 31, 1
+C_IO                                     1.443 pF          1.437 pF          1.446 pF
+C_S (from the store step)                3.774 pF          4.325 pF          3.391 pF
+Sharing efficiency eta                   0.473             0.016             0.563
+Far-pad strobe rising / falling          1013 / 1009 ps    1235 / 1166 ps    901 / 910 ps
+Strobe path, code 0 / 63                 1740 / 3111 ps    2196 / 3939 ps    1313 / 2286 ps
+Path unit (mean over 63 codes)           21.75 ps          27.67 ps          15.44 ps
+Path S, code 0 / 63                      -0.038 / -0.041   +0.097 / +0.150   +0.093 / +0.044
+Path K_T                                 -1095 ppm/C       -1305 ppm/C       -1026 ppm/C
+VREG / tau_reg                           0.953 V / 36 ns   0.963 V / 57 ns   0.957 V / 48 ns
+VREF, code 0 / 63                        0.420 / 0.780 V   0.401 / 0.739 V   0.439 / 0.821 V
+Slicer trim step                         1.74 mV           2.04 mV           1.26 mV
+Slicer sampling instant / aperture       76.2 / 8.8 ps     89.8 / 14.6 ps    61.0 / 2.0 ps
+strobe_rx trim step / offset             4.27 / 8.98 mV    4.03 / 8.25 mV    4.43 / 12.6 mV
+pw_ring OUT, code 0 / 7                  103.2 / 60.9 MHz  72.3 / 43.0 MHz   142.4 / 85.5 MHz
+delay_ring OUT                           42.5 MHz          35.2 MHz          57.1 MHz
 =======================================  ================  ================  ================
 
-(1) The drift run of the model on tests/cases/model_params_tt.txt, whose
-channel was measured at PW code 1 while the logic chose code 7.
-
-At tt the logic chose PW code 7, where the reworked transmitter does not
-swing the toggling strobe. The channel could not be measured again at that
-code, and the bench failed after its first training run. At ss the toggling
-preamble and strobe did not swing the pads at PW code 1, because the output
-devices stayed off through each UI and the pads sat at the store's 0.71 V.
-The channel run failed, and no model exists at ss. The ss column holds the
-block runs that finished before the failure.
+At ss the logic takes PW code 1, where neither switch of the transmitter
+conducts, so the sharing efficiency is near zero and the pad is driven as by
+a plain push-pull stage with a dead time. The strobe_rx trim found there is
+the end of its range. These files are committed as tests/cases/model_params_
+tt.txt, model_params_ss.txt and model_params_ff.txt for the logic bench.
 
 7. Fault check
 ==============
 
 tests/faults/strobe_reg_vdd_reference.patch takes the reference of strobe_reg
-from a divider of VDD. On a patched copy at tt, VREG moved from 1.029 V to
-0.979 V for a 5 % supply step (4.9 %, against 0.6 % without the patch). The
-path delay rose from 1285 to 1426 ps at code 0 and from 2386 to 2703 ps at
-code 63, so S is -2.2 to -2.7 against -0.19 to -0.25. A drift run at tt with
-these path figures gave a least live margin of 0.133 UI against 0.354 UI with
-the figures of the unpatched cell. Both drift runs used placeholder pw_ring
-frequencies and an earlier strobe_reg, so neither margin is a result.
+from a divider of VDD. On a patched copy the model bench at tt gave a supply
+coefficient S of -2.24 at code 0 and -2.74 at code 63 (against -0.04 on the
+present cell), VREG at 1.040 V, and a least live margin of 0.173 UI in the
+drift run, below the 0.2 UI of the drift_margin row, so the fault is caught
+at tt. It is not entered as a [[fault]] of the sign-off configuration yet,
+because it would rerun the model bench at three corners, about 30
+CPU-minutes.
 
 8. Limitations
 ==============
 
-The model bench passes at ff only. At tt the logic's PW target (78 counts)
-lies below the pw_ring count at every code, so the logic takes code 7, where
-the reworked recpulse does not toggle the strobe and the channel cannot be
-measured again. At ss the channel run fails at PW code 1 for the same reason
-on the toggling pattern. In an earlier run at ss the strobe path at code 63
-gave falling delays 33 ps apart within one hold.
+The model takes the channel's pulse responses at one PW code and one store
+level, so a transmitter whose duty cycle or store moves with the pattern
+(as at ss, where the switches do not conduct at PW 1) is modelled only as far
+as its responses at that code show it. The slicer's own nominal offset is
+measured but not written to the parameter file, so the trims that the logic
+finds for slicers without mismatch lie one or two steps from zero. The noise
+(1 mV rms) and jitter (3 ps rms) are assumptions, and every error-rate
+estimate from the model is an estimate with those figures.
+
