@@ -884,11 +884,18 @@ def main():
     result = judge_segments(cell, plans, shapes)
     energy, margins, skews = result["energy"], result["margins"], result["skews"]
 
-    # A comparison that can't be made fails the run after the other figures are out.
-    try:
-        eye_error, fault = lane.model_eye_error_pct(found["eye_width_ui"], result["eye"]), None
-    except measure.MeasureError as error:
-        eye_error, fault = float("nan"), error
+    # A closed lane eye is a result, so the other figures are still judged and
+    # the model's eye error is left out, which the sign-off reports as no
+    # value. A comparison that can't be made fails the run after the figures.
+    eye_error, fault = float("nan"), None
+    if result["eye"] == 0:
+        print("lane: the lane's eye is closed, so the model's eye error is not printed",
+              file=sys.stderr, flush=True)
+    else:
+        try:
+            eye_error = lane.model_eye_error_pct(found["eye_width_ui"], result["eye"])
+        except measure.MeasureError as error:
+            fault = error
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
 
     figures = {

@@ -37,70 +37,79 @@ The table below gives every row of the specification with the value this
 release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
-All of them come from a run of `.ci/run` on a clean clone of commit 5e784d3,
-whose cells and benches this release keeps (`signoff run
-signoff/isocharge_dq.toml`, 20 December 2026), from the schematic of every
-cell with the kit's models, except the rows marked model, which come from the
-real-number models with parameters measured at the same corner. No layout is
-drawn yet. The lane compares the 127 bits of one PRBS7 period at each corner,
-which proves no low error rate.
+All of them come from runs of `.ci/run` on clean clones of this release
+(`signoff run signoff/isocharge_dq.toml`, 20 December 2026), from the
+schematic of every cell with the kit's models, except the rows marked model,
+which come from the real-number models with parameters measured at the same
+corner. No layout is drawn yet. The lane compares the 127 bits of one PRBS7
+period at each corner, which proves no low error rate.
 
 | Figure | Value | Limit | Source | Run | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
-| PRBS7 errors, transistor lane, every corner | 0 (tt), 5 (ss, odd slicer), 0 (ff) of 127 | 0, extracted driver | schematic | lane | *open* |
-| Bits compared | 127 at tt, ss and ff | at least 127 | schematic | lane | met |
-| Eye width at the far pad at VREF | 0.85 (tt), 0.52 (ss), 0.92 (ff) UI | 0.6 UI at ss | schematic | lane | *open* |
-| DQ slice energy, strobe path over 8 | 1.41 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
-| Recycling saving, REC high against low at the same PW code | 2.0 % (PW 2, 472/457 ps window) | 15 % (stretch 25) | schematic | driver, tt | *open* |
+| PRBS7 errors, transistor lane, every corner | 0 (tt), 39 of 96 (ss), 0 (ff) | 0, extracted driver | schematic | lane | *open* |
+| Bits compared | 127 (tt, ff), 96 (ss) | at least 127 | schematic | lane | *open* at ss |
+| Eye width at the far pad at VREF | 0.85 (tt), closed (ss), 0.91 (ff) UI | 0.6 UI at ss | schematic | lane | *open* |
+| DQ slice energy, strobe path over 8 | 1.51 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| Recycling saving, REC high against low at the same PW code | 1.93 % (PW 4, 459/443 ps window) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
-| Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer, tt | met |
+| Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer | met |
 | Delay step at ss | 34.5 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
 | Smallest delay step | 16.8 (tt), 22.4 (ss), 12.7 (ff) ps | above 0 | schematic | delay | met |
-| Delay change for a 5% supply step, codes 0, 32, 63 | at most 0.054 UI (ss, 10 ns edge) | 0.065 UI at the trained code (plan) | schematic | delay | met |
-| Drift margin, 5% step in a 0 to 105 C ramp | 0.369 (tt), 0.380 (ff) UI; ss stops | 0.2 UI | model | model | *open* at ss |
-| Training time | 4,862 (tt), 4,934 (ff) word clocks; ss stops | 20,000 | model | model | *open* at ss |
-| Model against transistors, eye width | not compared yet | 20 % | none | none | *open* |
-| Logic bench failures | 2 (the ss cases, which have no parameter file) | 0 | model | logic | *open* |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.381 (tt), 0.363 (ss), 0.398 (ff) UI | 0.2 UI | model | model | met |
+| Training time | 4,857 (tt), 4,908 (ss), 4,748 (ff) word clocks | 20,000 | model | model | met |
+| Model against transistors, eye width | 9.6 % (tt), 5.1 % (ff); none at ss, where the lane's eye is closed | 20 % | model and schematic | lane | *open* at ss |
+| Logic bench failures | 0 | 0 | model | logic | met |
 | Logic bench cases | 10 | at least 3 | model | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
 | OpenROAD flow, routing and slack | not built | see `signoff/pending` | none | none | *open* |
 
 The project's own rows add the strobe receiver's duty-cycle error after
-trim, 4.3 ps worst over 30 samples at ss (limit 10 ps), one VREF code step
-settled to half an LSB in 25.6 ns at ss (limit 100 ns), and a VREF kickback
-ripple of 1.04 mV at ff (limit 2 mV).
+trim, 4.3 ps worst over 30 samples at ss (limit 10 ps), the strobe delay
+change through a 5% supply step with a 10 ns edge, 0.045 UI worst of codes 0,
+32 and 63 at ss (limit 0.065 UI), one VREF code step settled to half an LSB
+in 25.6 ns at ss (limit 100 ns), and a VREF kickback ripple of 1.04 mV at ff
+(limit 2 mV). The two faults in the sign-off (a swapped delay unit and a
+training bug that takes the last valid eye) are caught.
+
+The lane takes its codes from the logic trained on the model at its corner:
+PW 5, delay 10, VREF 31 at tt and PW 7, delay 39, VREF 31 at ff. At ss the
+logic takes PW 1, where the window's fixed overhead leaves no switch pulse at
+the gates, so the transmitter drives as a push-pull stage with about 430 ps
+of dead time in each UI and the far-pad eye closes (design notes 2.13.10).
+The model sees that code's pulse responses but not the pattern-dependent
+duty error, and gives a 0.883 UI eye there.
 
 The lane and driver benches also give the following at typical. The slice
-energy splits into 1.10 pJ/b for the pin's own cells and 0.31 pJ/b for its
-share of the strobe path and reference. recpulse draws 0.27 pJ/b of it
-against a budget line of 0.05 pJ/b. With REC low on the toggling pattern the
-near pad is high for 778.6 ps and low for 784.5 ps, and the far-pad mean is
-0.589 V. The switches conduct for 354 ps (NMOS) and 344 ps (PMOS) at their
-gates, the least gap to an output device is 46 ps, and the store averages
-0.532 V. The driver's energy is 0.420 pJ/b with REC high and 0.429 pJ/b with
-REC low at the same code (load 0.299 against 0.353, pre-drive 0.075, switch
-drive 0.046 pJ/b), which is 12.5% below REC low at the shortest window, a
-figure printed for information only. The strobe path from the pad to the
-delay line's output is 1.72 ns at code 0 at typical (delay bench). At the
-model's codes, training on the model at typical chose PW code 1, delay code
-11 and VREF code 31, and it assumes 1 mV rms of slicer noise and 3 ps rms of
-random jitter, which no run has measured. In that CI run the lane took 18.5 to 20.2 minutes of
-wall time and 26 to 29 CPU-minutes a corner, and the whole of `.ci/run` took 39 minutes of
-wall time and 204 CPU-minutes on 8 cores.
+energy splits into the pin's own cells and its share of the strobe path and
+reference, and recpulse draws 0.34 pJ/b of the driver's share against a
+budget line of 0.05 pJ/b. With REC low on the toggling pattern the near pad
+is high for 777.1 ps and low for 785.8 ps, and the far-pad mean is 0.587 V.
+The switches conduct for 331 ps (NMOS) and 322 ps (PMOS) at their gates, the
+least gap to an output device is 54 ps, and the store averages 0.522 V. The
+driver's energy is 0.429 pJ/b with REC high and 0.437 pJ/b with REC low at
+the same code (load 0.308 against 0.361, pre-drive 0.075, switch drive
+0.046 pJ/b), which is 16.4% below REC low at the shortest window, a figure
+printed for information only. The strobe path from the pad to the delay
+line's output is 1.73 ns at code 0 at typical (delay bench). The model
+assumes 1 mV rms of slicer noise and 3 ps rms of random jitter, which no run
+has measured. The lane took 19 to 21 minutes of wall time and 26 to 29
+CPU-minutes a corner, and the whole of `.ci/run` took 31 minutes 52 seconds
+of wall time and 191 CPU-minutes on 8 cores (commit 6468579).
 
 The far-pad eye below is folded from the two segments' own bits of the
-typical lane in that CI run, and the channel loss after it comes from the
+typical lane in the CI run of commit 6468579, and the channel loss after it comes from the
 channel bench at typical on the same cells.
 
 ![far-pad eye at tt](doc/figures/eye_tt.png)
 
 ![channel loss](doc/figures/channel_loss.png)
 
-The training trace and the drift run below come from the model at typical.
-Their parameter file measured the channel at PW code 1, while the logic later
-chose another code, so they show how the loop behaves and are no result.
+The training trace and the drift run below come from the model at typical,
+with the committed parameter file of the model bench at tt (channel at PW
+code 5, the code that the logic chose), seed 3 (`make train SEED=3`,
+`make drift`).
 
 ![training on the model](doc/figures/train_tt.png)
 
@@ -125,6 +134,14 @@ The PRBS7 period runs as two segments of 64 and 63 bits in parallel ngspice
 processes. Each starts from the store, VREF and VREG levels that short runs of
 the same script measured, with 20 bits of the preceding sequence, and every
 bit is compared exactly once.
+
+The lane takes every code from the logic. The same script measures the
+model's training set at the corner (the blocks of the model bench, without
+the runs that only the drift run needs), runs dq_ctrl on the model, settles
+the lane at the PW code that the logic picks, and applies the logic's delay,
+VREF, slicer and strobe_rx codes. The model's slicers carry no random offset
+there, because the lane's slicers have no mismatch. The lane prints the
+model's eye width beside its own.
 
 ## 4. Set-up and use
 
