@@ -2492,6 +2492,26 @@ cores.
    nominal offset (-1.17 mV at trim 0 at tt), so the lane prints it beside the
    trims that it applies.
 
+9.17 Far-pad eye closed at ss with the logic's PW code
+-----------------------------------------------------
+
+:Symptom: At ss the lane made 39 errors in 96 compared bits and its far-pad
+   eye at VREF was closed, while the model gave 0.883 UI (lane bench, ss,
+   PW 1, delay 23, VREF 31, strobe_rx trim -16). The even slicer of the
+   second segment locked onto the odd slicer's bits, so that segment compared
+   only half its bits.
+:Cause: The logic takes PW code 1 at ss, where no switch pulse reaches the
+   gates (entry 2.13.10), so each transition leaves the pad undriven for about
+   430 ps of the UI. With REC high the near pad is then high for 740 ps and low
+   for 824 ps on the toggling pattern, and the far pad never settles before
+   the next edge. The model takes the channel's pulse responses at that code,
+   but not this duty error.
+:Status: Open. At code 0 the quick deck gives 775/789 ps (ss), so a target of
+   232 counts, which takes code 4 at tt and code 0 at ss, would help, but the
+   model's channel run then finds no sharing at all and stops on its
+   plausibility check of the sharing efficiency. Both wait for the repair of
+   the window's overhead.
+
 10. Testbenches and tools
 =========================
 

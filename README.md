@@ -94,9 +94,11 @@ the same code (load 0.308 against 0.361, pre-drive 0.075, switch drive
 printed for information only. The strobe path from the pad to the delay
 line's output is 1.73 ns at code 0 at typical (delay bench). The model
 assumes 1 mV rms of slicer noise and 3 ps rms of random jitter, which no run
-has measured. The lane took 19 to 21 minutes of wall time and 26 to 29
-CPU-minutes a corner, and the whole of `.ci/run` took 31 minutes 52 seconds
-of wall time and 191 CPU-minutes on 8 cores (commit 6468579).
+has measured. In the CI run of commit ac7b0e7 the lane took 17 to 20 minutes
+of wall time and 24 to 28 CPU-minutes a corner, and the whole of `.ci/run`
+took 30 minutes 28 seconds of wall time and 180 CPU-minutes on 8 cores, with
+the verdict SIGNOFF OPEN. An earlier run of commit 6468579 gave the same
+figures except at the ss lane, whose closed eye then stopped the bench.
 
 The far-pad eye below is folded from the two segments' own bits of the
 typical lane in the CI run of commit 6468579, and the channel loss after it comes from the
