@@ -80,7 +80,8 @@ pending:
 
 plots: setup
 	$(PYTHON) doc/figures/plot_channel_loss.py
-	$(PYTHON) doc/figures/plot_eye.py
+	$(PYTHON) doc/figures/plot_eye.py tt
+	$(PYTHON) doc/figures/plot_eye.py ss
 
 clean:
 	rm -rf build

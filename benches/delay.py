@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,7 @@ RESET_RELEASE = START + 2.25 * PERIOD
 
 SUPPLY_STEP = 0.05
 SUPPLY_CODES = (0, 32, 63)
+SUPPLY_JOBS = 4
 RAMP = 10e-9
 HOLD = 30e-9
 
@@ -279,31 +281,29 @@ def stepped_run(corner, pins):
     }
 
 
-def supply_run(corner, pins, code):
-    """A static code through a 5% step of VDD with a 10 ns edge, and without it.
+def supply_run(corner, pins, code, step):
+    """A static code through a 5% step of VDD with a 10 ns edge, or with VDD held.
 
     VREG is still settling 40 ns after the strobe starts (the delay at code
     63 falls by about 0.5 ps/ns at tt), so the step is measured against a
     run that holds VDD, with the same breakpoints so that both take the
-    same steps until then.
+    same steps until then. Returns the launch times and delays of the
+    rising edges.
     """
     vdd = corner.vdd
     down = START + SETTLE
     stop = down + RAMP + HOLD
-    runs = {}
-    for name, step, title in (("", SUPPLY_STEP, "through a supply step"),
-                              ("_held", 0.0, "with VDD held")):
-        body = (levels() + receiver(supply_wave(vdd, down, step), vdd)
-                + thermometer(None, vdd, code) + spine_loads(pins))
-        data = simulate(corner, f"delay_supply_c{code}{name}", f"delay at code {code} {title}",
-                        body, stop)
-        # code 63 takes 3.9 ns at ss, so two edges launched this early are out before the step
-        result = paths(data, vdd, START + SETTLE - 6 * PERIOD)
-        if result["runts"]:
-            raise DelayError(f"{result['runts']} runts on the strobe path at code {code}")
-        launch, crossings = result["rise"]
-        runs[name] = (launch, crossings[:, -1] - launch)
-    return delay.supply_change(*runs[""], *runs["_held"], down, stop)
+    name, title = ("", "through a supply step") if step else ("_held", "with VDD held")
+    body = (levels() + receiver(supply_wave(vdd, down, step), vdd)
+            + thermometer(None, vdd, code) + spine_loads(pins))
+    data = simulate(corner, f"delay_supply_c{code}{name}", f"delay at code {code} {title}",
+                    body, stop)
+    # code 63 takes 3.9 ns at ss, so two edges launched this early are out before the step
+    result = paths(data, vdd, START + SETTLE - 6 * PERIOD)
+    if result["runts"]:
+        raise DelayError(f"{result['runts']} runts on the strobe path at code {code}")
+    launch, crossings = result["rise"]
+    return launch, crossings[:, -1] - launch
 
 
 def ring(corner):
@@ -379,7 +379,16 @@ def steps_bench(corner, pins):
 
 
 def supply_bench(corner, pins):
-    changes = {code: supply_run(corner, pins, code) for code in SUPPLY_CODES}
+    # seven independent runs, four at a time
+    down = START + SETTLE
+    with ThreadPoolExecutor(max_workers=SUPPLY_JOBS) as pool:
+        runs = {(code, step): pool.submit(supply_run, corner, pins, code, step)
+                for code in SUPPLY_CODES for step in (SUPPLY_STEP, 0.0)}
+        ring_job = pool.submit(ring, corner)
+        changes = {code: delay.supply_change(*runs[code, SUPPLY_STEP].result(),
+                                             *runs[code, 0.0].result(), down, down + RAMP + HOLD)
+                   for code in SUPPLY_CODES}
+        ring_period, out_period = ring_job.result()
     figures = {}
     for code, change in changes.items():
         figures[f"supply_step_ui_c{code}"] = change["static"] / UI
@@ -390,7 +399,6 @@ def supply_bench(corner, pins):
     figures["supply_step_worst_code"] = worst_code
     figures["supply_hold_drift_ps"] = max(change["drift"] for change in changes.values()) * 1e12
 
-    ring_period, out_period = ring(corner)
     figures["ring_mhz"] = 1e-6 / out_period
     figures["ring_divide"] = out_period / ring_period
     figures["ring_stage_ps"] = ring_period / (2 * RING_STAGES) * 1e12

@@ -214,6 +214,12 @@ def far_load_capacitance(corner):
     return value
 
 
+# The divider starts in no set state, so its first OUT period may be short
+# (13.68 ring periods at ff and code 0); OUT is timed over its second period,
+# which needs 80 ns at ss and code 7.
+RING_STOP = {"ss": 80e-9}
+
+
 def ring_frequencies(corner):
     """pw_ring's divided output per PW code, which the logic counts against the word clock."""
     vdd = corner.vdd
@@ -230,11 +236,11 @@ def ring_frequencies(corner):
              "while k < 8",
              "alterparam code = $&k",
              "reset",
-             "tran 5p 60n",
+             f"tran 5p {RING_STOP.get(corner.process, 60e-9):.3e}",
              f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise=5 "
              f"targ v(xring.r0) val={vdd / 2:.4g} rise=25",
-             f"meas tran out_t trig v(out) val={vdd / 2:.4g} rise=1 "
-             f"targ v(out) val={vdd / 2:.4g} rise=2",
+             f"meas tran out_t trig v(out) val={vdd / 2:.4g} rise=2 "
+             f"targ v(out) val={vdd / 2:.4g} rise=3",
              "let ring_mhz = 20/ring_t/1e6",
              "let out_mhz = 1/out_t/1e6",
              'echo "ring_mhz_$&k = $&ring_mhz"',
@@ -361,17 +367,18 @@ def main():
         raise spice.SimulationError(f"PW code {pw_code} is out of range")
     far_load = far_load_capacitance(corner)
 
-    # the three stream runs, two at a time
+    # the three stream runs and the ring run at once
     plans = [("driver_rec1", 1, pw_code), ("driver_rec0", 0, pw_code),
              ("driver_rec0_short", 0, SHORTEST)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(simulate, corner, name,
-                            spice.deck(corner, f"dq_driver bench, REC={rec}, PW={code}",
-                                       stream_deck(corner, rec, code, f"{name}.txt",
-                                                   far_load, args.params)),
-                            f"{name}.txt")
-                for name, rec, code in plans]
-        waves = [job.result() for job in jobs]
+    pool = ThreadPoolExecutor(max_workers=4)
+    ring_job = pool.submit(ring_frequencies, corner)
+    jobs = [pool.submit(simulate, corner, name,
+                        spice.deck(corner, f"dq_driver bench, REC={rec}, PW={code}",
+                                   stream_deck(corner, rec, code, f"{name}.txt",
+                                               far_load, args.params)),
+                        f"{name}.txt")
+            for name, rec, code in plans]
+    waves = [job.result() for job in jobs]
     on, off, short = (evaluate(wave, vdd) for wave in waves)
 
     for run in (off, short):
@@ -422,7 +429,8 @@ def main():
     figures["bits"] = PERIOD
 
     report(figures)
-    report(ring_frequencies(corner))
+    report(ring_job.result())
+    pool.shutdown()
 
     # keeper case after long static data
     if args.static or (corner.process == "ff" and not args.no_static):

@@ -447,6 +447,10 @@ than the window grows, and at ss the target lies just below the count of
 code 0 (231). At ff every code counts above the target, and code 7 is taken
 by default. The driver bench would take code 4 at tt, 2 at ss and 7 at ff.
 
+The sequencer now takes the nearer of the two codes about the target
+(entry 12.7), which gives code 4 at tt, code 0 at ss and code 7 at ff on the
+model's ring counts (330 to 195 at tt, 231 to 137 at ss).
+
 2.13.4 Driver bench at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -551,6 +555,23 @@ The bench was not run at ss, at ff or at the crossed point with these cells.
    logic paths, which are 1.4 times slower at ss than at tt.
 :Status: Not repaired. The lane at ss runs at code 1, where the pad toggles
    without recycling.
+
+2.13.11 pw_ring's first output period short at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The driver bench at ff stopped with "pw_ring divides by 13.68 at
+   code 0" (driver bench, ff).
+:Cause: The bench timed OUT from its first to its second rising edge. The
+   divider starts in no set state, so its first period may hold fewer than
+   16 ring periods: at ff and code 0 it was 5.96 ns against 6.98 ns for every
+   later period, which is 16.0 ring periods of 0.436 ns (ring deck, ff,
+   code 0). The divider itself divided by 16 throughout.
+:Fix: The bench times OUT over its second period, and the ring run lasts
+   80 ns at ss, where the third rising edge of code 7 comes after 60 ns. The
+   driver bench now runs at ff: PW 7, saving 9.29 %, near pad high 788.2 ps
+   and low 775.2 ps with REC low, far-pad mean 0.640 V, and first crossings
+   after 5 us of static data shifted by 17.1 ps (static 0) and 31.8 ps
+   (static 1), with the store at 0.630 V (driver bench, ff).
 
 2.14 Switch drive interlocked with the output gates
 ---------------------------------------------------
@@ -2506,11 +2527,31 @@ cores.
    for 824 ps on the toggling pattern, and the far pad never settles before
    the next edge. The model takes the channel's pulse responses at that code,
    but not this duty error.
-:Status: Open. At code 0 the quick deck gives 775/789 ps (ss), so a target of
-   232 counts, which takes code 4 at tt and code 0 at ss, would help, but the
-   model's channel run then finds no sharing at all and stops on its
-   plausibility check of the sharing efficiency. Both wait for the repair of
-   the window's overhead.
+:Fix: The sequencer takes the code whose count lies nearest the target
+   (entry 12.7), which is code 0 at ss, and the model's channel run accepts
+   an edge without sharing (entry 13.15). At code 0 the quick deck gives
+   775/789 ps (ss), and the lane makes 0 errors in 127 compared bits with an
+   eye of 0.6025 UI at VREF (lane bench, ss, PW 0, delay 23, VREF 31,
+   strobe_rx trim -9). The switches still do not conduct at ss, so nothing
+   is recycled there (entry 2.13.10), and the pad is undriven for about
+   390 ps of each UI with a transition.
+
+9.18 Model eye wider than the lane's at ss
+------------------------------------------
+
+:Symptom: At ss the model's eye is 0.845 UI against the lane's 0.6025 UI, an
+   error of 40 % (lane bench, ss, PW 0), while it is 7 % at tt (lane bench,
+   tt, PW 4).
+:Cause: The model sums the channel's measured step responses, which holds
+   while the driver is a linear source. At ss no switch conducts, so every
+   transition leaves the pad open for about 390 ps, and only where the data
+   changes. A transition that follows another within a UI then finds the line
+   still settling and holds it there, which a sum of isolated steps does not
+   show. At tt the switch drives the pad towards the store through the
+   window, so the error is smaller.
+:Status: Open, listed as model_agreement. The model's driver would need the
+   window as a period of no drive, with the pad's charge carried over, or the
+   transmitter must recycle at ss (entry 2.13.10).
 
 10. Testbenches and tools
 =========================
@@ -2807,6 +2848,23 @@ the real-number model of the slice.
 :Fix: The model is built with -O3 and -O1 for the C++ compiler, which runs it
    at 55 to 75 us/s. The whole bench fits in about 2.5 CPU minutes.
 
+12.7 PW code one step long at ss
+--------------------------------
+
+:Symptom: At ss the sequencer took PW code 1, whose count (208) lies 22
+   below the target of 230, although the count of code 0 (231) lies only 1
+   above it; at tt it took code 5 where the model's count of code 4 was 231
+   (model bench, tt and ss).
+:Cause: The search took the shortest code whose count is at or below the
+   target, so a count one above the target cost a whole code, which is 6 to
+   13 % of the window.
+:Fix: The search ends on that code just after it has found the code below
+   it above the target, and takes whichever of the two counts lies nearer
+   the target; a tie keeps the longer code. This gives code 4 at tt, code 0
+   at ss and code 7 at ff. The logic bench checks the code against the one
+   nearest the target on the model's ring, and the model flow's first
+   channel code follows the same rule.
+
 13. Models
 ==========
 
@@ -2950,3 +3008,20 @@ The real-number models of the slice are given in the document
 :Cause: delay_ring divided by 16 runs at about 30 MHz at ss and 0 C, so its
    second rising edge falls after the run.
 :Fix: The delay_ring run lasts 100 ns; the pw_ring run keeps 60 ns.
+
+13.15 No sharing at the channel's PW code
+-----------------------------------------
+
+:Symptom: With the channel at PW code 0 at ss the model flow stopped with
+   "sharing efficiency -0.000 with the store from 0.570 to 0.570 V is not
+   physical" (lane bench, ss).
+:Cause: At ss and code 0 no switch conducts, so the rising edge draws the
+   same charge with and without REC and the store does not move. The flow
+   took any efficiency of 0 or less as a failed measurement, and C_S cannot
+   be seen from an edge that shares nothing.
+:Fix: An edge whose store moves by less than 2 mV and whose charge differs by
+   less than 2 % of C_IO x VDD from the plain edge is taken as sharing
+   nothing: efficiency 0, and C_S is left out of the parameter file. The
+   driver model reads C_S only where the efficiency is above 0 and keeps the
+   store at its mean otherwise. Every other result outside a physical share
+   still fails the run.

@@ -60,7 +60,8 @@ instead, and the finding stays open there.
        0.4 UI, own budget line for the VREF shift.
      - ``delay`` bench (supply step at codes 0, 32 and 63, static and with a
        10 ns edge, at most 0.054 UI at ss) and the model's drift run. The
-       drift row stays open at ss as ``isocharge_dq:spec:drift_margin``.
+       drift row is met at tt, ss and ff (0.363, 0.325 and 0.398 UI, model
+       bench).
    * - 5
      - A binary delay code changed from the word-clock domain passes through
        000000 or 111111 and glitches the strobe.
@@ -153,8 +154,9 @@ about it.
      - high
      - pw_ring, a replica of recpulse's delay cell on VDD, is counted against
        the word clock, and the logic chooses PW from that count.
-     - ``logic`` bench (bring-up at each corner's model parameters). The
-       target count is open as ``pw_target``.
+     - ``logic`` bench (bring-up at each corner's model parameters, with the
+       PW code checked against the code whose count on the model's ring lies
+       nearest the target; design notes 12.7).
    * - 15
      - At the fast and typical corners the visible passing runs are cut by
        both ends of the range, so the hidden edge cannot be placed.
@@ -247,8 +249,8 @@ changed the plan, and each is kept with the test or run that covers it.
      - high
      - Strobe path designed for S x P of at most 1.3 UI (see L14).
      - ``delay`` bench supply step at codes 0, 32 and 63 (at most 0.054 UI at
-       ss), and the model's drift run. The drift row stays open at ss as
-       ``isocharge_dq:spec:drift_margin``.
+       ss), and the model's drift run. The drift row is met at tt, ss and
+       ff (0.363, 0.325 and 0.398 UI, model bench).
    * - L7
      - strobe_rx's trim spanned +36 to -33 mV while the strobe sat 65 to
        155 mV off VMID.
@@ -399,8 +401,9 @@ regulator and the longer window were taken into it. Each finding is kept below.
        corners.
      - low
      - PW counted on pw_ring, a replica of recpulse's own delay cell on VDD.
-     - ``pw_ring`` frequency per code in the ``driver`` bench. The target
-       count stays open as ``pw_target``.
+     - ``pw_ring`` frequency per code in the ``driver`` bench, and the
+       ``logic`` bench's check of the PW code. At ff, 1.14 V and 105 C every
+       count still lies above the target (``crossed_ff_hot``).
 
 5. Lesser findings on the first lane
 ====================================

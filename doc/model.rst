@@ -125,10 +125,12 @@ pw_ring at T and T2                 ring frequency at PW codes 0, 3 and 7      5
 
 The pw_ring run now lasts 60 ns and the delay_ring run 100 ns. pw_ring runs
 first, and the channel runs start at the PW code that the sequencer should
-take from its counts (a rounded count over 256 word clocks against the
+take from its counts (the rounded count over 256 word clocks nearest the
 target), so that the channel is measured once wherever the logic agrees.
 With one ngspice process the block runs took 9.5 to 10.3 minutes a corner on
-the present cells (model bench at tt, ss and ff).
+the present cells (model bench at tt, ss and ff), and 11.5 to 11.9 minutes
+on a machine loaded with other runs. The model bench now runs two ngspice
+processes at once by default (--jobs 2), which gives the same results.
 
 6. Results
 ==========
@@ -141,19 +143,19 @@ prints the model's eye beside its own.
 =======================================  ================  ================  ================
 Figure                                   tt                ss                ff
 =======================================  ================  ================  ================
-PW code of the channel runs              4, then 5         1                 7
-Training (word clocks)                   4551              4908              4748
-Least live margin in the drift run       0.391 UI          0.363 UI          0.398 UI
-Model eye width at VREF                  0.934 UI          0.883 UI          0.951 UI
-Codes found: PW, delay, VREF, srx_trim   5, 11, 31, 0      1, 23, 31, -16    7, 39, 31, 1
+PW code of the channel runs              4                 0                 7
+Training (word clocks)                   4597              4847              4748
+Least live margin in the drift run       0.363 UI          0.325 UI          0.398 UI
+Model eye width at VREF                  0.931 UI          0.845 UI          0.951 UI
+Codes found: PW, delay, VREF, srx_trim   4, 10, 31, -3     0, 23, 31, -9     7, 39, 31, 1
 C_IO                                     1.443 pF          1.437 pF          1.446 pF
-C_S (from the store step)                3.774 pF          4.325 pF          3.391 pF
-Sharing efficiency eta                   0.473             0.016             0.563
-Far-pad strobe rising / falling          1013 / 1009 ps    1235 / 1166 ps    901 / 910 ps
-Strobe path, code 0 / 63                 1740 / 3111 ps    2196 / 3939 ps    1313 / 2286 ps
-Path unit (mean over 63 codes)           21.75 ps          27.67 ps          15.44 ps
-Path S, code 0 / 63                      -0.038 / -0.041   +0.097 / +0.150   +0.093 / +0.044
-Path K_T                                 -1095 ppm/C       -1305 ppm/C       -1026 ppm/C
+C_S (from the store step)                3.774 pF          not seen          3.391 pF
+Sharing efficiency eta                   0.473             0                 0.563
+Far-pad strobe rising / falling          1013 / 1009 ps    1192 / 1176 ps    901 / 910 ps
+Strobe path, code 0 / 63                 1740 / 3111 ps    2182 / 3925 ps    1313 / 2286 ps
+Path unit (mean over 63 codes)           21.75 ps          27.66 ps          15.44 ps
+Path S, code 0 / 63                      -0.038 / -0.041   +0.082 / +0.134   +0.093 / +0.044
+Path K_T                                 -1095 ppm/C       -1282 ppm/C       -1026 ppm/C
 VREG / tau_reg                           0.953 V / 36 ns   0.963 V / 57 ns   0.957 V / 48 ns
 VREF, code 0 / 63                        0.420 / 0.780 V   0.401 / 0.739 V   0.439 / 0.821 V
 Slicer trim step                         1.74 mV           2.04 mV           1.26 mV
@@ -163,11 +165,16 @@ pw_ring OUT, code 0 / 7                  103.2 / 60.9 MHz  72.3 / 43.0 MHz   142
 delay_ring OUT                           42.5 MHz          35.2 MHz          57.1 MHz
 =======================================  ================  ================  ================
 
-At ss the logic takes PW code 1, where neither switch of the transmitter
-conducts, so the sharing efficiency is near zero and the pad is driven as by
-a plain push-pull stage with a dead time. The strobe_rx trim found there is
-the end of its range. These files are committed as tests/cases/model_params_
-tt.txt, model_params_ss.txt and model_params_ff.txt for the logic bench.
+At ss the logic takes PW code 0, where neither switch of the transmitter
+conducts, so the rising edge draws the same charge with and without REC, the
+sharing efficiency is 0 and C_S cannot be seen; the parameter file then
+leaves C_S out and the driver model keeps the store at its mean (design notes
+13.15). The pad is driven as by a plain push-pull stage with a dead time of
+about 390 ps at each transition. The tt and ss files come from the model
+bench at those corners with the sequencer's nearest-code rule for PW (design
+notes 12.7); the ff file, whose PW code that rule leaves at 7, is the one of
+the earlier run. These files are committed as tests/cases/model_params_tt.txt,
+model_params_ss.txt and model_params_ff.txt for the logic bench.
 
 7. Fault check
 ==============
@@ -186,8 +193,11 @@ CPU-minutes.
 
 The model takes the channel's pulse responses at one PW code and one store
 level, so a transmitter whose duty cycle or store moves with the pattern
-(as at ss, where the switches do not conduct at PW 1) is modelled only as far
-as its responses at that code show it. The slicer's own nominal offset is
+(as at ss, where the switches do not conduct at PW 0) is modelled only as far
+as its responses at that code show it. At ss the model's eye is 0.845 UI
+against the lane's 0.6025 UI, because a transition that follows another
+within a UI finds the undriven pad still settling, which a sum of isolated
+step responses does not show (design notes 9.18). The slicer's own nominal offset is
 measured but not written to the parameter file, so the trims that the logic
 finds for slicers without mismatch lie one or two steps from zero. The noise
 (1 mV rms) and jitter (3 ps rms) are assumptions, and every error-rate

@@ -342,6 +342,35 @@ def quiet_deck(corner, netlist, pw_code, loads):
                       "\n".join(body), includes=[CHANNEL]), rec_off
 
 
+# A rising edge that the switch leaves alone: the store moves by less than
+# STILL_STORE_V and the rail's charge by less than STILL_CHARGE of C_IO x VDD.
+STILL_STORE_V = 2e-3
+STILL_CHARGE = 0.02
+
+
+def sharing(recycled, plain, before, after, vdd):
+    """C_IO, C_S and the sharing efficiency of one rising edge.
+
+    recycled and plain are the charges that the output stage's rail gives a
+    rising edge with and without recycling, before and after the store's
+    voltage about it. The pad reaches VDD - recycled / C_IO by sharing, which
+    closes efficiency x before of the gap. An edge that the switch leaves alone
+    (the store still and the charges equal) has efficiency 0, and then C_S is
+    not seen, so it is None. Anything else that is not a physical share raises.
+    """
+    if not plain > 0:
+        raise spice.SimulationError(f"the rising edge draws {plain:.3e} C from the rail")
+    load_cap = plain / vdd
+    shared = vdd - recycled / load_cap
+    if abs(before - after) < STILL_STORE_V and abs(shared) < STILL_CHARGE * vdd:
+        return load_cap, None, 0.0
+    efficiency = shared / before
+    if not (0 < efficiency <= 1.05 and after < before):
+        raise spice.SimulationError(f"sharing efficiency {efficiency:.3f} with the store from "
+                                    f"{before:.3f} to {after:.3f} V is not physical")
+    return load_cap, load_cap * shared / (before - after), min(efficiency, 1.0)
+
+
 def quiet_figures(wave, vdd, rec_off):
     t = wave["time"]
     edge = edge_times(QUIET_EDGES)
@@ -385,15 +414,10 @@ def quiet_figures(wave, vdd, rec_off):
     store = wave[f"v(xv_drv.{STORE_NODE})"]
     before = float(np.interp(edge["rise_self"] - 0.2 * UI, t, store))
     after = float(np.interp(edge["rise_self"] + (HOLD - 0.5) * UI, t, store))
-    load_cap = plain / vdd
-    shared = vdd - recycled / load_cap
-    efficiency = shared / before
-    if not (0 < efficiency <= 1.05 and after < before and load_cap > 0):
-        raise spice.SimulationError(f"sharing efficiency {efficiency:.3f} with the store from "
-                                    f"{before:.3f} to {after:.3f} V is not physical")
+    load_cap, store_cap, efficiency = sharing(recycled, plain, before, after, vdd)
     result["load_cap_f"] = load_cap
-    result["store_cap_f"] = load_cap * shared / (before - after)
-    result["share_efficiency"] = min(efficiency, 1.0)
+    result["store_cap_f"] = store_cap
+    result["share_efficiency"] = efficiency
     preamble = (t > FIRST_BOUNDARY + 4 * UI) & (t < FIRST_BOUNDARY + PREAMBLE * UI)
     result["store_mean_v"] = float(np.mean(store[preamble]))
     result["rise_energy_pj"] = recycled * vdd * 1e12
@@ -1045,11 +1069,14 @@ def model_params(corner, temp_other, channel, path_table, regulator, vref, slice
         "temp_c": corner.temp,
         "serialiser_latency_ps": channel["latency_ps"] - PHASE_PERIOD * 1e12,
         "driver_load_cap_f": channel["load_cap_f"],
-        "driver_store_cap_f": channel["store_cap_f"],
         "driver_share_efficiency": channel["share_efficiency"],
         "driver_store_mean_v": channel["store_mean_v"],
         "channel_step_ps": RESPONSE_STEP * 1e12,
     }
+    # C_S is seen only where the switch shares charge; without sharing the
+    # model's store takes no part and the key is left out.
+    if channel["share_efficiency"] > 0:
+        params["driver_store_cap_f"] = channel["store_cap_f"]
     for name in ("rise_self", "fall_self", "rise_cross", "fall_cross", "rise_even", "fall_even",
                  "rise_odd", "fall_odd"):
         params[f"channel_{name}_v"] = channel[name]
@@ -1141,16 +1168,21 @@ def expected_pw_code(ring_pw_hz):
     """The PW code that the sequencer should take from these pw_ring frequencies.
 
     The shortest code whose count over RingWindow word clocks is at or below
-    the target, else the longest. A count window catches the nearest whole
-    number of edges more often than not, so the count is rounded. The channel
-    runs start there; the logic's own choice on the model still decides.
+    the target, or the code below it where that count lies nearer the target
+    (a tie keeps the longer code), else the longest. A count window catches
+    the nearest whole number of edges more often than not, so the count is
+    rounded. The channel runs start there; the logic's own choice on the
+    model still decides.
     """
     window, target = rtl_parameter("RingWindow"), rtl_parameter("PwTargetDefault")
     hz = np.asarray(ring_pw_hz, dtype=float)
     if hz.shape != (8,) or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
         raise measure.MeasureError("pw_ring frequencies must be eight positive numbers")
-    for code, frequency in enumerate(hz):
-        if round(frequency * window / WORD_CLOCK_HZ) <= target:
+    counts = [round(frequency * window / WORD_CLOCK_HZ) for frequency in hz]
+    for code, count in enumerate(counts):
+        if count <= target:
+            if code > 0 and counts[code - 1] - target < target - count:
+                return code - 1
             return code
     return 7
 
@@ -1407,7 +1439,6 @@ def block_figures(blocks):
     params = blocks["params"]
     figures = {
         "load_cap_pf": channel["load_cap_f"] * 1e12,
-        "store_cap_pf": channel["store_cap_f"] * 1e12,
         "share_efficiency": channel["share_efficiency"],
         "store_mean_v": channel["store_mean_v"],
         "rise_energy_pj": channel["rise_energy_pj"],
@@ -1431,6 +1462,8 @@ def block_figures(blocks):
         "srx_trim_step_mv": params["srx_trim_step_v"] * 1e3,
         "srx_offset_mv": params["srx_offset_v"] * 1e3,
     }
+    if channel["store_cap_f"] is not None:
+        figures["store_cap_pf"] = channel["store_cap_f"] * 1e12
     if "ring_delay_out_hz" in params:
         figures["ring_delay_mhz"] = float(params["ring_delay_out_hz"]) / 1e6
     if "ring_pw_out_hz" in params:

@@ -29,19 +29,21 @@ module dq_driver_rnm
 
   real vdd_tx_v;              // transmitting die's supply, V
   real load_cap_f;            // C_IO, pad, line and far pad, F
-  real store_cap_f;           // C_S, F
-  real share_efficiency;      // share of the pad-to-store gap closed in the window
+  real store_cap_f;           // C_S, F; read only where charge is shared
+  real share_efficiency;      // share of the pad-to-store gap closed in the window, 0 for none
   real latency_ps;            // capturing CK0 edge to its group's first boundary, ps
 
   initial begin
     vdd_tx_v         = scalar("vdd_v");
     load_cap_f       = scalar("driver_load_cap_f");
-    store_cap_f      = scalar("driver_store_cap_f");
     share_efficiency = scalar("driver_share_efficiency");
     latency_ps       = scalar("serialiser_latency_ps");
-    assert (share_efficiency > 0.0 && share_efficiency <= 1.0)
-      else $fatal(1, "dq_driver_rnm: sharing efficiency %f out of (0, 1]", share_efficiency);
-    assert (load_cap_f > 0.0 && store_cap_f > load_cap_f)
+    assert (share_efficiency >= 0.0 && share_efficiency <= 1.0)
+      else $fatal(1, "dq_driver_rnm: sharing efficiency %f out of [0, 1]", share_efficiency);
+    // Where the switch shares no charge at this PW code, C_S is not seen and
+    // the store keeps its mean.
+    store_cap_f = (share_efficiency > 0.0) ? scalar("driver_store_cap_f") : 0.0;
+    assert (load_cap_f > 0.0 && (share_efficiency == 0.0 || store_cap_f > load_cap_f))
       else $fatal(1, "dq_driver_rnm: C_IO %e and C_S %e implausible", load_cap_f, store_cap_f);
     for (int line = 0; line < Lines; line++) store_v[line] = scalar("driver_store_mean_v");
     for (int u = 0; u < HistoryUi; u++) wire_bits[u] = '0;
@@ -63,10 +65,11 @@ module dq_driver_rnm
 
     pad_before_v   = rising ? 0.0 : vdd_tx_v;
     store_before_v = store_v[line];
-    pad_shared_v   = recycle ? pad_before_v + share_efficiency * (store_before_v - pad_before_v)
-                             : pad_before_v;
+    pad_shared_v   = (recycle && share_efficiency > 0.0)
+                   ? pad_before_v + share_efficiency * (store_before_v - pad_before_v)
+                   : pad_before_v;
     charge_c       = load_cap_f * (pad_shared_v - pad_before_v);
-    store_v[line]  = store_before_v - charge_c / store_cap_f;
+    store_v[line]  = (charge_c == 0.0) ? store_before_v : store_before_v - charge_c / store_cap_f;
 
     assert (magnitude(store_cap_f * (store_v[line] - store_before_v) + charge_c) < 1e-18)
       else $error("dq_driver_rnm: charge not conserved on line %0d", line);

@@ -205,6 +205,7 @@ module train_seq
   logic signed [4:0]   srx_q, srx_d;
   logic                ring_sel_q, ring_sel_d;
   logic [15:0]         ring_pw_q, ring_pw_d;
+  logic [15:0]         ring_above_q, ring_above_d;   // count of the last code found above the target
   logic [15:0]         ring_delay_q, ring_delay_d;
   logic [9:0]          cpu_q, cpu_d;
   logic [63:0]         map_even_q, map_even_d, map_odd_q, map_odd_d;
@@ -365,6 +366,7 @@ module train_seq
     srx_d            = srx_q;
     ring_sel_d       = ring_sel_q;
     ring_pw_d        = ring_pw_q;
+    ring_above_d     = ring_above_q;
     ring_delay_d     = ring_delay_q;
     cpu_d            = cpu_q;
     map_even_d       = map_even_q;
@@ -457,7 +459,10 @@ module train_seq
       end
 
       // Binary search for the shortest window whose ring count is at or
-      // below the target, because a longer window gives a slower ring.
+      // below the target, because a longer window gives a slower ring. The
+      // search ends on that code just after the code below it was found
+      // above the target, and takes whichever of the two counts lies nearer
+      // the target, because one code is 6 to 13% of the window.
       SeqPwCount: begin
         if (count_q < RingWarmup) begin
           count_d = count_q + 8'd1;
@@ -473,11 +478,16 @@ module train_seq
             if (pw_lo_q == pw_q) begin
               state_d    = SeqDelayCount;
               ring_sel_d = 1'b1;
+              if (pw_q != 3'd0 && ring_above_q - pw_target_i < pw_target_i - ring_count_i) begin
+                pw_d      = pw_q - 3'd1;
+                ring_pw_d = ring_above_q;
+              end
             end else begin
               pw_d = pw_lo_q + ((pw_q - pw_lo_q) >> 1);
             end
           end else begin
-            pw_lo_d = pw_q + 3'd1;
+            pw_lo_d      = pw_q + 3'd1;
+            ring_above_d = ring_count_i;
             if (pw_q == pw_hi_q || pw_q == 3'd7) begin
               pw_d       = pw_hi_q;
               state_d    = SeqDelayCount;
@@ -1104,6 +1114,7 @@ module train_seq
       srx_q            <= '0;
       ring_sel_q       <= 1'b0;
       ring_pw_q        <= '0;
+      ring_above_q     <= '0;
       ring_delay_q     <= '0;
       cpu_q            <= '0;
       map_even_q       <= '0;
@@ -1164,6 +1175,7 @@ module train_seq
       srx_q            <= srx_d;
       ring_sel_q       <= ring_sel_d;
       ring_pw_q        <= ring_pw_d;
+      ring_above_q     <= ring_above_d;
       ring_delay_q     <= ring_delay_d;
       cpu_q            <= cpu_d;
       map_even_q       <= map_even_d;

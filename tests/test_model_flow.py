@@ -272,6 +272,37 @@ def test_ring_period_of_a_divided_output():
 # First PW code for the channel runs
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Charge sharing of one rising edge
+# ----------------------------------------------------------------------------
+
+def test_sharing_known_answer():
+    vdd, load, store = 1.2, 1.5e-12, 3.7e-12
+    before, efficiency = 0.6, 0.5
+    shared = efficiency * before                      # the pad rises to 0.3 V by sharing
+    after = before - load * shared / store
+    recycled, plain = load * (vdd - shared), load * vdd
+    got = flow.sharing(recycled, plain, before, after, vdd)
+    assert got == pytest.approx((load, store, efficiency), rel=1e-9)
+
+
+def test_sharing_of_an_edge_that_the_switch_leaves_alone():
+    load, vdd = 1.5e-12, 1.2
+    plain = load * vdd
+    assert flow.sharing(plain * 1.001, plain, 0.570, 0.5705, vdd) == (pytest.approx(load), None, 0.0)
+
+
+@pytest.mark.parametrize("recycled, plain, before, after", [
+    (1.3 * 1.8e-12, 1.8e-12, 0.6, 0.55),      # more charge from the rail than without the switch
+    (1.0e-12, 1.8e-12, 0.6, 0.65),            # the store rises while it gives charge
+    (1.0e-12, 1.8e-12, 0.6, 0.6),             # charge saved with the store still
+    (1.0e-12, 0.0, 0.6, 0.55),                # no charge without recycling
+])
+def test_sharing_refuses_what_is_not_physical(recycled, plain, before, after):
+    with pytest.raises(SimulationError):
+        flow.sharing(recycled, plain, before, after, 1.2)
+
+
 def ring_for_counts(counts):
     window = flow.rtl_parameter("RingWindow")
     return [(count + 0.2) * flow.WORD_CLOCK_HZ / window for count in counts]
@@ -284,16 +315,23 @@ def test_rtl_parameters_are_read_from_dq_ctrl():
         flow.rtl_parameter("NoSuchParameter")
 
 
-def test_expected_pw_code_takes_the_shortest_code_at_or_below_the_target():
+def test_expected_pw_code_takes_the_code_nearest_the_target():
     target = flow.rtl_parameter("PwTargetDefault")
     counts = [target + 100 - 20 * code for code in range(8)]
     assert flow.expected_pw_code(ring_for_counts(counts)) == 5
-    counts = [target + 1, target] + [target - 10] * 6
+    # the code above the target is nearer: 1 count against 20
+    counts = [target + 1, target - 20] + [target - 40] * 6
+    assert flow.expected_pw_code(ring_for_counts(counts)) == 0
+    # the same counts the other way round: 20 counts against 1
+    counts = [target + 20, target - 1] + [target - 40] * 6
+    assert flow.expected_pw_code(ring_for_counts(counts)) == 1
+    # a tie keeps the longer code
+    counts = [target + 5, target - 5] + [target - 40] * 6
     assert flow.expected_pw_code(ring_for_counts(counts)) == 1
     assert flow.expected_pw_code(ring_for_counts([target + 50] * 8)) == 7
     assert flow.expected_pw_code(ring_for_counts([target - 50] * 8)) == 0
     window = flow.rtl_parameter("RingWindow")
-    near = [(target + 0.8) * flow.WORD_CLOCK_HZ / window] + ring_for_counts([target - 10] * 7)
+    near = [(target + 20.8) * flow.WORD_CLOCK_HZ / window] + ring_for_counts([target - 10] * 7)
     assert flow.expected_pw_code(near) == 1
 
 

@@ -82,3 +82,18 @@ def test_superposition_assertion_catches_a_wrong_crosstalk(checker):
     params["channel_fall_cross_v"] = 2 * params["channel_fall_cross_v"]
     with pytest.raises(flow.spice.SimulationError):
         run(checker, params)
+
+
+def test_model_runs_without_store_where_nothing_is_shared(checker):
+    params = synthetic_params()
+    params["driver_share_efficiency"] = 0.0
+    del params["driver_store_cap_f"]
+    run(checker, params)
+    assert "rnm_check failures = 0" in (checker[0] / "rnm_check.log").read_text()
+
+
+def test_model_needs_the_store_where_charge_is_shared(checker):
+    params = synthetic_params()
+    del params["driver_store_cap_f"]
+    with pytest.raises(flow.spice.SimulationError):
+        run(checker, params)

@@ -235,6 +235,24 @@ module tb_logic;
     return UiPs * 63.0 / (last_ps - first_ps);
   endfunction
 
+  // PW code whose pw_ring count over the ring window lies nearest the
+  // target, from the model's ring frequencies; a tie takes the longer code.
+  // Returns -1 where two codes lie within a count of a tie, because the
+  // counter's own +-1 count then decides.
+  function automatic int model_pw_code(input real target);
+    real counts[8];
+    int  code;
+    for (int k = 0; k < 8; k++)
+      counts[k] = item("ring_pw_out_hz", k) * u_ctrl.RingWindow * SerPeriodPs * 4.0 * 1e-12;
+    code = 7;
+    for (int k = 7; k >= 0; k--) if (counts[k] <= target) code = k;
+    if (code > 0 && counts[code] <= target) begin
+      if (magnitude((counts[code - 1] - target) - (target - counts[code])) < 1.0) return -1;
+      if (counts[code - 1] - target < target - counts[code]) code = code - 1;
+    end
+    return code;
+  endfunction
+
   // Slicers that failed calibration carry no data and are left out
   function automatic real least_margin();
     real least;
@@ -280,6 +298,7 @@ module tb_logic;
   bit  lo_cut, hi_cut;
   real logic_cpu, truth_cpu;
   real live_margin;
+  int  expected_pw;
 
   function automatic int code_of(logic [62:0] therm);
     return $countones(therm);
@@ -329,6 +348,9 @@ module tb_logic;
           $sformatf("%.2f against %.2f", logic_cpu, truth_cpu));
     check({label, "_first_eye"}, delay_code < truth_cpu + 0.5, $sformatf("code %0d", delay_code));
     check({label, "_margin"}, live_margin >= min_margin_ui, $sformatf("%.4f", live_margin));
+    expected_pw = model_pw_code(real'(u_ctrl.u_train_seq.pw_target_i));
+    check({label, "_pw_code"}, expected_pw < 0 || (rec ? pw_code == expected_pw : pw_code == 3'd0),
+          $sformatf("code %0d against %0d", pw_code, expected_pw));
 
     latency        = -1;
     words_compared = 0;

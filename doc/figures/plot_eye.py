@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_eye.py              Makes eye_tt.png from the lane testbench
+# plot_eye.py              Makes eye_CORNER.png from the lane testbench
 # ============================================================================
 
 import sys
@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT))
 from isocharge import spice                                    # noqa: E402
 from isocharge.stimulus import UI                              # noqa: E402
 
-OUTPUT = Path(__file__).resolve().parent / "eye_tt.png"
-SEARCH = "build/signoff/isocharge_dq*/spec/lane/tt/lane_seg1.txt"
+FIGURES = Path(__file__).resolve().parent
+SEARCH = "build/signoff/isocharge_dq*/spec/lane/{corner}/lane_seg1.txt"
 SEGMENTS = ("lane_seg1.txt", "lane_seg2.txt")
 SEGMENT_BITS = (64, 63)
 START = 1e-9
@@ -27,15 +27,21 @@ SER_LATENCY = 4 * UI
 PREAMBLE = 20
 
 
-def newest_run():
-    found = sorted(ROOT.glob(SEARCH), key=lambda path: path.stat().st_mtime)
+def newest_run(corner):
+    pattern = SEARCH.format(corner=corner)
+    found = sorted(ROOT.glob(pattern), key=lambda path: path.stat().st_mtime)
     if not found:
-        sys.exit(f"no lane_seg1.txt under {SEARCH}: run 'make lane' first")
+        sys.exit(f"no lane_seg1.txt under {pattern}: run 'make lane' first")
     return found[-1]
 
 
 def main():
-    path = newest_run()
+    """plot_eye.py [CORNER [LANE_RUN_FOLDER]]: the newest lane run at CORNER (tt) or the given one."""
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    path = Path(sys.argv[2]) / "lane_seg1.txt" if len(sys.argv) > 2 else newest_run(corner)
+    if not path.is_file():
+        sys.exit(f"{path} is missing")
+    output = FIGURES / f"eye_{corner}.png"
 
     # fold two UI at a time over each segment's own bits
     grid = np.arange(0, 2 * UI, UI / 100)
@@ -59,12 +65,12 @@ def main():
     axes.axhline(level, color="tab:red", linewidth=1, label=f"VREF {level:.3f} V")
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far pad (V)")
-    axes.set_title(f"Far-pad eye, transistor lane at tt, {len(traces)} UI of PRBS7")
+    axes.set_title(f"Far-pad eye, transistor lane at {corner}, {len(traces)} UI of PRBS7")
     axes.legend(loc="upper right")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUTPUT)
-    print(f"{OUTPUT.relative_to(ROOT)} from {path.relative_to(ROOT)}")
+    figure.savefig(output)
+    print(f"{output.relative_to(ROOT)} from {path}")
 
 
 if __name__ == "__main__":

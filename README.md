@@ -47,19 +47,19 @@ period at each corner, which proves no low error rate.
 | Figure | Value | Limit | Source | Run | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
-| PRBS7 errors, transistor lane, every corner | 0 (tt), 39 of 96 (ss), 0 (ff) | 0, extracted driver | schematic | lane | *open* |
-| Bits compared | 127 (tt, ff), 96 (ss) | at least 127 | schematic | lane | *open* at ss |
-| Eye width at the far pad at VREF | 0.85 (tt), closed (ss), 0.91 (ff) UI | 0.6 UI at ss | schematic | lane | *open* |
-| DQ slice energy, strobe path over 8 | 1.51 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ss, ff) | 0, extracted driver | schematic (no layout drawn yet) | lane | met on the schematic |
+| Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
+| Eye width at the far pad at VREF | 0.87 (tt), 0.6025 (ss), 0.905 (ff) UI | 0.6 UI at ss | schematic | lane | met |
+| DQ slice energy, strobe path over 8 | 1.52 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
 | Recycling saving, REC high against low at the same PW code | 1.93 % (PW 4, 459/443 ps window) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer | met |
 | Delay step at ss | 34.5 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
 | Smallest delay step | 16.8 (tt), 22.4 (ss), 12.7 (ff) ps | above 0 | schematic | delay | met |
-| Drift margin, 5% step in a 0 to 105 C ramp | 0.381 (tt), 0.363 (ss), 0.398 (ff) UI | 0.2 UI | model | model | met |
-| Training time | 4,857 (tt), 4,908 (ss), 4,748 (ff) word clocks | 20,000 | model | model | met |
-| Model against transistors, eye width | 9.6 % (tt), 5.1 % (ff); none at ss, where the lane's eye is closed | 20 % | model and schematic | lane | *open* at ss |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.363 (tt), 0.325 (ss), 0.398 (ff) UI | 0.2 UI | model | model | met |
+| Training time | 4,597 (tt), 4,847 (ss), 4,748 (ff) word clocks | 20,000 | model | model | met |
+| Model against transistors, eye width | 7.0 % (tt), 40.2 % (ss), 5.1 % (ff) | 20 % | model and schematic | lane | *open* at ss |
 | Logic bench failures | 0 | 0 | model | logic | met |
 | Logic bench cases | 10 | at least 3 | model | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
@@ -74,12 +74,16 @@ in 25.6 ns at ss (limit 100 ns), and a VREF kickback ripple of 1.04 mV at ff
 training bug that takes the last valid eye) are caught.
 
 The lane takes its codes from the logic trained on the model at its corner:
-PW 5, delay 10, VREF 31 at tt and PW 7, delay 39, VREF 31 at ff. At ss the
-logic takes PW 1, where the window's fixed overhead leaves no switch pulse at
-the gates, so the transmitter drives as a push-pull stage with about 430 ps
-of dead time in each UI and the far-pad eye closes (design notes 2.13.10).
-The model sees that code's pulse responses but not the pattern-dependent
-duty error, and gives a 0.883 UI eye there.
+PW 4, delay 10, VREF 31, strobe_rx trim -3 at tt; PW 0, delay 23, VREF 31,
+trim -9 at ss; PW 7, delay 39, VREF 31 at ff. The logic takes the PW code
+whose pw_ring count lies nearest its target (design notes 12.7). At ss that
+is code 0, where the window's fixed overhead leaves no switch pulse at the
+gates, so nothing is recycled at ss and the transmitter drives as a
+push-pull stage with about 390 ps of dead time at each transition (design
+notes 2.13.10); the far-pad eye is then 0.6025 UI against 0.6 UI. The model
+sums the channel's step responses and so misses how the undriven pad carries
+one transition's settling into the next: it gives 0.845 UI at ss, an error
+of 40 % (design notes 9.18).
 
 The lane and driver benches also give the following at typical. The slice
 energy splits into the pin's own cells and its share of the strobe path and
@@ -100,17 +104,21 @@ took 30 minutes 28 seconds of wall time and 180 CPU-minutes on 8 cores, with
 the verdict SIGNOFF OPEN. An earlier run of commit 6468579 gave the same
 figures except at the ss lane, whose closed eye then stopped the bench.
 
-The far-pad eye below is folded from the two segments' own bits of the
-typical lane in the CI run of commit 6468579, and the channel loss after it comes from the
-channel bench at typical on the same cells.
+The far-pad eyes below are folded from the two segments' own bits of the
+lane at tt and at ss, from runs of the lane bench (`signoff sim
+signoff/isocharge_dq.toml lane --corner tt`, and `ss`) on the cells and
+logic of this release, and the channel loss after them comes from the channel
+bench at typical on the same cells.
 
 ![far-pad eye at tt](doc/figures/eye_tt.png)
+
+![far-pad eye at ss](doc/figures/eye_ss.png)
 
 ![channel loss](doc/figures/channel_loss.png)
 
 The training trace and the drift run below come from the model at typical,
 with the committed parameter file of the model bench at tt (channel at PW
-code 5, the code that the logic chose), seed 3 (`make train SEED=3`,
+code 4, the code that the logic chose), seed 3 (`make train SEED=3`,
 `make drift`).
 
 ![training on the model](doc/figures/train_tt.png)
