@@ -32,12 +32,12 @@ GUARD = 250e-12                   # an edge this close before a switch at its st
 SETTLE_UNIT = 0.6 * PERIOD        # and one this close after it
 SPREAD = 6e-12                    # edges that saw one code must agree this well
 CLEAR = 7e-9                      # after a switch, for clean edges of the new code
-TIME_STEP = 10e-12
+TIME_STEP = 20e-12                # a 10 ps step moves no step figure by more than 0.8 ps
 RESET_RELEASE = START + 2.25 * PERIOD
 
 SUPPLY_STEP = 0.05
 SUPPLY_CODES = (0, 32, 63)
-SUPPLY_JOBS = 4
+SUPPLY_JOBS = 2
 RAMP = 10e-9
 HOLD = 30e-9
 
@@ -379,7 +379,7 @@ def steps_bench(corner, pins):
 
 
 def supply_bench(corner, pins):
-    # seven independent runs, four at a time
+    # seven independent runs, two at a time
     down = START + SETTLE
     with ThreadPoolExecutor(max_workers=SUPPLY_JOBS) as pool:
         runs = {(code, step): pool.submit(supply_run, corner, pins, code, step)

@@ -367,10 +367,10 @@ def main():
         raise spice.SimulationError(f"PW code {pw_code} is out of range")
     far_load = far_load_capacitance(corner)
 
-    # the three stream runs and the ring run at once
+    # the three stream runs and the ring run, two at a time
     plans = [("driver_rec1", 1, pw_code), ("driver_rec0", 0, pw_code),
              ("driver_rec0_short", 0, SHORTEST)]
-    pool = ThreadPoolExecutor(max_workers=4)
+    pool = ThreadPoolExecutor(max_workers=2)
     ring_job = pool.submit(ring_frequencies, corner)
     jobs = [pool.submit(simulate, corner, name,
                         spice.deck(corner, f"dq_driver bench, REC={rec}, PW={code}",

@@ -37,7 +37,7 @@ def plot(script, args):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--seed", type=int, default=3)
     parser.add_argument("--ramp-words", type=int, default=200000)
     parser.add_argument("--train", action="store_true", help="plot a training run on the model")

@@ -573,6 +573,35 @@ The bench was not run at ss, at ff or at the crossed point with these cells.
    after 5 us of static data shifted by 17.1 ps (static 0) and 31.8 ps
    (static 1), with the store at 0.630 V (driver bench, ff).
 
+2.13.12 PW codes at the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring deck and the quick deck were run at the crossed corners with the
+nearest-code rule of entry 12.7, with REC high. The ring counts over 256 word
+clocks, the code they select and the transmitter's figures at that code are
+given in the table below.
+
+========================  ==================  ====  =============  =============  ==================
+Corner                    Counts, code 0..7   Code  Window (ps)    High/low (ps)  Switches
+========================  ==================  ====  =============  =============  ==================
+ss, 0 C, 1.14 V           235 to 144          0     409/398        774/790        no pulse at gates
+ss, bcs passives          232 to 138          0     398/382        775/789        no pulse at gates
+ff, wcs passives          458 to 275          7     494/486        786/777        408/400 ps
+ff, 105 C, 1.14 V         367 to 230          7     none           pad stuck      none
+========================  ==================  ====  =============  =============  ==================
+
+:Symptom: At ff, 105 C and 1.14 V the logic takes code 7, whose count of 230
+   equals the target, and the pad never crosses mid-rail (quick deck).
+:Cause: The window there is 620 ps a phase at code 7. The ring counts 265 at
+   code 4, whose window (435 ps) is close to that of code 4 at tt (444 ps),
+   which counts 229, so
+   pw_ring's count does not follow the window over process and temperature.
+   At codes 4 and 5 the transmitter works there, with windows of 439/425 and
+   516/496 ps, both switches on (339/323 and 402/388 ps) and the pad high and
+   low for 782/781 and 785/778 ps (quick deck).
+:Status: Open (crossed_ff_hot). The ring must time the edges that the window
+   times, or the target must depend on the corner that the ring sees.
+
 2.14 Switch drive interlocked with the output gates
 ---------------------------------------------------
 
@@ -1956,6 +1985,26 @@ both follow from the output level of strobe_reg (entry 11.1.10).
 :Cause: Code 63 takes 3.9 ns at ss, so only one edge left the line within the
    four periods kept before the step.
 :Fix: Edges are kept from six periods before the step.
+
+6.7.12 Time step of the delay runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay and delay_supply runs took their largest time step as 10 ps. With
+20 ps the figures moved as in the table below (delay bench at tt, ss and ff,
+delay_supply at ss; the 10 ps figures from the clean CI run of commit
+193ba05), and the delay bench took 3.0 CPU minutes at tt, run alone, against
+4.2 to 5.3 a corner. The step figures move by less than 0.8 ps and no judged figure comes
+near its limit, so the runs now take 20 ps, as the lane's segments do.
+
+==================================  ================  ================  ================
+Figure                              tt                ss                ff
+==================================  ================  ================  ================
+Largest step (ps), 10 / 20 ps       26.09 / 26.00     34.45 / 34.60     18.04 / 18.81
+Smallest step (ps), 10 / 20 ps      16.79 / 16.42     22.42 / 22.32     12.72 / 12.84
+Range (UI), 10 / 20 ps              1.755 / 1.753     2.265 / 2.263     1.242 / 1.240
+Duty-cycle error (ps), 10 / 20 ps   11.44 / 10.68     -10.87 / -11.64   12.17 / 11.65
+Supply step (UI), 10 / 20 ps        not run           0.0451 / 0.0447   not run
+==================================  ================  ================  ================
 
 7. Reference ladder
 ===================

@@ -129,8 +129,7 @@ take from its counts (the rounded count over 256 word clocks nearest the
 target), so that the channel is measured once wherever the logic agrees.
 With one ngspice process the block runs took 9.5 to 10.3 minutes a corner on
 the present cells (model bench at tt, ss and ff), and 11.5 to 11.9 minutes
-on a machine loaded with other runs. The model bench now runs two ngspice
-processes at once by default (--jobs 2), which gives the same results.
+on a machine loaded with other runs.
 
 6. Results
 ==========

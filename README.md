@@ -54,9 +54,9 @@ period at each corner, which proves no low error rate.
 | Recycling saving, REC high against low at the same PW code | 1.93 % (PW 4, 459/443 ps window) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer | met |
-| Delay step at ss | 34.5 ps largest | 40 ps | schematic | delay, ss | met |
+| Delay step at ss | 34.6 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
-| Smallest delay step | 16.8 (tt), 22.4 (ss), 12.7 (ff) ps | above 0 | schematic | delay | met |
+| Smallest delay step | 16.4 (tt), 22.3 (ss), 12.8 (ff) ps | above 0 | schematic | delay | met |
 | Drift margin, 5% step in a 0 to 105 C ramp | 0.363 (tt), 0.325 (ss), 0.398 (ff) UI | 0.2 UI | model | model | met |
 | Training time | 4,597 (tt), 4,847 (ss), 4,748 (ff) word clocks | 20,000 | model | model | met |
 | Model against transistors, eye width | 7.0 % (tt), 40.2 % (ss), 5.1 % (ff) | 20 % | model and schematic | lane | *open* at ss |
