@@ -2598,9 +2598,8 @@ cores.
    still settling and holds it there, which a sum of isolated steps does not
    show. At tt the switch drives the pad towards the store through the
    window, so the error is smaller.
-:Status: Open, listed as model_agreement. The model's driver would need the
-   window as a period of no drive, with the pad's charge carried over, or the
-   transmitter must recycle at ss (entry 2.13.10).
+:Fix: The model adds a pair term for an edge one UI after the opposite edge
+   (entry 13.16).
 
 10. Testbenches and tools
 =========================
@@ -3074,3 +3073,25 @@ The real-number models of the slice are given in the document
    driver model reads C_S only where the efficiency is above 0 and keeps the
    store at its mean otherwise. Every other result outside a physical share
    still fails the run.
+
+13.16 Model eye 40 % wide at ss
+-------------------------------
+
+:Symptom: The model's eye at ss was 0.845 UI against the lane's 0.6025 UI
+   (entry 9.18), and 7.0 and 5.1 % wider than the lane's at tt and ff.
+:Cause: The far pad does not follow a sum of step responses where a second
+   edge comes one UI after the first, because the window leaves the pad to
+   the line while the first edge still settles.
+:Fix: Channel run A carries an isolated one-UI pulse of each polarity, each
+   held for four UI after its second edge. The far-pad change after the
+   second edge, less the two step responses (a step read past its end holds
+   its last sample, as in channel_rnm), is the pair term of that polarity,
+   and channel_rnm adds it to every victim edge that follows the opposite edge
+   by one UI. The model's eye is now 0.884, 0.631 and 0.924 UI at tt, ss and
+   ff (model bench) against 0.87, 0.6025 and 0.905 UI in the lane. The run
+   grew by 18 UI, from 126 to 159 s at tt on a loaded machine.
+:Consequence: The narrower eye at ss leaves a least live margin of 0.189 UI
+   in the drift run there (model bench, ss), below the 0.2 UI of the
+   drift_margin row, where the earlier model gave 0.325 UI. The row is open
+   at ss until the transmitter drives the pad through the window at ss
+   (entry 2.13.10). The margins at tt and ff are 0.358 and 0.396 UI.

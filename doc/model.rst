@@ -56,6 +56,15 @@ that the measured even and odd responses equal the quiet response plus or
 minus twice the crosstalk within 5 % of the swing. The tt parameters meet
 this within 15 mV (even) and 10 mV (odd) of a 1.2 V swing.
 
+A victim edge that follows the opposite edge by one UI also adds its pair
+term, the far-pad change measured after the second edge of an isolated
+one-UI pulse less the two step responses (channel run A). The driver's
+window leaves the pad to the line while the first edge still settles, so the
+far pad does not follow a sum of steps there, most of all at ss, where no
+switch conducts in the window. Runs of three or more alternating bits take
+the pair term of each edge from the edge before it only. At load time the
+model asserts that no pair term exceeds the swing.
+
 The eye (eye_width_ui) is the far-pad eye at VREF over one PRBS7 period with
 the same aggressor shifts, on a 1 ps grid. The slicer margin uses the eye at
 the slicer's own threshold, less half the aperture.
@@ -115,7 +124,8 @@ Pad loads (AC, 640 MHz)             near, far and strobe receive loads         1
 strobe_reg start-up and step        VREG, tau_reg                              10.0
 VREF (17 operating points)          ratio(code), VMID/VDD                      7.3
 strobe_rx (DC at 3 trims)           V_os, s_srx                                1.2
-Channel A, aggressors held low      quiet responses, strobe, C_IO, C_S, eta    126
+Channel A, aggressors held low      quiet and pair responses, strobe, C_IO,     159
+                                    C_S, eta
 Channel B, aggressors replayed      even, odd and crosstalk responses          86
 Strobe path at VDD, 95 % VDD, T2    d, S, K_T at codes 0, 32 and 63            45, 54, 46
 Slicer (bisection)                  s_trim, t_sample, aperture                 31
@@ -123,7 +133,8 @@ delay_ring at T and T2              ring frequency and its coefficient         3
 pw_ring at T and T2                 ring frequency at PW codes 0, 3 and 7      53, 53
 ==================================  =========================================  ==========
 
-The pw_ring run now lasts 60 ns and the delay_ring run 100 ns. pw_ring runs
+Channel run A took 126 s at tt before it carried the two pulses, which add
+18 UI to it. The pw_ring run now lasts 60 ns and the delay_ring run 100 ns. pw_ring runs
 first, and the channel runs start at the PW code that the sequencer should
 take from its counts (the rounded count over 256 word clocks nearest the
 target), so that the channel is measured once wherever the logic agrees.
@@ -143,14 +154,14 @@ prints the model's eye beside its own.
 Figure                                   tt                ss                ff
 =======================================  ================  ================  ================
 PW code of the channel runs              4                 0                 7
-Training (word clocks)                   4597              4847              4748
-Least live margin in the drift run       0.363 UI          0.325 UI          0.398 UI
-Model eye width at VREF                  0.931 UI          0.845 UI          0.951 UI
-Codes found: PW, delay, VREF, srx_trim   4, 10, 31, -3     0, 23, 31, -9     7, 39, 31, 1
+Training (word clocks)                   4751              4585              4696
+Least live margin in the drift run       0.358 UI          0.189 UI          0.396 UI
+Model eye width at VREF                  0.884 UI          0.631 UI          0.924 UI
+Codes found: PW, delay, VREF, srx_trim   4, 9, 31, -2      0, 20, 31, -10    7, 39, 31, 1
 C_IO                                     1.443 pF          1.437 pF          1.446 pF
-C_S (from the store step)                3.774 pF          not seen          3.391 pF
+C_S (from the store step)                3.772 pF          not seen          3.388 pF
 Sharing efficiency eta                   0.473             0                 0.563
-Far-pad strobe rising / falling          1013 / 1009 ps    1192 / 1176 ps    901 / 910 ps
+Far-pad strobe rising / falling          1016 / 1008 ps    1192 / 1176 ps    902 / 909 ps
 Strobe path, code 0 / 63                 1740 / 3111 ps    2182 / 3925 ps    1313 / 2286 ps
 Path unit (mean over 63 codes)           21.75 ps          27.66 ps          15.44 ps
 Path S, code 0 / 63                      -0.038 / -0.041   +0.082 / +0.134   +0.093 / +0.044
@@ -169,11 +180,13 @@ conducts, so the rising edge draws the same charge with and without REC, the
 sharing efficiency is 0 and C_S cannot be seen; the parameter file then
 leaves C_S out and the driver model keeps the store at its mean (design notes
 13.15). The pad is driven as by a plain push-pull stage with a dead time of
-about 390 ps at each transition. The tt and ss files come from the model
-bench at those corners with the sequencer's nearest-code rule for PW (design
-notes 12.7); the ff file, whose PW code that rule leaves at 7, is the one of
-the earlier run. These files are committed as tests/cases/model_params_tt.txt,
-model_params_ss.txt and model_params_ff.txt for the logic bench.
+about 390 ps at each transition. The pair terms of section 2 narrow the
+model's eye at ss from 0.845 to 0.631 UI, against 0.6025 UI in the lane, and
+leave a least live margin of 0.189 UI in the drift run there, below the
+0.2 UI of the drift_margin row (design notes 13.16). The files come from the
+model bench at each corner and are committed as
+tests/cases/model_params_tt.txt, model_params_ss.txt and model_params_ff.txt
+for the logic bench.
 
 7. Fault check
 ==============
@@ -193,10 +206,9 @@ CPU-minutes.
 The model takes the channel's pulse responses at one PW code and one store
 level, so a transmitter whose duty cycle or store moves with the pattern
 (as at ss, where the switches do not conduct at PW 0) is modelled only as far
-as its responses at that code show it. At ss the model's eye is 0.845 UI
-against the lane's 0.6025 UI, because a transition that follows another
-within a UI finds the undriven pad still settling, which a sum of isolated
-step responses does not show (design notes 9.18). The slicer's own nominal offset is
+as its responses and pair terms at that code show it. The pair term is taken
+from an isolated pulse, so runs of three or more alternating bits are
+modelled from pairs only. The slicer's own nominal offset is
 measured but not written to the parameter file, so the trims that the logic
 finds for slicers without mismatch lie one or two steps from zero. The noise
 (1 mV rms) and jitter (3 ps rms) are assumptions, and every error-rate

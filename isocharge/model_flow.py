@@ -243,24 +243,35 @@ REPLAY_SPACING = 25e-12
 STROBE_SPREAD = 50e-12             # far-pad strobe edges of the four phases and a settling store
 
 # Run A, aggressors held low by their drivers: victim edges with and
-# without recycling, and the strobe lane. Run B, aggressors replayed from
-# run A's near-pad edges: even, odd and aggressor-only edges.
-QUIET_SEGMENTS = [(0, 0, 1), (1, 0, 1), (0, 0, 1), (1, 0, 0), (0, 0, 0)]
-QUIET_EDGES = {"rise_self": 1, "fall_self": 2, "rise_norec": 3}
+# without recycling, a one-UI pulse of each polarity, and the strobe lane.
+# Run B, aggressors replayed from run A's near-pad edges: even, odd and
+# aggressor-only edges. A segment is HOLD bits of one level, or the bits
+# themselves; a pulse segment holds its second level for four UI, so that the
+# next edge lies beyond the response of its second edge.
+QUIET_SEGMENTS = [(0,), (1,), (0,), ((1, 0, 0, 0, 0),), (1,), ((0, 1, 1, 1, 1),), (0,), (1,), (0,)]
+QUIET_EDGES = {"rise_self": 1, "fall_self": 2, "pulse_high": 3, "pulse_low": 5, "rise_norec": 7}
 COUPLED_SEGMENTS = [(0, 0), (1, 1), (0, 0), (0, 1), (1, 0), (0, 1), (0, 0)]
 COUPLED_EDGES = {"rise_even": 1, "fall_even": 2, "rise_agg": 3, "rise_odd": 4, "fall_odd": 5,
                  "fall_agg": 6}
 
 
+def segment_values(segment, column):
+    value = segment[column]
+    return list(value) if isinstance(value, tuple) else [value] * HOLD
+
+
 def segment_bits(segments, column):
     bits = measure.toggle(PREAMBLE)
     for segment in segments:
-        bits += [segment[column]] * HOLD
+        bits += segment_values(segment, column)
     return bits + [bits[-1]] * 3
 
 
-def edge_times(edges):
-    return {name: FIRST_BOUNDARY + (PREAMBLE + HOLD * index) * UI for name, index in edges.items()}
+def edge_times(edges, segments):
+    """Start of each named segment, where its first edge lies."""
+    starts = PREAMBLE + np.concatenate([[0], np.cumsum([len(segment_values(segment, 0))
+                                                         for segment in segments])])
+    return {name: FIRST_BOUNDARY + starts[index] * UI for name, index in edges.items()}
 
 
 def driver_lane(netlist, prefix, pad, bits, vdd, rails):
@@ -319,7 +330,7 @@ def quiet_deck(corner, netlist, pw_code, loads):
     vdd = corner.vdd
     victim = segment_bits(QUIET_SEGMENTS, 0)
     strobe = measure.toggle(len(victim))
-    rec_off = FIRST_BOUNDARY + (PREAMBLE + HOLD * QUIET_EDGES["rise_norec"] - 2) * UI
+    rec_off = edge_times(QUIET_EDGES, QUIET_SEGMENTS)["rise_norec"] - 2 * UI
     stop = FIRST_BOUNDARY + (len(victim) - 1) * UI
     body = [f"vsup_{name} sup_{name} 0 {vdd:.4g}" for name in ("drv", "pre", "sw", "tx", "far")]
     body += phase_sources(vdd, START) + controls(vdd, pw_code, rec_off)
@@ -371,13 +382,44 @@ def sharing(recycled, plain, before, after, vdd):
     return load_cap, load_cap * shared / (before - after), min(efficiency, 1.0)
 
 
+def held_response(response, count):
+    """A step response read past its end holds its last sample, as in channel_rnm."""
+    response = np.asarray(response, dtype=float)
+    index = np.minimum(np.arange(count), response.size - 1)
+    return response[index]
+
+
+def pair_correction(pulse, first, second, spacing, step):
+    """What an edge that follows another by one spacing adds to the two steps.
+
+    pulse is the far-pad change from the first edge of an isolated pulse,
+    sampled every step over the spacing and the response length; first and
+    second are the step responses of its two edges. The result is timed from
+    the second edge and has the length of a step response. A linear channel
+    gives zero.
+    """
+    shift = int(round(spacing / step))
+    length = len(second)
+    if len(pulse) < shift + length or len(first) != length:
+        raise measure.MeasureError("the pulse run is shorter than a response after its second edge")
+    expected = held_response(first, shift + length)[shift:] + np.asarray(second, dtype=float)
+    return np.asarray(pulse, dtype=float)[shift:shift + length] - expected
+
+
 def quiet_figures(wave, vdd, rec_off):
     t = wave["time"]
-    edge = edge_times(QUIET_EDGES)
+    edge = edge_times(QUIET_EDGES, QUIET_SEGMENTS)
     length = RESPONSE_UI * UI
     far = wave["v(vf)"]
     result = {name: step_response(t, far, edge[name], length, RESPONSE_STEP)
               for name in ("rise_self", "fall_self")}
+    # the second edge of each pulse, less the two steps that it follows
+    result["fall_after_rise"] = pair_correction(
+        step_response(t, far, edge["pulse_high"], length + UI, RESPONSE_STEP),
+        result["rise_self"], result["fall_self"], UI, RESPONSE_STEP)
+    result["rise_after_fall"] = pair_correction(
+        step_response(t, far, edge["pulse_low"], length + UI, RESPONSE_STEP),
+        result["fall_self"], result["rise_self"], UI, RESPONSE_STEP)
     result["far_low_v"] = float(np.interp(edge["rise_self"], t, far))
     result["far_high_v"] = float(np.interp(edge["fall_self"], t, far))
     if not result["far_high_v"] - result["far_low_v"] > 0.5 * vdd:
@@ -465,7 +507,7 @@ def coupled_deck(corner, netlist, pw_code, loads, quiet):
 
 def coupled_figures(wave):
     t = wave["time"]
-    edge = edge_times(COUPLED_EDGES)
+    edge = edge_times(COUPLED_EDGES, COUPLED_SEGMENTS)
     length = RESPONSE_UI * UI
     far = wave["v(vf)"]
     result = {name: step_response(t, far, edge[name], length, RESPONSE_STEP)
@@ -1077,7 +1119,8 @@ def model_params(corner, temp_other, channel, path_table, regulator, vref, slice
     # model's store takes no part and the key is left out.
     if channel["share_efficiency"] > 0:
         params["driver_store_cap_f"] = channel["store_cap_f"]
-    for name in ("rise_self", "fall_self", "rise_cross", "fall_cross", "rise_even", "fall_even",
+    for name in ("rise_self", "fall_self", "rise_after_fall", "fall_after_rise", "rise_cross",
+                 "fall_cross", "rise_even", "fall_even",
                  "rise_odd", "fall_odd"):
         params[f"channel_{name}_v"] = channel[name]
     params.update({

@@ -50,6 +50,8 @@ module channel_rnm
   real fall_self_v  [ResponseLimit];
   real rise_cross_v [ResponseLimit];
   real fall_cross_v [ResponseLimit];
+  real rise_after_fall_v [ResponseLimit];   // added by an edge one UI after the opposite edge
+  real fall_after_rise_v [ResponseLimit];
   int  response_length;
   real far_low_v;
   real far_high_v;
@@ -84,6 +86,24 @@ module channel_rnm
     endcase
   endfunction
 
+  // The same for the pair term of an edge that follows the opposite edge
+  // by one UI
+  function automatic real pair_response(bit rising, real tau_ps);
+    real position;
+    int  index;
+    real fraction;
+    if (tau_ps <= 0.0) return 0.0;
+    position = tau_ps / step_ps;
+    index    = int'($floor(position));
+    if (index >= response_length - 1) begin
+      index    = response_length - 2;
+      fraction = 1.0;
+    end else fraction = position - index;
+    if (rising)
+      return rise_after_fall_v[index] + (rise_after_fall_v[index + 1] - rise_after_fall_v[index]) * fraction;
+    return fall_after_rise_v[index] + (fall_after_rise_v[index + 1] - fall_after_rise_v[index]) * fraction;
+  endfunction
+
   function automatic real_queue response_table(string name);
     if (count(name) != response_length || response_length > ResponseLimit)
       $fatal(1, "channel_rnm: %s holds %0d samples, not %0d", name, count(name), response_length);
@@ -96,13 +116,17 @@ module channel_rnm
 
   // Bit 0 of each history is the newest, launched tau_ps ago; bit i was
   // launched i UI earlier. The aggressors carry the victim's own stream
-  // shifted by ShiftLeft and ShiftRight bits, as on the bench.
+  // shifted by ShiftLeft and ShiftRight bits, as on the bench. A victim edge
+  // one UI after the opposite edge adds its pair term, because the driver's
+  // window leaves the pad to the line while the first edge still settles.
   function automatic real far_voltage(logic [MemoryLimit:0] victim, logic [MemoryLimit:0] left,
                                       logic [MemoryLimit:0] right, real tau_ps);
     real v;
     v = victim[memory_ui] ? far_high_v : far_low_v;
     for (int i = 0; i < memory_ui; i++) begin
       if (victim[i] != victim[i + 1]) v += response(1'b0, victim[i], tau_ps + i * UiPs);
+      if (victim[i] != victim[i + 1] && victim[i + 1] != victim[i + 2])
+        v += pair_response(victim[i], tau_ps + i * UiPs);
       if (left[i] != left[i + 1])     v += response(1'b1, left[i], tau_ps + i * UiPs);
       if (right[i] != right[i + 1])   v += response(1'b1, right[i], tau_ps + i * UiPs);
     end
@@ -128,7 +152,7 @@ module channel_rnm
     victim = '0;
     left   = '0;
     right  = '0;
-    for (int i = 0; i <= memory_ui; i++) begin
+    for (int i = 0; i <= memory_ui + 1; i++) begin
       victim[i] = line_bit(pin, newest - i);
       left[i]   = line_bit(pin, newest - i - ShiftLeft);
       right[i]  = line_bit(pin, newest - i - ShiftRight);
@@ -158,6 +182,10 @@ module channel_rnm
     foreach (samples[i]) rise_cross_v[i] = samples[i];
     samples = response_table("channel_fall_cross_v");
     foreach (samples[i]) fall_cross_v[i] = samples[i];
+    samples = response_table("channel_rise_after_fall_v");
+    foreach (samples[i]) rise_after_fall_v[i] = samples[i];
+    samples = response_table("channel_fall_after_rise_v");
+    foreach (samples[i]) fall_after_rise_v[i] = samples[i];
     far_low_v        = scalar("channel_far_low_v");
     far_high_v       = scalar("channel_far_high_v");
     strobe_rise_ps   = scalar("strobe_far_rise_ps");
@@ -167,10 +195,16 @@ module channel_rnm
     memory_ui        = int'($ceil(response_length * step_ps / UiPs));
     swing_v          = far_high_v - far_low_v;
 
-    assert (memory_ui <= MemoryLimit)
+    assert (memory_ui + 1 <= MemoryLimit)
       else $fatal(1, "channel_rnm: responses of %0d UI exceed %0d UI", memory_ui, MemoryLimit);
     assert (swing_v > 0.0 && strobe_rise_slew > 0.0 && strobe_fall_slew > 0.0)
       else $fatal(1, "channel_rnm: swing %f V or strobe slopes not positive", swing_v);
+
+    // A pair term larger than the swing is no correction to two steps
+    for (int i = 0; i < response_length; i++)
+      assert (magnitude(rise_after_fall_v[i]) < swing_v && magnitude(fall_after_rise_v[i]) < swing_v)
+        else $fatal(1, "channel_rnm: pair term %f or %f V at sample %0d exceeds the swing",
+                    rise_after_fall_v[i], fall_after_rise_v[i], i);
 
     // Even and odd mode must follow from the quiet response and the
     // crosstalk of the two aggressors, or superposition does not hold.
@@ -228,7 +262,7 @@ module channel_rnm
         victim = '0;
         left   = '0;
         right  = '0;
-        for (int i = 0; i <= memory_ui; i++) begin
+        for (int i = 0; i <= memory_ui + 1; i++) begin
           victim[i] = eye_bits[(newest - i + 8 * PrbsPeriod) % PrbsPeriod];
           left[i]   = eye_bits[(newest - i - ShiftLeft + 8 * PrbsPeriod) % PrbsPeriod];
           right[i]  = eye_bits[(newest - i - ShiftRight + 8 * PrbsPeriod) % PrbsPeriod];

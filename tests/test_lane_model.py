@@ -28,8 +28,8 @@ def blocks(drift, offset_sigma_v=flow.OFFSET_SIGMA_V, rings=True):
                "share_efficiency": 0.35, "store_mean_v": 0.6, "far_low_v": 0.0, "far_high_v": 1.2,
                "strobe_rise_ps": 900.0, "strobe_fall_ps": 940.0, "strobe_rise_slew_v_per_ps": 2.5e-3,
                "strobe_fall_slew_v_per_ps": 2.8e-3}
-    for name in ("rise_self", "fall_self", "rise_cross", "fall_cross", "rise_even", "fall_even",
-                 "rise_odd", "fall_odd"):
+    for name in ("rise_self", "fall_self", "rise_after_fall", "fall_after_rise", "rise_cross",
+                 "fall_cross", "rise_even", "fall_even", "rise_odd", "fall_odd"):
         channel[name] = response
     ring_values = {"delay": 4.2e7, "pw": list(np.linspace(1.3e8, 5.8e7, 8))}
     if drift:

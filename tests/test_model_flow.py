@@ -195,7 +195,7 @@ def test_other_temperature_takes_the_far_end():
 # ----------------------------------------------------------------------------
 
 def test_coupled_figures_halve_the_two_aggressors():
-    edges = flow.edge_times(flow.COUPLED_EDGES)
+    edges = flow.edge_times(flow.COUPLED_EDGES, flow.COUPLED_SEGMENTS)
     t = np.arange(0, max(edges.values()) + 5 * UI, 2e-12)
     far = np.zeros_like(t)
     for name, peak in (("rise_agg", 0.04), ("fall_agg", -0.04)):
@@ -204,6 +204,28 @@ def test_coupled_figures_halve_the_two_aggressors():
     result = flow.coupled_figures({"time": t, "v(vf)": far})
     assert result["rise_cross"].max() == pytest.approx(0.02, abs=1e-3)
     assert result["fall_cross"].min() == pytest.approx(-0.02, abs=1e-3)
+
+
+@pytest.mark.parametrize("segments, edges", [
+    ("QUIET_SEGMENTS", "QUIET_EDGES"), ("COUPLED_SEGMENTS", "COUPLED_EDGES")])
+def test_named_edges_lie_where_the_victim_bits_change(segments, edges):
+    segments, edges = getattr(flow, segments), getattr(flow, edges)
+    bits = flow.segment_bits(segments, 0)
+    for name, when in flow.edge_times(edges, segments).items():
+        index = int(round((when - flow.FIRST_BOUNDARY) / UI))
+        if name.endswith("agg"):
+            continue
+        assert bits[index] != bits[index - 1], name
+
+
+def test_pulses_leave_their_responses_clear_of_the_next_edge():
+    bits = flow.segment_bits(flow.QUIET_SEGMENTS, 0)
+    edges = flow.edge_times(flow.QUIET_EDGES, flow.QUIET_SEGMENTS)
+    for name in ("pulse_high", "pulse_low"):
+        first = int(round((edges[name] - flow.FIRST_BOUNDARY) / UI))
+        assert bits[first] != bits[first - 1] and bits[first + 1] != bits[first]
+        after = bits[first + 1:first + 1 + int(np.ceil(flow.RESPONSE_UI))]
+        assert len(set(after)) == 1, name
 
 
 def test_replay_source_keeps_time_increasing():
@@ -301,6 +323,46 @@ def test_sharing_of_an_edge_that_the_switch_leaves_alone():
 def test_sharing_refuses_what_is_not_physical(recycled, plain, before, after):
     with pytest.raises(SimulationError):
         flow.sharing(recycled, plain, before, after, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Pair term of an edge one UI after the opposite edge
+# ----------------------------------------------------------------------------
+
+STEP = 5e-12
+SPACING = 100e-12
+
+
+def rc_step(amplitude, tau, count, delay=0.0):
+    t = np.arange(count) * STEP
+    return amplitude * (1 - np.exp(-np.clip(t - delay, 0, None) / tau))
+
+
+def test_pair_correction_of_a_linear_channel_is_zero():
+    rise, fall = rc_step(1.0, 20e-12, 80), -rc_step(1.0, 25e-12, 80)
+    shift = int(SPACING / STEP)
+    pulse = rc_step(1.0, 20e-12, 80 + shift) - rc_step(1.0, 25e-12, 80 + shift, SPACING)
+    assert np.allclose(flow.pair_correction(pulse, rise, fall, SPACING, STEP), 0.0, atol=1e-6)
+
+
+@pytest.mark.parametrize("extra", [0.05, -0.08])
+def test_pair_correction_known_answer(extra):
+    rise, fall = rc_step(1.0, 20e-12, 80), -rc_step(1.0, 25e-12, 80)
+    shift = int(SPACING / STEP)
+    added = extra * rc_step(1.0, 30e-12, 80)
+    pulse = rc_step(1.0, 20e-12, 80 + shift) - rc_step(1.0, 25e-12, 80 + shift, SPACING)
+    pulse[shift:] += added
+    found = flow.pair_correction(pulse, rise, fall, SPACING, STEP)
+    assert np.allclose(found, added, atol=1e-6)
+    # swapping the steps gives another answer
+    swapped = flow.pair_correction(pulse, fall, rise, SPACING, STEP)
+    assert not np.allclose(swapped, added, atol=1e-3)
+
+
+def test_pair_correction_refuses_a_short_pulse():
+    rise, fall = rc_step(1.0, 20e-12, 80), -rc_step(1.0, 25e-12, 80)
+    with pytest.raises(MeasureError):
+        flow.pair_correction(rise, rise, fall, SPACING, STEP)
 
 
 def ring_for_counts(counts):

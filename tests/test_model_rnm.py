@@ -30,6 +30,7 @@ def synthetic_params():
         "channel_step_ps": step,
         "channel_rise_self_v": rise, "channel_fall_self_v": fall,
         "channel_rise_cross_v": cross, "channel_fall_cross_v": -cross,
+        "channel_rise_after_fall_v": 0 * rise, "channel_fall_after_rise_v": 0 * fall,
         "channel_rise_even_v": rise + 2 * cross, "channel_fall_even_v": fall - 2 * cross,
         "channel_rise_odd_v": rise - 2 * cross, "channel_fall_odd_v": fall + 2 * cross,
         "channel_far_low_v": 0.05, "channel_far_high_v": 1.15,
@@ -95,5 +96,27 @@ def test_model_runs_without_store_where_nothing_is_shared(checker):
 def test_model_needs_the_store_where_charge_is_shared(checker):
     params = synthetic_params()
     del params["driver_store_cap_f"]
+    with pytest.raises(flow.spice.SimulationError):
+        run(checker, params)
+
+
+def test_pair_term_that_slows_a_second_edge_narrows_the_eye(checker):
+    run(checker, synthetic_params())
+    wide = float(re.search(r"eye ([0-9.]+) UI", (checker[0] / "rnm_check.log").read_text()).group(1))
+    params = synthetic_params()
+    # the second edge of a pulse lags through its first UI and then catches up
+    shift = int(round(UI_PS / params["channel_step_ps"]))
+    for name, step in (("rise_after_fall", "rise_self"), ("fall_after_rise", "fall_self")):
+        own = np.asarray(params[f"channel_{step}_v"])
+        late = np.concatenate([np.zeros(shift), own[:-shift]])
+        params[f"channel_{name}_v"] = -0.15 * (own - late)
+    run(checker, params)
+    narrow = float(re.search(r"eye ([0-9.]+) UI", (checker[0] / "rnm_check.log").read_text()).group(1))
+    assert narrow < wide - 0.02
+
+
+def test_model_refuses_a_pair_term_beyond_the_swing(checker):
+    params = synthetic_params()
+    params["channel_rise_after_fall_v"] = 2.0 * params["channel_rise_self_v"]
     with pytest.raises(flow.spice.SimulationError):
         run(checker, params)

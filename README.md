@@ -57,9 +57,9 @@ period at each corner, which proves no low error rate.
 | Delay step at ss | 34.6 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
 | Smallest delay step | 16.4 (tt), 22.3 (ss), 12.8 (ff) ps | above 0 | schematic | delay | met |
-| Drift margin, 5% step in a 0 to 105 C ramp | 0.363 (tt), 0.325 (ss), 0.398 (ff) UI | 0.2 UI | model | model | met |
-| Training time | 4,597 (tt), 4,847 (ss), 4,748 (ff) word clocks | 20,000 | model | model | met |
-| Model against transistors, eye width | 7.0 % (tt), 40.2 % (ss), 5.1 % (ff) | 20 % | model and schematic | lane | *open* at ss |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.358 (tt), 0.189 (ss), 0.396 (ff) UI | 0.2 UI | model | model | *open* at ss |
+| Training time | 4,751 (tt), 4,585 (ss), 4,696 (ff) word clocks | 20,000 | model | model | met |
+| Model against transistors, eye width | 1.7 % (tt), 4.7 % (ss), 2.1 % (ff) | 20 % | model and schematic | lane | met |
 | Logic bench failures | 0 | 0 | model | logic | met |
 | Logic bench cases | 10 | at least 3 | model | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
@@ -74,16 +74,16 @@ in 25.6 ns at ss (limit 100 ns), and a VREF kickback ripple of 1.04 mV at ff
 training bug that takes the last valid eye) are caught.
 
 The lane takes its codes from the logic trained on the model at its corner:
-PW 4, delay 10, VREF 31, strobe_rx trim -3 at tt; PW 0, delay 23, VREF 31,
-trim -9 at ss; PW 7, delay 39, VREF 31 at ff. The logic takes the PW code
-whose pw_ring count lies nearest its target (design notes 12.7). At ss that
-is code 0, where the window's fixed overhead leaves no switch pulse at the
-gates, so nothing is recycled at ss and the transmitter drives as a
+PW 4, delay 10, VREF 31, strobe_rx trim -3 at tt; PW 0, delay 20, VREF 31,
+trim -10 at ss; PW 7, delay 39, VREF 31, trim 1 at ff. The logic takes the
+PW code whose pw_ring count lies nearest its target (design notes 12.7). At
+ss that is code 0, where the window's fixed overhead leaves no switch pulse at
+the gates, so nothing is recycled at ss and the transmitter drives as a
 push-pull stage with about 390 ps of dead time at each transition (design
-notes 2.13.10); the far-pad eye is then 0.6025 UI against 0.6 UI. The model
-sums the channel's step responses and so misses how the undriven pad carries
-one transition's settling into the next: it gives 0.845 UI at ss, an error
-of 40 % (design notes 9.18).
+notes 2.13.10). The far-pad eye is then 0.6025 UI against 0.6 UI, and the
+model, which now adds a pair term wherever an edge follows the opposite edge
+by one UI (design notes 13.16), gives 0.631 UI there and a drift margin of
+0.189 UI, below the 0.2 UI of the drift_margin row.
 
 The lane and driver benches also give the following at typical. The slice
 energy splits into the pin's own cells and its share of the strobe path and
@@ -98,11 +98,11 @@ the same code (load 0.308 against 0.361, pre-drive 0.075, switch drive
 printed for information only. The strobe path from the pad to the delay
 line's output is 1.73 ns at code 0 at typical (delay bench). The model
 assumes 1 mV rms of slicer noise and 3 ps rms of random jitter, which no run
-has measured. In the CI run of commit ac7b0e7 the lane took 17 to 20 minutes
-of wall time and 24 to 28 CPU-minutes a corner, and the whole of `.ci/run`
-took 30 minutes 28 seconds of wall time and 180 CPU-minutes on 8 cores, with
-the verdict SIGNOFF OPEN. An earlier run of commit 6468579 gave the same
-figures except at the ss lane, whose closed eye then stopped the bench.
+has measured. In the CI run of commit 7ac7643, before the model's channel
+run carried the two pulses of its pair terms, the lane took 20 to 22 minutes
+of wall time and 26 to 29 CPU-minutes a corner, and the whole of `.ci/run`
+took 26 minutes 48 seconds of wall time and 177 CPU-minutes on 8 cores, with
+the verdict SIGNOFF OPEN.
 
 The far-pad eyes below are folded from the two segments' own bits of the
 lane at tt and at ss, from runs of the lane bench (`signoff sim
