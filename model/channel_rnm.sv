@@ -66,18 +66,23 @@ module channel_rnm
   real eye_low_most_v [EyePoints];     // highest 0 of the reference pattern
   bit  eye_bits [PrbsPeriod];
 
-  // Linear between samples, held at the last one
-  function automatic real response(bit coupled, bit rising, real tau_ps);
+  // Sample and fraction of a delay into the responses, held at the last one
+  function automatic void locate(real tau_ps, output int index, output real fraction);
     real position;
-    int  index;
-    real fraction;
-    if (tau_ps <= 0.0) return 0.0;
     position = tau_ps / step_ps;
     index    = int'($floor(position));
     if (index >= response_length - 1) begin
       index    = response_length - 2;
       fraction = 1.0;
     end else fraction = position - index;
+  endfunction
+
+  // Linear between samples
+  function automatic real response(bit coupled, bit rising, real tau_ps);
+    int  index;
+    real fraction;
+    if (tau_ps <= 0.0) return 0.0;
+    locate(tau_ps, index, fraction);
     case ({coupled, rising})
       2'b01:   return rise_self_v[index]  + (rise_self_v[index + 1]  - rise_self_v[index])  * fraction;
       2'b00:   return fall_self_v[index]  + (fall_self_v[index + 1]  - fall_self_v[index])  * fraction;
@@ -89,16 +94,10 @@ module channel_rnm
   // The same for the pair term of an edge that follows the opposite edge
   // by one UI
   function automatic real pair_response(bit rising, real tau_ps);
-    real position;
     int  index;
     real fraction;
     if (tau_ps <= 0.0) return 0.0;
-    position = tau_ps / step_ps;
-    index    = int'($floor(position));
-    if (index >= response_length - 1) begin
-      index    = response_length - 2;
-      fraction = 1.0;
-    end else fraction = position - index;
+    locate(tau_ps, index, fraction);
     if (rising)
       return rise_after_fall_v[index] + (rise_after_fall_v[index + 1] - rise_after_fall_v[index]) * fraction;
     return fall_after_rise_v[index] + (fall_after_rise_v[index + 1] - fall_after_rise_v[index]) * fraction;

@@ -75,7 +75,7 @@ training bug that takes the last valid eye) are caught.
 
 The lane takes its codes from the logic trained on the model at its corner:
 PW 4, delay 10, VREF 31, strobe_rx trim -3 at tt; PW 0, delay 20, VREF 31,
-trim -10 at ss; PW 7, delay 39, VREF 31, trim 1 at ff. The logic takes the
+trim -10 at ss; PW 7, delay 39, VREF 31, trim 0 at ff. The logic takes the
 PW code whose pw_ring count lies nearest its target (design notes 12.7). At
 ss that is code 0, where the window's fixed overhead leaves no switch pulse at
 the gates, so nothing is recycled at ss and the transmitter drives as a
@@ -98,11 +98,12 @@ the same code (load 0.308 against 0.361, pre-drive 0.075, switch drive
 printed for information only. The strobe path from the pad to the delay
 line's output is 1.73 ns at code 0 at typical (delay bench). The model
 assumes 1 mV rms of slicer noise and 3 ps rms of random jitter, which no run
-has measured. In the CI run of commit 7ac7643, before the model's channel
-run carried the two pulses of its pair terms, the lane took 20 to 22 minutes
-of wall time and 26 to 29 CPU-minutes a corner, and the whole of `.ci/run`
-took 26 minutes 48 seconds of wall time and 177 CPU-minutes on 8 cores, with
-the verdict SIGNOFF OPEN.
+has measured. In the CI run of commit bbcaea6 the lane took 20 to 23 minutes
+of wall time and 28 to 31 CPU-minutes a corner, and the whole of `.ci/run`
+took 28 minutes 33 seconds of wall time and 190 CPU-minutes on 8 cores, with
+the verdict SIGNOFF OPEN. The run of commit 7ac7643, before the model's
+channel run carried the two pulses of its pair terms, took 26 minutes
+48 seconds and 177 CPU-minutes.
 
 The far-pad eyes below are folded from the two segments' own bits of the
 lane at tt and at ss, from runs of the lane bench (`signoff sim
