@@ -246,6 +246,7 @@ def run_decks(corner, jobs, label="lane"):
                                            stderr=subprocess.STDOUT)
                 running[name] = (process, outputs, time.time())
                 seen[name] = 0
+                print(f"{label}: {name} started", file=sys.stderr, flush=True)
             time.sleep(2)
             for name in list(running):
                 process, outputs, started = running[name]
@@ -652,14 +653,21 @@ def train_on_model(cell, blocks, executable, pool, settle_at):
     """
     corner = cell.corner
     picked = Future()
+    print("lane: training dq_ctrl on the model", file=sys.stderr, flush=True)
     training = pool.submit(model_flow.find_codes_from, corner, blocks, log=model_log,
                            executable=executable, picked=picked.set_result)
     wait([picked, training], return_when=FIRST_COMPLETED)
     if not picked.done():
         training.result()
         raise spice.SimulationError("training on the model chose no PW code")
+    print(f"lane: the logic chose PW code {picked.result()}, so the lane settles there",
+          file=sys.stderr, flush=True)
     measured = settle_at(picked.result())
-    return training.result()[0], measured
+    print("lane: settle runs read, waiting for the training to finish", file=sys.stderr,
+          flush=True)
+    found = training.result()[0]
+    print("lane: training on the model finished", file=sys.stderr, flush=True)
+    return found, measured
 
 
 # ----------------------------------------------------------------------------
@@ -838,6 +846,8 @@ def main():
         # The model's block runs go beside the runs that need no code. Its
         # slicers are given no random offset, because the lane's slicers
         # have no mismatch and their trims must not correct one.
+        print("lane: measuring the model's blocks beside the lane's short runs",
+              file=sys.stderr, flush=True)
         blocks = pool.submit(model_blocks, corner)
 
         # regulator and stand-in loads
@@ -879,6 +889,8 @@ def main():
         jobs.append((f"lane_seg{number}", text, [f"lane_seg{number}.txt"]))
         plans.append((first, owned, victim))
         device_count = lane.count_devices(body, cell.cells)
+    print(f"lane: {len(jobs)} segments of {' and '.join(map(str, SEGMENT_BITS))} bits, "
+          f"{device_count} devices each", file=sys.stderr, flush=True)
     run_decks(corner, jobs)
 
     result = judge_segments(cell, plans, shapes)
@@ -957,6 +969,22 @@ def main():
     for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
+
+    # summary for the terminal
+    trims = codes["trims"][0]
+    for line in (
+            f"corner           {corner.name}, the only corner of this run",
+            f"PRBS7 errors     {result['errors']} in {result['compared']} bits compared",
+            f"eye width        {result['eye']:.4g} UI at the far pad at VREF "
+            f"(model {found['eye_width_ui']:.4g} UI)",
+            f"slice energy     {result['total'] * 1e12:.3g} pJ/b "
+            f"(pin {result['own'] * 1e12:.3g}, shared {result['shared'] * 1e12:.3g})",
+            f"codes            PW {codes['pw'][0]}, delay {codes['delay'][0]}, "
+            f"VREF {codes['vref'][0]}, slicer trims {trims[0]} and {trims[1]}, "
+            f"strobe_rx trim {codes['strobe_trim'][0]}",
+            f"time             {figures['wall_minutes']:.1f} min wall, "
+            f"{figures['cpu_minutes']:.1f} CPU-minutes"):
+        print(f"lane summary: {line}", file=sys.stderr, flush=True)
     if fault:
         raise measure.MeasureError(f"no model eye error: {fault}")
 
