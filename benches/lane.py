@@ -977,8 +977,8 @@ def main():
             f"PRBS7 errors     {result['errors']} in {result['compared']} bits compared",
             f"eye width        {result['eye']:.4g} UI at the far pad at VREF "
             f"(model {found['eye_width_ui']:.4g} UI)",
-            f"slice energy     {result['total'] * 1e12:.3g} pJ/b "
-            f"(pin {result['own'] * 1e12:.3g}, shared {result['shared'] * 1e12:.3g})",
+            f"slice energy     {result['total'] * 1e12:.3f} pJ/b "
+            f"(pin {result['own'] * 1e12:.3f}, shared {result['shared'] * 1e12:.3f})",
             f"codes            PW {codes['pw'][0]}, delay {codes['delay'][0]}, "
             f"VREF {codes['vref'][0]}, slicer trims {trims[0]} and {trims[1]}, "
             f"strobe_rx trim {codes['strobe_trim'][0]}",

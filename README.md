@@ -156,27 +156,88 @@ model's eye width beside its own.
 
 ## 4. Set-up and use
 
-The project needs `signoff`, the sign-off command installed on the design
-machines, with ngspice 45, Verilator 5 and Icarus Verilog 13, and the
-ihp-sg13g2 kit under `$PDK_ROOT`. Only a final line SIGNOFF PASS from
-`signoff run` is signed off; SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`.
+### 4.1 Tools
+
+The project runs with the tools in the table below on the PATH and the
+ihp-sg13g2 kit under `$PDK_ROOT`. `signoff` is the sign-off command installed
+on the design machines, and it is needed for every bench. Only a final line
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
+
+The versions are those of the machine on which this release was run.
+
+| Tool | Version | Needed by |
+|---|---|---|
+| signoff | 1.6c | every bench, and the verdict |
+| ngspice | 45 | every circuit simulation |
+| Icarus Verilog | 13.0 | the reset test of the logic bench |
+| Verilator | 5.046 | the logic bench, the model in the lane and model benches, the unit tests |
+| Yosys | 0.69 | signoff |
+| C++ compiler and perl | g++ 12.4, perl 5.40 | Verilator, which compiles its models and is a perl script |
+| make | 4.4 | the targets below, and Verilator's builds |
+| python3 with its venv module | 3.11 | the benches, the measurement code, the tests and the plots |
+| ihp-sg13g2 kit | under `$PDK_ROOT` | the device models of every cell |
+
+`make setup`, which the bench and test targets run first, stops with the
+name of the first of these tools that is missing. It then builds the
+project's own Python environment under `build/venv` with the numpy,
+matplotlib and pytest versions pinned in `requirements.txt`.
+
+### 4.2 Running the lane and the tests
 
 On a fresh machine the following two commands do all the set-up. The first
-runs the transistor lane at typical (`make lane CORNER=ss` runs another
-corner); the second runs the unit tests, `signoff run` on every configuration
-in `signoff/`, and prints the open items.
+runs the transistor lane at typical, and the second runs the unit tests and
+`signoff run` on every configuration in `signoff/` and then prints the open
+items. CI runs `.ci/run`, which installs make, python3 with its venv module,
+a C++ compiler and perl with apt-get where they are missing, and then runs
+`make test`.
 
     make lane
     make test
 
-Both build the project's own Python environment under `build/venv` from
-`requirements.txt` first. CI runs `.ci/run`, which installs make, python3 and
-its venv module where they are missing and then runs `make test`.
+`make lane CORNER=ss` (or `ff`) runs the lane at another corner. The lane runs
+at most two ngspice processes at a time, so it needs two cores. At typical
+`make lane` took 24 minutes 25 seconds of wall time on an 8-core machine
+shared with other runs, and the bench used 43.2 CPU-minutes, which is 1.8
+cores on average (commit 39a3c1b, schematic). About a third of the time goes
+to the model's block measurements and about half to the two segments.
 
-Other targets run one bench at one corner (`make driver`, `delay`, `delay_supply`, `slicer`,
-`strobe`, `model`, `logic`, `channel`), the recycling sweep (`make sweep`),
-and training and drift on the model (`make train SEED=3`, `make drift`).
+While the lane runs, the terminal shows a line for each step, with the time
+since the start. These are the model's block measurements, the logic's
+training on the model and the codes that it found, and every ngspice run of
+the lane as it starts, every 10 ns of simulated time and as it ends. signoff
+prints a command bench's output only when the bench has finished, so the
+target follows the bench's log in its run folder. At the end the target
+prints what `signoff sim` printed and a short summary, which gives the PRBS7
+errors, the bits compared, the far-pad eye width, the slice energy, the codes
+used and the time taken.
+
+Note that `signoff sim` judges every row at the one corner that was run, also
+the rows that the specification sets at the slow corner or at every corner,
+and prints them as met there. Such a row is met only by `signoff run`, which
+runs each corner.
+
+The lane's results stay until the next run at the same corner, in the places
+given in the table below (for `CORNER=tt`).
+
+| Path | Contents |
+|---|---|
+| `build/lane/tt/spec/lane/tt/command.log` | the bench's progress, every figure ("name = value") and the summary |
+| `build/lane/tt/spec/lane/tt/lane_seg1.txt`, `lane_seg2.txt` | waves of the two segments, from which the eye is folded |
+| `build/lane/tt/spec/table.md`, `values.csv` | the rows as signoff judged them at this corner |
+| `build/lane/tt.txt` | what `signoff sim` printed |
+| `build/lane/tt/source.txt` | the commit of the run, or the working tree on that commit |
+
+`make plots` folds the eye from the newest lane run at each corner into
+`doc/figures/eye_tt.png` and `eye_ss.png`. Each plot marks the eye width that
+the lane printed and names the bench, the corner, the netlists and the commit.
+
+### 4.3 Other targets
+
+`make help` lists the targets. Others run one bench at one corner (`make
+driver`, `delay`, `delay_supply`, `slicer`, `strobe`, `model`, `logic`,
+`channel`, with `CORNER=`), the recycling sweep (`make sweep`), and training
+and drift on the model (`make train SEED=3`, `make drift`).
 
 ## 5. Design documents
 
