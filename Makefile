@@ -41,8 +41,13 @@ lane driver channel delay delay_supply slicer strobe model logic: setup
 # Longer runs, results recorded in the design notes
 # ----------------------------------------------------------------------------
 
+SWEEP_OUT := build/sweep/$(CORNER)
+
 sweep: setup
-	signoff sim benches/sweep.toml sweep --corner $(CORNER) -j 2
+	signoff sim benches/sweep.toml sweep --corner $(CORNER) -j 2 --out $(SWEEP_OUT)
+	$(PYTHON) doc/figures/plot_sweep.py $(SWEEP_OUT)/spec/sweep/$(CORNER)/sweep.csv \
+		--output doc/figures/sweep_$(CORNER).png \
+		--run "sweep bench at $(CORNER), schematic cells, commit $$(git rev-parse --short HEAD)"
 
 train: setup
 	$(PYTHON) benches/model.py --train --seed $(SEED)

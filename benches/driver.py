@@ -13,6 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from isocharge import driver, measure, spice                      # noqa: E402
+from isocharge.model_flow import (WORD_CLOCK_HZ, expected_pw_code,  # noqa: E402
+                                  rtl_parameter)
 from isocharge.stimulus import (EDGE, SOURCE_OHMS, UI,  # noqa: E402
                                 PHASE_PERIOD, bit_source, level_source,
                                 phase_sources)
@@ -30,8 +32,8 @@ PERIOD = 127
 SKIP = 4                     # PRBS bits before the energy window
 TAIL = 8                     # bits after the window, for the pipeline
 TOGGLE_SPAN = (12, 28)       # preamble bits judged for duty and store
-PW_CODES = {"tt": 4, "ss": 2, "ff": 7}
-SHORTEST = 0
+SHORTEST = 0                 # the product's code whenever REC is low
+SECOND = 4                   # REC-low check code when the logic takes the shortest
 STATIC_TIME = 5e-6
 STATIC_BURST = 8             # toggling bits after each static run
 
@@ -214,10 +216,12 @@ def far_load_capacitance(corner):
     return value
 
 
-# The divider starts in no set state, so its first OUT period may be short
-# (13.68 ring periods at ff and code 0); OUT is timed over its second period,
-# which needs 80 ns at ss and code 7.
-RING_STOP = {"ss": 80e-9}
+# The ring is timed over 20 periods from its fifth rising edge, and OUT is
+# taken as a sixteenth of it, which the divider gives once it has settled.
+# Timing OUT itself needs its second period (the first may be short), about
+# twice the run time. The ss run covers 25 periods at code 7 with bcs passives.
+RING_STOP = {"ss": 48e-9}
+RING_DIVIDER = 16
 
 
 def ring_frequencies(corner):
@@ -236,34 +240,44 @@ def ring_frequencies(corner):
              "while k < 8",
              "alterparam code = $&k",
              "reset",
-             f"tran 5p {RING_STOP.get(corner.process, 60e-9):.3e}",
+             f"tran 5p {RING_STOP.get(corner.process, 32e-9):.3e}",
              f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise=5 "
              f"targ v(xring.r0) val={vdd / 2:.4g} rise=25",
-             f"meas tran out_t trig v(out) val={vdd / 2:.4g} rise=2 "
-             f"targ v(out) val={vdd / 2:.4g} rise=3",
              "let ring_mhz = 20/ring_t/1e6",
-             "let out_mhz = 1/out_t/1e6",
              'echo "ring_mhz_$&k = $&ring_mhz"',
-             'echo "out_mhz_$&k = $&out_mhz"',
              "let k = k + 1",
              "end",
              ".endc"]
     report = spice.run(corner, "driver_pw_ring",
                        spice.deck(corner, "pw_ring per code", "\n".join(body)))
-    names = [f"{kind}_mhz_{code}" for code in range(8) for kind in ("ring", "out")]
-    values = spice.read_figures(report, names)
-    figures = {}
-    for code in range(8):
-        ring, out = values[f"ring_mhz_{code}"], values[f"out_mhz_{code}"]
-        if abs(out * 16 / ring - 1) > 0.02:
-            raise spice.SimulationError(f"pw_ring divides by {ring / out:.2f} at code {code}")
-        figures[f"pw_ring_out_mhz_code{code}"] = out
-    return figures
+    values = spice.read_figures(report, [f"ring_mhz_{code}" for code in range(8)])
+    return {f"pw_ring_out_mhz_code{code}": values[f"ring_mhz_{code}"] / RING_DIVIDER
+            for code in range(8)}
 
 
 def simulate(corner, name, text, wave):
     spice.run(corner, name, text, outputs=[wave])
     return spice.read_wrdata(corner.workdir / wave)
+
+
+def stream_run(corner, name, rec, pw_code, far_load, params=""):
+    text = spice.deck(corner, f"dq_driver bench, REC={rec}, PW={pw_code}",
+                      stream_deck(corner, rec, pw_code, f"{name}.txt", far_load, params))
+    return simulate(corner, name, text, f"{name}.txt")
+
+
+def ring_count(out_mhz):
+    """pw_ring's count over the logic's ring window of word clocks."""
+    return round(out_mhz * 1e6 * rtl_parameter("RingWindow") / WORD_CLOCK_HZ)
+
+
+def logic_pw_code(rings):
+    """The code that the sequencer takes from pw_ring's counts at this corner."""
+    names = [f"pw_ring_out_mhz_code{code}" for code in range(8)]
+    missing = [name for name in names if name not in rings]
+    if missing:
+        raise spice.SimulationError("pw_ring was not measured at " + ", ".join(missing))
+    return expected_pw_code([rings[name] * 1e6 for name in names])
 
 
 # ----------------------------------------------------------------------------
@@ -313,8 +327,12 @@ def evaluate(data, vdd):
     store = data["v(xdrv.store)"]
     gates = {name: driver.on_intervals(t[keep], data[f"v({node})"][keep], vdd, rail)
              for name, (node, rail) in GATES.items()}
+    bits = STREAM[PREAMBLE:PREAMBLE + SKIP + PERIOD]
+    eye = measure.eye_opening(t, data["v(padf)"], vdd / 2, UI, first + PREAMBLE * UI, bits)
     return {
         "energy": driver.energy_split(t, supplies_of(data, vdd), t0, t1, PERIOD),
+        "swing": driver.far_swing(t, data["v(padf)"], first + PREAMBLE * UI, bits, UI),
+        "eye": eye,
         "store": (float(store[keep].min()), float(store[keep].max()),
                   driver.mean_level(t, store, t0, t1)),
         "store_toggle": driver.mean_level(t, store, toggle0, toggle1),
@@ -352,7 +370,8 @@ def static_crossings(data, vdd, marks, pause):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--pw", type=int, default=None)
+    parser.add_argument("--pw", type=int, default=None,
+                        help="PW code for sweeps, in place of the logic's choice")
     parser.add_argument("--static", action="store_true",
                         help="run the keeper case at any corner")
     parser.add_argument("--no-static", action="store_true",
@@ -362,31 +381,69 @@ def main():
 
     corner = spice.Corner.from_env()
     vdd = corner.vdd
-    pw_code = PW_CODES.get(corner.process, PW_CODES["tt"]) if args.pw is None else args.pw
-    if not 0 <= pw_code <= 7:
-        raise spice.SimulationError(f"PW code {pw_code} is out of range")
+    if args.pw is not None and not 0 <= args.pw <= 7:
+        raise spice.SimulationError(f"PW code {args.pw} is out of range")
     far_load = far_load_capacitance(corner)
 
-    # the three stream runs and the ring run, two at a time
-    plans = [("driver_rec1", 1, pw_code), ("driver_rec0", 0, pw_code),
-             ("driver_rec0_short", 0, SHORTEST)]
+    # The REC-low reference does not depend on the code, so it runs beside the
+    # ring, and the code that the logic takes from the ring starts the rest.
     pool = ThreadPoolExecutor(max_workers=2)
-    ring_job = pool.submit(ring_frequencies, corner)
-    jobs = [pool.submit(simulate, corner, name,
-                        spice.deck(corner, f"dq_driver bench, REC={rec}, PW={code}",
-                                   stream_deck(corner, rec, code, f"{name}.txt",
-                                               far_load, args.params)),
-                        f"{name}.txt")
-            for name, rec, code in plans]
-    waves = [job.result() for job in jobs]
-    on, off, short = (evaluate(wave, vdd) for wave in waves)
+    short_job = pool.submit(stream_run, corner, "driver_rec0_short", 0, SHORTEST, far_load,
+                            args.params)
+    rings = ring_frequencies(corner) if args.pw is None else {}
+    pw_code = logic_pw_code(rings) if args.pw is None else args.pw
+    second = pw_code if pw_code != SHORTEST else SECOND
+    static = args.static or (corner.process == "ff" and not args.no_static)
+    if static:
+        static_job = pool.submit(static_run, corner, pw_code, far_load)
+    on_job = pool.submit(stream_run, corner, "driver_rec1", 1, pw_code, far_load, args.params)
+    second_job = pool.submit(stream_run, corner, "driver_rec0", 0, second, far_load, args.params)
+    waves = {"on": on_job.result(), "second": second_job.result(), "short": short_job.result()}
+    runs = {case: evaluate(wave, vdd) for case, wave in waves.items()}
+    on, off, short = runs["on"], runs["second"], runs["short"]
 
     for run in (off, short):
         if run["gates"]["sn"] or run["gates"]["sp"]:
             raise spice.SimulationError("the switch turned on with REC low")
     if not on["gates"]["sn"] or not on["gates"]["sp"]:
-        raise spice.SimulationError("a switch never turned on with REC high")
+        raise spice.SimulationError(f"a switch never turned on with REC high at PW {pw_code}, "
+                                    "so nothing is recycled and the saving cannot be measured")
 
+    # saving at equal far-pad swing
+    equal = driver.equal_swing_saving(on["energy"], short["energy"], off["energy"],
+                                      on["swing"], short["swing"], off["swing"])
+    figures = {
+        "saving_pct": equal["saving_pct"],
+        "saving_same_code_pct": driver.saving_pct(on["energy"], off["energy"]),
+        "saving_shortest_pct": driver.saving_pct(on["energy"], short["energy"]),
+        "reference_pj": equal["reference_pj"],
+        "cost_per_volt_pj": equal["cost_per_volt"],
+        "cost_per_volt_second_pj": equal["cost_per_volt_second"],
+        "cost_mismatch_pct": equal["cost_mismatch_pct"],
+        "pw_code": pw_code,
+        "pw_second": second,
+        "pw_shortest": SHORTEST,
+    }
+
+    # energy, swing and eye of every case
+    for case, run in (("on", on), ("off", off), ("off_shortest", short)):
+        figures[f"driver_pj_{case}"] = driver.driver_energy(run["energy"])
+        for name in SUPPLIES:
+            figures[f"{name}_pj_{case}"] = run["energy"][name]
+        figures[f"swing_v_{case}"] = run["swing"]
+        figures[f"eye_ui_{case}"] = run["eye"]["width_ui"]
+        figures[f"eye_vertical_mv_{case}"] = run["eye"]["vertical_v"] * 1e3
+
+    # recpulse against the driver's saving
+    try:
+        extra, share = driver.recpulse_share(on["energy"], short["energy"], equal["saving_pj"])
+        figures["recpulse_extra_pj"] = extra
+        figures["recpulse_share"] = share
+    except measure.MeasureError as fault:
+        figures["recpulse_extra_pj"] = on["energy"]["recpulse"] - short["energy"]["recpulse"]
+        print(f"recpulse_share not printed: {fault}", flush=True)
+
+    # store and switch timing
     gates = on["gates"]
     t0, t1 = on["span"]
     sn = driver.pulse_widths(gates["sn"], t0, t1)
@@ -394,24 +451,11 @@ def main():
     outputs = sorted(gates["pg"] + gates["ng"])
     rise = driver.gate_windows(gates["ng"], gates["pg"], UI)
     fall = driver.gate_windows(gates["pg"], gates["ng"], UI)
-    high, low, far = duty(waves[1], vdd, off)
-
-    figures = {
-        "saving_pct": driver.saving_pct(on["energy"], off["energy"]),
-        "saving_shortest_pct": driver.saving_pct(on["energy"], short["energy"]),
-        "pw_code": pw_code,
-        "pw_shortest": SHORTEST,
-        "driver_pj_on": driver.driver_energy(on["energy"]),
-        "driver_pj_off": driver.driver_energy(off["energy"]),
-        "driver_pj_off_shortest": driver.driver_energy(short["energy"]),
-    }
-    for name in SUPPLIES:
-        figures[f"{name}_pj_on"] = on["energy"][name]
-        figures[f"{name}_pj_off"] = off["energy"][name]
     figures["store_min_v"], figures["store_max_v"], figures["store_mean_v"] = on["store"]
+    figures["store_range_v"] = on["store"][1] - on["store"][0]
     figures["store_toggle_mean_v"] = on["store_toggle"]
-    figures["store_offset_mv"] = (on["store"][2] - vdd / 2) * 1e3
-    figures["store_toggle_offset_mv"] = (on["store_toggle"] - vdd / 2) * 1e3
+    figures["store_offset_mv"] = driver.worst_offset([on["store"][2], on["store_toggle"]],
+                                                     vdd / 2) * 1e3
     figures["sn_conduction_ps"] = sn.mean() * 1e12
     figures["sn_conduction_min_ps"] = sn.min() * 1e12
     figures["sp_conduction_ps"] = sp.mean() * 1e12
@@ -420,25 +464,39 @@ def main():
     figures["window_rise_ps"] = rise.mean() * 1e12
     figures["window_fall_ps"] = fall.mean() * 1e12
     figures["gap_min_ps"] = driver.least_gap(sorted(gates["sn"] + gates["sp"]), outputs) * 1e12
-    figures["near_high_ps"] = high * 1e12
-    figures["near_low_ps"] = low * 1e12
-    figures["near_high_low_diff_ps"] = (high - low) * 1e12
-    figures["far_mean_v"] = far
-    figures["far_mean_offset_mv"] = (far - vdd / 2) * 1e3
+
+    # duty with REC low, at the product's code and at the REC-high code
+    errors = []
+    for case, key in (("shortest", "short"), ("same_code", "second")):
+        high, low, far = duty(waves[key], vdd, runs[key])
+        figures[f"near_high_ps_{case}"] = high * 1e12
+        figures[f"near_low_ps_{case}"] = low * 1e12
+        figures[f"far_mean_v_{case}"] = far
+        errors.append((high, low))
+    figures["near_duty_error_ps"] = driver.worst_duty_error(errors) * 1e12
+    figures["far_mean_offset_mv"] = driver.worst_offset(
+        [figures["far_mean_v_shortest"], figures["far_mean_v_same_code"]], vdd / 2) * 1e3
     figures["far_standin_ff"] = far_load * 1e15
     figures["bits"] = PERIOD
 
     report(figures)
-    report(ring_job.result())
-    pool.shutdown()
+    report(rings)
+    report({f"pw_count_code{code}": ring_count(rings[f"pw_ring_out_mhz_code{code}"])
+            for code in range(8) if rings})
 
     # keeper case after long static data
-    if args.static or (corner.process == "ff" and not args.no_static):
-        text, marks, pause = static_deck(corner, pw_code, "driver_static.txt", far_load)
-        data = simulate(corner, "driver_static",
-                        spice.deck(corner, "dq_driver bench, static data", text),
-                        "driver_static.txt")
+    if static:
+        data, marks, pause = static_job.result()
         report(static_crossings(data, vdd, marks, pause))
+    pool.shutdown()
+
+
+def static_run(corner, pw_code, far_load):
+    text, marks, pause = static_deck(corner, pw_code, "driver_static.txt", far_load)
+    data = simulate(corner, "driver_static",
+                    spice.deck(corner, "dq_driver bench, static data", text),
+                    "driver_static.txt")
+    return data, marks, pause
 
 
 def report(figures):

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ============================================================================
-# sweep.py                 Saving and far-pad eye over PW and device sizes
+# sweep.py                 Driver energy against far-pad eye over PW
 # ============================================================================
 
 import argparse
+import csv
 import importlib.util
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -32,37 +33,39 @@ SIZES = {                    # label, dq_driver parameters
     "out48": "wpu=48u wpd=20u",
     "drive07": "sdrive=0.7",
 }
+TABLE = "sweep.csv"
+COLUMNS = ("label", "pw", "rec", "driver_pj", "load_pj", "predrive_pj", "switchdrive_pj",
+           "recpulse_pj", "swing_v", "eye_ui", "eye_vertical_mv", "saving_pct",
+           "saving_same_code_pct", "cost_mismatch_pct")
 
 
-def far_eye(data, vdd, first):
-    t = data["time"]
-    bits = bench.STREAM[bench.PREAMBLE:bench.PREAMBLE + bench.SKIP + bench.PERIOD]
-    return measure.eye_width(t, data["v(padf)"], vdd / 2, bench.UI,
-                             first + bench.PREAMBLE * bench.UI, bits)
+def parse_codes(text):
+    if "-" in text:
+        low, high = (int(x) for x in text.split("-"))
+        return list(range(low, high + 1))
+    return [int(x) for x in text.split(",")]
 
 
-def point(corner, label, params, pw_code, far_load):
-    waves = {}
-    for rec in (1, 0):
-        name = f"sweep_{label}_pw{pw_code}_rec{rec}"
-        text = spice.deck(corner, f"driver sweep {label}, PW={pw_code}, REC={rec}",
-                          bench.stream_deck(corner, rec, pw_code, f"{name}.txt", far_load, params))
-        waves[rec] = bench.simulate(corner, name, text, f"{name}.txt")
-    on = bench.evaluate(waves[1], corner.vdd)
-    off = bench.evaluate(waves[0], corner.vdd)
-    t0, t1 = on["span"]
-    sn = driver.pulse_widths(on["gates"]["sn"], t0, t1)
-    sp = driver.pulse_widths(on["gates"]["sp"], t0, t1)
-    outputs = sorted(on["gates"]["pg"] + on["gates"]["ng"])
-    return {
-        "saving_pct": driver.saving_pct(on["energy"], off["energy"]),
-        "eye_rec1_ui": far_eye(waves[1], corner.vdd, on["first"]),
-        "eye_rec0_ui": far_eye(waves[0], corner.vdd, off["first"]),
-        "conduction_ps": 0.5 * (sn.mean() + sp.mean()) * 1e12,
-        "gap_min_ps": driver.least_gap(sorted(on["gates"]["sn"] + on["gates"]["sp"]),
-                                       outputs) * 1e12,
-        "store_mean_v": on["store"][2],
-    }
+def case_row(label, code, rec, run):
+    energy = run["energy"]
+    return {"label": label, "pw": code, "rec": rec,
+            "driver_pj": driver.driver_energy(energy),
+            "load_pj": energy["load"], "predrive_pj": energy["predrive"],
+            "switchdrive_pj": energy["switchdrive"], "recpulse_pj": energy["recpulse"],
+            "swing_v": run["swing"], "eye_ui": run["eye"]["width_ui"],
+            "eye_vertical_mv": run["eye"]["vertical_v"] * 1e3}
+
+
+def switch_figures(run):
+    """Conduction, least gap and store with REC high; raises where a switch never turns on."""
+    gates = run["gates"]
+    t0, t1 = run["span"]
+    sn = driver.pulse_widths(gates["sn"], t0, t1)
+    sp = driver.pulse_widths(gates["sp"], t0, t1)
+    outputs = sorted(gates["pg"] + gates["ng"])
+    return {"sn_conduction_ps": sn.mean() * 1e12, "sp_conduction_ps": sp.mean() * 1e12,
+            "gap_min_ps": driver.least_gap(sorted(gates["sn"] + gates["sp"]), outputs) * 1e12,
+            "store_mean_v": run["store"][2]}
 
 
 # ----------------------------------------------------------------------------
@@ -73,35 +76,66 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", default="0-7", help="PW codes, as 1,2,5 or 0-7")
     parser.add_argument("--sizes", default="base", help="labels from SIZES, comma separated")
-    parser.add_argument("--size-code", type=int, default=None,
-                        help="PW code for the size points (the corner's own by default)")
+    parser.add_argument("--size-code", type=int, default=4,
+                        help="PW code of the size points other than base")
     args = parser.parse_args()
 
     corner = spice.Corner.from_env()
-    if "-" in args.codes:
-        low, high = (int(x) for x in args.codes.split("-"))
-        codes = list(range(low, high + 1))
-    else:
-        codes = [int(x) for x in args.codes.split(",")]
+    vdd = corner.vdd
+    codes = parse_codes(args.codes)
     labels = args.sizes.split(",")
     unknown = [label for label in labels if label not in SIZES]
-    if unknown or any(not 0 <= code <= 7 for code in codes):
+    if unknown or any(not 0 <= code <= 7 for code in codes + [args.size_code]):
         raise spice.SimulationError(f"unknown sweep point {unknown or codes}")
-    size_code = bench.PW_CODES.get(corner.process, 2) if args.size_code is None else args.size_code
 
-    plan = [("base", "", code) for code in codes]
-    plan += [(label, SIZES[label], size_code) for label in labels if label != "base"]
+    # every size gets its own REC-low reference at the shortest window
+    plan = {}
+    for label in labels:
+        for code in (codes if label == "base" else [args.size_code]):
+            plan[(label, code, 1)] = None
+            plan[(label, code, 0)] = None
+        plan[(label, bench.SHORTEST, 0)] = None
     far_load = bench.far_load_capacitance(corner)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(point, corner, label, params, code, far_load)
-                for label, params, code in plan]
-        results = [job.result() for job in jobs]
+        jobs = {key: pool.submit(bench.stream_run, corner, f"sweep_{key[0]}_pw{key[1]}_rec{key[2]}",
+                                 key[2], key[1], far_load, SIZES[key[0]])
+                for key in plan}
+        runs = {key: bench.evaluate(job.result(), vdd) for key, job in jobs.items()}
 
-    for (label, _, code), figures in zip(plan, results):
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise spice.SimulationError(f"{label} PW {code}: {name} is not finite")
-            print(f"{label}_pw{code}_{name} = {value:.6g}")
+    rows, failures = [], []
+    for label in labels:
+        reference = runs[(label, bench.SHORTEST, 0)]
+        for code in (codes if label == "base" else [args.size_code]):
+            on, off = runs[(label, code, 1)], runs[(label, code, 0)]
+            for rec, run in ((1, on), (0, off)):
+                rows.append(case_row(label, code, rec, run))
+            prefix = f"{label}_pw{code}"
+            try:
+                equal = driver.equal_swing_saving(on["energy"], reference["energy"], off["energy"],
+                                                  on["swing"], reference["swing"], off["swing"])
+                figures = {"saving_pct": equal["saving_pct"],
+                           "saving_same_code_pct": driver.saving_pct(on["energy"], off["energy"]),
+                           "cost_mismatch_pct": equal["cost_mismatch_pct"]}
+                rows[-2].update(figures)
+                figures.update(switch_figures(on))
+            except measure.MeasureError as fault:
+                failures.append(f"{prefix}: {fault}")
+                figures = {}
+            for row in rows[-2:]:
+                for name in COLUMNS[3:11]:
+                    figures[f"{name}_rec{row['rec']}"] = row[name]
+            for name, value in figures.items():
+                if not np.isfinite(value):
+                    raise spice.SimulationError(f"{prefix}: {name} is not finite")
+                print(f"{prefix}_{name} = {value:.6g}", flush=True)
+
+    with open(corner.workdir / TABLE, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"sweep table written to {corner.workdir / TABLE}")
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -46,6 +46,105 @@ def saving_pct(recycling, reference):
     return (off - on) / off * 100
 
 
+def _positive(value, name):
+    value = float(value)
+    if not (np.isfinite(value) and value > 0):
+        raise MeasureError(f"{name} of {value:g} is not a positive number")
+    return value
+
+
+def equal_swing_saving(recycling, reference, second, swing_on, swing_reference, swing_second):
+    """Saving with REC high against REC low scaled to the same far-pad swing.
+
+    reference is REC low at the product's REC-low code and second is REC low
+    at another code, each an energy split in pJ/b; the swings are in volts.
+    The reference's load energy is scaled by the swing ratio, so a REC-high
+    swing beyond every REC-low case is extrapolated. The cost per volt of
+    swing at the second code checks that scaling.
+    """
+    on = driver_energy(recycling)
+    for split in (reference, second):
+        driver_energy(split)
+    swing_on = _positive(swing_on, "REC-high swing")
+    swing_reference = _positive(swing_reference, "reference swing")
+    swing_second = _positive(swing_second, "second-code swing")
+    if not recycling["switchdrive"] > max(reference["switchdrive"], second["switchdrive"]):
+        raise MeasureError("the REC-high case draws no more switch drive than REC low, "
+                           "so the modes look swapped")
+    cost = _positive(reference["load"], "reference load energy") / swing_reference
+    cost_second = _positive(second["load"], "second-code load energy") / swing_second
+    reference_pj = _positive(reference["predrive"], "reference pre-drive energy") + cost * swing_on
+    return {
+        "saving_pct": (reference_pj - on) / reference_pj * 100,
+        "saving_pj": reference_pj - on,
+        "reference_pj": reference_pj,
+        "cost_per_volt": cost,
+        "cost_per_volt_second": cost_second,
+        "cost_mismatch_pct": abs(cost_second - cost) / cost * 100,
+    }
+
+
+def recpulse_share(recycling, reference, driver_saving_pj):
+    """recpulse's extra energy with REC high, and its ratio to the driver's saving."""
+    extra = float(recycling["recpulse"]) - float(reference["recpulse"])
+    if not np.isfinite(extra):
+        raise MeasureError("recpulse energy is not finite")
+    saving = float(driver_saving_pj)
+    if not (np.isfinite(saving) and saving > 0):
+        raise MeasureError(f"the driver saves {saving:g} pJ/b, so recpulse's share is not defined")
+    return extra, extra / saving
+
+
+# ----------------------------------------------------------------------------
+# Far-pad swing
+# ----------------------------------------------------------------------------
+
+def far_swing(t, v, t_first, bits, ui, search=(-0.25, 1.25), check=1.5):
+    """Mean far-pad level at the end of each bit that a transition follows, high less low.
+
+    bits[k] starts at t_first + k*ui at the launching end (DCUR). The end of a
+    bit followed by a transition is where the far pad turns, the highest level
+    of a 1 and the lowest of a 0, searched over search (in UI) about the
+    launching boundary. By check (in UI) after the boundary the pad must have
+    moved a quarter of the swing towards the next bit.
+    """
+    t, v = _waveform(t, v)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("far_swing needs a 1-D list of at least three bits")
+    if ui <= 0 or not search[0] < search[1] <= check:
+        raise MeasureError("UI, search span and check must be positive and in order")
+    turns, moves = {0: [], 1: []}, []
+    for k in np.nonzero(bits[1:] != bits[:-1])[0]:
+        boundary = t_first + (k + 1) * ui
+        t0, t1 = boundary + search[0] * ui, boundary + search[1] * ui
+        if t0 < t[0] or boundary + check * ui > t[-1]:
+            raise MeasureError("a bit's search span runs outside the waveform")
+        inside = (t >= t0) & (t <= t1)
+        if not inside.any():
+            raise MeasureError("no sample in a bit's search span")
+        sign = 1 if bits[k] else -1
+        turn = sign * (sign * v[inside]).max()
+        turns[int(bits[k])].append(turn)
+        moves.append(sign * (turn - np.interp(boundary + check * ui, t, v)))
+    if not turns[0] or not turns[1]:
+        raise MeasureError("the bits need both a rising and a falling transition")
+    swing = float(np.mean(turns[1]) - np.mean(turns[0]))
+    if not swing > 0:
+        raise MeasureError(f"the far pad swings {swing:g} V against the data")
+    if min(moves) < 0.25 * swing:
+        raise MeasureError("the far pad does not turn towards every next bit")
+    return swing
+
+
+def worst_offset(levels, centre):
+    """Largest absolute distance of any level from centre."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)) or not np.isfinite(centre):
+        raise MeasureError("levels must be finite and not empty")
+    return float(np.max(np.abs(levels - centre)))
+
+
 # ----------------------------------------------------------------------------
 # Gate timing
 # ----------------------------------------------------------------------------
@@ -135,6 +234,14 @@ def high_low_times(t, v, level, t0, t1):
     if high.all() or not high.any():
         raise MeasureError("the waveform does not toggle about the level")
     return float(spans[high].mean()), float(spans[~high].mean())
+
+
+def worst_duty_error(pairs):
+    """Largest |high - low| over (high, low) pairs of near-pad times."""
+    errors = [abs(float(high) - float(low)) for high, low in pairs]
+    if not errors or not all(np.isfinite(errors)):
+        raise MeasureError("duty needs finite high and low times")
+    return max(errors)
 
 
 def mean_level(t, v, t0, t1):

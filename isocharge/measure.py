@@ -156,3 +156,45 @@ def eye_width(t, v, level, ui, t_first, bits, span=(-2.0, 3.0), points_per_ui=40
     if best[0] and (best[1] == 0 or best[2] == passing.size):
         raise MeasureError("the open eye touches the end of the search span")
     return best[0] / points_per_ui
+
+
+def eye_opening(t, v, level, ui, t_first, bits, span=(-2.0, 3.0), points_per_ui=400):
+    """Horizontal eye at a level (UI), its centre (UI after t_first) and the vertical eye (V).
+
+    The horizontal eye and its centre follow eye_width. The vertical eye is
+    the gap between the lowest sample of a 1 and the highest sample of a 0 at
+    that centre. Where the eye is closed at the level, it is taken at the
+    offset where that gap is largest, and is then often negative.
+    """
+    t, v = _waveform(t, v)
+    bits = _bits(bits, "bits")
+    if ui <= 0:
+        raise MeasureError("UI must be positive")
+    if bits.all() or not bits.any():
+        raise MeasureError("the bits hold no transition")
+    offsets = np.arange(span[0] * points_per_ui, span[1] * points_per_ui) / points_per_ui
+    sample_times = t_first + (np.arange(bits.size)[None, :] + offsets[:, None]) * ui
+    if sample_times.min() < t[0] or sample_times.max() > t[-1]:
+        raise MeasureError("the bits and the search span run outside the waveform")
+    samples = np.interp(sample_times, t, v)
+    ones = bits.astype(bool)
+    inner = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
+    passing = np.all((samples > level) == ones[None, :], axis=1)
+
+    # longest run of passing offsets
+    best = (0, 0, 0)
+    start = None
+    for index, ok in enumerate(list(passing) + [False]):
+        if ok and start is None:
+            start = index
+        elif not ok and start is not None:
+            if index - start > best[0]:
+                best = (index - start, start, index)
+            start = None
+    if best[0] and (best[1] == 0 or best[2] == passing.size):
+        raise MeasureError("the open eye touches the end of the search span")
+    if np.argmax(inner) in (0, inner.size - 1):
+        raise MeasureError("the vertical eye peaks at the end of the search span")
+    middle = (best[1] + best[2] - 1) // 2 if best[0] else int(np.argmax(inner))
+    return {"width_ui": best[0] / points_per_ui, "centre_ui": float(offsets[middle]),
+            "vertical_v": float(inner[middle])}

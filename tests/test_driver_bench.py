@@ -1,0 +1,48 @@
+# ============================================================================
+# test_driver_bench.py     PW choice of the driver bench
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from isocharge import spice
+from isocharge.measure import MeasureError
+
+SPEC = importlib.util.spec_from_file_location(
+    "driver_bench", Path(__file__).resolve().parents[1] / "benches" / "driver.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+# pw_ring output at tt, ss and ff from the ring deck, in MHz
+RING_TT = [103.23, 93.48, 84.03, 76.85, 71.64, 67.35, 63.78, 60.90]
+RING_SS = [72.31, 65.61, 59.16, 54.13, 50.48, 47.51, 45.02, 42.96]
+RING_FF = [142.39, 128.26, 115.44, 106.30, 99.15, 93.79, 89.47, 85.53]
+
+
+def rings(values):
+    return {f"pw_ring_out_mhz_code{code}": value for code, value in enumerate(values)}
+
+
+def test_ring_count_over_the_logic_window():
+    assert [bench.ring_count(value) for value in RING_TT] == [330, 299, 269, 246, 229, 216, 204, 195]
+
+
+@pytest.mark.parametrize("values, code", [(RING_TT, 4), (RING_SS, 0), (RING_FF, 7)])
+def test_logic_code_at_each_corner(values, code):
+    assert bench.logic_pw_code(rings(values)) == code
+
+
+def test_logic_code_follows_the_ring_not_the_order_given():
+    slower = [value * 0.9 for value in RING_TT]
+    assert bench.logic_pw_code(rings(slower)) < bench.logic_pw_code(rings(RING_TT))
+
+
+def test_logic_code_needs_every_ring():
+    partial = rings(RING_TT)
+    del partial["pw_ring_out_mhz_code5"]
+    with pytest.raises(spice.SimulationError):
+        bench.logic_pw_code(partial)
+    with pytest.raises(MeasureError):
+        bench.logic_pw_code(rings(RING_TT[:7] + [float("nan")]))
