@@ -216,11 +216,11 @@ def far_load_capacitance(corner):
     return value
 
 
-# The ring is timed over 20 periods from its fifth rising edge, and OUT is
+# The ring is timed over 10 periods from its fourth rising edge, and OUT is
 # taken as a sixteenth of it, which the divider gives once it has settled.
-# Timing OUT itself needs its second period (the first may be short), about
-# twice the run time. The ss run covers 25 periods at code 7 with bcs passives.
-RING_STOP = {"ss": 48e-9}
+# Timing OUT itself needs its second period (the first may be short), three
+# times the run time. The ss run covers 14 periods at code 7 with bcs passives.
+RING_STOP = {"ss": 28e-9}
 RING_DIVIDER = 16
 
 
@@ -240,10 +240,10 @@ def ring_frequencies(corner):
              "while k < 8",
              "alterparam code = $&k",
              "reset",
-             f"tran 5p {RING_STOP.get(corner.process, 32e-9):.3e}",
-             f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise=5 "
-             f"targ v(xring.r0) val={vdd / 2:.4g} rise=25",
-             "let ring_mhz = 20/ring_t/1e6",
+             f"tran 5p {RING_STOP.get(corner.process, 20e-9):.3e}",
+             f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise=4 "
+             f"targ v(xring.r0) val={vdd / 2:.4g} rise=14",
+             "let ring_mhz = 10/ring_t/1e6",
              'echo "ring_mhz_$&k = $&ring_mhz"',
              "let k = k + 1",
              "end",

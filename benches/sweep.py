@@ -100,13 +100,23 @@ def main():
         jobs = {key: pool.submit(bench.stream_run, corner, f"sweep_{key[0]}_pw{key[1]}_rec{key[2]}",
                                  key[2], key[1], far_load, SIZES[key[0]])
                 for key in plan}
-        runs = {key: bench.evaluate(job.result(), vdd) for key, job in jobs.items()}
+        waves = {key: job.result() for key, job in jobs.items()}
 
-    rows, failures = [], []
+    # a point that cannot be measured is reported, and the others still print
+    runs, failures = {}, []
+    for key, wave in waves.items():
+        try:
+            runs[key] = bench.evaluate(wave, vdd)
+        except measure.MeasureError as fault:
+            failures.append(f"{key[0]}_pw{key[1]}_rec{key[2]}: {fault}")
+
+    rows = []
     for label in labels:
-        reference = runs[(label, bench.SHORTEST, 0)]
+        reference = runs.get((label, bench.SHORTEST, 0))
         for code in (codes if label == "base" else [args.size_code]):
-            on, off = runs[(label, code, 1)], runs[(label, code, 0)]
+            on, off = runs.get((label, code, 1)), runs.get((label, code, 0))
+            if reference is None or on is None or off is None:
+                continue
             for rec, run in ((1, on), (0, off)):
                 rows.append(case_row(label, code, rec, run))
             prefix = f"{label}_pw{code}"

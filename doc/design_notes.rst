@@ -1020,6 +1020,125 @@ window. The rest of the planned sweep (PW 0 to 7, the switch at 12/24 and
    one PRBS7 period with the real ser4 and recpulse.
 :Status: Open.
 
+3.13 Saving at equal far-pad swing
+----------------------------------
+
+The driver bench judges the recycling saving at equal far-pad swing, as
+defined in *isocharge-dq architecture*, section 5.1. It takes the PW code by
+the sequencer's rule from pw_ring's counts measured in the same run, runs REC
+low at the shortest window (PW 0) as the reference and REC low at the REC-high
+code as the check of the cost per volt, and prints the same-code and
+shortest-window savings beside it as information. The far-pad swing is taken
+where the far pad turns after each bit that a transition follows, searched
+from 0.25 UI before to 1.25 UI after the bit boundary on DCUR.
+
+3.13.1 Results
+~~~~~~~~~~~~~~
+
+The figures of the present cells are given in the table below (driver bench,
+schematic, one PRBS7 period of 127 bits after a 32-bit toggling preamble).
+
+=========================================  =========================  =========================  ===================
+Figure                                     tt, PW 4                   ff, PW 7                   Limit or aim
+=========================================  =========================  =========================  ===================
+Saving at equal far-pad swing              6.38 %                     13.92 %                    15 % at tt
+Saving against REC low at the same code    1.93 %                     9.29 %                     information
+Saving against REC low at PW 0             16.43 %                    24.85 %                    information
+Equal-swing reference                      0.458 pJ/b                 0.534 pJ/b
+REC-low cost per volt, PW 0 and same code  0.4115/0.4117 pJ/b/V       0.4313/0.4310 pJ/b/V       within 3 % at tt
+Driver, REC high (load/pre/switch)         0.429 (0.308/0.075/0.046)  0.459 (0.318/0.088/0.053)
+Driver, REC low at the same code           0.437 pJ/b                 0.506 pJ/b
+Driver, REC low at PW 0                    0.513 pJ/b                 0.611 pJ/b
+recpulse, REC high and REC low at PW 0     0.343/0.204 pJ/b           0.535/0.230 pJ/b           0.08 pJ/b at tt
+recpulse extra over the driver's saving    4.76                       4.10                       0.2 at tt
+Far-pad swing, REC high/same/PW 0          0.925/0.877/1.059 V        1.027/0.968/1.207 V
+Far-pad eye, REC high/same/PW 0            0.9075/0.8225/0.895 UI     0.920/0.860/0.955 UI
+Vertical eye, REC high/same/PW 0           492/372/849 mV             532/523/1058 mV
+Store mean (range), PRBS7                  0.522 (0.361-0.695) V      0.614 (0.435-0.812) V      VDD/2 within 100 mV
+Store mean, toggling                       0.536 V                    0.619 V                    VDD/2 within 100 mV
+SN/SP conduction                           331/322 ps                 408/399 ps
+Least gap at the gates                     53.9 ps                    30.2 ps                    20 ps
+Near-pad high/low, REC low at PW 0         771.8/791.0 ps             773.1/789.3 ps
+Near-pad high/low, REC low at same code    777.1/785.8 ps             788.2/775.2 ps
+Near-pad duty error, worse code            19.2 ps                    16.2 ps                    10 ps
+Far-pad mean, REC low at PW 0/same code    0.583/0.587 V              0.623/0.640 V
+pw_ring counts, codes 0 to 7               331 to 195                 459 to 275                 target 230
+=========================================  =========================  =========================  ===================
+
+The logic's rule took PW 4 at tt and PW 7 at ff, as the hand-set codes did
+before. At both corners the least gap, the store and the cost per volt hold,
+while the saving, recpulse and the near-pad duty with REC low at PW 0 do not.
+After 5 us of static data at ff the first far-pad crossings moved by 17.1 ps
+(static 0) and 31.8 ps (static 1) with the store at 0.630 V. The bench was
+not run at ss, where the present cells give no switch pulse at PW 0 (entry
+2.13.10), nor at the crossed corners.
+
+3.13.2 Closed far-pad eye with REC low at PW 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Entry 3.12.2 reports a closed far-pad eye with REC low at PW 3
+   from the sweep bench, while the driver bench gives 0.8225 UI with REC low
+   at PW 4, whose window is longer.
+:Cause: The two figures come from different cells, and both are right for
+   their cells. The sweep's figure was taken on the cells of entry 2.12,
+   whose window at PW 3 was 526/507 ps at the gates. There the near pad of an
+   isolated bit reached only 0.51 to 0.54 V (a single 0) before the next
+   window opened, the far pad of such a 0 stayed at 0.69 V and that of a
+   single 1 at 0.64 V, so no sampling offset separated the bits (vertical
+   eye -49 mV, old cells rerun with the sweep's deck at tt, PW 3, REC low).
+   The window bank of entry 2.13 shortened every code (PW 3 now about
+   392 ps a phase at tt), and on the present cells the sweep gives 0.8475 UI
+   at PW 3 and 0.8225 UI at PW 4, the same as the driver bench at PW 4 (sweep
+   bench, tt, PW 3 and 4). Both benches use the same deck, DCUR alignment and
+   eye function.
+:Fix: Entry 3.12.2 holds only for the cells of entry 2.12. The sweep now
+   runs the REC-low reference at PW 0 for every size and prints, for REC high
+   and REC low at each code, the driver energy, far-pad swing, horizontal eye
+   at VDD/2 and vertical eye, with the equal-swing saving, so that a closed
+   eye shows beside its swing and energy.
+
+3.13.3 Far-pad turn searched too briefly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first far-pad swing measure rejected the REC-low run at PW 4
+   with "the far pad does not turn towards every next bit" (sweep waveforms,
+   tt, PW 4).
+:Cause: With REC low the far pad turns 0.74 to 0.85 UI after the bit
+   boundary on DCUR, against 0.34 to 0.43 UI with REC high, and the check of
+   its movement was taken at the end of a search span that closed 1.25 UI
+   after the boundary.
+:Fix: The movement is checked 1.5 UI after the boundary, where every case
+   at tt has turned.
+
+3.13.4 Near-pad duty with REC low at the shortest window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With REC low at PW 0 the near pad is high for 771.8 ps and low for
+   791.0 ps on the toggling pattern, 19.2 ps apart, while at PW 4 it is
+   777.1 and 785.8 ps (driver bench, tt).
+:Cause: Not found. The on-times of the pull-up and pull-down were trimmed
+   at PW 4 only (entry 3.12.4), and PW 0 leaves the output devices about
+   170 ps more of each UI.
+:Status: Open. The row driver_duty takes the worse of the two REC-low codes.
+
+3.13.5 Ring run longer than a stream run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the code taken from the ring in the same run, the driver
+   bench took 11.5 minutes of wall time and 21.3 CPU minutes at tt, because
+   the streams at the chosen code waited 5.8 minutes for the pw_ring run.
+:Cause: The ring run timed OUT over its second period at all eight codes,
+   which needs 60 ns of simulated time a code.
+:Fix: The ring itself is timed over 10 periods and OUT is taken as a
+   sixteenth of it, which needs 20 ns a code (28 ns at ss) and gives the
+   same counts (976.45 against 976.44 MHz of ring at code 7). The REC-low run
+   at PW 0 runs beside the ring, and at ff the keeper case takes the slot
+   that the ring frees. The bench then took 9.1 minutes of wall time and
+   16.0 CPU minutes at tt (driver bench, tt). At ff it took 14.8 minutes and
+   25.4 CPU minutes with an intermediate ring run of 32 ns a code, which
+   alone took 4.0 minutes, and it was not rerun with the 20 ns ring, so ff
+   is still above 10 minutes.
+
 4. Slicer
 =========
 
