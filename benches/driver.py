@@ -314,7 +314,8 @@ def supplies_of(data, vdd):
             for name, source in SUPPLIES.items()}
 
 
-def evaluate(data, vdd):
+def evaluate(data, vdd, swing_required=True):
+    """Figures of one stream run; without swing_required an unmeasurable swing is NaN."""
     t = data["time"]
     first = align(t, data["v(dcur)"], vdd)
     t0 = first + (PREAMBLE + SKIP) * UI
@@ -329,9 +330,15 @@ def evaluate(data, vdd):
              for name, (node, rail) in GATES.items()}
     bits = STREAM[PREAMBLE:PREAMBLE + SKIP + PERIOD]
     eye = measure.eye_opening(t, data["v(padf)"], vdd / 2, UI, first + PREAMBLE * UI, bits)
+    try:
+        swing = driver.far_swing(t, data["v(padf)"], first + PREAMBLE * UI, bits, UI)
+    except measure.MeasureError:
+        if swing_required:
+            raise
+        swing = float("nan")
     return {
         "energy": driver.energy_split(t, supplies_of(data, vdd), t0, t1, PERIOD),
-        "swing": driver.far_swing(t, data["v(padf)"], first + PREAMBLE * UI, bits, UI),
+        "swing": swing,
         "eye": eye,
         "store": (float(store[keep].min()), float(store[keep].max()),
                   driver.mean_level(t, store, t0, t1)),

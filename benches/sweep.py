@@ -106,7 +106,7 @@ def main():
     runs, failures = {}, []
     for key, wave in waves.items():
         try:
-            runs[key] = bench.evaluate(wave, vdd)
+            runs[key] = bench.evaluate(wave, vdd, swing_required=False)
         except measure.MeasureError as fault:
             failures.append(f"{key[0]}_pw{key[1]}_rec{key[2]}: {fault}")
 
@@ -121,6 +121,9 @@ def main():
                 rows.append(case_row(label, code, rec, run))
             prefix = f"{label}_pw{code}"
             try:
+                if not np.isfinite(on["swing"] + off["swing"] + reference["swing"]):
+                    raise measure.MeasureError("a far pad does not turn after every bit, "
+                                               "so its swing is not defined")
                 equal = driver.equal_swing_saving(on["energy"], reference["energy"], off["energy"],
                                                   on["swing"], reference["swing"], off["swing"])
                 figures = {"saving_pct": equal["saving_pct"],
@@ -135,9 +138,8 @@ def main():
                 for name in COLUMNS[3:11]:
                     figures[f"{name}_rec{row['rec']}"] = row[name]
             for name, value in figures.items():
-                if not np.isfinite(value):
-                    raise spice.SimulationError(f"{prefix}: {name} is not finite")
-                print(f"{prefix}_{name} = {value:.6g}", flush=True)
+                if np.isfinite(value):
+                    print(f"{prefix}_{name} = {value:.6g}", flush=True)
 
     with open(corner.workdir / TABLE, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, restval="")

@@ -1139,6 +1139,44 @@ not run at ss, where the present cells give no switch pulse at PW 0 (entry
    alone took 4.0 minutes, and it was not rerun with the 20 ns ring, so ff
    is still above 10 minutes.
 
+3.13.6 Sweep at tt
+~~~~~~~~~~~~~~~~~~
+
+The sweep bench was run at tt at PW 0, 3 and 7 only, with the base sizes. Its
+figures are given in the table below, with energies in pJ/b (sweep bench, tt,
+schematic). The points at PW 1, 2, 4 (given by the driver bench above), 5 and
+6 and the size points were not run. The sweep's plot at tt draws these
+points.
+
+====  ===  ======  ======  ======  ========  =======
+Code  REC  Driver  Swing   Eye     Vertical  Saving
+                   (V)     (UI)    (mV)      (%)
+====  ===  ======  ======  ======  ========  =======
+0     1    0.513   1.059   0.895   849       none
+0     0    0.513   1.059   0.895   849
+3     1    0.459   0.978   0.9075  639       4.48
+3     0    0.467   0.949   0.8475  577
+7     1    0.234   none    0       -734      none
+7     0    0.213   none    0       -1225
+====  ===  ======  ======  ======  ========  =======
+
+:Symptom: The sweep exited with three failures and printed nothing for
+   PW 7: at PW 0 with REC high no switch pulse was found at the gates
+   (0.00002 pJ/b of switch drive), at PW 7 with REC high the far pad did not
+   turn after every bit, and at PW 7 with REC low the eye measure stopped on
+   its vertical search (sweep bench, tt).
+:Cause: PW 0 is the case of entry 2.13.10, where no switch pulse reaches the
+   gates. At PW 7 (595 ps a phase at tt, entry 2.13.2) the far-pad eye is
+   closed with either REC setting, and the driver energy falls to 0.21 to
+   0.23 pJ/b because the pad hardly swings. The eye measure's guard against
+   a wrong bit alignment also rejected a closed eye, and the swing is not
+   defined where the pad does not turn.
+:Fix: The guard applies only to an open eye. The sweep prints the energy and
+   eye of every case, leaves out the swing and saving where the pad does not
+   turn, lists those points and exits with a failure. The PW 7 rows of the
+   table come from the waveforms of the same run, measured again with this
+   fix. The cells are open at both codes.
+
 4. Slicer
 =========
 

@@ -193,7 +193,7 @@ def eye_opening(t, v, level, ui, t_first, bits, span=(-2.0, 3.0), points_per_ui=
             start = None
     if best[0] and (best[1] == 0 or best[2] == passing.size):
         raise MeasureError("the open eye touches the end of the search span")
-    if np.argmax(inner) in (0, inner.size - 1):
+    if best[0] and np.argmax(inner) in (0, inner.size - 1):
         raise MeasureError("the vertical eye peaks at the end of the search span")
     middle = (best[1] + best[2] - 1) // 2 if best[0] else int(np.argmax(inner))
     return {"width_ui": best[0] / points_per_ui, "centre_ui": float(offsets[middle]),

@@ -212,9 +212,9 @@ def test_eye_opening_of_a_closed_eye_is_negative():
     eye = measure.eye_opening(t, v, 0.6, UI, 0.0, bits[5:50], span=(4.5, 7.5))
     assert eye["width_ui"] == 0
     assert eye["vertical_v"] == pytest.approx(0.2, abs=1e-3)
-    # a pad that follows the inverted data peaks at no sampling offset
-    with pytest.raises(MeasureError):
-        measure.eye_opening(t, 0.8 - v, 0.4, UI, 0.0, bits[5:50], span=(4.5, 7.5))
+    inverted = measure.eye_opening(t, 0.8 - v, 0.4, UI, 0.0, bits[5:50], span=(4.5, 7.5))
+    assert inverted["width_ui"] == 0
+    assert inverted["vertical_v"] < 0
 
 
 def test_eye_opening_bad_input_fails():
