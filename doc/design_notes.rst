@@ -1134,10 +1134,8 @@ not run at ss, where the present cells give no switch pulse at PW 0 (entry
    same counts (976.45 against 976.44 MHz of ring at code 7). The REC-low run
    at PW 0 runs beside the ring, and at ff the keeper case takes the slot
    that the ring frees. The bench then took 9.1 minutes of wall time and
-   16.0 CPU minutes at tt (driver bench, tt). At ff it took 14.8 minutes and
-   25.4 CPU minutes with an intermediate ring run of 32 ns a code, which
-   alone took 4.0 minutes, and it was not rerun with the 20 ns ring, so ff
-   is still above 10 minutes.
+   16.0 CPU minutes at tt and 11.3 minutes and 20.3 CPU minutes at ff with
+   the keeper case (driver bench, tt and ff). The ss corner was not timed.
 
 3.13.6 Sweep at tt
 ~~~~~~~~~~~~~~~~~~
