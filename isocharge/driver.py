@@ -137,6 +137,40 @@ def far_swing(t, v, t_first, bits, ui, search=(-0.25, 1.25), check=1.5):
     return swing
 
 
+def bit_latency(t, v, level, t_first, bits, ui, reach=3.0):
+    """Median delay from each launching boundary with a transition to the
+    next crossing of level in the new bit's direction.
+
+    bits[k] starts at t_first + k*ui at the launching end. Every transition
+    must reach its crossing within reach UI, so a closed or reversed pad fails.
+    """
+    t, v = _waveform(t, v)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bit_latency needs a 1-D list of at least three bits")
+    if ui <= 0 or reach <= 0:
+        raise MeasureError("UI and reach must be positive")
+    above = v > level
+    delays = []
+    for k in np.nonzero(bits[1:] != bits[:-1])[0]:
+        boundary = t_first + (k + 1) * ui
+        if boundary < t[0] or boundary + reach * ui > t[-1]:
+            raise MeasureError("a transition's search span runs outside the waveform")
+        start = np.searchsorted(t, boundary)
+        stop = np.searchsorted(t, boundary + reach * ui)
+        wanted = bool(bits[k + 1])
+        turns = np.nonzero((above[start:stop] == wanted) & (above[start - 1:stop - 1] != wanted))[0]
+        if turns.size == 0:
+            raise MeasureError(f"no crossing within {reach:g} UI of the transition at bit {k + 1}")
+        index = start + turns[0]
+        v0, v1 = v[index - 1], v[index]
+        crossing = t[index - 1] + (level - v0) / (v1 - v0) * (t[index] - t[index - 1])
+        delays.append(crossing - boundary)
+    if not delays:
+        raise MeasureError("the bits hold no transition")
+    return float(np.median(delays))
+
+
 def worst_offset(levels, centre):
     """Largest absolute distance of any level from centre."""
     levels = np.asarray(levels, dtype=float)

@@ -248,3 +248,48 @@ def test_worst_duty_error_either_order():
         driver.worst_duty_error([])
     with pytest.raises(MeasureError):
         driver.worst_duty_error([(780e-12, float("nan"))])
+
+
+# ----------------------------------------------------------------------------
+# Latency from the launching boundary to the far pad
+# ----------------------------------------------------------------------------
+
+def test_bit_latency_known_answer():
+    bits = measure.prbs7(40)
+    t, v = far_wave(bits, 1.0, 0.1, delay_ui=0.3)
+    # the ramp of half a UI crosses the middle a quarter UI after it starts
+    assert driver.bit_latency(t, v, 0.55, 0.0, bits, UI) == pytest.approx(0.55 * UI, abs=2e-12)
+
+
+def test_bit_latency_follows_a_later_pad():
+    bits = measure.prbs7(40)
+    t, v = far_wave(bits, 1.0, 0.1, delay_ui=1.3)
+    assert driver.bit_latency(t, v, 0.55, 0.0, bits, UI) == pytest.approx(1.55 * UI, abs=2e-12)
+
+
+def test_far_swing_about_a_late_crossing():
+    # a pad 1.8 UI late misses the fixed search span, and is found about its crossing
+    bits = measure.prbs7(40)
+    t, v = far_wave(bits, 1.0, 0.1, delay_ui=1.8)
+    with pytest.raises(MeasureError):
+        driver.far_swing(t, v, 0.0, bits, UI)
+    latency = driver.bit_latency(t, v, 0.55, 0.0, bits, UI)
+    assert driver.far_swing(t, v, latency - 0.5 * UI, bits, UI) == pytest.approx(0.9, abs=1e-6)
+
+
+def test_bit_latency_against_the_data_fails():
+    bits = measure.prbs7(40)
+    t, v = far_wave([1 - bit for bit in bits], 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        driver.bit_latency(t, v, 0.55, 0.0, bits, UI, reach=0.9)
+
+
+def test_bit_latency_bad_input_fails():
+    bits = measure.prbs7(40)
+    t, v = far_wave(bits, 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        driver.bit_latency(t, v, 0.55, 0.0, [1] * 40, UI)
+    with pytest.raises(MeasureError):
+        driver.bit_latency(t, v, 0.55, 0.0, bits + [0, 1, 0, 1, 0, 1], UI)
+    with pytest.raises(MeasureError):
+        driver.bit_latency(t, np.full_like(v, 0.1), 0.55, 0.0, bits, UI)
