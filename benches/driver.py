@@ -331,11 +331,7 @@ def evaluate(data, vdd, swing_required=True):
     bits = STREAM[PREAMBLE:PREAMBLE + SKIP + PERIOD]
     eye = measure.eye_opening(t, data["v(padf)"], vdd / 2, UI, first + PREAMBLE * UI, bits)
     try:
-        # The far pad lags DCUR by the transmitter and the line, half a UI
-        # more at ss than at tt, so each bit's end is taken about its crossing.
-        latency = driver.bit_latency(t, data["v(padf)"], vdd / 2, first + PREAMBLE * UI, bits, UI)
-        swing = driver.far_swing(t, data["v(padf)"], first + PREAMBLE * UI + latency - 0.5 * UI,
-                                 bits, UI)
+        swing = driver.far_swing(t, data["v(padf)"], vdd / 2, first + PREAMBLE * UI, bits, UI)
     except measure.MeasureError:
         if swing_required:
             raise

@@ -99,47 +99,9 @@ def recpulse_share(recycling, reference, driver_saving_pj):
 # Far-pad swing
 # ----------------------------------------------------------------------------
 
-def far_swing(t, v, t_first, bits, ui, search=(-0.25, 1.25), check=1.5):
-    """Mean far-pad level at the end of each bit that a transition follows, high less low.
-
-    bits[k] starts at t_first + k*ui at the launching end (DCUR). The end of a
-    bit followed by a transition is where the far pad turns, the highest level
-    of a 1 and the lowest of a 0, searched over search (in UI) about the
-    launching boundary. By check (in UI) after the boundary the pad must have
-    moved a quarter of the swing towards the next bit.
-    """
-    t, v = _waveform(t, v)
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
-        raise MeasureError("far_swing needs a 1-D list of at least three bits")
-    if ui <= 0 or not search[0] < search[1] <= check:
-        raise MeasureError("UI, search span and check must be positive and in order")
-    turns, moves = {0: [], 1: []}, []
-    for k in np.nonzero(bits[1:] != bits[:-1])[0]:
-        boundary = t_first + (k + 1) * ui
-        t0, t1 = boundary + search[0] * ui, boundary + search[1] * ui
-        if t0 < t[0] or boundary + check * ui > t[-1]:
-            raise MeasureError("a bit's search span runs outside the waveform")
-        inside = (t >= t0) & (t <= t1)
-        if not inside.any():
-            raise MeasureError("no sample in a bit's search span")
-        sign = 1 if bits[k] else -1
-        turn = sign * (sign * v[inside]).max()
-        turns[int(bits[k])].append(turn)
-        moves.append(sign * (turn - np.interp(boundary + check * ui, t, v)))
-    if not turns[0] or not turns[1]:
-        raise MeasureError("the bits need both a rising and a falling transition")
-    swing = float(np.mean(turns[1]) - np.mean(turns[0]))
-    if not swing > 0:
-        raise MeasureError(f"the far pad swings {swing:g} V against the data")
-    if min(moves) < 0.25 * swing:
-        raise MeasureError("the far pad does not turn towards every next bit")
-    return swing
-
-
-def bit_latency(t, v, level, t_first, bits, ui, reach=3.0):
-    """Median delay from each launching boundary with a transition to the
-    next crossing of level in the new bit's direction.
+def transition_crossings(t, v, level, t_first, bits, ui, reach=2.0):
+    """Crossing of level in the new bit's direction after each launching
+    boundary that a transition follows, as (bit index, time) pairs.
 
     bits[k] starts at t_first + k*ui at the launching end. Every transition
     must reach its crossing within reach UI, so a closed or reversed pad fails.
@@ -147,14 +109,14 @@ def bit_latency(t, v, level, t_first, bits, ui, reach=3.0):
     t, v = _waveform(t, v)
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
-        raise MeasureError("bit_latency needs a 1-D list of at least three bits")
+        raise MeasureError("the bits must be a 1-D list of at least three 0s and 1s")
     if ui <= 0 or reach <= 0:
         raise MeasureError("UI and reach must be positive")
     above = v > level
-    delays = []
+    found = []
     for k in np.nonzero(bits[1:] != bits[:-1])[0]:
         boundary = t_first + (k + 1) * ui
-        if boundary < t[0] or boundary + reach * ui > t[-1]:
+        if boundary <= t[0] or boundary + reach * ui > t[-1]:
             raise MeasureError("a transition's search span runs outside the waveform")
         start = np.searchsorted(t, boundary)
         stop = np.searchsorted(t, boundary + reach * ui)
@@ -164,11 +126,46 @@ def bit_latency(t, v, level, t_first, bits, ui, reach=3.0):
             raise MeasureError(f"no crossing within {reach:g} UI of the transition at bit {k + 1}")
         index = start + turns[0]
         v0, v1 = v[index - 1], v[index]
-        crossing = t[index - 1] + (level - v0) / (v1 - v0) * (t[index] - t[index - 1])
-        delays.append(crossing - boundary)
-    if not delays:
+        found.append((int(k), t[index - 1] + (level - v0) / (v1 - v0) * (t[index] - t[index - 1])))
+    if not found:
         raise MeasureError("the bits hold no transition")
-    return float(np.median(delays))
+    return found
+
+
+def bit_latency(t, v, level, t_first, bits, ui, reach=2.0):
+    """Median delay from each launching boundary with a transition to its crossing."""
+    found = transition_crossings(t, v, level, t_first, bits, ui, reach)
+    return float(np.median([crossing - (t_first + (k + 1) * ui) for k, crossing in found]))
+
+
+def far_swing(t, v, level, t_first, bits, ui, reach=2.0):
+    """Mean far-pad level at the end of each bit that a transition follows, high less low.
+
+    The end of such a bit is where the far pad turns, the highest level of a 1
+    and the lowest of a 0 within the UI before the transition's own crossing
+    of level, so the figure follows the pad's latency at every corner. Half a
+    UI after its crossing the pad must have moved a quarter of the swing.
+    """
+    t, v = _waveform(t, v)
+    bits = np.asarray(bits)
+    found = transition_crossings(t, v, level, t_first, bits, ui, reach)
+    turns, moves = {0: [], 1: []}, []
+    for k, crossing in found:
+        if crossing - ui < t[0] or crossing + 0.5 * ui > t[-1]:
+            raise MeasureError("a bit's end runs outside the waveform")
+        inside = (t >= crossing - ui) & (t <= crossing)
+        sign = 1 if bits[k] else -1
+        turn = sign * (sign * v[inside]).max()
+        turns[int(bits[k])].append(turn)
+        moves.append(sign * (turn - np.interp(crossing + 0.5 * ui, t, v)))
+    if not turns[0] or not turns[1]:
+        raise MeasureError("the bits need both a rising and a falling transition")
+    swing = float(np.mean(turns[1]) - np.mean(turns[0]))
+    if not swing > 0:
+        raise MeasureError(f"the far pad swings {swing:g} V against the data")
+    if min(moves) < 0.25 * swing:
+        raise MeasureError("the far pad does not turn towards every next bit")
+    return swing
 
 
 def worst_offset(levels, centre):

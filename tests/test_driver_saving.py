@@ -150,35 +150,35 @@ def test_recpulse_share_needs_a_saving():
 def test_far_swing_known_answer():
     bits = measure.prbs7(40)
     t, v = far_wave(bits, high=1.05, low=0.15)
-    assert driver.far_swing(t, v, 0.0, bits, UI) == pytest.approx(0.90, abs=1e-6)
+    assert driver.far_swing(t, v, 0.6, 0.0, bits, UI) == pytest.approx(0.90, abs=1e-6)
 
 
 def test_far_swing_takes_each_level_apart():
     bits = measure.prbs7(40)
     t, v = far_wave(bits, high=1.0, low=0.1)
     # a pad that overshoots on falls only lowers the low level
-    assert driver.far_swing(t, v, 0.0, bits, UI) == pytest.approx(0.9, abs=1e-6)
+    assert driver.far_swing(t, v, 0.6, 0.0, bits, UI) == pytest.approx(0.9, abs=1e-6)
     t, v = far_wave(bits, high=1.1, low=0.4)
-    assert driver.far_swing(t, v, 0.0, bits, UI) == pytest.approx(0.7, abs=1e-6)
+    assert driver.far_swing(t, v, 0.6, 0.0, bits, UI) == pytest.approx(0.7, abs=1e-6)
 
 
 def test_far_swing_against_the_data_fails():
     bits = measure.prbs7(40)
     t, v = far_wave([1 - bit for bit in bits], high=1.0, low=0.2)
     with pytest.raises(MeasureError):
-        driver.far_swing(t, v, 0.0, bits, UI)
+        driver.far_swing(t, v, 0.6, 0.0, bits, UI)
 
 
 def test_far_swing_bad_input_fails():
     bits = measure.prbs7(40)
     t, v = far_wave(bits, high=1.0, low=0.2)
     with pytest.raises(MeasureError):
-        driver.far_swing(t, v, 0.0, [1] * 40, UI)
+        driver.far_swing(t, v, 0.6, 0.0, [1] * 40, UI)
     with pytest.raises(MeasureError):
-        driver.far_swing(t, v, 0.0, bits + [0, 1, 0, 1, 0], UI)
+        driver.far_swing(t, v, 0.6, 0.0, bits + [0, 1, 0, 1, 0], UI)
     v[50] = np.inf
     with pytest.raises(MeasureError):
-        driver.far_swing(t, v, 0.0, bits, UI)
+        driver.far_swing(t, v, 0.6, 0.0, bits, UI)
 
 
 # ----------------------------------------------------------------------------
@@ -192,7 +192,7 @@ def test_eye_opening_known_answer():
     # crossings half way through each 0.5 UI ramp
     assert eye["width_ui"] == pytest.approx(1.0, abs=0.01)
     assert eye["vertical_v"] == pytest.approx(0.8, abs=1e-3)
-    assert driver.far_swing(t, v, 0.0, bits, UI) == pytest.approx(0.8, abs=1e-6)
+    assert driver.far_swing(t, v, 0.6, 0.0, bits, UI) == pytest.approx(0.8, abs=1e-6)
 
 
 def test_eye_opening_agrees_with_eye_width():
@@ -264,17 +264,16 @@ def test_bit_latency_known_answer():
 def test_bit_latency_follows_a_later_pad():
     bits = measure.prbs7(40)
     t, v = far_wave(bits, 1.0, 0.1, delay_ui=1.3)
-    assert driver.bit_latency(t, v, 0.55, 0.0, bits, UI) == pytest.approx(1.55 * UI, abs=2e-12)
+    assert driver.bit_latency(t, v, 0.55, 0.0, bits, UI, reach=3.0) == pytest.approx(1.55 * UI, abs=2e-12)
 
 
 def test_far_swing_about_a_late_crossing():
-    # a pad 1.8 UI late misses the fixed search span, and is found about its crossing
+    # a pad 1.3 UI later than the known-answer case gives the same swing
     bits = measure.prbs7(40)
-    t, v = far_wave(bits, 1.0, 0.1, delay_ui=1.8)
+    t, v = far_wave(bits, 1.0, 0.1, delay_ui=1.6)
+    assert driver.far_swing(t, v, 0.55, 0.0, bits, UI, reach=3.0) == pytest.approx(0.9, abs=1e-6)
     with pytest.raises(MeasureError):
-        driver.far_swing(t, v, 0.0, bits, UI)
-    latency = driver.bit_latency(t, v, 0.55, 0.0, bits, UI)
-    assert driver.far_swing(t, v, latency - 0.5 * UI, bits, UI) == pytest.approx(0.9, abs=1e-6)
+        driver.far_swing(t, v, 0.55, 0.0, bits, UI, reach=1.5)
 
 
 def test_bit_latency_against_the_data_fails():
