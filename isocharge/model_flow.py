@@ -1003,15 +1003,18 @@ def measure_strobe_rx(corner, netlist):
 
 PW_RING_CODES = (0, 3, 7)
 RING_TIME = 60e-9
+PW_RING_TIME = 40e-9              # ten ring periods and three OUT edges of code 0 at ss and 0 C
+PW_RING_DIVIDER = 16
 DELAY_RING_TIME = 100e-9           # delay_ring's OUT period reaches about 35 ns at ss and 0 C
 
 
-def ring_period(t, out, vdd):
-    """Mean OUT period over the rising edges after the enable."""
+def ring_period(t, out, vdd, skip=0, least=2):
+    """Mean period over the rising edges after the enable, less the first skip edges."""
     edges = crossings(t, out, vdd / 2, 1)
-    edges = edges[edges > START]
-    if edges.size < 2:
-        raise spice.SimulationError(f"ring OUT gave {edges.size} rising edges in {t[-1] * 1e9:.0f} ns")
+    edges = edges[edges > START][skip:]
+    if edges.size < max(least, 2):
+        raise spice.SimulationError(f"ring gave {edges.size} rising edges after the first {skip} "
+                                    f"in {t[-1] * 1e9:.0f} ns")
     return float(np.mean(np.diff(edges)))
 
 
@@ -1043,7 +1046,12 @@ def measure_delay_ring(corner, netlist, temp=None):
 
 
 def measure_pw_ring(corner, netlist, temp=None):
-    """OUT frequency of pw_ring at PW codes 0, 3 and 7, linear in period between them."""
+    """OUT frequency of pw_ring at PW codes 0, 3 and 7, linear in period between them.
+
+    The ring node is timed over ten periods and OUT taken as its sixteenth,
+    because the divider starts in no set state and its first period is short.
+    OUT of code 0 checks the division.
+    """
     netlist.require("pw_ring")
     cells = []
     for code in PW_RING_CODES:
@@ -1052,11 +1060,16 @@ def measure_pw_ring(corner, netlist, temp=None):
                                                                   VDD="sup", VSS="0")),
                   f"cpout{code} pout{code} 0 5f"]
     name = "model_pw_ring" + ("" if temp is None else "_temp")
-    probes = " ".join(f"v(pout{code})" for code in PW_RING_CODES)
-    body = ring_deck(corner, netlist, temp, cells) + [f"wrdata {name}.txt {probes}", ".endc"]
+    probes = " ".join([f"v(xpring{code}.r0)" for code in PW_RING_CODES] + ["v(pout0)"])
+    body = ring_deck(corner, netlist, temp, cells, PW_RING_TIME) + [f"wrdata {name}.txt {probes}", ".endc"]
     spice.run(corner, name, spice.deck(corner, "model pw_ring", "\n".join(body)), outputs=[f"{name}.txt"])
     wave = spice.read_wrdata(corner.workdir / f"{name}.txt")
-    periods = [ring_period(wave["time"], wave[f"v(pout{code})"], corner.vdd) for code in PW_RING_CODES]
+    rings = [ring_period(wave["time"], wave[f"v(xpring{code}.r0)"], corner.vdd, skip=4, least=11)
+             for code in PW_RING_CODES]
+    divided = ring_period(wave["time"], wave["v(pout0)"], corner.vdd, skip=1, least=3)
+    if abs(divided / (PW_RING_DIVIDER * rings[0]) - 1) > 0.02:
+        raise spice.SimulationError(f"pw_ring divides by {divided / rings[0]:.2f} at code 0")
+    periods = [PW_RING_DIVIDER * ring for ring in rings]
     return list(1 / np.interp(np.arange(8), PW_RING_CODES, periods))
 
 

@@ -290,6 +290,18 @@ def test_ring_period_of_a_divided_output():
         flow.ring_period(t, square(t, flow.START + 3e-9, 120e-9, 0.0, 1.2), 1.2)
 
 
+def test_ring_period_skips_a_short_first_period():
+    # a divider from no set state: its first period is 4 ns short
+    t = np.arange(0, 100e-9, 5e-12)
+    out = square(t, flow.START + 3e-9, 20e-9, 0.0, 1.2)
+    late = square(t, flow.START + 3e-9 - 4e-9, 20e-9, 0.0, 1.2)
+    out[t > flow.START + 3e-9 + 10e-9] = late[t > flow.START + 3e-9 + 10e-9]
+    assert flow.ring_period(t, out, 1.2, skip=1) == pytest.approx(20e-9, abs=10e-12)
+    assert flow.ring_period(t, out, 1.2) < 19.5e-9
+    with pytest.raises(SimulationError):
+        flow.ring_period(t, out, 1.2, skip=1, least=6)
+
+
 # ----------------------------------------------------------------------------
 # First PW code for the channel runs
 # ----------------------------------------------------------------------------
