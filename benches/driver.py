@@ -406,7 +406,10 @@ def main():
     on_job = pool.submit(stream_run, corner, "driver_rec1", 1, pw_code, far_load, args.params)
     second_job = pool.submit(stream_run, corner, "driver_rec0", 0, second, far_load, args.params)
     waves = {"on": on_job.result(), "second": second_job.result(), "short": short_job.result()}
-    runs = {case: evaluate(wave, vdd) for case, wave in waves.items()}
+    # At ss REC low at a long window can close the far-pad eye, which leaves
+    # that run's swing, and with it the check of the cost per volt, unmeasured.
+    runs = {case: evaluate(wave, vdd, swing_required=case != "second")
+            for case, wave in waves.items()}
     on, off, short = runs["on"], runs["second"], runs["short"]
 
     for run in (off, short):
@@ -417,7 +420,11 @@ def main():
                                     "so nothing is recycled and the saving cannot be measured")
 
     # saving at equal far-pad swing
-    equal = driver.equal_swing_saving(on["energy"], short["energy"], off["energy"],
+    second_split = off["energy"] if np.isfinite(off["swing"]) else None
+    if second_split is None:
+        print(f"cost_mismatch_pct not printed: the far-pad swing at PW {second} with REC low "
+              "could not be measured", flush=True)
+    equal = driver.equal_swing_saving(on["energy"], short["energy"], second_split,
                                       on["swing"], short["swing"], off["swing"])
     figures = {
         "saving_pct": equal["saving_pct"],
@@ -425,19 +432,21 @@ def main():
         "saving_shortest_pct": driver.saving_pct(on["energy"], short["energy"]),
         "reference_pj": equal["reference_pj"],
         "cost_per_volt_pj": equal["cost_per_volt"],
-        "cost_per_volt_second_pj": equal["cost_per_volt_second"],
-        "cost_mismatch_pct": equal["cost_mismatch_pct"],
         "pw_code": pw_code,
         "pw_second": second,
         "pw_shortest": SHORTEST,
     }
+    for name in ("cost_per_volt_second", "cost_mismatch_pct"):
+        if name in equal:
+            figures[name + ("_pj" if name.startswith("cost_per") else "")] = equal[name]
 
     # energy, swing and eye of every case
     for case, run in (("on", on), ("off", off), ("off_shortest", short)):
         figures[f"driver_pj_{case}"] = driver.driver_energy(run["energy"])
         for name in SUPPLIES:
             figures[f"{name}_pj_{case}"] = run["energy"][name]
-        figures[f"swing_v_{case}"] = run["swing"]
+        if np.isfinite(run["swing"]):
+            figures[f"swing_v_{case}"] = run["swing"]
         figures[f"eye_ui_{case}"] = run["eye"]["width_ui"]
         figures[f"eye_vertical_mv_{case}"] = run["eye"]["vertical_v"] * 1e3
 

@@ -57,31 +57,41 @@ def equal_swing_saving(recycling, reference, second, swing_on, swing_reference, 
     """Saving with REC high against REC low scaled to the same far-pad swing.
 
     reference is REC low at the product's REC-low code and second is REC low
-    at another code, each an energy split in pJ/b; the swings are in volts.
+    at another code (None where its far-pad swing cannot be measured), each
+    an energy split in pJ/b; the swings are in volts.
     The reference's load energy is scaled by the swing ratio, so a REC-high
     swing beyond every REC-low case is extrapolated. The cost per volt of
     swing at the second code checks that scaling.
     """
     on = driver_energy(recycling)
-    for split in (reference, second):
-        driver_energy(split)
+    driver_energy(reference)
     swing_on = _positive(swing_on, "REC-high swing")
     swing_reference = _positive(swing_reference, "reference swing")
-    swing_second = _positive(swing_second, "second-code swing")
-    if not recycling["switchdrive"] > max(reference["switchdrive"], second["switchdrive"]):
+    if not recycling["switchdrive"] > reference["switchdrive"]:
         raise MeasureError("the REC-high case draws no more switch drive than REC low, "
                            "so the modes look swapped")
     cost = _positive(reference["load"], "reference load energy") / swing_reference
-    cost_second = _positive(second["load"], "second-code load energy") / swing_second
     reference_pj = _positive(reference["predrive"], "reference pre-drive energy") + cost * swing_on
-    return {
+    result = {
         "saving_pct": (reference_pj - on) / reference_pj * 100,
         "saving_pj": reference_pj - on,
         "reference_pj": reference_pj,
         "cost_per_volt": cost,
-        "cost_per_volt_second": cost_second,
-        "cost_mismatch_pct": abs(cost_second - cost) / cost * 100,
     }
+
+    # The second code's check is left out only where its swing could not be
+    # measured (a closed eye), never for a bad energy split.
+    if second is None:
+        return result
+    driver_energy(second)
+    if not recycling["switchdrive"] > second["switchdrive"]:
+        raise MeasureError("the REC-high case draws no more switch drive than REC low, "
+                           "so the modes look swapped")
+    cost_second = _positive(second["load"], "second-code load energy") / \
+        _positive(swing_second, "second-code swing")
+    result["cost_per_volt_second"] = cost_second
+    result["cost_mismatch_pct"] = abs(cost_second - cost) / cost * 100
+    return result
 
 
 def recpulse_share(recycling, reference, driver_saving_pj):

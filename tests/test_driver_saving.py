@@ -292,3 +292,13 @@ def test_bit_latency_bad_input_fails():
         driver.bit_latency(t, v, 0.55, 0.0, bits + [0, 1, 0, 1, 0, 1], UI)
     with pytest.raises(MeasureError):
         driver.bit_latency(t, np.full_like(v, 0.1), 0.55, 0.0, bits, UI)
+
+
+def test_equal_swing_saving_without_a_second_code():
+    on, reference = split(0.30, 0.08, 0.04), split(0.44, 0.08, 0.0)
+    full = driver.equal_swing_saving(on, reference, split(0.38, 0.08, 0.0), 0.96, 1.06, 0.92)
+    alone = driver.equal_swing_saving(on, reference, None, 0.96, 1.06, float("nan"))
+    assert alone["saving_pct"] == pytest.approx(full["saving_pct"])
+    assert "cost_mismatch_pct" not in alone and "cost_mismatch_pct" in full
+    with pytest.raises(MeasureError):
+        driver.equal_swing_saving(on, reference, split(0.38, 0.08, 0.0), 0.96, 1.06, float("nan"))
