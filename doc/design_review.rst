@@ -450,3 +450,88 @@ The smaller findings of the same reading are kept below.
      - low
      - None yet. ``tests/test_channel.py`` checks it on a stand-in load.
      - Open as ``channel_fft``.
+
+6. Findings on the corners
+==========================
+
+The corners lane was read again cell by cell, and its transmitter and logic
+were run apart from CI. The findings on the transmitter are kept below, with
+the plan's review that followed (P3, P5). The findings on the receive side and
+the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
+
+.. list-table:: Findings on the corners, transmitter
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Against the product's REC-low mode the driver saved 16.4% at tt, but
+       two thirds of that was lost far-pad swing, and at equal swing it saved
+       6.4%. recpulse cost more with REC high than the driver saved.
+     - high
+     - The saving row is judged at equal far-pad swing against REC low at
+       the shortest window, with the cost per volt checked at the REC-high
+       code. recpulse's extra energy is printed against the driver's saving.
+     - ``driver`` bench at tt, ss and ff: ``saving_pct`` and the same-code and
+       shortest-window figures beside it, each case's swing and eyes; rows
+       ``reference_cost_match`` and ``recpulse_share``. Known-answer tests in
+       ``tests/test_driver_saving.py``. The row stays open
+       (``recycle_saving``, design notes 3.11, 3.13.2 and 3.14).
+   * - C2
+     - recpulse drew 0.343 pJ/b at tt, seven times its budget line, because
+       all four chains toggled their loaded nodes at every phase edge.
+     - high
+     - A chain is launched only at a boundary that a transition follows, and
+       its delay uses weak stages and cap_cmim units of the kit's least width.
+     - Row ``recpulse_energy`` (0.08 pJ/b at tt) in the ``driver`` bench. Open
+       at 0.159 pJ/b (``recpulse_energy``).
+   * - C3
+     - At ss and PW 0 no switch pulse reached the gates, because the window's
+       fixed gaps and merge took half of it, so the slow corner recycled
+       nothing and the pad floated through the window.
+     - high
+     - The window is the launched pulse itself with no opening gap, the merge
+       and output gates are single stacks, and each switch turns on once its
+       output device is sensed off.
+     - ``driver`` bench at tt, ss and ff with the logic's code (rows
+       ``driver_gap``, ``store_centre``), and the crossed corners in design
+       notes 2.15.3 and 3.13.2.
+   * - C4
+     - pw_ring copied only the loaded stages, so its count chose a 619 ps
+       window at the fast process, 1.14 V and 105 C, where the eye closed.
+     - high
+     - pw_ring is a ring of the stages that set the window (launch gate,
+       loaded pair, sharpening pair), and the driver bench takes the PW code
+       by the logic's rule from pw_ring at its corner.
+     - ``driver`` bench's ``pw_code`` at tt, ss and ff, the model's ring
+       counts, and the crossed-corner table of design notes 2.15.3 (the code
+       taken gives a window within 2.7% of typical at every corner but ff,
+       where it is 13.7% short, open as ``pw_range_ff``).
+   * - C5
+     - The store sat at 0.273 V at PW 2, because fixed delays in the switch
+       paths shrank the two switches' pulses unequally as the code changed.
+     - medium
+     - The gap is sensed at the output gates, not timed.
+     - Row ``store_centre`` at every corner. The conduction mismatch at the
+       slow process stays open (``store_balance``).
+   * - P3
+     - A window measured against a ladder that no longer follows VDD, by an
+       uncalibrated slicer, would land at 387 to 466 ps.
+     - high
+     - The PW code comes from a ring of the whole window path on the
+       transmitter's own VDD, counted against the word clock, so no ladder
+       or slicer enters it. The filtered-duty measure was not built.
+     - The ``driver`` bench's code at tt, ss and ff, and the crossed corners
+       at 1.14 V in design notes 2.15.3.
+   * - P5
+     - The equal-swing reference could not be interpolated where REC high
+       swings further than every REC-low code.
+     - medium
+     - The reference scales the REC-low load energy by the ratio of swings,
+       with its cost per volt checked at a second code.
+     - ``tests/test_driver_saving.py`` (known answer, extrapolation, swapped
+       modes, missing inputs); row ``reference_cost_match`` at tt.
