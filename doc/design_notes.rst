@@ -3250,3 +3250,21 @@ The real-number models of the slice are given in the document
    drift_margin row, where the earlier model gave 0.325 UI. The row is open
    at ss until the transmitter drives the pad through the window at ss
    (entry 2.13.10). The margins at tt and ff are 0.358 and 0.396 UI.
+
+13.17 pw_ring counted from a short first period
+-----------------------------------------------
+
+:Symptom: The model flow took pw_ring's frequency from the mean of every OUT
+   period in a 60 ns run, and with the ring of the window path OUT of code 7
+   at ss has a period of about 29 ns, so the mean could hold the divider's
+   first period alone.
+:Cause: The divider starts in no set state, so its first period may hold
+   fewer than 16 ring periods (entry 2.13.11), and the run held too few
+   periods to dilute it.
+:Fix: The ring node r0 is timed over ten periods after its first four, OUT
+   is taken as its sixteenth, and OUT of code 0 checks the division over two
+   periods after its first edge. The run lasts 50 ns, because 40 ns held only
+   three OUT edges of code 0 at ss (lane, ss, first run on the ring of the
+   window path). At tt on the earlier cells the counts were unchanged (330,
+   246 and 195 at codes 0, 3 and 7) and the run took 61 s against 97 s
+   (model bench, tt).
