@@ -26,7 +26,7 @@ XP1  p0   B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
 * ----------------------------------------------------------------------------
 * Output device gate drivers
 * ----------------------------------------------------------------------------
-XU1  UP    u1    VDDPRE VSS dq_driver_inv wn=1.2u wp=2.4u
+XU1  UP    u1    VDDPRE VSS dq_driver_inv wn=1u   wp=2.4u
 XU2  u1    u2    VDDPRE VSS dq_driver_inv wn=2u   wp=4u
 XU3  u2    PG    VDDPRE VSS dq_driver_inv wn=6u   wp=16u  ngn=2 ngp=4
 
@@ -43,7 +43,7 @@ XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=3u wp=3u
 XS2  s1    SN    VDDSW  VSS dq_driver_inv wn={5e-6*sdrive} wp={12e-6*sdrive} ngn=2 ngp=2
 
 XT0  PG    pgon  VDDSW  VSS dq_driver_inv wn=1.5u wp=0.4u
-XT1  pgon  SWPB  t1     VDDSW  VSS dq_driver_nor2 wn=3u wp=8u
+XT1  pgon  SWPB  t1     VDDSW  VSS dq_driver_nor2 wn=3u wp=10u
 XT2  t1    SP    VDDSW  VSS dq_driver_inv wn={9e-6*sdrive} wp={15e-6*sdrive} ngn=2 ngp=2
 
 * routes, estimated from the floorplan

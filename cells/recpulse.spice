@@ -5,9 +5,9 @@
 * ----------------------------------------------------------------------------
 * Gates
 * ----------------------------------------------------------------------------
-.subckt recpulse_inv A Y VDD VSS wn=0.15u wp=0.3u
-XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
-XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+.subckt recpulse_inv A Y VDD VSS wn=0.15u wp=0.3u l=0.13u
+XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l={l}
+XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l={l}
 .ends recpulse_inv
 
 .subckt recpulse_nand2 A B Y VDD VSS wn=0.3u wp=0.3u
@@ -90,7 +90,7 @@ XB2  c2   PW0 PW1 PW2 VSS recpulse_bank
 XI3  c2   c3   VDD VSS recpulse_inv wn=0.3u wp=0.6u
 XI4  c3   c4   VDD VSS recpulse_inv wn=0.3u wp=0.6u
 
-XP   CK   st   c4   PULB VDD VSS recpulse_nand3
+XP   CK   st   c4   PULB VDD VSS recpulse_nand3 wn=0.8u wp=0.4u
 .ends recpulse_edge
 
 * ----------------------------------------------------------------------------
@@ -117,28 +117,35 @@ XE2  CK180 CK0   tb PW0 PW1 PW2 pulb180 VDD VSS recpulse_edge
 XE3  CK270 CK90  tb PW0 PW1 PW2 pulb270 VDD VSS recpulse_edge
 
 * merge
-XM0  pulb0   pulb90  pula  VDD VSS recpulse_nand2 wn=0.6u wp=0.6u
-XM1  pulb180 pulb270 pulc  VDD VSS recpulse_nand2 wn=0.6u wp=0.6u
-XM2  pula    pulc    puln  VDD VSS recpulse_nor2  wn=0.6u wp=1.2u
+XM0  pulb0   pulb90  pula  VDD VSS recpulse_nand2 wn=0.6u wp=0.8u
+XM1  pulb180 pulb270 pulc  VDD VSS recpulse_nand2 wn=0.6u wp=0.8u
+XM2  pula    pulc    puln  VDD VSS recpulse_nor2  wn=1u   wp=1.6u
 
 XPI  puln  pul   VDD VSS recpulse_inv wn=0.6u wp=1.2u
 
 * output devices off through the window
-XAU  DCUR  OE    upb   VDD VSS recpulse_nand2
-XAD  dcurb OE    dnb   VDD VSS recpulse_nand2
+* DCUR and DNXT move as early as 190 ps after the phase edge at tt, so the
+* output gates and the direction latch take them through long-channel
+* delays, clear of the window's opening.
+XDC1 DCUR  dcur1 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
+XDC2 dcur1 dcur2 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
+XDC3 dcur2 dcur3 VDD VSS recpulse_inv
+XAU  dcur2 OE    upb   VDD VSS recpulse_nand2
+XAD  dcur3 OE    dnb   VDD VSS recpulse_nand2
 XOU  pul   upb   UP    VDD VSS recpulse_nor2 wn=1u   wp=1.6u
-XOD  pul   dnb   DN    VDD VSS recpulse_nor2 wn=0.3u wp=0.8u   $ slower than XOU by PG's extra stage
+XOD  pul   dnb   DN    VDD VSS recpulse_nor2 wn=0.55u wp=0.9u   $ slower than XOU by PG's extra stage
 
 * new bit, held from the pulse's start to its end
-* DNXT moves to the following bit while the window is open.
-XLN  dnxtb puln pul nb nbb VDD VSS recpulse_latch
+XDN1 dnxtb dnxt1 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
+XDN2 dnxt1 dnxt2 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
+XLN  dnxt2 puln pul nb nbb VDD VSS recpulse_latch
 
 * switch of the transition's direction
 XSA  nb    EN    selnb VDD VSS recpulse_nand2
 XSB  nbb   EN    selpb VDD VSS recpulse_nand2
 XSI  selpb selp  VDD VSS recpulse_inv
-XSN  puln  selnb SWN   VDD VSS recpulse_nor2  wn=0.5u wp=1.6u
-XSP  pul   selp  SWPB  VDD VSS recpulse_nand2 wn=1u wp=2u
+XSN  puln  selnb SWN   VDD VSS recpulse_nor2  wn=0.6u wp=1.6u
+XSP  pul   selp  SWPB  VDD VSS recpulse_nand2 wn=1.2u wp=3u
 
 * routes, estimated from the floorplan
 CUP   UP   VSS 4f
