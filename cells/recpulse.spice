@@ -119,9 +119,13 @@ XE3  CK270 CK90  tb PW0 PW1 PW2 pulb270 VDD VSS recpulse_edge
 * merge
 XM0  pulb0   pulb90  pula  VDD VSS recpulse_nand2 wn=0.6u wp=0.8u
 XM1  pulb180 pulb270 pulc  VDD VSS recpulse_nand2 wn=0.6u wp=0.8u
-XM2  pula    pulc    puln  VDD VSS recpulse_nor2  wn=1u   wp=1.6u
+XM2  pula    pulc    puln  VDD VSS recpulse_nor2  wn=1u   wp=3u
 
 XPI  puln  pul   VDD VSS recpulse_inv wn=0.6u wp=1.2u
+
+* closing gap, on the window's closing edge only
+XG1  puln  g1    VDD VSS recpulse_inv wn=0.7u wp=1u   $ weak pull-down sets the closing gap
+XG2  g1    winn  VDD VSS recpulse_inv wn=0.6u wp=1.2u
 
 * output devices off through the window
 * DCUR and DNXT move as early as 190 ps after the phase edge at tt, so the
@@ -130,10 +134,10 @@ XPI  puln  pul   VDD VSS recpulse_inv wn=0.6u wp=1.2u
 XDC1 DCUR  dcur1 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
 XDC2 dcur1 dcur2 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
 XDC3 dcur2 dcur3 VDD VSS recpulse_inv
-XAU  dcur2 OE    upb   VDD VSS recpulse_nand2
-XAD  dcur3 OE    dnb   VDD VSS recpulse_nand2
-XOU  pul   upb   UP    VDD VSS recpulse_nor2 wn=1u   wp=1.6u
-XOD  pul   dnb   DN    VDD VSS recpulse_nor2 wn=0.55u wp=0.9u   $ slower than XOU by PG's extra stage
+XAU  winn  dcur2 OE   upb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
+XAD  winn  dcur3 OE   dnb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
+XOU  upb   UP    VDD VSS recpulse_inv wn=1.5u wp=1.6u
+XOD  dnb   DN    VDD VSS recpulse_inv wn=0.5u wp=0.45u  $ slow NG on, against PG's extra stage
 
 * new bit, held from the pulse's start to its end
 XDN1 dnxtb dnxt1 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
