@@ -30,7 +30,7 @@ XU1  UP    u1    VDDPRE VSS dq_driver_inv wn=1.5u wp=3.5u
 XU2  u1    u2    VDDPRE VSS dq_driver_inv wn=2u   wp=4u
 XU3  u2    PG    VDDPRE VSS dq_driver_inv wn=6u   wp=16u  ngn=2 ngp=4
 
-XD1  DN    d1    VDDPRE VSS dq_driver_inv wn=1.2u wp=2.4u
+XD1  DN    d1    VDDPRE VSS dq_driver_inv wn=2u   wp=3.5u
 XD2  d1    NG    VDDPRE VSS dq_driver_inv wn=4u   wp=8u   ngn=2 ngp=2
 
 * ----------------------------------------------------------------------------

@@ -137,7 +137,13 @@ XDC3 dcur2 dcur3 VDD VSS recpulse_inv
 XAU  winn  dcur2 OE   upb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
 XAD  winn  dcur3 OE   dnb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
 XOU  upb   UP    VDD VSS recpulse_inv wn=1.5u wp=1.6u
-XOD  dnb   DN    VDD VSS recpulse_inv wn=0.5u wp=0.45u  $ slow NG on, against PG's extra stage
+
+* The PG path has one stage more than the NG path in dq_driver, so DN passes
+* two more inverters, which follow that stage over the corners where sizing
+* alone did not.
+XOD1 dnb   dn1   VDD VSS recpulse_inv wn=0.6u wp=1.2u
+XOD2 dn1   dn2   VDD VSS recpulse_inv wn=0.6u wp=1.2u
+XOD  dn2   DN    VDD VSS recpulse_inv wn=1.5u wp=1.6u
 
 * new bit, held from the pulse's start to its end
 XDN1 dnxtb dnxt1 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
