@@ -654,6 +654,226 @@ The design failures met on the way were these.
    charge, so the ss store sat low, and balancing it needed SP about 1.3
    times SN, which breaks the 10 % matching aim.
 
+2.15 Window launched at transitions and a ring of the window path
+-----------------------------------------------------------------
+
+A fourth rework followed the corners lane, because recpulse drew 0.343 pJ/b
+at tt, no switch pulse reached the gates at ss and PW 0, and pw_ring's count
+chose a 620 ps window at ff, 1.14 V and 105 C (entries 2.13.10 and 2.13.12).
+The figures come from schematic runs with the kit's models. The quick deck is
+benches/driver.py's stream deck (ser4, recpulse, dq_driver and pad_esd on the
+interposer with the real far end) shortened to 32 toggling bits and 24 to 32
+PRBS7 bits, with the aggressors' stand-in set to 98 fF. The ring deck runs pw_ring
+at all eight codes in one transient and times 16 periods of r0.
+
+2.15.1 Design
+~~~~~~~~~~~~~
+
+recpulse forms a transition flag from DCUR and DNXT (XAR, XAF, XAT, XIT).
+Each phase samples the flag with a clocked inverter while it is low, and the
+sampled node floats while the phase is high, for two UI at most. The phase's
+rising edge launches its chain through XL only when the flag marks a
+transition, so the chains run at about half the boundaries of PRBS7. A chain
+holds two loaded inverters (XI1, XI2, 0.15/0.3 um), each with a bank of 1, 2
+and 4 cap_cmim units of the kit's least width (1.14 um), two sharpening
+inverters and the pulse gate XP (NAND3 of phase, flag and chain). A unit's
+lower plate is grounded by an NMOS switch. The four pulses are merged by two
+NAND2 and one NOR2 into puln.
+
+The window is puln with its closing edge delayed by XG1 and XG2, whose weak
+pull-down sets the closing gap. UP and DN are NAND3 gates of the window, the
+data and OE, followed by an inverter, so that both edges of an output pass one
+series stack. DCUR reaches them through two long-channel inverters, and DNXT
+reaches the direction latch through two more, so that neither moves before
+the window has opened. The latch holds the new bit from the start of the
+pulse to its end, and SWN and SWPB are the pulse gated by that bit and REC.
+The switch turns on only once dq_driver has sensed its output device off
+(entry 3.13), so recpulse sets no opening gap.
+
+pw_ring is a ring of the stages that set the window: a copy of XL closed
+through EN, the loaded pair with its banks and the sharpening pair, five
+inverting stages in all, divided by 16. The merge and output gates enter the
+window only as the difference of their two edges, so they are left out.
+Every stage of the ring passes both edges, so the period is close to two
+windows at the gates (1.91 to 2.01 at the code taken at tt, ss, ff at 105 C and 1.14 V, ss_rbcs and ff_rwcs).
+
+The block testbench benches/blocks/ser4_recpulse.sp now takes the window,
+the conduction and the gaps at dq_driver's gates at their 10 % points, as
+the driver bench does. It was not run with these cells.
+
+The device counts are given in the table below (kit devices, without the
+route capacitors).
+
+=========  ======  =====
+Cell       Before  After
+=========  ======  =====
+recpulse   254     236
+pw_ring    112     108
+dq_driver  26      34
+=========  ======  =====
+
+2.15.2 Window and ring count per code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's count over 256 word clocks at each code is given in the table
+below (ring deck, count = 3.2 us over 16 ring periods). The driver bench's
+own ring run gave 135.2 to 54.5 MHz at tt, which is 433 to 175 counts.
+
+====  =======  =======  =======  =======  =================  =======  =======
+Code  tt       ss       ff       ss, 0 C  ff, 105 C, 1.14 V  ss_rbcs  ff_rwcs
+====  =======  =======  =======  =======  =================  =======  =======
+0     432      293      609      298      490                295      606
+1     349      232      504      235      407                242      485
+2     297      195      436      197      353                208      410
+3     258      168      383      169      310                182      355
+4     231      149      347      149      281                164      317
+5     208      133      314      133      255                148      284
+6     190      121      289      121      235                136      259
+7     174      111      266      110      217                125      238
+====  =======  =======  =======  =======  =================  =======  =======
+
+At tt and code 4 the window at the gates is 428/445 ps (rise/fall), and SN
+and SP conduct for 307/294 ps on the toggling preamble (quick deck, tt). On
+the cells before the last two changes of entry 2.15.7, code 3 gave 411/408 ps
+with 287/247 ps of conduction and code 4 gave 458/457 ps with 340/294 ps.
+Code 4 lies in the aim of 400 to 450 ps and conducts longest, so the proposed
+PwTargetDefault is 231, the count of code 4 at tt (231.2 in the ring deck,
+and 72.33 MHz or 231.5 counts in the driver bench's ring run).
+
+2.15.3 Codes at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code that the nearest-count rule takes with a target of 231 and the
+transmitter's figures at that code are given in the table below (quick deck
+at each corner, REC high). Windows are rise/fall, and the conduction is the
+mean over the toggling preamble, because the 24 PRBS7 bits hold only two or
+three pulses of each switch. The edge column gives the slower of each
+switch's two edges (10 to 90 %).
+
+==================  ====  ===========  ==========  ========  ================
+Corner              Code  Window (ps)  SN/SP (ps)  Gap (ps)  Edges SN/SP (ps)
+==================  ====  ===========  ==========  ========  ================
+tt                  4     428/445      307/294     44        45/45
+ss                  1     430/464      212/253     82        71/58
+ff                  7     373/382      287/296     30        36/38
+ff, 105 C, 1.14 V   6     419/431      313/295     37        46/45
+ss_rbcs             1     411/455      160/229     93        none
+ff_rwcs             7     421/433      336/344     32        39/36
+==================  ====  ===========  ==========  ========  ================
+
+The levels at the same codes are given in the next table. The store is the
+mean on PRBS7 and on the toggling preamble with REC high, the high and low
+times and the far-pad mean come from the REC-low run, and the near pad's
+range from the REC-high toggling preamble.
+
+==================  ===========  =============  ============  ============
+Corner              Store (V)    High/low (ps)  Far mean (V)  Near pad (V)
+==================  ===========  =============  ============  ============
+tt                  0.55/0.53    782/780        0.587         0.05 to 1.13
+ss                  0.64/0.65    808/752        0.595         0.08 to 1.03
+ff                  0.62/0.60    783/780        0.630         0.03 to 1.24
+ff, 105 C, 1.14 V   0.58/0.54    785/777        0.577         0.05 to 1.09
+ss_rbcs             0.78/0.74    819/742        0.602         0.08 to 1.03
+ff_rwcs             0.62/0.60    785/778        0.632         0.03 to 1.23
+==================  ===========  =============  ============  ============
+
+The ring follows the window. At every corner in the table but ff the code
+taken gives a window within 2.7 % of the window at tt (437 ps, the mean of
+rise and fall), where 10 % was required. At ff every code counts above the
+target (266 at code 7), so the rule takes code 7, whose window of 373/382 ps
+is 13.7 % short, and the bank needs more range there. At ss and 0 C the ring
+takes code 1 (235 counts), as at ss, but the transmitter was not run there
+(entry 2.15.9). The switches conduct for too short a time at the ss process
+(entry 3.13.7), and ss_rbcs puts the store 170 to 210 mV above VDD/2.
+
+2.15.4 Operating point lost with the cap_cmim bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The quick deck's operating point failed at tt, with every node
+   NaN, as soon as the bank units were made of cap_cmim.
+:Cause: The plate behind an open switch had no DC path, which the MOS gate
+   capacitors of the earlier bank had not shown.
+:Fix: The upper plate sits on the delay node and the switch grounds the
+   lower plate, so the floating plate lies on the switch's drain. This
+   converged at every corner but ss and 0 C (entry 2.15.9).
+
+2.15.5 Direction latch closed after DNXT moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and PW 0 SN never turned on and SP turned on at the wrong
+   edges (quick deck, ss).
+:Cause: puln fell 213 to 235 ps after the phase edge and DNXT moved at 263 ps
+   (154 to 166 ps against 183 ps at tt), so the latch took the next bit.
+:Fix: The merge and pulse gates were widened, and DNXT and DCUR reach the
+   latch and the output gates through two long-channel inverters each.
+
+2.15.6 Output devices held off by the slow closing edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and PW 1 DN reached only 0.61 V and UP 1.03 V, NG never
+   turned on and the near pad stayed between 0.67 and 1.04 V on the toggling
+   preamble (quick deck, ss).
+:Cause: The closing edge passed two NOR2 pull-ups in series (puln, then UP
+   and DN), and UP rose about 220 ps after puln against 120 ps for its fall,
+   so the output devices had about 180 ps of each UI.
+:Fix: UP and DN became a NAND3 and an inverter, and the closing gap moved to
+   XG1 and XG2 on the window's closing edge only. At tt the window at the
+   gates fell from 482/481 to 411/408 ps at code 3.
+
+2.15.7 Pull-down timing set by sizing alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the DN output as strong as UP's, NG turned on 166 ps after the
+   pulse ended against 217 ps for PG, and SP overlapped NG by 39 ps (quick
+   deck, tt, PW 3). With a skewed DN output (0.5/0.45 um) the windows agreed
+   at tt (458/457 ps at PW 4), but at ss and PW 1 with REC low the near pad
+   was high for 1103 ps and low for 167 ps on average, and the
+   far-pad mean was 0.826 V (quick deck, ss).
+:Cause: The NG path has one stage fewer than the PG path, and a skewed stage
+   that matches the extra stage at tt does not match it at ss.
+:Fix: DN passes two more inverters, and the UP and DN output inverters are
+   equal. With REC low the near-pad high and low times now agree within 8 ps
+   at tt, ff and ff_rwcs and at the fast process at 105 C and 1.14 V, but
+   differ by 56 ps at ss and 77 ps at ss_rbcs (entry 2.15.3).
+
+2.15.8 recpulse energy
+~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: recpulse drew 0.112 pJ/b with REC high and 0.085 pJ/b with REC low
+   at PW 3, and 0.078 pJ/b with REC low at PW 0 (driver bench, tt, before the
+   output gates of entry 2.15.6), against the budget of 0.08 pJ/b.
+:Cause: Not broken down by supply group. On the toggling preamble the cell
+   drew 0.21 pJ a transition with REC high and 0.16 pJ with REC low (quick
+   deck, tt), so about 0.05 pJ a transition goes to SWN and SWPB, which now
+   drive the sensing gates of dq_driver.
+:Status: Open. The REC-high excess over the REC-low mode (0.034 pJ/b) is
+   larger than the driver's saving, which is negative (entry 3.13.2).
+
+2.15.9 Operating point at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The quick deck's operating point failed at ss and 0 C, with every
+   node NaN (quick deck, ss, 0 C, PW 1). The ring deck ran there.
+:Cause: Every PW line ramps from 0 V, so at the operating point all bank
+   switches are open and every lower plate floats. With the bank capacitors
+   taken out of a copy of the deck the operating point converged, and a
+   diode-connected 0.15/10 um leak on each plate did not help.
+:Status: Open. Each plate needs a DC path that does not load its node, for
+   example a long NMOS to VSS with its gate at VDD. The transmitter was not
+   run at ss and 0 C.
+
+2.15.10 Ring runs of the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and code 7 the ring period is 1.80 ns, so OUT's period is
+   28.9 ns and its third rising edge came at about 82 ns (ring deck, ss).
+:Cause: The ring now lasts about two windows, where the earlier ring of the
+   loaded stages alone lasted about one.
+:Status: The driver bench times OUT from its second to its third rising edge
+   in an 80 ns run at ss, and the model bench needs two rising edges in 60 ns,
+   so their ring runs must be lengthened (about 110 ns at ss and at ss, 0 C).
+   Neither bench was run with pw_ring at ss.
+
 3. Driver and pad
 =================
 
@@ -1018,6 +1238,131 @@ window. The rest of the planned sweep (PW 0 to 7, the switch at 12/24 and
    keeper case (16 CPU minutes), with two ngspice runs at a time.
 :Cause: Each corner runs REC high and REC low over a toggling preamble and
    one PRBS7 period with the real ser4 and recpulse.
+:Status: Open.
+
+3.13 Switch turn-on sensed at the output gates
+----------------------------------------------
+
+dq_driver was reworked with recpulse (entry 2.15). Each switch now waits for
+its own output device's gate, so the opening gap is sensed and the two
+switches no longer lose unequal parts of a pulse that shrinks with the code.
+The figures come from schematic runs of the driver bench and of the quick
+deck of entry 2.15.
+
+3.13.1 Design
+~~~~~~~~~~~~~
+
+XS0 senses NG with a high threshold (0.3/2 um), and XS1, a NAND2 of the sense
+and SWN, drives XS2, so SN rises only once NG is low. XT0 senses PG with a
+low threshold (1.5/0.4 um), and XT1, a NOR2 of the sense and SWPB, drives XT2,
+so SP falls only once PG is high. The sensed input is placed next to the
+output of XS1 and XT1, because it arrives last. The closing gap stays timed,
+by XG1 and XG2 in recpulse against the switch's turn-off path, and XSN's
+weak pull-down ends SWN a little later than SWPB so that the two closing gaps
+agree. The pre-drivers XU1 and XD1 and recpulse's XOD were resized so that
+the two output devices turn on and off within 15 ps of each other at tt. The
+16/32 um switch, the 3.7 pF store and the 2 x 200 kohm keeper are kept.
+
+3.13.2 Results
+~~~~~~~~~~~~~~
+
+The driver bench was run at tt with PW 3 on the cells before the output gates
+of entry 2.15.6 (attempt 16). Its figures are given in the table below, with
+the far-pad swing taken from the same waveforms (mean far-pad voltage at the
+end of each bit that a transition follows, high less low, at the sampling
+phase that gives the largest swing).
+
+==============================  ==========================================
+Figure                          tt, PW 3 (driver bench)
+==============================  ==========================================
+Window at the gates, rise/fall  486/481 ps
+SN/SP conduction (10 %)         355/376 ps, mismatch 5.4 %
+Least gap at the gates          25.1 ps
+Store mean, PRBS7/toggling      0.556/0.547 V
+Store range, PRBS7              0.38 to 0.75 V
+Near-pad high/low, REC low      779.8/784.5 ps
+Far-pad mean, REC low           0.596 V
+Far-pad swing, REC high         0.907 V
+Far-pad swing, REC low PW 3/0   0.858/1.013 V
+Saving, same PW code            -3.26 %
+Saving against PW 0             9.97 %
+Saving at equal far-pad swing   -0.6 % (0.4114 and 0.4119 pJ/b per volt)
+==============================  ==========================================
+
+The energy split is given in the next table, in pJ/b.
+
+==================  ======  =========  ============  ========
+Case                Load    Pre-drive  Switch drive  recpulse
+==================  ======  =========  ============  ========
+REC high, PW 3      0.291   0.080      0.087         0.112
+REC low, PW 3       0.353   0.081      0.009         0.085
+REC low, PW 0       0.417   0.081      0.010         0.078
+==================  ======  =========  ============  ========
+
+At equal far-pad swing the load saves 18 % of the reference and the switch
+drive costs 19 %. The recorded attempt is listed below in the form of
+entry 3.11.
+
+===  ===============  ================================================  ======  =================  =================  =====  =====
+No.  Bench            Change                                            Saving  On                 Off                Store  Gap
+                                                                                load/pre/sw        load/pre/sw        (V)    (ps)
+===  ===============  ================================================  ======  =================  =================  =====  =====
+16   driver, PW 3     transition-launched recpulse, sensed switch       -3.3 %  0.291/0.080/0.087  0.353/0.081/0.009  0.556  25
+===  ===============  ================================================  ======  =================  =================  =====  =====
+
+The final cells of entries 2.15.6 and 2.15.7 were not run on the driver bench,
+so attempt 16 is the only full-bench record of this rework.
+
+3.13.3 Switch drive energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The switch drive draws 0.087 pJ/b with REC high against the aim of
+   0.038 pJ/b (driver bench, tt, PW 3).
+:Cause: On the toggling preamble each switch pulse costs 0.15 pJ more than
+   the 0.017 pJ a transition that the sensing gates draw with REC low (quick
+   deck, tt). The final drivers (5/12 and 9/15 um) take slow inputs from the
+   sensing NAND2 and NOR2, and their crowbar current was not separated from
+   the gates' own charge.
+:Status: Open. The switch edges are 41 to 46 ps (10 to 90 %, quick deck, tt).
+
+3.13.4 Closing overlap with a faster switch drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the switch final stages enlarged, SP stayed on 64 ps into NG's
+   turn-on (least gap -64 ps, quick deck, tt, PW 3).
+:Cause: SP turned off 268 ps after the pulse ended, because SWPB and the NOR2
+   rose slowly into the larger XT2, while NG turned on after 219 ps.
+:Fix: SWPB and the NOR2 were strengthened, which gave a least gap of 31 ps.
+
+3.13.5 Larger sensing gates slowed the switch's end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A 4 um NAND2 and a 10 um NOR2 cut the opening by only 4 ps and left
+   a least gap of 9.8 ps (quick deck, tt, PW 3).
+:Cause: Their inputs loaded SWN and SWPB, whose drivers in recpulse are small,
+   so the switches turned off 13 to 16 ps later.
+:Fix: Withdrawn (3 um NAND2, 8 um NOR2).
+
+3.13.6 Opening gaps of 65 to 80 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: SN turns on 68 ps after NG is off and SP 75 ps after PG (quick
+   deck, tt, PW 4), so the switches conduct for about 120 ps less than the
+   window.
+:Cause: The sense, the NAND2 or NOR2 and the final driver make three stages
+   after the gate's sense threshold.
+:Status: Open. Skewed sense thresholds shortened the opening by only 9 to 19 ps.
+
+3.13.7 Switches short at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and PW 1 SN conducts for 212 ps and SP for 253 ps in a
+   window of 430/464 ps, with switch edges of up to 71 ps, and at ss_rbcs
+   SN conducts for 160 ps and the store sits at 0.74 to 0.78 V (quick deck at
+   each corner, entry 2.15.3).
+:Cause: The sensed path (sense, NAND2 or NOR2, final driver) and the timed
+   closing gap both slow more than the window at the ss process, so SN turns
+   on 100 ps after NG is off at ss against 66 ps at tt.
 :Status: Open.
 
 4. Slicer
