@@ -663,8 +663,9 @@ chose a 620 ps window at ff, 1.14 V and 105 C (entries 2.13.10 and 2.13.12).
 The figures come from schematic runs with the kit's models. The quick deck is
 benches/driver.py's stream deck (ser4, recpulse, dq_driver and pad_esd on the
 interposer with the real far end) shortened to 32 toggling bits and 24 to 32
-PRBS7 bits, with the aggressors' stand-in set to 98 fF. The ring deck runs pw_ring
-at all eight codes in one transient and times 16 periods of r0.
+PRBS7 bits, with the aggressors' stand-in set to 98 fF. The ring deck runs
+pw_ring at all eight codes in one transient and times r0 after its first four
+periods.
 
 2.15.1 Design
 ~~~~~~~~~~~~~
@@ -695,7 +696,8 @@ through EN, the loaded pair with its banks and the sharpening pair, five
 inverting stages in all, divided by 16. The merge and output gates enter the
 window only as the difference of their two edges, so they are left out.
 Every stage of the ring passes both edges, so the period is close to two
-windows at the gates (1.91 to 2.01 at the code taken at tt, ss, ff at 105 C and 1.14 V, ss_rbcs and ff_rwcs).
+windows at the gates (1.91 to 2.01 at the code taken at every corner where
+the transmitter ran).
 
 The block testbench benches/blocks/ser4_recpulse.sp now takes the window,
 the conduction and the gaps at dq_driver's gates at their 10 % points, as
