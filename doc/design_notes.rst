@@ -1353,7 +1353,8 @@ so attempt 16 is the only full-bench record of this rework.
    window.
 :Cause: The sense, the NAND2 or NOR2 and the final driver make three stages
    after the gate's sense threshold.
-:Status: Open. Skewed sense thresholds shortened the opening by only 9 to 19 ps.
+:Status: Open. Skewed sense thresholds shortened the opening by only 9 to
+   19 ps.
 
 3.13.7 Switches short at the slow process
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
