@@ -841,14 +841,15 @@ takes code 1 (235 counts), as at ss, but the transmitter was not run there
 2.15.8 recpulse energy
 ~~~~~~~~~~~~~~~~~~~~~~
 
-:Symptom: recpulse drew 0.112 pJ/b with REC high and 0.085 pJ/b with REC low
-   at PW 3, and 0.078 pJ/b with REC low at PW 0 (driver bench, tt, before the
-   output gates of entry 2.15.6), against the budget of 0.08 pJ/b.
+:Symptom: recpulse drew 0.139 pJ/b with REC high and 0.112 pJ/b with REC low
+   at PW 4, and 0.101 pJ/b with REC low at PW 0 (driver bench, tt), against
+   the budget of 0.08 pJ/b. Before the output gates of entry 2.15.6 it drew
+   0.112, 0.085 and 0.078 pJ/b (PW 3).
 :Cause: Not broken down by supply group. On the toggling preamble the cell
    drew 0.21 pJ a transition with REC high and 0.16 pJ with REC low (quick
    deck, tt), so about 0.05 pJ a transition goes to SWN and SWPB, which now
    drive the sensing gates of dq_driver.
-:Status: Open. The REC-high excess over the REC-low mode (0.034 pJ/b) is
+:Status: Open. The REC-high excess over the REC-low mode (0.038 pJ/b) is
    larger than the driver's saving, which is negative (entry 3.13.2).
 
 2.15.9 Operating point at ss and 0 C
@@ -1269,27 +1270,31 @@ the two output devices turn on and off within 15 ps of each other at tt. The
 ~~~~~~~~~~~~~~
 
 The driver bench was run at tt with PW 3 on the cells before the output gates
-of entry 2.15.6 (attempt 16). Its figures are given in the table below, with
-the far-pad swing taken from the same waveforms (mean far-pad voltage at the
-end of each bit that a transition follows, high less low, at the sampling
-phase that gives the largest swing).
+of entry 2.15.6 (attempt 16) and with PW 4 on the final cells (attempt 17).
+Their figures are given in the table below, with the far-pad swing taken from
+the same waveforms (mean far-pad voltage at the end of each bit that a
+transition follows, high less low, at the sampling phase that gives the
+largest swing).
 
-==============================  ==========================================
-Figure                          tt, PW 3 (driver bench)
-==============================  ==========================================
-Window at the gates, rise/fall  486/481 ps
-SN/SP conduction (10 %)         355/376 ps, mismatch 5.4 %
-Least gap at the gates          25.1 ps
-Store mean, PRBS7/toggling      0.556/0.547 V
-Store range, PRBS7              0.38 to 0.75 V
-Near-pad high/low, REC low      779.8/784.5 ps
-Far-pad mean, REC low           0.596 V
-Far-pad swing, REC high         0.907 V
-Far-pad swing, REC low PW 3/0   0.858/1.013 V
-Saving, same PW code            -3.26 %
-Saving against PW 0             9.97 %
-Saving at equal far-pad swing   -0.6 % (0.4114 and 0.4119 pJ/b per volt)
-==============================  ==========================================
+==============================  ===================  ===================
+Figure                          Attempt 16, PW 3     Attempt 17, PW 4
+==============================  ===================  ===================
+Window at the gates, rise/fall  486/481 ps           431/445 ps
+SN/SP conduction (10 %)         355/376 ps           308/321 ps
+Conduction mismatch             5.4 %                4.2 %
+Least gap at the gates          25.1 ps              43.8 ps
+Store mean, PRBS7/toggling      0.556/0.547 V        0.533/0.528 V
+Store range, PRBS7              0.38 to 0.75 V       0.39 to 0.70 V
+Near-pad high/low, REC low      779.8/784.5 ps       782.4/782.3 ps
+Far-pad mean, REC low           0.596 V              0.587 V
+Far-pad swing, REC high         0.907 V              0.958 V
+Far-pad swing, REC low          0.858 V              0.919 V
+Far-pad swing, REC low PW 0     1.013 V              1.064 V
+Saving, same PW code            -3.26 %              -2.84 %
+Saving against PW 0             9.97 %               8.96 %
+Saving at equal far-pad swing   -0.6 %               -1.1 %
+REC-low cost per volt, PW 0/N   0.4114/0.4119 pJ/b   0.4117/0.4117 pJ/b
+==============================  ===================  ===================
 
 The energy split is given in the next table, in pJ/b.
 
@@ -1299,10 +1304,14 @@ Case                Load    Pre-drive  Switch drive  recpulse
 REC high, PW 3      0.291   0.080      0.087         0.112
 REC low, PW 3       0.353   0.081      0.009         0.085
 REC low, PW 0       0.417   0.081      0.010         0.078
+REC high, PW 4      0.315   0.081      0.087         0.139
+REC low, PW 4       0.378   0.082      0.009         0.112
+REC low, PW 0       0.438   0.083      0.010         0.101
 ==================  ======  =========  ============  ========
 
-At equal far-pad swing the load saves 18 % of the reference and the switch
-drive costs 19 %. The recorded attempt is listed below in the form of
+The first three rows are attempt 16 and the last three attempt 17. At equal
+far-pad swing the load saves 18 % of the reference in both, and the switch
+drive costs 18 to 19 %. The recorded attempt is listed below in the form of
 entry 3.11.
 
 ===  ===============  ================================================  ======  =================  =================  =====  =====
@@ -1310,16 +1319,17 @@ No.  Bench            Change                                            Saving  
                                                                                 load/pre/sw        load/pre/sw        (V)    (ps)
 ===  ===============  ================================================  ======  =================  =================  =====  =====
 16   driver, PW 3     transition-launched recpulse, sensed switch       -3.3 %  0.291/0.080/0.087  0.353/0.081/0.009  0.556  25
+17   driver, PW 4     as 16, NAND3 outputs, closing gap, DN inverters   -2.8 %  0.315/0.081/0.087  0.378/0.082/0.009  0.533  44
 ===  ===============  ================================================  ======  =================  =================  =====  =====
 
-The final cells of entries 2.15.6 and 2.15.7 were not run on the driver bench,
-so attempt 16 is the only full-bench record of this rework.
+Attempt 17 holds the committed cells. Neither attempt meets the 15 % row,
+because the switch drive costs as much as the load recycling saves.
 
 3.13.3 Switch drive energy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The switch drive draws 0.087 pJ/b with REC high against the aim of
-   0.038 pJ/b (driver bench, tt, PW 3).
+   0.038 pJ/b (driver bench, tt, PW 3 and PW 4).
 :Cause: On the toggling preamble each switch pulse costs 0.15 pJ more than
    the 0.017 pJ a transition that the sensing gates draw with REC low (quick
    deck, tt). The final drivers (5/12 and 9/15 um) take slow inputs from the
