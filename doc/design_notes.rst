@@ -1293,7 +1293,7 @@ Far-pad swing, REC low PW 0     1.013 V              1.064 V
 Saving, same PW code            -3.26 %              -2.84 %
 Saving against PW 0             9.97 %               8.96 %
 Saving at equal far-pad swing   -0.6 %               -1.1 %
-REC-low cost per volt, PW 0/N   0.4114/0.4119 pJ/b   0.4117/0.4117 pJ/b
+REC-low pJ/b per volt, 2 codes  0.4114/0.4119        0.4117/0.4117
 ==============================  ===================  ===================
 
 The energy split is given in the next table, in pJ/b.
