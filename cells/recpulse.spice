@@ -52,8 +52,8 @@ XP4  Y    G    p1   VDD  sg13_lv_pmos w=0.15u l=0.13u
 * ----------------------------------------------------------------------------
 * Each unit is a cap_cmim of the kit's least width whose lower plate an NMOS
 * switch grounds. A disabled unit leaves the cap in series with the switch's
-* drain on the node, and the lower plate keeps a DC path for the operating
-* point, which a plate behind an open switch did not.
+* drain on the node. The lower plate of an open unit has no DC path, and the
+* operating point fails at ss and 0 C.
 .subckt recpulse_bank N PW0 PW1 PW2 VSS
 XS0  x0   PW0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=1
 XS1  x1   PW1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=2
@@ -154,7 +154,7 @@ XLN  dnxt2 puln pul nb nbb VDD VSS recpulse_latch
 XSA  nb    EN    selnb VDD VSS recpulse_nand2
 XSB  nbb   EN    selpb VDD VSS recpulse_nand2
 XSI  selpb selp  VDD VSS recpulse_inv
-XSN  puln  selnb SWN   VDD VSS recpulse_nor2  wn=0.6u wp=1.6u
+XSN  puln  selnb SWN   VDD VSS recpulse_nor2  wn=0.6u wp=1.6u   $ weak pull-down ends SN after SP
 XSP  pul   selp  SWPB  VDD VSS recpulse_nand2 wn=1.2u wp=3u
 
 * routes, estimated from the floorplan
