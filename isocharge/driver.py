@@ -46,6 +46,136 @@ def saving_pct(recycling, reference):
     return (off - on) / off * 100
 
 
+def _positive(value, name):
+    value = float(value)
+    if not (np.isfinite(value) and value > 0):
+        raise MeasureError(f"{name} of {value:g} is not a positive number")
+    return value
+
+
+def equal_swing_saving(recycling, reference, second, swing_on, swing_reference, swing_second):
+    """Saving with REC high against REC low scaled to the same far-pad swing.
+
+    reference is REC low at the product's REC-low code and second is REC low
+    at another code, each an energy split in pJ/b; the swings are in volts.
+    The reference's load energy is scaled by the swing ratio, so a REC-high
+    swing beyond every REC-low case is extrapolated. The cost per volt of
+    swing at the second code checks that scaling.
+    """
+    on = driver_energy(recycling)
+    for split in (reference, second):
+        driver_energy(split)
+    swing_on = _positive(swing_on, "REC-high swing")
+    swing_reference = _positive(swing_reference, "reference swing")
+    swing_second = _positive(swing_second, "second-code swing")
+    if not recycling["switchdrive"] > max(reference["switchdrive"], second["switchdrive"]):
+        raise MeasureError("the REC-high case draws no more switch drive than REC low, "
+                           "so the modes look swapped")
+    cost = _positive(reference["load"], "reference load energy") / swing_reference
+    cost_second = _positive(second["load"], "second-code load energy") / swing_second
+    reference_pj = _positive(reference["predrive"], "reference pre-drive energy") + cost * swing_on
+    return {
+        "saving_pct": (reference_pj - on) / reference_pj * 100,
+        "saving_pj": reference_pj - on,
+        "reference_pj": reference_pj,
+        "cost_per_volt": cost,
+        "cost_per_volt_second": cost_second,
+        "cost_mismatch_pct": abs(cost_second - cost) / cost * 100,
+    }
+
+
+def recpulse_share(recycling, reference, driver_saving_pj):
+    """recpulse's extra energy with REC high, and its ratio to the driver's saving."""
+    extra = float(recycling["recpulse"]) - float(reference["recpulse"])
+    if not np.isfinite(extra):
+        raise MeasureError("recpulse energy is not finite")
+    saving = float(driver_saving_pj)
+    if not (np.isfinite(saving) and saving > 0):
+        raise MeasureError(f"the driver saves {saving:g} pJ/b, so recpulse's share is not defined")
+    return extra, extra / saving
+
+
+# ----------------------------------------------------------------------------
+# Far-pad swing
+# ----------------------------------------------------------------------------
+
+def transition_crossings(t, v, level, t_first, bits, ui, reach=2.0):
+    """Crossing of level in the new bit's direction after each launching
+    boundary that a transition follows, as (bit index, time) pairs.
+
+    bits[k] starts at t_first + k*ui at the launching end. Every transition
+    must reach its crossing within reach UI, so a closed or reversed pad fails.
+    """
+    t, v = _waveform(t, v)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("the bits must be a 1-D list of at least three 0s and 1s")
+    if ui <= 0 or reach <= 0:
+        raise MeasureError("UI and reach must be positive")
+    above = v > level
+    found = []
+    for k in np.nonzero(bits[1:] != bits[:-1])[0]:
+        boundary = t_first + (k + 1) * ui
+        if boundary <= t[0] or boundary + reach * ui > t[-1]:
+            raise MeasureError("a transition's search span runs outside the waveform")
+        start = np.searchsorted(t, boundary)
+        stop = np.searchsorted(t, boundary + reach * ui)
+        wanted = bool(bits[k + 1])
+        turns = np.nonzero((above[start:stop] == wanted) & (above[start - 1:stop - 1] != wanted))[0]
+        if turns.size == 0:
+            raise MeasureError(f"no crossing within {reach:g} UI of the transition at bit {k + 1}")
+        index = start + turns[0]
+        v0, v1 = v[index - 1], v[index]
+        found.append((int(k), t[index - 1] + (level - v0) / (v1 - v0) * (t[index] - t[index - 1])))
+    if not found:
+        raise MeasureError("the bits hold no transition")
+    return found
+
+
+def bit_latency(t, v, level, t_first, bits, ui, reach=2.0):
+    """Median delay from each launching boundary with a transition to its crossing."""
+    found = transition_crossings(t, v, level, t_first, bits, ui, reach)
+    return float(np.median([crossing - (t_first + (k + 1) * ui) for k, crossing in found]))
+
+
+def far_swing(t, v, level, t_first, bits, ui, reach=2.0):
+    """Mean far-pad level at the end of each bit that a transition follows, high less low.
+
+    The end of such a bit is where the far pad turns, the highest level of a 1
+    and the lowest of a 0 within the UI before the transition's own crossing
+    of level, so the figure follows the pad's latency at every corner. Half a
+    UI after its crossing the pad must have moved a quarter of the swing.
+    """
+    t, v = _waveform(t, v)
+    bits = np.asarray(bits)
+    found = transition_crossings(t, v, level, t_first, bits, ui, reach)
+    turns, moves = {0: [], 1: []}, []
+    for k, crossing in found:
+        if crossing - ui < t[0] or crossing + 0.5 * ui > t[-1]:
+            raise MeasureError("a bit's end runs outside the waveform")
+        inside = (t >= crossing - ui) & (t <= crossing)
+        sign = 1 if bits[k] else -1
+        turn = sign * (sign * v[inside]).max()
+        turns[int(bits[k])].append(turn)
+        moves.append(sign * (turn - np.interp(crossing + 0.5 * ui, t, v)))
+    if not turns[0] or not turns[1]:
+        raise MeasureError("the bits need both a rising and a falling transition")
+    swing = float(np.mean(turns[1]) - np.mean(turns[0]))
+    if not swing > 0:
+        raise MeasureError(f"the far pad swings {swing:g} V against the data")
+    if min(moves) < 0.25 * swing:
+        raise MeasureError("the far pad does not turn towards every next bit")
+    return swing
+
+
+def worst_offset(levels, centre):
+    """Largest absolute distance of any level from centre."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)) or not np.isfinite(centre):
+        raise MeasureError("levels must be finite and not empty")
+    return float(np.max(np.abs(levels - centre)))
+
+
 # ----------------------------------------------------------------------------
 # Gate timing
 # ----------------------------------------------------------------------------
@@ -135,6 +265,14 @@ def high_low_times(t, v, level, t0, t1):
     if high.all() or not high.any():
         raise MeasureError("the waveform does not toggle about the level")
     return float(spans[high].mean()), float(spans[~high].mean())
+
+
+def worst_duty_error(pairs):
+    """Largest |high - low| over (high, low) pairs of near-pad times."""
+    errors = [abs(float(high) - float(low)) for high, low in pairs]
+    if not errors or not all(np.isfinite(errors)):
+        raise MeasureError("duty needs finite high and low times")
+    return max(errors)
 
 
 def mean_level(t, v, t0, t1):
