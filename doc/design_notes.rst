@@ -1465,8 +1465,11 @@ not run at ss, where the present cells give no switch pulse at PW 0 (entry
    boundary on DCUR, against 0.34 to 0.43 UI with REC high, and the check of
    its movement was taken at the end of a search span that closed 1.25 UI
    after the boundary.
-:Fix: The movement is checked 1.5 UI after the boundary, where every case
-   at tt has turned.
+:Fix: The turn is now searched in the UI before each transition's own
+   crossing of VDD/2 at the far pad, and the movement is checked half a UI
+   after that crossing, so the measure follows the pad's latency. A first fix
+   with a fixed check 1.5 UI after the boundary held at tt but failed at ss,
+   where the far pad lags DCUR by about half a UI more (driver bench, ss).
 
 3.14.4 Near-pad duty with REC low at the shortest window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
