@@ -21,9 +21,9 @@ XP1  Y    B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
 XS0  x0   PW0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=1
 XS1  x1   PW1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=2
 XS2  x2   PW2  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=4
-XC0  N    x0   cap_cmim w=1.14u l=1.14u
-XC1  N    x1   cap_cmim w=1.14u l=2.28u
-XC2  N    x2   cap_cmim w=1.14u l=4.56u
+XC0  x0   N    cap_cmim w=1.14u l=1.14u
+XC1  x1   N    cap_cmim w=1.14u l=2.28u
+XC2  x2   N    cap_cmim w=1.14u l=4.56u
 .ends pw_ring_bank
 
 * ----------------------------------------------------------------------------

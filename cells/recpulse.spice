@@ -34,11 +34,11 @@ XP1  p0   B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
 .ends recpulse_nor2
 
 * Level latch, transparent while G is high. Y is the inverse of A.
-.subckt recpulse_latch A G GB Y YB VDD VSS
-XN0  n0   A    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN1  Y    G    n0   VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP0  p0   A    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP1  Y    GB   p0   VDD  sg13_lv_pmos w=0.6u  l=0.13u
+.subckt recpulse_latch A G GB Y YB VDD VSS wn=0.3u wp=0.6u
+XN0  n0   A    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
+XN1  Y    G    n0   VSS  sg13_lv_nmos w={wn} l=0.13u
+XP0  p0   A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+XP1  Y    GB   p0   VDD  sg13_lv_pmos w={wp} l=0.13u
 XN2  YB   Y    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XP2  YB   Y    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
 XN3  n1   YB   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
@@ -50,17 +50,17 @@ XP4  Y    G    p1   VDD  sg13_lv_pmos w=0.15u l=0.13u
 * ----------------------------------------------------------------------------
 * Switched load
 * ----------------------------------------------------------------------------
-* Each unit is a cap_cmim of the kit's least width whose lower plate an NMOS
-* switch grounds. A disabled unit leaves the cap in series with the switch's
-* drain on the node. The lower plate of an open unit has no DC path, and the
-* operating point fails at ss and 0 C.
+* Each unit is a cap_cmim of the kit's least width whose plate an NMOS switch
+* grounds. A disabled unit leaves the cap in series with the switch's drain on
+* the node. The switched plate is the upper (PLUS) one, because with the lower
+* plate there the operating point fails at ss and 0 C.
 .subckt recpulse_bank N PW0 PW1 PW2 VSS
 XS0  x0   PW0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=1
 XS1  x1   PW1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=2
 XS2  x2   PW2  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=4
-XC0  N    x0   cap_cmim w=1.14u l=1.14u
-XC1  N    x1   cap_cmim w=1.14u l=2.28u
-XC2  N    x2   cap_cmim w=1.14u l=4.56u
+XC0  x0   N    cap_cmim w=1.14u l=1.14u
+XC1  x1   N    cap_cmim w=1.14u l=2.28u
+XC2  x2   N    cap_cmim w=1.14u l=4.56u
 .ends recpulse_bank
 
 * ----------------------------------------------------------------------------
@@ -68,14 +68,17 @@ XC2  N    x2   cap_cmim w=1.14u l=4.56u
 * ----------------------------------------------------------------------------
 * The phase's rising edge launches the chain only when the sampled flag ST
 * marks a transition at this boundary. ST is sampled by a clocked inverter
-* while CK is low and floats while CK is high, for two UI at most.
-.subckt recpulse_edge CK CKB TB PW0 PW1 PW2 PULB VDD VSS
+* while the delayed phase CKD is low and floats while it is high, for two UI
+* at most. The flag can settle as late as the phase edge at ss, so the sample
+* closes two long-channel inverters after it, and a late ST delays the launch
+* instead of being left between the rails.
+.subckt recpulse_edge CK CKD CKBD TB PW0 PW1 PW2 PULB VDD VSS
 
-* transition flag, sampled while CK is low
-XN0  n0   TB   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XN1  st   CKB  n0   VSS  sg13_lv_nmos w=0.15u l=0.13u
-XP0  p0   TB   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
-XP1  st   CK   p0   VDD  sg13_lv_pmos w=0.3u  l=0.13u
+* transition flag, sampled while CKD is low
+XN0  n0   TB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN1  st   CKBD n0   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP0  p0   TB   VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP1  st   CKD  p0   VDD  sg13_lv_pmos w=0.6u  l=0.13u
 
 * launch
 XL   CK   st   lb   VDD VSS recpulse_nand2
@@ -103,18 +106,28 @@ XAEN REC  OE   ENB  VDD VSS recpulse_nand2
 XIEN ENB  EN   VDD VSS recpulse_inv
 
 * transition at the coming boundary
-XIC  DCUR  dcurb VDD VSS recpulse_inv
-XIN  DNXT  dnxtb VDD VSS recpulse_inv
-XAR  dcurb DNXT  riseb VDD VSS recpulse_nand2
-XAF  DCUR  dnxtb fallb VDD VSS recpulse_nand2
-XAT  riseb fallb edge  VDD VSS recpulse_nand2
-XIT  edge  tb    VDD VSS recpulse_inv
+XIC  DCUR  dcurb VDD VSS recpulse_inv wn=0.3u wp=0.6u
+XIN  DNXT  dnxtb VDD VSS recpulse_inv wn=0.3u wp=0.6u
+XAR  dcurb DNXT  riseb VDD VSS recpulse_nand2 wn=0.45u wp=0.45u
+XAF  DCUR  dnxtb fallb VDD VSS recpulse_nand2 wn=0.45u wp=0.45u
+XAT  riseb fallb edge  VDD VSS recpulse_nand2 wn=0.6u  wp=0.6u
+XIT  edge  tb    VDD VSS recpulse_inv wn=0.6u wp=1.2u
 
-* one chain per phase, each clocked against its complement
-XE0  CK0   CK180 tb PW0 PW1 PW2 pulb0   VDD VSS recpulse_edge
-XE1  CK90  CK270 tb PW0 PW1 PW2 pulb90  VDD VSS recpulse_edge
-XE2  CK180 CK0   tb PW0 PW1 PW2 pulb180 VDD VSS recpulse_edge
-XE3  CK270 CK90  tb PW0 PW1 PW2 pulb270 VDD VSS recpulse_edge
+* phases for the flag samples, delayed
+XK0A CK0   k0     VDD VSS recpulse_inv l=0.3u
+XK0B k0    ck0d   VDD VSS recpulse_inv l=0.3u
+XK1A CK90  k90    VDD VSS recpulse_inv l=0.3u
+XK1B k90   ck90d  VDD VSS recpulse_inv l=0.3u
+XK2A CK180 k180   VDD VSS recpulse_inv l=0.3u
+XK2B k180  ck180d VDD VSS recpulse_inv l=0.3u
+XK3A CK270 k270   VDD VSS recpulse_inv l=0.3u
+XK3B k270  ck270d VDD VSS recpulse_inv l=0.3u
+
+* one chain per phase, each sampled against its complement
+XE0  CK0   ck0d   ck180d tb PW0 PW1 PW2 pulb0   VDD VSS recpulse_edge
+XE1  CK90  ck90d  ck270d tb PW0 PW1 PW2 pulb90  VDD VSS recpulse_edge
+XE2  CK180 ck180d ck0d   tb PW0 PW1 PW2 pulb180 VDD VSS recpulse_edge
+XE3  CK270 ck270d ck90d  tb PW0 PW1 PW2 pulb270 VDD VSS recpulse_edge
 
 * merge
 XM0  pulb0   pulb90  pula  VDD VSS recpulse_nand2 wn=0.6u wp=0.8u
@@ -128,14 +141,14 @@ XG1  puln  g1    VDD VSS recpulse_inv wn=0.7u wp=1u   $ weak pull-down sets the 
 XG2  g1    winn  VDD VSS recpulse_inv wn=0.6u wp=1.2u
 
 * output devices off through the window
-* DCUR and DNXT move as early as 190 ps after the phase edge at tt, so the
-* output gates and the direction latch take them through long-channel
-* delays, clear of the window's opening.
-XDC1 DCUR  dcur1 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
-XDC2 dcur1 dcur2 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
-XDC3 dcur2 dcur3 VDD VSS recpulse_inv
-XAU  winn  dcur2 OE   upb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
-XAD  winn  dcur3 OE   dnb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
+* The output gates take DCUR from a latch that is open only during the pulse,
+* so both pad edges follow the window's closing edge. DCUR itself leaves ser4
+* with its high bits about 120 ps longer than its low bits at tt.
+XLD  DCUR  pul  puln dlat  dlatb VDD VSS recpulse_latch wn=0.6u wp=1.2u
+XBH  dlat  dcurh VDD VSS recpulse_inv wn=0.6u wp=1.2u
+XBL  dcurh dcurl VDD VSS recpulse_inv wn=0.6u wp=1.2u
+XAU  winn  dcurh OE   upb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
+XAD  winn  dcurl OE   dnb   VDD VSS recpulse_nand3 wn=1.2u wp=0.8u
 XOU  upb   UP    VDD VSS recpulse_inv wn=1.5u wp=1.6u
 
 * The PG path has one stage more than the NG path in dq_driver, so DN passes
@@ -146,6 +159,8 @@ XOD2 dn1   dn2   VDD VSS recpulse_inv wn=0.6u wp=1.2u
 XOD  dn2   DN    VDD VSS recpulse_inv wn=1.5u wp=1.6u
 
 * new bit, held from the pulse's start to its end
+* DNXT moves as early as 190 ps after the phase edge at tt, so the latch takes
+* it through long-channel delays, clear of the window's opening.
 XDN1 dnxtb dnxt1 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
 XDN2 dnxt1 dnxt2 VDD VSS recpulse_inv wn=0.15u wp=0.3u l=0.3u   $ delay, see above
 XLN  dnxt2 puln pul nb nbb VDD VSS recpulse_latch
