@@ -671,23 +671,27 @@ periods.
 ~~~~~~~~~~~~~
 
 recpulse forms a transition flag from DCUR and DNXT (XAR, XAF, XAT, XIT).
-Each phase samples the flag with a clocked inverter while it is low, and the
-sampled node floats while the phase is high, for two UI at most. The phase's
-rising edge launches its chain through XL only when the flag marks a
-transition, so the chains run at about half the boundaries of PRBS7. A chain
-holds two loaded inverters (XI1, XI2, 0.15/0.3 um), each with a bank of 1, 2
-and 4 cap_cmim units of the kit's least width (1.14 um), two sharpening
-inverters and the pulse gate XP (NAND3 of phase, flag and chain). A unit's
-lower plate is grounded by an NMOS switch. The four pulses are merged by two
-NAND2 and one NOR2 into puln.
+Each phase samples the flag with a clocked inverter while its copy delayed by
+two long-channel inverters (XK0A to XK3B) is low, and the sampled node floats
+while that copy is high, for two UI at most. The phase's rising edge launches
+its chain through XL only when the flag marks a transition, so the chains run
+at about half the boundaries of PRBS7. A flag that settles after the phase
+edge delays the launch (entry 2.15.11). A chain holds two loaded inverters
+(XI1, XI2, 0.15/0.3 um), each with a bank of 1, 2 and 4 cap_cmim units of the
+kit's least width (1.14 um), two sharpening inverters and the pulse gate XP
+(NAND3 of phase, flag and chain). A unit's upper plate is grounded by an NMOS
+switch (entry 2.15.9). The four pulses are merged by two NAND2 and one NOR2
+into puln.
 
 The window is puln with its closing edge delayed by XG1 and XG2, whose weak
 pull-down sets the closing gap. UP and DN are NAND3 gates of the window, the
 data and OE, followed by an inverter, so that both edges of an output pass one
-series stack. DCUR reaches them through two long-channel inverters, and DNXT
-reaches the direction latch through two more, so that neither moves before
-the window has opened. The latch holds the new bit from the start of the
-pulse to its end, and SWN and SWPB are the pulse gated by that bit and REC.
+series stack. They take DCUR from a latch (XLD) that is open only during the
+pulse, so both pad edges follow the window's closing edge (entry 2.15.12).
+DNXT reaches the direction latch through two long-channel inverters, so that
+it does not move before the window has opened. The direction latch holds the
+new bit from the start of the pulse to its end, and SWN and SWPB are the pulse
+gated by that bit and REC.
 The switch turns on only once dq_driver has sensed its output device off
 (entry 3.13), so recpulse sets no opening gap.
 
@@ -850,7 +854,10 @@ takes code 1 (235 counts), as at ss, but the transmitter was not run there
    deck, tt), so about 0.05 pJ a transition goes to SWN and SWPB, which now
    drive the sensing gates of dq_driver.
 :Status: Open. The REC-high excess over the REC-low mode (0.038 pJ/b) is
-   larger than the driver's saving, which is negative (entry 3.13.2).
+   larger than the driver's saving, which is negative (entry 3.13.2). The
+   delayed sample phases and the output latch of entries 2.15.11 and 2.15.12
+   raised the figures to 0.159 pJ/b with REC high at PW 4, 0.132 with REC
+   low at PW 4 and 0.122 with REC low at PW 0 (driver bench, tt).
 
 2.15.9 Operating point at ss and 0 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -861,9 +868,14 @@ takes code 1 (235 counts), as at ss, but the transmitter was not run there
    switches are open and every lower plate floats. With the bank capacitors
    taken out of a copy of the deck the operating point converged, and a
    diode-connected 0.15/10 um leak on each plate did not help.
-:Status: Open. Each plate needs a DC path that does not load its node, for
-   example a long NMOS to VSS with its gate at VDD. The transmitter was not
-   run at ss and 0 C.
+:Fix: The switch now grounds the cap's upper plate (PLUS) and the lower plate
+   sits on the delay node, in recpulse and in pw_ring. A DC path on each
+   switched plate did not help (a 1 Gohm resistor, or a 0.15/10 um NMOS to
+   VSS with its gate at VDD), and a plain capacitor in place of cap_cmim
+   converged, so the failure followed the cap model's orientation and not the
+   floating plate. With the plates swapped the operating point converged and
+   the stream deck ran 40 ns (quick deck, ss, 0 C, PW 1). The switched plate
+   of an open unit still has only its switch's drain junction to VSS.
 
 2.15.10 Ring runs of the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -876,6 +888,103 @@ takes code 1 (235 counts), as at ss, but the transmitter was not run there
    in an 80 ns run at ss, and the model bench needs two rising edges in 60 ns,
    so their ring runs must be lengthened (about 110 ns at ss and at ss, 0 C).
    Neither bench was run with pw_ring at ss.
+
+2.15.11 Windows missed on PRBS7 at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss the near pad missed isolated bits of PRBS7 with REC high at
+   PW 1 and with REC low at PW 0, crossing VDD/2 88 to 90 times against
+   DCUR's 100. Around PRBS bit 53 PG stayed off through a 1 and the pad sat
+   at 0.5 to 0.58 V for two bits (driver bench, ss). The toggling preamble
+   passed.
+:Cause: The transition flag settles only about 50 ps before the phase edge
+   at ss, because DNXT leaves ser4 about 420 ps after the previous boundary
+   and the flag gates add 300 ps. The sampling inverter closed on the phase
+   edge with ST halfway up, so ST floated at 0.5 V, the chain gave no pulse,
+   and the half-driven pulse gate held puln low through the next window as
+   well (stream deck of the driver bench with recpulse probed, ss, PW 1). The
+   long-channel DCUR delay was not the cause.
+:Fix: The samples close on the phases delayed by two long-channel inverters,
+   and the flag gates and the samplers were widened, so a late flag delays
+   the launch. The near pad then crossed VDD/2 99 times on the full run at ss
+   with REC high at PW 1 and with REC low at PW 0, the last DCUR edge falling
+   after the run's end (stream deck, ss).
+
+2.15.12 Near-pad duty following DCUR at the shortest window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With REC low at PW 0 the near pad was high for 846 ps and low for
+   717 ps on the toggling pattern (driver bench, tt), and 808/752 ps at the
+   logic's code at ss.
+:Cause: DCUR leaves ser4 high for 841 ps and low for 721 ps at tt. At PW 0
+   its delayed copy reached the output gates after the window had closed, so
+   the pad's edges followed DCUR instead of the window.
+:Fix: The output gates take DCUR from a latch (XLD) that is open only during
+   the pulse, and the long-channel delays XDC1 to XDC3 were removed. The near
+   pad was then high for 769 ps and low for 795 ps at tt and 773/793 ps at
+   ss (stream deck, REC low, PW 0), so the remaining error comes from the two
+   output paths and is still above the 10 ps limit.
+
+2.15.13 Flag sample closed at mid-swing after the first fix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the samples delayed by two minimum inverters, ST of the
+   CK270 chain stopped at 0.45 to 0.52 V and a whole window was missed at
+   34.9 ns (stream deck, ss, PW 1).
+:Cause: The flag still settled 320 ps after DNXT, behind minimum inverters
+   on DCUR and DNXT, and two minimum inverters closed the sample only 75 ps
+   after the phase edge.
+:Fix: XIC and XIN were doubled and the delay is made of long-channel
+   inverters.
+
+2.15.14 Output latch too slow at PW 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With XLD at the direction latch's sizes the near pad crossed VDD/2
+   81 times against DCUR's 100 at tt with REC low at PW 0 (stream deck, tt).
+:Cause: The latch's own minimum inverter drove the 1.2/0.8 um NAND3 input,
+   so the latched bit settled about 200 ps after the window had closed.
+:Fix: XLD's input devices were doubled and two 0.6/1.2 um inverters buffer
+   its output. recpulse now holds 260 devices against 236.
+
+2.15.15 Driver bench on the present cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells of entries 2.15.11 to 2.15.14 were run through the whole driver
+bench (32 toggling bits, then one PRBS7 period) at tt, ss and ff. The ring
+counts are unchanged (432 to 175 at tt, 231 at code 4), and PwTargetDefault
+is 231, so the logic's rule takes code 4 at tt, 1 at ss and 7 at ff. The
+figures are given in the table below. The ss column was measured with the
+bench's own functions on the bench's waveforms, because the bench stopped
+on the far-pad swing of its REC-low run at PW 1 (entry 3.13.8).
+
+=========================================  ===================  ===================  ===================  ========
+Figure                                     tt, PW 4             ss, PW 1             ff, PW 7             Limit
+=========================================  ===================  ===================  ===================  ========
+DCUR edges missed by the near pad          none in 3 runs       none in 3 runs       none in 3 runs       none
+Window at the gates, rise/fall             431/449 ps           428/452 ps           374/386 ps
+SN/SP conduction                           310/331 ps           211/277 ps           288/300 ps
+Conduction mismatch                        6.3 %                23.9 %               4.3 %                10 %
+Least gap at the gates                     38.6 ps              64.4 ps              25.6 ps              20 ps
+Near-pad high/low, REC low at PW 0         784.5/779.8 ps       784.3/781.0 ps       784.6/779.0 ps
+Near-pad high/low, REC low at same code    783.7/781.0 ps       783.0/780.0 ps       783.9/780.2 ps
+Near-pad duty error                        4.6 ps               3.3 ps               5.6 ps               10 ps
+Store mean, PRBS7/toggling                 0.540/0.532 V        0.619/0.547 V        0.616/0.625 V        VDD/2 +-0.1 V
+Driver, REC high (load/pre/switch, pJ/b)   0.313/0.081/0.087    0.271/0.070/0.071    0.364/0.095/0.101
+Driver, REC low at the same code           0.377/0.082/0.009    0.287/0.070/0.008    0.474/0.097/0.011
+Driver, REC low at PW 0                    0.445/0.083/0.010    0.326/0.071/0.008    0.525/0.097/0.011
+recpulse, REC high/same code/PW 0 (pJ/b)   0.159/0.132/0.122    0.133/0.110/0.107    0.188/0.156/0.138    0.08 at tt
+Far-pad swing, REC high/same code/PW 0     0.961/0.916/1.081 V  0.751/none/0.827 V   1.127/1.100/1.216 V
+Far-pad eye, REC high/same code/PW 0 (UI)  0.893/0.843/0.810    0.650/0/0.638        0.948/0.923/0.963
+Saving at equal far-pad swing              -0.6 %               not printed          4.0 %                15 % at tt
+=========================================  ===================  ===================  ===================  ========
+
+Every DCUR edge that the run covers is followed by a near-pad crossing in
+its direction within 1 ns, in the three runs at each corner. At ss the
+REC-low run at PW 1 also crosses back and forth four times within 120 ps
+after one isolated bit, because the pad floats through the window (entry
+3.13.8). After 5 us of static data at ff the first far-pad crossings moved
+by 2.6 ps and 9.2 ps.
 
 3. Driver and pad
 =================
@@ -1320,10 +1429,12 @@ No.  Bench            Change                                            Saving  
 ===  ===============  ================================================  ======  =================  =================  =====  =====
 16   driver, PW 3     transition-launched recpulse, sensed switch       -3.3 %  0.291/0.080/0.087  0.353/0.081/0.009  0.556  25
 17   driver, PW 4     as 16, NAND3 outputs, closing gap, DN inverters   -2.8 %  0.315/0.081/0.087  0.378/0.082/0.009  0.533  44
+18   driver, PW 4     as 17, delayed flag samples, latched DCUR         -2.8 %  0.313/0.081/0.087  0.377/0.082/0.009  0.540  39
 ===  ===============  ================================================  ======  =================  =================  =====  =====
 
-Attempt 17 holds the committed cells. Neither attempt meets the 15 % row,
-because the switch drive costs as much as the load recycling saves.
+Attempt 18 holds the committed cells (entry 2.15.15), with -0.6 % at equal
+far-pad swing. No attempt meets the 15 % row, because the switch drive costs
+as much as the load recycling saves.
 
 3.13.3 Switch drive energy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1376,7 +1487,26 @@ because the switch drive costs as much as the load recycling saves.
 :Cause: The sensed path (sense, NAND2 or NOR2, final driver) and the timed
    closing gap both slow more than the window at the ss process, so SN turns
    on 100 ps after NG is off at ss against 66 ps at tt.
-:Status: Open.
+:Status: Open. On the cells of entry 2.15.15 SN conducts for 211 ps and SP
+   for 277 ps at ss, 23.9 % apart, and the PRBS7 store mean is 0.619 V
+   (driver bench waveforms, ss, PW 1, measured with the bench's own
+   functions after the bench stopped, entry 3.13.8).
+
+3.13.8 Far pad closed with REC low at the logic's code at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The driver bench stopped at ss with "no crossing within 2 UI of the
+   transition at bit 61". The far pad crossed VDD/2 90 times with REC low at
+   PW 1 against 98 with REC high and 100 with REC low at PW 0, while the
+   near pad followed DCUR in all three runs (driver bench, ss).
+:Cause: With REC low at PW 1 the output devices drive for only about 250 ps
+   of each UI at ss and the pad floats through the rest. After a long run of
+   1s an isolated 0 pulled the near pad to 0.31 V, the line pulled it back to
+   0.62 V during the next window, and the far pad stopped at 0.63 V.
+:Status: Open. This run is the bench's check of the cost per volt at the
+   REC-high code and is no product mode, because the logic selects PW 0
+   whenever REC is low. Its far-pad eye is closed at ss, so the bench prints
+   no figures there.
 
 3.14 Saving at equal far-pad swing
 ----------------------------------
