@@ -986,6 +986,31 @@ after one isolated bit, because the pad floats through the window (entry
 3.13.8). After 5 us of static data at ff the first far-pad crossings moved
 by 2.6 ps and 9.2 ps.
 
+Three crossed corners were run through the same bench, with the figures
+given in the next table. The operating point at ss and 0 C now converges
+(entry 2.15.9). At ss_rbcs the bench stopped as at ss, and its column was
+measured in the same way. ff_rwcs was not run.
+
+=====================================  ================  =================  ================  ========
+Figure                                 ss, 0 C, PW 1     ff, 105 C, 1.14 V  ss_rbcs, PW 1     Limit
+                                                         PW 6
+=====================================  ================  =================  ================  ========
+DCUR edges missed by the near pad      none in 3 runs    none in 3 runs     none in 3 runs    none
+Window at the gates, rise/fall         428/452 ps        420/434 ps         409/433 ps
+SN/SP conduction                       210/270 ps        315/332 ps         162/254 ps
+Conduction mismatch                    22.1 %            5.3 %              36.5 %            10 %
+Least gap at the gates                 69.8 ps           30.5 ps            66.5 ps           20 ps
+Near-pad duty error                    6.4 ps            7.4 ps             3.9 ps            10 ps
+Store mean, PRBS7/toggling             0.587/0.547 V     0.569/0.576 V      0.841/0.678 V     VDD/2 +-0.1 V
+Far-pad eye, REC high/PW 0             0.770/0.743 UI    0.883/0.898 UI     0.633/0.640 UI
+Saving at equal far-pad swing          -8.7 %            -2.7 %             not printed
+=====================================  ================  =================  ================  ========
+
+After 5 us of static data at the fast process, 105 C and 1.14 V the first
+far-pad crossings moved by 57.1 ps and 40.8 ps, against 2.6 and 9.2 ps at
+ff. The store at ss_rbcs is 271 mV above VDD/2 on PRBS7, because SN conducts
+for 162 ps against SP's 254 ps (entry 3.13.7).
+
 3. Driver and pad
 =================
 
