@@ -654,6 +654,388 @@ The design failures met on the way were these.
    charge, so the ss store sat low, and balancing it needed SP about 1.3
    times SN, which breaks the 10 % matching aim.
 
+2.15 Window launched at transitions and a ring of the window path
+-----------------------------------------------------------------
+
+A fourth rework followed the corners lane, because recpulse drew 0.343 pJ/b
+at tt, no switch pulse reached the gates at ss and PW 0, and pw_ring's count
+chose a 620 ps window at ff, 1.14 V and 105 C (entries 2.13.10 and 2.13.12).
+The figures come from schematic runs with the kit's models. The quick deck is
+benches/driver.py's stream deck (ser4, recpulse, dq_driver and pad_esd on the
+interposer with the real far end) shortened to 32 toggling bits and 24 to 32
+PRBS7 bits, with the aggressors' stand-in set to 98 fF. The ring deck runs
+pw_ring at all eight codes in one transient and times r0 after its first four
+periods.
+
+The cells of this entry and of entry 3.13 were not taken into the product,
+because on the lane at ss they gave 7 errors in 127 bits and a far-pad eye of
+0.445 UI (entry 2.15.16). The release keeps the cells of entries 2.13 and
+3.12, whose lane is error-free at tt, ss and ff. The entries below record the
+rework as attempts, with the failures met on the way.
+
+2.15.1 Design
+~~~~~~~~~~~~~
+
+recpulse forms a transition flag from DCUR and DNXT (XAR, XAF, XAT, XIT).
+Each phase samples the flag with a clocked inverter while its copy delayed by
+two long-channel inverters (XK0A to XK3B) is low, and the sampled node floats
+while that copy is high, for two UI at most. The phase's rising edge launches
+its chain through XL only when the flag marks a transition, so the chains run
+at about half the boundaries of PRBS7. A flag that settles after the phase
+edge delays the launch (entry 2.15.11). A chain holds two loaded inverters
+(XI1, XI2, 0.15/0.3 um), each with a bank of 1, 2 and 4 cap_cmim units of the
+kit's least width (1.14 um), two sharpening inverters and the pulse gate XP
+(NAND3 of phase, flag and chain). A unit's upper plate is grounded by an NMOS
+switch (entry 2.15.9). The four pulses are merged by two NAND2 and one NOR2
+into puln.
+
+The window is puln with its closing edge delayed by XG1 and XG2, whose weak
+pull-down sets the closing gap. UP and DN are NAND3 gates of the window, the
+data and OE, followed by an inverter, so that both edges of an output pass one
+series stack. They take DCUR from a latch (XLD) that is open only during the
+pulse, so both pad edges follow the window's closing edge (entry 2.15.12).
+DNXT reaches the direction latch through two long-channel inverters, so that
+it does not move before the window has opened. The direction latch holds the
+new bit from the start of the pulse to its end, and SWN and SWPB are the pulse
+gated by that bit and REC.
+The switch turns on only once dq_driver has sensed its output device off
+(entry 3.13), so recpulse sets no opening gap.
+
+pw_ring is a ring of the stages that set the window: a copy of XL closed
+through EN, the loaded pair with its banks and the sharpening pair, five
+inverting stages in all, divided by 16. The merge and output gates enter the
+window only as the difference of their two edges, so they are left out.
+Every stage of the ring passes both edges, so the period is close to two
+windows at the gates (1.91 to 2.01 at the code taken at every corner where
+the transmitter ran).
+
+The block testbench benches/blocks/ser4_recpulse.sp now takes the window,
+the conduction and the gaps at dq_driver's gates at their 10 % points, as
+the driver bench does. It was not run with these cells.
+
+The device counts are given in the table below (kit devices, without the
+route capacitors).
+
+=========  ======  =====
+Cell       Before  After
+=========  ======  =====
+recpulse   254     236
+pw_ring    112     108
+dq_driver  26      34
+=========  ======  =====
+
+2.15.2 Window and ring count per code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's count over 256 word clocks at each code is given in the table
+below (ring deck, count = 3.2 us over 16 ring periods). The driver bench's
+own ring run gave 135.2 to 54.5 MHz at tt, which is 433 to 175 counts.
+
+====  =======  =======  =======  =======  =================  =======  =======
+Code  tt       ss       ff       ss, 0 C  ff, 105 C, 1.14 V  ss_rbcs  ff_rwcs
+====  =======  =======  =======  =======  =================  =======  =======
+0     432      293      609      298      490                295      606
+1     349      232      504      235      407                242      485
+2     297      195      436      197      353                208      410
+3     258      168      383      169      310                182      355
+4     231      149      347      149      281                164      317
+5     208      133      314      133      255                148      284
+6     190      121      289      121      235                136      259
+7     174      111      266      110      217                125      238
+====  =======  =======  =======  =======  =================  =======  =======
+
+At tt and code 4 the window at the gates is 428/445 ps (rise/fall), and SN
+and SP conduct for 307/294 ps on the toggling preamble (quick deck, tt). On
+the cells before the last two changes of entry 2.15.7, code 3 gave 411/408 ps
+with 287/247 ps of conduction and code 4 gave 458/457 ps with 340/294 ps.
+Code 4 lies in the aim of 400 to 450 ps and conducts longest, so the proposed
+PwTargetDefault is 231, the count of code 4 at tt (231.2 in the ring deck,
+and 72.33 MHz or 231.5 counts in the driver bench's ring run).
+
+2.15.3 Codes at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code that the nearest-count rule takes with a target of 231 and the
+transmitter's figures at that code are given in the table below (quick deck
+at each corner, REC high). Windows are rise/fall, and the conduction is the
+mean over the toggling preamble, because the 24 PRBS7 bits hold only two or
+three pulses of each switch. The edge column gives the slower of each
+switch's two edges (10 to 90 %).
+
+==================  ====  ===========  ==========  ========  ================
+Corner              Code  Window (ps)  SN/SP (ps)  Gap (ps)  Edges SN/SP (ps)
+==================  ====  ===========  ==========  ========  ================
+tt                  4     428/445      307/294     44        45/45
+ss                  1     430/464      212/253     82        71/58
+ff                  7     373/382      287/296     30        36/38
+ff, 105 C, 1.14 V   6     419/431      313/295     37        46/45
+ss_rbcs             1     411/455      160/229     93        none
+ff_rwcs             7     421/433      336/344     32        39/36
+==================  ====  ===========  ==========  ========  ================
+
+The levels at the same codes are given in the next table. The store is the
+mean on PRBS7 and on the toggling preamble with REC high, the high and low
+times and the far-pad mean come from the REC-low run, and the near pad's
+range from the REC-high toggling preamble.
+
+==================  ===========  =============  ============  ============
+Corner              Store (V)    High/low (ps)  Far mean (V)  Near pad (V)
+==================  ===========  =============  ============  ============
+tt                  0.55/0.53    782/780        0.587         0.05 to 1.13
+ss                  0.64/0.65    808/752        0.595         0.08 to 1.03
+ff                  0.62/0.60    783/780        0.630         0.03 to 1.24
+ff, 105 C, 1.14 V   0.58/0.54    785/777        0.577         0.05 to 1.09
+ss_rbcs             0.78/0.74    819/742        0.602         0.08 to 1.03
+ff_rwcs             0.62/0.60    785/778        0.632         0.03 to 1.23
+==================  ===========  =============  ============  ============
+
+The ring follows the window. At every corner in the table but ff the code
+taken gives a window within 2.7 % of the window at tt (437 ps, the mean of
+rise and fall), where 10 % was required. At ff every code counts above the
+target (266 at code 7), so the rule takes code 7, whose window of 373/382 ps
+is 13.7 % short, and the bank needs more range there. At ss and 0 C the ring
+takes code 1 (235 counts), as at ss, but the transmitter was not run there
+(entry 2.15.9). The switches conduct for too short a time at the ss process
+(entry 3.13.7), and ss_rbcs puts the store 170 to 210 mV above VDD/2.
+
+2.15.4 Operating point lost with the cap_cmim bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The quick deck's operating point failed at tt, with every node
+   NaN, as soon as the bank units were made of cap_cmim.
+:Cause: The plate behind an open switch had no DC path, which the MOS gate
+   capacitors of the earlier bank had not shown.
+:Fix: The upper plate sits on the delay node and the switch grounds the
+   lower plate, so the floating plate lies on the switch's drain. This
+   converged at every corner but ss and 0 C (entry 2.15.9).
+
+2.15.5 Direction latch closed after DNXT moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and PW 0 SN never turned on and SP turned on at the wrong
+   edges (quick deck, ss).
+:Cause: puln fell 213 to 235 ps after the phase edge and DNXT moved at 263 ps
+   (154 to 166 ps against 183 ps at tt), so the latch took the next bit.
+:Fix: The merge and pulse gates were widened, and DNXT and DCUR reach the
+   latch and the output gates through two long-channel inverters each.
+
+2.15.6 Output devices held off by the slow closing edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and PW 1 DN reached only 0.61 V and UP 1.03 V, NG never
+   turned on and the near pad stayed between 0.67 and 1.04 V on the toggling
+   preamble (quick deck, ss).
+:Cause: The closing edge passed two NOR2 pull-ups in series (puln, then UP
+   and DN), and UP rose about 220 ps after puln against 120 ps for its fall,
+   so the output devices had about 180 ps of each UI.
+:Fix: UP and DN became a NAND3 and an inverter, and the closing gap moved to
+   XG1 and XG2 on the window's closing edge only. At tt the window at the
+   gates fell from 482/481 to 411/408 ps at code 3.
+
+2.15.7 Pull-down timing set by sizing alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the DN output as strong as UP's, NG turned on 166 ps after the
+   pulse ended against 217 ps for PG, and SP overlapped NG by 39 ps (quick
+   deck, tt, PW 3). With a skewed DN output (0.5/0.45 um) the windows agreed
+   at tt (458/457 ps at PW 4), but at ss and PW 1 with REC low the near pad
+   was high for 1103 ps and low for 167 ps on average, and the
+   far-pad mean was 0.826 V (quick deck, ss).
+:Cause: The NG path has one stage fewer than the PG path, and a skewed stage
+   that matches the extra stage at tt does not match it at ss.
+:Fix: DN passes two more inverters, and the UP and DN output inverters are
+   equal. With REC low the near-pad high and low times now agree within 8 ps
+   at tt, ff and ff_rwcs and at the fast process at 105 C and 1.14 V, but
+   differ by 56 ps at ss and 77 ps at ss_rbcs (entry 2.15.3).
+
+2.15.8 recpulse energy
+~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: recpulse drew 0.139 pJ/b with REC high and 0.112 pJ/b with REC low
+   at PW 4, and 0.101 pJ/b with REC low at PW 0 (driver bench, tt), against
+   the budget of 0.08 pJ/b. Before the output gates of entry 2.15.6 it drew
+   0.112, 0.085 and 0.078 pJ/b (PW 3).
+:Cause: Not broken down by supply group. On the toggling preamble the cell
+   drew 0.21 pJ a transition with REC high and 0.16 pJ with REC low (quick
+   deck, tt), so about 0.05 pJ a transition goes to SWN and SWPB, which now
+   drive the sensing gates of dq_driver.
+:Status: Open. The REC-high excess over the REC-low mode (0.038 pJ/b) is
+   larger than the driver's saving, which is negative (entry 3.13.2). The
+   delayed sample phases and the output latch of entries 2.15.11 and 2.15.12
+   raised the figures to 0.159 pJ/b with REC high at PW 4, 0.132 with REC
+   low at PW 4 and 0.122 with REC low at PW 0 (driver bench, tt).
+
+2.15.9 Operating point at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The quick deck's operating point failed at ss and 0 C, with every
+   node NaN (quick deck, ss, 0 C, PW 1). The ring deck ran there.
+:Cause: Every PW line ramps from 0 V, so at the operating point all bank
+   switches are open and every lower plate floats. With the bank capacitors
+   taken out of a copy of the deck the operating point converged, and a
+   diode-connected 0.15/10 um leak on each plate did not help.
+:Fix: The switch now grounds the cap's upper plate (PLUS) and the lower plate
+   sits on the delay node, in recpulse and in pw_ring. A DC path on each
+   switched plate did not help (a 1 Gohm resistor, or a 0.15/10 um NMOS to
+   VSS with its gate at VDD), and a plain capacitor in place of cap_cmim
+   converged, so the failure followed the cap model's orientation and not the
+   floating plate. With the plates swapped the operating point converged and
+   the stream deck ran 40 ns (quick deck, ss, 0 C, PW 1). The switched plate
+   of an open unit still has only its switch's drain junction to VSS.
+
+2.15.10 Ring runs of the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and code 7 the ring period is 1.80 ns, so OUT's period is
+   28.9 ns and its third rising edge came at about 82 ns (ring deck, ss).
+:Cause: The ring now lasts about two windows, where the earlier ring of the
+   loaded stages alone lasted about one.
+:Status: The driver bench times OUT from its second to its third rising edge
+   in an 80 ns run at ss, and the model bench needs two rising edges in 60 ns,
+   so their ring runs must be lengthened (about 110 ns at ss and at ss, 0 C).
+   Neither bench was run with pw_ring at ss.
+
+2.15.11 Windows missed on PRBS7 at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss the near pad missed isolated bits of PRBS7 with REC high at
+   PW 1 and with REC low at PW 0, crossing VDD/2 88 to 90 times against
+   DCUR's 100. Around PRBS bit 53 PG stayed off through a 1 and the pad sat
+   at 0.5 to 0.58 V for two bits (driver bench, ss). The toggling preamble
+   passed.
+:Cause: The transition flag settles only about 50 ps before the phase edge
+   at ss, because DNXT leaves ser4 about 420 ps after the previous boundary
+   and the flag gates add 300 ps. The sampling inverter closed on the phase
+   edge with ST halfway up, so ST floated at 0.5 V, the chain gave no pulse,
+   and the half-driven pulse gate held puln low through the next window as
+   well (stream deck of the driver bench with recpulse probed, ss, PW 1). The
+   long-channel DCUR delay was not the cause.
+:Fix: The samples close on the phases delayed by two long-channel inverters,
+   and the flag gates and the samplers were widened, so a late flag delays
+   the launch. The near pad then crossed VDD/2 99 times on the full run at ss
+   with REC high at PW 1 and with REC low at PW 0, the last DCUR edge falling
+   after the run's end (stream deck, ss).
+
+2.15.12 Near-pad duty following DCUR at the shortest window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With REC low at PW 0 the near pad was high for 846 ps and low for
+   717 ps on the toggling pattern (driver bench, tt), and 808/752 ps at the
+   logic's code at ss.
+:Cause: DCUR leaves ser4 high for 841 ps and low for 721 ps at tt. At PW 0
+   its delayed copy reached the output gates after the window had closed, so
+   the pad's edges followed DCUR instead of the window.
+:Fix: The output gates take DCUR from a latch (XLD) that is open only during
+   the pulse, and the long-channel delays XDC1 to XDC3 were removed. The near
+   pad was then high for 769 ps and low for 795 ps at tt and 773/793 ps at
+   ss (stream deck, REC low, PW 0), so the remaining error comes from the two
+   output paths and is still above the 10 ps limit.
+
+2.15.13 Flag sample closed at mid-swing after the first fix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the samples delayed by two minimum inverters, ST of the
+   CK270 chain stopped at 0.45 to 0.52 V and a whole window was missed at
+   34.9 ns (stream deck, ss, PW 1).
+:Cause: The flag still settled 320 ps after DNXT, behind minimum inverters
+   on DCUR and DNXT, and two minimum inverters closed the sample only 75 ps
+   after the phase edge.
+:Fix: XIC and XIN were doubled and the delay is made of long-channel
+   inverters.
+
+2.15.14 Output latch too slow at PW 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With XLD at the direction latch's sizes the near pad crossed VDD/2
+   81 times against DCUR's 100 at tt with REC low at PW 0 (stream deck, tt).
+:Cause: The latch's own minimum inverter drove the 1.2/0.8 um NAND3 input,
+   so the latched bit settled about 200 ps after the window had closed.
+:Fix: XLD's input devices were doubled and two 0.6/1.2 um inverters buffer
+   its output. recpulse now holds 260 devices against 236.
+
+2.15.15 Driver bench on the present cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells of entries 2.15.11 to 2.15.14 were run through the whole driver
+bench (32 toggling bits, then one PRBS7 period) at tt, ss and ff. The ring
+counts are unchanged (432 to 175 at tt, 231 at code 4), and PwTargetDefault
+is 231, so the logic's rule takes code 4 at tt, 1 at ss and 7 at ff. The
+figures are given in the table below. The ss column was measured with the
+bench's own functions on the bench's waveforms, because the bench stopped
+on the far-pad swing of its REC-low run at PW 1 (entry 3.13.8).
+
+=========================================  ===================  ===================  ===================  ========
+Figure                                     tt, PW 4             ss, PW 1             ff, PW 7             Limit
+=========================================  ===================  ===================  ===================  ========
+DCUR edges missed by the near pad          none in 3 runs       none in 3 runs       none in 3 runs       none
+Window at the gates, rise/fall             431/449 ps           428/452 ps           374/386 ps
+SN/SP conduction                           310/331 ps           211/277 ps           288/300 ps
+Conduction mismatch                        6.3 %                23.9 %               4.3 %                10 %
+Least gap at the gates                     38.6 ps              64.4 ps              25.6 ps              20 ps
+Near-pad high/low, REC low at PW 0         784.5/779.8 ps       784.3/781.0 ps       784.6/779.0 ps
+Near-pad high/low, REC low at same code    783.7/781.0 ps       783.0/780.0 ps       783.9/780.2 ps
+Near-pad duty error                        4.6 ps               3.3 ps               5.6 ps               10 ps
+Store mean, PRBS7/toggling                 0.540/0.532 V        0.619/0.547 V        0.616/0.625 V        VDD/2 +-0.1 V
+Driver, REC high (load/pre/switch, pJ/b)   0.313/0.081/0.087    0.271/0.070/0.071    0.364/0.095/0.101
+Driver, REC low at the same code           0.377/0.082/0.009    0.287/0.070/0.008    0.474/0.097/0.011
+Driver, REC low at PW 0                    0.445/0.083/0.010    0.326/0.071/0.008    0.525/0.097/0.011
+recpulse, REC high/same code/PW 0 (pJ/b)   0.159/0.132/0.122    0.133/0.110/0.107    0.188/0.156/0.138    0.08 at tt
+Far-pad swing, REC high/same code/PW 0     0.961/0.916/1.081 V  0.751/none/0.827 V   1.127/1.100/1.216 V
+Far-pad eye, REC high/same code/PW 0 (UI)  0.893/0.843/0.810    0.650/0/0.638        0.948/0.923/0.963
+Saving at equal far-pad swing              -0.6 %               not printed          4.0 %                15 % at tt
+=========================================  ===================  ===================  ===================  ========
+
+Every DCUR edge that the run covers is followed by a near-pad crossing in
+its direction within 1 ns, in the three runs at each corner. At ss the
+REC-low run at PW 1 also crosses back and forth four times within 120 ps
+after one isolated bit, because the pad floats through the window (entry
+3.13.8). After 5 us of static data at ff the first far-pad crossings moved
+by 2.6 ps and 9.2 ps.
+
+Three crossed corners were run through the same bench, with the figures
+given in the next table. The operating point at ss and 0 C now converges
+(entry 2.15.9). At ss_rbcs the bench stopped as at ss, and its column was
+measured in the same way. ff_rwcs was not run.
+
+=====================================  ================  =================  ================  ========
+Figure                                 ss, 0 C, PW 1     ff, 105 C, 1.14 V  ss_rbcs, PW 1     Limit
+                                                         PW 6
+=====================================  ================  =================  ================  ========
+DCUR edges missed by the near pad      none in 3 runs    none in 3 runs     none in 3 runs    none
+Window at the gates, rise/fall         428/452 ps        420/434 ps         409/433 ps
+SN/SP conduction                       210/270 ps        315/332 ps         162/254 ps
+Conduction mismatch                    22.1 %            5.3 %              36.5 %            10 %
+Least gap at the gates                 69.8 ps           30.5 ps            66.5 ps           20 ps
+Near-pad duty error                    6.4 ps            7.4 ps             3.9 ps            10 ps
+Store mean, PRBS7/toggling             0.587/0.547 V     0.569/0.576 V      0.841/0.678 V     VDD/2 +-0.1 V
+Far-pad eye, REC high/PW 0             0.770/0.743 UI    0.883/0.898 UI     0.633/0.640 UI
+Saving at equal far-pad swing          -8.7 %            -2.7 %             not printed
+=====================================  ================  =================  ================  ========
+
+After 5 us of static data at the fast process, 105 C and 1.14 V the first
+far-pad crossings moved by 57.1 ps and 40.8 ps, against 2.6 and 9.2 ps at
+ff. The store at ss_rbcs is 271 mV above VDD/2 on PRBS7, because SN conducts
+for 162 ps against SP's 254 ps (entry 3.13.7).
+
+2.15.16 Lane at ss on the reworked cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The lane on the cells of entry 2.15.15, with the codes that the
+   logic found on the model (PW 1, delay 20, VREF 31), gave 7 errors in 127
+   compared bits and a far-pad eye of 0.445 UI at ss, where the model gave
+   0.666 UI (lane, ss). At tt and ff it was error-free, with eyes of 0.855
+   and 0.9125 UI and a slice energy of 1.39 pJ/b at tt (lane, tt and ff).
+:Cause: At ss and PW 1 the window at the gates is 428/452 ps, so the output
+   devices drive the pad for only about 300 ps of each UI, and the switches
+   conduct for 211 and 277 ps. With quiet aggressors the driver bench gave a
+   far-pad eye of 0.650 UI with a vertical opening of 150 mV (driver bench,
+   ss), so the aggressors' crosstalk closes what is left. The code that the
+   ring takes at ss keeps the window of tt, 437 ps, which the slow corner's
+   pad cannot afford.
+:Status: Not repaired. The cells were not taken, and the release keeps those
+   of entries 2.13 and 3.12, which drive as a push-pull stage at ss. A window
+   target per corner, shorter at the slow process, is the next thing to try.
+
 3. Driver and pad
 =================
 
@@ -1020,7 +1402,164 @@ window. The rest of the planned sweep (PW 0 to 7, the switch at 12/24 and
    one PRBS7 period with the real ser4 and recpulse.
 :Status: Open.
 
-3.13 Saving at equal far-pad swing
+3.13 Switch turn-on sensed at the output gates
+----------------------------------------------
+
+dq_driver was reworked with recpulse (entry 2.15) and, like it, was not
+taken into the product (entry 2.15.16). Each switch waited for
+its own output device's gate, so the opening gap was sensed and the two
+switches did not lose unequal parts of a pulse that shrinks with the code.
+The figures come from schematic runs of the driver bench and of the quick
+deck of entry 2.15.
+
+3.13.1 Design
+~~~~~~~~~~~~~
+
+XS0 senses NG with a high threshold (0.3/2 um), and XS1, a NAND2 of the sense
+and SWN, drives XS2, so SN rises only once NG is low. XT0 senses PG with a
+low threshold (1.5/0.4 um), and XT1, a NOR2 of the sense and SWPB, drives XT2,
+so SP falls only once PG is high. The sensed input is placed next to the
+output of XS1 and XT1, because it arrives last. The closing gap stays timed,
+by XG1 and XG2 in recpulse against the switch's turn-off path, and XSN's
+weak pull-down ends SWN a little later than SWPB so that the two closing gaps
+agree. The pre-drivers XU1 and XD1 and recpulse's XOD were resized so that
+the two output devices turn on and off within 15 ps of each other at tt. The
+16/32 um switch, the 3.7 pF store and the 2 x 200 kohm keeper are kept.
+
+3.13.2 Results
+~~~~~~~~~~~~~~
+
+The driver bench was run at tt with PW 3 on the cells before the output gates
+of entry 2.15.6 (attempt 16) and with PW 4 on the final cells (attempt 17).
+Their figures are given in the table below, with the far-pad swing taken from
+the same waveforms (mean far-pad voltage at the end of each bit that a
+transition follows, high less low, at the sampling phase that gives the
+largest swing).
+
+==============================  ===================  ===================
+Figure                          Attempt 16, PW 3     Attempt 17, PW 4
+==============================  ===================  ===================
+Window at the gates, rise/fall  486/481 ps           431/445 ps
+SN/SP conduction (10 %)         355/376 ps           308/321 ps
+Conduction mismatch             5.4 %                4.2 %
+Least gap at the gates          25.1 ps              43.8 ps
+Store mean, PRBS7/toggling      0.556/0.547 V        0.533/0.528 V
+Store range, PRBS7              0.38 to 0.75 V       0.39 to 0.70 V
+Near-pad high/low, REC low      779.8/784.5 ps       782.4/782.3 ps
+Far-pad mean, REC low           0.596 V              0.587 V
+Far-pad swing, REC high         0.907 V              0.958 V
+Far-pad swing, REC low          0.858 V              0.919 V
+Far-pad swing, REC low PW 0     1.013 V              1.064 V
+Saving, same PW code            -3.26 %              -2.84 %
+Saving against PW 0             9.97 %               8.96 %
+Saving at equal far-pad swing   -0.6 %               -1.1 %
+REC-low pJ/b per volt, 2 codes  0.4114/0.4119        0.4117/0.4117
+==============================  ===================  ===================
+
+The energy split is given in the next table, in pJ/b.
+
+==================  ======  =========  ============  ========
+Case                Load    Pre-drive  Switch drive  recpulse
+==================  ======  =========  ============  ========
+REC high, PW 3      0.291   0.080      0.087         0.112
+REC low, PW 3       0.353   0.081      0.009         0.085
+REC low, PW 0       0.417   0.081      0.010         0.078
+REC high, PW 4      0.315   0.081      0.087         0.139
+REC low, PW 4       0.378   0.082      0.009         0.112
+REC low, PW 0       0.438   0.083      0.010         0.101
+==================  ======  =========  ============  ========
+
+The first three rows are attempt 16 and the last three attempt 17. At equal
+far-pad swing the load saves 18 % of the reference in both, and the switch
+drive costs 18 to 19 %. The recorded attempt is listed below in the form of
+entry 3.11.
+
+===  ===============  ================================================  ======  =================  =================  =====  =====
+No.  Bench            Change                                            Saving  On                 Off                Store  Gap
+                                                                                load/pre/sw        load/pre/sw        (V)    (ps)
+===  ===============  ================================================  ======  =================  =================  =====  =====
+16   driver, PW 3     transition-launched recpulse, sensed switch       -3.3 %  0.291/0.080/0.087  0.353/0.081/0.009  0.556  25
+17   driver, PW 4     as 16, NAND3 outputs, closing gap, DN inverters   -2.8 %  0.315/0.081/0.087  0.378/0.082/0.009  0.533  44
+18   driver, PW 4     as 17, delayed flag samples, latched DCUR         -2.8 %  0.313/0.081/0.087  0.377/0.082/0.009  0.540  39
+===  ===============  ================================================  ======  =================  =================  =====  =====
+
+Attempt 18 holds the committed cells (entry 2.15.15), with -0.6 % at equal
+far-pad swing. No attempt meets the 15 % row, because the switch drive costs
+as much as the load recycling saves.
+
+3.13.3 Switch drive energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The switch drive draws 0.087 pJ/b with REC high against the aim of
+   0.038 pJ/b (driver bench, tt, PW 3 and PW 4).
+:Cause: On the toggling preamble each switch pulse costs 0.15 pJ more than
+   the 0.017 pJ a transition that the sensing gates draw with REC low (quick
+   deck, tt). The final drivers (5/12 and 9/15 um) take slow inputs from the
+   sensing NAND2 and NOR2, and their crowbar current was not separated from
+   the gates' own charge.
+:Status: Open. The switch edges are 41 to 46 ps (10 to 90 %, quick deck, tt).
+
+3.13.4 Closing overlap with a faster switch drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the switch final stages enlarged, SP stayed on 64 ps into NG's
+   turn-on (least gap -64 ps, quick deck, tt, PW 3).
+:Cause: SP turned off 268 ps after the pulse ended, because SWPB and the NOR2
+   rose slowly into the larger XT2, while NG turned on after 219 ps.
+:Fix: SWPB and the NOR2 were strengthened, which gave a least gap of 31 ps.
+
+3.13.5 Larger sensing gates slowed the switch's end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A 4 um NAND2 and a 10 um NOR2 cut the opening by only 4 ps and left
+   a least gap of 9.8 ps (quick deck, tt, PW 3).
+:Cause: Their inputs loaded SWN and SWPB, whose drivers in recpulse are small,
+   so the switches turned off 13 to 16 ps later.
+:Fix: Withdrawn (3 um NAND2, 8 um NOR2).
+
+3.13.6 Opening gaps of 65 to 80 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: SN turns on 68 ps after NG is off and SP 75 ps after PG (quick
+   deck, tt, PW 4), so the switches conduct for about 120 ps less than the
+   window.
+:Cause: The sense, the NAND2 or NOR2 and the final driver make three stages
+   after the gate's sense threshold.
+:Status: Open. Skewed sense thresholds shortened the opening by only 9 to
+   19 ps.
+
+3.13.7 Switches short at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss and PW 1 SN conducts for 212 ps and SP for 253 ps in a
+   window of 430/464 ps, with switch edges of up to 71 ps, and at ss_rbcs
+   SN conducts for 160 ps and the store sits at 0.74 to 0.78 V (quick deck at
+   each corner, entry 2.15.3).
+:Cause: The sensed path (sense, NAND2 or NOR2, final driver) and the timed
+   closing gap both slow more than the window at the ss process, so SN turns
+   on 100 ps after NG is off at ss against 66 ps at tt.
+:Status: Open. On the cells of entry 2.15.15 SN conducts for 211 ps and SP
+   for 277 ps at ss, 23.9 % apart, and the PRBS7 store mean is 0.619 V
+   (driver bench waveforms, ss, PW 1, measured with the bench's own
+   functions after the bench stopped, entry 3.13.8).
+
+3.13.8 Far pad closed with REC low at the logic's code at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The driver bench stopped at ss with "no crossing within 2 UI of the
+   transition at bit 61". The far pad crossed VDD/2 90 times with REC low at
+   PW 1 against 98 with REC high and 100 with REC low at PW 0, while the
+   near pad followed DCUR in all three runs (driver bench, ss).
+:Cause: With REC low at PW 1 the output devices drive for only about 250 ps
+   of each UI at ss and the pad floats through the rest. After a long run of
+   1s an isolated 0 pulled the near pad to 0.31 V, the line pulled it back to
+   0.62 V during the next window, and the far pad stopped at 0.63 V.
+:Status: Open. This run is the bench's check of the cost per volt at the
+   REC-high code and is no product mode, because the logic selects PW 0
+   whenever REC is low. Its far-pad eye is closed at ss, so the bench prints
+   no figures there.
+
+3.14 Saving at equal far-pad swing
 ----------------------------------
 
 The driver bench judges the recycling saving at equal far-pad swing, as
@@ -1032,7 +1571,7 @@ shortest-window savings beside it as information. The far-pad swing is taken
 where the far pad turns after each bit that a transition follows, searched
 from 0.25 UI before to 1.25 UI after the bit boundary on DCUR.
 
-3.13.1 Results
+3.14.1 Results
 ~~~~~~~~~~~~~~
 
 The figures of the present cells are given in the table below (driver bench,
@@ -1073,7 +1612,7 @@ After 5 us of static data at ff the first far-pad crossings moved by 17.1 ps
 not run at ss, where the present cells give no switch pulse at PW 0 (entry
 2.13.10), nor at the crossed corners.
 
-3.13.2 Closed far-pad eye with REC low at PW 3
+3.14.2 Closed far-pad eye with REC low at PW 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: Entry 3.12.2 reports a closed far-pad eye with REC low at PW 3
@@ -1097,7 +1636,7 @@ not run at ss, where the present cells give no switch pulse at PW 0 (entry
    at VDD/2 and vertical eye, with the equal-swing saving, so that a closed
    eye shows beside its swing and energy.
 
-3.13.3 Far-pad turn searched too briefly
+3.14.3 Far-pad turn searched too briefly
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The first far-pad swing measure rejected the REC-low run at PW 4
@@ -1107,10 +1646,13 @@ not run at ss, where the present cells give no switch pulse at PW 0 (entry
    boundary on DCUR, against 0.34 to 0.43 UI with REC high, and the check of
    its movement was taken at the end of a search span that closed 1.25 UI
    after the boundary.
-:Fix: The movement is checked 1.5 UI after the boundary, where every case
-   at tt has turned.
+:Fix: The turn is now searched in the UI before each transition's own
+   crossing of VDD/2 at the far pad, and the movement is checked half a UI
+   after that crossing, so the measure follows the pad's latency. A first fix
+   with a fixed check 1.5 UI after the boundary held at tt but failed at ss,
+   where the far pad lags DCUR by about half a UI more (driver bench, ss).
 
-3.13.4 Near-pad duty with REC low at the shortest window
+3.14.4 Near-pad duty with REC low at the shortest window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With REC low at PW 0 the near pad is high for 771.8 ps and low for
@@ -1121,7 +1663,7 @@ not run at ss, where the present cells give no switch pulse at PW 0 (entry
    170 ps more of each UI.
 :Status: Open. The row driver_duty takes the worse of the two REC-low codes.
 
-3.13.5 Ring run longer than a stream run
+3.14.5 Ring run longer than a stream run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With the code taken from the ring in the same run, the driver
@@ -1137,7 +1679,7 @@ not run at ss, where the present cells give no switch pulse at PW 0 (entry
    16.0 CPU minutes at tt and 11.3 minutes and 20.3 CPU minutes at ff with
    the keeper case (driver bench, tt and ff). The ss corner was not timed.
 
-3.13.6 Sweep at tt
+3.14.6 Sweep at tt
 ~~~~~~~~~~~~~~~~~~
 
 The sweep bench was run at tt at PW 0, 3 and 7 only, with the base sizes. Its
