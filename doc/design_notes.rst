@@ -671,7 +671,8 @@ The cells of this entry and of entry 3.13 were not taken into the product,
 because on the lane at ss they gave 7 errors in 127 bits and a far-pad eye of
 0.445 UI (entry 2.15.16). The release keeps the cells of entries 2.13 and
 3.12, whose lane is error-free at tt, ss and ff. The entries below record the
-rework as attempts, with the failures met on the way.
+rework as attempts, with the failures met on the way. The netlists of the
+rework are in the repository's history at commit 54172f7.
 
 2.15.1 Design
 ~~~~~~~~~~~~~

@@ -485,48 +485,49 @@ the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
      - recpulse drew 0.343 pJ/b at tt, seven times its budget line, because
        all four chains toggled their loaded nodes at every phase edge.
      - high
-     - A chain is launched only at a boundary that a transition follows, and
-       its delay uses weak stages and cap_cmim units of the kit's least width.
-     - Row ``recpulse_energy`` (0.08 pJ/b at tt) in the ``driver`` bench. Open
-       at 0.159 pJ/b (``recpulse_energy``).
+     - A chain launched only at a boundary that a transition follows, with
+       weak stages and cap_cmim units of the kit's least width, drew
+       0.159 pJ/b, but its cells were not taken (design notes 2.15.16).
+     - Row ``recpulse_energy`` (0.08 pJ/b at tt) in the ``driver`` bench, open
+       on the released cells (``recpulse_energy``).
    * - C3
      - At ss and PW 0 no switch pulse reached the gates, because the window's
        fixed gaps and merge took half of it, so the slow corner recycled
        nothing and the pad floated through the window.
      - high
-     - The window is the launched pulse itself with no opening gap, the merge
-       and output gates are single stacks, and each switch turns on once its
-       output device is sensed off.
+     - A window that is the launched pulse itself, single-stack merge and
+       output gates and a switch that turns on once its output device is
+       sensed off recycled at ss, but the lane at ss then gave 7 errors and a
+       0.445 UI eye, so the cells were not taken (design notes 2.15.16).
      - ``driver`` bench at tt, ss and ff with the logic's code (rows
-       ``driver_gap``, ``store_centre``), and the crossed corners in design
-       notes 2.15.3 and 3.13.2.
+       ``driver_gap``, ``store_centre``). Open as ``pw_range_ss``.
    * - C4
      - pw_ring copied only the loaded stages, so its count chose a 619 ps
        window at the fast process, 1.14 V and 105 C, where the eye closed.
      - high
-     - pw_ring is a ring of the stages that set the window (launch gate,
-       loaded pair, sharpening pair), and the driver bench takes the PW code
-       by the logic's rule from pw_ring at its corner.
-     - ``driver`` bench's ``pw_code`` at tt, ss and ff, the model's ring
-       counts, and the crossed-corner table of design notes 2.15.3 (the code
-       taken gives a window within 2.7% of typical at every corner but ff,
-       where it is 13.7% short, open as ``pw_range_ff``).
+     - The driver bench takes the PW code by the logic's rule from pw_ring at
+       its corner. A ring of the stages that set the window gave a window
+       within 2.7% of typical at every corner but ff (design notes 2.15.3),
+       but came with the cells that were not taken.
+     - ``driver`` bench's ``pw_code`` at tt, ss and ff, and the model's ring
+       counts. Open as ``crossed_ff_hot``.
    * - C5
      - The store sat at 0.273 V at PW 2, because fixed delays in the switch
        paths shrank the two switches' pulses unequally as the code changed.
      - medium
-     - The gap is sensed at the output gates, not timed.
-     - Row ``store_centre`` at every corner. The conduction mismatch at the
-       slow process stays open (``store_balance``).
+     - The gap sensed at the output gates (design notes 3.13), not taken with
+       the reworked cells.
+     - Row ``store_centre`` at every corner. Open as ``store_balance``.
    * - P3
      - A window measured against a ladder that no longer follows VDD, by an
        uncalibrated slicer, would land at 387 to 466 ps.
      - high
-     - The PW code comes from a ring of the whole window path on the
-       transmitter's own VDD, counted against the word clock, so no ladder
-       or slicer enters it. The filtered-duty measure was not built.
-     - The ``driver`` bench's code at tt, ss and ff, and the crossed corners
-       at 1.14 V in design notes 2.15.3.
+     - A ring of the window path on the transmitter's own VDD, counted
+       against the word clock, needs no ladder or slicer. It was built with
+       the cells that were not taken, and the filtered-duty measure was not
+       built.
+     - Open as ``crossed_ff_hot``. The crossed corners at 1.14 V of the ring
+       of the window path are in design notes 2.15.3.
    * - P5
      - The equal-swing reference could not be interpolated where REC high
        swings further than every REC-low code.
