@@ -3806,8 +3806,12 @@ The real-number models of the slice are given in the document
    periods to dilute it.
 :Fix: The ring node r0 is timed over ten periods after its first four, OUT
    is taken as its sixteenth, and OUT of code 0 checks the division over two
-   periods after its first edge. The run lasts 50 ns, because 40 ns held only
-   three OUT edges of code 0 at ss (lane, ss, first run on the ring of the
-   window path). At tt on the earlier cells the counts were unchanged (330,
-   246 and 195 at codes 0, 3 and 7) and the run took 61 s against 97 s
-   (model bench, tt).
+   periods after its first edge. The run lasts 70 ns. A 40 ns run held only
+   three OUT edges of code 0 at ss on the ring of the window path (lane, ss),
+   and a 50 ns run only three on the released ring at ss, where OUT of code 0
+   has a period of 13.8 ns, so the model bench stopped there (CI run of
+   commit e1556a5). At 70 ns the released ring gives counts of 231 to 137 at
+   ss and 235 to 144 at ss and 0 C (ring check, ss). At tt on the released
+   cells the counts were unchanged (330, 246 and 195 at codes 0, 3 and 7),
+   and a 40 ns run took 61 s against 97 s for the 60 ns run of OUT alone
+   (model bench, tt), so the 70 ns run costs about as much as before.

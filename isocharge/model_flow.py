@@ -1003,7 +1003,7 @@ def measure_strobe_rx(corner, netlist):
 
 PW_RING_CODES = (0, 3, 7)
 RING_TIME = 60e-9
-PW_RING_TIME = 50e-9              # ten ring periods, and four OUT edges of code 0 at ss and 0 C
+PW_RING_TIME = 70e-9              # ten ring periods, and five OUT edges of code 0 on the released ring at ss and 0 C
 PW_RING_DIVIDER = 16
 DELAY_RING_TIME = 100e-9           # delay_ring's OUT period reaches about 35 ns at ss and 0 C
 

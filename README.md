@@ -51,7 +51,7 @@ period at each corner, which proves no low error rate.
 | Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
 | Eye width at the far pad at VREF | 0.87 (tt), 0.6025 (ss), 0.905 (ff) UI | 0.6 UI at ss | schematic | lane | met |
 | DQ slice energy, strobe path over 8 | 1.52 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
-| Recycling saving, REC high against low at the same PW code | 1.93 % (PW 4, 459/443 ps window) | 15 % (stretch 25) | schematic | driver, tt | *open* |
+| Recycling saving at equal far-pad swing | 6.38 % (PW 4) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer | met |
 | Delay step at ss | 34.6 ps largest | 40 ps | schematic | delay, ss | met |
@@ -85,25 +85,41 @@ model, which now adds a pair term wherever an edge follows the opposite edge
 by one UI (design notes 13.16), gives 0.631 UI there and a drift margin of
 0.189 UI, below the 0.2 UI of the drift_margin row.
 
-The lane and driver benches also give the following at typical. The slice
-energy splits into the pin's own cells and its share of the strobe path and
-reference, and recpulse draws 0.34 pJ/b of the driver's share against a
-budget line of 0.05 pJ/b. With REC low on the toggling pattern the near pad
-is high for 777.1 ps and low for 785.8 ps, and the far-pad mean is 0.587 V.
-The switches conduct for 331 ps (NMOS) and 322 ps (PMOS) at their gates, the
-least gap to an output device is 54 ps, and the store averages 0.522 V. The
-driver's energy is 0.429 pJ/b with REC high and 0.437 pJ/b with REC low at
-the same code (load 0.308 against 0.361, pre-drive 0.075, switch drive
-0.046 pJ/b), which is 16.4% below REC low at the shortest window, a figure
-printed for information only. The strobe path from the pad to the delay
-line's output is 1.73 ns at code 0 at typical (delay bench). The model
-assumes 1 mV rms of slicer noise and 3 ps rms of random jitter, which no run
-has measured. In the CI run of commit bbcaea6 the lane took 20 to 23 minutes
-of wall time and 28 to 31 CPU-minutes a corner, and the whole of `.ci/run`
-took 28 minutes 33 seconds of wall time and 190 CPU-minutes on 8 cores, with
-the verdict SIGNOFF OPEN. The run of commit 7ac7643, before the model's
-channel run carried the two pulses of its pair terms, took 26 minutes
-48 seconds and 177 CPU-minutes.
+The driver bench judges the recycling saving at equal far-pad swing
+(architecture section 5.1) and takes its PW code by the logic's own rule from
+pw_ring's counts at its corner. At typical that is PW 4. With REC high the
+driver draws 0.429 pJ/b (load 0.308, pre-drive 0.075, switch drive
+0.046 pJ/b) and swings the far pad by 0.925 V. REC low costs 0.4115 pJ/b per
+volt of far-pad swing at the shortest window and 0.4117 pJ/b at PW 4, so the
+equal-swing reference is 0.458 pJ/b and the saving 6.38%. Against REC low at
+the same code the saving is 1.93% and against the shortest window 16.4%,
+figures printed for information only. recpulse draws 0.343 pJ/b with REC high
+and 0.204 pJ/b in the REC-low mode, 4.76 times the driver's saving, against a
+row of 0.08 pJ/b. With REC low on the toggling pattern the near pad is high
+for 771.8 ps and low for 791.0 ps at PW 0 and for 777.1 and 785.8 ps at PW 4,
+so the duty error is 19.2 ps against 10 ps. The switches conduct for 331 ps
+(NMOS) and 322 ps (PMOS) at their gates, the least gap to an output device is
+54 ps, and the store averages 0.522 V. The far-pad eye is 0.9075 UI and
+492 mV with REC high, and 0.895 UI and 849 mV with REC low at the shortest
+window. At ss the logic takes PW 0, where no switch pulse reaches the gates,
+so the driver bench stops there and its rows have no value at ss. The strobe
+path from the pad to the delay line's output is 1.73 ns at code 0 at typical
+(delay bench). The model assumes 1 mV rms of slicer noise and 3 ps rms of
+random jitter, which no run has measured. CI_TIMES
+
+A fourth rework of the transmitter (design notes 2.15 and 3.13) launched a
+window only at a transition, sensed each output gate before its switch and
+rang the whole window path in pw_ring. It drove every transition at tt, ss,
+ff and three crossed corners in the driver bench and held the duty within
+7.4 ps, but on the lane at ss it gave 7 errors in 127 bits and a far-pad eye
+of 0.445 UI, so this release keeps the earlier cells.
+
+The sweep below plots the driver's energy against the far-pad eye for REC
+high and REC low at PW 0, 3 and 7 (`make sweep` at tt on the cells of this
+release, sweep bench). A longer window lowers the energy mostly by lowering
+the swing, and at PW 7 the far-pad eye is closed in both modes.
+
+![driver energy against far-pad eye](doc/figures/sweep_tt.png)
 
 The far-pad eyes below are folded from the two segments' own bits of the
 lane at tt and at ss, from runs of the lane bench (`signoff sim
@@ -244,7 +260,7 @@ and drift on the model (`make train SEED=3`, `make drift`).
 The review of the plan and of the first lane, with the test or run that
 covers each finding, is in `doc/design_review.rst`. Every design failure met
 while the cells were built is in `doc/design_notes.rst`, with its cause and
-fix, and so are the fifteen recorded attempts at the recycling saving.
+fix, and so are the eighteen recorded attempts at the recycling saving.
 
 ## 6. Open items
 
