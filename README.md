@@ -38,7 +38,7 @@ release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
 All of them come from runs of `.ci/run` on clean clones of this release
-(`signoff run signoff/isocharge_dq.toml`, 20 December 2026), from the
+(`signoff run signoff/isocharge_dq.toml`, 20 and 21 December 2026), from the
 schematic of every cell with the kit's models, except the rows marked model,
 which come from the real-number models with parameters measured at the same
 corner. No layout is drawn yet. The lane compares the 127 bits of one PRBS7
@@ -71,7 +71,14 @@ change through a 5% supply step with a 10 ns edge, 0.045 UI worst of codes 0,
 32 and 63 at ss (limit 0.065 UI), one VREF code step settled to half an LSB
 in 25.6 ns at ss (limit 100 ns), and a VREF kickback ripple of 1.04 mV at ff
 (limit 2 mV). The two faults in the sign-off (a swapped delay unit and a
-training bug that takes the last valid eye) are caught.
+training bug that takes the last valid eye) are caught. The driver bench adds rows at every corner for the least gap between a
+switch and an output device (53.9 ps at tt, 30.2 ps at ff, at least 20 ps),
+the near-pad duty error with REC low (19.2 ps at tt, 16.2 ps at ff, at most
+10 ps) and the store's offset from VDD/2 (78.1 mV at tt, 16.1 mV at ff, at
+most 100 mV), which have no value at ss, and at tt for recpulse's energy
+(0.343 pJ/b, at most 0.08), its extra energy against the driver's saving
+(4.76 times, at most 0.2) and the cost per volt of the reference (0.05 %
+apart, at most 3 %). All but the gap and the cost per volt are open.
 
 The lane takes its codes from the logic trained on the model at its corner:
 PW 4, delay 10, VREF 31, strobe_rx trim -3 at tt; PW 0, delay 20, VREF 31,
@@ -105,7 +112,13 @@ window. At ss the logic takes PW 0, where no switch pulse reaches the gates,
 so the driver bench stops there and its rows have no value at ss. The strobe
 path from the pad to the delay line's output is 1.73 ns at code 0 at typical
 (delay bench). The model assumes 1 mV rms of slicer noise and 3 ps rms of
-random jitter, which no run has measured. CI_TIMES
+random jitter, which no run has measured. The clean CI run of commit
+e1556a5 took 51 minutes 27 seconds of wall time and 336 CPU-minutes on 8
+cores, against aims of 30 minutes and 180 CPU-minutes, after the driver bench
+was added at ss and ff. It ended SIGNOFF FAIL, because the model bench at ss
+stopped on a pw_ring run of 50 ns that held too few OUT edges. Commit 395e35d
+lengthens that run to 70 ns, and the rows of this section come from that CI
+run, whose lane, driver and other benches ran to the end at every corner.
 
 A fourth rework of the transmitter (design notes 2.15 and 3.13) launched a
 window only at a transition, sensed each output gate before its switch and
