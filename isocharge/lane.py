@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from isocharge.measure import MeasureError, _bits, _waveform, compare_bits
+from isocharge.measure import MeasureError, _bits, _waveform, compare_bits, open_run
 
 PRBS_PERIOD = 127
 SHARED_OVER = 8
@@ -149,17 +149,7 @@ def eye_width_segments(runs, level, ui, span=(-1.0, 8.0), points_per_ui=400):
     passing = np.ones(offsets.size, dtype=bool)
     for t, v, t_first, bits in runs:
         passing &= eye_passing(t, v, level, ui, t_first, bits, offsets)
-    best = (0, 0, 0)
-    start = None
-    for index, ok in enumerate(list(passing) + [False]):
-        if ok and start is None:
-            start = index
-        elif not ok and start is not None:
-            if index - start > best[0]:
-                best = (index - start, start, index)
-            start = None
-    if best[0] and (best[1] == 0 or best[2] == passing.size):
-        raise MeasureError("the open eye touches the end of the search span")
+    best = open_run(passing)
     return best[0] / points_per_ui
 
 

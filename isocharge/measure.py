@@ -126,6 +126,22 @@ def crossings(t, v, level):
     return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
 
 
+def open_run(passing):
+    """Longest run of passing offsets as (length, start, stop); it must not touch either end."""
+    best = (0, 0, 0)
+    start = None
+    for index, ok in enumerate(list(passing) + [False]):
+        if ok and start is None:
+            start = index
+        elif not ok and start is not None:
+            if index - start > best[0]:
+                best = (index - start, start, index)
+            start = None
+    if best[0] and (best[1] == 0 or best[2] == len(passing)):
+        raise MeasureError("the open eye touches the end of the search span")
+    return best
+
+
 def eye_width(t, v, level, ui, t_first, bits, span=(-2.0, 3.0), points_per_ui=400):
     """Horizontal eye opening at a level, in UI.
 
@@ -144,17 +160,7 @@ def eye_width(t, v, level, ui, t_first, bits, span=(-2.0, 3.0), points_per_ui=40
         raise MeasureError("the bits and the search span run outside the waveform")
     decided = np.interp(sample_times, t, v) > level
     passing = np.all(decided == bits.astype(bool)[None, :], axis=1)
-    best = (0, 0, 0)
-    start = None
-    for index, ok in enumerate(list(passing) + [False]):
-        if ok and start is None:
-            start = index
-        elif not ok and start is not None:
-            if index - start > best[0]:
-                best = (index - start, start, index)
-            start = None
-    if best[0] and (best[1] == 0 or best[2] == passing.size):
-        raise MeasureError("the open eye touches the end of the search span")
+    best = open_run(passing)
     return best[0] / points_per_ui
 
 
@@ -181,18 +187,7 @@ def eye_opening(t, v, level, ui, t_first, bits, span=(-2.0, 3.0), points_per_ui=
     inner = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
     passing = np.all((samples > level) == ones[None, :], axis=1)
 
-    # longest run of passing offsets
-    best = (0, 0, 0)
-    start = None
-    for index, ok in enumerate(list(passing) + [False]):
-        if ok and start is None:
-            start = index
-        elif not ok and start is not None:
-            if index - start > best[0]:
-                best = (index - start, start, index)
-            start = None
-    if best[0] and (best[1] == 0 or best[2] == passing.size):
-        raise MeasureError("the open eye touches the end of the search span")
+    best = open_run(passing)
     if best[0] and np.argmax(inner) in (0, inner.size - 1):
         raise MeasureError("the vertical eye peaks at the end of the search span")
     middle = (best[1] + best[2] - 1) // 2 if best[0] else int(np.argmax(inner))
