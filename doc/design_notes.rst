@@ -1037,6 +1037,292 @@ for 162 ps against SP's 254 ps (entry 3.13.7).
    of entries 2.13 and 3.12, which drive as a push-pull stage at ss. A window
    target per corner, shorter at the slow process, is the next thing to try.
 
+2.16 Longer-channel loaded stages and the PW target at code 2
+-------------------------------------------------------------
+
+The loaded pair of every recpulse chain (XI1, XI2) and its copy in pw_ring
+have a channel length of 0.2 um instead of 0.13 um. Each code step then
+adds about 129 ps to the ring period at tt (about 65 ps of window), against
+98 ps before, and the period at code 0 grows from 463 to 579 ps. The window
+of the former code 4 is reached at code 2 with half the bank, and codes 3 to
+7 are left for the fast corners, where the ring ran out of range (entry
+2.15.3). The proposed PwTargetDefault is 233, the count of code 2 at tt.
+Ports, instance parameters and device counts are unchanged (recpulse 260,
+pw_ring 108, without the route capacitors).
+
+The figures come from schematic runs with the kit's models, in the ring deck
+and the quick deck of entry 2.15. The quick deck runs 32 toggling bits and
+then 24 PRBS7 bits with REC high, or a whole PRBS7 period where stated.
+Like those of entry 2.15, these cells were not taken (entry 2.17), and the
+block testbench of entry 2.16.7 went with them. Both are in the repository's
+history at commit 89e3f87.
+
+2.16.1 Ring count per code
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's count over 256 word clocks is given in the table below (ring
+deck at each corner, count = 3.2 us over 16 ring periods). The crossed
+corners are ss at 0 C and 1.14 V with wcs passives (ss, 0 C), ff at 105 C
+and 1.14 V with bcs passives (ff, 105 C), ss at 105 C and 1.14 V with bcs
+passives (ss_rbcs) and ff at 0 C and 1.26 V with wcs passives (ff_rwcs).
+The driver bench's own ring run gave 346 to 135 counts at tt, and 233 at
+code 2.
+
+====  =====  =====  =====  =======  =========  =======  =======
+Code  tt     ss     ff     ss, 0 C  ff, 105 C  ss_rbcs  ff_rwcs
+====  =====  =====  =====  =======  =========  =======  =======
+0     345.4  235.4  479.8  247.4    376.7      236.9    477.2
+1     276.0  183.8  393.2  192.6    309.1      192.3    377.1
+2     233.1  153.0  337.7  159.7    265.8      164.0    316.4
+3     201.3  130.7  295.2  136.0    232.8      142.5    272.3
+4     179.7  115.8  266.1  120.1    210.1      127.8    242.5
+5     161.1  103.2  240.4  106.7    190.0      114.9    217.2
+6     146.9  93.7   220.7  96.6     174.7      105.1    198.1
+7     134.8  85.6   203.5  88.0     161.3      96.5     181.8
+====  =====  =====  =====  =======  =========  =======  =======
+
+2.16.2 Codes and windows at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code that the nearest-count rule takes with a target of 233 and the
+window at dq_driver's gates at that code are given in the table below. The
+windows are the mean over the toggling preamble (quick deck, REC high), and
+the error is that of the mean of rise and fall against the target window,
+424.8/442.7 ps at tt and code 2 (433.8 ps). The launch column counts puln's
+windows against DCUR's edges over the preamble and a whole PRBS7 period
+(quick deck with 127 PRBS7 bits), and the last column gives the switch
+conduction on the preamble.
+
+=========  ====  =====  ===========  ======  ========  ===========
+Corner     Code  Count  Window (ps)  Error   Launches  SN/SP (ps)
+=========  ====  =====  ===========  ======  ========  ===========
+tt         2     233.1  424.8/442.7  0 %     98/98     302/297
+ss         0     235.4  421.5/450.8  +0.6 %  98/98     201/259
+ff         5     240.4  416.8/429.5  -2.4 %  98/98     332/345
+ss, 0 C    0     247.4  406.4/435.2  -3.0 %  98/98     151/230
+ff, 105 C  3     232.8  421.5/435.9  -1.2 %  98/98     316/306
+ss_rbcs    0     236.9  418.4/448.5  -0.1 %  98/98     194/256
+ff_rwcs    4     242.5  413.0/425.5  -3.3 %  98/98     328/341
+=========  ====  =====  ===========  ======  ========  ===========
+
+Every corner lies within 3.3 % of the target window, where 10 % is
+required, and the farthest single edge is the rising window at ss and 0 C,
+6.3 % short. A window was launched at every transition, none elsewhere, and
+from the ninth bit on each was followed by a near-pad crossing and a pulse
+of the switch of its direction (entry 2.16.6 gives the first bits at ss and
+0 C). With REC low at PW 0 at ff, where the window at the gates is shortest
+(196.9/209.6 ps), puln also opened at all 98 DCUR edges. The slow corners
+take code 0, so the ring has no shorter code left there. At the ss process
+SN still conducts far shorter than SP (entry 3.13.7).
+
+2.16.3 Driver bench at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole driver bench at tt took code 2 from its own ring run. The window
+at the gates was 425.7/443.5 ps, SN and SP conducted for 303/325 ps (6.8 %
+mismatch), the least gap was 39.4 ps, the near-pad duty error 3.4 ps and the
+store 66 mV above VDD/2. The saving was -0.8 % on the bench's own row,
+-2.7 % against REC low at the same code and 7.7 % against REC low at PW 0.
+Every DCUR edge was followed by a near-pad crossing in its direction within
+1 ns in the three runs (99 edges each), and SN and SP pulsed 49 and 51 times
+with REC high (driver bench, tt, with the ring run of entry 2.16.5).
+
+2.16.4 recpulse energy
+~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: recpulse drew 0.155 pJ/b with REC high at code 2, 0.127 pJ/b with
+   REC low at code 2 and 0.122 pJ/b with REC low at PW 0 (driver bench, tt),
+   against 0.08 pJ/b. At code 4 before this change it drew 0.159, 0.132 and
+   0.122 pJ/b (entry 2.15.15).
+:Cause: The output section, from the closing gap to the switch pulses,
+   draws 76.5 fJ/b with REC high, 27 fJ/b of it in SWN and SWPB. The merge
+   draws 30.7 fJ/b, most of it to charge the output section's inputs on
+   puln and pul. The flag logic, delayed phases, chains and merge together
+   draw 75 fJ/b.
+:Status: Open. The shorter bank at code 2 saved 5 fJ/b. The budget can't be
+   met while the output section alone draws 76.5 fJ/b.
+
+The energy of each supply group is given in the table below, split inside a
+copy of the cell (quick deck, tt). Each figure is the PRBS7 estimate in
+fJ/b, from the energy per transition and per boundary without a transition
+on the toggling and PRBS spans, with 64 transitions in 127 bits. With REC
+high at code 2 the cell draws 284 fJ at a transition and 17 fJ at a
+boundary without one, 11.3 fJ of it in the delayed phases and samplers.
+At a transition the output gates (XAU to XOD) draw 52 fJ, the switch gates
+(XSA to XSP) 52 fJ, the closing gap 20 fJ, the output latch and its buffers
+18 fJ and the direction latch with its delay 8 fJ. In the merge the NOR2
+that drives puln draws 30 fJ, the NAND2 pair 15 fJ and the inverter to pul
+16 fJ (quick deck, tt, code 2).
+
+======================  ======  ======  ======  ======  ======  ======
+Group                   Before                  After
+----------------------  ----------------------  ----------------------
+REC, code               on, 4   off, 4  off, 0  on, 2   off, 2  off, 0
+======================  ======  ======  ======  ======  ======  ======
+Flag logic              10.8    10.8    10.8    10.8    10.8    10.8
+Delayed phases          6.2     6.2     6.2     6.2     6.2     6.2
+Samplers                2.7     2.7     2.7     2.7     2.7     2.7
+Launch gates            1.7     1.7     1.7     2.0     2.0     2.0
+Loaded pairs and banks  16.8    16.8    5.8     11.7    11.7    6.1
+Sharpening pairs        4.6     4.6     4.7     4.6     4.6     4.7
+Pulse gates             6.2     6.2     6.2     6.2     6.2     6.2
+Merge                   30.7    29.2    29.0    30.7    29.2    29.1
+Output section          76.6    49.8    49.5    76.5    49.9    49.6
+Total                   156.3   128.0   116.6   151.4   123.3   117.3
+Driver bench (pJ/b)     0.159   0.132   0.122   0.155   0.127   0.122
+======================  ======  ======  ======  ======  ======  ======
+
+2.16.5 Driver bench's ring run too short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The driver bench stopped at tt with "measure ring_t trig(TARG):
+   out of interval" in its ring run (driver bench, tt).
+:Cause: The ring's period at code 7 is 1.48 ns at tt and 2.34 ns at ss, so
+   the 14th rising edge of r0 comes after the bench's ring run of 20 ns at
+   tt and 28 ns at ss.
+:Status: The bench's ring runs must last about 26 ns at tt and 40 ns at ss.
+   The run of entry 2.16.3 used a copy of the bench with these lengths. The
+   model bench's pw_ring run was not made with this ring.
+
+2.16.6 First window after power-up at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first window of the run held puln low from 1.55 to 3.35 ns,
+   and the near pad missed the third DCUR edge at 2.95 ns (quick deck with
+   127 PRBS7 bits, ss, 0 C, PW 0). From the ninth bit on, every DCUR edge
+   was followed by a near-pad crossing and a switch pulse.
+:Cause: Not traced. The chains start from the operating point with every
+   phase at its level at time zero.
+:Status: Open. The preamble of 32 toggling bits covers it in these decks.
+
+2.16.7 Block testbench
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/blocks/ser4_recpulse.sp now runs at code 2 and checks the window at
+puln as well as at the gates. At every transition of the 32-bit word puln
+must fall within 0.6 UI of the phase edge, and where the bit repeats it must
+stay high from 0.3 to 0.8 UI after the edge. A sweep of codes 0 to 5 times
+puln's window on the first 12 bits and counts every step shorter than 10 ps.
+The results at tt are given in the table below (block testbench, tt).
+
+===================================  ===============================
+Figure                               tt, code 2
+===================================  ===============================
+DCUR and DNXT errors                 0/0 of 32 bits
+Windows missed at transitions        0 of 16
+Launches where the bit repeats       0 of 16
+Output pulses where the bit repeats  0 of 16
+Window at puln, mean                 465.6 ps (460.8 to 469.9)
+Window at the gates, rise/fall       431.5/447.9 ps
+SN/SP conduction                     300.6/321.5 ps
+Least opening/closing gap            73.9/43.5 ps
+Window at puln, codes 0 to 5         321, 395, 464, 536, 601, 678 ps
+Code steps shorter than 10 ps        0
+recpulse, REC high/REC low           0.154/0.111 pJ/b
+Output disabled, worst output        23 mV
+===================================  ===============================
+
+:Symptom: The first run reported 4 spurious output pulses at boundaries
+   without a transition, and the code sweep stopped on a missing closing
+   edge at code 6 (block testbench, tt).
+:Cause: The quiet check ran to 1.3 UI after the edge, where SWN of the next
+   window already rises, because puln now falls about 160 ps after its phase
+   edge at tt. At codes 6 and 7 the window at puln is longer than a UI at
+   tt and merges with the next one.
+:Fix: The quiet check runs from 0.8 to 1.1 UI after the edge, and the sweep
+   stops at code 5. No corner of entry 2.16.2 takes code 6 or 7, which
+   are left as range for the fast corners.
+
+2.17 Reworked transmitter on the lane
+-------------------------------------
+
+The cells of entries 2.15, 2.16 and 3.15 were put together and run on the
+lane and the driver bench, with the PW code taken by the logic's rule at each
+corner. They were not taken into the product, because the lane at ss gave
+errors in every variant tried, while the released cells give none. The runs
+are listed below (schematic, kit models, one PRBS7 period of 127 compared
+bits in the lane). The netlists are in the repository's history at commits
+2fbfaf4 (variant A) and 34bb37f (variant B).
+
+======================================  ===================  ===================  ===================
+Figure                                  A: 0.2 um pair,      B: 0.13 um pair,     C: as B with a
+                                        target 233, 32 um    units 1.35 times     40 um PMOS switch
+                                        PMOS switch          longer, target 266,
+                                                             48 um PMOS switch
+======================================  ===================  ===================  ===================
+Codes at tt, ss, ff                     2, 0, not run        2, 0, 5              not run, 0, not run
+Lane errors at tt / ss / ff             not run / 17 / not   0 / 6 / 0            not run / 6 / not
+                                        run                                       run
+Lane far-pad eye at tt / ss / ff (UI)   - / 0.6575 / -       0.845 / 0.6975 /     - / 0.6975 / -
+                                                             0.900
+Lane strobe_rx trim at ss               -16                  -13                  -14
+Lane store, settled at ss               0.418 V              0.577 V              0.565 V
+Slice energy at tt                      not run              1.474 pJ/b
+Window at the gates, tt                 419/434 ps           364/380 ps
+Saving at equal far-pad swing, tt       -2.45 %              -3.06 %
+Driver energy at tt, load/pre/switch    0.313/0.083/0.098    0.334/0.083/0.102    not run
+Store, PRBS7/toggling, tt               0.522/0.510 V        0.596/0.604 V        not run
+Store, PRBS7/toggling, ss               0.454/0.459 V        0.657/0.580 V        0.663/0.633 V
+Far-pad eye, REC high, ss (driver)      0.695 UI, 234 mV     0.735 UI, 398 mV     0.735 UI, 402 mV
+Least gap, tt / ff                      40.8 ps / not run    34.1 / 24.5 ps       not run
+Near-pad duty error, tt / ff            4.9 ps / not run     1.2 / 5.0 ps         not run
+recpulse with REC high, tt              0.181 pJ/b           0.183 pJ/b           not run
+======================================  ===================  ===================  ===================
+
+Variant A left the shortest code as long as the target window at ss
+(421/451 ps at code 0), so with REC low the far pad no longer crossed after
+isolated bits there, and the driver bench stopped. Variant B keeps the
+0.13 um pair and steps the window with longer bank units, so that code 0
+stays short at ss (ring counts 428 to 145 at tt, 291 to 91 at ss and 604 to
+223 at ff). With the target at code 3 at tt (225) the logic took code 1 at
+ss, whose window of 456/483 ps left a far-pad eye of 0.5775 UI with REC
+high (driver bench, ss, 48 um PMOS switch). The target of 266 (code 2 at tt)
+takes code 0 at ss, and at ff code 5, whose window (365/377 ps) lies within
+1 % of tt's.
+
+2.17.1 Errors on the even slicer at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With variants B and C the lane at ss gave 6 errors in 127 bits,
+   3 and 4 on the even slicer in the two segments and none on the odd
+   slicer, although the far-pad eye at VREF was 0.6975 UI against 0.6025 UI
+   on the released cells (lane, ss, codes PW 0, delay 20, VREF 31).
+:Cause: Not found. The strobe now recycles as well, and its far pad is high
+   for 738 ps and low for 825 ps in the lane's settle run, which the model's
+   strobe edges give as well (1360.6 and 1317.1 ps), so the logic trims
+   strobe_rx to -13 or -14 of -16. The store on PRBS7 climbs from its settled
+   0.577 V to 0.825 V in the segments, because the settle run toggles and
+   the store sits about 80 mV higher on PRBS7 (driver bench, ss). The
+   slicer's slow resolution at ss is open on the receive side.
+:Status: Open. The released cells stay in the product. A strobe that does
+   not recycle, a settle run on the data's own pattern and the receive side's
+   repairs are the next things to try.
+
+2.17.2 Saving on the reworked cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts at the 15 % row on these cells are listed below in the form of
+entry 3.13.2 (driver bench, tt, energies in pJ/b, same-code saving against
+REC low at the REC-high code).
+
+===  ==============================  =======  =======  =====  =====  =================  =================  ======  =======
+No.  Change                          Window   SN/SP    Store  Swing  On                 Off                Equal   Same
+                                     (ps)     (ps)     (V)    (V)    load/pre/sw        load/pre/sw        swing   code
+===  ==============================  =======  =======  =====  =====  =================  =================  ======  =======
+21   variant A                       419/434  329/347  0.522  0.964  0.313/0.083/0.098  0.383/0.084/0.008  -2.45%  -3.72%
+22   as 21 with a 40 um PMOS switch  419/435  329/350  0.554  0.964  0.311/0.083/0.099  0.385/0.084/0.008  -2.04%  -3.50%
+23   variant B                       364/380  274/298  0.596  1.005  0.334/0.083/0.102  0.409/0.084/0.008  -3.06%  -3.54%
+===  ==============================  =======  =======  =====  =====  =================  =================  ======  =======
+
+At equal far-pad swing the load saves about 0.085 pJ/b (18 % of the
+reference) on these cells, as on the released ones, and the switch drive
+takes 0.09 to 0.10 pJ/b of it, against 0.046 pJ/b on the released cells.
+The sensed switch drive (entries 3.13 and 3.15) charges two final stages and
+the sensing gates besides the switch's gate, which costs about twice what the
+switch's gates alone would (0.026 pJ/b with ideal drive, isocharge-dq
+architecture, section 5.1). The released cells' 6.38 % stays the best
+figure.
+
 3. Driver and pad
 =================
 
@@ -1745,6 +2031,264 @@ Code  REC  Driver  Swing   Eye     Vertical  Saving
    9.170018 ps after the hold at 1), and the store after each pause by less
    than 0.1 uV (0.629941 and 0.630158 V). The run takes 130.6 CPU seconds
    (keeper deck, ff, PW 7, both steps).
+
+3.15 Switch drivers with split final stages
+-------------------------------------------
+
+The switch drivers of dq_driver and the end of recpulse's output section were
+reworked on the cells of entries 2.15 and 3.13, because at ss the pad floated
+with neither a switch nor an output device on for about 200 ps of each
+transition (entry 2.15.16). Like those cells, they are not in the product.
+The figures come from schematic runs with the kit's models, of the driver
+bench at tt and ss and of the quick deck of entry 2.15 (24 PRBS7 bits) at the
+other corners.
+
+3.15.1 Design
+~~~~~~~~~~~~~
+
+Each switch's final stage has its two devices on separate gates. The sensing
+gate (XS1, a NAND2 of the NG sense and SWN, or XT1, a NOR2 of the PG sense
+and SWPB) drives only the device that turns the switch on (XP1 or XN2). An
+inverter of the pulse input (XS3 or XT3) drives the device that turns it off
+(XN1 or XP2). SWN and SWPB move 120 to 170 ps before the output gate that
+they wait for (quick deck, tt). The turn-off device is therefore released
+well before the sensed stage turns the other device on, and at the opening
+no current crosses the final stage. The
+opening gap is still sensed, through three stages after the output gate's
+threshold.
+
+In recpulse the switch pulses end on winn, after XG1 and XG2, instead of on
+puln and pul. The switch's turn-off path and the output devices' turn-on path
+then start from the same node and differ by two stages on each side (XSN, XS3
+and XN1 against XAU, XOU and the three PG stages, and XWI, XSP, XT3 and XP2
+against XAD, the three DN inverters and the two NG stages). XSN and XSP were
+widened, because they drive 8 to 10 um of dq_driver's inputs and their slow
+edges had set the closing gap (entry 3.15.3). XWI sets the closing gap of
+SP, and its width was chosen between 1 and 1.5 um for the least gap at ff.
+The 16/32 um switch, the 3.7 pF store and the 2 x 200 kohm keeper are kept.
+
+The device counts are given in the table below (kit devices, without the
+route capacitors).
+
+===============================  ======  =====
+Cell                             Before  After
+===============================  ======  =====
+dq_driver                        34      38
+recpulse, from XG1 to the end    70      72
+recpulse                         260     262
+===============================  ======  =====
+
+3.15.2 Results
+~~~~~~~~~~~~~~
+
+The driver bench was run at tt and ss, where the logic's rule took PW 4 and
+PW 1 from the ring counts of the same run (432 to 175 at tt, 231 at code 4).
+The other corners were run on the quick deck at the codes of entry 2.15.3
+(PW 7 at ff and ff_rwcs, PW 6 at the fast process, 105 C and 1.14 V, and PW 1
+at ss, 0 C and at ss_rbcs), once with REC high at the code and twice with
+REC low, at the code and at PW 0. The figures are given in the two tables
+below. Gaps are the least over the run, at the 10 % points, with the opening
+gap taken from the output device's end to the switch's start and the
+closing gap from the switch's end to the other output device's start. Edges
+are the switch gates' 10 to 90 % times, rising and falling. On the quick deck
+the conduction is the mean over the toggling preamble, and the store starts
+at 0.6 V and sees only 24 PRBS7 bits.
+
+=========================================  ===================  ===================  ===================  ===============
+Figure                                     tt, PW 4 (bench)     ss, PW 1 (bench)     ff, PW 7 (quick)     Limit or aim
+=========================================  ===================  ===================  ===================  ===============
+Window at the gates, rise/fall             425/441 ps           417/439 ps           367/378 ps
+SN/SP conduction                           335/353 ps           280/311 ps           303/320 ps           within 10 %
+Conduction mismatch                        4.9 %                9.9 %                5.3 %                10 %
+Least opening gap, SN/SP                   44.3/40.8 ps         65.9/56.2 ps         31.1/27.7 ps         20 ps
+Least closing gap, SN/SP                   41.5/42.4 ps         67.2/62.8 ps         31.9/27.3 ps         20 ps
+SN edges, rise/fall                        34/47 ps             41/60 ps             25/39 ps             40 ps
+SP edges, rise/fall                        44/38 ps             59/50 ps             36/29 ps             40 ps
+Store mean, PRBS7/toggling                 0.525/0.544 V        0.464/0.506 V        0.623/0.600 V        VDD/2 +-0.1 V
+Near-pad high/low, REC low at PW 0         783.2/781.3 ps       783.2/779.8 ps       784.1/777.3 ps       within 10 ps
+Near-pad high/low, REC low at the code     782.1/780.6 ps       780.8/782.1 ps       784.0/778.5 ps       within 10 ps
+Far-pad mean, REC low at PW 0/the code     0.593/0.587 V        0.557/0.552 V        0.632/0.631 V        VDD/2 +-30 mV
+=========================================  ===================  ===================  ===================  ===============
+
+The crossed corners gave the figures in the next table (quick deck).
+
+=========================================  ==================  ==================  ==================  ==================
+Figure                                     ss, 0 C, PW 1       ff, 105 C, 1.14 V,  ss_rbcs, PW 1       ff_rwcs, PW 7
+                                                               PW 6
+=========================================  ==================  ==================  ==================  ==================
+Window at the gates, rise/fall             415/447 ps          408/421 ps          396/424 ps          417/426 ps
+SN/SP conduction                           278/310 ps          332/350 ps          261/298 ps          351/367 ps
+Conduction mismatch                        10.3 %              5.1 %               12.4 %              4.4 %
+Least opening gap, SN/SP                   66.5/59.3 ps        34.7/32.8 ps        65.5/59.7 ps        31.6/27.3 ps
+Least closing gap, SN/SP                   69.6/70.4 ps        35.4/33.2 ps        68.1/64.3 ps        32.6/30.6 ps
+SN edges, rise/fall                        38/55 ps            33/48 ps            42/62 ps            26/36 ps
+SP edges, rise/fall                        52/44 ps            44/39 ps            60/49 ps            33/29 ps
+Store mean, PRBS7/toggling                 0.392/0.447 V       0.576/0.566 V       0.443/0.457 V       0.617/0.593 V
+Near-pad high/low, REC low at PW 0         785.1/776.3 ps      784.1/776.9 ps      782.7/779.1 ps      784.3/777.1 ps
+Near-pad high/low, REC low at the code     778.1/783.5 ps      784.3/777.9 ps      780.1/781.7 ps      784.0/778.4 ps
+Far-pad mean, REC low at PW 0/the code     0.555/0.544 V       0.576/0.577 V       0.558/0.554 V       0.632/0.631 V
+=========================================  ==================  ==================  ==================  ==================
+
+With REC low no switch gate left its off rail by 10 % in any quick-deck run. The
+least gap is 27.3 ps, at ff and at ff_rwcs, against 25.6 ps before (entry
+2.15.15). At ss the switches now conduct for 280/311 ps against 211/277 ps,
+and the far-pad eye with REC high is 0.6925 UI with a vertical opening of
+221 mV, against 0.650 UI and 150 mV (driver bench, ss, quiet aggressors).
+The lane was not run. At tt the window at the gates is 6 to 8 ps shorter than
+before (425/441 against 431/449 ps), because XWI and the wider XSN load winn.
+
+The energy split of the three cases is given in the next table, in pJ/b
+(driver bench, one PRBS7 period after the toggling preamble).
+
+==================  ======  =========  ============  ========
+Case                Load    Pre-drive  Switch drive  recpulse
+==================  ======  =========  ============  ========
+tt, REC high, PW 4  0.310   0.083      0.098         0.186
+tt, REC low, PW 4   0.381   0.084      0.008         0.145
+tt, REC low, PW 0   0.447   0.085      0.008         0.134
+ss, REC high, PW 1  0.265   0.071      0.086         0.157
+ss, REC low, PW 1   0.292   0.072      0.007         0.121
+ss, REC low, PW 0   0.330   0.073      0.007         0.118
+==================  ======  =========  ============  ========
+
+The attempts of this rework are listed below in the form of entry 3.13.2,
+with the far-pad swing with REC high, the savings at equal far-pad swing and
+against REC low at the same code, and energies in pJ/b.
+
+===  ==========  ===========================================  =======  =======  =====  =====  =================  =================  =======  =======
+No.  Bench       Change                                       Window   SN/SP    Store  Swing  On                 Off                Equal    Same
+                                                              (ps)     (ps)     (V)    (V)    load/pre/sw        load/pre/sw        swing    code
+===  ==========  ===========================================  =======  =======  =====  =====  =================  =================  =======  =======
+19   driver, tt  split final stages (SN 16/10, SP 12/20 um),  423/437  336/343  0.511  0.959  0.311/0.084/0.136  0.380/0.085/0.011  -10.4 %  -11.4 %
+                 pulses ending on winn, XWI 1.5 um
+20   driver, tt  as 19, SN 12/6 and SP 9/14 um, smaller       425/441  335/353  0.525  0.959  0.310/0.083/0.098  0.381/0.084/0.008  -2.2 %   -3.7 %
+                 sensing gates, XWI 1.2 um
+20   driver, ss  cells of attempt 20                          417/439  280/311  0.464  0.766  0.265/0.071/0.086  0.292/0.072/0.007  -13.0 %  -13.9 %
+===  ==========  ===========================================  =======  =======  =====  =====  =================  =================  =======  =======
+
+Neither attempt meets the 15 % row. Against attempt 18 (entry 3.13.2) the
+switches conduct 25 and 22 ps longer at tt, and the load draws the same
+0.310 pJ/b with the same far-pad swing (entry 3.15.7).
+
+3.15.3 Switch ends set by the slow edges of SWN and SWPB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With SWN taken from puln through a 1.2 um NOR2 pull-down, SN turned
+   off 124 ps before PG turned on, and at ss 212 ps, so SN conducted for
+   257 ps against SP's 313 ps at tt (quick deck, tt and ss).
+:Cause: SWN fell over about 100 ps (10 to 90 %) into the 10.5 um of inputs
+   of the split stage, and SWPB rose over 170 ps from a 1.6 um PMOS, so the
+   gates' thresholds, not the stage count, set each switch's end.
+:Fix: The pulses end on winn, XSN is 1.5/4 um and XSP 3/6 um, and the
+   turn-off inverters are 1 to 3 um.
+
+3.15.4 Closing overlap with the pulses ending on winn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the pulses ending on winn and a 0.6 um XWI, SP was still on
+   when NG turned on, with a least gap of -12.8 ps at tt and -8.1 ps at ss
+   (quick deck, tt and ss).
+:Cause: XWI's 0.6 um pull-down drove the 9 um input of XSP, so SWPB rose
+   about 60 ps after SWN fell.
+:Fix: XWI was widened. At 1.5 um the least gap was 41 ps at tt and 28.6 ps
+   at ff, with SP closing 21 ps earlier than SN at tt, and at 1 um 34 ps at tt
+   and 22.5 ps at ff with the two ends within 6 ps (quick deck, tt and ff).
+   The cell takes 1.2 um.
+
+3.15.5 Switch drive energy with large final stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With 16/10 um final devices on SN and 12/20 um on SP the switch
+   drive drew 0.136 pJ/b with REC high, against 0.087 pJ/b before, and the
+   saving at equal far-pad swing fell to -10.4 % (attempt 19, driver bench,
+   tt).
+:Cause: The final devices and the gates that drive them were sized for
+   edges at ss, and each pulse charges both final gates.
+:Fix: The final devices are 12/6 um (SN) and 9/14 um (SP) and the sensing
+   gates were made smaller. The timing moved by less than 3 ps, and the
+   switch drive fell by 27 % at tt and 33 % at ss (quick deck, tt and ss).
+
+3.15.6 Turn-off inverter supplied from the sensed gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With XS3's PMOS supplied from XS1's output and XT3's NMOS returned
+   to XT1's output, so that a switch's turn-off device could turn on only
+   after its turn-on device was off, the switches stayed on 80 to 100 ps into
+   the output devices' turn-on (least gap -78 ps at tt and -100 ps at ss,
+   quick deck, tt and ss).
+:Cause: Each final gate then charged through two devices in series, which
+   delayed the switch's end by about 120 ps for a 13 % lower switch drive.
+:Fix: Withdrawn. The turn-off inverters are supplied from VDDSW and VSS.
+
+3.15.7 Load energy unchanged by the longer conduction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At tt the switches conduct for 335/353 ps against 310/331 ps, but
+   the load draws 0.310 against 0.313 pJ/b with REC high and the far-pad
+   swing is 0.959 against 0.961 V (driver bench, tt, attempts 18 and 20).
+:Cause: Not measured. The charge that each pulse moves was not compared
+   between the two cells.
+:Status: Open. The longer conduction pays at the slow process, where the
+   far-pad eye with REC high widened from 0.650 to 0.6925 UI (driver bench,
+   ss).
+
+3.15.8 Store low at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The store's PRBS7 mean is 0.464 V at ss, 106 mV below VDD/2
+   (driver bench, ss, PW 1), and 0.392 V at ss, 0 C and 0.443 V at ss_rbcs
+   (quick deck). On the cells of entry 2.15.15 it was 0.619, 0.587 and
+   0.841 V.
+:Cause: At the ss process SN now conducts for 261 to 280 ps against 162 to
+   211 ps before, while SP conducts for 298 to 311 ps. The store settles
+   where the charge that SN takes on rising edges equals the charge that SP
+   brings on falling edges, and at ss that point fell by 155 mV.
+:Status: Open. A 14 um NMOS switch raised the store by only 14 mV at ss,
+   0 C and at ss_rbcs (quick deck). A 40 um PMOS switch raised it from
+   0.443/0.457 to 0.492/0.534 V (PRBS7/toggling) at ss_rbcs and from
+   0.623/0.600 to 0.647/0.618 V at ff, with a least gap of 25.6 ps at ff
+   and the switch drive 2 % higher (quick deck, ss_rbcs and ff). It was not
+   run through the driver bench or at the other corners, and the cell keeps
+   the 32 um switch.
+
+3.15.9 Conduction mismatch at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss_rbcs SN conducts for 261 ps and SP for 298 ps, 12.4 % apart,
+   and at ss, 0 C for 278 and 310 ps, 10.3 % apart (quick deck). At ss the
+   driver bench gives 9.9 %.
+:Cause: At the ss process the rising window at the gates is 22 to 32 ps
+   shorter than the falling one, because NG turns off later than PG at the
+   window's opening, and SN waits for NG.
+:Status: Open. A faster NG turn-off would lengthen SN, which also moves the
+   store further down (entry 3.15.8), so the two aims conflict at the slow
+   process with this switch.
+
+3.15.10 Switch edges over 40 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The turn-off edges are 47 ps on SN and 44 ps on SP at tt, and
+   60 and 59 ps at ss (driver bench). At ss SP's turn-on edge is 50 ps, and
+   at ss_rbcs the turn-off edges reach 62 and 60 ps (quick deck).
+:Cause: The turn-off devices were cut to 6 um (SN) and 14 um (SP) for the
+   switch drive (entry 3.15.5). At 10 and 20 um they gave 43 and 41 ps at tt
+   and 55 and 58 ps at ss (quick deck).
+:Status: Open. Edges of 40 ps at ss need larger turn-off devices and
+   inverters, which raise the switch drive.
+
+3.15.11 Switch drive and recpulse energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With REC high the switch drive draws 0.098 pJ/b at tt, against the
+   aim of 0.038 pJ/b and 0.087 pJ/b before, and recpulse draws 0.186 pJ/b
+   against 0.159 pJ/b. With REC low at PW 4 recpulse rose from 0.132 to
+   0.145 pJ/b (driver bench, tt, attempts 18 and 20).
+:Cause: Each pulse charges the two final gates of its switch (18 um for SN
+   and 23 um for SP) besides the switch's own gate. In recpulse XWI switches
+   at every window, and XSN and XSP are wider because they drive 8 and
+   11.5 um of dq_driver's inputs.
+:Status: Open. The switch drive was not split into the switch's gate, the
+   final devices and any crossing current.
 
 4. Slicer
 =========

@@ -487,7 +487,8 @@ the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
      - high
      - A chain launched only at a boundary that a transition follows, with
        weak stages and cap_cmim units of the kit's least width, drew
-       0.159 pJ/b, but its cells were not taken (design notes 2.15.16).
+       0.155 to 0.186 pJ/b, but its cells were not taken (design notes
+       2.16.4 and 2.17).
      - Row ``recpulse_energy`` (0.08 pJ/b at tt) in the ``driver`` bench, open
        on the released cells (``recpulse_energy``).
    * - C3
@@ -498,7 +499,9 @@ the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
      - A window that is the launched pulse itself, single-stack merge and
        output gates and a switch that turns on once its output device is
        sensed off recycled at ss, but the lane at ss then gave 7 errors and a
-       0.445 UI eye, so the cells were not taken (design notes 2.15.16).
+       0.445 UI eye (design notes 2.15.16). With faster switch drivers and a
+       longer bank step it gave 6 errors and a 0.6975 UI eye (design notes
+       2.17), so the cells were not taken.
      - ``driver`` bench at tt, ss and ff with the logic's code (rows
        ``driver_gap``, ``store_centre``). Open as ``pw_range_ss``.
    * - C4
@@ -508,7 +511,8 @@ the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
      - The driver bench takes the PW code by the logic's rule from pw_ring at
        its corner. A ring of the stages that set the window gave a window
        within 2.7% of typical at every corner but ff (design notes 2.15.3),
-       but came with the cells that were not taken.
+       and within 1% at ff with a longer bank step (design notes 2.17), but
+       came with the cells that were not taken.
      - ``driver`` bench's ``pw_code`` at tt, ss and ff, and the model's ring
        counts. Open as ``crossed_ff_hot``.
    * - C5

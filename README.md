@@ -128,7 +128,12 @@ window only at a transition, sensed each output gate before its switch and
 rang the whole window path in pw_ring. It drove every transition at tt, ss,
 ff and three crossed corners in the driver bench and held the duty within
 7.4 ps, but on the lane at ss it gave 7 errors in 127 bits and a far-pad eye
-of 0.445 UI, so this release keeps the earlier cells.
+of 0.445 UI. Faster switch drivers, a longer bank step and a larger PMOS
+switch (design notes 2.16, 2.17 and 3.15) then gave an error-free lane at tt
+and ff (0.845 and 0.900 UI), a far-pad eye of 0.6975 UI at ss and a window
+within 1 % of typical at ff, but 6 errors in 127 bits on the even slicer at
+ss, and the driver saved 2 to 3 % less than it spent at equal swing. This
+release therefore keeps the earlier cells.
 
 The sweep below plots the driver's energy against the far-pad eye for REC
 high and REC low at PW 0, 3 and 7 (`make sweep` at tt on the cells of this
