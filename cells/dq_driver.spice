@@ -7,26 +7,44 @@ XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 .ends dq_driver_inv
 
+.subckt dq_driver_nand2 A B Y VDD VSS wn=1u wp=1u
+XN0  Y    A    n0   VSS  sg13_lv_nmos w={wn} l=0.13u
+XN1  n0   B    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
+XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+XP1  Y    B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+.ends dq_driver_nand2
+
+.subckt dq_driver_nor2 A B Y VDD VSS wn=1u wp=2u
+XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
+XN1  Y    B    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
+XP0  Y    A    p0   VDD  sg13_lv_pmos w={wp} l=0.13u
+XP1  p0   B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+.ends dq_driver_nor2
+
 .subckt dq_driver UP DN SWN SWPB PAD VDD VDDPRE VDDSW VSS wpu=39u wpd=16u wsn=16u wsp=32u sdrive=1
 
 * ----------------------------------------------------------------------------
 * Output device gate drivers
 * ----------------------------------------------------------------------------
-XU1  UP    u1    VDDPRE VSS dq_driver_inv wn=0.75u wp=2.4u               $ sets PG's on and off edges against NG
+XU1  UP    u1    VDDPRE VSS dq_driver_inv wn=1.5u wp=3.5u
 XU2  u1    u2    VDDPRE VSS dq_driver_inv wn=2u   wp=4u
 XU3  u2    PG    VDDPRE VSS dq_driver_inv wn=6u   wp=16u  ngn=2 ngp=4
 
-XD1  DN    d1    VDDPRE VSS dq_driver_inv wn=0.62u wp=2.4u               $ weak pull-down delays NG on, balances the duty
+XD1  DN    d1    VDDPRE VSS dq_driver_inv wn=2u   wp=3.5u
 XD2  d1    NG    VDDPRE VSS dq_driver_inv wn=4u   wp=8u   ngn=2 ngp=2
 
 * ----------------------------------------------------------------------------
 * Switch gate drivers
 * ----------------------------------------------------------------------------
-XS1  SWN   s1    VDDSW  VSS dq_driver_inv wn=0.5u wp=2u                  $ weak pull-down delays SN on, keeps the gap to NG
-XS2  s1    SN    VDDSW  VSS dq_driver_inv wn={3e-6*sdrive} wp={7e-6*sdrive} ngn=2 ngp=2
+* Each switch turns on only once its own output device's gate is off, so
+* the opening gap is sensed rather than timed.
+XS0  NG    ngoff VDDSW  VSS dq_driver_inv wn=0.3u wp=2u
+XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=3u wp=3u
+XS2  s1    SN    VDDSW  VSS dq_driver_inv wn={5e-6*sdrive} wp={12e-6*sdrive} ngn=2 ngp=2
 
-XT1  SWPB  t1    VDDSW  VSS dq_driver_inv wn=1.5u wp=1.5u                $ weak pull-up delays SP on, keeps the gap to PG
-XT2  t1    SP    VDDSW  VSS dq_driver_inv wn={5e-6*sdrive} wp={10e-6*sdrive} ngn=2 ngp=2
+XT0  PG    pgon  VDDSW  VSS dq_driver_inv wn=1.5u wp=0.4u
+XT1  pgon  SWPB  t1     VDDSW  VSS dq_driver_nor2 wn=3u wp=10u
+XT2  t1    SP    VDDSW  VSS dq_driver_inv wn={9e-6*sdrive} wp={15e-6*sdrive} ngn=2 ngp=2
 
 * routes, estimated from the floorplan
 CPG  PG    VSS   4f

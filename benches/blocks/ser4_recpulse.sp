@@ -147,11 +147,17 @@ while n < nbits
   let n = n + 1
 end
 
-* window, pulse and gaps at every transition, quiet outputs elsewhere
-* A window ends 0.6 to 0.93 ns after its phase edge (ff to ss), so the quiet
-* check runs from 0.45 to 1.3 UI after the edge, clear of the previous
-* window's tail at ss and of the next window at ff.
-let wmin = 1 
+* window, switch pulse and gaps at the gates at every transition, quiet
+* outputs elsewhere
+* Every edge is taken at its 10 % point from the off rail, as the driver
+* bench takes it. A window ends 0.6 to 0.95 ns after its phase edge (ff to
+* ss), so the quiet check runs from 0.45 to 1.3 UI after the edge, clear of
+* the previous window's tail at ss and of the next window at ff.
+let vlo = 0.1*vdd
+let vhi = 0.9*vdd
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+let wmin = 1
 let wmax = 0
 let pmin = 1
 let pmax = 0
@@ -177,18 +183,18 @@ while n < nbits
   let tz = ta + 1.3*ui
   if bits[n] ne bits[m]
     if bits[n] eq 1
-      meas tran e_off when v(dn)=$vh fall=1 td=$&ta
-      meas tran e_s1  when v(swn)=$vh rise=1 td=$&ta
-      meas tran e_s2  when v(swn)=$vh fall=1 td=$&ta
-      meas tran e_on  when v(up)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.ng)=$vlo fall=1 td=$&ta
+      meas tran e_s1  when v(xdrv.sn)=$vlo rise=1 td=$&ta
+      meas tran e_s2  when v(xdrv.sn)=$vlo fall=1 td=$&ta
+      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&ta
       let wr_sum = wr_sum + e_on - e_off
       let pr_sum = pr_sum + e_s2 - e_s1
       let nr = nr + 1
     else
-      meas tran e_off when v(up)=$vh fall=1 td=$&ta
-      meas tran e_s1  when v(swpb)=$vh fall=1 td=$&ta
-      meas tran e_s2  when v(swpb)=$vh rise=1 td=$&ta
-      meas tran e_on  when v(dn)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.pg)=$vhi rise=1 td=$&ta
+      meas tran e_s1  when v(xdrv.sp)=$vhi fall=1 td=$&ta
+      meas tran e_s2  when v(xdrv.sp)=$vhi rise=1 td=$&ta
+      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&ta
       let wf_sum = wf_sum + e_on - e_off
       let pf_sum = pf_sum + e_s2 - e_s1
       let nf = nf + 1
@@ -285,11 +291,11 @@ echo "window_rise_ps = $&wr_ps"
 echo "window_fall_ps = $&wf_ps"
 echo "window_min_ps = $&wmin_ps"
 echo "window_max_ps = $&wmax_ps"
-echo "pulse_ps = $&p_ps"
-echo "pulse_rise_ps = $&pr_ps"
-echo "pulse_fall_ps = $&pf_ps"
-echo "pulse_min_ps = $&pmin_ps"
-echo "pulse_max_ps = $&pmax_ps"
+echo "conduction_ps = $&p_ps"
+echo "conduction_sn_ps = $&pr_ps"
+echo "conduction_sp_ps = $&pf_ps"
+echo "conduction_min_ps = $&pmin_ps"
+echo "conduction_max_ps = $&pmax_ps"
 echo "gap_open_min_ps = $&g1_ps"
 echo "gap_close_min_ps = $&g2_ps"
 echo "dcur_delay_ps = $&dcur_delay_ps"
@@ -317,13 +323,13 @@ while n < 16
   let ta = tb + n*ui
   if bits[n] ne bits[m]
     if bits[n] eq 1
-      meas tran e_off when v(dn)=$vh fall=1 td=$&ta
-      meas tran e_on  when v(up)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.ng)=$vlo fall=1 td=$&ta
+      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&ta
       let wr_sum0 = wr_sum0 + e_on - e_off
       let nr0 = nr0 + 1
     else
-      meas tran e_off when v(up)=$vh fall=1 td=$&ta
-      meas tran e_on  when v(dn)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.pg)=$vhi rise=1 td=$&ta
+      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&ta
       let wf_sum0 = wf_sum0 + e_on - e_off
       let nf0 = nf0 + 1
     end
@@ -332,8 +338,8 @@ while n < 16
 end
 let ta = tb
 let tz = tb + 16*ui
-meas tran rec0_swn_max  max v(swn)  from=$&ta to=$&tz
-meas tran rec0_swpb_min min v(swpb) from=$&ta to=$&tz
+meas tran rec0_swn_max  max v(xdrv.sn) from=$&ta to=$&tz
+meas tran rec0_swpb_min min v(xdrv.sp) from=$&ta to=$&tz
 let ta = tb + 0.2e-9
 let tz = ta + 16*ui
 meas tran q_rep0 integ i(VREP) from=$&ta to=$&tz
@@ -345,8 +351,8 @@ let rec0_swpb_mv = (vdd - rec0_swpb_min)*1000
 
 echo "recpulse_rec0_pj_per_bit = $&rep0_pj"
 echo "rec0_window_shift_ps = $&rec0_shift_ps"
-echo "rec0_swn_mv = $&rec0_swn_mv"
-echo "rec0_swpb_drop_mv = $&rec0_swpb_mv"
+echo "rec0_sn_mv = $&rec0_swn_mv"
+echo "rec0_sp_drop_mv = $&rec0_swpb_mv"
 
 * ---- output disabled ----------------------------------------------------------
 alterparam rec = 1
