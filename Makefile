@@ -126,10 +126,18 @@ test: setup unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The model and lane benches take the logic and the model from this one build
+# while its digest matches their sources, so the six corners build nothing.
+HARNESS := build/harness/obj_model_harness/model_harness
+
+$(HARNESS): $(wildcard rtl/*.sv model/*.sv) isocharge/model_flow.py | $(VENV)/ready
+	$(PYTHON) benches/model.py --harness build/harness --jobs 4
+
 # Every configuration is run whole, and the open items are printed even when
 # one of them fails, so that a red run still shows its list.
-signoff:
+signoff: $(HARNESS)
 	@status=0; \
+	export ISOCHARGE_MODEL_HARNESS=$(abspath $(HARNESS)); \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

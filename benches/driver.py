@@ -219,9 +219,12 @@ def far_load_capacitance(corner):
 # The ring is timed over 10 periods from its fourth rising edge, and OUT is
 # taken as a sixteenth of it, which the divider gives once it has settled.
 # Timing OUT itself needs its second period (the first may be short), three
-# times the run time. The ss run covers 14 periods at code 7 with bcs passives.
+# times the run time. Each code's run stops at the edge that ends its timing,
+# and RING_STOP only bounds a ring that is too slow. The ss bound covers 14
+# periods at code 7 with bcs passives.
 RING_STOP = {"ss": 28e-9}
 RING_DIVIDER = 16
+RING_EDGES = (4, 14)
 
 
 def ring_frequencies(corner):
@@ -233,17 +236,20 @@ def ring_frequencies(corner):
         level = f"floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})"
         body += [f"vpw{bit} pw{bit}_src 0 {{{vdd:.4g}*({level})}}",
                  f"rpw{bit} pw{bit}_src pw{bit} {SOURCE_OHMS}"]
+    first, last = RING_EDGES
     body += ["xring en pw0 pw1 pw2 out sup 0 pw_ring",
              "cload out 0 5f",
+             f".meas tran ring_end when v(xring.r0)={vdd / 2:.4g} rise={last}",
+             ".option autostop",
              ".control",
              "let k = 0",
              "while k < 8",
              "alterparam code = $&k",
              "reset",
              f"tran 5p {RING_STOP.get(corner.process, 20e-9):.3e}",
-             f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise=4 "
-             f"targ v(xring.r0) val={vdd / 2:.4g} rise=14",
-             "let ring_mhz = 10/ring_t/1e6",
+             f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise={first} "
+             f"targ v(xring.r0) val={vdd / 2:.4g} rise={last}",
+             f"let ring_mhz = {last - first}/ring_t/1e6",
              'echo "ring_mhz_$&k = $&ring_mhz"',
              "let k = k + 1",
              "end",

@@ -859,9 +859,7 @@ def main():
         run_decks(corner, [("lane_loads", loads_deck(cell, spine_level, cell.half),
                             ["lane_loads.txt"])])
         loads = read_loads(cell, spine_level)
-        begin = time.time()
-        executable = model_flow.build_harness(corner.workdir)
-        model_log(f"model: logic and model built in {time.time() - begin:.0f} s")
+        executable = model_flow.harness(corner.workdir, model_log)
         blocks, block_minutes = blocks.result()
 
         # codes from the logic, and settle runs at its PW code

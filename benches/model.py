@@ -37,13 +37,22 @@ def plot(script, args):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="ngspice runs at once, or compilers for --harness")
     parser.add_argument("--seed", type=int, default=3)
     parser.add_argument("--ramp-words", type=int, default=200000)
     parser.add_argument("--train", action="store_true", help="plot a training run on the model")
     parser.add_argument("--drift", action="store_true", help="plot a drift run on the model")
     parser.add_argument("--params", help="parameter file for --train and --drift")
+    parser.add_argument("--harness", metavar="FOLDER",
+                        help="build the logic and the model into FOLDER for the benches")
     args = parser.parse_args()
+
+    if args.harness:
+        Path(args.harness).mkdir(parents=True, exist_ok=True)
+        executable = model_flow.build_harness(args.harness, jobs=args.jobs)
+        print(f"{executable} built; the benches take it through {model_flow.HARNESS_VARIABLE}")
+        return
 
     if args.train or args.drift:
         status = plot("plot_train.py", args) if args.train else 0

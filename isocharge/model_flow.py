@@ -2,7 +2,9 @@
 # model_flow.py            Block measurements and runs of the slice model
 # ============================================================================
 
+import hashlib
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -1005,6 +1007,8 @@ PW_RING_CODES = (0, 3, 7)
 RING_TIME = 60e-9
 PW_RING_TIME = 70e-9              # ten ring periods, and five OUT edges of code 0 on the released ring at ss and 0 C
 PW_RING_DIVIDER = 16
+PW_RING_EDGES = (4, 11)            # ring node edges skipped and timed
+PW_OUT_EDGES = (1, 3)              # OUT edges skipped and timed, as the check of the divider
 DELAY_RING_TIME = 100e-9           # delay_ring's OUT period reaches about 35 ns at ss and 0 C
 
 
@@ -1018,11 +1022,16 @@ def ring_period(t, out, vdd, skip=0, least=2):
     return float(np.mean(np.diff(edges)))
 
 
-def ring_deck(corner, netlist, temp, cells, stop=RING_TIME):
+def ring_deck(corner, netlist, temp, cells, stop=RING_TIME, ends=()):
+    """A ring run to stop, or to the last of the rising edges in ends, counted after START."""
     vdd = corner.vdd
     body = [] if temp is None else [f".temp {temp:.4g}"]
     body += [f"vsup sup 0 {vdd:.4g}", f"ven en_src 0 pwl(0 0 {START:.6e} 0 {START + EDGE:.6e} {vdd:.4g})",
              f"ren en_src en {SOURCE_OHMS}"]
+    body += [f".meas tran ring_end{index} when v({node})={vdd / 2:.4g} rise={count} td={START:.6e}"
+             for index, (node, count) in enumerate(ends)]
+    if ends:
+        body.append(".option autostop")
     return body + cells + [".control", "set wr_vecnames", "set wr_singlescale",
                            f"tran {STEP:.3e} {stop:.6e}"]
 
@@ -1061,12 +1070,19 @@ def measure_pw_ring(corner, netlist, temp=None):
                   f"cpout{code} pout{code} 0 5f"]
     name = "model_pw_ring" + ("" if temp is None else "_temp")
     probes = " ".join([f"v(xpring{code}.r0)" for code in PW_RING_CODES] + ["v(pout0)"])
-    body = ring_deck(corner, netlist, temp, cells, PW_RING_TIME) + [f"wrdata {name}.txt {probes}", ".endc"]
+    # The run ends once every edge that the figures take has come, so each
+    # ring is timed over the periods that its code gives before OUT's last.
+    ends = [(f"xpring{code}.r0", sum(PW_RING_EDGES)) for code in PW_RING_CODES]
+    ends.append(("pout0", sum(PW_OUT_EDGES)))
+    body = ring_deck(corner, netlist, temp, cells, PW_RING_TIME, ends)
+    body += [f"wrdata {name}.txt {probes}", ".endc"]
     spice.run(corner, name, spice.deck(corner, "model pw_ring", "\n".join(body)), outputs=[f"{name}.txt"])
     wave = spice.read_wrdata(corner.workdir / f"{name}.txt")
-    rings = [ring_period(wave["time"], wave[f"v(xpring{code}.r0)"], corner.vdd, skip=4, least=11)
+    skip, least = PW_RING_EDGES
+    rings = [ring_period(wave["time"], wave[f"v(xpring{code}.r0)"], corner.vdd, skip=skip, least=least)
              for code in PW_RING_CODES]
-    divided = ring_period(wave["time"], wave["v(pout0)"], corner.vdd, skip=1, least=3)
+    skip, least = PW_OUT_EDGES
+    divided = ring_period(wave["time"], wave["v(pout0)"], corner.vdd, skip=skip, least=least)
     if abs(divided / (PW_RING_DIVIDER * rings[0]) - 1) > 0.02:
         raise spice.SimulationError(f"pw_ring divides by {divided / rings[0]:.2f} at code 0")
     periods = [PW_RING_DIVIDER * ring for ring in rings]
@@ -1367,16 +1383,58 @@ def rtl_sources():
     return packages + [path for path in files if path not in packages]
 
 
-def build_harness(workdir, top="model_harness", extra=()):
-    """Verilator build of the logic and the model; returns the executable."""
-    if shutil.which("verilator") is None:
-        raise spice.SimulationError("verilator is not installed")
+HARNESS_VARIABLE = "ISOCHARGE_MODEL_HARNESS"
+DIGEST_FILE = "sources.sha256"
+
+
+def harness_sources(top="model_harness", extra=()):
     sources = [MODEL_DIR / name for name in MODEL_SOURCES] + [MODEL_DIR / f"{top}.sv"]
     if top == "model_harness":
         sources = rtl_sources() + sources
-    sources += [Path(path) for path in extra]
+    return sources + [Path(path) for path in extra]
+
+
+def harness_digest(top="model_harness", extra=()):
+    """SHA-256 of Verilator's version, the flags, the top and every source's name and text."""
+    version = subprocess.run(["verilator", "--version"], stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True).stdout.strip()
+    digest = hashlib.sha256("\n".join([version, *VERILATOR_FLAGS, top]).encode())
+    for path in harness_sources(top, extra):
+        digest.update(f"\n{path.name}\n".encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def harness(workdir, log=print):
+    """The executable that make built before the benches, else a build of its own.
+
+    A build made elsewhere is taken only while its digest matches the sources
+    here, so a planted fault in the logic or the model, applied to a copy of
+    the project, is built afresh.
+    """
+    prebuilt = os.environ.get(HARNESS_VARIABLE)
+    if prebuilt:
+        executable = Path(prebuilt)
+        stamp = executable.parent / DIGEST_FILE
+        if executable.is_file() and stamp.is_file() and \
+                stamp.read_text().strip() == harness_digest():
+            log(f"model: logic and model taken from {executable}, built from these sources")
+            return executable
+        log(f"model: {executable} was not built from these sources, so they are built here")
+    begin = time.monotonic()
+    executable = build_harness(workdir)
+    log(f"model: logic and model built in {time.monotonic() - begin:.0f} s")
+    return executable
+
+
+def build_harness(workdir, top="model_harness", extra=(), jobs=1):
+    """Verilator build of the logic and the model on jobs compilers; returns the executable."""
+    if shutil.which("verilator") is None:
+        raise spice.SimulationError("verilator is not installed")
+    sources = harness_sources(top, extra)
     build = Path(workdir).resolve() / f"obj_{top}"
-    command = ["verilator", *VERILATOR_FLAGS, "--top-module", top, "-Mdir", str(build), "-o", top]
+    command = ["verilator", *VERILATOR_FLAGS, "--build-jobs", str(jobs), "--top-module", top,
+               "-Mdir", str(build), "-o", top]
     command += [str(path) for path in sources]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (Path(workdir) / f"verilator_{top}.log").write_text(result.stdout)
@@ -1384,6 +1442,7 @@ def build_harness(workdir, top="model_harness", extra=()):
     if result.returncode != 0 or not executable.is_file():
         tail = "\n".join(result.stdout.splitlines()[-15:])
         raise spice.SimulationError(f"verilator build of {top} failed:\n{tail}")
+    (build / DIGEST_FILE).write_text(harness_digest(top, extra) + "\n")
     return executable
 
 
@@ -1457,7 +1516,7 @@ def find_codes_from(corner, blocks, seed=3, log=print, executable=None, picked=N
         raise CellMissing("the model can't run the logic: " + "; ".join(blocks["missing"]))
     params_path = workdir / "model_params.txt"
     if executable is None:
-        executable = build_harness(workdir)
+        executable = harness(workdir, log)
     figures = train(executable, params_path, workdir, seed, trace=workdir / "train_trace.txt",
                     corner_temp=corner.temp)
     chosen = int(figures["pw_code"])

@@ -46,3 +46,22 @@ def test_logic_code_needs_every_ring():
         bench.logic_pw_code(partial)
     with pytest.raises(MeasureError):
         bench.logic_pw_code(rings(RING_TT[:7] + [float("nan")]))
+
+
+def test_ring_run_stops_at_the_edge_that_ends_its_timing(monkeypatch, tmp_path):
+    decks = []
+
+    def run(corner, name, text, outputs=()):
+        decks.append(text)
+        return "\n".join(f"ring_mhz_{code} = {1600 - 100 * code}" for code in range(8))
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    corner = spice.Corner("tt", "tt", 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    values = bench.ring_frequencies(corner)
+    assert values["pw_ring_out_mhz_code0"] == pytest.approx(100.0)
+    assert values["pw_ring_out_mhz_code7"] == pytest.approx(56.25)
+    deck = decks[0]
+    assert ".meas tran ring_end when v(xring.r0)=0.6 rise=14" in deck
+    assert ".option autostop" in deck
+    assert "trig v(xring.r0) val=0.6 rise=4 targ v(xring.r0) val=0.6 rise=14" in deck
+    assert "let ring_mhz = 10/ring_t/1e6" in deck

@@ -306,6 +306,36 @@ def test_ring_period_skips_a_short_first_period():
 # First PW code for the channel runs
 # ----------------------------------------------------------------------------
 
+def ring_edges_up_to(period, count, step=5e-12):
+    """A ring wave sampled to just past its count-th rising edge after START."""
+    first = flow.START + 0.3e-9
+    stop = first + (count - 1) * period + 2 * step
+    t = np.arange(0, stop, step)
+    return t, square(t, first, period, 0.0, 1.2)
+
+
+@pytest.mark.parametrize("edges, period", [(flow.PW_RING_EDGES, 611e-12),
+                                           (flow.PW_OUT_EDGES, 16 * 611e-12)])
+def test_pw_ring_run_stops_after_the_edges_that_it_times(edges, period):
+    skip, least = edges
+    t, out = ring_edges_up_to(period, skip + least)
+    assert flow.ring_period(t, out, 1.2, skip=skip, least=least) == pytest.approx(period, abs=10e-12)
+    t, out = ring_edges_up_to(period, skip + least - 1)
+    with pytest.raises(SimulationError):
+        flow.ring_period(t, out, 1.2, skip=skip, least=least)
+
+
+def test_ring_deck_stops_at_counted_edges_only_when_asked():
+    corner = type("Corner", (), {"vdd": 1.2})()
+    body = flow.ring_deck(corner, None, None, [], 70e-9, [("xpring0.r0", 15), ("pout0", 4)])
+    assert ".meas tran ring_end0 when v(xpring0.r0)=0.6 rise=15 td=1.000000e-09" in body
+    assert ".meas tran ring_end1 when v(pout0)=0.6 rise=4 td=1.000000e-09" in body
+    assert ".option autostop" in body
+    assert body[-1] == "tran 1.000e-11 7.000000e-08"
+    plain = flow.ring_deck(corner, None, None, [], 100e-9)
+    assert not any("autostop" in line or ".meas" in line for line in plain)
+
+
 # ----------------------------------------------------------------------------
 # Charge sharing of one rising edge
 # ----------------------------------------------------------------------------
@@ -413,3 +443,52 @@ def test_expected_pw_code_takes_the_code_nearest_the_target():
 def test_expected_pw_code_refuses_garbled_rings(rings):
     with pytest.raises(MeasureError):
         flow.expected_pw_code(rings)
+
+
+# ----------------------------------------------------------------------------
+# Harness built before the benches
+# ----------------------------------------------------------------------------
+
+def test_harness_digest_follows_every_byte_of_a_source(tmp_path):
+    source = tmp_path / "extra.sv"
+    source.write_text("module extra; endmodule\n")
+    first = flow.harness_digest(extra=[source])
+    assert flow.harness_digest(extra=[source]) == first
+    source.write_text("module extra; endmodule \n")
+    assert flow.harness_digest(extra=[source]) != first
+    assert flow.harness_digest() != first
+
+
+@pytest.fixture
+def prebuilt(tmp_path, monkeypatch):
+    executable = tmp_path / "made" / "model_harness"
+    executable.parent.mkdir()
+    executable.write_text("")
+    monkeypatch.setenv(flow.HARNESS_VARIABLE, str(executable))
+    monkeypatch.setattr(flow, "harness_digest", lambda *args: "a1b2")
+    built = tmp_path / "work" / "model_harness"
+    monkeypatch.setattr(flow, "build_harness", lambda workdir: built)
+    return executable, built
+
+
+def test_harness_taken_where_its_digest_matches(prebuilt, tmp_path):
+    executable, built = prebuilt
+    (executable.parent / flow.DIGEST_FILE).write_text("a1b2\n")
+    assert flow.harness(tmp_path, log=lambda text: None) == executable
+
+
+@pytest.mark.parametrize("stamp", ["c3d4\n", "", None])
+def test_harness_built_again_for_other_sources(prebuilt, tmp_path, stamp):
+    executable, built = prebuilt
+    if stamp is not None:
+        (executable.parent / flow.DIGEST_FILE).write_text(stamp)
+    assert flow.harness(tmp_path, log=lambda text: None) == built
+
+
+def test_harness_built_without_the_variable(prebuilt, tmp_path, monkeypatch):
+    executable, built = prebuilt
+    (executable.parent / flow.DIGEST_FILE).write_text("a1b2\n")
+    monkeypatch.delenv(flow.HARNESS_VARIABLE)
+    assert flow.harness(tmp_path, log=lambda text: None) == built
+    monkeypatch.setenv(flow.HARNESS_VARIABLE, str(executable.parent / "missing"))
+    assert flow.harness(tmp_path, log=lambda text: None) == built

@@ -2,6 +2,7 @@
 # test_model_rnm.py        Slice model on fixed codes under Verilator
 # ============================================================================
 
+import os
 import re
 
 import numpy as np
@@ -10,6 +11,7 @@ import pytest
 from isocharge import model_flow as flow
 
 UI_PS = 781.25
+BUILD_JOBS = min(4, len(os.sched_getaffinity(0)))
 
 
 def synthetic_params():
@@ -51,7 +53,7 @@ def synthetic_params():
 @pytest.fixture(scope="module")
 def checker(tmp_path_factory):
     workdir = tmp_path_factory.mktemp("rnm")
-    return workdir, flow.build_harness(workdir, top="rnm_check")
+    return workdir, flow.build_harness(workdir, top="rnm_check", jobs=BUILD_JOBS)
 
 
 def run(checker, params, seed=3):
