@@ -36,6 +36,7 @@ SHORTEST = 0                 # the product's code whenever REC is low
 SECOND = 4                   # REC-low check code when the logic takes the shortest
 STATIC_TIME = 5e-6
 STATIC_BURST = 8             # toggling bits after each static run
+STATIC_STEP = 5e-9           # largest step; 1 ns moved the first crossings by 3e-6 ps
 
 STREAM = measure.toggle(PREAMBLE, first=1) + (measure.prbs7(PERIOD) * 2)[:SKIP + PERIOD + TAIL]
 STOP = START + len(STREAM) * UI
@@ -189,7 +190,7 @@ def static_deck(corner, pw_code, wave, far_load):
             points = paused_pwl(points, mark + shift * pause, pause)
         lines += pwl_line(f"d{index}", f"d{index}", points)
     probes = ["v(dcur)", "v(padn)", "v(padf)", "v(xdrv.store)"]
-    lines += analysis(vdd, wave, plain_stop + 2 * pause, probes, max_step=1e-9)
+    lines += analysis(vdd, wave, plain_stop + 2 * pause, probes, max_step=STATIC_STEP)
     return "\n".join(lines), marks, pause
 
 

@@ -1718,6 +1718,34 @@ Code  REC  Driver  Swing   Eye     Vertical  Saving
    table come from the waveforms of the same run, measured again with this
    fix. The cells are open at both codes.
 
+3.14.7 Ring run past its last timed edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The pw_ring run took 114.5 of the driver bench's 908.9 CPU seconds
+   at tt (driver bench, tt).
+:Cause: Each of the eight codes ran for 20 ns (28 ns at ss), the length that
+   the slowest code needs at the slowest corner, while code 0 gives the 14th
+   rising edge that ends its timing at about 6.5 ns at tt.
+:Fix: Each code's run stops at that edge (a .meas on the ring node with
+   .option autostop), and 20 ns and 28 ns only bound a ring that is too
+   slow. At tt the ring frequencies are unchanged in every printed digit
+   (2162.07 MHz at code 0 to 872.697 MHz at code 7), and the run takes 65.9
+   CPU seconds (the bench's pw_ring deck at tt, run by hand before and after).
+
+3.14.8 Keeper case held to a 1 ns step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The keeper case, which the driver bench runs at ff, took 285.0 CPU
+   seconds, more than any stream run (keeper deck, ff, PW 7).
+:Cause: Its two 5 us pauses, in which every source is held, took 9,996 of
+   its 11,618 time points at the 1 ns largest step.
+:Fix: The largest step is 5 ns. Run side by side from the same deck, the
+   first crossings after the pauses move by 3.0e-6 ps (2.587354 against
+   2.587351 ps after the hold at 0) and 2.3e-6 ps (9.170020 against
+   9.170018 ps after the hold at 1), and the store after each pause by less
+   than 0.1 uV (0.629941 and 0.630158 V). The run takes 130.6 CPU seconds
+   (keeper deck, ff, PW 7, both steps).
+
 4. Slicer
 =========
 
@@ -3363,6 +3391,17 @@ cores.
 :Cause: ngspice read the two expressions as one difference.
 :Fix: Each figure was computed with ``let`` and printed by name.
 
+10.7 Unit tests waiting on one compiler
+---------------------------------------
+
+:Symptom: The unit tests took 83 s of wall time, 72 s of it in building the
+   model's check harness before its first test.
+:Cause: Verilator compiled the harness's C++ files one at a time, on a
+   machine that is otherwise idle while the unit tests run in CI.
+:Fix: The test fixture builds on up to four compilers, and the tests take
+   49 s of wall time (unit tests, on a machine shared with other runs). The
+   CPU time is that of the same compiles.
+
 11. Strobe regulator
 ====================
 
@@ -3815,3 +3854,38 @@ The real-number models of the slice are given in the document
    cells the counts were unchanged (330, 246 and 195 at codes 0, 3 and 7),
    and a 40 ns run took 61 s against 97 s for the 60 ns run of OUT alone
    (model bench, tt), so the 70 ns run costs about as much as before.
+
+13.18 pw_ring run past the edges that it times
+----------------------------------------------
+
+:Symptom: The pw_ring runs took 69.6 and 109.2 CPU seconds of the model
+   bench's 1209 at tt (model bench, tt), and the lane runs one more.
+:Cause: Every run lasted 70 ns, the length that OUT of code 0 needs on the
+   released ring at ss and 0 C (entry 13.17).
+:Fix: The run stops once each ring node has given the 15 rising edges and
+   OUT of code 0 the 4 rising edges after the enable that the figures take
+   (a .meas on each with .option autostop), and 70 ns only bounds a ring
+   that is too slow. At tt the runs end at 28.1 ns and take 36.7 and 50.7
+   CPU seconds. The ring is now timed over fewer periods, and code 0's
+   period still falls by about 0.1 % over a 70 ns run, so its OUT frequency
+   moves from 134.888 to 134.816 MHz (0.053 %) and code 7's by 0.0006 %.
+   Every code, the training time, the drift margin and the model's eye are
+   unchanged (model bench, tt, before and after).
+
+13.19 Logic and model built at every corner
+-------------------------------------------
+
+:Symptom: Each run of the model and lane benches built the logic and the
+   model with Verilator, about 100 CPU seconds, so a sign-off run built the
+   same executable six times.
+:Cause: Each bench built in its own run folder, because benches share no
+   results.
+:Fix: ``make test`` builds the executable once, on four compilers, before
+   the sign-off, and stores beside it a SHA-256 digest of Verilator's version,
+   its flags, the top and every source. A bench takes that executable only
+   while the digest of its own sources matches, and otherwise builds its own,
+   so a planted fault in the logic or the model, which signoff applies to a
+   copy of the project, is still built. Run by hand, a bench builds as
+   before. The model bench then took 1039 CPU seconds at tt against 1209,
+   with every figure but the pw_ring frequencies of entry 13.18 unchanged
+   (model bench, tt, both entries together).

@@ -65,3 +65,14 @@ def test_ring_run_stops_at_the_edge_that_ends_its_timing(monkeypatch, tmp_path):
     assert ".option autostop" in deck
     assert "trig v(xring.r0) val=0.6 rise=4 targ v(xring.r0) val=0.6 rise=14" in deck
     assert "let ring_mhz = 10/ring_t/1e6" in deck
+
+
+def test_keeper_run_pauses_with_its_own_largest_step(tmp_path):
+    corner = spice.Corner("ff", "ff", 1.26, 0.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    text, marks, pause = bench.static_deck(corner, 7, "static.txt", 87e-15)
+    assert pause == pytest.approx(5e-6, rel=1e-9)
+    assert marks[1] > marks[0]
+    steps = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(steps) == 1 and steps[0][1] == "20p"
+    assert float(steps[0][4]) == bench.STATIC_STEP == 5e-9
+    assert pause / bench.STATIC_STEP > 999
