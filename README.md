@@ -231,6 +231,12 @@ shared with other runs, and the bench used 43.2 CPU-minutes, which is 1.8
 cores on average (commit 39a3c1b, schematic). About a third of the time goes
 to the model's block measurements and about half to the two segments.
 
+`make test` builds the logic and the model under Verilator once, into
+`build/harness`, before the sign-off. The model and lane benches take that
+executable while a digest of Verilator's version, its flags and every source
+matches their own sources, and otherwise build their own, as they do when run
+alone by `make lane` or `signoff sim` (design notes, entry 13.19).
+
 While the lane runs, the terminal shows a line for each step, with the time
 since the start. These are the model's block measurements, the logic's
 training on the model and the codes that it found, and every ngspice run of
