@@ -3402,6 +3402,62 @@ cores.
    49 s of wall time (unit tests, on a machine shared with other runs). The
    CPU time is that of the same compiles.
 
+10.8 Sign-off run time
+----------------------
+
+:Symptom: The clean CI run of commit e1556a5 took 51 minutes 27 seconds and
+   334 CPU-minutes on 8 cores, against the aims of 30 minutes and about 180
+   CPU-minutes of *isocharge-dq architecture*, section 5.6.
+:Cause: The table below gives the CPU time of each bench, from single runs
+   on a machine shared with other runs, before and after the cuts of entries
+   3.14.7, 3.14.8, 10.7, 13.18 and 13.19. The lane's two segments take 24.1
+   CPU-minutes a corner, the model bench 17 a corner, the model's block runs
+   11 a corner again in the lane, which may not share them, and the driver
+   bench 14 to 19 a corner.
+:Status: Open. By the sum of the table, with the faults stage (the logic
+   bench once and the delay bench at three corners) and the unit tests, a
+   run takes about 314 CPU-minutes before and 295 after. The same sum for
+   the benches that the CI run of e1556a5 ran (its own lane figures, and the
+   model bench stopping early at ss) is about 304 CPU-minutes against the
+   334 that it used, so a full machine adds about 10 %. A schedule of the
+   table's benches on 8 cores in signoff's order gives 41.6 minutes for the
+   spec stage before and 38.6 after, where the driver bench at ss and ff
+   starts last, and 34.6 after with the longest benches first. The same
+   schedule gives 37.5 minutes for the run of e1556a5, which took 44.4. With
+   that ratio and about 7 minutes of set-up, unit tests, build and faults, a
+   run takes about 53 minutes after the cuts (56 before), or 48 with the
+   longest benches first. The cuts found so far, which keep every corner,
+   sample and figure, reach neither aim.
+
+The table gives CPU-minutes a run of each bench. Figures in parentheses are
+estimates, from the kept logs of the CI run of e1556a5 or from another
+corner, and the others were measured.
+
+================  =======  ========  ========  =====================================
+Bench             Corner   Before    After     From
+================  =======  ========  ========  =====================================
+lane              tt       (42.8)    40.5      after measured, before with the
+                                               build and the 70 ns pw_ring run
+lane              ss, ff   (40.2,    (37.9,    CI run of e1556a5, scaled by tt
+                           45.0)     42.4)
+model             tt       20.2      17.3      both measured
+model             ss, ff   (20.2)    (17.3)    as tt
+driver            tt       15.1      (14.3)    before measured, less the ring cut
+driver            ss       (16.3)    15.2      after measured, plus the ring cut
+                                               scaled from tt
+driver            ff       (22.1)    18.9      after measured, plus the keeper cut
+                                               and the ring cut scaled from tt
+delay             tt       4.2       4.2       measured, ss and ff as tt
+delay_supply      ss       10.2      10.2      measured
+slicer            tt       14.8      14.8      30 samples at 0.49 (2 measured)
+strobe            ss       9.4       9.4       30 samples at 0.31 (2 measured)
+ladder            tt       0.85      0.85      measured, ss and ff as tt
+channel           tt       1.7       1.7       measured
+logic             none     3.2       3.2       measured
+harness build     none     0         1.8       one Verilator build
+unit tests        none     1.2       1.5       measured, under different loads
+================  =======  ========  ========  =====================================
+
 11. Strobe regulator
 ====================
 
@@ -3862,15 +3918,18 @@ The real-number models of the slice are given in the document
    bench's 1209 at tt (model bench, tt), and the lane runs one more.
 :Cause: Every run lasted 70 ns, the length that OUT of code 0 needs on the
    released ring at ss and 0 C (entry 13.17).
-:Fix: The run stops once each ring node has given the 15 rising edges and
-   OUT of code 0 the 4 rising edges after the enable that the figures take
-   (a .meas on each with .option autostop), and 70 ns only bounds a ring
-   that is too slow. At tt the runs end at 28.1 ns and take 36.7 and 50.7
-   CPU seconds. The ring is now timed over fewer periods, and code 0's
-   period still falls by about 0.1 % over a 70 ns run, so its OUT frequency
-   moves from 134.888 to 134.816 MHz (0.053 %) and code 7's by 0.0006 %.
-   Every code, the training time, the drift margin and the model's eye are
-   unchanged (model bench, tt, before and after).
+:Fix: The run stops once each ring node has given the 15 rising edges and OUT
+   of code 0 the 4 rising edges after the enable that the figures take (a
+   .meas on each with .option autostop), and 70 ns only bounds a ring that is
+   too slow, which now stops the bench on its failed .meas line, with the node
+   named in the log. At tt the runs end at 28.1 ns and take 36.7 and 50.7 CPU
+   seconds. The ring is now timed over fewer periods, and code 0's period
+   still falls by about 0.1 % over a 70 ns run, so its OUT frequency moves
+   from 134.888 to 134.816 MHz (0.053 %) and code 7's by 0.0006 %. Every code,
+   the training time, the drift margin and the model's eye are unchanged
+   (model bench, tt, before and after). A 20 ps step took 28.4 against 31.7
+   CPU seconds but moved OUT of code 0 by 1.0 %, so the ring runs keep 10 ps
+   (pw_ring run of the model flow, tt).
 
 13.19 Logic and model built at every corner
 -------------------------------------------
@@ -3888,4 +3947,8 @@ The real-number models of the slice are given in the document
    copy of the project, is still built. Run by hand, a bench builds as
    before. The model bench then took 1039 CPU seconds at tt against 1209,
    with every figure but the pw_ring frequencies of entry 13.18 unchanged
-   (model bench, tt, both entries together).
+   (model bench, tt, both entries together). Compiled at -O1 or -O0 in place
+   of Verilator's -Os, the harness gave identical training and drift figures
+   and built in 91 and 65 CPU seconds against 106, but at -O0 the training
+   ran about 3.6 times slower. With one build a run, the flags were left as
+   they were (harness builds, committed tt parameters).
