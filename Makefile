@@ -127,7 +127,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The model and lane benches take the logic and the model from this one build
-# while its digest matches their sources, so the six corners build nothing.
+# while its digest matches their sources, so their six runs build nothing.
 HARNESS := build/harness/obj_model_harness/model_harness
 
 $(HARNESS): $(wildcard rtl/*.sv model/*.sv) isocharge/model_flow.py | $(VENV)/ready

@@ -1396,6 +1396,8 @@ def harness_sources(top="model_harness", extra=()):
 
 def harness_digest(top="model_harness", extra=()):
     """SHA-256 of Verilator's version, the flags, the top and every source's name and text."""
+    if shutil.which("verilator") is None:
+        raise spice.SimulationError("verilator is not installed")
     version = subprocess.run(["verilator", "--version"], stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True).stdout.strip()
     digest = hashlib.sha256("\n".join([version, *VERILATOR_FLAGS, top]).encode())

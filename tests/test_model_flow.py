@@ -492,3 +492,9 @@ def test_harness_built_without_the_variable(prebuilt, tmp_path, monkeypatch):
     assert flow.harness(tmp_path, log=lambda text: None) == built
     monkeypatch.setenv(flow.HARNESS_VARIABLE, str(executable.parent / "missing"))
     assert flow.harness(tmp_path, log=lambda text: None) == built
+
+
+def test_harness_digest_needs_verilator(monkeypatch):
+    monkeypatch.setattr(flow.shutil, "which", lambda name: None)
+    with pytest.raises(SimulationError):
+        flow.harness_digest()
