@@ -2,9 +2,9 @@
 * pw_ring.spice            recpulse delay replica ring with divide by 16
 * ============================================================================
 
-.subckt pw_ring_inv A Y VDD VSS wn=0.15u wp=0.3u
-XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
-XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+.subckt pw_ring_inv A Y VDD VSS wn=0.15u wp=0.3u l=0.13u
+XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l={l}
+XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l={l}
 .ends pw_ring_inv
 
 * ----------------------------------------------------------------------------
@@ -65,9 +65,9 @@ XPS1 sk   CK   s    VDD  sg13_lv_pmos w=0.15u l=0.13u
 XL   EN   c4   r0   VDD VSS pw_ring_nand2
 
 * switched-load delay
-XI1  r0   c1   VDD VSS pw_ring_inv
+XI1  r0   c1   VDD VSS pw_ring_inv l=0.2u
 XB1  c1   PW0 PW1 PW2 VSS pw_ring_bank
-XI2  c1   c2   VDD VSS pw_ring_inv
+XI2  c1   c2   VDD VSS pw_ring_inv l=0.2u
 XB2  c2   PW0 PW1 PW2 VSS pw_ring_bank
 
 * sharpen

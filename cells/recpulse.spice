@@ -84,9 +84,9 @@ XP1  st   CKD  p0   VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XL   CK   st   lb   VDD VSS recpulse_nand2
 
 * switched-load delay
-XI1  lb   c1   VDD VSS recpulse_inv
+XI1  lb   c1   VDD VSS recpulse_inv l=0.2u   $ longer channel, so that a unit is a larger step
 XB1  c1   PW0 PW1 PW2 VSS recpulse_bank
-XI2  c1   c2   VDD VSS recpulse_inv
+XI2  c1   c2   VDD VSS recpulse_inv l=0.2u
 XB2  c2   PW0 PW1 PW2 VSS recpulse_bank
 
 * sharpen

@@ -1037,6 +1037,194 @@ for 162 ps against SP's 254 ps (entry 3.13.7).
    of entries 2.13 and 3.12, which drive as a push-pull stage at ss. A window
    target per corner, shorter at the slow process, is the next thing to try.
 
+2.16 Longer-channel loaded stages and the PW target at code 2
+-------------------------------------------------------------
+
+The loaded pair of every recpulse chain (XI1, XI2) and its copy in pw_ring
+have a channel length of 0.2 um instead of 0.13 um. Each code step then
+adds about 129 ps to the ring period at tt (about 65 ps of window), against
+98 ps before, and the period at code 0 grows from 463 to 579 ps. The window
+of the former code 4 is reached at code 2 with half the bank, and codes 3 to
+7 are left for the fast corners, where the ring ran out of range (entry
+2.15.3). The proposed PwTargetDefault is 233, the count of code 2 at tt.
+Ports, instance parameters and device counts are unchanged (recpulse 260,
+pw_ring 108, without the route capacitors).
+
+The figures come from schematic runs with the kit's models, in the ring deck
+and the quick deck of entry 2.15. The quick deck runs 32 toggling bits and
+then 24 PRBS7 bits with REC high, or a whole PRBS7 period where stated.
+
+2.16.1 Ring count per code
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's count over 256 word clocks is given in the table below (ring
+deck at each corner, count = 3.2 us over 16 ring periods). The crossed
+corners are ss at 0 C and 1.14 V with wcs passives (ss, 0 C), ff at 105 C
+and 1.14 V with bcs passives (ff, 105 C), ss at 105 C and 1.14 V with bcs
+passives (ss_rbcs) and ff at 0 C and 1.26 V with wcs passives (ff_rwcs).
+The driver bench's own ring run gave 346 to 135 counts at tt, and 233 at
+code 2.
+
+====  =====  =====  =====  =======  =========  =======  =======
+Code  tt     ss     ff     ss, 0 C  ff, 105 C  ss_rbcs  ff_rwcs
+====  =====  =====  =====  =======  =========  =======  =======
+0     345.4  235.4  479.8  247.4    376.7      236.9    477.2
+1     276.0  183.8  393.2  192.6    309.1      192.3    377.1
+2     233.1  153.0  337.7  159.7    265.8      164.0    316.4
+3     201.3  130.7  295.2  136.0    232.8      142.5    272.3
+4     179.7  115.8  266.1  120.1    210.1      127.8    242.5
+5     161.1  103.2  240.4  106.7    190.0      114.9    217.2
+6     146.9  93.7   220.7  96.6     174.7      105.1    198.1
+7     134.8  85.6   203.5  88.0     161.3      96.5     181.8
+====  =====  =====  =====  =======  =========  =======  =======
+
+2.16.2 Codes and windows at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code that the nearest-count rule takes with a target of 233 and the
+window at dq_driver's gates at that code are given in the table below. The
+windows are the mean over the toggling preamble (quick deck, REC high), and
+the error is that of the mean of rise and fall against the target window,
+424.8/442.7 ps at tt and code 2 (433.8 ps). The launch column counts puln's
+windows against DCUR's edges over the preamble and a whole PRBS7 period
+(quick deck with 127 PRBS7 bits), and the last column gives the switch
+conduction on the preamble.
+
+=========  ====  =====  ===========  ======  ========  ===========
+Corner     Code  Count  Window (ps)  Error   Launches  SN/SP (ps)
+=========  ====  =====  ===========  ======  ========  ===========
+tt         2     233.1  424.8/442.7  0 %     98/98     302/297
+ss         0     235.4  421.5/450.8  +0.6 %  98/98     201/259
+ff         5     240.4  416.8/429.5  -2.4 %  98/98     332/345
+ss, 0 C    0     247.4  406.4/435.2  -3.0 %  98/98     151/230
+ff, 105 C  3     232.8  421.5/435.9  -1.2 %  98/98     316/306
+ss_rbcs    0     236.9  418.4/448.5  -0.1 %  98/98     194/256
+ff_rwcs    4     242.5  413.0/425.5  -3.3 %  98/98     328/341
+=========  ====  =====  ===========  ======  ========  ===========
+
+Every corner lies within 3.3 % of the target window, where 10 % is
+required, and the farthest single edge is the rising window at ss and 0 C,
+6.3 % short. A window was launched at every transition, none elsewhere, and
+from the ninth bit on each was followed by a near-pad crossing and a pulse
+of the switch of its direction (entry 2.16.6 gives the first bits at ss and
+0 C). With REC low at PW 0 at ff, where the window at the gates is shortest
+(196.9/209.6 ps), puln also opened at all 98 DCUR edges. The slow corners
+take code 0, so the ring has no shorter code left there. At the ss process
+SN still conducts far shorter than SP (entry 3.13.7).
+
+2.16.3 Driver bench at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole driver bench at tt took code 2 from its own ring run. The window
+at the gates was 425.7/443.5 ps, SN and SP conducted for 303/325 ps (6.8 %
+mismatch), the least gap was 39.4 ps, the near-pad duty error 3.4 ps and the
+store 66 mV above VDD/2. The saving was -0.8 % on the bench's own row,
+-2.7 % against REC low at the same code and 7.7 % against REC low at PW 0.
+Every DCUR edge was followed by a near-pad crossing in its direction within
+1 ns in the three runs (99 edges each), and SN and SP pulsed 49 and 51 times
+with REC high (driver bench, tt, with the ring run of entry 2.16.5).
+
+2.16.4 recpulse energy
+~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: recpulse drew 0.155 pJ/b with REC high at code 2, 0.127 pJ/b with
+   REC low at code 2 and 0.122 pJ/b with REC low at PW 0 (driver bench, tt),
+   against 0.08 pJ/b. At code 4 before this change it drew 0.159, 0.132 and
+   0.122 pJ/b (entry 2.15.15).
+:Cause: The output section, from the closing gap to the switch pulses,
+   draws 76.5 fJ/b with REC high, 27 fJ/b of it in SWN and SWPB. The merge
+   draws 30.7 fJ/b, most of it to charge the output section's inputs on
+   puln and pul. The flag logic, delayed phases, chains and merge together
+   draw 75 fJ/b.
+:Status: Open. The shorter bank at code 2 saved 5 fJ/b. The budget can't be
+   met while the output section alone draws 76.5 fJ/b.
+
+The energy of each supply group is given in the table below, split inside a
+copy of the cell (quick deck, tt). Each figure is the PRBS7 estimate in
+fJ/b, from the energy per transition and per boundary without a transition
+on the toggling and PRBS spans, with 64 transitions in 127 bits. With REC
+high at code 2 the cell draws 284 fJ at a transition and 17 fJ at a
+boundary without one, 11.3 fJ of it in the delayed phases and samplers.
+
+======================  ======  ======  ======  ======  ======  ======
+Group                   Before                  After
+----------------------  ----------------------  ----------------------
+REC, code               on, 4   off, 4  off, 0  on, 2   off, 2  off, 0
+======================  ======  ======  ======  ======  ======  ======
+Flag logic              10.8    10.8    10.8    10.8    10.8    10.8
+Delayed phases          6.2     6.2     6.2     6.2     6.2     6.2
+Samplers                2.7     2.7     2.7     2.7     2.7     2.7
+Launch gates            1.7     1.7     1.7     2.0     2.0     2.0
+Loaded pairs and banks  16.8    16.8    5.8     11.7    11.7    6.1
+Sharpening pairs        4.6     4.6     4.7     4.6     4.6     4.7
+Pulse gates             6.2     6.2     6.2     6.2     6.2     6.2
+Merge                   30.7    29.2    29.0    30.7    29.2    29.1
+Output section          76.6    49.8    49.5    76.5    49.9    49.6
+Total                   156.3   128.0   116.6   151.4   123.3   117.3
+Driver bench (pJ/b)     0.159   0.132   0.122   0.155   0.127   0.122
+======================  ======  ======  ======  ======  ======  ======
+
+2.16.5 Driver bench's ring run too short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The driver bench stopped at tt with "measure ring_t trig(TARG):
+   out of interval" in its ring run (driver bench, tt).
+:Cause: The ring's period at code 7 is 1.48 ns at tt and 2.34 ns at ss, so
+   the 14th rising edge of r0 comes after the bench's ring run of 20 ns at
+   tt and 28 ns at ss.
+:Status: The bench's ring runs must last about 26 ns at tt and 40 ns at ss.
+   The run of entry 2.16.3 used a copy of the bench with these lengths. The
+   model bench's pw_ring run was not made with this ring.
+
+2.16.6 First window after power-up at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first window of the run held puln low from 1.55 to 3.35 ns,
+   and the near pad missed the third DCUR edge at 2.95 ns (quick deck with
+   127 PRBS7 bits, ss, 0 C, PW 0). From the ninth bit on, every DCUR edge
+   was followed by a near-pad crossing and a switch pulse.
+:Cause: Not traced. The chains start from the operating point with every
+   phase at its level at time zero.
+:Status: Open. The preamble of 32 toggling bits covers it in these decks.
+
+2.16.7 Block testbench
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/blocks/ser4_recpulse.sp now runs at code 2 and checks the window at
+puln as well as at the gates. At every transition of the 32-bit word puln
+must fall within 0.6 UI of the phase edge, and where the bit repeats it must
+stay high from 0.3 to 0.8 UI after the edge. A sweep of codes 0 to 5 times
+puln's window on the first 12 bits and counts every step shorter than 10 ps.
+The results at tt are given in the table below (block testbench, tt).
+
+===================================  ===============================
+Figure                               tt, code 2
+===================================  ===============================
+DCUR and DNXT errors                 0/0 of 32 bits
+Windows missed at transitions        0 of 16
+Launches where the bit repeats       0 of 16
+Output pulses where the bit repeats  0 of 16
+Window at puln, mean                 465.6 ps (460.8 to 469.9)
+Window at the gates, rise/fall       431.5/447.9 ps
+SN/SP conduction                     300.6/321.5 ps
+Least opening/closing gap            73.9/43.5 ps
+Window at puln, codes 0 to 5         321, 395, 464, 536, 601, 678 ps
+Code steps shorter than 10 ps        0
+recpulse, REC high/REC low           0.154/0.111 pJ/b
+Output disabled, worst output        23 mV
+===================================  ===============================
+
+:Symptom: The first run reported 4 spurious output pulses at boundaries
+   without a transition, and the code sweep stopped on a missing closing
+   edge at code 6 (block testbench, tt).
+:Cause: The quiet check ran to 1.3 UI after the edge, where SWN of the next
+   window already rises, because puln now falls about 160 ps after its phase
+   edge at tt. At codes 6 and 7 the window at puln is longer than a UI at
+   tt and merges with the next one.
+:Fix: The quiet check runs from 0.8 to 1.1 UI after the edge, and the sweep
+   stops at code 5. No corner of entry 2.16.2 takes code 6 or 7, which
+   are left as range for the fast corners.
+
 3. Driver and pad
 =================
 
