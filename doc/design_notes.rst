@@ -1145,6 +1145,11 @@ fJ/b, from the energy per transition and per boundary without a transition
 on the toggling and PRBS spans, with 64 transitions in 127 bits. With REC
 high at code 2 the cell draws 284 fJ at a transition and 17 fJ at a
 boundary without one, 11.3 fJ of it in the delayed phases and samplers.
+At a transition the output gates (XAU to XOD) draw 52 fJ, the switch gates
+(XSA to XSP) 52 fJ, the closing gap 20 fJ, the output latch and its buffers
+18 fJ and the direction latch with its delay 8 fJ. In the merge the NOR2
+that drives puln draws 30 fJ and each of the NAND2 pair and the inverter to
+pul 15 fJ (quick deck, tt, code 2).
 
 ======================  ======  ======  ======  ======  ======  ======
 Group                   Before                  After
