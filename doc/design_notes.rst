@@ -1148,8 +1148,8 @@ boundary without one, 11.3 fJ of it in the delayed phases and samplers.
 At a transition the output gates (XAU to XOD) draw 52 fJ, the switch gates
 (XSA to XSP) 52 fJ, the closing gap 20 fJ, the output latch and its buffers
 18 fJ and the direction latch with its delay 8 fJ. In the merge the NOR2
-that drives puln draws 30 fJ and each of the NAND2 pair and the inverter to
-pul 15 fJ (quick deck, tt, code 2).
+that drives puln draws 30 fJ, the NAND2 pair 15 fJ and the inverter to pul
+16 fJ (quick deck, tt, code 2).
 
 ======================  ======  ======  ======  ======  ======  ======
 Group                   Before                  After
