@@ -37,14 +37,21 @@ XD2  d1    NG    VDDPRE VSS dq_driver_inv wn=4u   wp=8u   ngn=2 ngp=2
 * Switch gate drivers
 * ----------------------------------------------------------------------------
 * Each switch turns on only once its own output device's gate is off, so
-* the opening gap is sensed rather than timed.
-XS0  NG    ngoff VDDSW  VSS dq_driver_inv wn=0.3u wp=2u
-XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=3u wp=3u
-XS2  s1    SN    VDDSW  VSS dq_driver_inv wn={5e-6*sdrive} wp={12e-6*sdrive} ngn=2 ngp=2
+* the opening gap is sensed rather than timed. The final stage's two devices
+* have separate gates, and the one that ends a pulse is released by the
+* pulse input itself before the sensed gate turns the other on, so neither
+* final stage conducts across.
+XS0  NG    ngoff VDDSW  VSS dq_driver_inv   wn=0.6u wp=4u
+XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=5u wp=3u
+XS3  SWN   snoff VDDSW  VSS dq_driver_inv   wn=1u   wp=1.5u
+XP1  SN    s1    VDDSW  VDDSW sg13_lv_pmos w={16e-6*sdrive} l=0.13u ng=4
+XN1  SN    snoff VSS    VSS   sg13_lv_nmos w={10e-6*sdrive} l=0.13u ng=2
 
-XT0  PG    pgon  VDDSW  VSS dq_driver_inv wn=1.5u wp=0.4u
-XT1  pgon  SWPB  t1     VDDSW  VSS dq_driver_nor2 wn=3u wp=10u
-XT2  t1    SP    VDDSW  VSS dq_driver_inv wn={9e-6*sdrive} wp={15e-6*sdrive} ngn=2 ngp=2
+XT0  PG    pgon  VDDSW  VSS dq_driver_inv   wn=3u   wp=0.6u
+XT1  pgon  SWPB  t1     VDDSW  VSS dq_driver_nor2 wn=2u wp=8u
+XT3  SWPB  spoff VDDSW  VSS dq_driver_inv   wn=4u   wp=1u
+XN2  SP    t1    VSS    VSS   sg13_lv_nmos w={12e-6*sdrive} l=0.13u ng=2
+XP2  SP    spoff VDDSW  VDDSW sg13_lv_pmos w={20e-6*sdrive} l=0.13u ng=4
 
 * routes, estimated from the floorplan
 CPG  PG    VSS   4f

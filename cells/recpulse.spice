@@ -169,8 +169,9 @@ XLN  dnxt2 puln pul nb nbb VDD VSS recpulse_latch
 XSA  nb    EN    selnb VDD VSS recpulse_nand2
 XSB  nbb   EN    selpb VDD VSS recpulse_nand2
 XSI  selpb selp  VDD VSS recpulse_inv
-XSN  puln  selnb SWN   VDD VSS recpulse_nor2  wn=0.6u wp=1.6u   $ weak pull-down ends SN after SP
-XSP  pul   selp  SWPB  VDD VSS recpulse_nand2 wn=1.2u wp=3u
+XWI  winn  win   VDD VSS recpulse_inv wn=1.5u wp=1.5u
+XSN  winn  selnb SWN   VDD VSS recpulse_nor2  wn=1.5u wp=4u
+XSP  win   selp  SWPB  VDD VSS recpulse_nand2 wn=3u   wp=6u
 
 * routes, estimated from the floorplan
 CUP   UP   VSS 4f
