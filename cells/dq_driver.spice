@@ -41,17 +41,17 @@ XD2  d1    NG    VDDPRE VSS dq_driver_inv wn=4u   wp=8u   ngn=2 ngp=2
 * have separate gates, and the one that ends a pulse is released by the
 * pulse input itself before the sensed gate turns the other on, so neither
 * final stage conducts across.
-XS0  NG    ngoff VDDSW  VSS dq_driver_inv   wn=0.6u wp=4u
-XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=5u wp=3u
-XS3  SWN   snoff VDDSW  VSS dq_driver_inv   wn=1u   wp=1.5u
-XP1  SN    s1    VDDSW  VDDSW sg13_lv_pmos w={16e-6*sdrive} l=0.13u ng=4
-XN1  SN    snoff VSS    VSS   sg13_lv_nmos w={10e-6*sdrive} l=0.13u ng=2
+XS0  NG    ngoff VDDSW  VSS dq_driver_inv   wn=0.5u wp=3u
+XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=4u wp=2u
+XS3  SWN   snoff VDDSW  VSS dq_driver_inv   wn=1u   wp=1u
+XP1  SN    s1    VDDSW  VDDSW sg13_lv_pmos w={12e-6*sdrive} l=0.13u ng=2
+XN1  SN    snoff VSS    VSS   sg13_lv_nmos w={6e-6*sdrive}  l=0.13u ng=2
 
-XT0  PG    pgon  VDDSW  VSS dq_driver_inv   wn=3u   wp=0.6u
-XT1  pgon  SWPB  t1     VDDSW  VSS dq_driver_nor2 wn=2u wp=8u
-XT3  SWPB  spoff VDDSW  VSS dq_driver_inv   wn=4u   wp=1u
-XN2  SP    t1    VSS    VSS   sg13_lv_nmos w={12e-6*sdrive} l=0.13u ng=2
-XP2  SP    spoff VDDSW  VDDSW sg13_lv_pmos w={20e-6*sdrive} l=0.13u ng=4
+XT0  PG    pgon  VDDSW  VSS dq_driver_inv   wn=2.5u wp=0.5u
+XT1  pgon  SWPB  t1     VDDSW  VSS dq_driver_nor2 wn=1.5u wp=6u
+XT3  SWPB  spoff VDDSW  VSS dq_driver_inv   wn=3u   wp=1u
+XN2  SP    t1    VSS    VSS   sg13_lv_nmos w={9e-6*sdrive}  l=0.13u ng=2
+XP2  SP    spoff VDDSW  VDDSW sg13_lv_pmos w={14e-6*sdrive} l=0.13u ng=2
 
 * routes, estimated from the floorplan
 CPG  PG    VSS   4f
