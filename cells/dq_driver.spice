@@ -36,11 +36,11 @@ XD2  d1    NG    VDDPRE VSS dq_driver_inv wn=4u   wp=8u   ngn=2 ngp=2
 * ----------------------------------------------------------------------------
 * Switch gate drivers
 * ----------------------------------------------------------------------------
-* Each switch turns on only once its own output device's gate is off, so
-* the opening gap is sensed rather than timed. The final stage's two devices
-* have separate gates, and the one that ends a pulse is released by the
-* pulse input itself before the sensed gate turns the other on, so neither
-* final stage conducts across.
+* Each switch turns on only once its own output device's gate is off, which
+* makes the opening gap sensed rather than timed. The final devices have
+* separate gates. The pulse input releases the turn-off device long before
+* the sensed gate turns the other device on, and no current crosses the
+* final stage.
 XS0  NG    ngoff VDDSW  VSS dq_driver_inv   wn=0.5u wp=3u
 XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=4u wp=2u
 XS3  SWN   snoff VDDSW  VSS dq_driver_inv   wn=1u   wp=1u

@@ -169,7 +169,10 @@ XLN  dnxt2 puln pul nb nbb VDD VSS recpulse_latch
 XSA  nb    EN    selnb VDD VSS recpulse_nand2
 XSB  nbb   EN    selpb VDD VSS recpulse_nand2
 XSI  selpb selp  VDD VSS recpulse_inv
-XWI  winn  win   VDD VSS recpulse_inv wn=1.2u wp=1.2u
+
+* The pulses end on winn, after the closing gap's stages, and the switch's
+* turn-off then starts from the same node as the output devices' turn-on.
+XWI  winn  win   VDD VSS recpulse_inv wn=1.2u wp=1.2u   $ sets the closing gap of SP
 XSN  winn  selnb SWN   VDD VSS recpulse_nor2  wn=1.5u wp=4u
 XSP  win   selp  SWPB  VDD VSS recpulse_nand2 wn=3u   wp=6u
 

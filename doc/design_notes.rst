@@ -1718,6 +1718,261 @@ Code  REC  Driver  Swing   Eye     Vertical  Saving
    table come from the waveforms of the same run, measured again with this
    fix. The cells are open at both codes.
 
+3.15 Switch drivers with split final stages
+-------------------------------------------
+
+The switch drivers of dq_driver and the end of recpulse's output section were
+reworked on the cells of entries 2.15 and 3.13, because at ss the pad floated
+with neither a switch nor an output device on for about 200 ps of each
+transition (entry 2.15.16). Like those cells, they are not in the product.
+The figures come from schematic runs with the kit's models, of the driver
+bench at tt and ss and of the quick deck of entry 2.15 (24 PRBS7 bits) at the
+other corners.
+
+3.15.1 Design
+~~~~~~~~~~~~~
+
+Each switch's final stage has its two devices on separate gates. The sensing
+gate (XS1, a NAND2 of the NG sense and SWN, or XT1, a NOR2 of the PG sense
+and SWPB) drives only the device that turns the switch on (XP1 or XN2). An
+inverter of the pulse input (XS3 or XT3) drives the device that turns it off
+(XN1 or XP2). SWN and SWPB move 120 to 170 ps before the output gate that
+they wait for (quick deck, tt). The turn-off device is therefore released
+well before the sensed stage turns the other device on, and at the opening
+no current crosses the final stage. The
+opening gap is still sensed, through three stages after the output gate's
+threshold.
+
+In recpulse the switch pulses end on winn, after XG1 and XG2, instead of on
+puln and pul. The switch's turn-off path and the output devices' turn-on path
+then start from the same node and differ by two stages on each side (XSN, XS3
+and XN1 against XAU, XOU and the three PG stages, and XWI, XSP, XT3 and XP2
+against XAD, the three DN inverters and the two NG stages). XSN and XSP were
+widened, because they drive 8 to 10 um of dq_driver's inputs and their slow
+edges had set the closing gap (entry 3.15.3). XWI sets the closing gap of
+SP, and its width was chosen between 1 and 1.5 um for the least gap at ff.
+The 16/32 um switch, the 3.7 pF store and the 2 x 200 kohm keeper are kept.
+
+The device counts are given in the table below (kit devices, without the
+route capacitors).
+
+===============================  ======  =====
+Cell                             Before  After
+===============================  ======  =====
+dq_driver                        34      38
+recpulse, from XG1 to the end    70      72
+recpulse                         260     262
+===============================  ======  =====
+
+3.15.2 Results
+~~~~~~~~~~~~~~
+
+The driver bench was run at tt and ss, where the logic's rule took PW 4 and
+PW 1 from the ring counts of the same run (432 to 175 at tt, 231 at code 4).
+The other corners were run on the quick deck at the codes of entry 2.15.3
+(PW 7 at ff and ff_rwcs, PW 6 at the fast process, 105 C and 1.14 V, and PW 1
+at ss, 0 C and at ss_rbcs), once with REC high at the code and twice with
+REC low, at the code and at PW 0. The figures are given in the two tables
+below. Gaps are the least over the run, at the 10 % points, with the opening
+gap taken from the output device's end to the switch's start and the
+closing gap from the switch's end to the other output device's start. Edges
+are the switch gates' 10 to 90 % times, rising and falling. On the quick deck
+the conduction is the mean over the toggling preamble, and the store starts
+at 0.6 V and sees only 24 PRBS7 bits.
+
+=========================================  ===================  ===================  ===================  ===============
+Figure                                     tt, PW 4 (bench)     ss, PW 1 (bench)     ff, PW 7 (quick)     Limit or aim
+=========================================  ===================  ===================  ===================  ===============
+Window at the gates, rise/fall             425/441 ps           417/439 ps           367/378 ps
+SN/SP conduction                           335/353 ps           280/311 ps           303/320 ps           within 10 %
+Conduction mismatch                        4.9 %                9.9 %                5.3 %                10 %
+Least opening gap, SN/SP                   44.3/40.8 ps         65.9/56.2 ps         31.1/27.7 ps         20 ps
+Least closing gap, SN/SP                   41.5/42.4 ps         67.2/62.8 ps         31.9/27.3 ps         20 ps
+SN edges, rise/fall                        34/47 ps             41/60 ps             25/39 ps             40 ps
+SP edges, rise/fall                        44/38 ps             59/50 ps             36/29 ps             40 ps
+Store mean, PRBS7/toggling                 0.525/0.544 V        0.464/0.506 V        0.623/0.600 V        VDD/2 +-0.1 V
+Near-pad high/low, REC low at PW 0         783.2/781.3 ps       783.2/779.8 ps       784.1/777.3 ps       within 10 ps
+Near-pad high/low, REC low at the code     782.1/780.6 ps       780.8/782.1 ps       784.0/778.5 ps       within 10 ps
+Far-pad mean, REC low at PW 0/the code     0.593/0.587 V        0.557/0.552 V        0.632/0.631 V        VDD/2 +-30 mV
+=========================================  ===================  ===================  ===================  ===============
+
+The crossed corners gave the figures in the next table (quick deck).
+
+=========================================  ==================  ==================  ==================  ==================
+Figure                                     ss, 0 C, PW 1       ff, 105 C, 1.14 V,  ss_rbcs, PW 1       ff_rwcs, PW 7
+                                                               PW 6
+=========================================  ==================  ==================  ==================  ==================
+Window at the gates, rise/fall             415/447 ps          408/421 ps          396/424 ps          417/426 ps
+SN/SP conduction                           278/310 ps          332/350 ps          261/298 ps          351/367 ps
+Conduction mismatch                        10.3 %              5.1 %               12.4 %              4.4 %
+Least opening gap, SN/SP                   66.5/59.3 ps        34.7/32.8 ps        65.5/59.7 ps        31.6/27.3 ps
+Least closing gap, SN/SP                   69.6/70.4 ps        35.4/33.2 ps        68.1/64.3 ps        32.6/30.6 ps
+SN edges, rise/fall                        38/55 ps            33/48 ps            42/62 ps            26/36 ps
+SP edges, rise/fall                        52/44 ps            44/39 ps            60/49 ps            33/29 ps
+Store mean, PRBS7/toggling                 0.392/0.447 V       0.576/0.566 V       0.443/0.457 V       0.617/0.593 V
+Near-pad high/low, REC low at PW 0         785.1/776.3 ps      784.1/776.9 ps      782.7/779.1 ps      784.3/777.1 ps
+Near-pad high/low, REC low at the code     778.1/783.5 ps      784.3/777.9 ps      780.1/781.7 ps      784.0/778.4 ps
+Far-pad mean, REC low at PW 0/the code     0.555/0.544 V       0.576/0.577 V       0.558/0.554 V       0.632/0.631 V
+=========================================  ==================  ==================  ==================  ==================
+
+With REC low no switch gate left its off rail by 10 % in any quick-deck run. The
+least gap is 27.3 ps, at ff and at ff_rwcs, against 25.6 ps before (entry
+2.15.15). At ss the switches now conduct for 280/311 ps against 211/277 ps,
+and the far-pad eye with REC high is 0.6925 UI with a vertical opening of
+221 mV, against 0.650 UI and 150 mV (driver bench, ss, quiet aggressors).
+The lane was not run. At tt the window at the gates is 6 to 8 ps shorter than
+before (425/441 against 431/449 ps), because XWI and the wider XSN load winn.
+
+The energy split of the three cases is given in the next table, in pJ/b
+(driver bench, one PRBS7 period after the toggling preamble).
+
+==================  ======  =========  ============  ========
+Case                Load    Pre-drive  Switch drive  recpulse
+==================  ======  =========  ============  ========
+tt, REC high, PW 4  0.310   0.083      0.098         0.186
+tt, REC low, PW 4   0.381   0.084      0.008         0.145
+tt, REC low, PW 0   0.447   0.085      0.008         0.134
+ss, REC high, PW 1  0.265   0.071      0.086         0.157
+ss, REC low, PW 1   0.292   0.072      0.007         0.121
+ss, REC low, PW 0   0.330   0.073      0.007         0.118
+==================  ======  =========  ============  ========
+
+The attempts of this rework are listed below in the form of entry 3.13.2,
+with the far-pad swing with REC high, the savings at equal far-pad swing and
+against REC low at the same code, and energies in pJ/b.
+
+===  ==========  ===========================================  =======  =======  =====  =====  =================  =================  =======  =======
+No.  Bench       Change                                       Window   SN/SP    Store  Swing  On                 Off                Equal    Same
+                                                              (ps)     (ps)     (V)    (V)    load/pre/sw        load/pre/sw        swing    code
+===  ==========  ===========================================  =======  =======  =====  =====  =================  =================  =======  =======
+19   driver, tt  split final stages (SN 16/10, SP 12/20 um),  423/437  336/343  0.511  0.959  0.311/0.084/0.136  0.380/0.085/0.011  -10.4 %  -11.4 %
+                 pulses ending on winn, XWI 1.5 um
+20   driver, tt  as 19, SN 12/6 and SP 9/14 um, smaller       425/441  335/353  0.525  0.959  0.310/0.083/0.098  0.381/0.084/0.008  -2.2 %   -3.7 %
+                 sensing gates, XWI 1.2 um
+20   driver, ss  cells of attempt 20                          417/439  280/311  0.464  0.766  0.265/0.071/0.086  0.292/0.072/0.007  -13.0 %  -13.9 %
+===  ==========  ===========================================  =======  =======  =====  =====  =================  =================  =======  =======
+
+Neither attempt meets the 15 % row. Against attempt 18 (entry 3.13.2) the
+switches conduct 25 and 22 ps longer at tt, and the load draws the same
+0.310 pJ/b with the same far-pad swing (entry 3.15.7).
+
+3.15.3 Switch ends set by the slow edges of SWN and SWPB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With SWN taken from puln through a 1.2 um NOR2 pull-down, SN turned
+   off 124 ps before PG turned on, and at ss 212 ps, so SN conducted for
+   257 ps against SP's 313 ps at tt (quick deck, tt and ss).
+:Cause: SWN fell over about 100 ps (10 to 90 %) into the 10.5 um of inputs
+   of the split stage, and SWPB rose over 170 ps from a 1.6 um PMOS, so the
+   gates' thresholds, not the stage count, set each switch's end.
+:Fix: The pulses end on winn, XSN is 1.5/4 um and XSP 3/6 um, and the
+   turn-off inverters are 1 to 3 um.
+
+3.15.4 Closing overlap with the pulses ending on winn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the pulses ending on winn and a 0.6 um XWI, SP was still on
+   when NG turned on, with a least gap of -12.8 ps at tt and -8.1 ps at ss
+   (quick deck, tt and ss).
+:Cause: XWI's 0.6 um pull-down drove the 9 um input of XSP, so SWPB rose
+   about 60 ps after SWN fell.
+:Fix: XWI was widened. At 1.5 um the least gap was 41 ps at tt and 28.6 ps
+   at ff, with SP closing 21 ps earlier than SN at tt, and at 1 um 34 ps at tt
+   and 22.5 ps at ff with the two ends within 6 ps (quick deck, tt and ff).
+   The cell takes 1.2 um.
+
+3.15.5 Switch drive energy with large final stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With 16/10 um final devices on SN and 12/20 um on SP the switch
+   drive drew 0.136 pJ/b with REC high, against 0.087 pJ/b before, and the
+   saving at equal far-pad swing fell to -10.4 % (attempt 19, driver bench,
+   tt).
+:Cause: The final devices and the gates that drive them were sized for
+   edges at ss, and each pulse charges both final gates.
+:Fix: The final devices are 12/6 um (SN) and 9/14 um (SP) and the sensing
+   gates were made smaller. The timing moved by less than 3 ps, and the
+   switch drive fell by 27 % at tt and 33 % at ss (quick deck, tt and ss).
+
+3.15.6 Turn-off inverter supplied from the sensed gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With XS3's PMOS supplied from XS1's output and XT3's NMOS returned
+   to XT1's output, so that a switch's turn-off device could turn on only
+   after its turn-on device was off, the switches stayed on 80 to 100 ps into
+   the output devices' turn-on (least gap -78 ps at tt and -100 ps at ss,
+   quick deck, tt and ss).
+:Cause: Each final gate then charged through two devices in series, which
+   delayed the switch's end by about 120 ps for a 13 % lower switch drive.
+:Fix: Withdrawn. The turn-off inverters are supplied from VDDSW and VSS.
+
+3.15.7 Load energy unchanged by the longer conduction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At tt the switches conduct for 335/353 ps against 310/331 ps, but
+   the load draws 0.310 against 0.313 pJ/b with REC high and the far-pad
+   swing is 0.959 against 0.961 V (driver bench, tt, attempts 18 and 20).
+:Cause: Not measured. The charge that each pulse moves was not compared
+   between the two cells.
+:Status: Open. The longer conduction pays at the slow process, where the
+   far-pad eye with REC high widened from 0.650 to 0.6925 UI (driver bench,
+   ss).
+
+3.15.8 Store low at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The store's PRBS7 mean is 0.464 V at ss, 106 mV below VDD/2
+   (driver bench, ss, PW 1), and 0.392 V at ss, 0 C and 0.443 V at ss_rbcs
+   (quick deck). On the cells of entry 2.15.15 it was 0.619, 0.587 and
+   0.841 V.
+:Cause: At the ss process SN now conducts for 261 to 280 ps against 162 to
+   211 ps before, while SP conducts for 298 to 311 ps. The store settles
+   where the charge that SN takes on rising edges equals the charge that SP
+   brings on falling edges, and at ss that point fell by 155 mV.
+:Status: Open. A 14 um NMOS switch raised the store by only 14 mV at ss,
+   0 C and at ss_rbcs (quick deck). SP must move more charge at the slow
+   process, or SN less, while the two conductions stay within 10 %, which
+   they already miss at ss_rbcs (entry 3.15.9).
+
+3.15.9 Conduction mismatch at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss_rbcs SN conducts for 261 ps and SP for 298 ps, 12.4 % apart,
+   and at ss, 0 C for 278 and 310 ps, 10.3 % apart (quick deck). At ss the
+   driver bench gives 9.9 %.
+:Cause: At the ss process the rising window at the gates is 22 to 32 ps
+   shorter than the falling one, because NG turns off later than PG at the
+   window's opening, and SN waits for NG.
+:Status: Open. A faster NG turn-off would lengthen SN, which also moves the
+   store further down (entry 3.15.8), so the two aims conflict at the slow
+   process with this switch.
+
+3.15.10 Switch edges over 40 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The turn-off edges are 47 ps on SN and 44 ps on SP at tt, and
+   60 and 59 ps at ss (driver bench). At ss SP's turn-on edge is 50 ps, and
+   at ss_rbcs the turn-off edges reach 62 and 60 ps (quick deck).
+:Cause: The turn-off devices were cut to 6 um (SN) and 14 um (SP) for the
+   switch drive (entry 3.15.5). At 10 and 20 um they gave 43 and 41 ps at tt
+   and 55 and 58 ps at ss (quick deck).
+:Status: Open. Edges of 40 ps at ss need larger turn-off devices and
+   inverters, which raise the switch drive.
+
+3.15.11 Switch drive and recpulse energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With REC high the switch drive draws 0.098 pJ/b at tt, against the
+   aim of 0.038 pJ/b and 0.087 pJ/b before, and recpulse draws 0.186 pJ/b
+   against 0.159 pJ/b. With REC low at PW 4 recpulse rose from 0.132 to
+   0.145 pJ/b (driver bench, tt, attempts 18 and 20).
+:Cause: Each pulse charges the two final gates of its switch (18 um for SN
+   and 23 um for SP) besides the switch's own gate. In recpulse XWI switches
+   at every window, and XSN and XSP are wider because they drive 8 and
+   11.5 um of dq_driver's inputs.
+:Status: Open. The switch drive was not split into the switch's gate, the
+   final devices and any crossing current.
+
 4. Slicer
 =========
 
