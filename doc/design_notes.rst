@@ -1930,9 +1930,12 @@ switches conduct 25 and 22 ps longer at tt, and the load draws the same
    where the charge that SN takes on rising edges equals the charge that SP
    brings on falling edges, and at ss that point fell by 155 mV.
 :Status: Open. A 14 um NMOS switch raised the store by only 14 mV at ss,
-   0 C and at ss_rbcs (quick deck). SP must move more charge at the slow
-   process, or SN less, while the two conductions stay within 10 %, which
-   they already miss at ss_rbcs (entry 3.15.9).
+   0 C and at ss_rbcs (quick deck). A 40 um PMOS switch raised it from
+   0.443/0.457 to 0.492/0.534 V (PRBS7/toggling) at ss_rbcs and from
+   0.623/0.600 to 0.647/0.618 V at ff, with a least gap of 25.6 ps at ff
+   and the switch drive 2 % higher (quick deck, ss_rbcs and ff). It was not
+   run through the driver bench or at the other corners, and the cell keeps
+   the 32 um switch.
 
 3.15.9 Conduction mismatch at the slow process
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
