@@ -489,16 +489,24 @@ def main():
     figures["gap_min_ps"] = driver.least_gap(sorted(gates["sn"] + gates["sp"]), outputs) * 1e12
 
     # duty with REC low, at the product's code and at the REC-high code
-    errors = []
-    for case, key in (("shortest", "short"), ("same_code", "second")):
+    # Where the logic took the shortest code the two are one run, and the check
+    # code serves only the cost per volt, because no product mode holds it.
+    cases = [("shortest", "short")]
+    if second == pw_code:
+        cases.append(("same_code", "second"))
+    else:
+        print(f"near-pad duty at PW {second} with REC low not taken: the REC-high code is "
+              f"PW {pw_code}, the run at PW {SHORTEST}", flush=True)
+    errors, means = [], []
+    for case, key in cases:
         high, low, far = duty(waves[key], vdd, runs[key])
         figures[f"near_high_ps_{case}"] = high * 1e12
         figures[f"near_low_ps_{case}"] = low * 1e12
         figures[f"far_mean_v_{case}"] = far
         errors.append((high, low))
+        means.append(far)
     figures["near_duty_error_ps"] = driver.worst_duty_error(errors) * 1e12
-    figures["far_mean_offset_mv"] = driver.worst_offset(
-        [figures["far_mean_v_shortest"], figures["far_mean_v_same_code"]], vdd / 2) * 1e3
+    figures["far_mean_offset_mv"] = driver.worst_offset(means, vdd / 2) * 1e3
     figures["far_standin_ff"] = far_load * 1e15
     figures["bits"] = PERIOD
 

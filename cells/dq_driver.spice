@@ -21,7 +21,7 @@ XP0  Y    A    p0   VDD  sg13_lv_pmos w={wp} l=0.13u
 XP1  p0   B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
 .ends dq_driver_nor2
 
-.subckt dq_driver UP DN SWN SWPB PAD VDD VDDPRE VDDSW VSS wpu=39u wpd=16u wsn=16u wsp=32u sdrive=1
+.subckt dq_driver UP DN SWN SWPB PAD VDD VDDPRE VDDSW VSS wpu=39u wpd=16u wsn=16u wsp=48u sdrive=1
 
 * ----------------------------------------------------------------------------
 * Output device gate drivers
@@ -71,7 +71,7 @@ XMN  PAD   NG    VSS    VSS  sg13_lv_nmos w={wpd} l=0.13u ng=4  $ about 100 ohm 
 * Recycle switch and store
 * ----------------------------------------------------------------------------
 XSWN store SN    PAD    VSS  sg13_lv_nmos w={wsn} l=0.13u ng=4  $ about 170 ohm on its sharing ramp
-XSWP store SP    PAD    VDD  sg13_lv_pmos w={wsp} l=0.13u ng=8  $ about 280 ohm on its sharing ramp
+XSWP store SP    PAD    VDD  sg13_lv_pmos w={wsp} l=0.13u ng=12 $ 48 um, because the PMOS share weakens as the pad nears the store
 XCS1 store VSS   cap_cmim w=35u l=35u                          $ two halves of 3.7 pF, n = 2.5
 XCS2 store VSS   cap_cmim w=35u l=35u
 

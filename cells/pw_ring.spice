@@ -21,9 +21,9 @@ XP1  Y    B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
 XS0  x0   PW0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=1
 XS1  x1   PW1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=2
 XS2  x2   PW2  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=4
-XC0  x0   N    cap_cmim w=1.14u l=1.14u
-XC1  x1   N    cap_cmim w=1.14u l=2.28u
-XC2  x2   N    cap_cmim w=1.14u l=4.56u
+XC0  x0   N    cap_cmim w=1.14u l=1.54u
+XC1  x1   N    cap_cmim w=1.14u l=3.08u
+XC2  x2   N    cap_cmim w=1.14u l=6.16u
 .ends pw_ring_bank
 
 * ----------------------------------------------------------------------------
@@ -65,9 +65,9 @@ XPS1 sk   CK   s    VDD  sg13_lv_pmos w=0.15u l=0.13u
 XL   EN   c4   r0   VDD VSS pw_ring_nand2
 
 * switched-load delay
-XI1  r0   c1   VDD VSS pw_ring_inv l=0.2u
+XI1  r0   c1   VDD VSS pw_ring_inv
 XB1  c1   PW0 PW1 PW2 VSS pw_ring_bank
-XI2  c1   c2   VDD VSS pw_ring_inv l=0.2u
+XI2  c1   c2   VDD VSS pw_ring_inv
 XB2  c2   PW0 PW1 PW2 VSS pw_ring_bank
 
 * sharpen

@@ -58,9 +58,9 @@ XP4  Y    G    p1   VDD  sg13_lv_pmos w=0.15u l=0.13u
 XS0  x0   PW0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=1
 XS1  x1   PW1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=2
 XS2  x2   PW2  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=4
-XC0  x0   N    cap_cmim w=1.14u l=1.14u
-XC1  x1   N    cap_cmim w=1.14u l=2.28u
-XC2  x2   N    cap_cmim w=1.14u l=4.56u
+XC0  x0   N    cap_cmim w=1.14u l=1.54u
+XC1  x1   N    cap_cmim w=1.14u l=3.08u
+XC2  x2   N    cap_cmim w=1.14u l=6.16u
 .ends recpulse_bank
 
 * ----------------------------------------------------------------------------
@@ -84,9 +84,9 @@ XP1  st   CKD  p0   VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XL   CK   st   lb   VDD VSS recpulse_nand2
 
 * switched-load delay
-XI1  lb   c1   VDD VSS recpulse_inv l=0.2u   $ longer channel, so that a unit is a larger step
+XI1  lb   c1   VDD VSS recpulse_inv
 XB1  c1   PW0 PW1 PW2 VSS recpulse_bank
-XI2  c1   c2   VDD VSS recpulse_inv l=0.2u
+XI2  c1   c2   VDD VSS recpulse_inv
 XB2  c2   PW0 PW1 PW2 VSS recpulse_bank
 
 * sharpen
