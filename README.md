@@ -119,9 +119,9 @@ was added at ss and ff. It ended SIGNOFF FAIL, because the model bench at ss
 stopped on a pw_ring run of 50 ns that held too few OUT edges. Commit 395e35d
 lengthens that run to 70 ns, and the rows of this section come from that CI
 run, whose lane, driver and other benches ran to the end at every corner.
-By the estimate of design notes entry 10.8, made from single benches at one
-corner, a run with the later run-time cuts takes about 295 CPU-minutes and 53
-minutes on 8 cores. No whole CI run has been made with them.
+With the run-time cuts of design notes entries 3.14.7, 3.14.8, 13.18 and
+13.19, the clean CI run of commit be66ef0 took 44 minutes 36 seconds and 299
+CPU-minutes on 8 cores and gave the figures of the table above again.
 
 A fourth rework of the transmitter (design notes 2.15 and 3.13) launched a
 window only at a transition, sensed each output gate before its switch and
