@@ -221,9 +221,9 @@ def far_load_capacitance(corner):
 # taken as a sixteenth of it, which the divider gives once it has settled.
 # Timing OUT itself needs its second period (the first may be short), three
 # times the run time. Each code's run stops at the edge that ends its timing,
-# and RING_STOP only bounds a ring that is too slow. The ss bound covers 14
-# periods at code 7 with bcs passives.
-RING_STOP = {"ss": 28e-9}
+# and RING_STOP only bounds a ring that is too slow. The bound covers 14
+# periods at code 7 at ss and 0 C (2.3 ns each) with room to spare.
+RING_STOP = 50e-9
 RING_DIVIDER = 16
 RING_EDGES = (4, 14)
 
@@ -247,7 +247,7 @@ def ring_frequencies(corner):
              "while k < 8",
              "alterparam code = $&k",
              "reset",
-             f"tran 5p {RING_STOP.get(corner.process, 20e-9):.3e}",
+             f"tran 5p {RING_STOP:.3e}",
              f"meas tran ring_t trig v(xring.r0) val={vdd / 2:.4g} rise={first} "
              f"targ v(xring.r0) val={vdd / 2:.4g} rise={last}",
              f"let ring_mhz = {last - first}/ring_t/1e6",

@@ -2,21 +2,28 @@
 * pw_ring.spice            recpulse delay replica ring with divide by 16
 * ============================================================================
 
-.subckt pw_ring_inv A Y VDD VSS wn=0.15u wp=0.3u
-XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
-XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+.subckt pw_ring_inv A Y VDD VSS wn=0.15u wp=0.3u l=0.13u
+XN0  Y    A    VSS  VSS  sg13_lv_nmos w={wn} l={l}
+XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l={l}
 .ends pw_ring_inv
 
 * ----------------------------------------------------------------------------
-* Switched load, as in recpulse
+* Gates and switched load, as in recpulse
 * ----------------------------------------------------------------------------
+.subckt pw_ring_nand2 A B Y VDD VSS wn=0.3u wp=0.3u
+XN0  Y    A    n0   VSS  sg13_lv_nmos w={wn} l=0.13u
+XN1  n0   B    VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
+XP0  Y    A    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+XP1  Y    B    VDD  VDD  sg13_lv_pmos w={wp} l=0.13u
+.ends pw_ring_nand2
+
 .subckt pw_ring_bank N PW0 PW1 PW2 VSS
-XS0  N    PW0  x0   VSS  sg13_lv_nmos w=0.6u l=0.13u m=1
-XC0  VSS  x0   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=1
-XS1  N    PW1  x1   VSS  sg13_lv_nmos w=0.6u l=0.13u m=2
-XC1  VSS  x1   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=2
-XS2  N    PW2  x2   VSS  sg13_lv_nmos w=0.6u l=0.13u m=4
-XC2  VSS  x2   VSS  VSS  sg13_lv_nmos w=1u   l=2u    m=4
+XS0  x0   PW0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=1
+XS1  x1   PW1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=2
+XS2  x2   PW2  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u m=4
+XC0  x0   N    cap_cmim w=1.14u l=1.54u
+XC1  x1   N    cap_cmim w=1.14u l=3.08u
+XC2  x2   N    cap_cmim w=1.14u l=6.16u
 .ends pw_ring_bank
 
 * ----------------------------------------------------------------------------
@@ -46,25 +53,26 @@ XPS1 sk   CK   s    VDD  sg13_lv_pmos w=0.15u l=0.13u
 * ----------------------------------------------------------------------------
 * Ring and divider
 * ----------------------------------------------------------------------------
-* XI1 to XI5 copy recpulse_edge's XI3 to XI7, so the ring period tracks the
-* switched part of the window at every corner and code. XI6 only makes the
-* loop odd. A shorter loop left the loaded nodes short of a full swing, and
-* the ring stalled or took several cycles to settle at long codes.
+* The ring copies the stages that set recpulse's window: the launch gate,
+* the loaded pair with its banks, the sharpening pair and the closing gap,
+* each with the load it drives in recpulse. The merge and output gates enter
+* the window only as the difference of their two edges, so they are left
+* out. Every stage passes both edges, and the period is close to two windows
+* at every code and corner.
 .subckt pw_ring EN PW0 PW1 PW2 OUT VDD VSS
 
-* ring, held with r0 high while EN is low
-XN0  r0   EN   n0   VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN1  n0   r6   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP0  r0   EN   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
-XP1  r0   r6   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
-XI1  r0   r1   VDD VSS pw_ring_inv wn=1u   wp=1u
-XB1  r1   PW0 PW1 PW2 VSS pw_ring_bank
-XI2  r1   r2   VDD VSS pw_ring_inv wn=0.5u wp=1.5u
-XB2  r2   PW0 PW1 PW2 VSS pw_ring_bank
-XI3  r2   r3   VDD VSS pw_ring_inv wn=0.8u wp=0.7u
-XI4  r3   r4   VDD VSS pw_ring_inv wn=0.4u wp=0.8u
-XI5  r4   r5   VDD VSS pw_ring_inv wn=0.4u wp=0.8u
-XI6  r5   r6   VDD VSS pw_ring_inv wn=0.4u wp=0.8u
+* launch, held with r0 high while EN is low
+XL   EN   c4   r0   VDD VSS pw_ring_nand2
+
+* switched-load delay
+XI1  r0   c1   VDD VSS pw_ring_inv
+XB1  c1   PW0 PW1 PW2 VSS pw_ring_bank
+XI2  c1   c2   VDD VSS pw_ring_inv
+XB2  c2   PW0 PW1 PW2 VSS pw_ring_bank
+
+* sharpen
+XI3  c2   c3   VDD VSS pw_ring_inv wn=0.3u wp=0.6u
+XI4  c3   c4   VDD VSS pw_ring_inv wn=0.3u wp=0.6u
 
 * divide by 16
 XIB  r0   ck0  VDD VSS pw_ring_inv wn=0.3u wp=0.6u

@@ -12,7 +12,7 @@ module dq_ctrl
   parameter int unsigned   RingWindow      = 256,
   parameter int unsigned   RingUnits       = 1089,
   parameter int unsigned   RingShift       = 8,
-  parameter logic [15:0]   PwTargetDefault = 16'd230,
+  parameter logic [15:0]   PwTargetDefault = 16'd266,
   parameter int unsigned   RetrainClocks   = 4096,
   parameter bit            AutoStart       = 1'b1
 ) (

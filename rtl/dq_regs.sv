@@ -5,7 +5,7 @@
 module dq_regs
   import dq_pkg::*;
 #(
-  parameter logic [15:0] PwTargetDefault  = 16'd230,
+  parameter logic [15:0] PwTargetDefault  = 16'd266,
   parameter logic [15:0] RingUnitsDefault = 16'd1089
 ) (
   input  logic                           clk_i,

@@ -15,10 +15,10 @@ SPEC = importlib.util.spec_from_file_location(
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-# pw_ring output at tt, ss and ff from the ring deck, in MHz
-RING_TT = [103.23, 93.48, 84.03, 76.85, 71.64, 67.35, 63.78, 60.90]
-RING_SS = [72.31, 65.61, 59.16, 54.13, 50.48, 47.51, 45.02, 42.96]
-RING_FF = [142.39, 128.26, 115.44, 106.30, 99.15, 93.79, 89.47, 85.53]
+# pw_ring output at tt, ss and ff from the driver bench's ring run, in MHz
+RING_TT = [134.14, 101.87, 83.37, 70.55, 61.92, 54.91, 49.62, 45.23]
+RING_SS = [90.92, 67.34, 54.26, 45.44, 39.58, 34.91, 31.41, 28.54]
+RING_FF = [188.9, 147.9, 123.3, 105.7, 93.7, 83.7, 76.1, 69.7]
 
 
 def rings(values):
@@ -26,16 +26,16 @@ def rings(values):
 
 
 def test_ring_count_over_the_logic_window():
-    assert [bench.ring_count(value) for value in RING_TT] == [330, 299, 269, 246, 229, 216, 204, 195]
+    assert [bench.ring_count(value) for value in RING_TT] == [429, 326, 267, 226, 198, 176, 159, 145]
 
 
-@pytest.mark.parametrize("values, code", [(RING_TT, 4), (RING_SS, 0), (RING_FF, 7)])
+@pytest.mark.parametrize("values, code", [(RING_TT, 2), (RING_SS, 0), (RING_FF, 5)])
 def test_logic_code_at_each_corner(values, code):
     assert bench.logic_pw_code(rings(values)) == code
 
 
 def test_logic_code_follows_the_ring_not_the_order_given():
-    slower = [value * 0.9 for value in RING_TT]
+    slower = [value * 0.8 for value in RING_TT]
     assert bench.logic_pw_code(rings(slower)) < bench.logic_pw_code(rings(RING_TT))
 
 

@@ -8,7 +8,7 @@ ser4 and recpulse block testbench
 .param tedge  = 50p
 .param t0     = 1n
 .param tshift = 0
-.param code   = 3
+.param code   = 2
 .param rec    = 1
 .param oe     = 1
 
@@ -147,11 +147,18 @@ while n < nbits
   let n = n + 1
 end
 
-* window, pulse and gaps at every transition, quiet outputs elsewhere
-* A window ends 0.6 to 0.93 ns after its phase edge (ff to ss), so the quiet
-* check runs from 0.45 to 1.3 UI after the edge, clear of the previous
-* window's tail at ss and of the next window at ff.
-let wmin = 1 
+* window, switch pulse and gaps at the gates at every transition, quiet
+* outputs elsewhere
+* Every edge is taken at its 10 % point from the off rail, as the driver
+* bench takes it. At tt a window at the gates ends about 0.92 ns after its
+* phase edge and puln falls about 0.16 ns after the next one, so the quiet
+* check runs from 0.8 to 1.1 UI after the edge, which leaves room for the
+* later tail at ss and the earlier opening at ff.
+let vlo = 0.1*vdd
+let vhi = 0.9*vdd
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+let wmin = 1
 let wmax = 0
 let pmin = 1
 let pmax = 0
@@ -173,22 +180,22 @@ while n < nbits
     let m = nbits - 1
   end
   let ta = tb + n*ui
-  let tq = ta + 0.45*ui
-  let tz = ta + 1.3*ui
+  let tq = ta + 0.8*ui
+  let tz = ta + 1.1*ui
   if bits[n] ne bits[m]
     if bits[n] eq 1
-      meas tran e_off when v(dn)=$vh fall=1 td=$&ta
-      meas tran e_s1  when v(swn)=$vh rise=1 td=$&ta
-      meas tran e_s2  when v(swn)=$vh fall=1 td=$&ta
-      meas tran e_on  when v(up)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.ng)=$vlo fall=1 td=$&ta
+      meas tran e_s1  when v(xdrv.sn)=$vlo rise=1 td=$&ta
+      meas tran e_s2  when v(xdrv.sn)=$vlo fall=1 td=$&ta
+      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&ta
       let wr_sum = wr_sum + e_on - e_off
       let pr_sum = pr_sum + e_s2 - e_s1
       let nr = nr + 1
     else
-      meas tran e_off when v(up)=$vh fall=1 td=$&ta
-      meas tran e_s1  when v(swpb)=$vh fall=1 td=$&ta
-      meas tran e_s2  when v(swpb)=$vh rise=1 td=$&ta
-      meas tran e_on  when v(dn)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.pg)=$vhi rise=1 td=$&ta
+      meas tran e_s1  when v(xdrv.sp)=$vhi fall=1 td=$&ta
+      meas tran e_s2  when v(xdrv.sp)=$vhi rise=1 td=$&ta
+      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&ta
       let wf_sum = wf_sum + e_on - e_off
       let pf_sum = pf_sum + e_s2 - e_s1
       let nf = nf + 1
@@ -238,6 +245,51 @@ let transitions = nr + nf
 let dcur_delay_ps = cq_sum/transitions*1e12
 let latency_ps = lat_sum/transitions*1e12
 
+* window at puln: one launch at every transition, none elsewhere
+* A launch that starts later than 0.6 UI after its phase edge is counted as
+* missed, because the output gates would then cut into the next bit. Where
+* the bit repeats, puln must stay high from 0.3 to 0.8 UI after the edge,
+* clear of the previous window's tail at ss.
+let missed = 0
+let launched_spurious = 0
+let pw_sum = 0
+let pwmin = 1
+let pwmax = 0
+let n = 0
+while n < nbits
+  let m = n - 1
+  if m < 0
+    let m = nbits - 1
+  end
+  let ta = tb + n*ui
+  if bits[n] ne bits[m]
+    meas tran p_open  when v(xrep.puln)=$vh fall=1 td=$&ta
+    meas tran p_close when v(xrep.puln)=$vh rise=1 td=$&p_open
+    if p_open - ta gt 0.6*ui
+      let missed = missed + 1
+    end
+    let pw = p_close - p_open
+    let pw_sum = pw_sum + pw
+    if pw lt pwmin
+      let pwmin = pw
+    end
+    if pw gt pwmax
+      let pwmax = pw
+    end
+  else
+    let tq = ta + 0.3*ui
+    let tz = ta + 0.8*ui
+    meas tran p_quiet min v(xrep.puln) from=$&tq to=$&tz
+    if p_quiet lt vh
+      let launched_spurious = launched_spurious + 1
+    end
+  end
+  let n = n + 1
+end
+let puln_ps     = pw_sum/transitions*1e12
+let puln_min_ps = pwmin*1e12
+let puln_max_ps = pwmax*1e12
+
 * supply energy over the 32 checked bits
 let ta = tb + 0.2e-9
 let tz = ta + nbits*ui
@@ -279,17 +331,22 @@ echo "dnxt_errors = $&errors_nxt"
 echo "bits_checked = $&nbits"
 echo "dcur_glitch_mv = $&glitch_mv"
 echo "transitions = $&transitions"
-echo "spurious_windows = $&spurious"
+echo "missed_windows = $&missed"
+echo "spurious_launches = $&launched_spurious"
+echo "spurious_outputs = $&spurious"
+echo "window_puln_ps = $&puln_ps"
+echo "window_puln_min_ps = $&puln_min_ps"
+echo "window_puln_max_ps = $&puln_max_ps"
 echo "window_ps = $&w_ps"
 echo "window_rise_ps = $&wr_ps"
 echo "window_fall_ps = $&wf_ps"
 echo "window_min_ps = $&wmin_ps"
 echo "window_max_ps = $&wmax_ps"
-echo "pulse_ps = $&p_ps"
-echo "pulse_rise_ps = $&pr_ps"
-echo "pulse_fall_ps = $&pf_ps"
-echo "pulse_min_ps = $&pmin_ps"
-echo "pulse_max_ps = $&pmax_ps"
+echo "conduction_ps = $&p_ps"
+echo "conduction_sn_ps = $&pr_ps"
+echo "conduction_sp_ps = $&pf_ps"
+echo "conduction_min_ps = $&pmin_ps"
+echo "conduction_max_ps = $&pmax_ps"
 echo "gap_open_min_ps = $&g1_ps"
 echo "gap_close_min_ps = $&g2_ps"
 echo "dcur_delay_ps = $&dcur_delay_ps"
@@ -317,13 +374,13 @@ while n < 16
   let ta = tb + n*ui
   if bits[n] ne bits[m]
     if bits[n] eq 1
-      meas tran e_off when v(dn)=$vh fall=1 td=$&ta
-      meas tran e_on  when v(up)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.ng)=$vlo fall=1 td=$&ta
+      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&ta
       let wr_sum0 = wr_sum0 + e_on - e_off
       let nr0 = nr0 + 1
     else
-      meas tran e_off when v(up)=$vh fall=1 td=$&ta
-      meas tran e_on  when v(dn)=$vh rise=1 td=$&ta
+      meas tran e_off when v(xdrv.pg)=$vhi rise=1 td=$&ta
+      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&ta
       let wf_sum0 = wf_sum0 + e_on - e_off
       let nf0 = nf0 + 1
     end
@@ -332,8 +389,8 @@ while n < 16
 end
 let ta = tb
 let tz = tb + 16*ui
-meas tran rec0_swn_max  max v(swn)  from=$&ta to=$&tz
-meas tran rec0_swpb_min min v(swpb) from=$&ta to=$&tz
+meas tran rec0_swn_max  max v(xdrv.sn) from=$&ta to=$&tz
+meas tran rec0_swpb_min min v(xdrv.sp) from=$&ta to=$&tz
 let ta = tb + 0.2e-9
 let tz = ta + 16*ui
 meas tran q_rep0 integ i(VREP) from=$&ta to=$&tz
@@ -345,8 +402,8 @@ let rec0_swpb_mv = (vdd - rec0_swpb_min)*1000
 
 echo "recpulse_rec0_pj_per_bit = $&rep0_pj"
 echo "rec0_window_shift_ps = $&rec0_shift_ps"
-echo "rec0_swn_mv = $&rec0_swn_mv"
-echo "rec0_swpb_drop_mv = $&rec0_swpb_mv"
+echo "rec0_sn_mv = $&rec0_swn_mv"
+echo "rec0_sp_drop_mv = $&rec0_swpb_mv"
 
 * ---- output disabled ----------------------------------------------------------
 alterparam rec = 1
@@ -371,5 +428,63 @@ if 1000*(vdd - oe0_swp) gt oe0_worst_mv
 end
 
 echo "oe0_worst_mv = $&oe0_worst_mv"
+
+* ---- window at puln against the code ----------------------------------------
+* Each code runs the first 12 bits of the word, which hold 5 transitions.
+* Codes 6 and 7 are range for the fast corners. At tt their window is
+* longer than a UI and merges with the next one, so the sweep stops at 5.
+alterparam oe = 1
+setplot const
+let wcode = vector(6)
+let k = 0
+while k < 6
+  alterparam code = $&k
+  reset
+  tran 5p 24n
+  let pw_sum = 0
+  let np = 0
+  let n = 0
+  while n < 12
+    let m = n - 1
+    if m < 0
+      let m = nbits - 1
+    end
+    let ta = tb + n*ui
+    if bits[n] ne bits[m]
+      meas tran p_open  when v(xrep.puln)=$vh fall=1 td=$&ta
+      meas tran p_close when v(xrep.puln)=$vh rise=1 td=$&p_open
+      let pw_sum = pw_sum + p_close - p_open
+      let np = np + 1
+    end
+    let n = n + 1
+  end
+  let wcode[k] = pw_sum/np*1e12
+  let k = k + 1
+end
+
+* every code must lengthen the window
+let code_steps_short = 0
+let k = 1
+while k < 6
+  let km = k - 1
+  if wcode[k] - wcode[km] lt 10
+    let code_steps_short = code_steps_short + 1
+  end
+  let k = k + 1
+end
+let w0 = wcode[0]
+let w1 = wcode[1]
+let w2 = wcode[2]
+let w3 = wcode[3]
+let w4 = wcode[4]
+let w5 = wcode[5]
+
+echo "window_puln_code0_ps = $&w0"
+echo "window_puln_code1_ps = $&w1"
+echo "window_puln_code2_ps = $&w2"
+echo "window_puln_code3_ps = $&w3"
+echo "window_puln_code4_ps = $&w4"
+echo "window_puln_code5_ps = $&w5"
+echo "code_steps_short = $&code_steps_short"
 .endc
 .end
