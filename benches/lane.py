@@ -117,8 +117,14 @@ class Lane:
             lines += level_source(f"pw{bit}", f"pw{bit}", self.vdd * ((pw_code >> bit) & 1))
         return lines
 
-    def transmitter(self, prefix, pad, bits):
-        """ser4, recpulse, dq_driver and pad_esd on their own rails."""
+    def transmitter(self, prefix, pad, bits, recycles=True):
+        """ser4, recpulse, dq_driver and pad_esd on their own rails.
+
+        The strobe's transmitter (bits None) has REC and PW tied low, as in
+        the slice: a store that moves with the pattern would move its duty
+        cycle, which sets the even and odd sampling points.
+        """
+        rec, pw = ("hi", ("pw0", "pw1", "pw2")) if recycles else ("lo", ("lo",) * 3)
         lines = []
         if bits is None:
             for index, level in enumerate((1, 0, 1, 0)):
@@ -133,7 +139,7 @@ class Lane:
         lines.append(self.x(f"x{prefix}_ser", "ser4", **ser))
         lines.append(self.x(f"x{prefix}_rp", "recpulse", DCUR=f"{prefix}_dcur",
                             DNXT=f"{prefix}_dnxt", CK0="ck0", CK90="ck90", CK180="ck180",
-                            CK270="ck270", PW0="pw0", PW1="pw1", PW2="pw2", REC="hi", OE="hi",
+                            CK270="ck270", PW0=pw[0], PW1=pw[1], PW2=pw[2], REC=rec, OE="hi",
                             UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn",
                             SWPB=f"{prefix}_swpb", VDD=f"sup_{prefix}_rp", VSS="0"))
         lines.append(self.x(f"x{prefix}_drv", "dq_driver", UP=f"{prefix}_up", DN=f"{prefix}_dn",
@@ -510,7 +516,7 @@ def strobe_deck(cell, pw_code, loads, vref_levels):
             body += [f"v{name}_b {name}_b_src 0 pwl({pairs})",
                      f"r{name}_b {name}_b_src {name}_b 100"]
         thermometer.append(name)
-    body += cell.transmitter("s", "sn", None)
+    body += cell.transmitter("s", "sn", None, recycles=False)
     body.append(f"cstandin_near sn 0 {loads['srx_input']:.4g}")
     body += ["xchs sn sf interposer_strobe"]
     body += cell.idle_pad("sf", "sf", "far")
@@ -698,7 +704,7 @@ def segment_deck(cell, number, first, owned, codes, settled, loads, shapes):
 
     # transmitters
     body += cell.transmitter("v", "vn", victim)
-    body += cell.transmitter("s", "sn", None)
+    body += cell.transmitter("s", "sn", None, recycles=False)
     body.append(f"cstandin_near_vn vn 0 {2 * loads['reset_input']:.4g}")
     body.append(f"cstandin_near_sn sn 0 {loads['srx_input']:.4g}")
 

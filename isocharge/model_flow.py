@@ -276,13 +276,15 @@ def edge_times(edges, segments):
     return {name: FIRST_BOUNDARY + starts[index] * UI for name, index in edges.items()}
 
 
-def driver_lane(netlist, prefix, pad, bits, vdd, rails):
+def driver_lane(netlist, prefix, pad, bits, vdd, rails, recycles=True):
     """ser4, recpulse, dq_driver and pad_esd, fed at D0..D3 a phase period at a time.
 
     ser4 stays in, because recpulse latches the direction against the DCUR
     and DNXT edges that ser4 gives at the corner, and a fixed source delay
-    that suits tt leaves the window late at ss.
+    that suits tt leaves the window late at ss. The strobe's lane has REC
+    and PW tied low, as in the slice.
     """
+    rec, pw = ("rec", ("pw0", "pw1", "pw2")) if recycles else ("lo", ("lo",) * 3)
     bits = bits + [bits[-1]] * (-len(bits) % 4)
     lines = []
     for index in range(4):
@@ -293,8 +295,8 @@ def driver_lane(netlist, prefix, pad, bits, vdd, rails):
         phases, D0=f"{prefix}_d0", D1=f"{prefix}_d1", D2=f"{prefix}_d2", D3=f"{prefix}_d3",
         DCUR=f"{prefix}_dcur", DNXT=f"{prefix}_dnxt", VDD=rails["rp"], VSS="0")))
     lines.append(netlist.instance(f"{prefix}_rp", "recpulse", dict(
-        phases, DCUR=f"{prefix}_dcur", DNXT=f"{prefix}_dnxt", PW0="pw0", PW1="pw1", PW2="pw2",
-        REC="rec", OE="oe", UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn",
+        phases, DCUR=f"{prefix}_dcur", DNXT=f"{prefix}_dnxt", PW0=pw[0], PW1=pw[1], PW2=pw[2],
+        REC=rec, OE="oe", UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn",
         SWPB=f"{prefix}_swpb", VDD=rails["rp"], VSS="0")))
     lines.append(netlist.instance(f"{prefix}_drv", "dq_driver", dict(
         UP=f"{prefix}_up", DN=f"{prefix}_dn", SWN=f"{prefix}_swn", SWPB=f"{prefix}_swpb", PAD=pad,
@@ -339,7 +341,8 @@ def quiet_deck(corner, netlist, pw_code, loads):
     body += driver_lane(netlist, "v", "vn", victim, vdd,
                         {"rp": "sup_tx", "drv": "sup_drv", "pre": "sup_pre", "sw": "sup_sw"})
     body += driver_lane(netlist, "s", "sn", strobe, vdd,
-                        {"rp": "sup_tx", "drv": "sup_tx", "pre": "sup_tx", "sw": "sup_tx"})
+                        {"rp": "sup_tx", "drv": "sup_tx", "pre": "sup_tx", "sw": "sup_tx"},
+                        recycles=False)
     for pad in ("a1n", "a2n"):
         body.append(netlist.instance(f"hold_{pad}", "dq_driver", dict(
             UP="lo", DN="hi", SWN="lo", SWPB="hi", PAD=pad, VDD="sup_tx", VDDPRE="sup_tx",

@@ -103,8 +103,9 @@ module dq_driver_rnm
       previous = (u + k == 0) ? '0 : wire_bits[(u + k - 1) % HistoryUi];
       for (int line = 0; line < Lines; line++) begin
         present[line] = oe ? line_d[line][k] : previous[line];
+        // The strobe's line (the last) has REC and PW tied low in the slice.
         if (present[line] != previous[line])
-          transition(line, present[line], rec && pw_code != 0);
+          transition(line, present[line], rec && line != Lines - 1);
       end
       wire_bits[(u + k) % HistoryUi] = present;
     end
