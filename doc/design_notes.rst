@@ -1238,8 +1238,10 @@ Output disabled, worst output        23 mV
 
 The cells of entries 2.15, 2.16 and 3.15 were put together and run on the
 lane and the driver bench, with the PW code taken by the logic's rule at each
-corner. They were not taken into the product, because the lane at ss gave
-errors in every variant tried, while the released cells give none. The runs
+corner. They were at first not taken into the product, because the lane at ss
+gave errors in every variant tried, while the earlier cells gave none.
+Entry 2.18 found the cause in the strobe's transmitter, and variant B is the
+product's transmitter since. The runs
 are listed below (schematic, kit models, one PRBS7 period of 127 compared
 bits in the lane). The netlists are in the repository's history at commits
 2fbfaf4 (variant A) and 34bb37f (variant B).
@@ -1294,9 +1296,8 @@ takes code 0 at ss, and at ff code 5, whose window (365/377 ps) lies within
    0.577 V to 0.825 V in the segments, because the settle run toggles and
    the store sits about 80 mV higher on PRBS7 (driver bench, ss). The
    slicer's slow resolution at ss is open on the receive side.
-:Status: Open. The released cells stay in the product. A strobe that does
-   not recycle, a settle run on the data's own pattern and the receive side's
-   repairs are the next things to try.
+:Status: Mended in entry 2.18: the strobe's store moved the strobe's duty
+   cycle, and the strobe's transmitter now has REC and PW tied low.
 
 2.17.2 Saving on the reworked cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1320,8 +1321,150 @@ takes 0.09 to 0.10 pJ/b of it, against 0.046 pJ/b on the released cells.
 The sensed switch drive (entries 3.13 and 3.15) charges two final stages and
 the sensing gates besides the switch's gate, which costs about twice what the
 switch's gates alone would (0.026 pJ/b with ideal drive, isocharge-dq
-architecture, section 5.1). The released cells' 6.38 % stays the best
+architecture, section 5.1). The earlier cells' 6.38 % stays the best
 figure.
+
+2.18 Strobe transmitter without recycling
+-----------------------------------------
+
+:Symptom: Variant B of entry 2.17 gave 6 errors in 127 compared bits at ss,
+   all on the even slicer (3 and 4 wrong of the 40 bits that each segment's
+   even slicer decides, overlap included), with a far-pad
+   eye of 0.6975 UI at VREF (lane, ss, commit 5c1be57, codes PW 0, delay 20,
+   VREF 31, strobe_rx trim -13).
+:Cause: The strobe's store. Three lanes at ss were run side by side on
+   variant B. A settle run of 127 PRBS7 bits, with the store taken as the
+   mean of its last 64, left the errors as they were (6 in 127 bits, eye
+   0.70 UI),
+   so the data store's start does not cause them. The same lane with the
+   strobe's transmitter at REC low in the lane's decks alone (the model and
+   its codes unchanged) gave no
+   error in either segment, the trim still at -13 from the model. On the
+   toggling strobe the store climbs from 0.559 V to 0.637 V within 40 ns of
+   the settle run and keeps climbing through the segments, and the data store
+   on PRBS7 climbs from 0.557 V to 0.779 V within 117 ns: at ss each falling
+   edge adds 35 to 47 mV to the store and a rising edge after one low UI
+   takes only about 9 mV, because the NMOS switch conducts for 163 ps against
+   the PMOS switch's 215 ps (driver bench, ss). A strobe store that moves
+   with time moves the strobe's rising edge against its falling edge, and so
+   the even slicer's sampling point against the odd one's, which a static
+   strobe_rx trim cannot follow. The data pins take the same store movement
+   as edge jitter, which the eye width holds.
+:Fix: The strobe's transmitter keeps the same cells with REC and the PW
+   lines tied low, so its duty cycle no longer depends on a store; the data
+   pins recycle. The strobe is one pin in nine, and with the driver's saving
+   at -3.06 % at equal swing the slice spends less without it (1.469 pJ/b at
+   tt against 1.474 pJ/b with a recycling strobe in entry 2.17, and 1.259
+   against 1.281 pJ/b at ss). The lane bench, the
+   model flow's channel run and the driver model (the strobe's line never
+   shares) follow the slice. The driver model now shares on every code with
+   REC high, because variant B recycles at PW 0 as well.
+:Runs: Lane, commit 37abe76, one PRBS7 period of 127 compared bits at each
+   corner, schematic:
+
+   =========  =======  ==============================  ========  =========  =====
+   Corner     Errors   Codes: PW, delay, VREF, trim    Eye (UI)  Slice      Model
+                                                                 (pJ/b)     error
+   =========  =======  ==============================  ========  =========  =====
+   tt         0        2, 14, 31, -1                   0.85      1.469      3.3 %
+   ss         0        0, 20, 31, -9                   0.695     1.259      5.9 %
+   ff         0        5, 0, 31, 0                     0.90      1.725      2.4 %
+   =========  =======  ==============================  ========  =========  =====
+
+   Driver bench on the same cells (schematic): least gap 34.1 ps (tt),
+   61.2 ps (ss) and 24.5 ps (ff); near-pad duty error with REC low 1.2, 3.0
+   and 5.0 ps; store offset from VDD/2 4.4, 87.0 and 19.7 mV (PRBS7 means
+   0.596, 0.657 and 0.650 V, toggling 0.604, 0.580 and 0.635 V); switch
+   conduction 274/298 ps (7.9 % apart), 163/215 ps (24.1 %) and 301/320 ps
+   (5.8 %); saving at equal swing -3.06 %, -15.5 % and 2.44 %; recpulse
+   0.183, 0.153 and 0.218 pJ/b with REC high.
+:Status: The lane is error-free at every corner with variant B. The
+   conduction at ss stays 24 % apart against 10 % (``conduction_ss``), which
+   holds the store 87 mV above VDD/2 there, 13 mV inside the row.
+
+2.18.1 Crossed corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+The driver bench was run once at each crossed corner on commit 37abe76 from
+a scratch configuration outside CI that adds the four corners to the same
+bench (schematic, PW code by the logic's rule from pw_ring at the corner).
+ff_hot is the fast process at 1.14 V and 105 C.
+The windows are at the gates, rising and falling; typical's is 364/380 ps at
+code 2.
+
+==================================  =========  =========  =========  =========  =========  =========  =========
+Figure                              tt         ss         ff         ss, 0 C    ff_hot     ss_rbcs    ff_rwcs
+==================================  =========  =========  =========  =========  =========  =========  =========
+PW code                             2          0          5          0          3          0          4
+Window (ps)                         364/380    325/348    365/377    328/358    341/355    324/347    361/372
+Window against tt's                 0 %        -10.7 %    +0.2 %     -9.9 %     -6.5 %     -11.2 %    -0.9 %
+SN/SP conduction (ps)               274/298    163/215    301/320    169/210    263/288    160/213    296/315
+Conduction apart                    7.9 %      24.1 %     5.8 %      19.6 %     8.5 %      25.0 %     6.0 %
+Least gap (ps)                      34.1       61.2       24.5       65.9       30.3       61.2       24.7
+Store offset from VDD/2 (mV)        4.4        87.0       19.7       37.9       34.4       136.9      22.4
+Near-pad duty error, REC low (ps)   1.2        3.0        5.0        3.4        5.2        3.3        5.3
+Far-pad eye, REC high (UI)          0.8925     0.735      0.9375     0.82       0.8925     0.7375     0.94
+Saving at equal swing               -3.06 %    -15.5 %    2.44 %     -10.8 %    -6.80 %    -15.6 %    2.50 %
+==================================  =========  =========  =========  =========  =========  =========  =========
+
+Every code that the logic takes turns both switches on at every corner, the
+least gap is at least 24.5 ps and the duty error at most 5.3 ps. The slow
+process misses three marks: the conduction lies 19.6 to 25.0 % apart, the
+window is 9.9 to 11.2 % short of typical's, and with bcs passives the store
+sits 137 mV above VDD/2 (``conduction_ss``, ``window_ss``). The fast process
+at 1.14 V and 105 C, where the earlier pw_ring chose a window that closed the
+eye, now takes code 3 and a window 6.5 % short of typical's.
+
+2.18.2 Conduction at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At ss the NMOS switch conducts for 163 ps and the PMOS switch for
+   215 ps (driver bench, ss). Of the NMOS switch's 325 ps window, the
+   opening gap (NG off to SN on) takes 71 ps and the closing gap (SN off to
+   PG on) 91 ps, against 66 and 64 ps for the PMOS switch. At tt the NMOS
+   switch's closing gap is 45 ps and at ff 32 ps.
+:Cause: The closing gaps are timed: SN falls through a minimum inverter
+   from the window's end, while PG turns on through recpulse's output stage
+   and three stages of dq_driver, so the gap is the difference of two chains
+   that both slow by about 2.8 times from ff to ss.
+:Attempts: Each on the REC-high deck of the driver bench (PRBS7, logic's
+   code), measured at the gates:
+
+   ======================================  ==================  ==================  ==================
+   Change                                  tt: SN/SP, close    ss: SN/SP, close    ff: SN/SP, close
+   ======================================  ==================  ==================  ==================
+   none (variant B)                        275/298, 45 ps      163/216, 91 ps      300/320, 32 ps
+   a: SN turn-off inverter PMOS 0.5 um     317/298, 2 ps       207/216, 47 ps      328/319, 6 ps
+   b: as a, SN pull-up 18 um               not run             198/216, 47 ps      331/320, 0 ps
+   sc: PG and NG wait for the switches     265/280, 57 ps      100/190, 133 ps     294/308, 42 ps
+   g1: as a, PG waits for SN through a     not run             210/222, 256 ps     332/309, 135 ps
+   skewed sensing inverter and a NAND
+   g2: as g1, balanced sensing inverter    not run             210/205, 208 ps     332/309, 108 ps
+   g3: as g2, stronger sensing inverter    322/275, 109 ps     212/183, 154 ps     333/304, 79 ps
+   on the NAND's inner input
+   ======================================  ==================  ==================  ==================
+
+   Variant a matches the conduction at ss within 4.1 % and holds the store
+   at 0.581 V there, but leaves closing gaps of 2 ps at tt and 6 ps at ff.
+   Sensing the closing (sc, g1 to g3) loads SN or delays PG by 40 to 110 ps
+   more than the timed chain, which unbalances tt instead.
+:Status: Open (``conduction_ss``). A closing gap that tracks the process
+   needs the PG chain's delay on the SN side, a replica of it rather than a
+   sensed gate; not tried.
+
+2.18.3 Block testbench on variant B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/blocks/ser4_recpulse.sp (entry 2.16.7) was run once at tt on commit
+37abe76 from a scratch configuration outside CI (schematic, code 2, 32-bit
+word). It found no DCUR or DNXT error in 32 bits, no missed window at the 16
+transitions, no launch and no output pulse where the bit repeats, and no code
+step shorter than 10 ps. The window at puln is 408.9 ps (404.1 to 413.4) and
+262.7, 337.2, 407.7, 479.3, 545.3 and 616.7 ps at codes 0 to 5; at the gates
+it is 370.1/383.1 ps, the switches conduct for 270.5/294.2 ps, and the least
+opening and closing gaps are 48.4 and 39.9 ps. recpulse draws 0.181 pJ/b
+with REC high and 0.123 pJ/b with REC low on this word, and with OE low the
+worst output moves by 31 mV.
 
 3. Driver and pad
 =================
@@ -3833,7 +3976,7 @@ cores.
    trims that it applies.
 
 9.17 Far-pad eye closed at ss with the logic's PW code
------------------------------------------------------
+------------------------------------------------------
 
 :Symptom: At ss the lane made 39 errors in 96 compared bits and its far-pad
    eye at VREF was closed, while the model gave 0.883 UI (lane bench, ss,

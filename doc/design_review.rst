@@ -486,52 +486,53 @@ the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
        all four chains toggled their loaded nodes at every phase edge.
      - high
      - A chain launched only at a boundary that a transition follows, with
-       weak stages and cap_cmim units of the kit's least width, drew
-       0.155 to 0.186 pJ/b, but its cells were not taken (design notes
-       2.16.4 and 2.17).
-     - Row ``recpulse_energy`` (0.08 pJ/b at tt) in the ``driver`` bench, open
-       on the released cells (``recpulse_energy``).
+       weak stages and cap_cmim units of the kit's least width (design notes
+       2.16.4 and 2.17), draws 0.183 pJ/b at tt with REC high, of which its
+       output section takes about 0.077 pJ/b.
+     - Row ``recpulse_energy`` (0.08 pJ/b at tt) in the ``driver`` bench,
+       open (``recpulse_energy``).
    * - C3
      - At ss and PW 0 no switch pulse reached the gates, because the window's
        fixed gaps and merge took half of it, so the slow corner recycled
        nothing and the pad floated through the window.
      - high
      - A window that is the launched pulse itself, single-stack merge and
-       output gates and a switch that turns on once its output device is
-       sensed off recycled at ss, but the lane at ss then gave 7 errors and a
-       0.445 UI eye (design notes 2.15.16). With faster switch drivers and a
-       longer bank step it gave 6 errors and a 0.6975 UI eye (design notes
-       2.17), so the cells were not taken.
+       output gates, a switch that turns on once its output device is sensed
+       off, faster switch drivers and a longer bank step (design notes 2.15,
+       2.17). At ss and PW 0 the switches conduct for 163 and 215 ps and the
+       store sits 87 mV above VDD/2. The lane at ss gave errors on the even
+       slicer until the strobe's transmitter was given REC and PW tied low
+       (design notes 2.18); it is now error-free with a 0.695 UI eye.
      - ``driver`` bench at tt, ss and ff with the logic's code (rows
-       ``driver_gap``, ``store_centre``). Open as ``pw_range_ss``.
+       ``driver_gap``, ``store_centre``), and the lane at ss. The conduction
+       at ss stays 24 % apart (``conduction_ss``).
    * - C4
      - pw_ring copied only the loaded stages, so its count chose a 619 ps
        window at the fast process, 1.14 V and 105 C, where the eye closed.
      - high
      - The driver bench takes the PW code by the logic's rule from pw_ring at
-       its corner. A ring of the stages that set the window gave a window
-       within 2.7% of typical at every corner but ff (design notes 2.15.3),
-       and within 1% at ff with a longer bank step (design notes 2.17), but
-       came with the cells that were not taken.
-     - ``driver`` bench's ``pw_code`` at tt, ss and ff, and the model's ring
-       counts. Open as ``crossed_ff_hot``.
+       its corner. pw_ring is a ring of the stages that set the window, and
+       with the longer bank step of design notes 2.17 the code that the logic
+       takes gives a window within 1 % of typical at ff and 10.7 % short at
+       ss.
+     - ``driver`` bench's ``pw_code`` and window at tt, ss and ff and at the
+       crossed corners (design notes 2.18.1), and the model's ring counts.
    * - C5
      - The store sat at 0.273 V at PW 2, because fixed delays in the switch
        paths shrank the two switches' pulses unequally as the code changed.
      - medium
-     - The gap sensed at the output gates (design notes 3.13), not taken with
-       the reworked cells.
-     - Row ``store_centre`` at every corner. Open as ``store_balance``.
+     - The gap sensed at the output gates (design notes 3.13, 3.15). The
+       store's offset is 4.4 mV (tt), 87.0 mV (ss) and 19.7 mV (ff).
+     - Row ``store_centre`` at every corner, met.
    * - P3
      - A window measured against a ladder that no longer follows VDD, by an
        uncalibrated slicer, would land at 387 to 466 ps.
      - high
      - A ring of the window path on the transmitter's own VDD, counted
-       against the word clock, needs no ladder or slicer. It was built with
-       the cells that were not taken, and the filtered-duty measure was not
-       built.
-     - Open as ``crossed_ff_hot``. The crossed corners at 1.14 V of the ring
-       of the window path are in design notes 2.15.3.
+       against the word clock, needs no ladder or slicer. The filtered-duty
+       measure was not built.
+     - ``driver`` bench's ring counts at tt, ss, ff and the crossed corners
+       (design notes 2.18.1).
    * - P5
      - The equal-swing reference could not be interpolated where REC high
        swings further than every REC-low code.

@@ -41,8 +41,9 @@ Store after the edge                V_S' = V_S - Q / C_S
 Supply energy of a rising edge      E = C_IO VDD (VDD - V_sh)
 ==================================  ========================================
 
-REC low or PW code 0 sets V_sh = V_0. The store voltage does not feed back
-into the edge shape, which is the shape measured with the store settled.
+REC low, and the strobe's line at any REC, set V_sh = V_0. The store voltage
+does not feed back into the edge shape, which is the shape measured with the
+store settled.
 
 2. Channel
 ==========
@@ -60,8 +61,8 @@ A victim edge that follows the opposite edge by one UI also adds its pair
 term, the far-pad change measured after the second edge of an isolated
 one-UI pulse less the two step responses (channel run A). The driver's
 window leaves the pad to the line while the first edge still settles, so the
-far pad does not follow a sum of steps there, most of all at ss, where no
-switch conducts in the window. Runs of three or more alternating bits take
+far pad does not follow a sum of steps there, most of all at ss, where the
+switches share least. Runs of three or more alternating bits take
 the pair term of each edge from the edge before it only. At load time the
 model asserts that no pair term exceeds the swing.
 
@@ -153,40 +154,40 @@ prints the model's eye beside its own.
 =======================================  ================  ================  ================
 Figure                                   tt                ss                ff
 =======================================  ================  ================  ================
-PW code of the channel runs              4                 0                 7
-Training (word clocks)                   4751              4585              4696
-Least live margin in the drift run       0.358 UI          0.189 UI          0.396 UI
-Model eye width at VREF                  0.884 UI          0.631 UI          0.924 UI
-Codes found: PW, delay, VREF, srx_trim   4, 9, 31, -2      0, 20, 31, -10    7, 39, 31, 1
-C_IO                                     1.443 pF          1.437 pF          1.446 pF
-C_S (from the store step)                3.772 pF          not seen          3.388 pF
-Sharing efficiency eta                   0.473             0                 0.563
-Far-pad strobe rising / falling          1016 / 1008 ps    1192 / 1176 ps    902 / 909 ps
-Strobe path, code 0 / 63                 1740 / 3111 ps    2182 / 3925 ps    1313 / 2286 ps
-Path unit (mean over 63 codes)           21.75 ps          27.66 ps          15.44 ps
-Path S, code 0 / 63                      -0.038 / -0.041   +0.082 / +0.134   +0.093 / +0.044
-Path K_T                                 -1095 ppm/C       -1282 ppm/C       -1026 ppm/C
+PW code of the channel runs              2                 0                 5
+Training (word clocks)                   4573              4721              4396
+Least live margin in the drift run       0.358 UI          0.277 UI          0.401 UI
+Model eye width at VREF                  0.878 UI          0.736 UI          0.922 UI
+Codes found: PW, delay, VREF, srx_trim   2, 13, 31, -1     0, 20, 31, -8     5, 0, 31, -1
+C_IO                                     1.456 pF          1.445 pF          1.459 pF
+C_S (from the store step)                3.770 pF          4.029 pF          3.391 pF
+Sharing efficiency eta                   0.430             0.148             0.497
+Far-pad strobe rising / falling          1004 / 999 ps     1359 / 1349 ps    765 / 766 ps
+Strobe path, code 0 / 63                 1721 / 3091 ps    2164 / 3906 ps    1300 / 2273 ps
+Path unit (mean over 63 codes)           21.75 ps          27.65 ps          15.44 ps
+Path S, code 0 / 63                      -0.074 / -0.064   +0.067 / +0.117   +0.030 / +0.009
+Path K_T                                 -1091 ppm/C       -1252 ppm/C       -1032 ppm/C
 VREG / tau_reg                           0.953 V / 36 ns   0.963 V / 57 ns   0.957 V / 48 ns
 VREF, code 0 / 63                        0.420 / 0.780 V   0.401 / 0.739 V   0.439 / 0.821 V
 Slicer trim step                         1.74 mV           2.04 mV           1.26 mV
 Slicer sampling instant / aperture       76.2 / 8.8 ps     89.8 / 14.6 ps    61.0 / 2.0 ps
 strobe_rx trim step / offset             4.27 / 8.98 mV    4.03 / 8.25 mV    4.43 / 12.6 mV
-pw_ring OUT, code 0 / 7                  103.2 / 60.9 MHz  72.3 / 43.0 MHz   142.4 / 85.5 MHz
+pw_ring OUT, code 0 / 7                  133.8 / 45.2 MHz  90.9 / 28.5 MHz   188.8 / 69.7 MHz
 delay_ring OUT                           42.5 MHz          35.2 MHz          57.1 MHz
 =======================================  ================  ================  ================
 
-At ss the logic takes PW code 0, where neither switch of the transmitter
-conducts, so the rising edge draws the same charge with and without REC, the
-sharing efficiency is 0 and C_S cannot be seen; the parameter file then
-leaves C_S out and the driver model keeps the store at its mean (design notes
-13.15). The pad is driven as by a plain push-pull stage with a dead time of
-about 390 ps at each transition. The pair terms of section 2 narrow the
-model's eye at ss from 0.845 to 0.631 UI, against 0.6025 UI in the lane, and
-leave a least live margin of 0.189 UI in the drift run there, below the
-0.2 UI of the drift_margin row (design notes 13.16). The files come from the
-model bench at each corner and are committed as
-tests/cases/model_params_tt.txt, model_params_ss.txt and model_params_ff.txt
-for the logic bench.
+The transmitter recycles at every corner at the code the logic takes, PW 0
+included (design notes 2.17 and 2.18), so the driver model shares on every
+edge of a data line with REC high. The strobe's transmitter has REC and PW
+tied low in the slice, so the strobe's line never shares, and the far-pad
+strobe edges above come from a strobe at REC low. At ss the sharing
+efficiency is only 0.148, because the switches conduct for 163 and 215 ps
+there (design notes 2.18.2). The model's eye at ss is 0.736 UI against
+0.695 UI in the lane, and the least live margin in the drift run there is
+0.277 UI, above the 0.2 UI of the drift_margin row. The files come from the
+model bench at each corner on commit 37abe76 (schematic block runs) and are
+committed as tests/cases/model_params_tt.txt, model_params_ss.txt and
+model_params_ff.txt for the logic bench.
 
 7. Fault check
 ==============
@@ -205,7 +206,7 @@ CPU-minutes.
 
 The model takes the channel's pulse responses at one PW code and one store
 level, so a transmitter whose duty cycle or store moves with the pattern
-(as at ss, where the switches do not conduct at PW 0) is modelled only as far
+(as at ss, where the store moves by up to 260 mV over PRBS7) is modelled only as far
 as its responses and pair terms at that code show it. The pair term is taken
 from an isolated pulse, so runs of three or more alternating bits are
 modelled from pairs only. The slicer's own nominal offset is

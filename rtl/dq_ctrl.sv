@@ -4,8 +4,8 @@
 
 // RingUnits is the number of delay_line unit delays in one period of
 // ring_out, and PwTargetDefault the pw_ring count over RingWindow word clocks
-// at PW code 4, the code nearest a 475 ps window. Both come from the replica
-// rings at typical.
+// at PW code 2, whose window at the gates is 364/380 ps. Both come from the
+// replica rings at typical.
 module dq_ctrl
   import dq_pkg::*;
 #(

@@ -66,6 +66,43 @@ def test_inner_nodes_leave_out_ports(netlist):
     assert netlist.inner_nodes("pair") == ["mid"]
 
 
+TRANSMIT_CELLS = """* port stubs of the transmit cells
+.subckt ser4 D0 D1 D2 D3 CK0 CK90 CK180 CK270 DCUR DNXT VDD VSS
+R1 DCUR VSS 1meg
+.ends ser4
+.subckt recpulse DCUR DNXT CK0 CK90 CK180 CK270 PW0 PW1 PW2 REC OE UP DN SWN SWPB VDD VSS
+R1 UP VSS 1meg
+.ends recpulse
+.subckt dq_driver UP DN SWN SWPB PAD VDD VDDPRE VDDSW VSS
+R1 PAD VSS 1meg
+.ends dq_driver
+.subckt pad_esd PAD VDD VSS
+R1 PAD VSS 1meg
+.ends pad_esd
+"""
+
+
+def recpulse_nets(tmp_path, recycles):
+    path = tmp_path / "transmit.spice"
+    path.write_text(TRANSMIT_CELLS)
+    netlist = flow.Netlist(path)
+    rails = {"rp": "sup_tx", "drv": "sup_tx", "pre": "sup_tx", "sw": "sup_tx"}
+    lines = flow.driver_lane(netlist, "s", "sn", [1, 0, 1, 0], 1.2, rails, recycles=recycles)
+    line = next(text for text in lines if text.startswith("xs_rp "))
+    nets = line.split()[1:-1]
+    return dict(zip(netlist.ports("recpulse"), nets))
+
+
+def test_strobe_lane_ties_rec_and_pw_low(tmp_path):
+    nets = recpulse_nets(tmp_path, recycles=False)
+    assert [nets[port] for port in ("REC", "PW0", "PW1", "PW2")] == ["lo"] * 4
+
+
+def test_data_lane_takes_rec_and_pw_from_the_controls(tmp_path):
+    nets = recpulse_nets(tmp_path, recycles=True)
+    assert [nets[port] for port in ("REC", "PW0", "PW1", "PW2")] == ["rec", "pw0", "pw1", "pw2"]
+
+
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------

@@ -20,7 +20,7 @@ and trains the strobe delay and the reference on the die.
   ^ CK0/90/180/270      (PW2..PW0, REC, OE)         (store C_S)    |      deser4 (odd)  <-- strongarm (OUTB)  <-+-- far pad
   |                                                             pad_esd ==[ interposer 4 mm, 3 coupled lines ]== pad_esd
   |                                                                                        VREF <-- vref_ladder
- same cells, pattern 1010 --> strobe pad ==[ strobe line ]== pad_esd --> strobe_rx (VMID) --> delay_line --> OUT, OUTB
+ same cells, REC and PW low, 1010 --> strobe pad ==[ strobe line ]== pad_esd --> strobe_rx (VMID) --> delay_line --> OUT, OUTB
                                                                                   strobe_reg (VREG) --^      +--> div4
  pw_ring (PW count)  delay_ring (codes per UI)  --> counted by the logic
 ```
@@ -37,8 +37,8 @@ The table below gives every row of the specification with the value this
 release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
-All of them come from runs of `.ci/run` on clean clones of this release
-(`signoff run signoff/isocharge_dq.toml`, 20 and 21 December 2026), from the
+All of them come from the run of `.ci/run` on a clean clone of this release
+(`signoff run signoff/isocharge_dq.toml`, 21 December 2026), from the
 schematic of every cell with the kit's models, except the rows marked model,
 which come from the real-number models with parameters measured at the same
 corner. No layout is drawn yet. The lane compares the 127 bits of one PRBS7
@@ -49,17 +49,17 @@ period at each corner, which proves no low error rate.
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
 | PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ss, ff) | 0, extracted driver | schematic (no layout drawn yet) | lane | met on the schematic |
 | Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
-| Eye width at the far pad at VREF | 0.87 (tt), 0.6025 (ss), 0.905 (ff) UI | 0.6 UI at ss | schematic | lane | met |
-| DQ slice energy, strobe path over 8 | 1.52 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
-| Recycling saving at equal far-pad swing | 6.38 % (PW 4) | 15 % (stretch 25) | schematic | driver, tt | *open* |
+| Eye width at the far pad at VREF | 0.85 (tt), 0.695 (ss), 0.90 (ff) UI | 0.6 UI at ss | schematic | lane | met |
+| DQ slice energy, strobe path over 8 | 1.469 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| Recycling saving at equal far-pad swing | -3.06 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer | met |
 | Delay step at ss | 34.6 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
 | Smallest delay step | 16.4 (tt), 22.3 (ss), 12.8 (ff) ps | above 0 | schematic | delay | met |
-| Drift margin, 5% step in a 0 to 105 C ramp | 0.358 (tt), 0.189 (ss), 0.396 (ff) UI | 0.2 UI | model | model | *open* at ss |
-| Training time | 4,751 (tt), 4,585 (ss), 4,696 (ff) word clocks | 20,000 | model | model | met |
-| Model against transistors, eye width | 1.7 % (tt), 4.7 % (ss), 2.1 % (ff) | 20 % | model and schematic | lane | met |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.358 (tt), 0.277 (ss), 0.401 (ff) UI | 0.2 UI | model | model | met |
+| Training time | 4,573 (tt), 4,721 (ss), 4,396 (ff) word clocks | 20,000 | model | model | met |
+| Model against transistors, eye width | 3.3 % (tt), 5.9 % (ss), 2.4 % (ff) | 20 % | model and schematic | lane | met |
 | Logic bench failures | 0 | 0 | model | logic | met |
 | Logic bench cases | 10 | at least 3 | model | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
@@ -71,69 +71,54 @@ change through a 5% supply step with a 10 ns edge, 0.045 UI worst of codes 0,
 32 and 63 at ss (limit 0.065 UI), one VREF code step settled to half an LSB
 in 25.6 ns at ss (limit 100 ns), and a VREF kickback ripple of 1.04 mV at ff
 (limit 2 mV). The two faults in the sign-off (a swapped delay unit and a
-training bug that takes the last valid eye) are caught. The driver bench adds rows at every corner for the least gap between a
-switch and an output device (53.9 ps at tt, 30.2 ps at ff, at least 20 ps),
-the near-pad duty error with REC low (19.2 ps at tt, 16.2 ps at ff, at most
-10 ps) and the store's offset from VDD/2 (78.1 mV at tt, 16.1 mV at ff, at
-most 100 mV), which have no value at ss, and at tt for recpulse's energy
-(0.343 pJ/b, at most 0.08), its extra energy against the driver's saving
-(4.76 times, at most 0.2) and the cost per volt of the reference (0.05 %
-apart, at most 3 %). All but the gap and the cost per volt are open.
+training bug that takes the last valid eye) are caught. The driver bench adds
+rows at every corner for the least gap between a switch and an output device
+(34.1 ps at tt, 61.2 ps at ss, 24.5 ps at ff, at least 20 ps), the near-pad
+duty error with REC low (1.2, 3.0 and 5.0 ps, at most 10 ps) and the store's
+offset from VDD/2 (4.4, 87.0 and 19.7 mV, at most 100 mV), all met, and at
+tt for recpulse's energy (0.183 pJ/b, at most 0.08), its extra energy against
+the driver's saving (not defined, because the saving is negative; at most
+0.2) and the cost per volt of the reference (0.03 % apart, at most 3 %).
+recpulse's energy and share are open.
 
 The lane takes its codes from the logic trained on the model at its corner:
-PW 4, delay 10, VREF 31, strobe_rx trim -3 at tt; PW 0, delay 20, VREF 31,
-trim -10 at ss; PW 7, delay 39, VREF 31, trim 0 at ff. The logic takes the
-PW code whose pw_ring count lies nearest its target (design notes 12.7). At
-ss that is code 0, where the window's fixed overhead leaves no switch pulse at
-the gates, so nothing is recycled at ss and the transmitter drives as a
-push-pull stage with about 390 ps of dead time at each transition (design
-notes 2.13.10). The far-pad eye is then 0.6025 UI against 0.6 UI, and the
-model, which now adds a pair term wherever an edge follows the opposite edge
-by one UI (design notes 13.16), gives 0.631 UI there and a drift margin of
-0.189 UI, below the 0.2 UI of the drift_margin row.
+PW 2, delay 14, VREF 31, strobe_rx trim -1 at tt; PW 0, delay 20, VREF 31,
+trim -9 at ss; PW 5, delay 0, VREF 31, trim 0 at ff. The logic takes the PW
+code whose pw_ring count lies nearest its target of 266, and pw_ring is a
+ring of the stages that set the window, so the window follows typical's
+within 1 % at ff and lies 10.7 % short at ss. recpulse launches a window only
+at a boundary that a transition follows, and each switch turns on once its
+own output device's gate is sensed off (design notes 2.15, 2.17 and 3.15).
+The data pins recycle at every corner. The strobe's transmitter is the same
+cells with REC and the PW lines tied low, because a store that moves with
+the pattern moved the strobe's duty cycle and gave 6 errors on the even
+slicer at ss (design notes 2.18).
 
 The driver bench judges the recycling saving at equal far-pad swing
 (architecture section 5.1) and takes its PW code by the logic's own rule from
-pw_ring's counts at its corner. At typical that is PW 4. With REC high the
-driver draws 0.429 pJ/b (load 0.308, pre-drive 0.075, switch drive
-0.046 pJ/b) and swings the far pad by 0.925 V. REC low costs 0.4115 pJ/b per
-volt of far-pad swing at the shortest window and 0.4117 pJ/b at PW 4, so the
-equal-swing reference is 0.458 pJ/b and the saving 6.38%. Against REC low at
-the same code the saving is 1.93% and against the shortest window 16.4%,
-figures printed for information only. recpulse draws 0.343 pJ/b with REC high
-and 0.204 pJ/b in the REC-low mode, 4.76 times the driver's saving, against a
-row of 0.08 pJ/b. With REC low on the toggling pattern the near pad is high
-for 771.8 ps and low for 791.0 ps at PW 0 and for 777.1 and 785.8 ps at PW 4,
-so the duty error is 19.2 ps against 10 ps. The switches conduct for 331 ps
-(NMOS) and 322 ps (PMOS) at their gates, the least gap to an output device is
-54 ps, and the store averages 0.522 V. The far-pad eye is 0.9075 UI and
-492 mV with REC high, and 0.895 UI and 849 mV with REC low at the shortest
-window. At ss the logic takes PW 0, where no switch pulse reaches the gates,
-so the driver bench stops there and its rows have no value at ss. The strobe
-path from the pad to the delay line's output is 1.73 ns at code 0 at typical
-(delay bench). The model assumes 1 mV rms of slicer noise and 3 ps rms of
-random jitter, which no run has measured. The clean CI run of commit
-e1556a5 took 51 minutes 27 seconds of wall time and 336 CPU-minutes on 8
-cores, against aims of 30 minutes and 180 CPU-minutes, after the driver bench
-was added at ss and ff. It ended SIGNOFF FAIL, because the model bench at ss
-stopped on a pw_ring run of 50 ns that held too few OUT edges. Commit 395e35d
-lengthens that run to 70 ns, and the rows of this section come from that CI
-run, whose lane, driver and other benches ran to the end at every corner.
-With the run-time cuts of design notes entries 3.14.7, 3.14.8, 13.18 and
-13.19, the clean CI run of commit be66ef0 took 44 minutes 36 seconds and 299
-CPU-minutes on 8 cores and gave the figures of the table above again.
-
-A fourth rework of the transmitter (design notes 2.15 and 3.13) launched a
-window only at a transition, sensed each output gate before its switch and
-rang the whole window path in pw_ring. It drove every transition at tt, ss,
-ff and three crossed corners in the driver bench and held the duty within
-7.4 ps, but on the lane at ss it gave 7 errors in 127 bits and a far-pad eye
-of 0.445 UI. Faster switch drivers, a longer bank step and a larger PMOS
-switch (design notes 2.16, 2.17 and 3.15) then gave an error-free lane at tt
-and ff (0.845 and 0.900 UI), a far-pad eye of 0.6975 UI at ss and a window
-within 1 % of typical at ff, but 6 errors in 127 bits on the even slicer at
-ss, and the driver saved 2 to 3 % less than it spent at equal swing. This
-release therefore keeps the earlier cells.
+pw_ring's counts at its corner. At typical that is PW 2. With REC high the
+driver draws 0.519 pJ/b (load 0.334, pre-drive 0.083, switch drive
+0.102 pJ/b) and swings the far pad by 1.005 V. REC low costs 0.416 pJ/b per
+volt of far-pad swing at both the shortest window and PW 2, so the
+equal-swing reference is 0.504 pJ/b and the saving -3.06 %: the load saves
+about 0.085 pJ/b and the switch drive, which charges the two switch gates,
+their final stages and the sensing gates at every transition, takes more
+than that (design notes 2.17.2). Against REC low at the same code the saving
+is -3.54 % and against the shortest window 4.59 %, figures printed for
+information only; it is 2.44 % at ff and -15.5 % at ss. recpulse draws
+0.183 pJ/b with REC high and 0.142 pJ/b in the REC-low mode. With REC low on
+the toggling pattern the near pad is high for 782.9 ps and low for 781.7 ps,
+a duty error of 1.2 ps. The switches conduct for 274 ps (NMOS) and 298 ps
+(PMOS) at their gates, 7.9 % apart, the least gap to an output device is
+34 ps, and the store averages 0.596 V on PRBS7 and 0.604 V on the toggling
+pattern. The far-pad eye is 0.8925 UI and 668 mV with REC high. At ss the
+switches conduct for 163 and 215 ps, 24 % apart against 10 %, because their
+closing gaps are timed (design notes 2.18.2). Crossed corners (slow and cold,
+fast and hot at 1.14 V, passives against transistors) are in design notes
+2.18.1. The strobe path from the pad to the delay line's output is 1.73 ns
+at code 0 at typical (delay bench). The model assumes 1 mV rms of slicer
+noise and 3 ps rms of random jitter, which no run has measured.
+CI's run time on this release is given in `signoff/pending` (`runtime`).
 
 The sweep below plots the driver's energy against the far-pad eye for REC
 high and REC low at PW 0, 3 and 7 (`make sweep` at tt on the cells of this
@@ -156,7 +141,7 @@ bench at typical on the same cells.
 
 The training trace and the drift run below come from the model at typical,
 with the committed parameter file of the model bench at tt (channel at PW
-code 4, the code that the logic chose), seed 3 (`make train SEED=3`,
+code 2, the code that the logic chose), seed 3 (`make train SEED=3`,
 `make drift`).
 
 ![training on the model](doc/figures/train_tt.png)
@@ -287,7 +272,7 @@ and drift on the model (`make train SEED=3`, `make drift`).
 The review of the plan and of the first lane, with the test or run that
 covers each finding, is in `doc/design_review.rst`. Every design failure met
 while the cells were built is in `doc/design_notes.rst`, with its cause and
-fix, and so are the eighteen recorded attempts at the recycling saving.
+fix, and so are the twenty-three recorded attempts at the recycling saving.
 
 ## 6. Open items
 
