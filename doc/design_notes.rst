@@ -1382,6 +1382,12 @@ figure.
    conduction at ss stays 24 % apart against 10 % (``conduction_ss``), which
    holds the store 87 mV above VDD/2 there, 13 mV inside the row.
 
+The far pad's idle dq_driver of variant B adds about 8 fF to the far-pad
+load (301.9 fF against 294 fF), so the channel bench now gives 2.04 dB at
+640 MHz against 2.00 dB (CI run of commit dbc22ed, tt), inside the 1.9 to
+2.1 dB window. rpm was not fitted again (entry 1.2), because every run above
+was made on the present channel.
+
 2.18.1 Crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1414,6 +1420,17 @@ window is 9.9 to 11.2 % short of typical's, and with bcs passives the store
 sits 137 mV above VDD/2 (``conduction_ss``, ``window_ss``). The fast process
 at 1.14 V and 105 C, where the earlier pw_ring chose a window that closed the
 eye, now takes code 3 and a window 6.5 % short of typical's.
+
+The short window at ss is the code step, not the ring: pw_ring counts 291
+at code 0 and 215 at code 1 there (driver bench, ss), 26 % apart, so the
+nearest count to the target of 266 lies 9.4 % off it, and the window follows
+the count (10.7 % short at the gates). At tt and ff the steps near the target
+are 18 to 22 %. A window within 10 % at every corner therefore needs code
+steps of at most about 20 % of the count at ss: a window at code 0 nearer
+the target there, or a fourth PW bit with half the bank unit, so that ss
+takes a code above 1 where each step is a smaller share; neither was tried. A target
+moved to 280 would take the same codes at every corner run here and only
+move the reference that the errors are read against, so it was not taken.
 
 2.18.2 Conduction at the slow process
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1465,6 +1482,23 @@ it is 370.1/383.1 ps, the switches conduct for 270.5/294.2 ps, and the least
 opening and closing gaps are 48.4 and 39.9 ps. recpulse draws 0.181 pJ/b
 with REC high and 0.123 pJ/b with REC low on this word, and with OE low the
 worst output moves by 31 mV.
+
+2.18.4 Sweep at the long codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The sweep bench at tt on commit dbc22ed's cells exited with a
+   failure: at PW 5, 6 and 7 "a far pad does not turn after every bit, so its
+   swing is not defined".
+:Cause: With the longer bank step of entry 2.17 the window at code 5 is
+   about 620 ps at puln (entry 2.18.3), and the far pad no longer crosses
+   mid-rail after isolated bits in either mode (far-pad eye 0 UI at codes 5
+   to 7). The bench then cannot judge an equal-swing saving there, and a
+   point it cannot measure fails the run after the table is written. At
+   codes 0 to 4 the saving at equal swing is -15.7, -6.0, -3.1, -1.7 and
+   -2.1 %, with far-pad eyes of 0.875, 0.905, 0.8925, 0.8725 and 0.835 UI
+   with REC high.
+:Status: Open (``sweep_codes``). No corner run here takes a code above 5,
+   and ff takes code 5, where the window is within 1 % of typical's.
 
 3. Driver and pad
 =================

@@ -60,8 +60,8 @@ instead, and the finding stays open there.
        0.4 UI, own budget line for the VREF shift.
      - ``delay`` bench (supply step at codes 0, 32 and 63, static and with a
        10 ns edge, at most 0.054 UI at ss) and the model's drift run. The
-       drift row is met at tt and ff (0.358 and 0.396 UI, model bench) and
-       open at ss (0.189 UI), where the transmitter does not recycle.
+       drift row is met at tt, ss and ff (0.358, 0.277 and 0.401 UI, model
+       bench on the transmitter of design notes 2.18).
    * - 5
      - A binary delay code changed from the word-clock domain passes through
        000000 or 111111 and glitches the strobe.
@@ -249,9 +249,9 @@ changed the plan, and each is kept with the test or run that covers it.
      - high
      - Strobe path designed for S x P of at most 1.3 UI (see L14).
      - ``delay`` bench supply step at codes 0, 32 and 63 (at most 0.054 UI at
-       ss), and the model's drift run. The drift row is met at tt and ff
-       (0.358 and 0.396 UI, model bench) and open at ss (0.189 UI), where
-       the transmitter does not recycle.
+       ss), and the model's drift run. The drift row is met at tt, ss and
+       ff (0.358, 0.277 and 0.401 UI, model bench on the transmitter of
+       design notes 2.18).
    * - L7
      - strobe_rx's trim spanned +36 to -33 mV while the strobe sat 65 to
        155 mV off VMID.

@@ -246,10 +246,14 @@ reset          none    no unknown output bit from power-up reset through 1,500 w
                        clocks, a second reset and 1,500 more (Icarus)
 =============  ======  ==============================================================
 
-The results of the last run of the logic bench are given in the table below.
-They come from the model, with the typical and fast parameter files then in
-tests/cases, which the model bench had made from schematic runs at tt and ff.
-No slow file exists yet. The ss cases were run on the typical file with a
+The results of an earlier run of the logic bench are given in the table
+below. They come from the model, with the typical and fast parameter files
+then in tests/cases, which the model bench had made from schematic runs at tt
+and ff before the transmitter of design notes 2.18; the table has not been
+redone on the present files (commit 37abe76, slow file included), on which
+the logic bench passes its 10 cases with no unknown output after reset, and
+brings up at tt in 4,537 word clocks with PW 2, delay 14, VREF 31 and
+strobe_rx trim -2. The ss cases of the table were run on the typical file with a
 unit step of 29 ps, its intrinsic delay scaled by 1.4 and its ring
 frequencies scaled with the step and by 1/1.35, so the ss rows show the
 behaviour of the logic and not a result at ss. The run took 147 CPU seconds.

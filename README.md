@@ -52,7 +52,7 @@ period at each corner, which proves no low error rate.
 | Eye width at the far pad at VREF | 0.85 (tt), 0.695 (ss), 0.90 (ff) UI | 0.6 UI at ss | schematic | lane | met |
 | DQ slice energy, strobe path over 8 | 1.469 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
 | Recycling saving at equal far-pad swing | -3.06 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
-| Channel loss at 640 MHz | 2.00 dB (far pad 294 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
+| Channel loss at 640 MHz | 2.04 dB (far pad 302 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer | met |
 | Delay step at ss | 34.6 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
@@ -106,7 +106,8 @@ their final stages and the sensing gates at every transition, takes more
 than that (design notes 2.17.2). Against REC low at the same code the saving
 is -3.54 % and against the shortest window 4.59 %, figures printed for
 information only; it is 2.44 % at ff and -15.5 % at ss. recpulse draws
-0.183 pJ/b with REC high and 0.142 pJ/b in the REC-low mode. With REC low on
+0.183 pJ/b with REC high, 0.142 pJ/b with REC low at PW 2 and 0.134 pJ/b
+in the product's REC-low mode (PW 0). With REC low on
 the toggling pattern the near pad is high for 782.9 ps and low for 781.7 ps,
 a duty error of 1.2 ps. The switches conduct for 274 ps (NMOS) and 298 ps
 (PMOS) at their gates, 7.9 % apart, the least gap to an output device is
@@ -118,20 +119,31 @@ fast and hot at 1.14 V, passives against transistors) are in design notes
 2.18.1. The strobe path from the pad to the delay line's output is 1.73 ns
 at code 0 at typical (delay bench). The model assumes 1 mV rms of slicer
 noise and 3 ps rms of random jitter, which no run has measured.
-CI's run time on this release is given in `signoff/pending` (`runtime`).
+The clean CI run of commit dbc22ed took 45 minutes 58 seconds of wall time
+and 304 CPU-minutes on 8 cores, against aims of 30 minutes and 180
+CPU-minutes (`runtime` in `signoff/pending`). It ended SIGNOFF OPEN with
+every failing row on that list, and gave every figure of the table and of
+the paragraphs above, except the crossed corners, which come from the runs of
+design notes 2.18.1.
 
 The sweep below plots the driver's energy against the far-pad eye for REC
-high and REC low at PW 0, 3 and 7 (`make sweep` at tt on the cells of this
-release, sweep bench). A longer window lowers the energy mostly by lowering
-the swing, and at PW 7 the far-pad eye is closed in both modes.
+high and REC low at PW 0 to 7 (sweep bench at tt on the cells of commit
+dbc22ed, `signoff sim benches/sweep.toml sweep --corner tt`, the bench of
+`make sweep`). A longer window lowers the energy mostly by lowering the
+swing. The saving at equal far-pad swing is -15.7, -6.0, -3.1, -1.7 and
+-2.1 % at codes 0 to 4. From code 5 the far pad no longer turns after every
+bit, so the bench leaves the saving of codes 5 to 7 unmeasured and exits
+with a failure that names them; `make sweep` therefore fails on these cells
+after writing its table, from which the plot was drawn.
 
 ![driver energy against far-pad eye](doc/figures/sweep_tt.png)
 
 The far-pad eyes below are folded from the two segments' own bits of the
 lane at tt and at ss, from runs of the lane bench (`signoff sim
 signoff/isocharge_dq.toml lane --corner tt`, and `ss`) on the cells and
-logic of this release, and the channel loss after them comes from the channel
-bench at typical on the same cells.
+logic of this release (commit 37abe76, whose cells are this release's), and
+the channel loss after them comes from the channel bench at typical in the
+clean CI run of commit dbc22ed.
 
 ![far-pad eye at tt](doc/figures/eye_tt.png)
 
