@@ -96,7 +96,7 @@ def receiver(vdd_wave, vdd):
         "rmid_top sup vmid 6k",
         "rmid_bot vmid 0 6k",
         "cmid vmid 0 2p",
-        "xreg sup vreg_reg sup 0 strobe_reg",
+        "xreg sup vreg_reg vbg sup 0 strobe_reg",
         "vload vreg_reg vreg 0",
         "xsrx sf vmid sup lo lo lo lo lo dlin sup 0 strobe_rx",
     ]
@@ -311,7 +311,7 @@ def ring(corner):
     body = [f"vsup sup 0 {vdd:.4g}",
             f"ven en_src 0 pwl(0 0 {RING_EN:.3e} 0 {RING_EN + EDGE:.3e} {vdd:.4g})",
             f"ren en_src en {SOURCE_OHMS}",
-            "xreg sup vreg sup 0 strobe_reg",
+            "xreg sup vreg vbg sup 0 strobe_reg",
             "xring en ring_out vreg sup 0 delay_ring",
             ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=8",
             f"tran {TIME_STEP:.3e} {RING_STOP:.6e}",

@@ -179,7 +179,7 @@ class Lane:
         lines.append(self.x("xdl", "delay_line", **nets))
         if self.regulated:
             lines += [f"ven_reg en_reg_src 0 {self.vdd:.4g}", "ren_reg en_reg_src en_reg 100",
-                      self.x("xreg", "strobe_reg", EN="en_reg", VREG="vreg", VDD="sup_dl",
+                      self.x("xreg", "strobe_reg", EN="en_reg", VREG="vreg", VBG="vbg", VDD="sup_dl",
                              VSS="0")]
             lines += self.regulator_ic()
         return lines
@@ -440,7 +440,7 @@ def vreg_deck(cell):
     """strobe_reg's operating point under the line and spine's mean current."""
     corner = cell.corner
     body = [f"vsup sup 0 {corner.vdd:.4g}", f"vhi hi 0 {corner.vdd:.4g}",
-            cell.x("xreg", "strobe_reg", EN="hi", VREG="vreg", VDD="sup", VSS="0"),
+            cell.x("xreg", "strobe_reg", EN="hi", VREG="vreg", VBG="vbg", VDD="sup", VSS="0"),
             f"rload vreg 0 {0.95 / 1.3e-3:.4g}", ".control", "op", 'echo "vreg_v = $&v(vreg)"']
     body += [f'echo "node {net} = $&v(xreg.{net})"' for net in regulator_nodes(cell)]
     body.append(".endc")

@@ -2,7 +2,7 @@
 * strobe_reg.spice         regulated supply of the strobe path
 * ============================================================================
 
-.subckt strobe_reg EN VREG VDD VSS
+.subckt strobe_reg EN VREG VBG VDD VSS
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -14,7 +14,7 @@ XMPO1  pbg    EN     VDD    VDD    sg13_lv_pmos w=0.3u l=0.13u
 XMPO2  gate   EN     VDD    VDD    sg13_lv_pmos w=1u l=0.13u
 XMPO3  mir    EN     VDD    VDD    sg13_lv_pmos w=0.3u l=0.13u
 XMNO1  VREG   enb    VSS    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
-XMNO2  ref    enb    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u
+XMNO2  VBG    enb    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u
 XMNO3  slow   enb    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u
 
 * ----------------------------------------------------------------------------
@@ -26,22 +26,22 @@ XMNO3  slow   enb    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u
 * 1.083 V, and it holds VREG over process as well as supply.
 XMP1   va     pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u
 XMP2   vb     pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u
-XMP3   ref    pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u
+XMP3   VBG    pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u
 XMP4   nbias  pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u
 XQ1    va     va     VSS    VSS    npn13G2 Nx=1
 XQ2    vq     vq     VSS    VSS    npn13G2 Nx=8
 XR1    vb     vq     VSS    rhigh  w=1u l=27u
 XR2A   va     VSS    VSS    rhigh  w=1u l=200u
 XR2B   vb     VSS    VSS    rhigh  w=1u l=200u
-XR3A   ref    refl   VSS    rhigh  w=1u l=53.6u
+XR3A   VBG    refl   VSS    rhigh  w=1u l=53.6u
 XR3B   refl   VSS    VSS    rhigh  w=1u l=53.6u
-XCR    ref    VSS    cap_cmim w=20u l=20u
+XCR    VBG    VSS    cap_cmim w=20u l=20u
 XCB    pbg    VDD    cap_cmim w=40u l=40u
 
 * reference filter
 * The pass gate swings with VDD and kicks the input pair's gate through its
 * overlap, so the pair takes the reference through its own RC.
-XRF    ref    reff   VSS    rhigh  w=1u l=37u
+XRF    VBG    reff   VSS    rhigh  w=1u l=37u
 XCF    reff   VSS    cap_cmim w=52u l=52u
 
 * core amplifier

@@ -595,7 +595,7 @@ def regulator_deck(corner, netlist, supply, load, temp=None, state=None, step=Fa
     else:
         body.append(f"vsup sup 0 pwl(0 0 10n {supply:.4g})")
         body.append(f"iload vreg 0 pwl(0 0 50n {load:.4g})")
-    body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VDD="sup", VSS="0")))
+    body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VBG="vbg", VDD="sup", VSS="0")))
     return body + initial_state(state, "xreg")
 
 
@@ -710,7 +710,7 @@ def path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp=None, stat
 
     rail = "vreg" if regulated else "sup_rx"
     if regulated:
-        body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup_rx", VREG="vreg", VDD="sup_rx",
+        body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup_rx", VREG="vreg", VBG="vbg", VDD="sup_rx",
                                                                VSS="0")))
         body += initial_state(state, "xreg")
     body.append(f"vline {rail} line 0")
@@ -1045,7 +1045,7 @@ def measure_delay_ring(corner, netlist, temp=None):
     cells = []
     rail = "sup"
     if netlist.has_devices("strobe_reg"):
-        cells.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VDD="sup", VSS="0")))
+        cells.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VBG="vbg", VDD="sup", VSS="0")))
         cells += initial_state(regulator_state(corner, netlist, corner.vdd, temp), "xreg")
         rail = "vreg"
     cells += [netlist.instance("dring", "delay_ring", dict(EN="en", OUT="dout", VREG=rail, VDD="sup",

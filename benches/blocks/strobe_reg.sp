@@ -33,7 +33,7 @@ VIN    vdd    vddr   0
 VEN    en     0      PWL(0 {vdd*(1-ramp)} {tramp} {vdd} {toff} {vdd}
 +                        {toff+1n} {ramp ? 0 : vdd})
 
-XREG   en vreg vddr 0 strobe_reg
+XREG   en vreg vbg vddr 0 strobe_reg
 
 * ----------------------------------------------------------------------------
 * Strobe edges
