@@ -48,16 +48,19 @@ COUT   OUT    VSS    10f
 * Threshold trim
 * ----------------------------------------------------------------------------
 
-* The divider puts trim rails 0.069 VDD either side of VMID, and a 5-bit
-* R-2R ladder between them moves ref by VDD/230 a code. The comparator passes
-* 0.82 of a ref step to its threshold, so the threshold step is VDD/282,
+* The divider puts trim rails 0.104 VDD either side of VMID, and a 5-bit
+* R-2R ladder between them moves ref by VDD/154 a code. The comparator passes
+* 0.82 of a ref step to its threshold, so the threshold step is VDD/188,
 * set by resistor ratios over process and temperature. The divider midpoint
 * is tied to VMID, so the trim stays centred on the ladder's own mid tap.
+* The divider also sinks or sources (VDD - 2 VMID)/18.9 kohm at VMID, and
+* code 0 sits 0.104 (VDD - 2 VMID) above it, which the tap chosen at
+* bring-up takes up.
 XMPD   dt     enb    VDD    VDD    sg13_lv_pmos w=8u l=0.13u ng=2
-XRT    dt     vhi    VSS    rppd   w=1u l=62.7u b=0                  $ 6.2 times XRMH with the switch
-XRMH   vhi    VMID   VSS    rppd   w=1u l=10u b=0
-XRML   VMID   vlo    VSS    rppd   w=1u l=10u b=0
-XRB    vlo    db     VSS    rppd   w=1u l=62.7u b=0                  $ 6.2 times XRML with the switch
+XRT    dt     vhi    VSS    rppd   w=1u l=57.7u b=0                  $ 3.8 times XRMH with the switch
+XRMH   vhi    VMID   VSS    rppd   w=1u l=15u b=0
+XRML   VMID   vlo    VSS    rppd   w=1u l=15u b=0
+XRB    vlo    db     VSS    rppd   w=1u l=57.7u b=0                  $ 3.8 times XRML with the switch
 XMND   db     EN     VSS    VSS    sg13_lv_nmos w=4u l=0.13u ng=2
 
 * bit drivers, TRIM4 inverted for two's complement
