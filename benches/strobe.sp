@@ -33,9 +33,7 @@ RT4    t4s    t4     100
 * ----------------------------------------------------------------------------
 
 * The inverter stands in for the transmitter's output stage, sized for the
-* far-pad swing of the first lane at typical. The control block stretches its
-* low input until the far-pad mean sits residue above VDD/2, the most that
-* the transmitter may leave.
+* far-pad swing of the first lane at typical.
 VSTB   stbs   0      PULSE({vdd} 0 0.2n {tedge} {tedge} {ui-tedge} {2*ui})
 RSTB   stbs   stbg   100
 XMDP   near   stbg   vddrx  vddrx sg13_lv_pmos w=12u l=0.13u ng=3
@@ -48,9 +46,10 @@ XPF    far    vddrx  0      pad_esd
 CNEAR  near   0      150f
 CFAR   far    0      100f
 
-* mid tap of the reference ladder, its Thevenin source and decoupling
-XRMU   vddrx  vmid   0      rppd w=2u l=33.7u b=0
-XRMD   vmid   0      0      rppd w=2u l=33.7u b=0
+* VMID tap of the reference ladder, its source impedance and decoupling. The
+* source is set below the far-pad mean by each residue in turn.
+VMS    vms    0      {vdd/2}
+XRMS   vms    vmid   0      rppd w=2u l=16.9u b=0
 XCMID  vmid   0      cap_cmim w=36u l=36u
 
 * ----------------------------------------------------------------------------
@@ -87,11 +86,6 @@ set run = $curplot
 setplot $home
 let supply = {$run}.supply
 
-* far-pad residue of the transmitter, and the source timing above
-let residue = 0.030
-let ui = 781.25e-12
-let tedge = 50e-12
-
 * A 1 mV sweep finds the trip point, and only the 4 mV about it is swept on
 * the 0.05 mV grid, because that grid over the whole range took a quarter of
 * the run.
@@ -114,206 +108,297 @@ let offset_mv = ({$run}.vtrip - {$run}.vm)*1000
 destroy $run
 
 * ----------------------------------------------------------------------------
-* Transmitter residue
+* Far-pad mean and the error at code 0
 * ----------------------------------------------------------------------------
 
-tran 4p 6.6n
-meas tran mean0 AVG v(far) FROM=3.4n TO=4.9625n
-let m0 = mean0 - v(vddrx)[0]/2
+op
+let vpin = v(vmid)
 set run = $curplot
 setplot $home
-let mean0 = {$run}.m0
-let mean0_mv = 1000*mean0
-let skew = (residue - mean0)*2*ui/supply
-let width = ui - tedge + skew
-let period = 2*ui
+let vmid_op = {$run}.vpin
 destroy $run
-alter @VSTB[pulse] = [ $&supply 0 0.2n $&tedge $&tedge $&width $&period ]
 
-* the mean moves faster than the source's own duty cycle, so a second run
-* corrects the stretch by the measured slope
-tran 4p 6.6n
-meas tran mean1 AVG v(far) FROM=3.4n TO=4.9625n
-let m1 = mean1 - v(vddrx)[0]/2
+tran 4p 6.1n
+meas tran tr1 WHEN v(rxout)=$vrhalf RISE=1 FROM=3.4n
+meas tran tf1 WHEN v(rxout)=$vrhalf FALL=1 FROM=$&tr1
+meas tran tr2 WHEN v(rxout)=$vrhalf RISE=1 FROM=$&tf1
+meas tran far_mean AVG v(far) FROM=3.4n TO=4.9625n
+meas tran far_low  MIN v(far) FROM=3.4n TO=4.9625n
+meas tran far_high MAX v(far) FROM=3.4n TO=4.9625n
+meas tran vmid_mean AVG v(vmid) FROM=3.4n TO=4.9625n
+let now = (tf1 - tr1 - (tr2 - tr1)/2)*1e12
+let low = far_low
+let high = far_high
 set run = $curplot
 setplot $home
-if abs(skew) gt 1e-12
-  let slope = ({$run}.m1 - mean0)/skew
-  let skew = skew + (residue - {$run}.m1)/slope
-end
-let width = ui - tedge + skew
+let mean = {$run}.far_mean
+let far_mean_mv = (mean - supply/2)*1000
+let far_low_v = {$run}.low
+let far_high_v = {$run}.high
+let residue0_mv = (mean - {$run}.vmid_mean)*1000
+let dcd0_ps = {$run}.now
+let vmid_shift = {$run}.vmid_mean - vmid_op
 destroy $run
-alter @VSTB[pulse] = [ $&supply 0 0.2n $&tedge $&tedge $&width $&period ]
 
 * ----------------------------------------------------------------------------
-* Duty cycle at one code
+* Trim search at each residue
 * ----------------------------------------------------------------------------
 
-* The search below steps the code as the logic does, one code at a time
-* until the duty-cycle error changes sign. It starts from the code that a
-* nominal 5.5 ps a code predicts from code 0, and where that jump crosses
-* zero it takes the secant through the two codes before it walks. Both land
-* on the same code as a walk from 0 because the error falls monotonically
-* with the code.
-let dcd = vector(32)
-let dcd_stage = vector(32)
-let done = vector(32)
-let slope_ps = 5.5
-let code = 0
-let visits = 0
-let first = 1
-let last = 0
-let searching = 1
-let capped = 0
+* The residue is the far-pad mean less VMID at the pin. The trim divider
+* pulls VMID towards VDD/2 through the tap's 2.2 kohm, by about 6 mV at a
+* 30 mV residue and 0.4 mV more a code, so the source is solved from two
+* operating points at the first code of each search and moved by the
+* difference between the transient and the operating point at code 0.
+* Each search jumps to the code that a straight line through the earlier
+* roots predicts, then steps one code at a time as the logic does until the
+* error changes sign, and keeps the better of the two codes. A search that
+* reaches either end of the trim without a sign change prints its figures
+* as failed.
+let count = 4
+let residues = vector(count)
+let residues[0] = 0.030
+let residues[1] = 0.060
+let residues[2] = -0.030
+let residues[3] = -0.060
+let res_dcd = 0*vector(count)
+let res_stage = 0*vector(count)
+let res_code = 0*vector(count)
+let res_mv = 0*vector(count)
+let res_runs = 0*vector(count)
+let res_ok = 0*vector(count)
 
-while searching gt 0
-  let bits = (code + 32) % 32
-  let b0 = supply * (bits % 2)
-  let b1 = supply * (floor(bits/2) % 2)
-  let b2 = supply * (floor(bits/4) % 2)
-  let b3 = supply * (floor(bits/8) % 2)
-  let b4 = supply * (floor(bits/16) % 2)
-  alter VT0 dc = $&b0
-  alter VT1 dc = $&b1
-  alter VT2 dc = $&b2
-  alter VT3 dc = $&b3
-  alter VT4 dc = $&b4
+* nominal threshold step, and about 1.3 ps of error a mV at the far pad
+let step_v = supply/188
+let slope_ps = 1.3e3*step_v
+let known_r = residue0_mv/1000
+let known_x = dcd0_ps/slope_ps
+let gain = 0.83/step_v
+let have_two = 0
+let first_r = 0
+let first_x = 0
 
-  tran 4p 6.6n
-  meas tran tr1 WHEN v(rxout)=$vrhalf RISE=1 FROM=3.4n
-  meas tran tf1 WHEN v(rxout)=$vrhalf FALL=1 FROM=$&tr1
-  meas tran tr2 WHEN v(rxout)=$vrhalf RISE=1 FROM=$&tf1
-  meas tran sf1 WHEN v(rxl)=$vrhalf FALL=1 FROM=3.4n
-  meas tran sr1 WHEN v(rxl)=$vrhalf RISE=1 FROM=$&sf1
-  meas tran sf2 WHEN v(rxl)=$vrhalf FALL=1 FROM=$&sr1
-  meas tran far_mean AVG v(far) FROM=3.4n TO=4.9625n
-  meas tran far_low  MIN v(far) FROM=3.4n TO=4.9625n
-  meas tran far_high MAX v(far) FROM=3.4n TO=4.9625n
-  let now = (tf1 - tr1 - (tr2 - tr1)/2)*1e12
-  let stage = (sr1 - sf1 - (sf2 - sf1)/2)*1e12
-  let mean_mv = (far_mean - v(vddrx)[0]/2)*1000
-  let low = far_low
-  let high = far_high
-  set run = $curplot
-  setplot $home
-  let index = code + 16
-  let dcd[index] = {$run}.now
-  let done[index] = 1
-  let visits = visits + 1
-  if visits eq 1
-    let dcd0_ps = {$run}.now
-    let far_mean_mv = {$run}.mean_mv
-    let far_low_v = {$run}.low
-    let far_high_v = {$run}.high
+let k = 0
+while k lt count
+  let target = residues[k]
+
+  let guess = floor(known_x + gain*(target - known_r) + 0.5)
+  if guess gt 15
+    let guess = 15
   end
-  let dcd_stage[index] = {$run}.stage
-  destroy $run
-  let d = dcd[index]
-  echo code $&code dcd_ps $&d
+  if guess lt -16
+    let guess = -16
+  end
+  let code = guess
+  let last = code
+  let dcd = 0*vector(32)
+  let stage = 0*vector(32)
+  let resid = 0*vector(32)
+  let visits = 0
+  let walking = 1
+  let outcome = 0
 
-  * first step jumps to the predicted code, later steps walk one code
-  if first eq 1
-    let first = 0
-    let guess = floor(d/slope_ps + 0.5)
-    if guess gt 15
-      let guess = 15
+  while walking gt 0
+    let bits = (code + 32) % 32
+    let b0 = supply * (bits % 2)
+    let b1 = supply * (floor(bits/2) % 2)
+    let b2 = supply * (floor(bits/4) % 2)
+    let b3 = supply * (floor(bits/8) % 2)
+    let b4 = supply * (floor(bits/16) % 2)
+    alter VT0 dc = $&b0
+    alter VT1 dc = $&b1
+    alter VT2 dc = $&b2
+    alter VT3 dc = $&b3
+    alter VT4 dc = $&b4
+
+    * VMID source through a secant of two operating points
+    if visits eq 0
+      let want = mean - target - vmid_shift
+      let vset = want
+      alter VMS dc = $&vset
+      op
+      let vpin = v(vmid)
+      set run = $curplot
+      setplot $home
+      let pin1 = {$run}.vpin
+      destroy $run
+      let vset1 = vset
+      let vset = vset + (want - pin1)
+      alter VMS dc = $&vset
+      op
+      let vpin = v(vmid)
+      set run = $curplot
+      setplot $home
+      let pin2 = {$run}.vpin
+      destroy $run
+      let vset = vset + (want - pin2)*(vset - vset1)/(pin2 - pin1)
+      alter VMS dc = $&vset
     end
-    if guess lt -16
-      let guess = -16
-    end
-    let last = code
-    let code = guess
-    if code eq last
-      if d gt 0
-        let code = code + 1
-      else
-        let code = code - 1
-      end
-    end
-  else
+
+    tran 4p 6.1n
+    meas tran tr1 WHEN v(rxout)=$vrhalf RISE=1 FROM=3.4n
+    meas tran tf1 WHEN v(rxout)=$vrhalf FALL=1 FROM=$&tr1
+    meas tran tr2 WHEN v(rxout)=$vrhalf RISE=1 FROM=$&tf1
+    meas tran sf1 WHEN v(rxl)=$vrhalf FALL=1 FROM=3.4n
+    meas tran sr1 WHEN v(rxl)=$vrhalf RISE=1 FROM=$&sf1
+    meas tran sf2 WHEN v(rxl)=$vrhalf FALL=1 FROM=$&sr1
+    meas tran pad_mean AVG v(far) FROM=3.4n TO=4.9625n
+    meas tran pin_mean AVG v(vmid) FROM=3.4n TO=4.9625n
+    let now = (tf1 - tr1 - (tr2 - tr1)/2)*1e12
+    let now_stage = (sr1 - sf1 - (sf2 - sf1)/2)*1e12
+    let now_mv = (pad_mean - pin_mean)*1000
+    set run = $curplot
+    setplot $home
+    let index = code + 16
+    let dcd[index] = {$run}.now
+    let stage[index] = {$run}.now_stage
+    let resid[index] = {$run}.now_mv
+    destroy $run
+    let visits = visits + 1
+    let d = dcd[index]
     let pd = dcd[last + 16]
-    let flipped = 0
-    if done[last + 16] gt 0
+    echo residue $&target code $&code dcd_ps $&d
+
+    * a sign change against the code before ends the search
+    if visits gt 1
       if d*pd le 0
-        if abs(code - last) eq 1
-          let flipped = 1
-        end
+        let outcome = 1
+        let walking = 0
       end
     end
-    let jumped = 0
-    if flipped eq 0
-      if visits eq 2
-        if d*pd lt 0
-          let target = floor(code - d*(code - last)/(d - pd) + 0.5)
-          if target eq last
-            let target = last + (code - last)/abs(code - last)
-          end
-          if target ne code
-            let last = code
-            let code = target
-            let jumped = 1
-          end
-        end
+
+    if walking gt 0
+      let next = code + 1
+      if d lt 0
+        let next = code - 1
+      end
+      if next gt 15
+        let outcome = 2
+        let walking = 0
+      end
+      if next lt -16
+        let outcome = 2
+        let walking = 0
+      end
+      if walking gt 0
+        let last = code
+        let code = next
       end
     end
-    if flipped eq 1
-      let searching = 0
-    end
-    if searching gt 0
-      if jumped eq 0
-        let step = 1
-        if d lt 0
-          let step = -1
-        end
-        let next = code + step
-        if next gt 15
-          let searching = 0
-        end
-        if next lt -16
-          let searching = 0
-        end
-        if searching gt 0
-          let last = code
-          let code = next
-        end
+
+    if walking gt 0
+      if visits ge 10
+        let outcome = 3
+        let walking = 0
       end
     end
   end
-  if visits gt 12
-    let searching = 0
-    let capped = 1
+
+  * the better of the last two codes, and the root between them
+  let best = code
+  if outcome eq 1
+    let pd = dcd[last + 16]
+    if abs(pd) lt abs(d)
+      let best = last
+    end
+    let root = code + (last - code)*d/(d - pd)
+    if have_two gt 0
+      if abs(target - first_r) gt 0.01
+        let slope = (root - first_x)/(target - first_r)
+        if slope gt 0
+          let gain = slope
+        end
+      end
+    end
+    let first_r = target
+    let first_x = root
+    let have_two = 1
+    let known_r = target
+    let known_x = root
+    let res_ok[k] = 1
   end
+  let res_dcd[k] = abs(dcd[best + 16])
+  let res_stage[k] = abs(stage[best + 16])
+  let res_code[k] = best
+  let res_mv[k] = resid[best + 16]
+  let res_runs[k] = visits
+  let k = k + 1
 end
 
-* a search that never settles must fail the run, not report its last code
-if capped gt 0
-  echo "trim_search = failed"
-end
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
 
-* the better of the last two codes
-let best = code
-let here = dcd[code + 16]
-if done[last + 16] gt 0
-  let there = dcd[last + 16]
-  if abs(there) lt abs(here)
-    let best = last
-  end
-end
-let trim_code = best
-let dcd_ps = abs(dcd[best + 16])
-let dcd_stage_ps = abs(dcd_stage[best + 16])
-let trim_steps = visits
+let worst = vecmax(res_dcd)
+let worst_stage = vecmax(res_stage)
+let runs = vecmax(res_runs)
+let passed = vecmin(res_ok)
 
 echo "offset_mv = $&offset_mv"
 echo "dcd0_ps = $&dcd0_ps"
-echo "transmitter_mean_mv = $&mean0_mv"
-echo "trim_code = $&trim_code"
-echo "dcd_ps = $&dcd_ps"
-echo "dcd_stage_ps = $&dcd_stage_ps"
-echo "trim_runs = $&trim_steps"
+echo "residue0_mv = $&residue0_mv"
 echo "far_mean_mv = $&far_mean_mv"
 echo "far_low_v = $&far_low_v"
 echo "far_high_v = $&far_high_v"
+
+let v = res_mv[0]
+echo "residue_p30_mv = $&v"
+let v = res_code[0]
+echo "trim_code_p30 = $&v"
+let v = res_runs[0]
+echo "trim_runs_p30 = $&v"
+if res_ok[0] gt 0
+  let v = res_dcd[0]
+  echo "dcd_p30_ps = $&v"
+else
+  echo "dcd_p30_ps = failed"
+end
+
+let v = res_mv[1]
+echo "residue_p60_mv = $&v"
+let v = res_code[1]
+echo "trim_code_p60 = $&v"
+let v = res_runs[1]
+echo "trim_runs_p60 = $&v"
+if res_ok[1] gt 0
+  let v = res_dcd[1]
+  echo "dcd_p60_ps = $&v"
+else
+  echo "dcd_p60_ps = failed"
+end
+
+let v = res_mv[2]
+echo "residue_m30_mv = $&v"
+let v = res_code[2]
+echo "trim_code_m30 = $&v"
+let v = res_runs[2]
+echo "trim_runs_m30 = $&v"
+if res_ok[2] gt 0
+  let v = res_dcd[2]
+  echo "dcd_m30_ps = $&v"
+else
+  echo "dcd_m30_ps = failed"
+end
+
+let v = res_mv[3]
+echo "residue_m60_mv = $&v"
+let v = res_code[3]
+echo "trim_code_m60 = $&v"
+let v = res_runs[3]
+echo "trim_runs_m60 = $&v"
+if res_ok[3] gt 0
+  let v = res_dcd[3]
+  echo "dcd_m60_ps = $&v"
+else
+  echo "dcd_m60_ps = failed"
+end
+
+if passed gt 0
+  echo "dcd_ps = $&worst"
+else
+  echo "dcd_ps = failed"
+end
+echo "dcd_stage_ps = $&worst_stage"
+echo "trim_runs = $&runs"
 .endc
 
 .end
