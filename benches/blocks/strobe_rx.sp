@@ -72,8 +72,12 @@ set home = $curplot
 * ----------------------------------------------------------------------------
 
 * The trip point is found by a DC sweep of IN, code by code in two's
-* complement order from -16 to +15.
+* complement order from -16 to +15. Code -16 is swept over the whole input
+* range at 1 mV and then on a 0.1 mV grid about its trip point, and each
+* later code only from 2 mV below to 20 mV above the code before, because
+* the full 0.2 mV sweep at all 32 codes took most of the run.
 let offs = vector(32)
+let trips = vector(32)
 let n = 0
 while n < 32
   let val = n - 16
@@ -89,11 +93,26 @@ while n < 32
   alterparam t3 = $&b3
   alterparam t4 = $&b4
   reset
-  dc VSRC 0.35 0.85 0.0002
+  if n eq 0
+    dc VSRC 0.35 0.85 0.001
+    meas dc vcoarse WHEN v(rxout)=$vhalf CROSS=1
+    let from = vcoarse - 3e-3
+    set run = $curplot
+    setplot $home
+    let from = {$run}.from
+    destroy $run
+  else
+    let from = trips[n - 1] - 2e-3
+  end
+  let to = from + 22e-3
+  set vfrom = "$&from"
+  set vto = "$&to"
+  dc VSRC $vfrom $vto 0.0001
   meas dc vtrip WHEN v(rxout)=$vhalf CROSS=1
   let vm = v(vmid)[0]
   set run = $curplot
   setplot $home
+  let trips[n] = {$run}.vtrip
   let offs[n] = ({$run}.vtrip - {$run}.vm)*1000
   let o = offs[n]
   echo trim $&val offset_mv $&o
@@ -107,7 +126,11 @@ let trim_step_max_mv = vecmax(trim_steps)
 let trim_low_mv = offs[0]
 let trim_high_mv = offs[31]
 let offset_c0_mv = offs[16]
-print trim_step_mv trim_step_min_mv trim_step_max_mv trim_low_mv trim_high_mv offset_c0_mv
+let trim_reach_mv = -trim_low_mv
+if trim_high_mv lt trim_reach_mv
+  let trim_reach_mv = trim_high_mv
+end
+print trim_step_mv trim_step_min_mv trim_step_max_mv trim_low_mv trim_high_mv offset_c0_mv trim_reach_mv
 
 * ----------------------------------------------------------------------------
 * Strobe at trim 0
