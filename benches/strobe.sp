@@ -89,21 +89,36 @@ let supply = {$run}.supply
 * A 1 mV sweep finds the trip point, and only the 4 mV about it is swept on
 * the 0.05 mV grid, because that grid over the whole range took a quarter of
 * the run.
+* A failed measure keeps the value it had, so every measure below starts
+* from -1 and a value left there fails its figures.
 dc VSTB 0.40 0.80 1m
+let vcoarse = -1
 meas dc vcoarse WHEN v(rxout)=$vhalf CROSS=1
+let static_good = 1
+if vcoarse lt 0
+  let static_good = 0
+  let vcoarse = 0.6
+end
+let coarse = vcoarse
+set run = $curplot
+setplot $home
+let static_good = {$run}.static_good
+let vcoarse = {$run}.coarse
+destroy $run
 let from = 0.40 + 0.05e-3 * floor((vcoarse - 0.40) / 0.05e-3 - 40)
 let to = from + 4e-3
 set vfrom = "$&from"
 set vto = "$&to"
-set run = $curplot
-setplot $home
-destroy $run
 
 dc VSTB $vfrom $vto 0.05m
+let vtrip = -1
 meas dc vtrip FIND v(far) WHEN v(rxout)=$vhalf CROSS=1
 let vm = v(vmid)[0]
 set run = $curplot
 setplot $home
+if {$run}.vtrip lt 0
+  let static_good = 0
+end
 let offset_mv = ({$run}.vtrip - {$run}.vm)*1000
 destroy $run
 
@@ -119,6 +134,11 @@ let vmid_op = {$run}.vpin
 destroy $run
 
 tran 4p 6.1n
+let tr1 = -1
+let tf1 = -1
+let tr2 = -1
+let far_mean = -1
+let vmid_mean = -1
 meas tran tr1 WHEN v(rxout)=$vrhalf RISE=1 FROM=3.4n
 meas tran tf1 WHEN v(rxout)=$vrhalf FALL=1 FROM=$&tr1
 meas tran tr2 WHEN v(rxout)=$vrhalf RISE=1 FROM=$&tf1
@@ -126,6 +146,16 @@ meas tran far_mean AVG v(far) FROM=3.4n TO=4.9625n
 meas tran far_low  MIN v(far) FROM=3.4n TO=4.9625n
 meas tran far_high MAX v(far) FROM=3.4n TO=4.9625n
 meas tran vmid_mean AVG v(vmid) FROM=3.4n TO=4.9625n
+let stamps = vector(5)
+let stamps[0] = tr1
+let stamps[1] = tf1
+let stamps[2] = tr2
+let stamps[3] = far_mean
+let stamps[4] = vmid_mean
+let good = 1
+if vecmin(stamps) lt 0
+  let good = 0
+end
 let now = (tf1 - tr1 - (tr2 - tr1)/2)*1e12
 let low = far_low
 let high = far_high
@@ -138,7 +168,12 @@ let far_high_v = {$run}.high
 let residue0_mv = (mean - {$run}.vmid_mean)*1000
 let dcd0_ps = {$run}.now
 let vmid_shift = {$run}.vmid_mean - vmid_op
+let anchor_good = {$run}.good
 destroy $run
+if anchor_good lt 1
+  let dcd0_ps = 0
+  let vmid_shift = 0
+end
 
 * ----------------------------------------------------------------------------
 * Trim search at each residue
@@ -235,6 +270,14 @@ while k lt count
     end
 
     tran 4p 6.1n
+    let tr1 = -1
+    let tf1 = -1
+    let tr2 = -1
+    let sf1 = -1
+    let sr1 = -1
+    let sf2 = -1
+    let pad_mean = -1
+    let pin_mean = -1
     meas tran tr1 WHEN v(rxout)=$vrhalf RISE=1 FROM=3.4n
     meas tran tf1 WHEN v(rxout)=$vrhalf FALL=1 FROM=$&tr1
     meas tran tr2 WHEN v(rxout)=$vrhalf RISE=1 FROM=$&tf1
@@ -243,6 +286,19 @@ while k lt count
     meas tran sf2 WHEN v(rxl)=$vrhalf FALL=1 FROM=$&sr1
     meas tran pad_mean AVG v(far) FROM=3.4n TO=4.9625n
     meas tran pin_mean AVG v(vmid) FROM=3.4n TO=4.9625n
+    let stamps = vector(8)
+    let stamps[0] = tr1
+    let stamps[1] = tf1
+    let stamps[2] = tr2
+    let stamps[3] = sf1
+    let stamps[4] = sr1
+    let stamps[5] = sf2
+    let stamps[6] = pad_mean
+    let stamps[7] = pin_mean
+    let good = 1
+    if vecmin(stamps) lt 0
+      let good = 0
+    end
     let now = (tf1 - tr1 - (tr2 - tr1)/2)*1e12
     let now_stage = (sr1 - sf1 - (sf2 - sf1)/2)*1e12
     let now_mv = (pad_mean - pin_mean)*1000
@@ -252,6 +308,7 @@ while k lt count
     let dcd[index] = {$run}.now
     let stage[index] = {$run}.now_stage
     let resid[index] = {$run}.now_mv
+    let good = {$run}.good
     destroy $run
     let visits = visits + 1
     let d = dcd[index]
@@ -264,6 +321,10 @@ while k lt count
         let outcome = 1
         let walking = 0
       end
+    end
+    if good lt 1
+      let outcome = 4
+      let walking = 0
     end
 
     if walking gt 0
@@ -333,8 +394,16 @@ let worst_stage = vecmax(res_stage)
 let runs = vecmax(res_runs)
 let passed = vecmin(res_ok)
 
-echo "offset_mv = $&offset_mv"
-echo "dcd0_ps = $&dcd0_ps"
+if static_good gt 0
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset_mv = failed"
+end
+if anchor_good gt 0
+  echo "dcd0_ps = $&dcd0_ps"
+else
+  echo "dcd0_ps = failed"
+end
 echo "residue0_mv = $&residue0_mv"
 echo "far_mean_mv = $&far_mean_mv"
 echo "far_low_v = $&far_low_v"
@@ -397,7 +466,11 @@ if passed gt 0
 else
   echo "dcd_ps = failed"
 end
-echo "dcd_stage_ps = $&worst_stage"
+if passed gt 0
+  echo "dcd_stage_ps = $&worst_stage"
+else
+  echo "dcd_stage_ps = failed"
+end
 echo "trim_runs = $&runs"
 .endc
 
