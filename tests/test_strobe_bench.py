@@ -85,7 +85,7 @@ def number(figures, name):
 # Known answers
 # ----------------------------------------------------------------------------
 
-# The worst residue is +60 mV in the first case and -60 mV in the second.
+# The worst residue is -60 mV in the first case and -30 mV in the second.
 @pytest.mark.parametrize("offset", [0.005, -0.005])
 def test_search_finds_known_codes(tmp_path, offset):
     step = 0.0065
