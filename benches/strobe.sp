@@ -116,10 +116,11 @@ meas dc vtrip FIND v(far) WHEN v(rxout)=$vhalf CROSS=1
 let vm = v(vmid)[0]
 set run = $curplot
 setplot $home
-if {$run}.vtrip lt 0
+let trip = {$run}.vtrip
+if trip lt 0
   let static_good = 0
 end
-let offset_mv = ({$run}.vtrip - {$run}.vm)*1000
+let offset_mv = (trip - {$run}.vm)*1000
 destroy $run
 
 * ----------------------------------------------------------------------------

@@ -48,6 +48,11 @@ def run_bench(folder, offset, step, mean=0.602, live=1):
                           text=True, timeout=60)
     if done.returncode != 0:
         pytest.fail(f"ngspice failed (exit {done.returncode}):\n{(done.stdout + done.stderr)[-2000:]}")
+    log = done.stdout + done.stderr
+    faults = [line for line in log.splitlines()
+              if "checkvalid" in line or line.lstrip().lower().startswith(("fatal", "error: rhs"))]
+    if faults:
+        pytest.fail("ngspice reported: " + "; ".join(faults[:3]))
     figures = {}
     for line in done.stdout.splitlines():
         match = FIGURE.match(line.strip())
