@@ -89,6 +89,7 @@ let supply = {$run}.supply
 * A 1 mV sweep finds the trip point, and only the 4 mV about it is swept on
 * the 0.05 mV grid, because that grid over the whole range took a quarter of
 * the run.
+
 * A failed measure keeps the value it had, so every measure below starts
 * from -1 and a value left there fails its figures.
 dc VSTB 0.40 0.80 1m
@@ -203,12 +204,14 @@ let res_mv = 0*vector(count)
 let res_runs = 0*vector(count)
 let res_ok = 0*vector(count)
 
-* nominal threshold step, and about 1.3 ps of error a mV at the far pad
+* Start from the nominal threshold step and about 2.2 ps of error a mV of
+* threshold. A code covers about 1.5 steps of residue, because the divider
+* moves code 0 towards the far-pad mean as VMID leaves VDD/2.
 let step_v = supply/188
-let slope_ps = 1.3e3*step_v
+let slope_ps = 2.2e3*step_v
 let known_r = residue0_mv/1000
 let known_x = dcd0_ps/slope_ps
-let gain = 0.83/step_v
+let gain = 0.66/step_v
 let have_two = 0
 let first_r = 0
 let first_x = 0
@@ -390,6 +393,9 @@ end
 * Figures
 * ----------------------------------------------------------------------------
 
+if anchor_good lt 1
+  let res_ok = 0*res_ok
+end
 let worst = vecmax(res_dcd)
 let worst_stage = vecmax(res_stage)
 let runs = vecmax(res_runs)
