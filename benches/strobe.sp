@@ -213,8 +213,8 @@ let known_r = residue0_mv/1000
 let known_x = dcd0_ps/slope_ps
 let gain = 0.66/step_v
 let have_two = 0
-let first_r = 0
-let first_x = 0
+let prior_r = 0
+let prior_x = 0
 
 let k = 0
 while k lt count
@@ -367,15 +367,15 @@ while k lt count
     end
     let root = code + (last - code)*d/(d - pd)
     if have_two gt 0
-      if abs(target - first_r) gt 0.01
-        let slope = (root - first_x)/(target - first_r)
+      if abs(target - prior_r) gt 0.01
+        let slope = (root - prior_x)/(target - prior_r)
         if slope gt 0
           let gain = slope
         end
       end
     end
-    let first_r = target
-    let first_x = root
+    let prior_r = target
+    let prior_x = root
     let have_two = 1
     let known_r = target
     let known_x = root
