@@ -54,7 +54,7 @@ COUT   OUT    VSS    10f
 * set by resistor ratios over process and temperature. The divider midpoint
 * is tied to VMID, so the trim stays centred on the ladder's own mid tap.
 * The divider also sinks or sources (VDD - 2 VMID)/18.9 kohm at VMID, and
-* code 0 sits 0.104 (VDD - 2 VMID) above it, which the tap chosen at
+* ref at code 0 sits 0.104 (VDD - 2 VMID) above it, which the tap chosen at
 * bring-up takes up.
 XMPD   dt     enb    VDD    VDD    sg13_lv_pmos w=8u l=0.13u ng=2
 XRT    dt     vhi    VSS    rppd   w=1u l=57.7u b=0                  $ 3.8 times XRMH with the switch
