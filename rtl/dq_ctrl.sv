@@ -41,6 +41,7 @@ module dq_ctrl
   output logic [2:0]                     pw_code,
   output logic [CodeMax-1:0]             delay_therm,
   output logic [CodeBits-1:0]            vref_code,
+  output logic [3:0]                     vmid_code,
   output logic [NumSlicers-1:0]          slicer_cal,
   output logic [NumSlicers-1:0][5:0]     slicer_trim,
   input  logic [NumSlicers-1:0]          slicer_q,
@@ -74,6 +75,8 @@ module dq_ctrl
   logic [CodeBits-1:0]           delay_ovr_code, vref_ovr_code;
   logic [2:0]                    pw_ovr_code;
   logic [4:0]                    srx_ovr_code;
+  logic                          vmid_ovr;
+  logic [3:0]                    vmid_ovr_code;
   logic [NumSlicers-1:0]         trim_ovr;
   logic [NumSlicers-1:0][5:0]    trim_ovr_code;
   logic [15:0]                   status;
@@ -84,6 +87,7 @@ module dq_ctrl
   logic [CodeBits-1:0]           seq_delay, seq_vref;
   logic [2:0]                    seq_pw;
   logic [4:0]                    seq_srx;
+  logic [3:0]                    seq_vmid;
   logic                          ring_start, ring_done;
   logic [15:0]                   ring_count;
   logic                          cal_start, cal_busy;
@@ -137,6 +141,8 @@ module dq_ctrl
     .pw_ovr_code_o      (pw_ovr_code),
     .srx_ovr_o          (srx_ovr),
     .srx_ovr_code_o     (srx_ovr_code),
+    .vmid_ovr_o         (vmid_ovr),
+    .vmid_ovr_code_o    (vmid_ovr_code),
     .trim_ovr_o         (trim_ovr),
     .trim_ovr_code_o    (trim_ovr_code),
     .count_en_i         (seq_rx_valid && bist),
@@ -149,6 +155,7 @@ module dq_ctrl
     .vref_code_i        (vref_code),
     .pw_code_i          (pw_code),
     .srx_trim_i         (srx_trim),
+    .vmid_code_i        (vmid_code),
     .trim_i             (slicer_trim),
     .ring_pw_count_i    (ring_pw_count),
     .ring_delay_count_i (ring_delay_count),
@@ -192,10 +199,12 @@ module dq_ctrl
     if (!rst_word_n) begin
       delay_code_q    <= '0;
       vref_code       <= 6'd32;
+      vmid_code       <= 4'd8;
       position_last_q <= '0;
     end else begin
       delay_code_q    <= delay_target;
       position_last_q <= position_sync;
+      vmid_code       <= vmid_ovr ? vmid_ovr_code : seq_vmid;
       if (vref_target > vref_code) begin
         vref_code <= vref_code + 6'd1;
       end else if (vref_target < vref_code) begin
@@ -425,6 +434,7 @@ module dq_ctrl
     .vref_code_o        (seq_vref),
     .pw_code_o          (seq_pw),
     .srx_trim_o         (seq_srx),
+    .vmid_code_o        (seq_vmid),
     .ring_en_o          (ring_en),
     .ring_sel_o         (ring_sel),
     .ring_start_o       (ring_start),

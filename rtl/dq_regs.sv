@@ -38,6 +38,8 @@ module dq_regs
   output logic [2:0]                     pw_ovr_code_o,
   output logic                           srx_ovr_o,
   output logic [4:0]                     srx_ovr_code_o,
+  output logic                           vmid_ovr_o,
+  output logic [3:0]                     vmid_ovr_code_o,
   output logic [NumSlicers-1:0]          trim_ovr_o,
   output logic [NumSlicers-1:0][5:0]     trim_ovr_code_o,
 
@@ -54,6 +56,7 @@ module dq_regs
   input  logic [CodeBits-1:0]            vref_code_i,
   input  logic [2:0]                     pw_code_i,
   input  logic [4:0]                     srx_trim_i,
+  input  logic [3:0]                     vmid_code_i,
   input  logic [NumSlicers-1:0][5:0]     trim_i,
   input  logic [15:0]                    ring_pw_count_i,
   input  logic [15:0]                    ring_delay_count_i,
@@ -100,6 +103,8 @@ module dq_regs
       pw_ovr_code_o    <= '0;
       srx_ovr_o        <= 1'b0;
       srx_ovr_code_o   <= '0;
+      vmid_ovr_o       <= 1'b0;
+      vmid_ovr_code_o  <= 4'd8;
       trim_ovr_o       <= '0;
       trim_ovr_code_o  <= '0;
     end else begin
@@ -133,6 +138,10 @@ module dq_regs
           AddrSrxTrim: begin
             srx_ovr_o      <= wdata_i[15];
             srx_ovr_code_o <= wdata_i[12:8];
+          end
+          AddrVmid: begin
+            vmid_ovr_o      <= wdata_i[15];
+            vmid_ovr_code_o <= wdata_i[11:8];
           end
           default: begin
             if (addr_i[5:4] == AddrTrim[5:4]) begin
@@ -192,6 +201,7 @@ module dq_regs
       AddrVref:         read_value = {vref_ovr_o, 1'b0, vref_ovr_code_o, 2'd0, vref_code_i};
       AddrPw:           read_value = {pw_ovr_o, 4'd0, pw_ovr_code_o, 5'd0, pw_code_i};
       AddrSrxTrim:      read_value = {srx_ovr_o, 2'd0, srx_ovr_code_o, 3'd0, srx_trim_i};
+      AddrVmid:         read_value = {vmid_ovr_o, 3'd0, vmid_ovr_code_o, 4'd0, vmid_code_i};
       AddrErrEven:      read_value = err_even_q;
       AddrErrOdd:       read_value = err_odd_q;
       AddrErrWord:      read_value = err_word_q;

@@ -48,6 +48,7 @@ module train_seq
   output logic [CodeBits-1:0]   vref_code_o,
   output logic [2:0]            pw_code_o,
   output logic [4:0]            srx_trim_o,
+  output logic [3:0]            vmid_code_o,
   output logic                  ring_en_o,
   output logic                  ring_sel_o,
   output logic                  ring_start_o,
@@ -82,6 +83,7 @@ module train_seq
 
   localparam logic [CodeBits-1:0] VrefMid   = 6'd32;
   localparam logic [2:0]          PwDefault = 3'd3;
+  localparam logic [3:0]          VmidMid   = 4'd8;
   localparam logic [7:0]          RingWarmup = 8'd4;
 
   // ==========================================================================
@@ -203,6 +205,7 @@ module train_seq
   logic [2:0]          pw_q, pw_d;
   logic [2:0]          pw_lo_q, pw_lo_d, pw_hi_q, pw_hi_d;
   logic signed [4:0]   srx_q, srx_d;
+  logic [3:0]          vmid_q, vmid_d;
   logic                ring_sel_q, ring_sel_d;
   logic [15:0]         ring_pw_q, ring_pw_d;
   logic [15:0]         ring_above_q, ring_above_d;   // count of the last code found above the target
@@ -364,6 +367,7 @@ module train_seq
     pw_lo_d          = pw_lo_q;
     pw_hi_d          = pw_hi_q;
     srx_d            = srx_q;
+    vmid_d           = vmid_q;
     ring_sel_d       = ring_sel_q;
     ring_pw_d        = ring_pw_q;
     ring_above_d     = ring_above_q;
@@ -1091,6 +1095,7 @@ module train_seq
       recount_d      = 1'b0;
       windows_d      = '0;
       srx_d          = '0;
+      vmid_d         = VmidMid;
       pw_d           = PwDefault;
       delay_d        = '0;
       vref_d         = VrefMid;
@@ -1112,6 +1117,7 @@ module train_seq
       pw_lo_q          <= '0;
       pw_hi_q          <= '0;
       srx_q            <= '0;
+      vmid_q           <= VmidMid;
       ring_sel_q       <= 1'b0;
       ring_pw_q        <= '0;
       ring_above_q     <= '0;
@@ -1173,6 +1179,7 @@ module train_seq
       pw_lo_q          <= pw_lo_d;
       pw_hi_q          <= pw_hi_d;
       srx_q            <= srx_d;
+      vmid_q           <= vmid_d;
       ring_sel_q       <= ring_sel_d;
       ring_pw_q        <= ring_pw_d;
       ring_above_q     <= ring_above_d;
@@ -1257,6 +1264,7 @@ module train_seq
   assign vref_code_o        = vref_q;
   assign pw_code_o          = pw_q;
   assign srx_trim_o         = srx_q;
+  assign vmid_code_o        = vmid_q;
   assign ring_en_o          = (state_q == SeqPwCount) || (state_q == SeqDelayCount) || recount_q;
   assign ring_sel_o         = ring_sel_q;
   assign align_search_o     = (state_q == SeqAlign);

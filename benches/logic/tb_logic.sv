@@ -95,6 +95,7 @@ module tb_logic;
   logic [2:0]       pw_code;
   logic [62:0]      delay_therm;
   logic [5:0]       vref_code;
+  logic [3:0]       vmid_code;
   logic [15:0]      slicer_cal;
   logic [15:0][5:0] slicer_trim;
   logic [15:0]      slicer_q;

@@ -9,7 +9,7 @@ module tb_reset;
   localparam real SerPeriodPs = 3125.0;
   localparam int  ResetWords  = 10;
   localparam int  RunWords    = 1500;
-  localparam int  OutputBits  = 128 + 1 + 16 + 32 + 4 + 1 + 1 + 3 + 63 + 6 + 16 + 96 + 5 + 1 + 1 + 1
+  localparam int  OutputBits  = 128 + 1 + 16 + 32 + 4 + 1 + 1 + 3 + 63 + 6 + 4 + 16 + 96 + 5 + 1 + 1 + 1
                                 + 1 + 16;
 
   // --------------------------------------------------------------------------
@@ -49,6 +49,7 @@ module tb_reset;
   logic [2:0]       pw_code;
   logic [62:0]      delay_therm;
   logic [5:0]       vref_code;
+  logic [3:0]       vmid_code;
   logic [15:0]      slicer_cal;
   logic [15:0][5:0] slicer_trim;
   logic [4:0]       srx_trim;
@@ -86,6 +87,7 @@ module tb_reset;
     .pw_code     (pw_code),
     .delay_therm (delay_therm),
     .vref_code   (vref_code),
+    .vmid_code   (vmid_code),
     .slicer_cal  (slicer_cal),
     .slicer_trim (slicer_trim),
     .slicer_q    (slicer_q),
@@ -107,7 +109,7 @@ module tb_reset;
   bit                    watching = 1'b0;
 
   assign outputs = {rx_word, rx_valid, reg_rdata, ser_d, strobe_d, oe, rec, pw_code, delay_therm,
-                    vref_code, slicer_cal, slicer_trim, srx_trim, ring_en, ring_sel, div_rst_n,
+                    vref_code, vmid_code, slicer_cal, slicer_trim, srx_trim, ring_en, ring_sel, div_rst_n,
                     trained, cal_failed};
 
   always @(negedge clk_ser) begin
