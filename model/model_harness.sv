@@ -95,6 +95,7 @@ module model_harness;
   logic [2:0]       pw_code;
   logic [62:0]      delay_therm;
   logic [5:0]       vref_code;
+  logic [3:0]       vmid_code;
   logic [15:0]      slicer_cal;
   logic [15:0][5:0] slicer_trim;
   logic [15:0]      slicer_q;
@@ -129,6 +130,7 @@ module model_harness;
     .pw_code     (pw_code),
     .delay_therm (delay_therm),
     .vref_code   (vref_code),
+    .vmid_code   (vmid_code),
     .slicer_cal  (slicer_cal),
     .slicer_trim (slicer_trim),
     .slicer_q    (slicer_q),
