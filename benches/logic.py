@@ -77,11 +77,14 @@ def build_verilator(work):
     return binary
 
 
-def build_icarus(work):
+def build_icarus(work, root=ROOT):
     need("iverilog")
     need("vvp")
-    sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
-    sources += [str(ROOT / "benches" / "logic" / "tb_reset.sv")]
+    sources = [str(Path(root) / "rtl" / f"{name}.sv") for name in RTL]
+    sources += [str(Path(root) / "benches" / "logic" / "tb_reset.sv")]
+    for source in sources:
+        if not Path(source).is_file():
+            raise BenchError(f"missing {source}")
     image = work / "tb_reset.vvp"
     command = ["iverilog", "-g2012", "-gsupported-assertions", "-s", "tb_reset",
                "-o", str(image)] + sources
@@ -89,6 +92,31 @@ def build_icarus(work):
     if status != 0 or not image.is_file():
         raise BenchError(f"Icarus build failed, see {work / 'icarus_build.log'}")
     return image
+
+
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+
+UNREGISTERED = re.compile(r"^ERROR: Assertion failed: selection is not empty: o:(\w+) ", re.MULTILINE)
+
+
+# rtl/synth.ys stops at the first port to an analog cell that is not driven
+# by a flop, so at most one is named a run.
+def run_synthesis(root, work):
+    need("yosys")
+    script = Path(root) / "rtl" / "synth.ys"
+    if not script.is_file():
+        raise BenchError(f"missing {script}")
+    status, text = run(["yosys", "-q", "-l", str(work / "synth.log"), str(script)], root,
+                       work / "synth_output.log")
+    text = (work / "synth.log").read_text() if (work / "synth.log").is_file() else text
+    found = UNREGISTERED.search(text)
+    if status == 0 and not found:
+        return []
+    if status != 0 and found:
+        return [found.group(1)]
+    raise BenchError(f"synthesis failed, see {work / 'synth.log'}")
 
 
 # ----------------------------------------------------------------------------
@@ -165,14 +193,18 @@ def main():
     params_dir = Path(os.environ.get("LOGIC_PARAMS_DIR", ROOT / "tests" / "cases")).resolve()
     only = sys.argv[1:]
 
+    unregistered = run_synthesis(ROOT, work)
+    verdict = "pass" if not unregistered else "FAIL not from a flop: " + ", ".join(unregistered)
+    print(f"case outputs_from_flops: {verdict}", file=sys.stderr)
+
     image = build_icarus(work)
     unknowns = run_reset(image, work)
     binary = build_verilator(work)
 
     # A run whose corner has no parameter file cannot run, so each of its
     # cases counts as a failure and is named.
-    failures = 0
-    cases = 0
+    failures = len(unregistered)
+    cases = 1
     missing = 0
     for name, corner, seed, owned, arguments in RUNS:
         if only and name not in only:
@@ -193,6 +225,7 @@ def main():
     print(f"cases = {cases}")
     print(f"runs_without_parameters = {missing}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"unregistered_outputs = {len(unregistered)}")
 
 
 if __name__ == "__main__":

@@ -88,7 +88,7 @@ module dq_ctrl
   logic [2:0]                    seq_pw;
   logic [4:0]                    seq_srx;
   logic [3:0]                    seq_vmid;
-  logic                          ring_start, ring_done;
+  logic                          ring_start, ring_done, seq_ring_en, seq_ring_sel;
   logic [15:0]                   ring_count;
   logic                          cal_start, cal_busy;
   logic                          align_clear, align_search;
@@ -112,6 +112,7 @@ module dq_ctrl
   // Error events
   logic                          err_even_any, err_odd_any, err_word_any;
   logic [NumSlicers-1:0][5:0]    cal_trim;
+  logic [NumSlicers-1:0]         cal_lines;
 
   dq_regs #(
     .PwTargetDefault  (PwTargetDefault),
@@ -232,18 +233,52 @@ module dq_ctrl
                        (delay_code_q == delay_target);
   assign vref_ready  = (vref_code == vref_target);
 
-  assign pw_code  = rec ? (pw_ovr ? pw_ovr_code : seq_pw) : 3'd0;
-  assign srx_trim = srx_ovr ? srx_ovr_code : seq_srx;
+  // ==========================================================================
+  // Outputs to the analog cells
+  // ==========================================================================
+
+  // Every line that reaches a cell is a flop output, because a decode of the
+  // sequencer's state can glitch when several of its bits change at once.
+  logic                       oe_d, rec_d;
+  logic [2:0]                 pw_d;
+  logic [4:0]                 srx_d;
+  logic [NumSlicers-1:0][5:0] trim_d;
+
+  assign oe_d  = seq_oe && oe_en;
+  assign rec_d = seq_rec && rec_en;
+  assign pw_d  = rec_d ? (pw_ovr ? pw_ovr_code : seq_pw) : 3'd0;
+  assign srx_d = srx_ovr ? srx_ovr_code : seq_srx;
 
   always_comb begin
     for (int k = 0; k < NumSlicers; k++) begin
-      slicer_trim[k] = trim_ovr[k] ? trim_ovr_code[k] : cal_trim[k];
+      trim_d[k] = trim_ovr[k] ? trim_ovr_code[k] : cal_trim[k];
     end
   end
 
-  assign oe        = seq_oe && oe_en;
-  assign rec       = seq_rec && rec_en;
-  assign div_rst_n = seq_div_rst_n;
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      oe          <= 1'b0;
+      rec         <= 1'b0;
+      pw_code     <= '0;
+      srx_trim    <= '0;
+      slicer_trim <= '0;
+      slicer_cal  <= '0;
+      div_rst_n   <= 1'b0;
+      ring_en     <= 1'b0;
+      ring_sel    <= 1'b0;
+    end else begin
+      oe          <= oe_d;
+      rec         <= rec_d;
+      pw_code     <= pw_d;
+      srx_trim    <= srx_d;
+      slicer_trim <= trim_d;
+      slicer_cal  <= cal_lines;
+      div_rst_n   <= seq_div_rst_n;
+      ring_en     <= seq_ring_en;
+      ring_sel    <= seq_ring_sel;
+    end
+  end
+
   assign trained   = seq_trained;
 
   // ==========================================================================
@@ -384,7 +419,7 @@ module dq_ctrl
     .start_i  (cal_start),
     .q_i      (slicer_q_sync),
     .busy_o   (cal_busy),
-    .cal_o    (slicer_cal),
+    .cal_o    (cal_lines),
     .trim_o   (cal_trim),
     .failed_o (cal_failed)
   );
@@ -435,8 +470,8 @@ module dq_ctrl
     .pw_code_o          (seq_pw),
     .srx_trim_o         (seq_srx),
     .vmid_code_o        (seq_vmid),
-    .ring_en_o          (ring_en),
-    .ring_sel_o         (ring_sel),
+    .ring_en_o          (seq_ring_en),
+    .ring_sel_o         (seq_ring_sel),
     .ring_start_o       (ring_start),
     .cal_start_o        (cal_start),
     .align_clear_o      (align_clear),

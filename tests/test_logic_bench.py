@@ -3,6 +3,8 @@
 # ============================================================================
 
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -44,3 +46,46 @@ def test_assertion_counts_once_per_place():
             "failures = 0\n")
     failed = logic.parse_run("tt", text, CASES)
     assert failed["bringup_tt"] == ["assertion at train_seq.sv:1175"]
+
+
+# ----------------------------------------------------------------------------
+# Planted bugs on a copy
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES_DIR = ROOT / "tests" / "cases" / "logic"
+
+
+def patched_copy(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    shutil.copytree(ROOT / "benches" / "logic", copy / "benches" / "logic")
+    text = (CASES_DIR / patch).read_text()
+    assert text.splitlines()[0].startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch"], cwd=copy, input=text,
+                          text=True, capture_output=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
+
+
+def test_synthesis_names_a_decoded_output(tmp_path):
+    copy = patched_copy(tmp_path, "oe_decoded.patch")
+    work = tmp_path / "work"
+    work.mkdir()
+    assert logic.run_synthesis(copy, work) == ["oe"]
+
+
+def test_reset_test_sees_a_register_without_reset(tmp_path):
+    copy = patched_copy(tmp_path, "err_word_no_reset.patch")
+    work = tmp_path / "work"
+    work.mkdir()
+    image = logic.build_icarus(work, root=copy)
+    assert logic.run_reset(image, work) > 0
+    named = [line for line in (work / "reset.log").read_text().splitlines()
+             if line.startswith("unknown register")]
+    assert named and all(line.startswith("unknown register 0x0a") for line in named)
+
+
+def test_missing_synthesis_script_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.run_synthesis(tmp_path, tmp_path)

@@ -121,6 +121,31 @@ module tb_reset;
   end
 
   // --------------------------------------------------------------------------
+  // Register reads
+  // --------------------------------------------------------------------------
+
+  // Every address is read, because a register that is never read shows no
+  // unknown on any output.
+  int unknown_register_bits = 0;
+
+  task automatic read_every_address(string when);
+    int bits;
+    for (int address = 0; address < 64; address++) begin
+      @(negedge clk_word);
+      reg_addr = 6'(address);
+      reg_rd   = 1'b1;
+      @(negedge clk_word);
+      reg_rd   = 1'b0;
+      bits = 0;
+      for (int i = 0; i < 16; i++) begin
+        if (reg_rdata[i] === 1'bx || reg_rdata[i] === 1'bz) bits += 1;
+      end
+      if (bits != 0) $display("unknown register 0x%02h %s: %0d bits (%b)", address, when, bits, reg_rdata);
+      unknown_register_bits += bits;
+    end
+  endtask
+
+  // --------------------------------------------------------------------------
   // Run
   // --------------------------------------------------------------------------
 
@@ -134,16 +159,23 @@ module tb_reset;
     watching = 1'b1;
     repeat (ResetWords) @(posedge clk_word);
     rst_n = 1'b1;
+    read_every_address("after the first reset");
     repeat (RunWords) @(posedge clk_word);
+    read_every_address("before the second reset");
     rst_n = 1'b0;
     repeat (ResetWords) @(posedge clk_word);
     rst_n = 1'b1;
+    read_every_address("after the second reset");
     repeat (RunWords) @(posedge clk_word);
+    read_every_address("at the end");
 
     total = 0;
     for (int i = 0; i < OutputBits; i++) total += unknown[i];
+    $display("reset_unknown_outputs = %0d", total);
+    $display("reset_unknown_register_bits = %0d", unknown_register_bits);
+    total += unknown_register_bits;
     $display("reset_unknowns = %0d", total);
-    if (total != 0) $fatal(1, "tb_reset: %0d output bits were unknown", total);
+    if (total != 0) $fatal(1, "tb_reset: %0d output or register bits were unknown", total);
     $finish;
   end
 
