@@ -35,6 +35,9 @@ RUNS = [
     ("step",       "ff", 6, ["supply_step"],                ["+run_words=40960", "+step_pct=-5"]),
     ("warming",    "tt", 7, ["warming"],                    ["+run_words=98304", "+find_cut",
                                                              "+temp_start=0", "+temp_stop=105"]),
+    ("step_ss",    "ss", 8, ["supply_step_ss"],             ["+run_words=40960", "+step_pct=-5"]),
+    ("cal_high",   "tt", 9, ["cal_fail_high"],              ["+fail_slicer=10", "+fail_high"]),
+    ("vreg_late",  "tt", 10, ["vreg_late"],                 ["+vreg_late_us=6"]),
 ]
 
 class BenchError(Exception):

@@ -11,6 +11,7 @@ module dq_ctrl
 #(
   parameter int unsigned   RingWindow      = 256,
   parameter int unsigned   RingUnits       = 1089,
+  parameter int unsigned   SupplyWait      = 256,
   parameter int unsigned   RingShift       = 8,
   parameter logic [15:0]   PwTargetDefault = 16'd266,
   parameter int unsigned   RetrainClocks   = 4096,
@@ -70,7 +71,9 @@ module dq_ctrl
 
   logic                          reg_start, reg_train, retrain_en, rec_en, oe_en, bist;
   prbs_sel_e                     prbs_sel;
-  logic [15:0]                   pw_target, ring_units;
+  logic [15:0]                   pw_target, supply_wait;
+  logic [11:0]                   ring_units, units_used;
+  logic                          units_measured, vmid_fail;
   logic                          delay_ovr, vref_ovr, pw_ovr, srx_ovr;
   logic [CodeBits-1:0]           delay_ovr_code, vref_ovr_code;
   logic [2:0]                    pw_ovr_code;
@@ -116,7 +119,8 @@ module dq_ctrl
 
   dq_regs #(
     .PwTargetDefault  (PwTargetDefault),
-    .RingUnitsDefault (16'(RingUnits))
+    .RingUnitsDefault  (12'(RingUnits)),
+    .SupplyWaitDefault (16'(SupplyWait))
   ) u_regs (
     .clk_i              (clk_word),
     .rst_ni             (rst_word_n),
@@ -134,6 +138,7 @@ module dq_ctrl
     .prbs_sel_o         (prbs_sel),
     .pw_target_o        (pw_target),
     .ring_units_o       (ring_units),
+    .supply_wait_o      (supply_wait),
     .delay_ovr_o        (delay_ovr),
     .delay_ovr_code_o   (delay_ovr_code),
     .vref_ovr_o         (vref_ovr),
@@ -157,6 +162,8 @@ module dq_ctrl
     .pw_code_i          (pw_code),
     .srx_trim_i         (srx_trim),
     .vmid_code_i        (vmid_code),
+    .units_used_i       (units_used),
+    .units_measured_i   (units_measured),
     .trim_i             (slicer_trim),
     .ring_pw_count_i    (ring_pw_count),
     .ring_delay_count_i (ring_delay_count),
@@ -172,7 +179,7 @@ module dq_ctrl
     .map_odd_i          (map_odd)
   );
 
-  assign status = {1'b0, |cal_failed, eye_hi_cut, eye_lo_cut, seq_rx_valid, clamped, eye_lost,
+  assign status = {vmid_fail, |cal_failed, eye_hi_cut, eye_lo_cut, seq_rx_valid, clamped, eye_lost,
                    srx_fail, timeout_step, seq_timeout, seq_busy, seq_trained};
 
   // The first bring-up follows reset without a register write
@@ -451,6 +458,7 @@ module dq_ctrl
     .bist_i             (bist),
     .pw_target_i        (pw_target),
     .ring_units_i       (ring_units),
+    .supply_wait_i      (supply_wait),
     .err_even_i         (err_even_any),
     .err_odd_i          (err_odd_any),
     .stream_valid_i     (stream_valid),
@@ -482,6 +490,9 @@ module dq_ctrl
     .timeout_o          (seq_timeout),
     .timeout_step_o     (timeout_step),
     .srx_fail_o         (srx_fail),
+    .vmid_fail_o        (vmid_fail),
+    .ring_units_o       (units_used),
+    .ring_units_measured_o (units_measured),
     .eye_lost_o         (eye_lost),
     .clamped_o          (clamped),
     .ring_pw_count_o    (ring_pw_count),

@@ -63,6 +63,8 @@ package dq_pkg;
   localparam logic [5:0] AddrPwTarget     = 6'h13;
   localparam logic [5:0] AddrRingUnits    = 6'h14;
   localparam logic [5:0] AddrVmid         = 6'h15;
+  localparam logic [5:0] AddrSupplyWait   = 6'h16;
+  localparam logic [5:0] AddrUnitsUsed    = 6'h17;
   localparam logic [5:0] AddrMapEven      = 6'h18;
   localparam logic [5:0] AddrMapOdd       = 6'h1C;
   localparam logic [5:0] AddrTrim         = 6'h20;

@@ -6,7 +6,8 @@ module dq_regs
   import dq_pkg::*;
 #(
   parameter logic [15:0] PwTargetDefault  = 16'd266,
-  parameter logic [15:0] RingUnitsDefault = 16'd1089
+  parameter logic [11:0] RingUnitsDefault = 12'd1089,
+  parameter logic [15:0] SupplyWaitDefault = 16'd256
 ) (
   input  logic                           clk_i,
   input  logic                           rst_ni,
@@ -27,7 +28,8 @@ module dq_regs
   output logic                           bist_o,
   output prbs_sel_e                      prbs_sel_o,
   output logic [15:0]                    pw_target_o,
-  output logic [15:0]                    ring_units_o,
+  output logic [11:0]                    ring_units_o,
+  output logic [15:0]                    supply_wait_o,
 
   // Overrides
   output logic                           delay_ovr_o,
@@ -57,6 +59,8 @@ module dq_regs
   input  logic [2:0]                     pw_code_i,
   input  logic [4:0]                     srx_trim_i,
   input  logic [3:0]                     vmid_code_i,
+  input  logic [11:0]                    units_used_i,
+  input  logic                           units_measured_i,
   input  logic [NumSlicers-1:0][5:0]     trim_i,
   input  logic [15:0]                    ring_pw_count_i,
   input  logic [15:0]                    ring_delay_count_i,
@@ -95,6 +99,7 @@ module dq_regs
       prbs_sel_o       <= Prbs7;
       pw_target_o      <= PwTargetDefault;
       ring_units_o     <= RingUnitsDefault;
+      supply_wait_o    <= SupplyWaitDefault;
       delay_ovr_o      <= 1'b0;
       delay_ovr_code_o <= '0;
       vref_ovr_o       <= 1'b0;
@@ -122,7 +127,8 @@ module dq_regs
             prbs_sel_o <= prbs_sel_e'((wdata_i[1:0] == 2'd3) ? 2'd2 : wdata_i[1:0]);
           end
           AddrPwTarget:  pw_target_o  <= wdata_i;
-          AddrRingUnits: ring_units_o <= wdata_i;
+          AddrRingUnits:  ring_units_o  <= (|wdata_i[15:12]) ? 12'hFFF : wdata_i[11:0];
+          AddrSupplyWait: supply_wait_o <= wdata_i;
           AddrDelay: begin
             delay_ovr_o      <= wdata_i[15];
             delay_ovr_code_o <= wdata_i[13:8];
@@ -214,7 +220,9 @@ module dq_regs
       AddrTrainClocks:  read_value = train_clocks_i;
       AddrRetrainCount: read_value = retrain_count_i;
       AddrPwTarget:     read_value = pw_target_o;
-      AddrRingUnits:    read_value = ring_units_o;
+      AddrRingUnits:    read_value = {4'd0, ring_units_o};
+      AddrSupplyWait:   read_value = supply_wait_o;
+      AddrUnitsUsed:    read_value = {units_measured_i, 3'd0, units_used_i};
       default: begin
         if (addr_i[5:2] == AddrMapEven[5:2]) begin
           read_value = map_even_i[16*addr_i[1:0] +: 16];

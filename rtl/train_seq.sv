@@ -14,7 +14,8 @@ module train_seq
   parameter int unsigned MinEye        = 3,
   parameter int unsigned VrefStep      = 4,
   parameter int unsigned RingShift     = 8,
-  parameter int unsigned ResumeClocks  = 16
+  parameter int unsigned ResumeClocks  = 16,
+  parameter int unsigned CountTries    = 8
 ) (
   input  logic                  clk_i,
   input  logic                  rst_ni,
@@ -25,7 +26,8 @@ module train_seq
   input  logic                  retrain_en_i,
   input  logic                  bist_i,
   input  logic [15:0]           pw_target_i,
-  input  logic [15:0]           ring_units_i,
+  input  logic [11:0]           ring_units_i,
+  input  logic [15:0]           supply_wait_i,
 
   // Observations
   input  logic                  err_even_i,
@@ -63,6 +65,9 @@ module train_seq
   output logic                  timeout_o,
   output logic [4:0]            timeout_step_o,
   output logic                  srx_fail_o,
+  output logic                  vmid_fail_o,
+  output logic [11:0]           ring_units_o,
+  output logic                  ring_units_measured_o,
   output logic                  eye_lost_o,
   output logic                  clamped_o,
   output logic [15:0]           ring_pw_count_o,
@@ -92,6 +97,7 @@ module train_seq
 
   typedef enum logic [4:0] {
     SeqIdle,
+    SeqSupplyWait,
     SeqDivReset,
     SeqPreamble,
     SeqPwCount,
@@ -100,6 +106,8 @@ module train_seq
     SeqSweep,
     SeqTrimScan,
     SeqTrimProbe,
+    SeqPeriodScan,
+    SeqUnits,
     SeqWidthScan,
     SeqPickScan,
     SeqDivide,
@@ -108,6 +116,7 @@ module train_seq
     SeqEdgeStart,
     SeqEdgeWait,
     SeqCentre,
+    SeqVrefProbe,
     SeqAlign,
     SeqTrained,
     SeqRecount,
@@ -210,6 +219,19 @@ module train_seq
   logic [15:0]         ring_pw_q, ring_pw_d;
   logic [15:0]         ring_above_q, ring_above_d;   // count of the last code found above the target
   logic [15:0]         ring_delay_q, ring_delay_d;
+  logic [15:0]         ring_last_q, ring_last_d;
+  logic [3:0]          tries_q, tries_d;
+  logic [15:0]         wait_q, wait_d;
+  logic [2:0]          warmup_q, warmup_d;
+  logic [11:0]         units_q, units_d;
+  logic                units_measured_q, units_measured_d;
+  logic [3:0][5:0]     edge_first_q, edge_first_d;
+  logic [3:0]          edge_seen_q, edge_seen_d;
+  logic [3:0][6:0]     span_q, span_d;
+  logic [3:0]          span_done_q, span_done_d;
+  logic [20:0]         numerator_q, numerator_d;
+  logic [20:0]         quotient_q, quotient_d;
+  logic [16:0]         units_rem_q, units_rem_d;
   logic [9:0]          cpu_q, cpu_d;
   logic [63:0]         map_even_q, map_even_d, map_odd_q, map_odd_d;
 
@@ -239,6 +261,8 @@ module train_seq
   logic signed [4:0]   trim_start_q, trim_start_d;
   logic signed [4:0]   zone_lo_q, zone_lo_d, zone_hi_q, zone_hi_d;
   logic                from_equal_q, from_equal_d;
+  logic                coarse_q, coarse_d;
+  logic signed [4:0]   knob, knob_d, knob_min, knob_max;
   logic                trim_up, trim_down, trim_done;
   logic signed [5:0]   zone_sum;
   logic                odd_ahead, even_ahead;
@@ -259,6 +283,10 @@ module train_seq
   logic                timeout_q, timeout_d;
   logic [4:0]          timeout_step_q, timeout_step_d;
   logic                srx_fail_q, srx_fail_d;
+  logic                vmid_fail_q, vmid_fail_d;
+  logic [1:0]          vref_probe_q, vref_probe_d;
+  logic [CodeBits-1:0] vref_home_q, vref_home_d;
+  logic                vref_pass_lo_q, vref_pass_lo_d;
   logic                eye_lost_q, eye_lost_d;
   logic                clamped_q, clamped_d;
 
@@ -303,8 +331,44 @@ module train_seq
   logic [31:0] scaled_count;
   logic [9:0]  codes_per_ui;
 
-  assign scaled_count = (32'(ring_count_i) * 32'(ring_units_i[11:0])) >> RingShift;
+  assign scaled_count = (32'(ring_count_i) * 32'(units_q)) >> RingShift;
   assign codes_per_ui = (scaled_count > 32'd1023) ? 10'd1023 : scaled_count[9:0];
+
+  // Two successive ring counts agree within 1 %
+  logic [15:0] ring_change;
+  logic        ring_agrees;
+
+  assign ring_change = (ring_count_i > ring_last_q) ? ring_count_i - ring_last_q
+                                                     : ring_last_q - ring_count_i;
+  assign ring_agrees = (tries_q != 4'd0) && (32'(ring_change) * 32'd100 <= 32'(ring_last_q));
+
+  // Edges under the period scan: even rising, even falling, odd rising, odd
+  // falling
+  logic [3:0] edge_kind;
+  logic       even_change, odd_change;
+
+  assign even_change = map_even_q[scan_q[5:0]] != map_even_q[scan_q[5:0] - 6'd1];
+  assign odd_change  = map_odd_q[scan_q[5:0]] != map_odd_q[scan_q[5:0] - 6'd1];
+  assign edge_kind   = {odd_change && !map_odd_q[scan_q[5:0]], odd_change && map_odd_q[scan_q[5:0]],
+                        even_change && !map_even_q[scan_q[5:0]], even_change && map_even_q[scan_q[5:0]]};
+
+  // Spans taken: all four, else two of them, else one. span_shift is
+  // log2 of their number.
+  logic [8:0] span_total;
+  logic [1:0] span_shift;
+  int         spans_taken;
+
+  always_comb begin
+    span_total  = '0;
+    spans_taken = 0;
+    for (int k = 0; k < 4; k++) begin
+      if (span_done_q[k] && (span_done_q == 4'b1111 || spans_taken < 2)) begin
+        span_total  = span_total + 9'(span_q[k]);
+        spans_taken = spans_taken + 1;
+      end
+    end
+    span_shift = (spans_taken == 4) ? 2'd2 : (spans_taken >= 2) ? 2'd1 : 2'd0;
+  end
 
   // Map bit under the scanner, with a forced change one past the last code
   logic scan_bit_both;
@@ -335,6 +399,12 @@ module train_seq
   // meaning the odd edge lies at the lower code
   assign odd_ahead  = rising_q ? (pass_odd && !pass_even) : (!pass_odd && pass_even);
   assign even_ahead = rising_q ? (pass_even && !pass_odd) : (!pass_even && pass_odd);
+
+  // The trim probe steps VMID in its coarse pass and the strobe_rx trim in
+  // its fine pass, both as signed offsets from their start
+  assign knob     = coarse_q ? $signed({1'b0, vmid_q}) - 5'sd8 : srx_q;
+  assign knob_min = coarse_q ? -5'sd8 : -5'sd16;
+  assign knob_max = coarse_q ?  5'sd7 :  5'sd15;
 
   // Edge under probe
   logic signed [7:0]  edge_value;
@@ -372,6 +442,25 @@ module train_seq
     ring_pw_d        = ring_pw_q;
     ring_above_d     = ring_above_q;
     ring_delay_d     = ring_delay_q;
+    ring_last_d      = ring_last_q;
+    tries_d          = tries_q;
+    wait_d           = wait_q;
+    warmup_d         = warmup_q;
+    units_d          = units_q;
+    units_measured_d = units_measured_q;
+    edge_first_d     = edge_first_q;
+    edge_seen_d      = edge_seen_q;
+    span_d           = span_q;
+    span_done_d      = span_done_q;
+    numerator_d      = numerator_q;
+    quotient_d       = quotient_q;
+    units_rem_d      = units_rem_q;
+    coarse_d         = coarse_q;
+    knob_d           = knob;
+    vmid_fail_d      = vmid_fail_q;
+    vref_probe_d     = vref_probe_q;
+    vref_home_d      = vref_home_q;
+    vref_pass_lo_d   = vref_pass_lo_q;
     cpu_d            = cpu_q;
     map_even_d       = map_even_q;
     map_odd_d        = map_odd_q;
@@ -438,6 +527,18 @@ module train_seq
         count_d = '0;
       end
 
+      // VREG and the ladder settle before anything is measured on them
+      SeqSupplyWait: begin
+        progress = 1'b1;
+        wait_d   = wait_q + 16'd1;
+        if (wait_q >= supply_wait_i) begin
+          state_d    = SeqDelayCount;
+          ring_sel_d = 1'b1;
+          tries_d    = '0;
+          count_d    = '0;
+        end
+      end
+
       SeqDivReset: begin
         count_d = count_q + 8'd1;
         if (count_q == 8'd7) begin
@@ -480,7 +581,7 @@ module train_seq
           if (ring_count_i <= pw_target_i) begin
             pw_hi_d = pw_q;
             if (pw_lo_q == pw_q) begin
-              state_d    = SeqDelayCount;
+              state_d    = SeqCalibrate;
               ring_sel_d = 1'b1;
               if (pw_q != 3'd0 && ring_above_q - pw_target_i < pw_target_i - ring_count_i) begin
                 pw_d      = pw_q - 3'd1;
@@ -494,7 +595,7 @@ module train_seq
             ring_above_d = ring_count_i;
             if (pw_q == pw_hi_q || pw_q == 3'd7) begin
               pw_d       = pw_hi_q;
-              state_d    = SeqDelayCount;
+              state_d    = SeqCalibrate;
               ring_sel_d = 1'b1;
             end else begin
               pw_d = (pw_q + 3'd1) + ((pw_hi_q - pw_q - 3'd1) >> 1);
@@ -503,6 +604,8 @@ module train_seq
         end
       end
 
+      // The count repeats until two in a row agree, because VREG may still
+      // be settling after the wait.
       SeqDelayCount: begin
         if (count_q < RingWarmup) begin
           count_d = count_q + 8'd1;
@@ -510,10 +613,19 @@ module train_seq
           ring_start_o = 1'b1;
           count_d      = count_q + 8'd1;
         end else if (ring_done_i) begin
-          ring_delay_d = ring_count_i;
-          cpu_d        = codes_per_ui;
-          state_d      = SeqCalibrate;
+          progress     = 1'b1;
           count_d      = '0;
+          ring_last_d  = ring_count_i;
+          tries_d      = tries_q + 4'd1;
+          if (ring_agrees) begin
+            ring_delay_d = ring_count_i;
+            cpu_d        = codes_per_ui;
+            state_d      = SeqDivReset;
+          end else if (tries_q == 4'(CountTries - 1)) begin
+            timeout_d      = 1'b1;
+            timeout_step_d = SeqDelayCount;
+            state_d        = SeqHalt;
+          end
         end
       end
 
@@ -574,7 +686,7 @@ module train_seq
             rising_d    = map_even_q[scan_q[5:0]];
             scan_d      = 7'd1;
           end else if (scan_q == 7'd63) begin
-            state_d = SeqWidthScan;
+            state_d = SeqPeriodScan;
             scan_d  = '0;
           end
         end else begin
@@ -598,8 +710,9 @@ module train_seq
               delay_d      = 6'((7'(edge_even_q) + 7'(edge_odd_d)) >> 1);
               trim_phase_d = TrimStart;
               from_equal_d = 1'b0;
+              coarse_d     = 1'b1;
             end else begin
-              state_d = SeqWidthScan;
+              state_d = SeqPeriodScan;
             end
           end
         end
@@ -621,9 +734,9 @@ module train_seq
           trim_done  = 1'b0;
           unique case (trim_phase_q)
             TrimStart: begin
-              trim_start_d = srx_q;
-              zone_lo_d    = srx_q;
-              zone_hi_d    = srx_q;
+              trim_start_d = knob;
+              zone_lo_d    = knob;
+              zone_hi_d    = knob;
               if (odd_ahead) begin
                 trim_phase_d = TrimUpToEqual;
                 trim_up      = 1'b1;
@@ -637,10 +750,10 @@ module train_seq
               end
             end
             TrimUpToEqual: begin
-              zone_lo_d = srx_q;
-              zone_hi_d = srx_q;
+              zone_lo_d = knob;
+              zone_hi_d = knob;
               if (even_ahead) begin
-                zone_hi_d = srx_q - 5'sd1;
+                zone_hi_d = knob - 5'sd1;
                 trim_done = 1'b1;
               end else if (!odd_ahead) begin
                 trim_phase_d = TrimUpToEven;
@@ -651,20 +764,20 @@ module train_seq
             end
             TrimUpToEven: begin
               if (!even_ahead) begin
-                zone_hi_d = srx_q;
+                zone_hi_d = knob;
                 trim_up   = 1'b1;
-              end else if (from_equal_q && trim_start_q != -5'sd16) begin
+              end else if (from_equal_q && trim_start_q != knob_min) begin
                 trim_phase_d = TrimDownToOdd;
-                srx_d        = trim_start_q - 5'sd1;
+                knob_d       = trim_start_q - 5'sd1;
               end else begin
                 trim_done = 1'b1;
               end
             end
             TrimDownToEqual: begin
-              zone_lo_d = srx_q;
-              zone_hi_d = srx_q;
+              zone_lo_d = knob;
+              zone_hi_d = knob;
               if (odd_ahead) begin
-                zone_lo_d = srx_q + 5'sd1;
+                zone_lo_d = knob + 5'sd1;
                 trim_done = 1'b1;
               end else if (!even_ahead) begin
                 trim_phase_d = TrimDownToOdd;
@@ -675,7 +788,7 @@ module train_seq
             end
             TrimDownToOdd: begin
               if (!odd_ahead) begin
-                zone_lo_d = srx_q;
+                zone_lo_d = knob;
                 trim_down = 1'b1;
               end else begin
                 trim_done = 1'b1;
@@ -684,23 +797,102 @@ module train_seq
             default: trim_done = 1'b1;
           endcase
 
-          if (trim_up && srx_q == 5'sd15 || trim_down && srx_q == -5'sd16) begin
-            srx_fail_d = 1'b1;
-            trim_done  = 1'b1;
+          if (trim_up && knob == knob_max || trim_down && knob == knob_min) begin
+            if (coarse_q) vmid_fail_d = 1'b1;
+            else          srx_fail_d  = 1'b1;
+            trim_done = 1'b1;
           end else if (trim_up) begin
-            srx_d = srx_q + 5'sd1;
+            knob_d = knob + 5'sd1;
           end else if (trim_down) begin
-            srx_d = srx_q - 5'sd1;
+            knob_d = knob - 5'sd1;
           end
 
-          if (trim_done) begin
-            zone_sum    = {zone_lo_d[4], zone_lo_d} + {zone_hi_d[4], zone_hi_d};
-            srx_d       = zone_sum[5:1];
+          // A VMID end reached before the edges meet leaves the whole job to
+          // the fine trim, because the middle of a clipped zone is biased.
+          if (trim_done && coarse_q && vmid_fail_d) begin
+            knob_d = '0;
+          end else if (trim_done) begin
+            zone_sum = {zone_lo_d[4], zone_lo_d} + {zone_hi_d[4], zone_hi_d};
+            knob_d   = zone_sum[5:1];
+          end
+
+          if (coarse_q) vmid_d = 4'(knob_d + 5'sd8);
+          else          srx_d  = knob_d;
+
+          if (trim_done && coarse_q) begin
+            coarse_d     = 1'b0;
+            trim_phase_d = TrimStart;
+            from_equal_d = 1'b0;
+          end else if (trim_done) begin
+            state_d = SeqPeriodScan;
+            scan_d  = '0;
+          end
+        end
+      end
+
+      // ------------------------------------------------------------------
+      // Unit delays per ring period, from the sweep
+      // ------------------------------------------------------------------
+
+      // Two edges of the same kind in one slicer's pass map lie one UI
+      // apart, so the codes per UI and the ring count give the ring's period
+      // in unit delays. Up to four such spans are averaged (rising and
+      // falling, even and odd). Where none is visible the RING_UNITS register
+      // stands.
+      SeqPeriodScan: begin
+        scan_d = scan_q + 7'd1;
+        if (scan_q == 7'd0) begin
+          edge_seen_d = '0;
+          span_done_d = '0;
+        end else if (scan_q < 7'd64) begin
+          for (int k = 0; k < 4; k++) begin
+            if (edge_kind[k] && !edge_seen_q[k]) begin
+              edge_seen_d[k]  = 1'b1;
+              edge_first_d[k] = scan_q[5:0];
+            end else if (edge_kind[k] && !span_done_q[k]) begin
+              span_done_d[k] = 1'b1;
+              span_d[k]      = scan_q - {1'b0, edge_first_q[k]};
+            end
+          end
+        end else begin
+          progress    = 1'b1;
+          scan_d      = '0;
+          count_d     = '0;
+          quotient_d  = '0;
+          units_rem_d = '0;
+          numerator_d = 21'(span_total) << (4 + RingShift - int'(span_shift));
+          if (span_done_q == '0) begin
             state_d     = SeqWidthScan;
-            scan_d      = '0;
             have_pass_d = 1'b0;
             have_fail_d = 1'b0;
+          end else begin
+            state_d = SeqUnits;
           end
+        end
+      end
+
+      // Unit delays = UI codes x 16 x 2^RingShift / ring count, by restoring
+      // division one quotient bit a clock
+      SeqUnits: begin
+        count_d     = count_q + 8'd1;
+        numerator_d = numerator_q << 1;
+        if (count_q < 8'd21) begin
+          if ({units_rem_q[15:0], numerator_q[20]} >= {1'b0, ring_delay_q}) begin
+            units_rem_d = {units_rem_q[15:0], numerator_q[20]} - {1'b0, ring_delay_q};
+            quotient_d  = {quotient_q[19:0], 1'b1};
+          end else begin
+            units_rem_d = {units_rem_q[15:0], numerator_q[20]};
+            quotient_d  = {quotient_q[19:0], 1'b0};
+          end
+        end else begin
+          progress         = 1'b1;
+          units_d          = (|quotient_q[20:12]) ? 12'hFFF : quotient_q[11:0];
+          units_measured_d = (ring_delay_q != '0);
+          cpu_d            = 10'(span_total) << (4 - int'(span_shift));
+          state_d          = SeqWidthScan;
+          scan_d           = '0;
+          have_pass_d      = 1'b0;
+          have_fail_d      = 1'b0;
         end
       end
 
@@ -998,12 +1190,48 @@ module train_seq
           clamped_d = centre_clamped;
           count_d   = '0;
           if (windowed_q) begin
-            state_d = SeqResume;
+            state_d      = SeqVrefProbe;
+            vref_probe_d = 2'd0;
           end else begin
             state_d       = SeqAlign;
             align_clear_o = 1'b1;
           end
         end
+      end
+
+      // VREF one code either side of its own at the centred delay, and one
+      // code away from a side that fails
+      SeqVrefProbe: begin
+        unique case (vref_probe_q)
+          2'd0: begin
+            point_start  = 1'b1;
+            vref_home_d  = vref_q;
+            vref_d       = (vref_q == '0) ? vref_q : vref_q - 6'd1;
+            vref_probe_d = 2'd1;
+          end
+          2'd1: begin
+            if (point_done) begin
+              progress       = 1'b1;
+              point_start    = 1'b1;
+              vref_pass_lo_d = pass_both;
+              vref_d         = (vref_home_q == 6'(CodeMax)) ? vref_home_q : vref_home_q + 6'd1;
+              vref_probe_d   = 2'd2;
+            end
+          end
+          default: begin
+            if (point_done) begin
+              progress = 1'b1;
+              vref_d   = vref_home_q;
+              if (vref_pass_lo_q && !pass_both && vref_home_q != '0) begin
+                vref_d = vref_home_q - 6'd1;
+              end else if (!vref_pass_lo_q && pass_both && vref_home_q != 6'(CodeMax)) begin
+                vref_d = vref_home_q + 6'd1;
+              end
+              state_d = SeqResume;
+              count_d = '0;
+            end
+          end
+        endcase
       end
 
       SeqAlign: begin
@@ -1035,9 +1263,9 @@ module train_seq
           windowed_d = 1'b1;
           windows_d  = windows_q + 16'd1;
           if (windows_q[2:0] == 3'(RecountEvery - 1)) begin
-            recount_d    = 1'b1;
-            ring_sel_d   = 1'b1;
-            ring_start_o = 1'b1;
+            recount_d  = 1'b1;
+            ring_sel_d = 1'b1;
+            warmup_d   = 3'(RingWarmup);
           end
         end
       end
@@ -1046,8 +1274,14 @@ module train_seq
     endcase
 
     // ----------------------------------------------------------------------
-    // Start, time-out
+    // Recount, start, time-out
     // ----------------------------------------------------------------------
+
+    // The recount lets the ring run for the same warm-up as bring-up
+    if (recount_q && warmup_q != '0) begin
+      warmup_d = warmup_q - 3'd1;
+      if (warmup_q == 3'd1) ring_start_o = 1'b1;
+    end
 
     if (state_d != state_q || progress) begin
       timer_d = '0;
@@ -1072,9 +1306,11 @@ module train_seq
       timeout_d      = 1'b0;
       timeout_step_d = '0;
       srx_fail_d     = 1'b0;
+      vmid_fail_d    = 1'b0;
       eye_lost_d     = 1'b0;
       clamped_d      = 1'b0;
       recount_d      = 1'b0;
+      warmup_d       = '0;
       delay_d        = '0;
       vref_d         = VrefMid;
       map_even_d     = '0;
@@ -1082,7 +1318,12 @@ module train_seq
     end
 
     if (start_i) begin
-      state_d        = SeqDivReset;
+      state_d          = SeqSupplyWait;
+      wait_d           = '0;
+      units_d          = ring_units_i;
+      units_measured_d = 1'b0;
+      vmid_fail_d      = 1'b0;
+      warmup_d         = '0;
       count_d        = '0;
       timer_d        = '0;
       train_clocks_d = '0;
@@ -1122,6 +1363,24 @@ module train_seq
       ring_pw_q        <= '0;
       ring_above_q     <= '0;
       ring_delay_q     <= '0;
+      ring_last_q      <= '0;
+      tries_q          <= '0;
+      wait_q           <= '0;
+      warmup_q         <= '0;
+      units_q          <= '0;
+      units_measured_q <= 1'b0;
+      edge_first_q     <= '0;
+      edge_seen_q      <= '0;
+      span_q           <= '0;
+      span_done_q      <= '0;
+      numerator_q      <= '0;
+      quotient_q       <= '0;
+      units_rem_q      <= '0;
+      coarse_q         <= 1'b0;
+      vmid_fail_q      <= 1'b0;
+      vref_probe_q     <= '0;
+      vref_home_q      <= VrefMid;
+      vref_pass_lo_q   <= 1'b0;
       cpu_q            <= '0;
       map_even_q       <= '0;
       map_odd_q        <= '0;
@@ -1184,6 +1443,24 @@ module train_seq
       ring_pw_q        <= ring_pw_d;
       ring_above_q     <= ring_above_d;
       ring_delay_q     <= ring_delay_d;
+      ring_last_q      <= ring_last_d;
+      tries_q          <= tries_d;
+      wait_q           <= wait_d;
+      warmup_q         <= warmup_d;
+      units_q          <= units_d;
+      units_measured_q <= units_measured_d;
+      edge_first_q     <= edge_first_d;
+      edge_seen_q      <= edge_seen_d;
+      span_q           <= span_d;
+      span_done_q      <= span_done_d;
+      numerator_q      <= numerator_d;
+      quotient_q       <= quotient_d;
+      units_rem_q      <= units_rem_d;
+      coarse_q         <= coarse_d;
+      vmid_fail_q      <= vmid_fail_d;
+      vref_probe_q     <= vref_probe_d;
+      vref_home_q      <= vref_home_d;
+      vref_pass_lo_q   <= vref_pass_lo_d;
       cpu_q            <= cpu_d;
       map_even_q       <= map_even_d;
       map_odd_q        <= map_odd_d;
@@ -1245,8 +1522,9 @@ module train_seq
   always_comb begin
     unique case (state_q)
       SeqIdle:                                  tx_mode_o = TxIdle;
-      SeqDivReset, SeqPreamble, SeqPwCount,
-      SeqDelayCount, SeqCalibrate, SeqHalt:     tx_mode_o = TxToggle;
+      SeqSupplyWait, SeqDivReset, SeqPreamble,
+      SeqPwCount, SeqDelayCount, SeqCalibrate,
+      SeqHalt:                                  tx_mode_o = TxToggle;
       SeqAlign:                                 tx_mode_o = TxAlign;
       SeqTrained, SeqResume: begin
         if (bist_i) tx_mode_o = TxPrbs;
@@ -1257,7 +1535,8 @@ module train_seq
   end
 
   assign strobe_en_o        = running;
-  assign div_rst_no         = running && (state_q != SeqDivReset);
+  assign div_rst_no         = running && (state_q != SeqSupplyWait) && (state_q != SeqDelayCount) &&
+                              (state_q != SeqDivReset);
   assign oe_o               = running;
   assign rec_o              = running;
   assign delay_code_o       = delay_q;
@@ -1275,6 +1554,9 @@ module train_seq
   assign timeout_o          = timeout_q;
   assign timeout_step_o     = timeout_step_q;
   assign srx_fail_o         = srx_fail_q;
+  assign vmid_fail_o        = vmid_fail_q;
+  assign ring_units_o       = units_q;
+  assign ring_units_measured_o = units_measured_q;
   assign eye_lost_o         = eye_lost_q;
   assign clamped_o          = clamped_q;
   assign ring_pw_count_o    = ring_pw_q;

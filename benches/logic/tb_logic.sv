@@ -29,6 +29,8 @@ module tb_logic;
   int    train_prbs;          // pattern for the insertion steps (0 PRBS7, 1 PRBS15, 2 PRBS31)
   bit    restart;             // a second bring-up started through the register
   real   srx_offset_mv;       // strobe_rx offset added to the model's own
+  bit    fail_high;           // the failing slicer needs a trim beyond +31, not -32
+  real   vreg_late_us;        // VREG and the ladder reach their level this late
 
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: no +case=NAME");
@@ -45,6 +47,8 @@ module tb_logic;
     restart  = $test$plusargs("restart");
     if (!$value$plusargs("train_prbs=%d", train_prbs)) train_prbs = 0;
     if (!$value$plusargs("srx_offset_mv=%f", srx_offset_mv)) srx_offset_mv = 0.0;
+    if (!$value$plusargs("vreg_late_us=%f", vreg_late_us)) vreg_late_us = 0.0;
+    fail_high = $test$plusargs("fail_high");
   end
 
   // ==========================================================================
@@ -227,6 +231,27 @@ module tb_logic;
     end
   endtask
 
+  // The model has no VMID input yet, so a VMID tap away from code 8 is added
+  // to the strobe_rx offset, 0.42 V / 63 a tap.
+  localparam real VmidStepV = 0.42 / 63.0;
+  real srx_base_v;
+
+  always @(vmid_code, srx_base_v)
+    u_slice.u_receiver.srx_offset_v = srx_base_v + (real'(vmid_code) - 8.0) * VmidStepV;
+
+  // A late VREG slows the delay line and its ring. The slowdown falls
+  // linearly from VregSlow to none at vreg_late_us.
+  localparam real VregSlow = 0.25;
+  real ring_delay_base_hz;
+
+  task automatic apply_vreg(real slow);
+    for (int i = 0; i < rise_base_ps.size(); i++) begin
+      u_slice.u_receiver.delay_rise_ps[i] = rise_base_ps[i] * (1.0 + slow);
+      u_slice.u_receiver.delay_fall_ps[i] = fall_base_ps[i] * (1.0 + slow);
+    end
+    u_slice.ring_delay_hz = ring_delay_base_hz / (1.0 + slow);
+  endtask
+
   // Codes per UI of the model's delay line at the present supply and
   // temperature, from its table over the whole range
   function automatic real model_codes_per_ui();
@@ -300,6 +325,10 @@ module tb_logic;
   real logic_cpu, truth_cpu;
   real live_margin;
   int  expected_pw;
+  int  ring_logic;
+  real ring_truth;
+  int  units_used;
+  bit  units_measured;
 
   function automatic int code_of(logic [62:0] therm);
     return $countones(therm);
@@ -334,6 +363,12 @@ module tb_logic;
     read_register(6'h0D, value);
     logic_cpu = value / 16.0;
     truth_cpu = model_codes_per_ui();
+    read_register(6'h0C, value);
+    ring_logic = value;
+    ring_truth = (ring_sel === 1'b1) ? 256.0 * 4.0 * SerPeriodPs / u_slice.ring_period_ps() : -1.0;
+    read_register(6'h17, value);
+    units_used     = value[11:0];
+    units_measured = value[15];
     read_register(6'h0E, value);
     eye_lo = $signed(value[7:0]);
     eye_hi = $signed(value[15:8]);
@@ -344,6 +379,11 @@ module tb_logic;
              $signed(srx_trim));
     $display("%s_eye = %0d %0d cut %0d %0d", label, eye_lo, eye_hi, lo_cut, hi_cut);
     $display("%s_codes_per_ui = %.2f model %.2f", label, logic_cpu, truth_cpu);
+    $display("%s_ring_units = %0d measured %0d, ring count %0d model %.1f", label, units_used,
+             units_measured, ring_logic, ring_truth);
+    $display("%s_vmid = %0d status %h", label, vmid_code, status);
+    check({label, "_ring_count"}, ring_truth > 0.0 && magnitude(ring_logic - ring_truth) <= 0.02 * ring_truth,
+          $sformatf("%0d against %.1f", ring_logic, ring_truth));
     $display("%s_margin_ui = %.4f", label, live_margin);
     check({label, "_codes_per_ui"}, logic_cpu > 0.85 * truth_cpu && logic_cpu < 1.15 * truth_cpu,
           $sformatf("%.2f against %.2f", logic_cpu, truth_cpu));
@@ -432,11 +472,24 @@ module tb_logic;
       rise_base_ps.push_back(u_slice.u_receiver.delay_rise_ps[i]);
       fall_base_ps.push_back(u_slice.u_receiver.delay_fall_ps[i]);
     end
+    ring_delay_base_hz = u_slice.ring_delay_hz;
     if (fail_slicer >= 0) begin
-      u_slice.u_receiver.slicer_offset_v[fail_slicer] = 40.0 * scalar("slicer_trim_step_v");
+      u_slice.u_receiver.slicer_offset_v[fail_slicer] = (fail_high ? -40.0 : 40.0) *
+                                                        scalar("slicer_trim_step_v");
     end
-    u_slice.u_receiver.srx_offset_v = scalar("srx_offset_v") + 1e-3 * srx_offset_mv;
+    srx_base_v = scalar("srx_offset_v") + 1e-3 * srx_offset_mv;
     $display("case = %s", case_name);
+    if (vreg_late_us > 0.0) begin
+      fork
+        begin
+          while ($realtime < vreg_late_us * 1e6) begin
+            apply_vreg(VregSlow * (1.0 - $realtime / (vreg_late_us * 1e6)));
+            #(4 * SerPeriodPs);
+          end
+          apply_vreg(0.0);
+        end
+      join_none
+    end
 
     // Bring-up
     repeat (ResetWords) @(posedge clk_word);
