@@ -513,6 +513,12 @@ module train_seq
     eye_lost_d       = eye_lost_q;
     clamped_d        = clamped_q;
 
+    // Windows start every RetrainClocks word clocks, so the timer also runs
+    // through each window
+    if (windowed_q && state_q != SeqTrained) begin
+      retrain_timer_d = retrain_timer_q + 13'd1;
+    end
+
     if (busy_o && !trained_q && !(&train_clocks_q)) begin
       train_clocks_d = train_clocks_q + 16'd1;
     end
@@ -1249,19 +1255,20 @@ module train_seq
       SeqResume: begin
         count_d = count_q + 8'd1;
         if (count_q == 8'(ResumeClocks - 1)) begin
-          state_d         = SeqTrained;
-          trained_d       = 1'b1;
-          retrain_timer_d = '0;
+          state_d   = SeqTrained;
+          trained_d = 1'b1;
+          if (!windowed_q) retrain_timer_d = '0;
         end
       end
 
       SeqTrained: begin
         retrain_timer_d = retrain_timer_q + 13'd1;
         if (retrain_en_i && retrain_timer_q == 13'(RetrainClocks - 1)) begin
-          state_d    = SeqEdgeStart;
-          edge_hi_d  = 1'b0;
-          windowed_d = 1'b1;
-          windows_d  = windows_q + 16'd1;
+          retrain_timer_d = '0;
+          state_d         = SeqEdgeStart;
+          edge_hi_d       = 1'b0;
+          windowed_d      = 1'b1;
+          windows_d       = windows_q + 16'd1;
           if (windows_q[2:0] == 3'(RecountEvery - 1)) begin
             recount_d  = 1'b1;
             ring_sel_d = 1'b1;
