@@ -2,10 +2,11 @@
 // dq_ctrl.sv               logic top of the DQ byte slice
 // ============================================================================
 
-// RingUnits is the number of delay_line unit delays in one period of
-// ring_out, and PwTargetDefault the pw_ring count over RingWindow word clocks
-// at PW code 2, whose window at the gates is 364/380 ps. Both come from the
-// replica rings at typical.
+// RingUnits, the delay_line unit delays in one period of ring_out, is the
+// typical value and stands only where the sweep shows no full UI to measure
+// it. PwTargetDefault is the typical pw_ring count over RingWindow word
+// clocks at PW code 2, whose window at the gates is 364/380 ps. SupplyWait is
+// 2 us of VREG and ladder settling at 80 MHz with 60 % margin.
 module dq_ctrl
   import dq_pkg::*;
 #(

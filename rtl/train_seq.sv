@@ -86,9 +86,9 @@ module train_seq
   output logic [63:0]           map_odd_o
 );
 
-  localparam logic [CodeBits-1:0] VrefMid   = 6'd32;
-  localparam logic [2:0]          PwDefault = 3'd3;
-  localparam logic [3:0]          VmidMid   = 4'd8;
+  localparam logic [CodeBits-1:0] VrefMid    = 6'd32;
+  localparam logic [2:0]          PwDefault  = 3'd3;
+  localparam logic [3:0]          VmidMid    = 4'd8;
   localparam logic [7:0]          RingWarmup = 8'd4;
 
   // ==========================================================================
