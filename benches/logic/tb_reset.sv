@@ -140,7 +140,7 @@ module tb_reset;
       for (int i = 0; i < 16; i++) begin
         if (reg_rdata[i] === 1'bx || reg_rdata[i] === 1'bz) bits += 1;
       end
-      if (bits != 0) $display("unknown register 0x%02h %s: %0d bits (%b)", address, when, bits, reg_rdata);
+      if (bits != 0) $display("unknown register 0x%h %s: %0d bits (%b)", reg_addr, when, bits, reg_rdata);
       unknown_register_bits += bits;
     end
   endtask
