@@ -68,14 +68,14 @@ div_rst_n to div4             two flops inside div4 on its input clock
 
 The clocks that timing must know are given in the table below.
 
-==========  ===========  ============================================================
-Clock       Period       Relation
-==========  ===========  ============================================================
-clk_ser     3.125 ns     source of clk_word, paths from clk_word flops are timed
-clk_word    12.5 ns      rises with every fourth clk_ser edge
-clk_div     6.25 ns      asynchronous group, every crossing is synchronised
-ring_out    5.4 to 65 ns asynchronous group, clocks only the ring counter
-==========  ===========  ============================================================
+==========  ============  ============================================================
+Clock       Period        Relation
+==========  ============  ============================================================
+clk_ser     3.125 ns      source of clk_word, paths from clk_word flops are timed
+clk_word    12.5 ns       rises with every fourth clk_ser edge
+clk_div     6.25 ns       asynchronous group, every crossing is synchronised
+ring_out    5.4 to 65 ns  asynchronous group, clocks only the ring counter
+==========  ============  ============================================================
 
 The shortest ring_out period is that of pw_ring at its shortest code on the
 driver bench at ff (185.2 MHz).
@@ -116,44 +116,44 @@ listed read 0 and are ignored on a write. A write to RING_UNITS above 4,095
 saturates at 4,095, and the PRBS field saturates at PRBS31. The fields are
 listed in the table below, with reset values in parentheses.
 
-=======  ==============  ====  ========================================================
-Address  Name            Kind  Fields
-=======  ==============  ====  ========================================================
-0x00     CTRL            RW    0 start bring-up (pulse), 1 retrain enable (1), 2 REC
-                               enable (1), 3 OE enable (1), 4 PRBS self-test,
-                               5 train again from the delay sweep (pulse)
-0x01     STATUS          RO    0 trained, 1 busy, 2 time-out, 7:3 step that timed out,
-                               8 strobe_rx trim at its end, 9 eye lost, 10 centre
-                               clamped, 11 rx_valid, 12 low edge hidden, 13 high edge
-                               hidden, 14 a slicer failed calibration, 15 VMID at its
-                               end before the edges met
-0x02     PRBS            RW    1:0 pattern (0 PRBS7, 1 PRBS15, 2 PRBS31)
-0x03     CAL_FAILED      RO    15:0 slicer k failed calibration
-0x04     DELAY           RW    15 override, 13:8 override code, 5:0 code
-0x05     VREF            RW    15 override, 13:8 override code, 5:0 code
-0x06     PW              RW    15 override, 10:8 override code, 2:0 code
-0x07     SRX_TRIM        RW    15 override, 12:8 override code, 4:0 code
-0x08     ERR_EVEN        RC    word clocks with an even-slicer error in self-test
-0x09     ERR_ODD         RC    word clocks with an odd-slicer error in self-test
-0x0A     ERR_WORD        RC    word clocks with an aligned-word error in self-test
-0x0B     RING_PW         RO    last recpulse ring count
-0x0C     RING_DELAY      RO    delay_line ring count in use
-0x0D     CODES_PER_UI    RO    9:0 codes per UI, 4 fractional bits
-0x0E     EYE_EDGES       RO    15:8 high edge, 7:0 low edge, signed codes
-0x0F     EYE_WIDTH       RO    7:0 eye width as a fraction of a UI, 8 fractional bits
-0x10     VREF_EDGES      RO    13:8 highest passing VREF, 5:0 lowest passing VREF
-0x11     TRAIN_CLOCKS    RO    word clocks from start to trained
-0x12     RETRAIN_COUNT   RO    retraining windows since bring-up
-0x13     PW_TARGET       RW    ring count at the target window (266)
-0x14     RING_UNITS      RW    11:0 unit delays in one ring_out period, used where
-                               the sweep shows no full UI (1089)
-0x15     VMID            RW    15 override, 11:8 override tap (8), 3:0 tap (8)
-0x16     SUPPLY_WAIT     RW    word clocks waited for VREG and the ladder (256)
-0x17     RING_UNITS_USED RO    15 measured at the last sweep, 11:0 unit delays in use
-0x18     MAP_EVEN0..3    RO    pass map of the even slicers at mid VREF, codes 0 to 63
-0x1C     MAP_ODD0..3     RO    pass map of the odd slicers
-0x20     TRIM0..15       RW    15 override, 13:8 override trim, 5:0 trim of slicer k
-=======  ==============  ====  ========================================================
+=======  ===============  ====  ========================================================
+Address  Name             Kind  Fields
+=======  ===============  ====  ========================================================
+0x00     CTRL             RW    0 start bring-up (pulse), 1 retrain enable (1), 2 REC
+                                enable (1), 3 OE enable (1), 4 PRBS self-test,
+                                5 train again from the delay sweep (pulse)
+0x01     STATUS           RO    0 trained, 1 busy, 2 time-out, 7:3 step that timed out,
+                                8 strobe_rx trim at its end, 9 eye lost, 10 centre
+                                clamped, 11 rx_valid, 12 low edge hidden, 13 high edge
+                                hidden, 14 a slicer failed calibration, 15 VMID at its
+                                end before the edges met
+0x02     PRBS             RW    1:0 pattern (0 PRBS7, 1 PRBS15, 2 PRBS31)
+0x03     CAL_FAILED       RO    15:0 slicer k failed calibration
+0x04     DELAY            RW    15 override, 13:8 override code, 5:0 code
+0x05     VREF             RW    15 override, 13:8 override code, 5:0 code
+0x06     PW               RW    15 override, 10:8 override code, 2:0 code
+0x07     SRX_TRIM         RW    15 override, 12:8 override code, 4:0 code
+0x08     ERR_EVEN         RC    word clocks with an even-slicer error in self-test
+0x09     ERR_ODD          RC    word clocks with an odd-slicer error in self-test
+0x0A     ERR_WORD         RC    word clocks with an aligned-word error in self-test
+0x0B     RING_PW          RO    last recpulse ring count
+0x0C     RING_DELAY       RO    delay_line ring count in use
+0x0D     CODES_PER_UI     RO    9:0 codes per UI, 4 fractional bits
+0x0E     EYE_EDGES        RO    15:8 high edge, 7:0 low edge, signed codes
+0x0F     EYE_WIDTH        RO    7:0 eye width as a fraction of a UI, 8 fractional bits
+0x10     VREF_EDGES       RO    13:8 highest passing VREF, 5:0 lowest passing VREF
+0x11     TRAIN_CLOCKS     RO    word clocks from start to trained
+0x12     RETRAIN_COUNT    RO    retraining windows since bring-up
+0x13     PW_TARGET        RW    ring count at the target window (266)
+0x14     RING_UNITS       RW    11:0 unit delays in one ring_out period, used where
+                                the sweep shows no full UI (1089)
+0x15     VMID             RW    15 override, 11:8 override tap (8), 3:0 tap (8)
+0x16     SUPPLY_WAIT      RW    word clocks waited for VREG and the ladder (256)
+0x17     RING_UNITS_USED  RO    15 measured at the last sweep, 11:0 unit delays in use
+0x18     MAP_EVEN0..3     RO    pass map of the even slicers at mid VREF, codes 0 to 63
+0x1C     MAP_ODD0..3      RO    pass map of the odd slicers
+0x20     TRIM0..15        RW    15 override, 13:8 override trim, 5:0 trim of slicer k
+=======  ===============  ====  ========================================================
 
 5. Bring-up and training
 ========================
