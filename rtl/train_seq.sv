@@ -352,6 +352,19 @@ module train_seq
   assign edge_kind   = {odd_change && !map_odd_q[scan_q[5:0]], odd_change && map_odd_q[scan_q[5:0]],
                         even_change && !map_even_q[scan_q[5:0]], even_change && map_even_q[scan_q[5:0]]};
 
+  // A span more than a quarter away from the codes per UI of the RING_UNITS
+  // register is taken for a marginal point in the map and skipped.
+  logic [3:0] span_plausible;
+
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      logic [10:0] span_q4;
+      span_q4 = 11'(scan_q - {1'b0, edge_first_q[k]}) << 4;
+      span_plausible[k] = (span_q4 >= 11'(cpu_q) - 11'(cpu_q >> 2)) &&
+                          (span_q4 <= 11'(cpu_q) + 11'(cpu_q >> 2));
+    end
+  end
+
   // Spans taken: all four, else two of them, else one. span_shift is
   // log2 of their number.
   logic [8:0] span_total;
@@ -855,7 +868,7 @@ module train_seq
             if (edge_kind[k] && !edge_seen_q[k]) begin
               edge_seen_d[k]  = 1'b1;
               edge_first_d[k] = scan_q[5:0];
-            end else if (edge_kind[k] && !span_done_q[k]) begin
+            end else if (edge_kind[k] && !span_done_q[k] && span_plausible[k]) begin
               span_done_d[k] = 1'b1;
               span_d[k]      = scan_q - {1'b0, edge_first_q[k]};
             end

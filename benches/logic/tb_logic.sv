@@ -403,7 +403,7 @@ module tb_logic;
 
   // Codes read back through the registers against the outputs
   task automatic judge_readback();
-    logic [15:0] value;
+    logic [15:0] value, units_before, units_written;
     bit          same;
     read_register(6'h04, value);
     same = (value[5:0] == code_of(delay_therm));
@@ -420,6 +420,17 @@ module tb_logic;
       same &= (value[5:0] == slicer_trim[k]);
     end
     check("bringup_readback", same, "");
+
+    // RING_UNITS saturates above its 12 bits, then takes its value back
+    read_register(6'h14, units_before);
+    write_register(6'h14, 16'h1234);
+    read_register(6'h14, value);
+    same = (value == 16'h0FFF);
+    write_register(6'h14, 16'h0ABC);
+    read_register(6'h14, units_written);
+    same &= (units_written == 16'h0ABC);
+    write_register(6'h14, units_before);
+    check("bringup_ring_units_saturate", same, $sformatf("%h then %h", value, units_written));
   endtask
 
   // PRBS self-test: clean at the trained codes, counting with the delay
