@@ -191,9 +191,11 @@ counts errors for 16.
 #. RING_UNITS is measured. Two edges of the same kind in one slicer's pass
    map lie one UI apart, so up to four such spans (rising and falling, even
    and odd) give the codes per UI, and with the ring count the unit delays
-   per ring period. Where no span is visible, the RING_UNITS register is used.
-   The codes per UI that follow come from the ring count times the unit
-   delays over 256.
+   per ring period. A span more than a quarter away from the codes per UI
+   in use (from the RING_UNITS register at the first bring-up) is skipped,
+   because it comes from a marginal point in a map. Where no span is taken, the RING_UNITS register
+   is used. The codes per UI that follow come from the ring count times the
+   unit delays over 256.
 #. The eye width is taken from a pass run that neither end of the range cuts,
    or else from the codes per UI less a whole fail run. The first pass run
    whose centre is a valid code is chosen. A run cut by code 0 or 63 is
@@ -244,8 +246,8 @@ logic bench runs this script and counts a failure as a failed check
 (unregistered_outputs). Assertions sit inside `ifndef SYNTHESIS`, which
 read_slang defines.
 
-The generic netlist has 20,826 cells, of which 3,300 are flops (logic bench
-at commit 4862358). The only warning is ABC's note that the network it maps
+The generic netlist has 21,182 cells, of which 3,300 are flops (logic bench
+at commit 2713229). The only warning is ABC's note that the network it maps
 is combinational, which is always the case because Yosys keeps the flops
 outside ABC.
 
@@ -279,7 +281,8 @@ bringup         tt      trained within 20,000 word clocks, no time-out, CAL_FAIL
                         count within 2 % of the model's, first valid eye, margin
                         of at least 0.2 UI, duty-cycle error of the sampling
                         clocks within 1.5 codes, 128 or more user words without
-                        error, codes read back through the registers, PRBS15
+                        error, codes read back through the registers, a RING_UNITS
+                        write of 0x1234 read back as 0x0FFF, PRBS15
                         self-test clean and counting with the delay forced past
                         the eye
 bringup         ss      the same without the self-test
@@ -323,7 +326,7 @@ tests/faults/last_valid_eye.patch                   53 failed first_eye checks, 
                                                     and the two without training
 ==================================================  ====================================
 
-The results of the logic bench at commit 4862358 are given in the table
+The results of the logic bench at commit 2713229 are given in the table
 below. They come from the model with the parameter files in tests/cases, and
 the run took about 8 minutes of wall time on one core. The codes are delay,
 VREF, PW, strobe_rx trim and VMID tap.
@@ -342,13 +345,13 @@ bringup         ff      pass    5,476 word clocks, codes 0, 31, 5, -13, 8
                                 (VMID at its end), codes per UI 48.6 against
                                 50.6, duty error -4.6 ps, margin 0.416 UI
 insertion       tt      pass    codes 11 down to 0, then 33 down to 15, least
-                                margin 0.369 UI, 3,236 to 4,108 word clocks
-insertion       ss      pass    codes 18 down to 0, then 27 down to 22, least
-                                margin 0.313 UI, 3,305 to 3,949 word clocks
-insertion       ff      pass    codes 45 down to 1, least margin 0.429 UI,
-                                3,325 to 3,839 word clocks
+                                margin 0.377 UI, 3,268 to 4,056 word clocks
+insertion       ss      pass    codes 18 down to 0, then 28 down to 22, least
+                                margin 0.290 UI, 3,312 to 4,083 word clocks
+insertion       ff      pass    codes 45 down to 3, least margin 0.420 UI,
+                                3,270 to 3,842 word clocks
 cal_fail        tt      pass    CAL_FAILED 0x0020, margin 0.371 UI, restart
-                                through CTRL trained with margin 0.396 UI
+                                through CTRL trained with margin 0.398 UI
 cal_fail_high   tt      pass    CAL_FAILED 0x0400, margin 0.395 UI
 delay_ramp      tt      pass    code 14 to 23 (9 codes against 10.8),
                                 10 windows, live margin 0.378 UI
@@ -364,10 +367,12 @@ reset           none    pass    0 unknown output and register bits
 
 Bring-up takes 5,187 to 5,605 word clocks against the specification's
 20,000. The supply wait and the second delay ring count add about 520 word
-clocks to it. The unit delays measured from the sweep came to 993 to 1,097 where a
-full UI was visible, against 1,081 (tt) and 1,028 (ss) for the mean step of
-the model's line, so the measurement carries up to 8 % of code quantisation
-and line non-uniformity.
+clocks to it. The unit delays measured from the sweep came to 993 to 1,097
+at bring-up where a full UI was visible, and to 987 to 1,141 over the
+insertion steps, against 1,081 (tt) and 1,028 (ss) for the mean step of the
+model's line. The measurement therefore carries up to 8 % of code
+quantisation and line non-uniformity, which at ss is no better than the
+typical register value.
 
 9. Limitations
 ==============

@@ -352,8 +352,8 @@ module train_seq
   assign edge_kind   = {odd_change && !map_odd_q[scan_q[5:0]], odd_change && map_odd_q[scan_q[5:0]],
                         even_change && !map_even_q[scan_q[5:0]], even_change && map_even_q[scan_q[5:0]]};
 
-  // A span more than a quarter away from the codes per UI of the RING_UNITS
-  // register is taken for a marginal point in the map and skipped.
+  // A span more than a quarter away from the codes per UI in use is taken
+  // for a marginal point in the map and skipped.
   logic [3:0] span_plausible;
 
   always_comb begin
