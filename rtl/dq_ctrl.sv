@@ -2,15 +2,17 @@
 // dq_ctrl.sv               logic top of the DQ byte slice
 // ============================================================================
 
-// RingUnits is the number of delay_line unit delays in one period of
-// ring_out, and PwTargetDefault the pw_ring count over RingWindow word clocks
-// at PW code 2, whose window at the gates is 364/380 ps. Both come from the
-// replica rings at typical.
+// RingUnits, the delay_line unit delays in one period of ring_out, is the
+// typical value and stands only where the sweep shows no full UI to measure
+// it. PwTargetDefault is the typical pw_ring count over RingWindow word
+// clocks at PW code 2, whose window at the gates is 364/380 ps. SupplyWait is
+// 2 us of VREG and ladder settling at 80 MHz with 60 % margin.
 module dq_ctrl
   import dq_pkg::*;
 #(
   parameter int unsigned   RingWindow      = 256,
   parameter int unsigned   RingUnits       = 1089,
+  parameter int unsigned   SupplyWait      = 256,
   parameter int unsigned   RingShift       = 8,
   parameter logic [15:0]   PwTargetDefault = 16'd266,
   parameter int unsigned   RetrainClocks   = 4096,
@@ -41,6 +43,7 @@ module dq_ctrl
   output logic [2:0]                     pw_code,
   output logic [CodeMax-1:0]             delay_therm,
   output logic [CodeBits-1:0]            vref_code,
+  output logic [3:0]                     vmid_code,
   output logic [NumSlicers-1:0]          slicer_cal,
   output logic [NumSlicers-1:0][5:0]     slicer_trim,
   input  logic [NumSlicers-1:0]          slicer_q,
@@ -69,11 +72,15 @@ module dq_ctrl
 
   logic                          reg_start, reg_train, retrain_en, rec_en, oe_en, bist;
   prbs_sel_e                     prbs_sel;
-  logic [15:0]                   pw_target, ring_units;
+  logic [15:0]                   pw_target, supply_wait;
+  logic [11:0]                   ring_units, units_used;
+  logic                          units_measured, vmid_fail;
   logic                          delay_ovr, vref_ovr, pw_ovr, srx_ovr;
   logic [CodeBits-1:0]           delay_ovr_code, vref_ovr_code;
   logic [2:0]                    pw_ovr_code;
   logic [4:0]                    srx_ovr_code;
+  logic                          vmid_ovr;
+  logic [3:0]                    vmid_ovr_code;
   logic [NumSlicers-1:0]         trim_ovr;
   logic [NumSlicers-1:0][5:0]    trim_ovr_code;
   logic [15:0]                   status;
@@ -84,7 +91,8 @@ module dq_ctrl
   logic [CodeBits-1:0]           seq_delay, seq_vref;
   logic [2:0]                    seq_pw;
   logic [4:0]                    seq_srx;
-  logic                          ring_start, ring_done;
+  logic [3:0]                    seq_vmid;
+  logic                          ring_start, ring_done, seq_ring_en, seq_ring_sel;
   logic [15:0]                   ring_count;
   logic                          cal_start, cal_busy;
   logic                          align_clear, align_search;
@@ -108,10 +116,12 @@ module dq_ctrl
   // Error events
   logic                          err_even_any, err_odd_any, err_word_any;
   logic [NumSlicers-1:0][5:0]    cal_trim;
+  logic [NumSlicers-1:0]         cal_lines;
 
   dq_regs #(
     .PwTargetDefault  (PwTargetDefault),
-    .RingUnitsDefault (16'(RingUnits))
+    .RingUnitsDefault  (12'(RingUnits)),
+    .SupplyWaitDefault (16'(SupplyWait))
   ) u_regs (
     .clk_i              (clk_word),
     .rst_ni             (rst_word_n),
@@ -129,6 +139,7 @@ module dq_ctrl
     .prbs_sel_o         (prbs_sel),
     .pw_target_o        (pw_target),
     .ring_units_o       (ring_units),
+    .supply_wait_o      (supply_wait),
     .delay_ovr_o        (delay_ovr),
     .delay_ovr_code_o   (delay_ovr_code),
     .vref_ovr_o         (vref_ovr),
@@ -137,6 +148,8 @@ module dq_ctrl
     .pw_ovr_code_o      (pw_ovr_code),
     .srx_ovr_o          (srx_ovr),
     .srx_ovr_code_o     (srx_ovr_code),
+    .vmid_ovr_o         (vmid_ovr),
+    .vmid_ovr_code_o    (vmid_ovr_code),
     .trim_ovr_o         (trim_ovr),
     .trim_ovr_code_o    (trim_ovr_code),
     .count_en_i         (seq_rx_valid && bist),
@@ -149,6 +162,9 @@ module dq_ctrl
     .vref_code_i        (vref_code),
     .pw_code_i          (pw_code),
     .srx_trim_i         (srx_trim),
+    .vmid_code_i        (vmid_code),
+    .units_used_i       (units_used),
+    .units_measured_i   (units_measured),
     .trim_i             (slicer_trim),
     .ring_pw_count_i    (ring_pw_count),
     .ring_delay_count_i (ring_delay_count),
@@ -164,7 +180,7 @@ module dq_ctrl
     .map_odd_i          (map_odd)
   );
 
-  assign status = {1'b0, |cal_failed, eye_hi_cut, eye_lo_cut, seq_rx_valid, clamped, eye_lost,
+  assign status = {vmid_fail, |cal_failed, eye_hi_cut, eye_lo_cut, seq_rx_valid, clamped, eye_lost,
                    srx_fail, timeout_step, seq_timeout, seq_busy, seq_trained};
 
   // The first bring-up follows reset without a register write
@@ -192,10 +208,12 @@ module dq_ctrl
     if (!rst_word_n) begin
       delay_code_q    <= '0;
       vref_code       <= 6'd32;
+      vmid_code       <= 4'd8;
       position_last_q <= '0;
     end else begin
       delay_code_q    <= delay_target;
       position_last_q <= position_sync;
+      vmid_code       <= vmid_ovr ? vmid_ovr_code : seq_vmid;
       if (vref_target > vref_code) begin
         vref_code <= vref_code + 6'd1;
       end else if (vref_target < vref_code) begin
@@ -223,18 +241,52 @@ module dq_ctrl
                        (delay_code_q == delay_target);
   assign vref_ready  = (vref_code == vref_target);
 
-  assign pw_code  = rec ? (pw_ovr ? pw_ovr_code : seq_pw) : 3'd0;
-  assign srx_trim = srx_ovr ? srx_ovr_code : seq_srx;
+  // ==========================================================================
+  // Outputs to the analog cells
+  // ==========================================================================
+
+  // Every line that reaches a cell is a flop output, because a decode of the
+  // sequencer's state can glitch when several of its bits change at once.
+  logic                       oe_d, rec_d;
+  logic [2:0]                 pw_d;
+  logic [4:0]                 srx_d;
+  logic [NumSlicers-1:0][5:0] trim_d;
+
+  assign oe_d  = seq_oe && oe_en;
+  assign rec_d = seq_rec && rec_en;
+  assign pw_d  = rec_d ? (pw_ovr ? pw_ovr_code : seq_pw) : 3'd0;
+  assign srx_d = srx_ovr ? srx_ovr_code : seq_srx;
 
   always_comb begin
     for (int k = 0; k < NumSlicers; k++) begin
-      slicer_trim[k] = trim_ovr[k] ? trim_ovr_code[k] : cal_trim[k];
+      trim_d[k] = trim_ovr[k] ? trim_ovr_code[k] : cal_trim[k];
     end
   end
 
-  assign oe        = seq_oe && oe_en;
-  assign rec       = seq_rec && rec_en;
-  assign div_rst_n = seq_div_rst_n;
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      oe          <= 1'b0;
+      rec         <= 1'b0;
+      pw_code     <= '0;
+      srx_trim    <= '0;
+      slicer_trim <= '0;
+      slicer_cal  <= '0;
+      div_rst_n   <= 1'b0;
+      ring_en     <= 1'b0;
+      ring_sel    <= 1'b0;
+    end else begin
+      oe          <= oe_d;
+      rec         <= rec_d;
+      pw_code     <= pw_d;
+      srx_trim    <= srx_d;
+      slicer_trim <= trim_d;
+      slicer_cal  <= cal_lines;
+      div_rst_n   <= seq_div_rst_n;
+      ring_en     <= seq_ring_en;
+      ring_sel    <= seq_ring_sel;
+    end
+  end
+
   assign trained   = seq_trained;
 
   // ==========================================================================
@@ -375,7 +427,7 @@ module dq_ctrl
     .start_i  (cal_start),
     .q_i      (slicer_q_sync),
     .busy_o   (cal_busy),
-    .cal_o    (slicer_cal),
+    .cal_o    (cal_lines),
     .trim_o   (cal_trim),
     .failed_o (cal_failed)
   );
@@ -407,6 +459,7 @@ module dq_ctrl
     .bist_i             (bist),
     .pw_target_i        (pw_target),
     .ring_units_i       (ring_units),
+    .supply_wait_i      (supply_wait),
     .err_even_i         (err_even_any),
     .err_odd_i          (err_odd_any),
     .stream_valid_i     (stream_valid),
@@ -425,8 +478,9 @@ module dq_ctrl
     .vref_code_o        (seq_vref),
     .pw_code_o          (seq_pw),
     .srx_trim_o         (seq_srx),
-    .ring_en_o          (ring_en),
-    .ring_sel_o         (ring_sel),
+    .vmid_code_o        (seq_vmid),
+    .ring_en_o          (seq_ring_en),
+    .ring_sel_o         (seq_ring_sel),
     .ring_start_o       (ring_start),
     .cal_start_o        (cal_start),
     .align_clear_o      (align_clear),
@@ -437,6 +491,9 @@ module dq_ctrl
     .timeout_o          (seq_timeout),
     .timeout_step_o     (timeout_step),
     .srx_fail_o         (srx_fail),
+    .vmid_fail_o        (vmid_fail),
+    .ring_units_o       (units_used),
+    .ring_units_measured_o (units_measured),
     .eye_lost_o         (eye_lost),
     .clamped_o          (clamped),
     .ring_pw_count_o    (ring_pw_count),

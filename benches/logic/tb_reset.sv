@@ -9,7 +9,7 @@ module tb_reset;
   localparam real SerPeriodPs = 3125.0;
   localparam int  ResetWords  = 10;
   localparam int  RunWords    = 1500;
-  localparam int  OutputBits  = 128 + 1 + 16 + 32 + 4 + 1 + 1 + 3 + 63 + 6 + 16 + 96 + 5 + 1 + 1 + 1
+  localparam int  OutputBits  = 128 + 1 + 16 + 32 + 4 + 1 + 1 + 3 + 63 + 6 + 4 + 16 + 96 + 5 + 1 + 1 + 1
                                 + 1 + 16;
 
   // --------------------------------------------------------------------------
@@ -49,6 +49,7 @@ module tb_reset;
   logic [2:0]       pw_code;
   logic [62:0]      delay_therm;
   logic [5:0]       vref_code;
+  logic [3:0]       vmid_code;
   logic [15:0]      slicer_cal;
   logic [15:0][5:0] slicer_trim;
   logic [4:0]       srx_trim;
@@ -86,6 +87,7 @@ module tb_reset;
     .pw_code     (pw_code),
     .delay_therm (delay_therm),
     .vref_code   (vref_code),
+    .vmid_code   (vmid_code),
     .slicer_cal  (slicer_cal),
     .slicer_trim (slicer_trim),
     .slicer_q    (slicer_q),
@@ -107,7 +109,7 @@ module tb_reset;
   bit                    watching = 1'b0;
 
   assign outputs = {rx_word, rx_valid, reg_rdata, ser_d, strobe_d, oe, rec, pw_code, delay_therm,
-                    vref_code, slicer_cal, slicer_trim, srx_trim, ring_en, ring_sel, div_rst_n,
+                    vref_code, vmid_code, slicer_cal, slicer_trim, srx_trim, ring_en, ring_sel, div_rst_n,
                     trained, cal_failed};
 
   always @(negedge clk_ser) begin
@@ -117,6 +119,31 @@ module tb_reset;
       end
     end
   end
+
+  // --------------------------------------------------------------------------
+  // Register reads
+  // --------------------------------------------------------------------------
+
+  // Every address is read, because a register that is never read shows no
+  // unknown on any output.
+  int unknown_register_bits = 0;
+
+  task automatic read_every_address(string when);
+    int bits;
+    for (int address = 0; address < 64; address++) begin
+      @(negedge clk_word);
+      reg_addr = 6'(address);
+      reg_rd   = 1'b1;
+      @(negedge clk_word);
+      reg_rd   = 1'b0;
+      bits = 0;
+      for (int i = 0; i < 16; i++) begin
+        if (reg_rdata[i] === 1'bx || reg_rdata[i] === 1'bz) bits += 1;
+      end
+      if (bits != 0) $display("unknown register 0x%h %s: %0d bits (%b)", reg_addr, when, bits, reg_rdata);
+      unknown_register_bits += bits;
+    end
+  endtask
 
   // --------------------------------------------------------------------------
   // Run
@@ -132,16 +159,23 @@ module tb_reset;
     watching = 1'b1;
     repeat (ResetWords) @(posedge clk_word);
     rst_n = 1'b1;
+    read_every_address("after the first reset");
     repeat (RunWords) @(posedge clk_word);
+    read_every_address("before the second reset");
     rst_n = 1'b0;
     repeat (ResetWords) @(posedge clk_word);
     rst_n = 1'b1;
+    read_every_address("after the second reset");
     repeat (RunWords) @(posedge clk_word);
+    read_every_address("at the end");
 
     total = 0;
     for (int i = 0; i < OutputBits; i++) total += unknown[i];
+    $display("reset_unknown_outputs = %0d", total);
+    $display("reset_unknown_register_bits = %0d", unknown_register_bits);
+    total += unknown_register_bits;
     $display("reset_unknowns = %0d", total);
-    if (total != 0) $fatal(1, "tb_reset: %0d output bits were unknown", total);
+    if (total != 0) $fatal(1, "tb_reset: %0d output or register bits were unknown", total);
     $finish;
   end
 
