@@ -55,6 +55,7 @@ RIPPLE_WINDOW    = 8 * UI     # one word; slower movement of VREF counts as drif
 OWN_RAILS        = ("v_ser", "v_rp", "v_drv", "v_pad", "sa", "des")
 SHARED_RAILS     = ("s_ser", "s_rp", "s_drv", "s_pad", "srx", "dl", "ref", "div")
 OTHER_PINS       = 7
+VMID_CODE        = 8                # tap 30, until the model flow passes the logic's code
 
 
 class Lane:
@@ -188,12 +189,19 @@ class Lane:
     def spine(self):
         return "vreg" if self.regulated else "sup_dl"
 
-    def vref_ladder(self, code):
-        """The ladder on static code lines, from its loaded operating point."""
+    def vref_ladder(self, code, vmid_code=VMID_CODE):
+        """The ladder on static code lines, from its loaded operating point.
+
+        Its feed is strobe_reg's VBG, so the deck must hold the strobe_reg
+        instance that drives net vbg.
+        """
+        if "strobe_reg" not in self.cells:
+            raise spice.SimulationError("netlist lacks strobe_reg, whose VBG feeds vref_ladder")
         nets = {f"R{bit}": "ref_hi" if (code >> bit) & 1 else "lo" for bit in range(6)}
+        nets.update({f"M{bit}": "ref_hi" if (vmid_code >> bit) & 1 else "lo" for bit in range(4)})
         lines = [f"vref_hi ref_hi_src 0 {self.vdd:.4g}", "rref_hi ref_hi_src ref_hi 100",
-                 self.x("xref", "vref_ladder", VREF="vref", VMID="vmid", VDD="sup_ref", VSS="0",
-                        **nets)]
+                 self.x("xref", "vref_ladder", VBG="vbg", VREF="vref", VMID="vmid", VDD="sup_ref",
+                        VSS="0", **nets)]
         if self.ref_levels:
             pairs = " ".join(f"v({node})={value:.5g}" for node, value in self.ref_levels.items())
             lines.append(f".ic {pairs}")
@@ -417,11 +425,16 @@ def regulator_nodes(cell):
     return inner_nodes(cell, "strobe_reg")
 
 
-def ref_deck(cell, code):
-    """The ladder's operating point at a code, with its decoder powered."""
+def ref_deck(cell, code, vmid_code=VMID_CODE):
+    """The ladder's operating point at a code, with its decoder powered.
+
+    The deck has no strobe path, so a strobe_reg of its own feeds VBG.
+    """
     corner = cell.corner
     body = [f"vsup_ref sup_ref 0 {corner.vdd:.4g}", "vlo lo 0 0"]
-    body += cell.vref_ladder(code)
+    body += cell.vref_ladder(code, vmid_code)
+    body += [cell.x("xreg", "strobe_reg", EN="ref_hi", VREG="vreg", VBG="vbg", VDD="sup_ref",
+                    VSS="0"), f"rload vreg 0 {0.95 / 1.3e-3:.4g}"]
     body += [".control", "op", 'echo "vref_v = $&v(vref)"', 'echo "vmid_v = $&v(vmid)"']
     body += [f'echo "node {net} = $&v(xref.{net})"' for net in inner_nodes(cell, "vref_ladder")]
     body.append(".endc")

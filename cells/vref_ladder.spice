@@ -22,12 +22,12 @@ XMP2   Y      B      VDD    VDD    sg13_lv_pmos w=2u l=0.13u
 * Reference ladder
 * ----------------------------------------------------------------------------
 
-.subckt vref_ladder R0 R1 R2 R3 R4 R5 VREF VMID VDD VSS
+.subckt vref_ladder R0 R1 R2 R3 R4 R5 M0 M1 M2 M3 VBG VREF VMID VDD VSS
 
-* Taps below VDD/2 pass through NMOS switches only and taps above it through
-* PMOS switches only, so every node of the tree stays on one side of mid-rail
-* and each switch needs one device. R1 and R0 pick one tap of four, and R2 to
-* R5 then halve the sixteen groups in a binary tree.
+* Taps 0 to 31 (0.40 to 0.61 V) pass through NMOS switches only and taps 32
+* to 63 through PMOS switches only, so every node of the tree stays on one
+* side of 0.61 V and each switch needs one device. R1 and R0 pick one tap of
+* four, and R2 to R5 then halve the sixteen groups in a binary tree.
 
 * code inputs and select lines
 XIR0   R0     r0b    VDD    VSS    vref_ladder_inv
@@ -55,73 +55,111 @@ CWB1   sb1    VSS    40f
 CWB2   sb2    VSS    40f
 CWB3   sb3    VSS    40f
 
-* resistor string, 73.5 units below tap 0 and above tap 63, 42 ohm units
-XRB    VSS    t0     VSS    rppd   w=14u l=166.4u b=0
-XR0    t0     t1     VSS    rppd   w=14u l=2u b=0
-XR1    t1     t2     VSS    rppd   w=14u l=2u b=0
-XR2    t2     t3     VSS    rppd   w=14u l=2u b=0
-XR3    t3     t4     VSS    rppd   w=14u l=2u b=0
-XR4    t4     t5     VSS    rppd   w=14u l=2u b=0
-XR5    t5     t6     VSS    rppd   w=14u l=2u b=0
-XR6    t6     t7     VSS    rppd   w=14u l=2u b=0
-XR7    t7     t8     VSS    rppd   w=14u l=2u b=0
-XR8    t8     t9     VSS    rppd   w=14u l=2u b=0
-XR9    t9     t10    VSS    rppd   w=14u l=2u b=0
-XR10   t10    t11    VSS    rppd   w=14u l=2u b=0
-XR11   t11    t12    VSS    rppd   w=14u l=2u b=0
-XR12   t12    t13    VSS    rppd   w=14u l=2u b=0
-XR13   t13    t14    VSS    rppd   w=14u l=2u b=0
-XR14   t14    t15    VSS    rppd   w=14u l=2u b=0
-XR15   t15    t16    VSS    rppd   w=14u l=2u b=0
-XR16   t16    t17    VSS    rppd   w=14u l=2u b=0
-XR17   t17    t18    VSS    rppd   w=14u l=2u b=0
-XR18   t18    t19    VSS    rppd   w=14u l=2u b=0
-XR19   t19    t20    VSS    rppd   w=14u l=2u b=0
-XR20   t20    t21    VSS    rppd   w=14u l=2u b=0
-XR21   t21    t22    VSS    rppd   w=14u l=2u b=0
-XR22   t22    t23    VSS    rppd   w=14u l=2u b=0
-XR23   t23    t24    VSS    rppd   w=14u l=2u b=0
-XR24   t24    t25    VSS    rppd   w=14u l=2u b=0
-XR25   t25    t26    VSS    rppd   w=14u l=2u b=0
-XR26   t26    t27    VSS    rppd   w=14u l=2u b=0
-XR27   t27    t28    VSS    rppd   w=14u l=2u b=0
-XR28   t28    t29    VSS    rppd   w=14u l=2u b=0
-XR29   t29    t30    VSS    rppd   w=14u l=2u b=0
-XR30   t30    t31    VSS    rppd   w=14u l=2u b=0
-XRM0   t31    VMID   VSS    rppd   w=28u l=2u b=0
-XRM1   VMID   t32    VSS    rppd   w=28u l=2u b=0
-XR32   t32    t33    VSS    rppd   w=14u l=2u b=0
-XR33   t33    t34    VSS    rppd   w=14u l=2u b=0
-XR34   t34    t35    VSS    rppd   w=14u l=2u b=0
-XR35   t35    t36    VSS    rppd   w=14u l=2u b=0
-XR36   t36    t37    VSS    rppd   w=14u l=2u b=0
-XR37   t37    t38    VSS    rppd   w=14u l=2u b=0
-XR38   t38    t39    VSS    rppd   w=14u l=2u b=0
-XR39   t39    t40    VSS    rppd   w=14u l=2u b=0
-XR40   t40    t41    VSS    rppd   w=14u l=2u b=0
-XR41   t41    t42    VSS    rppd   w=14u l=2u b=0
-XR42   t42    t43    VSS    rppd   w=14u l=2u b=0
-XR43   t43    t44    VSS    rppd   w=14u l=2u b=0
-XR44   t44    t45    VSS    rppd   w=14u l=2u b=0
-XR45   t45    t46    VSS    rppd   w=14u l=2u b=0
-XR46   t46    t47    VSS    rppd   w=14u l=2u b=0
-XR47   t47    t48    VSS    rppd   w=14u l=2u b=0
-XR48   t48    t49    VSS    rppd   w=14u l=2u b=0
-XR49   t49    t50    VSS    rppd   w=14u l=2u b=0
-XR50   t50    t51    VSS    rppd   w=14u l=2u b=0
-XR51   t51    t52    VSS    rppd   w=14u l=2u b=0
-XR52   t52    t53    VSS    rppd   w=14u l=2u b=0
-XR53   t53    t54    VSS    rppd   w=14u l=2u b=0
-XR54   t54    t55    VSS    rppd   w=14u l=2u b=0
-XR55   t55    t56    VSS    rppd   w=14u l=2u b=0
-XR56   t56    t57    VSS    rppd   w=14u l=2u b=0
-XR57   t57    t58    VSS    rppd   w=14u l=2u b=0
-XR58   t58    t59    VSS    rppd   w=14u l=2u b=0
-XR59   t59    t60    VSS    rppd   w=14u l=2u b=0
-XR60   t60    t61    VSS    rppd   w=14u l=2u b=0
-XR61   t61    t62    VSS    rppd   w=14u l=2u b=0
-XR62   t62    t63    VSS    rppd   w=14u l=2u b=0
-XRT    t63    VDD    VSS    rppd   w=14u l=166.4u b=0
+* VMID code inputs
+XIM0   M0     m0b    VDD    VSS    vref_ladder_inv
+XIM1   M1     m1b    VDD    VSS    vref_ladder_inv
+XIM2   M2     m2b    VDD    VSS    vref_ladder_inv
+XIM3   M3     m3b    VDD    VSS    vref_ladder_inv
+
+* buffer bias
+XRBI   VDD    nb     VSS    rhigh w=1u l=118u                            $ about 4 uA
+XMBN   nb     nb     VSS    VSS    sg13_lv_nmos w=2u l=2u
+
+* VBG filter
+* VBG dips by about 2 mV for 40 ns after a supply edge, so the amplifier
+* takes it through a 150 ns RC.
+XRBG   VBG    bgf    VSS    rhigh w=1u l=110u
+XCBG   bgf    VSS    cap_cmim w=26u l=26u
+
+* error amplifier
+* The pair runs in weak inversion, so it still has headroom with its inputs
+* at 0.59 V and the tail at the slow corner and 0 C.
+XMT    tail   nb     VSS    VSS    sg13_lv_nmos w=2u l=2u
+XMA    mir    t28    tail   VSS    sg13_lv_nmos w=8u l=1u ng=2
+XMB    gate   bgf    tail   VSS    sg13_lv_nmos w=8u l=1u ng=2
+XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=2u l=1u
+XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=2u l=1u
+
+* The compensation capacitor goes to VDD rather than to ground, so that the
+* pass gate follows a supply step and the string current holds until the
+* loop catches up.
+XCC    gate   VDD    cap_cmim w=72u l=72u                                $ 7.8 pF, crossover near 1 MHz
+XMPASS t63    gate   VDD    VDD    sg13_lv_pmos w=160u l=1u ng=16        $ 1 um for output resistance at 250 mV of headroom
+
+* start-up
+* The amplifier's tail alone takes about 1 us to pull the compensated gate
+* down, so XMSU pulls it while the string top is below about 0.4 V.
+XMSP   st     t63    VDD    VDD    sg13_lv_pmos w=0.3u l=2u
+XMSN   st     t63    VSS    VSS    sg13_lv_nmos w=1u l=0.5u
+XMSU   gate   st     VSS    VSS    sg13_lv_nmos w=1u l=0.13u
+
+* resistor string, 42 ohm units, 57.5 units below tap 0
+* Tap 28 is held at VBG, so tap k lies at VBG x (57.5 + k) / 85.5 and code 63
+* still reaches 0.82 V when VBG sits 1% low.
+XRB    VSS    t0     VSS    rppd w=14u l=130.1u b=0
+XR0    t0     t1     VSS    rppd w=14u l=2u b=0
+XR1    t1     t2     VSS    rppd w=14u l=2u b=0
+XR2    t2     t3     VSS    rppd w=14u l=2u b=0
+XR3    t3     t4     VSS    rppd w=14u l=2u b=0
+XR4    t4     t5     VSS    rppd w=14u l=2u b=0
+XR5    t5     t6     VSS    rppd w=14u l=2u b=0
+XR6    t6     t7     VSS    rppd w=14u l=2u b=0
+XR7    t7     t8     VSS    rppd w=14u l=2u b=0
+XR8    t8     t9     VSS    rppd w=14u l=2u b=0
+XR9    t9     t10    VSS    rppd w=14u l=2u b=0
+XR10   t10    t11    VSS    rppd w=14u l=2u b=0
+XR11   t11    t12    VSS    rppd w=14u l=2u b=0
+XR12   t12    t13    VSS    rppd w=14u l=2u b=0
+XR13   t13    t14    VSS    rppd w=14u l=2u b=0
+XR14   t14    t15    VSS    rppd w=14u l=2u b=0
+XR15   t15    t16    VSS    rppd w=14u l=2u b=0
+XR16   t16    t17    VSS    rppd w=14u l=2u b=0
+XR17   t17    t18    VSS    rppd w=14u l=2u b=0
+XR18   t18    t19    VSS    rppd w=14u l=2u b=0
+XR19   t19    t20    VSS    rppd w=14u l=2u b=0
+XR20   t20    t21    VSS    rppd w=14u l=2u b=0
+XR21   t21    t22    VSS    rppd w=14u l=2u b=0
+XR22   t22    t23    VSS    rppd w=14u l=2u b=0
+XR23   t23    t24    VSS    rppd w=14u l=2u b=0
+XR24   t24    t25    VSS    rppd w=14u l=2u b=0
+XR25   t25    t26    VSS    rppd w=14u l=2u b=0
+XR26   t26    t27    VSS    rppd w=14u l=2u b=0
+XR27   t27    t28    VSS    rppd w=14u l=2u b=0
+XR28   t28    t29    VSS    rppd w=14u l=2u b=0
+XR29   t29    t30    VSS    rppd w=14u l=2u b=0
+XR30   t30    t31    VSS    rppd w=14u l=2u b=0
+XR31   t31    t32    VSS    rppd w=14u l=2u b=0
+XR32   t32    t33    VSS    rppd w=14u l=2u b=0
+XR33   t33    t34    VSS    rppd w=14u l=2u b=0
+XR34   t34    t35    VSS    rppd w=14u l=2u b=0
+XR35   t35    t36    VSS    rppd w=14u l=2u b=0
+XR36   t36    t37    VSS    rppd w=14u l=2u b=0
+XR37   t37    t38    VSS    rppd w=14u l=2u b=0
+XR38   t38    t39    VSS    rppd w=14u l=2u b=0
+XR39   t39    t40    VSS    rppd w=14u l=2u b=0
+XR40   t40    t41    VSS    rppd w=14u l=2u b=0
+XR41   t41    t42    VSS    rppd w=14u l=2u b=0
+XR42   t42    t43    VSS    rppd w=14u l=2u b=0
+XR43   t43    t44    VSS    rppd w=14u l=2u b=0
+XR44   t44    t45    VSS    rppd w=14u l=2u b=0
+XR45   t45    t46    VSS    rppd w=14u l=2u b=0
+XR46   t46    t47    VSS    rppd w=14u l=2u b=0
+XR47   t47    t48    VSS    rppd w=14u l=2u b=0
+XR48   t48    t49    VSS    rppd w=14u l=2u b=0
+XR49   t49    t50    VSS    rppd w=14u l=2u b=0
+XR50   t50    t51    VSS    rppd w=14u l=2u b=0
+XR51   t51    t52    VSS    rppd w=14u l=2u b=0
+XR52   t52    t53    VSS    rppd w=14u l=2u b=0
+XR53   t53    t54    VSS    rppd w=14u l=2u b=0
+XR54   t54    t55    VSS    rppd w=14u l=2u b=0
+XR55   t55    t56    VSS    rppd w=14u l=2u b=0
+XR56   t56    t57    VSS    rppd w=14u l=2u b=0
+XR57   t57    t58    VSS    rppd w=14u l=2u b=0
+XR58   t58    t59    VSS    rppd w=14u l=2u b=0
+XR59   t59    t60    VSS    rppd w=14u l=2u b=0
+XR60   t60    t61    VSS    rppd w=14u l=2u b=0
+XR61   t61    t62    VSS    rppd w=14u l=2u b=0
+XR62   t62    t63    VSS    rppd w=14u l=2u b=0
 
 * Tap switches, about 0.9 kohm each at mid-rail at the slow corner and 0 C.
 * Every PMOS switch sits in its own well tied to its ladder side, because
@@ -256,12 +294,66 @@ CWJ3   j3     VSS    30f
 CWK0   k0     VSS    40f
 CWK1   k1     VSS    40f
 
+* VMID tree
+* VMID is tap 22 + M. M3 low takes taps 22 to 29 through NMOS switches and M3
+* high takes taps 30 to 37 through PMOS switches, which keeps the split of
+* the main tree. The PMOS wells are tied to their ladder side.
+XMV22  t22    m0b    ma0    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV23  t23    M0     ma0    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV24  t24    m0b    ma1    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV25  t25    M0     ma1    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV26  t26    m0b    ma2    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV27  t27    M0     ma2    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV28  t28    m0b    ma3    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV29  t29    M0     ma3    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMV30  t30    M0     ma4    t30    sg13_lv_pmos w=10u l=0.13u ng=2
+XMV31  t31    m0b    ma4    t31    sg13_lv_pmos w=10u l=0.13u ng=2
+XMV32  t32    M0     ma5    t32    sg13_lv_pmos w=10u l=0.13u ng=2
+XMV33  t33    m0b    ma5    t33    sg13_lv_pmos w=10u l=0.13u ng=2
+XMV34  t34    M0     ma6    t34    sg13_lv_pmos w=10u l=0.13u ng=2
+XMV35  t35    m0b    ma6    t35    sg13_lv_pmos w=10u l=0.13u ng=2
+XMV36  t36    M0     ma7    t36    sg13_lv_pmos w=10u l=0.13u ng=2
+XMV37  t37    m0b    ma7    t37    sg13_lv_pmos w=10u l=0.13u ng=2
+XMW0   ma0    m1b    mb0    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMW1   ma1    M1     mb0    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMW2   ma2    m1b    mb1    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMW3   ma3    M1     mb1    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMW4   ma4    M1     mb2    ma4    sg13_lv_pmos w=10u l=0.13u ng=2
+XMW5   ma5    m1b    mb2    ma5    sg13_lv_pmos w=10u l=0.13u ng=2
+XMW6   ma6    M1     mb3    ma6    sg13_lv_pmos w=10u l=0.13u ng=2
+XMW7   ma7    m1b    mb3    ma7    sg13_lv_pmos w=10u l=0.13u ng=2
+XMX0   mb0    m2b    mc0    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMX1   mb1    M2     mc0    VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMX2   mb2    M2     mc1    mb2    sg13_lv_pmos w=10u l=0.13u ng=2
+XMX3   mb3    m2b    mc1    mb3    sg13_lv_pmos w=10u l=0.13u ng=2
+XMY0   mc0    m3b    VMID   VSS    sg13_lv_nmos w=10u l=0.13u ng=2
+XMY1   mc1    m3b    VMID   mc1    sg13_lv_pmos w=10u l=0.13u ng=2
+
+* VMID tree nodes, estimated from the floorplan
+CWMA0  ma0    VSS    5f
+CWMA1  ma1    VSS    5f
+CWMA2  ma2    VSS    5f
+CWMA3  ma3    VSS    5f
+CWMA4  ma4    VSS    5f
+CWMA5  ma5    VSS    5f
+CWMA6  ma6    VSS    5f
+CWMA7  ma7    VSS    5f
+CWMB0  mb0    VSS    10f
+CWMB1  mb1    VSS    10f
+CWMB2  mb2    VSS    10f
+CWMB3  mb3    VSS    10f
+CWMC0  mc0    VSS    15f
+CWMC1  mc1    VSS    15f
+
 * VREF runs to the sixteen slicers and VMID to the strobe receiver,
 * estimated from the floorplan
 CWREF  VREF   VSS    100f
 CWMID  VMID   VSS    20f
 
 * decoupling
+* XCT holds the string top while the supply's edge couples into the tap
+* gates, faster than the loop can correct.
+XCT    t63    VSS    cap_cmim w=72u l=72u
 XCR0   VREF   VSS    cap_cmim w=36u l=36u
 XCR1   VREF   VSS    cap_cmim w=36u l=36u
 XCR2   VREF   VSS    cap_cmim w=36u l=36u

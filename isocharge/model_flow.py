@@ -841,25 +841,40 @@ def path_tables(nominal, low, hot, temp, hot_temp):
 # ----------------------------------------------------------------------------
 
 VREF_CODES = tuple(range(0, 64, 4)) + (63,)
+VMID_CODE = 8                      # tap 30, until the logic's code is passed in
 
 
-def measure_vref(corner, netlist):
-    """VREF/VDD on every fourth code and code 63, linear in between, and VMID/VDD."""
+def measure_vref(corner, netlist, vmid_code=VMID_CODE):
+    """VREF/VDD on every fourth code and code 63, linear in between, and VMID/VDD.
+
+    The ladder is fed from strobe_reg's VBG, so the deck holds a strobe_reg
+    of its own, on the same supply and under the line's mean current.
+    """
     netlist.require("vref_ladder")
+    netlist.require("strobe_reg")
     vdd = corner.vdd
     body = [f"vsup sup 0 {vdd:.4g}"]
     for bit in range(6):
         body += [f"vr{bit} r{bit}_src 0 0", f"rr{bit} r{bit}_src r{bit} {SOURCE_OHMS}"]
+    for bit in range(4):
+        level = vdd * ((vmid_code >> bit) & 1)
+        body += [f"vm{bit} m{bit}_src 0 {level:.4g}", f"rm{bit} m{bit}_src m{bit} {SOURCE_OHMS}"]
+    body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VBG="vbg", VDD="sup",
+                                                         VSS="0")))
+    body.append(f"rreg vreg 0 {0.95 / 1.3e-3:.4g}")
     body.append(netlist.instance("ref", "vref_ladder", dict(
-        R0="r0", R1="r1", R2="r2", R3="r3", R4="r4", R5="r5", VREF="vref", VMID="vmid",
-        VDD="sup", VSS="0")))
+        R0="r0", R1="r1", R2="r2", R3="r3", R4="r4", R5="r5", M0="m0", M1="m1", M2="m2", M3="m3",
+        VBG="vbg", VREF="vref", VMID="vmid", VDD="sup", VSS="0")))
     body.append(".control")
     for code in VREF_CODES:
         for bit in range(6):
             body.append(f"alter vr{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
         body += ["op", f'echo "vref_{code} = $&v(vref)"']
-    body += ['echo "vmid_v = $&v(vmid)"', f"alter vsup dc = {vdd * (1 + STEP_PCT / 100):.4g}", "op",
-             'echo "vref_low_63 = $&v(vref)"', ".endc"]
+    low = vdd * (1 + STEP_PCT / 100)
+    body += ['echo "vmid_v = $&v(vmid)"', f"alter vsup dc = {low:.4g}"]
+    body += [f"alter vr{bit} dc = {low:.4g}" for bit in range(6)]
+    body += [f"alter vm{bit} dc = {low * ((vmid_code >> bit) & 1):.4g}" for bit in range(4)]
+    body += ["op", 'echo "vref_low_63 = $&v(vref)"', ".endc"]
     report = spice.run(corner, "model_vref", spice.deck(corner, "model VREF per code", "\n".join(body)))
     figures = spice.read_figures(report, [f"vref_{c}" for c in VREF_CODES] + ["vmid_v", "vref_low_63"])
     measured = np.array([figures[f"vref_{c}"] for c in VREF_CODES])

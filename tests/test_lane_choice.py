@@ -77,7 +77,7 @@ STUBS = {
     "delay_line": "IN " + " ".join(f"T{k}" for k in range(63)) + " "
                   + " ".join(f"TB{k}" for k in range(63)) + " OUT OUTB VDD VSS",
     "strongarm": "INP INN CLK CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 Q QB VDD VSS",
-    "vref_ladder": "R0 R1 R2 R3 R4 R5 VREF VMID VDD VSS",
+    "vref_ladder": "R0 R1 R2 R3 R4 R5 M0 M1 M2 M3 VBG VREF VMID VDD VSS",
     "deser4": "D CLK CLKDIV Q0 Q1 Q2 Q3 VDD VSS",
     "div4": "CLK RSTB CLKDIV VDD VSS",
     "pw_ring": "PW0 PW1 PW2 EN OUT VDD VSS",
@@ -85,11 +85,12 @@ STUBS = {
 }
 
 
-def stub_lane(tmp_path, leave_out=()):
+def stub_lane(tmp_path, leave_out=(), extra=None):
     from isocharge import spice
+    stubs = dict(STUBS, **(extra or {}))
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join(f".subckt {name} {ports}\n.ends {name}"
-                                 for name, ports in STUBS.items() if name not in leave_out))
+                                 for name, ports in stubs.items() if name not in leave_out))
     header = tmp_path / "header.spice"
     header.write_text("* nokit\n")
     return lane.Lane(spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path))
@@ -124,3 +125,40 @@ def test_kick_capacitor_follows_the_charge_sign(tmp_path, kick, source):
 def test_lane_needs_the_rings_that_the_logic_counts(tmp_path):
     with pytest.raises(SimulationError, match="pw_ring"):
         stub_lane(tmp_path, leave_out=("pw_ring",))
+
+
+def ladder_nets(cell, code, vmid_code):
+    line = [text for text in cell.vref_ladder(code, vmid_code) if text.startswith("xref ")][0]
+    words = line.split()
+    return dict(zip(STUBS["vref_ladder"].split(), words[1:-1]))
+
+
+@pytest.mark.parametrize("code,vmid_code", [(5, 8), (58, 3)])
+def test_ladder_takes_both_codes_and_vbg(tmp_path, code, vmid_code):
+    cell = stub_lane(tmp_path, extra={"strobe_reg": "EN VREG VBG VDD VSS"})
+    nets = ladder_nets(cell, code, vmid_code)
+    assert [nets[f"R{bit}"] for bit in range(6)] == \
+        ["ref_hi" if (code >> bit) & 1 else "lo" for bit in range(6)]
+    assert [nets[f"M{bit}"] for bit in range(4)] == \
+        ["ref_hi" if (vmid_code >> bit) & 1 else "lo" for bit in range(4)]
+    assert (nets["VBG"], nets["VREF"], nets["VMID"]) == ("vbg", "vref", "vmid")
+
+
+def test_ladder_vmid_code_defaults_to_tap_30(tmp_path):
+    cell = stub_lane(tmp_path, extra={"strobe_reg": "EN VREG VBG VDD VSS"})
+    nets = ladder_nets(cell, 0, lane.VMID_CODE)
+    assert lane.VMID_CODE == 8
+    assert [nets[f"M{bit}"] for bit in range(4)] == ["lo", "lo", "lo", "ref_hi"]
+
+
+def test_ladder_needs_strobe_reg_for_its_feed(tmp_path):
+    cell = stub_lane(tmp_path)
+    with pytest.raises(SimulationError):
+        cell.vref_ladder(31)
+
+
+def test_reference_deck_holds_its_own_strobe_reg(tmp_path):
+    cell = stub_lane(tmp_path, extra={"strobe_reg": "EN VREG VBG VDD VSS"})
+    deck = lane.ref_deck(cell, 31)
+    regs = [line.split() for line in deck.splitlines() if line.startswith("xreg ")]
+    assert len(regs) == 1 and regs[0][3] == "vbg" and regs[0][-1] == "strobe_reg"
