@@ -62,7 +62,7 @@ XIM2   M2     m2b    VDD    VSS    vref_ladder_inv
 XIM3   M3     m3b    VDD    VSS    vref_ladder_inv
 
 * buffer bias
-XRBI   VDD    nb     VSS    rhigh w=1u l=118u                            $ about 4 uA
+XRBI   VDD    nb     VSS    rhigh w=1u l=236u                            $ about 2 uA
 XMBN   nb     nb     VSS    VSS    sg13_lv_nmos w=2u l=2u
 
 * VBG filter
