@@ -112,3 +112,37 @@ def test_settle_time_needs_a_band():
     t, v = start(200e-9)
     with pytest.raises(MeasureError):
         figures.settle_time(t, v, 0.83, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Model flow deck
+# ----------------------------------------------------------------------------
+
+def test_model_flow_ladder_deck_takes_vbg_and_vmid_code(tmp_path, monkeypatch):
+    from isocharge import model_flow, spice
+    netlist = tmp_path / "cells.spice"
+    device = "XM1 a b c d sg13_lv_nmos w=1u l=0.13u"
+    netlist.write_text(
+        f".subckt strobe_reg EN VREG VBG VDD VSS\n{device}\n.ends strobe_reg\n"
+        f".subckt vref_ladder R0 R1 R2 R3 R4 R5 M0 M1 M2 M3 VBG VREF VMID VDD VSS\n{device}\n"
+        ".ends vref_ladder\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    corner = spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path)
+    decks = []
+
+    def run(corner, name, text, outputs=()):
+        decks.append(text)
+        levels = [f"vref_{code} = {0.4 + code * 0.42 / 63:.5f}" for code in model_flow.VREF_CODES]
+        return "\n".join(levels + ["vmid_v = 0.6", "vref_low_63 = 0.82"])
+
+    monkeypatch.setattr(model_flow.spice, "run", run)
+    table, vmid, _ = model_flow.measure_vref(corner, model_flow.Netlist(netlist))
+    assert vmid == pytest.approx(0.5)
+    lines = decks[0].splitlines()
+    ladder = [line.split() for line in lines if line.startswith("xref ")][0]
+    reg = [line.split() for line in lines if line.startswith("xreg ")][0]
+    assert ladder[7:15] == ["m0", "m1", "m2", "m3", "vbg", "vref", "vmid", "sup"]
+    assert reg[3] == "vbg"
+    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("vm")}
+    assert levels == {"vm0": "0", "vm1": "0", "vm2": "0", "vm3": "1.2"}
