@@ -83,7 +83,7 @@ XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=2u l=1u
 * The compensation capacitor goes to VDD rather than to ground, so that the
 * pass gate follows a supply step and the string current holds until the
 * loop catches up.
-XCC    gate   VDD    cap_cmim w=72u l=72u                                $ 7.8 pF, crossover near 1 MHz
+XCC    gate   VDD    cap_cmim w=72u l=72u m=2                            $ 15.6 pF, crossover near 1.2 MHz
 XMPASS t63    gate   VDD    VDD    sg13_lv_pmos w=160u l=1u ng=16        $ 1 um for output resistance at 250 mV of headroom
 
 * start-up
@@ -93,10 +93,10 @@ XMSP   st     t63    VDD    VDD    sg13_lv_pmos w=0.3u l=2u
 XMSN   st     t63    VSS    VSS    sg13_lv_nmos w=1u l=0.5u
 XMSU   gate   st     VSS    VSS    sg13_lv_nmos w=1u l=0.13u
 
-* resistor string, 42 ohm units, 57.5 units below tap 0
-* Tap 28 is held at VBG, so tap k lies at VBG x (57.5 + k) / 85.5 and code 63
+* resistor string, 42 ohm units, 56.5 units below tap 0
+* Tap 28 is held at VBG, so tap k lies at VBG x (56.5 + k) / 84.5 and code 63
 * still reaches 0.82 V when VBG sits 1% low.
-XRB    VSS    t0     VSS    rppd w=14u l=130.1u b=0
+XRB    VSS    t0     VSS    rppd w=14u l=127.85u b=0
 XR0    t0     t1     VSS    rppd w=14u l=2u b=0
 XR1    t1     t2     VSS    rppd w=14u l=2u b=0
 XR2    t2     t3     VSS    rppd w=14u l=2u b=0
@@ -353,11 +353,10 @@ CWMID  VMID   VSS    20f
 * decoupling
 * XCT holds the string top while the supply's edge couples into the tap
 * gates, faster than the loop can correct.
-XCT    t63    VSS    cap_cmim w=72u l=72u
-XCR0   VREF   VSS    cap_cmim w=36u l=36u
+XCT    t63    VSS    cap_cmim w=72u l=72u m=2                            $ 15.6 pF
+XCR0   VREF   VSS    cap_cmim w=36u l=36u                                $ 5.8 pF in all, so the NMOS path settles at 0 C
 XCR1   VREF   VSS    cap_cmim w=36u l=36u
 XCR2   VREF   VSS    cap_cmim w=36u l=36u
-XCR3   VREF   VSS    cap_cmim w=36u l=36u
-XCM    VMID   VSS    cap_cmim w=36u l=36u
+XCM    VMID   VSS    cap_cmim w=36u l=36u m=2                            $ 3.9 pF, holds VMID through a supply edge
 
 .ends vref_ladder
