@@ -80,6 +80,12 @@ XMB    gate   bgf    tail   VSS    sg13_lv_nmos w=8u l=1u ng=2
 XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=2u l=1u
 XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=2u l=1u
 
+* The pass gate's overlap to the string makes the gate lag a supply edge by
+* about 0.2 mV, which the pass device turns into a 4 mV dip on the string.
+* XCFF holds the mirror's gate through the edge, so the mirror sources less
+* current and the pass gate keeps up.
+XCFF   mir    VSS    cap_cmim w=11.5u l=11.5u                            $ 200 fF, about the gate's charge deficit
+
 * The compensation capacitor goes to VDD rather than to ground, so that the
 * pass gate follows a supply step and the string current holds until the
 * loop catches up.
