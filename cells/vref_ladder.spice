@@ -93,8 +93,9 @@ XCC    gate   VDD    cap_cmim w=72u l=72u m=2                            $ 15.6 
 XMPASS t63    gate   VDD    VDD    sg13_lv_pmos w=160u l=1u ng=16        $ 1 um for output resistance at 250 mV of headroom
 
 * start-up
-* The amplifier's tail alone takes about 1 us to pull the compensated gate
-* down, so XMSU pulls it while the string top is below about 0.4 V.
+* The amplifier's 2 uA tail alone takes several microseconds to pull the
+* compensated gate down, so XMSU pulls it while the string top is below
+* about 0.4 V.
 XMSP   st     t63    VDD    VDD    sg13_lv_pmos w=0.3u l=2u
 XMSN   st     t63    VSS    VSS    sg13_lv_nmos w=1u l=0.5u
 XMSU   gate   st     VSS    VSS    sg13_lv_nmos w=1u l=0.13u
@@ -168,6 +169,8 @@ XR61   t61    t62    VSS    rppd w=14u l=2u b=0
 XR62   t62    t63    VSS    rppd w=14u l=2u b=0
 
 * Tap switches, about 0.9 kohm each at mid-rail at the slow corner and 0 C.
+* The NMOS path to tap 31 (0.61 V) is about twice that there, which sets
+* the downward code step's settling at that corner.
 * Every PMOS switch sits in its own well tied to its ladder side, because
 * the body effect at mid-rail leaves a PMOS with its well at VDD four times
 * as resistive there.
