@@ -41,6 +41,20 @@ SUPPLY_JOBS = 2
 RAMP = 10e-9
 HOLD = 30e-9
 
+BURST_START = 5e-9                # the line idles from the operating point until then
+BURST_STOP = 250e-9
+BURST_CODE = 63
+BURST_TAIL = 20e-9                # edges launched this close to the end give the settled delay
+BURST_EDGES = 16
+BURST_TOLERANCE = 0.05            # UI
+BURST_DRIFT = 0.025               # UI, the most the settled tail may move
+
+START_RAMP = 1e-6                 # VDD and EN together
+START_STOP = 20e-6
+START_FINAL = 1e-6                # the final level is the mean over the last microsecond
+START_BAND = 0.01
+START_MAX_STEP = 10e-9
+
 RING_EN = 1e-9
 RING_STOP = 120e-9
 RING_SETTLED = 50e-9              # VREG has taken the ring's load by then
@@ -76,7 +90,7 @@ def levels():
     return ["vlo lo_src 0 0", f"rlo lo_src lo {SOURCE_OHMS}"]
 
 
-def receiver(vdd_wave, vdd):
+def receiver(vdd_wave, vdd, start=START):
     """Receiving die's supply, regulator, strobe channel and strobe_rx.
 
     The far die's driver is a source with real edges through its own
@@ -87,7 +101,7 @@ def receiver(vdd_wave, vdd):
     return [
         f"vsup sup 0 {vdd_wave}",
         f"vtx sup_tx 0 {vdd:.4g}",
-        f"vstrobe strobe_src 0 pulse(0 {vdd:.4g} {START - EDGE / 2:.4e} {EDGE:.3e} "
+        f"vstrobe strobe_src 0 pulse(0 {vdd:.4g} {start - EDGE / 2:.4e} {EDGE:.3e} "
         f"{EDGE:.3e} {high:.6e} {PERIOD:.6e})",
         f"rstrobe strobe_src sn {SOURCE_OHMS}",
         "xesd_near sn sup_tx 0 pad_esd",
@@ -102,14 +116,19 @@ def receiver(vdd_wave, vdd):
     ]
 
 
-def thermometer(switch_times, vdd, code=None):
-    """Lines T0..T62 and their complements from the logic, at VDD levels."""
+def thermometer(switch_times, vdd, code=None, high=None):
+    """Lines T0..T62 and their complements from the logic, at VDD levels.
+
+    A static code may take its high level as a wave (high), for a supply
+    that ramps.
+    """
     lines = []
     for j in range(CODES - 1):
         if code is not None:
             on = j < code
-            lines += [f"vt{j} t{j}_src 0 {vdd * on:.4g}",
-                      f"vtb{j} tb{j}_src 0 {vdd * (not on):.4g}"]
+            level = high if high is not None else f"{vdd:.4g}"
+            lines += [f"vt{j} t{j}_src 0 {level if on else 0}",
+                      f"vtb{j} tb{j}_src 0 {0 if on else level}"]
         else:
             at = switch_times[j]
             lines += [f"vt{j} t{j}_src 0 pwl(0 0 {at - EDGE / 2:.6e} 0 {at + EDGE / 2:.6e} {vdd:.4g})",
@@ -136,7 +155,8 @@ def spine_loads(pins):
 
 PROBES = (["v(sf)", "v(vmid)", "v(dlin)", "v(xdl.n_in)"]
           + [f"v(xdl.n{k})" for k in range(STAGES)]
-          + ["v(xdl.nb)", "v(out)", "v(outb)", "v(clkdiv)", "v(vreg)", "v(sup)", "i(vload)"])
+          + ["v(xdl.nb)", "v(out)", "v(outb)", "v(clkdiv)", "v(vreg)", "v(sup)", "i(vload)",
+             "v(vbg)"])
 
 
 def analysis(stop, wave):
@@ -306,6 +326,83 @@ def supply_run(corner, pins, code, step):
     return launch, crossings[:, -1] - launch
 
 
+def burst_run(corner, pins):
+    """A static code from an idle line: the strobe starts at BURST_START.
+
+    The run starts from the operating point with the strobe low, which is
+    the state that any idle longer than the regulator's settling leaves.
+    Returns the edges of both polarities and VREG, VBG and the load current.
+    """
+    vdd = corner.vdd
+    body = (levels() + receiver(f"{vdd:.4g}", vdd, BURST_START)
+            + thermometer(None, vdd, BURST_CODE) + spine_loads(pins))
+    data = simulate(corner, "delay_burst", f"burst start at code {BURST_CODE} after an idle line",
+                    body, BURST_STOP)
+    result = paths(data, vdd, BURST_START - PERIOD / 4)
+    if result["runts"]:
+        raise DelayError(f"{result['runts']} runts on the strobe path in the burst run")
+    return result, data
+
+
+def start_run(corner, pins):
+    """VDD and EN ramp together with the line idle; VREG and VBG are kept."""
+    vdd = corner.vdd
+    ramp = f"pwl(0 0 {START_RAMP:.4e} {vdd:.4g})"
+    body = (levels() + receiver(ramp, vdd, START_STOP + PERIOD)
+            + thermometer(None, vdd, 0, high=ramp) + spine_loads(pins))
+    body += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=8",
+             f"tran {START_MAX_STEP:.3e} {START_STOP:.4e} 0 {START_MAX_STEP:.3e} uic",
+             "wrdata delay_start.txt v(vreg) v(vbg) v(sup)", ".endc"]
+    text = spice.deck(corner, "strobe_reg start-up with the line idle", "\n".join(body),
+                      includes=[CHANNEL])
+    spice.run(corner, "delay_start", text, outputs=["delay_start.txt"])
+    return spice.read_wrdata(corner.workdir / "delay_start.txt")
+
+
+def burst_figures(result, data):
+    rise_launch, rise_crossings = result["rise"]
+    fall_launch, fall_crossings = result["fall"]
+    burst = delay.burst_deviation(rise_launch, rise_crossings[:, -1] - rise_launch,
+                                  fall_launch, fall_crossings[:, -1] - fall_launch, BURST_TAIL)
+    if burst.launch.size < BURST_EDGES + 8:
+        raise DelayError(f"the burst run gave only {burst.launch.size} edges")
+    if abs(burst.launch[0] - BURST_START) > PERIOD / 4:
+        raise DelayError(f"the first burst edge left at {burst.launch[0]:.4e} s")
+    figures = {f"burst_edge{k:02d}_ui": burst.deviation[k] / UI for k in range(BURST_EDGES)}
+    figures["burst_worst_ui"] = delay.worst(burst.deviation[:BURST_EDGES]) / UI
+    figures["burst_preamble_ui"] = delay.preamble(burst.launch, burst.deviation, UI,
+                                                  BURST_TOLERANCE * UI)
+    figures["burst_tail_drift_ui"] = burst.drift / UI
+    figures["burst_settled_ps"] = burst.settled_rise * 1e12
+
+    t = data["time"]
+    idle = delay.window_mean(t, data["v(vreg)"], START, BURST_START)
+    whole = BURST_START + PERIOD * np.floor((BURST_STOP - BURST_START) / PERIOD)
+    loaded = delay.window_mean(t, data["v(vreg)"], whole - BURST_TAIL, whole)
+    figures["vreg_idle_v"] = idle
+    figures["vreg_loaded_v"] = loaded
+    figures["vreg_load_pct"] = delay.load_change(idle, loaded)
+    figures["vreg_load_ma"] = delay.window_mean(t, data["i(vload)"], whole - BURST_TAIL, whole) * 1e3
+    vbg = data["v(vbg)"][t >= BURST_START]
+    figures["vbg_burst_pp_mv"] = float(np.ptp(vbg)) * 1e3
+
+    if burst.drift > BURST_DRIFT * UI:
+        report(figures)
+        raise DelayError(f"the settled tail of the burst moved by {burst.drift / UI:.4f} UI")
+    return figures
+
+
+def start_figures(data):
+    t = data["time"]
+    figures = {}
+    for name, node in (("vreg", "v(vreg)"), ("vbg", "v(vbg)")):
+        settled = delay.settle_time(t, data[node], START_STOP - START_FINAL, START_STOP, START_BAND)
+        figures[f"{name}_start_us"] = settled * 1e6
+    figures["vreg_start_final_v"] = delay.window_mean(t, data["v(vreg)"], START_STOP - START_FINAL,
+                                                      START_STOP)
+    return figures
+
+
 def ring(corner):
     vdd = corner.vdd
     body = [f"vsup sup 0 {vdd:.4g}",
@@ -343,7 +440,14 @@ def report(figures):
 
 
 def steps_bench(corner, pins):
-    stepped = stepped_run(corner, pins)
+    # the sweep, the burst and the start-up, two at a time
+    with ThreadPoolExecutor(max_workers=SUPPLY_JOBS) as pool:
+        stepped_job = pool.submit(stepped_run, corner, pins)
+        start_job = pool.submit(start_run, corner, pins)
+        burst_job = pool.submit(burst_run, corner, pins)
+        started = start_job.result()
+        bursted = burst_job.result()
+        stepped = stepped_job.result()
     rise, fall = stepped["tables"]["rise"], stepped["tables"]["fall"]
     both = delay.both_edges(rise, fall)
     duty = fall - rise
@@ -373,6 +477,8 @@ def steps_bench(corner, pins):
     for name, value in pins.items():
         figures[f"pin_{name}_ff"] = value * 1e15
 
+    figures.update(start_figures(started))
+    figures.update(burst_figures(*bursted))
     if stepped["runts"]:
         raise DelayError(f"{stepped['runts']} runts on the strobe path")
     return figures

@@ -344,3 +344,110 @@ def worst_code(changes):
         raise DelayError("every code needs one finite change")
     index = int(np.argmax(np.abs(values)))
     return codes[index], float(abs(values[index]))
+
+
+# ----------------------------------------------------------------------------
+# Regulator level and start-up
+# ----------------------------------------------------------------------------
+
+def window_mean(t, v, start, stop):
+    """Time average of a waveform from start to stop, by the trapezoid rule."""
+    t, v = _waveform(t, v)
+    if not start < stop:
+        raise DelayError("an average window must start before it stops")
+    if start < t[0] or stop > t[-1]:
+        raise DelayError(f"the window {start:.4e} to {stop:.4e} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    if np.count_nonzero(inside) < 2:
+        raise DelayError(f"fewer than two samples from {start:.4e} to {stop:.4e} s")
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def load_change(idle, loaded):
+    """Change of a supply from idle to loaded, in % of the loaded level, as a magnitude."""
+    if not (np.isfinite(idle) and np.isfinite(loaded)) or loaded <= 0 or idle <= 0:
+        raise DelayError(f"levels {idle!r} and {loaded!r} V are not positive numbers")
+    return float(abs(idle - loaded) / loaded * 100)
+
+
+def settle_time(t, v, final_from, final_to, band):
+    """When a waveform last enters a band about its final level and stays there.
+
+    The final level is the mean from final_from to final_to, and the band
+    is a fraction of it. The waveform must lie inside the band over the
+    whole final window and must start outside it.
+    """
+    t, v = _waveform(t, v)
+    if not 0 < band < 1:
+        raise DelayError("the band must be a fraction between 0 and 1")
+    final = window_mean(t, v, final_from, final_to)
+    if final <= 0:
+        raise DelayError(f"the final level {final:.4g} is not positive")
+    outside = np.abs(v - final) > band * final
+    tail = t >= final_from
+    if np.any(outside & tail):
+        raise DelayError("the waveform leaves its band inside the final window")
+    if not outside[0]:
+        raise DelayError("the waveform starts inside its band, so no settling is seen")
+    last = int(np.nonzero(outside)[0][-1])
+    edge = final * (1 + band) if v[last] > final else final * (1 - band)
+    v0, v1 = v[last], v[last + 1]
+    return float(t[last] + (edge - v0) / (v1 - v0) * (t[last + 1] - t[last]))
+
+
+# ----------------------------------------------------------------------------
+# Burst start
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Burst:
+    launch: np.ndarray
+    deviation: np.ndarray
+    settled_rise: float
+    settled_fall: float
+    drift: float
+
+
+def burst_deviation(rise_launch, rise_delays, fall_launch, fall_delays, tail):
+    """Delay of every edge of a burst against the settled delay of its polarity.
+
+    The settled delay of each polarity is the mean over its edges launched
+    within tail of the last edge of the run, and drift is the larger spread
+    of those edges. Returns the edges of both polarities in launch order.
+    """
+    rise_launch, rise_delays = _edge_list(rise_launch, rise_delays, "rising edges")
+    fall_launch, fall_delays = _edge_list(fall_launch, fall_delays, "falling edges")
+    if tail <= 0:
+        raise DelayError("the settled tail must be positive")
+    end = max(rise_launch[-1], fall_launch[-1])
+    settled, spread = [], []
+    for launch, delays in ((rise_launch, rise_delays), (fall_launch, fall_delays)):
+        last = launch >= end - tail
+        if np.count_nonzero(last) < 4:
+            raise DelayError("fewer than four edges of a polarity in the settled tail")
+        settled.append(float(np.mean(delays[last])))
+        spread.append(float(np.ptp(delays[last])))
+    launch = np.concatenate((rise_launch, fall_launch))
+    deviation = np.concatenate((rise_delays - settled[0], fall_delays - settled[1]))
+    order = np.argsort(launch, kind="stable")
+    if np.any(np.diff(launch[order]) <= 0):
+        raise DelayError("a rising and a falling edge were launched together")
+    return Burst(launch[order], deviation[order], settled[0], settled[1], max(spread))
+
+
+def preamble(launch, deviation, unit, tolerance):
+    """Time from the first edge to the edge from which every later edge lies
+    within tolerance of its settled delay, in units of unit.
+    """
+    launch, deviation = _edge_list(launch, deviation, "burst")
+    if unit <= 0 or tolerance <= 0:
+        raise DelayError("unit and tolerance must be positive")
+    outside = np.abs(deviation) > tolerance
+    if outside[-1]:
+        raise DelayError("the last edge of the burst is still outside the tolerance")
+    if not outside.any():
+        return 0.0
+    first_inside = int(np.nonzero(outside)[0][-1]) + 1
+    return float((launch[first_inside] - launch[0]) / unit)

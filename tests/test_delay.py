@@ -299,3 +299,180 @@ def test_worst_code_sign_does_not_hide():
 def test_worst_code_garbled_fails(changes):
     with pytest.raises(DelayError):
         delay.worst_code(changes)
+
+
+# ----------------------------------------------------------------------------
+# Regulator level and start-up
+# ----------------------------------------------------------------------------
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0, 10e-9, 101)
+    assert delay.window_mean(t, t * 1e8, 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("window", [(6e-9, 2e-9), (-1e-9, 2e-9), (2e-9, 11e-9), (2.01e-9, 2.02e-9)])
+def test_window_mean_bad_window_fails(window):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(DelayError):
+        delay.window_mean(t, t, *window)
+
+
+def test_load_change_known_both_ways():
+    assert delay.load_change(0.96, 0.95) == pytest.approx(100 * 0.01 / 0.95)
+    assert delay.load_change(0.94, 0.95) == pytest.approx(100 * 0.01 / 0.95)
+    assert delay.load_change(1.9, 0.95) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("levels", [(0.95, 0.0), (-0.9, 0.95), (np.nan, 0.95), (0.95, np.inf)])
+def test_load_change_garbled_fails(levels):
+    with pytest.raises(DelayError):
+        delay.load_change(*levels)
+
+
+def start_up(tau=0.4e-6, final=0.95, overshoot=0.0):
+    t = np.linspace(0, 20e-6, 20001)
+    v = final * (1 - np.exp(-t / tau)) + overshoot * np.exp(-t / tau) * np.sin(t / tau)
+    return t, v
+
+
+def test_settle_time_of_an_exponential():
+    t, v = start_up()
+    expected = 0.4e-6 * np.log(100)
+    assert delay.settle_time(t, v, 19e-6, 20e-6, 0.01) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_scales_with_tau():
+    t, v = start_up(tau=0.8e-6)
+    assert delay.settle_time(t, v, 19e-6, 20e-6, 0.01) == pytest.approx(0.8e-6 * np.log(100), rel=2e-3)
+
+
+def test_settle_time_counts_an_overshoot():
+    t, v = start_up(overshoot=0.3)
+    plain = delay.settle_time(*start_up(), 19e-6, 20e-6, 0.01)
+    assert delay.settle_time(t, v, 19e-6, 20e-6, 0.01) > plain
+
+
+def test_settle_time_from_above():
+    t, v = start_up()
+    v = 1.9 - v
+    assert delay.settle_time(t, v, 19e-6, 20e-6, 0.01) == pytest.approx(
+        0.4e-6 * np.log(100 * 0.95 / 0.95), rel=2e-3)
+
+
+def test_settle_time_unsettled_tail_fails():
+    t, v = start_up()
+    v = v + np.where(t > 19e-6, 0.03 * (t - 19e-6) / 1e-6, 0.0)
+    with pytest.raises(DelayError):
+        delay.settle_time(t, v, 19e-6, 20e-6, 0.01)
+
+
+def test_settle_time_already_settled_fails():
+    t = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(DelayError):
+        delay.settle_time(t, np.full_like(t, 0.95), 19e-6, 20e-6, 0.01)
+
+
+@pytest.mark.parametrize("band", [0.0, 1.0, -0.01])
+def test_settle_time_bad_band_fails(band):
+    t, v = start_up()
+    with pytest.raises(DelayError):
+        delay.settle_time(t, v, 19e-6, 20e-6, band)
+
+
+# ----------------------------------------------------------------------------
+# Burst start
+# ----------------------------------------------------------------------------
+
+BURST_UI = PERIOD / 2
+SETTLED_RISE = 3.0e-9
+SETTLED_FALL = 3.02e-9
+
+
+def burst(droop=100e-12, tau=4 * PERIOD, count=120):
+    """A burst whose delays start droop late and decay with tau."""
+    rise = 1e-9 + PERIOD * np.arange(count)
+    fall = rise + PERIOD / 2
+    rise_delays = SETTLED_RISE + droop * np.exp(-(rise - rise[0]) / tau)
+    fall_delays = SETTLED_FALL + droop * np.exp(-(fall - rise[0]) / tau)
+    return rise, rise_delays, fall, fall_delays
+
+
+def test_burst_deviation_known():
+    result = delay.burst_deviation(*burst(), tail=20e-9)
+    assert result.settled_rise == pytest.approx(SETTLED_RISE, abs=1e-15)
+    assert result.settled_fall == pytest.approx(SETTLED_FALL, abs=1e-15)
+    assert result.deviation[0] == pytest.approx(100e-12, rel=1e-6)
+    assert result.deviation[1] == pytest.approx(100e-12 * np.exp(-0.125), rel=1e-6)
+    assert np.all(np.diff(result.launch) == pytest.approx(PERIOD / 2))
+    assert result.drift < 1e-15
+
+
+def test_burst_deviation_keeps_sign():
+    result = delay.burst_deviation(*burst(droop=-50e-12), tail=20e-9)
+    assert result.deviation[0] == pytest.approx(-50e-12, rel=1e-6)
+
+
+def test_burst_deviation_polarities_swapped():
+    rise, rise_delays, fall, fall_delays = burst()
+    result = delay.burst_deviation(fall, fall_delays, rise, rise_delays, tail=20e-9)
+    assert result.settled_rise == pytest.approx(SETTLED_FALL, abs=1e-15)
+    assert result.deviation[0] == pytest.approx(100e-12, rel=1e-6)
+
+
+def test_burst_deviation_drift_seen():
+    rise, rise_delays, fall, fall_delays = burst(tau=40 * PERIOD, count=40)
+    result = delay.burst_deviation(rise, rise_delays, fall, fall_delays, tail=20e-9)
+    assert result.drift > 5e-12
+
+
+@pytest.mark.parametrize("change", ["short_tail", "unequal", "together", "nan"])
+def test_burst_deviation_garbled_fails(change):
+    rise, rise_delays, fall, fall_delays = burst()
+    tail = 20e-9
+    if change == "short_tail":
+        tail = PERIOD
+    elif change == "unequal":
+        rise_delays = rise_delays[:-1]
+    elif change == "together":
+        fall = rise.copy()
+    elif change == "nan":
+        fall_delays = fall_delays.copy()
+        fall_delays[3] = np.nan
+    with pytest.raises(DelayError):
+        delay.burst_deviation(rise, rise_delays, fall, fall_delays, tail=tail)
+
+
+def test_preamble_known():
+    result = delay.burst_deviation(*burst(), tail=20e-9)
+    # 100 ps decays below 0.05 UI (39 ps) after 4 periods times ln(100/39)
+    decay = 4 * PERIOD * np.log(100e-12 / (0.05 * BURST_UI))
+    expected = np.ceil(decay / BURST_UI)
+    assert delay.preamble(result.launch, result.deviation, BURST_UI, 0.05 * BURST_UI) == expected
+
+
+def test_preamble_scales_with_tau():
+    short = delay.burst_deviation(*burst(tau=2 * PERIOD), tail=20e-9)
+    long = delay.burst_deviation(*burst(tau=4 * PERIOD), tail=20e-9)
+    tolerance = 0.05 * BURST_UI
+    assert (delay.preamble(long.launch, long.deviation, BURST_UI, tolerance)
+            > 1.8 * delay.preamble(short.launch, short.deviation, BURST_UI, tolerance))
+
+
+def test_preamble_late_excursion_counts():
+    result = delay.burst_deviation(*burst(droop=10e-12), tail=20e-9)
+    deviation = result.deviation.copy()
+    deviation[30] = -50e-12
+    assert delay.preamble(result.launch, deviation, BURST_UI, 0.05 * BURST_UI) == 31
+
+
+def test_preamble_zero_when_flat():
+    result = delay.burst_deviation(*burst(droop=1e-12), tail=20e-9)
+    assert delay.preamble(result.launch, result.deviation, BURST_UI, 0.05 * BURST_UI) == 0
+
+
+def test_preamble_never_settling_fails():
+    result = delay.burst_deviation(*burst(), tail=20e-9)
+    deviation = result.deviation.copy()
+    deviation[-1] = 50e-12
+    with pytest.raises(DelayError):
+        delay.preamble(result.launch, deviation, BURST_UI, 0.05 * BURST_UI)
