@@ -359,6 +359,17 @@ def start_run(corner, pins):
     return spice.read_wrdata(corner.workdir / "delay_start.txt")
 
 
+def operating_point(corner, pins):
+    """VREG and VBG at the operating point with the line idle at code 63, for mismatch samples."""
+    vdd = corner.vdd
+    body = (levels() + receiver(f"{vdd:.4g}", vdd, START + PERIOD)
+            + thermometer(None, vdd, BURST_CODE) + spine_loads(pins))
+    body += [".control", "op", 'echo "vreg_op_v = $&v(vreg)"', 'echo "vbg_op_v = $&v(vbg)"', ".endc"]
+    text = spice.deck(corner, "strobe_reg operating point with the line idle", "\n".join(body),
+                      includes=[CHANNEL])
+    return spice.read_figures(spice.run(corner, "delay_op", text), ["vreg_op_v", "vbg_op_v"])
+
+
 def burst_figures(result, data):
     rise_launch, rise_crossings = result["rise"]
     fall_launch, fall_crossings = result["fall"]
@@ -515,10 +526,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--supply", action="store_true",
                         help="supply steps at codes 0, 32 and 63, and the ring")
+    parser.add_argument("--operating-point", action="store_true",
+                        help="VREG and VBG at the operating point only")
     options = parser.parse_args()
     corner = spice.Corner.from_env()
     pins = measure_pins(corner)
-    if options.supply:
+    if options.operating_point:
+        report(operating_point(corner, pins))
+    elif options.supply:
         report(supply_bench(corner, pins))
     else:
         report(steps_bench(corner, pins))
