@@ -40,11 +40,9 @@ XCB    pbg    VDD    cap_cmim w=40u l=40u
 
 * reference filter
 * The pass gate swings with VDD and kicks the input pair's gate through its
-* overlap, so the pair takes the reference through its own RC. XCF is kept
-* at 0.25 pF because VBG charges it through the 146 kohm reference resistor
-* at power-up, and 4 pF held VREG 1% low until 6.8 us after EN at ss and 0 C.
+* overlap, so the pair takes the reference through its own RC.
 XRF    VBG    reff   VSS    rhigh  w=1u l=37u
-XCF    reff   VSS    cap_cmim w=13u l=13u
+XCF    reff   VSS    cap_cmim w=52u l=52u
 
 * core amplifier
 XMA    pbg    va     tbg    VSS    sg13_lv_nmos w=2u l=1u
@@ -71,25 +69,21 @@ XMS5   va     pbg    VDD    VDD    sg13_lv_pmos w=1u l=8u
 XMTL   tail   nbias  VSS    VSS    sg13_lv_nmos w=2u l=2u m=96
 XM1    mir    fb     tail   VSS    sg13_lv_nmos w=60u l=0.4u ng=12        $ weak inversion, sets the loop's crossover
 XM2    gate   reff   tail   VSS    sg13_lv_nmos w=60u l=0.4u ng=12
-XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=120u l=0.5u ng=24      $ Vsg 0.5 V at the tail, so XM1 stays saturated
-XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=120u l=0.5u ng=24
+XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=15u l=0.5u ng=3
+XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=15u l=0.5u ng=3
 XMTF   gate   slow   VSS    VSS    sg13_lv_nmos w=2u l=2u m=4
 XMD0   gate   gate   VDD    VDD    sg13_lv_pmos w=25u l=0.2u ng=5
 XMPASS VREG   gate   VDD    VDD    sg13_lv_pmos w=25u l=0.2u ng=5 m=32     $ 0.2 um for output resistance at 133 mV of headroom
 
 * integrating path
 XMT2   tslow  pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u m=2
-XM3    slow   fbl    tslow  VDD    sg13_lv_pmos w=8u l=2u                $ small gate area, the tail couples VDD into fbl and refl
-XM4    mslow  refl   tslow  VDD    sg13_lv_pmos w=8u l=2u
-XMM3   xm3    mslow  VSS    VSS    sg13_lv_nmos w=8u l=8u
-XMM4   xm4    mslow  VSS    VSS    sg13_lv_nmos w=8u l=8u
-XMC3   mslow  vcas   xm3    VSS    sg13_lv_nmos w=16u l=0.5u              $ cascode, the integrator's gain sets the load regulation
-XMC4   slow   vcas   xm4    VSS    sg13_lv_nmos w=16u l=0.5u
-XMP5   vcas   pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u
-XMCB   vcas   vcas   VSS    VSS    sg13_lv_nmos w=2u l=8u m=2
+XM3    slow   fbl    tslow  VDD    sg13_lv_pmos w=4u l=4u
+XM4    mslow  refl   tslow  VDD    sg13_lv_pmos w=4u l=4u
+XMM3   mslow  mslow  VSS    VSS    sg13_lv_nmos w=2u l=4u
+XMM4   slow   mslow  VSS    VSS    sg13_lv_nmos w=2u l=4u
 
 * feedback divider
-XRA    VREG   fb     VSS    rhigh  w=1u l=27u
+XRA    VREG   fb     VSS    rhigh  w=1u l=26u
 XRB1   fb     fbl    VSS    rhigh  w=1u l=22u
 XRB2   fbl    VSS    VSS    rhigh  w=1u l=22u
 
@@ -103,14 +97,6 @@ XCFB   fb     VSS    cap_cmim w=29u l=29u
 * ----------------------------------------------------------------------------
 
 XCO    VREG   VSS    cap_cmim w=30u l=30u m=150                            $ 150 pF, the dominant pole
-
-* bleeder
-* About 0.8 mA flows whenever EN is high. It keeps the diode XMD0 above a
-* few uA with the line idle, where the pass device otherwise conducts more
-* than the load takes, and it keeps the integrator's output within its
-* range at the hot corners.
-XMBL   bleed  EN     VSS    VSS    sg13_lv_nmos w=4u l=0.13u
-XRBL   VREG   bleed  VSS    rppd   w=1u l=4u
 
 * route, estimated from the floorplan
 CRT    VREG   VSS    50f
