@@ -11,8 +11,8 @@
 * so clkb still falls to a few mV. Every clocked PMOS takes clkb or clkd at
 * full VDD swing. Only the NMOS tail XMT takes CLK itself.
 
-XMCKP  clkb  CLK   VDD   VDD    sg13_lv_pmos w=2u l=0.13u ng=2
-XMCKN  clkb  CLK   VSS   VSS    sg13_lv_nmos w=6u l=0.13u ng=4        $ three times XMCKP for the VREG swing
+XMCKP  clkb  CLK   VDD   VDD    sg13_lv_pmos w=3u l=0.13u ng=2
+XMCKN  clkb  CLK   VSS   VSS    sg13_lv_nmos w=18u l=0.13u ng=12      $ six times XMCKP, trips low on the slow VREG edge
 XMCDP  clkd  clkb  VDD   VDD    sg13_lv_pmos w=4u l=0.13u ng=2
 XMCDN  clkd  clkb  VSS   VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 XMCLP  calb  CAL   VDD   VDD    sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -44,7 +44,7 @@ XMR2   dn2   clkd  VDD   VDD    sg13_lv_pmos w=1.5u l=0.13u ng=1
 * Input stage, PMOS pair folded onto the NMOS outputs
 * ----------------------------------------------------------------------------
 
-XMPT   sp    clkb  VDD   VDD    sg13_lv_pmos w=8u l=0.13u ng=4
+XMPT   sp    clkb  VDD   VDD    sg13_lv_pmos w=12u l=0.13u ng=6       $ PMOS pair carries the gain at VREF code 0
 XMP1   dpp   INP   sp    VDD    sg13_lv_pmos w=6u l=0.13u ng=4
 XMP2   dpn   INN   sp    VDD    sg13_lv_pmos w=6u l=0.13u ng=4
 XMDP   dpp   clkb  VSS   VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -63,9 +63,17 @@ XMY    dn2   dpp   tail  VSS    sg13_lv_nmos w=3u l=0.13u ng=2
 * cycle whatever the data.
 
 * bias
-XRB    VDD   vb    VSS   rppd   w=0.5u l=330u b=0                     $ 170 kohm
-XMBI   vb    vb    VSS   VSS    sg13_lv_nmos w=0.15u l=4u m=5
+* The input stage gains most at VREF code 0 and least at code 63, so the leg
+* current is split. A fixed part comes through XRB, and a replica of the NMOS
+* pair and its tail, gated by INN, adds a part that grows with VREF and with
+* the NMOS process.
+XRB    VDD   vb    VSS   rppd   w=0.5u l=280u b=0                     $ 144 kohm, fixed part
+XMBI   vb    vb    VSS   VSS    sg13_lv_nmos w=0.15u l=4u m=10        $ ten units, halves the vb impedance
 XCB    vb    VSS   cap_cmim w=20u l=20u
+XRN    rpm   INN   rnt   VSS    sg13_lv_nmos w=0.5u l=0.5u ng=1       $ NMOS pair replica
+XRNT   rnt   VDD   VSS   VSS    sg13_lv_nmos w=0.15u l=2u ng=1        $ tail replica, sets the part at code 63
+XRPD   rpm   rpm   VDD   VDD    sg13_lv_pmos w=0.5u l=1u ng=1
+XRPM   vb    rpm   VDD   VDD    sg13_lv_pmos w=0.6u l=1u ng=1         $ 1.2 times the replica into vb
 
 * legs
 XMLF   sf    vb    VSS   VSS    sg13_lv_nmos w=0.15u l=4u m=1
@@ -109,9 +117,9 @@ XMTN5  tb5   TRIM5 VSS   VSS    sg13_lv_nmos w=0.15u l=0.13u ng=1
 * Latch stage
 * ----------------------------------------------------------------------------
 
-XMLT   sq    clkb  VDD   VDD    sg13_lv_pmos w=8u l=0.13u ng=4
-XML1P  op    on    sq    VDD    sg13_lv_pmos w=3u l=0.13u ng=2
-XML2P  on    op    sq    VDD    sg13_lv_pmos w=3u l=0.13u ng=2
+XMLT   sq    clkb  VDD   VDD    sg13_lv_pmos w=24u l=0.13u ng=12      $ regeneration sets the time at ss and 0 C
+XML1P  op    on    sq    VDD    sg13_lv_pmos w=7u l=0.13u ng=4
+XML2P  on    op    sq    VDD    sg13_lv_pmos w=7u l=0.13u ng=4
 XML1N  op    on    VSS   VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 XML2N  on    op    VSS   VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 XMH1   op    dn1   VSS   VSS    sg13_lv_nmos w=2u l=0.13u ng=2       $ outweighs XML1P until dn1 falls

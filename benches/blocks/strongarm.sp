@@ -7,8 +7,8 @@ strongarm: trim transfer and calibration switch
 .param tck0   = 0.4n
 .param tedge  = 50p
 .param vreg   = {vdd < 1.17 ? 0.9 : 0.95}
-.param vfrac  = 0.5
-.param vref   = {vfrac*vdd}
+* ladder tap k sits at 0.40 V + k x 0.42 V / 63 at every supply
+.param vref   = {0.40 + 32*0.42/63}
 .param cal    = 0
 .param rpad   = 300
 .param cpad   = 1f
@@ -101,16 +101,17 @@ option noinit
 * ----------------------------------------------------------------------------
 * Threshold against trim code, after a 0
 * ----------------------------------------------------------------------------
-* Each threshold is a bisection of ten steps over +-128 mV. The codes cover
-* the range, the sign carry and the two largest carries of the magnitude.
+* Each threshold is a bisection of ten steps over +-128 mV at VREF codes 0,
+* 32 and 63. The codes cover the range, the sign carry and the two largest
+* carries of the magnitude.
 
 alterparam d1 = -0.3
 alterparam d3 = 0
 alterparam d4 = 0
 set k = 0
-foreach frac 0.35 0.5 0.65
-  alterparam vfrac = $frac
-  if $frac = 0.5
+foreach tap 0.40 0.613333 0.82
+  alterparam vref = $tap
+  if $tap = 0.613333
     set codes = ( -32 -17 -16 -1 0 1 15 16 31 )
   else
     set codes = ( -32 -1 0 1 31 )
@@ -147,7 +148,7 @@ end
 * With CAL high and the pad in Hi-Z, the trim alone sets the decision,
 * whichever way the pad source sits.
 
-alterparam vfrac = 0.5
+alterparam vref = 0.613333
 alterparam cal = 1
 alterparam rpad = 1e9
 alterparam cpad = 250f
