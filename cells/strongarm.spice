@@ -122,8 +122,8 @@ XML1P  op    on    sq    VDD    sg13_lv_pmos w=7u l=0.13u ng=4
 XML2P  on    op    sq    VDD    sg13_lv_pmos w=7u l=0.13u ng=4
 XML1N  op    on    VSS   VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 XML2N  on    op    VSS   VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-XMH1   op    dn1   VSS   VSS    sg13_lv_nmos w=4u l=0.13u ng=2       $ outweighs XML1P until dn1 falls
-XMH2   on    dn2   VSS   VSS    sg13_lv_nmos w=4u l=0.13u ng=2       $ outweighs XML2P until dn2 falls
+XMH1   op    dn1   VSS   VSS    sg13_lv_nmos w=3u l=0.13u ng=2       $ outweighs the 7 um XML1P until dn1 falls
+XMH2   on    dn2   VSS   VSS    sg13_lv_nmos w=3u l=0.13u ng=2       $ outweighs the 7 um XML2P until dn2 falls
 
 * ----------------------------------------------------------------------------
 * Output SR latch
