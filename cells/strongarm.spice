@@ -68,7 +68,7 @@ XMY    dn2   dpp   tail  VSS    sg13_lv_nmos w=3u l=0.13u ng=2
 * pair and its tail, gated by INN, adds a part that grows with VREF and with
 * the NMOS process.
 XRB    VDD   vb    VSS   rppd   w=0.5u l=280u b=0                     $ 144 kohm, fixed part
-XMBI   vb    vb    VSS   VSS    sg13_lv_nmos w=0.15u l=4u m=10        $ ten units, halves the vb impedance
+XMBI   vb    vb    VSS   VSS    sg13_lv_nmos w=0.15u l=4u m=10        $ ten units, more diode current for a lower vb impedance
 XCB    vb    VSS   cap_cmim w=20u l=20u
 XRN    rpm   INN   rnt   VSS    sg13_lv_nmos w=0.5u l=0.5u ng=1       $ NMOS pair replica
 XRNT   rnt   VDD   VSS   VSS    sg13_lv_nmos w=0.15u l=2u ng=1        $ tail replica, sets the part at code 63
