@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from isocharge import measure
+from isocharge import delay, lane, measure
 from isocharge.measure import MeasureError
 
 UI = 781.25e-12
@@ -112,6 +112,19 @@ def test_compare_bad_input_fails():
         measure.compare_bits([0, 1], [0, 1, 1], min_overlap=64)
 
 
+def test_compare_decimated_stream_at_a_lag_below_its_length():
+    # With step 2 the even slicer's first bit can sit further back than the
+    # received stream is long, so the search must reach -step * length.
+    sent = measure.prbs7(127) * 8
+    lag = -330
+    index = np.arange(300)
+    received = [sent[lag + 2 * k] if lag + 2 * k >= 0 else 1 - sent[k] for k in index]
+    errors, compared, found = measure.compare_bits(received, sent, step=2)
+    assert found % 127 == lag % 127
+    assert errors == 0
+    assert compared >= 135
+
+
 # ----------------------------------------------------------------------------
 # Eye
 # ----------------------------------------------------------------------------
@@ -178,3 +191,55 @@ def test_crossings_interpolate():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([0.0, 1.0, 1.0, 0.0])
     assert measure.crossings(t, v, 0.25) == pytest.approx([0.25, 2.75])
+
+
+# ----------------------------------------------------------------------------
+# Latch set-up and supply step of the other benches
+# ----------------------------------------------------------------------------
+
+def square(t, edges_at, start=0.0):
+    """0/1 wave that starts at start and toggles at each time in edges_at."""
+    level = np.full(t.shape, start)
+    for edge in edges_at:
+        level = np.where(t >= edge, 1.0 - level, level)
+    return level
+
+
+def test_setup_margin_takes_the_last_data_crossing():
+    t = np.linspace(0, 10e-9, 20001)
+    enable = square(t, [2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 7e-9], start=1.0)
+    # a glitch before the second closing: its last crossing is 150 ps early
+    data = square(t, [1.2e-9, 3.0e-9, 3.85e-9, 5.0e-9])
+    margin = lane.setup_margins(t, data, enable, 0.5, 1.5e-9)
+    assert margin == pytest.approx(150e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [(0.3e-9, 0.9e-9), (0.9e-9, 0.3e-9)])
+def test_setup_margin_is_the_least_of_unequal_closings(order):
+    t = np.linspace(0, 10e-9, 20001)
+    closes = [2e-9, 4e-9]
+    enable = square(t, [1e-9, closes[0], 3e-9, closes[1]], start=0.0)
+    data = square(t, [closes[0] - order[0], closes[1] - order[1]])
+    assert lane.setup_margins(t, data, enable, 0.5, 1.5e-9) == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_setup_margin_without_data_fails():
+    t = np.linspace(0, 10e-9, 2001)
+    enable = square(t, [1e-9, 2e-9, 3e-9], start=1.0)
+    with pytest.raises(MeasureError):
+        lane.setup_margins(t, np.zeros_like(t), enable, 0.5, 1.5e-9)
+
+
+def test_supply_change_static_from_the_last_tail_edges():
+    # The change still creeps through the tail, from 30 ps to 39 ps, so the
+    # static level is the mean of the last two edges, 38.5 ps.
+    period = 1.5625e-9
+    launch = np.arange(1e-9, 59e-9, period)
+    reference = np.full(launch.size, 1e-9)
+    exits = launch + reference
+    change = np.zeros(launch.size)
+    after = exits >= 20e-9
+    change[after] = np.linspace(30e-12, 39e-12, np.count_nonzero(after))
+    found = delay.supply_change(launch, reference + change, launch, reference, 20e-9, 60e-9)
+    assert found["static"] == pytest.approx(np.mean(change[after][-2:]))
+    assert found["static"] > 38e-12
