@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import shutil
 import subprocess
 import sys
 import time
@@ -16,6 +17,8 @@ from isocharge import measure, model_flow, spice                  # noqa: E402
 
 RUN_PARAMS = "build/signoff/isocharge_dq*/spec/model/tt/model_params.txt"
 CASE_PARAMS = ROOT / "tests/cases/model_params_tt.txt"
+COMMITTED = "tests/cases/model_params_{corner}.txt"
+CORNERS = ("tt", "ss", "ff")
 
 
 def show(name, value):
@@ -35,6 +38,30 @@ def plot(script, args):
     return subprocess.run(command).returncode
 
 
+def store_params(folder):
+    """Copy each corner's fresh parameters from a model bench run folder into tests/cases."""
+    sources = {corner: Path(folder) / corner / "model_params.txt" for corner in CORNERS}
+    missing = [str(path) for path in sources.values() if not path.is_file()]
+    if missing:
+        raise model_flow.CellMissing("no parameters in " + ", ".join(missing))
+    for corner, source in sources.items():
+        shutil.copyfile(source, ROOT / COMMITTED.format(corner=corner))
+        print(f"{source} -> {COMMITTED.format(corner=corner)}")
+
+
+def stale_count(fresh, corner):
+    """Parameters that differ from the committed file of the corner, listed on stderr."""
+    committed = ROOT / COMMITTED.format(corner=corner)
+    if not committed.is_file():
+        print(f"model: no committed parameters {committed.name}, so every one is stale", file=sys.stderr)
+        return len(model_flow.read_params(fresh))
+    stale = model_flow.stale_params(fresh, committed)
+    if stale:
+        print(f"model: {len(stale)} parameters differ from {committed.name}: " + " ".join(stale),
+              file=sys.stderr)
+    return len(stale)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=1,
@@ -46,7 +73,13 @@ def main():
     parser.add_argument("--params", help="parameter file for --train and --drift")
     parser.add_argument("--harness", metavar="FOLDER",
                         help="build the logic and the model into FOLDER for the benches")
+    parser.add_argument("--store-params", metavar="FOLDER",
+                        help="copy FOLDER/{tt,ss,ff}/model_params.txt of a model bench run into tests/cases")
     args = parser.parse_args()
+
+    if args.store_params:
+        store_params(args.store_params)
+        return
 
     if args.harness:
         Path(args.harness).mkdir(parents=True, exist_ok=True)
@@ -81,20 +114,26 @@ def main():
         corner, blocks, args.seed)
     show("train_minutes", (time.monotonic() - start) / 60)
 
-    # drift
+    # drift, with the channel measured again if it trains at another PW code
     start = time.monotonic()
-    drift = model_flow.drift(executable, params_path, workdir, args.seed,
-                             trace=workdir / "drift_trace.txt", ramp_words=args.ramp_words)
+    drift, drift_params = model_flow.drift_at_its_code(corner, blocks, executable, params_path,
+                                                       args.seed, args.ramp_words)
     show("drift_minutes", (time.monotonic() - start) / 60)
 
     show("train_word_clocks", figures["train_word_clocks"])
     show("drift_margin_ui", drift["drift_margin_ui"])
     show("margin_after_step_ui", drift["margin_after_step_ui"])
+    for term in ("half_eye", "strobe_step", "vref_step", "vmid_step"):
+        show(f"drift_{term}_ui", drift[f"drift_{term}_ui"])
+    show("drift_pw_code", drift["pw_code"])
+    show("drift_channel_pw_code", model_flow.read_params(drift_params)["channel_pw_code"][0])
+    show("params_stale", stale_count(params_path, corner.name))
     show("eye_width_ui", codes["eye_width_ui"])
     show("trained_margin_ui", figures["margin_ui"])
     show("pw_code", codes["pw_code"])
     show("delay_code", codes["delay_code"])
     show("vref_code", codes["vref_code"])
+    show("vmid_code", codes["vmid_code"])
     show("srx_trim", codes["srx_trim"])
     for k, trim in enumerate(codes["slicer_trims"]):
         show(f"slicer_trim_{k}", trim)

@@ -364,6 +364,11 @@ STILL_STORE_V = 2e-3
 STILL_CHARGE = 0.02
 
 
+# The pad and the store meet at C_S / (C_S + C_IO) of the gap, and a share
+# measured this far beyond that is more than rounding.
+SHARE_LIMIT_MARGIN = 0.01
+
+
 def sharing(recycled, plain, before, after, vdd):
     """C_IO, C_S and the sharing efficiency of one rising edge.
 
@@ -372,7 +377,8 @@ def sharing(recycled, plain, before, after, vdd):
     voltage about it. The pad reaches VDD - recycled / C_IO by sharing, which
     closes efficiency x before of the gap. An edge that the switch leaves alone
     (the store still and the charges equal) has efficiency 0, and then C_S is
-    not seen, so it is None. Anything else that is not a physical share raises.
+    not seen, so it is None. Anything else that is not a physical share, a
+    pad that ends above the store included, raises.
     """
     if not plain > 0:
         raise spice.SimulationError(f"the rising edge draws {plain:.3e} C from the rail")
@@ -381,10 +387,36 @@ def sharing(recycled, plain, before, after, vdd):
     if abs(before - after) < STILL_STORE_V and abs(shared) < STILL_CHARGE * vdd:
         return load_cap, None, 0.0
     efficiency = shared / before
-    if not (0 < efficiency <= 1.05 and after < before):
+    if not (0 < efficiency and after < before):
         raise spice.SimulationError(f"sharing efficiency {efficiency:.3f} with the store from "
                                     f"{before:.3f} to {after:.3f} V is not physical")
-    return load_cap, load_cap * shared / (before - after), min(efficiency, 1.0)
+    store_cap = load_cap * shared / (before - after)
+    limit = store_cap / (store_cap + load_cap)
+    if efficiency > limit + SHARE_LIMIT_MARGIN:
+        raise spice.SimulationError(f"sharing efficiency {efficiency:.3f} exceeds the limit "
+                                    f"{limit:.3f} where pad and store meet")
+    return load_cap, store_cap, min(efficiency, limit)
+
+
+def fall_sharing(load_cap, store_cap, before, after, vdd):
+    """Sharing efficiency of one falling edge, from the store's rise over it.
+
+    The store takes C_IO x efficiency x (VDD - before) from the pad. Without
+    a C_S from the rising edge the store must stay still, and the share is 0.
+    """
+    if store_cap is None:
+        if abs(after - before) >= STILL_STORE_V:
+            raise spice.SimulationError(f"the store moves {1e3 * (after - before):.1f} mV on a falling "
+                                        "edge while the rising edge shares nothing")
+        return 0.0
+    if abs(after - before) < STILL_STORE_V:
+        return 0.0
+    efficiency = store_cap * (after - before) / (load_cap * (vdd - before))
+    limit = store_cap / (store_cap + load_cap)
+    if not 0 < efficiency <= limit + SHARE_LIMIT_MARGIN:
+        raise spice.SimulationError(f"falling sharing efficiency {efficiency:.3f} with the store "
+                                    f"from {before:.3f} to {after:.3f} V is not physical")
+    return min(efficiency, limit)
 
 
 def held_response(response, count):
@@ -435,11 +467,17 @@ def quiet_figures(wave, vdd, rec_off):
     for name, key in (("rise_self", "near_rise"), ("fall_self", "near_fall")):
         result[key] = (offsets, np.interp(edge[name] + offsets, t, wave["v(vn)"]))
 
-    # strobe at the far pad: mid-rail crossings after their launching boundary
+    # strobe at the far pad: crossings of its own mean, over whole periods,
+    # after their launching boundary
     strobe = wave["v(sf)"]
     begin = FIRST_BOUNDARY + PREAMBLE * UI / 2
+    periods = int((rec_off - begin) / (2 * UI))
+    if periods < 3:
+        raise spice.SimulationError("the strobe runs fewer than three periods before REC drops")
+    mean = measure.window_integral(t, strobe, begin, begin + periods * 2 * UI) / (periods * 2 * UI)
+    result["strobe_mean_v"] = mean
     for name, direction, offset in (("rise", 1, 0.0), ("fall", -1, UI)):
-        times = crossings(t, strobe, vdd / 2, direction)
+        times = crossings(t, strobe, mean, direction)
         times = times[(times > begin) & (times < rec_off)][-8:]
         if times.size < 6:
             raise spice.SimulationError(f"the far-pad strobe has {times.size} {name} crossings")
@@ -465,6 +503,18 @@ def quiet_figures(wave, vdd, rec_off):
     result["load_cap_f"] = load_cap
     result["store_cap_f"] = store_cap
     result["share_efficiency"] = efficiency
+    fall_before = float(np.interp(edge["fall_self"] - 0.2 * UI, t, store))
+    fall_after = float(np.interp(edge["fall_self"] + (HOLD - 0.5) * UI, t, store))
+    result["share_efficiency_fall"] = fall_sharing(load_cap, store_cap, fall_before, fall_after, vdd)
+
+    # far-pad change per volt of shared pad level: the recycled rising edge
+    # less the plain one, over the level that sharing gave it
+    plain_rise = step_response(t, far, edge["rise_norec"], length, RESPONSE_STEP)
+    result["share_store_v"] = before
+    if efficiency > 0:
+        result["share_v"] = (result["rise_self"] - plain_rise) / (efficiency * before)
+    else:
+        result["share_v"] = np.zeros_like(plain_rise)
     preamble = (t > FIRST_BOUNDARY + 4 * UI) & (t < FIRST_BOUNDARY + PREAMBLE * UI)
     result["store_mean_v"] = float(np.mean(store[preamble]))
     result["rise_energy_pj"] = recycled * vdd * 1e12
@@ -527,7 +577,8 @@ def measure_quiet(corner, netlist, pw_code, loads):
         netlist.require(cell)
     text, rec_off = quiet_deck(corner, netlist, pw_code, loads)
     spice.run(corner, "model_quiet", text, outputs=["model_quiet.txt"])
-    return quiet_figures(spice.read_wrdata(corner.workdir / "model_quiet.txt"), corner.vdd, rec_off)
+    figures = quiet_figures(spice.read_wrdata(corner.workdir / "model_quiet.txt"), corner.vdd, rec_off)
+    return dict(figures, pw_code=pw_code)
 
 
 def measure_coupled(corner, netlist, pw_code, loads, quiet):
@@ -546,7 +597,6 @@ def measure_channel(corner, netlist, pw_code, loads):
 # ----------------------------------------------------------------------------
 
 PATH_CODES = (0, 32, 63)
-LOW_CODES = PATH_CODES
 HOT_CODES = PATH_CODES
 CODE_UI = 13                       # UI held at each code; an edge takes up to 6 UI at ss and 0 C
 WINDOW_UI = (2.5, 5.5)             # strobe edges measured, UI after the hold starts, once VREG has recovered
@@ -561,6 +611,8 @@ REGULATOR_LOAD = 0.75e-3           # line and spine at 640 MHz, A, from this flo
 REGULATOR_START = 12e-6
 START_DRIFT = 5e-3                 # VREG may still move this much over the last 20% of its start-up
 REGULATOR_TRACK = 300e-9
+STEP_LEAD_UI = 6                   # UI at code 0 before the supply step, the step run's reference
+STEP_HOLD_UI = 40                  # UI at code 0 from the step on; the delay_supply bench peaks within 20 ns
 
 
 def path_schedule(codes, regulated):
@@ -681,11 +733,17 @@ def settling(t, v, step_start, step_end):
     return float(t[after][np.nonzero(far)[0][-1]] - step_end) * 1e12, change
 
 
-def path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp=None, state=None):
+def path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp=None, state=None, step_at=None):
     vdd = corner.vdd
     regulated = state is not None
     body = [] if temp is None else [f".temp {temp:.4g}"]
-    body += [f"vsup_rx sup_rx 0 {supply:.4g}", f"vsup_div sup_div 0 {vdd:.4g}"]
+    if step_at is None:
+        body.append(f"vsup_rx sup_rx 0 {supply:.4g}")
+    else:
+        low = supply * (1 + STEP_PCT / 100)
+        body.append(f"vsup_rx sup_rx 0 pwl(0 {supply:.4g} {step_at:.6e} {supply:.4g} "
+                    f"{step_at + STEP_EDGE:.6e} {low:.4g})")
+    body.append(f"vsup_div sup_div 0 {vdd:.4g}")
     body += level_source("hi", "hi", vdd) + level_source("lo", "lo", 0.0)
 
     # strobe at the far pad: a toggling source behind 300 ohm and 1 pF,
@@ -693,8 +751,11 @@ def path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp=None, stat
     source = swing / math.tanh(UI / (2 * 300 * 1e-12))
     body += [f"vstrobe strobe_src 0 pulse({vdd / 2 - source / 2:.4g} {vdd / 2 + source / 2:.4g} "
              f"{START:.6e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.6e} {2 * UI:.6e})",
-             "rstrobe strobe_src pad 300", "cstrobe pad 0 1p",
-             f"vmid_src vmid_src 0 {supply / 2:.4g}", "rmid vmid_src vmid 3k", "cmid vmid 0 2p"]
+             "rstrobe strobe_src pad 300", "cstrobe pad 0 1p"]
+    # VMID stays at the corner's mid-rail at every supply, because the model
+    # moves strobe_rx's threshold with VMID's own measured coefficient, and a
+    # VMID on the stepped supply would count that move twice.
+    body += [f"vmid_src vmid_src 0 {vdd / 2:.4g}", "rmid vmid_src vmid 3k", "cmid vmid 0 2p"]
 
     # thermometer lines and their complements from the code schedule
     for line in range(63):
@@ -773,24 +834,67 @@ def path_figures(wave, vdd, schedule, rail):
     return results
 
 
-def measure_path(corner, netlist, swing, supply_scale=1.0, temp=None):
-    """Strobe path delay at the corner, at a lower supply, or at another temperature."""
+def step_schedule(regulated):
+    """Code 0 through the supply step, then codes 32 and 63 at the lower supply.
+
+    Returns the schedule, the UI at which the run stops and the UI of the step.
+    """
+    first = REGULATED_LEAD_UI if regulated else LEAD_UI
+    step_ui = first + STEP_LEAD_UI
+    schedule = [(0, first)]
+    ui = step_ui + STEP_HOLD_UI
+    for code in PATH_CODES[1:]:
+        schedule.append((code, ui))
+        ui += CODE_UI
+    return schedule, ui, step_ui
+
+
+def step_changes(wave, vdd, rail, reference, step_at, until):
+    """Delay change of each edge through the supply step, against the hold before it.
+
+    reference is the code's settled hold before the step. Edges are paired
+    by time as in path_figures, from two UI before the step to the last
+    edge whose output leaves the line before until. Returns, for rising and
+    falling edges apart, the launch times after the step start and the
+    changes, both in seconds.
+    """
+    t = wave["time"]
+    half = float(np.interp(step_at, t, wave[f"v({rail})"])) / 2
+    result = {}
+    for name, direction, output, base in (("rise", 1, "v(out)", reference["rise"]),
+                                          ("fall", -1, "v(outb)", reference["fall"])):
+        pads = crossings(t, wave["v(pad)"], vdd / 2, direction)
+        pads = pads[(pads >= step_at - 2 * UI) & (pads + base + 100e-12 < until)]
+        outs = crossings(t, wave[output], half, 1)
+        delays = pair_delays(pads, outs, base - 60e-12)
+        if delays.size != pads.size or pads.size < 8:
+            raise spice.SimulationError(f"the strobe path loses {name} edges through the supply step")
+        result[name] = (pads - step_at, delays - base)
+    return result
+
+
+def measure_path(corner, netlist, swing, step=False, temp=None):
+    """Strobe path delay at the corner, through a supply step, or at another temperature.
+
+    With step, code 0 is held through a 5% supply step with a 10 ns edge and
+    its edges' changes are returned beside the holds, which are code 0 before
+    the step and codes 32 and 63 after it.
+    """
     for cell in ("strobe_rx", "delay_line", "div4"):
         netlist.require(cell)
     regulated = netlist.has_devices("strobe_reg")
-    supply = corner.vdd * supply_scale
-    if temp is not None:
-        codes = HOT_CODES
-    elif supply_scale != 1.0:
-        codes = LOW_CODES
+    supply = corner.vdd
+    step_at = None
+    if step:
+        schedule, stop_ui, step_ui = step_schedule(regulated)
+        step_at = START + step_ui * UI
     else:
-        codes = PATH_CODES
-    schedule, stop_ui = path_schedule(codes, regulated)
-    name = "model_path" + ("" if supply_scale == 1.0 else "_low") + ("" if temp is None else "_temp")
+        schedule, stop_ui = path_schedule(HOT_CODES if temp is not None else PATH_CODES, regulated)
+    name = "model_path" + ("_step" if step else "") + ("" if temp is None else "_temp")
     load = REGULATOR_LOAD
     for attempt in range(2):
         state = regulator_state(corner, netlist, supply, temp, load) if regulated else None
-        body, rail = path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp, state)
+        body, rail = path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp, state, step_at)
         body = body.replace("model_path.txt", f"{name}.txt")
         spice.run(corner, name, spice.deck(corner, "model strobe path delay", body), outputs=[f"{name}.txt"])
         wave = spice.read_wrdata(corner.workdir / f"{name}.txt")
@@ -803,7 +907,45 @@ def measure_path(corner, netlist, swing, supply_scale=1.0, temp=None):
             break
         load = drawn
     holds = path_figures(wave, corner.vdd, schedule, rail)
-    return holds, state
+    if not step:
+        return holds, state
+    until = START + (schedule[1][1] - 1) * UI
+    return holds, state, step_changes(wave, corner.vdd, rail, holds[0], step_at, until)
+
+
+def step_holds(nominal, step, changes):
+    """The step run's holds at the lower supply, code 0 from its last two edges.
+
+    step holds code 0 before the supply step and codes 32 and 63 after it.
+    Code 0 before the step must repeat the nominal run, because both start
+    strobe_reg from the same state.
+    """
+    before = step[0]
+    allowed = max(SETTLED, SETTLED_SHARE * nominal[0]["rise"])
+    for edge in ("rise", "fall"):
+        if abs(before[edge] - nominal[0][edge]) > allowed:
+            raise spice.SimulationError(
+                f"code 0 {edge} takes {before[edge] * 1e12:.1f} ps before the supply step against "
+                f"{nominal[0][edge] * 1e12:.1f} ps in the nominal run")
+    static = {edge: float(np.mean(changes[edge][1][-2:])) for edge in ("rise", "fall")}
+    code0 = dict(before, rise=before["rise"] + static["rise"], fall=before["fall"] + static["fall"])
+    return [code0] + list(step[1:])
+
+
+def step_tables(changes):
+    """Code 0's delay change through the supply step, per edge, for the model.
+
+    A training set has no step run, and its tables hold one zero change.
+    """
+    tables = {"delay_supply_step_edge_ps": STEP_EDGE * 1e12}
+    for edge in ("rise", "fall"):
+        if changes is None:
+            times, values = [0.0], [DRIFT_DEFAULT]
+        else:
+            times, values = changes[edge]
+        tables[f"delay_supply_step_{edge}_time_ps"] = list(np.asarray(times) * 1e12)
+        tables[f"delay_supply_step_{edge}_ps"] = list(np.asarray(values) * 1e12)
+    return tables
 
 
 def path_tables(nominal, low, hot, temp, hot_temp):
@@ -841,33 +983,85 @@ def path_tables(nominal, low, hot, temp, hot_temp):
 # ----------------------------------------------------------------------------
 
 VREF_CODES = tuple(range(0, 64, 4)) + (63,)
+VMID_CODES = (0, 4, 8, 12, 15)
+VMID_RESET = 8
+SUPPLY_CODES = (0, 32, 63)
+
+
+def ladder_nets(netlist):
+    """Nets of vref_ladder, one entry a port, and the lines that feed them.
+
+    Ports are matched by name, so the ladder with its own VMID select
+    (M0..M3) and a VBG input from strobe_reg takes the same deck as the
+    ladder without them.
+    """
+    ports = {port.upper() for port in netlist.ports("vref_ladder")}
+    nets = {f"R{bit}": f"r{bit}" for bit in range(6)}
+    nets.update({f"M{bit}": f"m{bit}" for bit in range(4)})
+    nets.update({"VBG": "vbg", "VREF": "vref", "VMID": "vmid", "VDD": "sup", "VSS": "0"})
+    lines = []
+    for bit in range(6):
+        lines += [f"vr{bit} r{bit}_src 0 0", f"rr{bit} r{bit}_src r{bit} {SOURCE_OHMS}"]
+    selects = "M0" in ports
+    if selects:
+        for bit in range(4):
+            lines += [f"vm{bit} m{bit}_src 0 0", f"rm{bit} m{bit}_src m{bit} {SOURCE_OHMS}"]
+    if "VBG" in ports:
+        lines.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VBG="vbg",
+                                                                VDD="sup", VSS="0")))
+        lines.append(f"iload vreg 0 {REGULATOR_LOAD:.4g}")
+    lines.append(netlist.instance("ref", "vref_ladder", nets))
+    return lines, selects
+
+
+def code_lines(prefix, bits, code, vdd):
+    return [f"alter v{prefix}{bit} dc = {vdd * ((code >> bit) & 1):.4g}" for bit in range(bits)]
 
 
 def measure_vref(corner, netlist):
-    """VREF/VDD on every fourth code and code 63, linear in between, and VMID/VDD."""
+    """VREF per code and VMID per select code in volts, with their supply coefficients.
+
+    VREF is taken on every fourth code and code 63, linear in between, and
+    VMID on five select codes. Each coefficient is the relative change per
+    relative change of VDD, from a 5% lower supply: 1 for a ladder on VDD,
+    near 0 for one fed from the bandgap.
+    """
     netlist.require("vref_ladder")
     vdd = corner.vdd
-    body = [f"vsup sup 0 {vdd:.4g}"]
-    for bit in range(6):
-        body += [f"vr{bit} r{bit}_src 0 0", f"rr{bit} r{bit}_src r{bit} {SOURCE_OHMS}"]
-    body.append(netlist.instance("ref", "vref_ladder", dict(
-        R0="r0", R1="r1", R2="r2", R3="r3", R4="r4", R5="r5", VREF="vref", VMID="vmid",
-        VDD="sup", VSS="0")))
-    body.append(".control")
+    low = vdd * (1 + STEP_PCT / 100)
+    ladder, selects = ladder_nets(netlist)
+    body = [f"vsup sup 0 {vdd:.4g}"] + ladder + [".control"]
+    body += code_lines("m", 4, VMID_RESET, vdd) if selects else []
     for code in VREF_CODES:
-        for bit in range(6):
-            body.append(f"alter vr{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
-        body += ["op", f'echo "vref_{code} = $&v(vref)"']
-    body += ['echo "vmid_v = $&v(vmid)"', f"alter vsup dc = {vdd * (1 + STEP_PCT / 100):.4g}", "op",
-             'echo "vref_low_63 = $&v(vref)"', ".endc"]
-    report = spice.run(corner, "model_vref", spice.deck(corner, "model VREF per code", "\n".join(body)))
-    figures = spice.read_figures(report, [f"vref_{c}" for c in VREF_CODES] + ["vmid_v", "vref_low_63"])
+        body += code_lines("r", 6, code, vdd) + ["op", f'echo "vref_{code} = $&v(vref)"']
+    vmid_codes = VMID_CODES if selects else (VMID_RESET,)
+    for code in vmid_codes:
+        body += (code_lines("m", 4, code, vdd) if selects else []) + ["op", f'echo "vmid_{code} = $&v(vmid)"']
+    body += code_lines("m", 4, VMID_RESET, vdd) if selects else []
+    body.append(f"alter vsup dc = {low:.4g}")
+    for code in SUPPLY_CODES:
+        body += code_lines("r", 6, code, vdd) + ["op", f'echo "vref_low_{code} = $&v(vref)"']
+    body += ['echo "vmid_low = $&v(vmid)"', ".endc"]
+    report = spice.run(corner, "model_vref", spice.deck(corner, "model VREF and VMID per code", "\n".join(body)))
+    names = ([f"vref_{c}" for c in VREF_CODES] + [f"vmid_{c}" for c in vmid_codes]
+             + [f"vref_low_{c}" for c in SUPPLY_CODES] + ["vmid_low"])
+    figures = spice.read_figures(report, names)
     measured = np.array([figures[f"vref_{c}"] for c in VREF_CODES])
     if np.any(np.diff(measured) <= 0):
         raise spice.SimulationError("VREF is not monotonic in its code")
-    table = np.interp(np.arange(64), VREF_CODES, measured)
-    tracking = figures["vref_low_63"] / (1 + STEP_PCT / 100) / table[63]
-    return table / vdd, figures["vmid_v"] / vdd, tracking
+    vref = np.interp(np.arange(64), VREF_CODES, measured)
+    vmid_points = np.array([figures[f"vmid_{c}"] for c in vmid_codes])
+    if np.any(np.diff(vmid_points) <= 0):
+        raise spice.SimulationError("VMID is not monotonic in its select code")
+    vmid = np.interp(np.arange(16), vmid_codes, vmid_points) if selects else np.full(16, vmid_points[0])
+    scale = STEP_PCT / 100
+    vref_coefficient = [(figures[f"vref_low_{c}"] / vref[c] - 1) / scale for c in SUPPLY_CODES]
+    return {
+        "vref_v": vref,
+        "vref_supply_coefficient": np.interp(np.arange(64), SUPPLY_CODES, vref_coefficient),
+        "vmid_v": vmid,
+        "vmid_supply_coefficient": (figures["vmid_low"] / vmid[VMID_RESET] - 1) / scale,
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -1135,7 +1329,6 @@ def model_params(corner, temp_other, channel, path_table, regulator, vref, slice
     for the regulator's time constant and every supply and temperature
     coefficient.
     """
-    vref_ratio, vmid_ratio, _ = vref
     # The model reads ser_d at the CK0 edge after the logic sets it, one period
     # after the bench sources change, so that period comes off the latency.
     params = {
@@ -1144,16 +1337,19 @@ def model_params(corner, temp_other, channel, path_table, regulator, vref, slice
         "serialiser_latency_ps": channel["latency_ps"] - PHASE_PERIOD * 1e12,
         "driver_load_cap_f": channel["load_cap_f"],
         "driver_share_efficiency": channel["share_efficiency"],
+        "driver_share_efficiency_fall": channel["share_efficiency_fall"],
         "driver_store_mean_v": channel["store_mean_v"],
+        "channel_pw_code": channel["pw_code"],
         "channel_step_ps": RESPONSE_STEP * 1e12,
+        "channel_share_store_v": channel["share_store_v"],
     }
     # C_S is seen only where the switch shares charge; without sharing the
     # model's store takes no part and the key is left out.
-    if channel["share_efficiency"] > 0:
+    if channel["store_cap_f"] is not None:
         params["driver_store_cap_f"] = channel["store_cap_f"]
     for name in ("rise_self", "fall_self", "rise_after_fall", "fall_after_rise", "rise_cross",
                  "fall_cross", "rise_even", "fall_even",
-                 "rise_odd", "fall_odd"):
+                 "rise_odd", "fall_odd", "share"):
         params[f"channel_{name}_v"] = channel[name]
     params.update({
         "channel_far_low_v": channel["far_low_v"],
@@ -1162,8 +1358,11 @@ def model_params(corner, temp_other, channel, path_table, regulator, vref, slice
         "strobe_far_fall_ps": channel["strobe_fall_ps"],
         "strobe_far_rise_slew_v_per_ps": channel["strobe_rise_slew_v_per_ps"],
         "strobe_far_fall_slew_v_per_ps": channel["strobe_fall_slew_v_per_ps"],
-        "vmid_ratio": vmid_ratio,
-        "vref_ratio": vref_ratio,
+        "strobe_far_mean_v": channel["strobe_mean_v"],
+        "vref_v": vref["vref_v"],
+        "vref_supply_coefficient": vref["vref_supply_coefficient"],
+        "vmid_v": vref["vmid_v"],
+        "vmid_supply_coefficient": vref["vmid_supply_coefficient"],
         "srx_offset_v": srx["offset_v"],
         "srx_trim_step_v": srx["trim_step_v"],
         "regulator_settle_ps": regulator["settle_ps"] if drift else DRIFT_DEFAULT,
@@ -1320,10 +1519,10 @@ def measure_blocks(corner, pw_code=None, jobs=1, log=print, drift=True,
         swing = quiet.result()["strobe_swing_v"]
         coupled = pool.submit(timed, "channel, replayed aggressors", measure_coupled, corner, netlist,
                               pw_code, loads.result(), quiet.result())
-        path_runs = [("strobe path", (1.0,))]
+        path_runs = [("strobe path", (False,))]
         if drift:
-            path_runs += [("strobe path at 95% supply", (1 + STEP_PCT / 100,)),
-                          ("strobe path at the other temperature", (1.0, temp_other))]
+            path_runs += [("strobe path through a 5% supply step", (True,)),
+                          ("strobe path at the other temperature", (False, temp_other))]
         paths = [pool.submit(timed, name, measure_path, corner, netlist, swing, *args)
                  for name, args in path_runs]
         results = {"loads": loads.result(), "regulator": regulator.result(), "vref": vref.result(),
@@ -1338,8 +1537,12 @@ def measure_blocks(corner, pw_code=None, jobs=1, log=print, drift=True,
     channel = dict(results["quiet"], **results["coupled"])
     holds = [path[0] for path in results["paths"]]
     nominal, low, hot = holds if drift else (holds[0], None, None)
+    changes = results["paths"][1][2] if drift else None
+    if drift:
+        low = step_holds(nominal, low, changes)
     results.update({
-        "channel": channel, "path": path_tables(nominal, low, hot, corner.temp, temp_other),
+        "channel": channel,
+        "path": dict(path_tables(nominal, low, hot, corner.temp, temp_other), **step_tables(changes)),
         "holds": (nominal, low, hot), "temp_other": temp_other, "timings": timings,
         "missing": missing, "pw_code_measured": pw_code, "drift": drift,
         "offset_sigma_v": offset_sigma_v, "notes": params_notes(drift, offset_sigma_v),
@@ -1501,9 +1704,33 @@ def drift(executable, params_path, workdir, seed=3, trace=None, ramp_words=20000
     if trace:
         options.append(f"+trace={Path(trace).resolve()}")
     figures = run_model(executable, params_path, seed, workdir, "model_drift", options)
-    if "drift_margin_ui" not in figures:
-        raise spice.SimulationError("the drift run printed no margin")
+    printed = ["drift_margin_ui", "drift_half_eye_ui", "drift_strobe_step_ui", "drift_vref_step_ui",
+               "drift_vmid_step_ui", "pw_code"]
+    missing = [name for name in printed if name not in figures]
+    if missing:
+        raise spice.SimulationError("the drift run printed no " + ", ".join(missing))
     return figures
+
+
+# dq_driver_rnm stops a run whose PW code, with REC high, is not the channel's
+PW_MISMATCH = re.compile(r"PW code (\d+) in use with REC high, channel measured at PW code (\d+)")
+
+
+def code_in_use(error):
+    """The PW code that a stopped model run was using, or None for any other failure."""
+    match = PW_MISMATCH.search(str(error))
+    return int(match.group(1)) if match else None
+
+
+def remeasure_channel(corner, blocks, pw_code, params_path, log=print):
+    """The channel measured again at pw_code, and the parameters written to params_path."""
+    begin = time.monotonic()
+    netlist = Netlist(corner.netlist)
+    blocks["channel"] = measure_channel(corner, netlist, pw_code, blocks["loads"])
+    log(f"model: channel at PW code {pw_code} measured in {time.monotonic() - begin:.1f} s")
+    blocks["params"] = blocks_params(corner, blocks)
+    blocks["pw_code_measured"] = pw_code
+    write_params(params_path, blocks["params"], corner, pw_code, notes=blocks["notes"])
 
 
 def find_codes_from(corner, blocks, seed=3, log=print, executable=None, picked=None):
@@ -1512,8 +1739,9 @@ def find_codes_from(corner, blocks, seed=3, log=print, executable=None, picked=N
     Returns the codes with their source and the model's eye width, the
     training run's figures, the block results, the executable and the
     parameter file. The channel is measured first at the code that
-    measure_blocks chose; if the logic then picks another PW code, the channel is measured again at that code
-    and training rerun. picked, where given, is called with the PW code as
+    measure_blocks chose. If the logic takes another PW code, the model
+    stops there, and the channel is measured again at that code and
+    training rerun. picked, where given, is called with the PW code as
     soon as the first training run has chosen it.
     """
     workdir = Path(corner.workdir)
@@ -1522,34 +1750,77 @@ def find_codes_from(corner, blocks, seed=3, log=print, executable=None, picked=N
     params_path = workdir / "model_params.txt"
     if executable is None:
         executable = harness(workdir, log)
-    figures = train(executable, params_path, workdir, seed, trace=workdir / "train_trace.txt",
-                    corner_temp=corner.temp)
-    chosen = int(figures["pw_code"])
+    trace = workdir / "train_trace.txt"
+    try:
+        figures = train(executable, params_path, workdir, seed, trace=trace, corner_temp=corner.temp)
+        chosen = int(figures["pw_code"])
+    except spice.SimulationError as error:
+        chosen = code_in_use(error)
+        if chosen is None:
+            raise
     if picked is not None:
         picked(chosen)
     if chosen != blocks["pw_code_measured"]:
         log(f"model: the logic chose PW code {chosen}, so the channel is measured again there")
-        begin = time.monotonic()
-        netlist = Netlist(corner.netlist)
-        blocks["channel"] = measure_channel(corner, netlist, chosen, blocks["loads"])
-        log(f"model: channel at PW code {chosen} measured in {time.monotonic() - begin:.1f} s")
-        blocks["params"] = blocks_params(corner, blocks)
-        blocks["pw_code_measured"] = chosen
-        write_params(params_path, blocks["params"], corner, chosen, notes=blocks["notes"])
-        figures = train(executable, params_path, workdir, seed, trace=workdir / "train_trace.txt",
-                        corner_temp=corner.temp)
-        if int(figures["pw_code"]) != chosen:
-            raise spice.SimulationError("the PW code moved again after the channel was remeasured")
+        remeasure_channel(corner, blocks, chosen, params_path, log)
+        figures = train(executable, params_path, workdir, seed, trace=trace, corner_temp=corner.temp)
     codes = {
         "pw_code": int(figures["pw_code"]),
         "delay_code": int(figures["delay_code"]),
         "vref_code": int(figures["vref_code"]),
+        "vmid_code": int(figures["vmid_code"]),
         "srx_trim": int(figures["srx_trim"]),
         "slicer_trims": [int(figures[f"slicer_trim_{k}"]) for k in range(16)],
         "source": f"dq_ctrl trained on slice_rnm with parameters from block runs at {corner.name}",
         "eye_width_ui": figures["eye_width_ui"],
     }
     return codes, figures, blocks, executable, params_path
+
+
+def drift_at_its_code(corner, blocks, executable, params_path, seed=3, ramp_words=200000, log=print):
+    """The drift run, with the channel measured at the PW code that it trains at.
+
+    The drift run trains at the ramp's first temperature, where pw_ring may
+    give another code than at the corner's. The model then stops, and the
+    channel is measured again at that code into model_params_drift.txt,
+    which the drift run takes. Returns the figures and the parameter file used.
+    """
+    workdir = Path(corner.workdir)
+    trace = workdir / "drift_trace.txt"
+    try:
+        return drift(executable, params_path, workdir, seed, trace=trace, ramp_words=ramp_words), params_path
+    except spice.SimulationError as error:
+        chosen = code_in_use(error)
+        if chosen is None:
+            raise
+    log(f"model: the drift run took PW code {chosen}, so the channel is measured again there")
+    drift_path = workdir / "model_params_drift.txt"
+    remeasure_channel(corner, dict(blocks), chosen, drift_path, log)
+    return drift(executable, drift_path, workdir, seed, trace=trace, ramp_words=ramp_words), drift_path
+
+
+# ----------------------------------------------------------------------------
+# Committed parameters
+# ----------------------------------------------------------------------------
+
+def stale_params(fresh, committed):
+    """Names whose values in the two files differ by more than their rounding.
+
+    Both files print seven significant digits, so one unit in the seventh
+    digit of the larger value is rounding. A name in one file only, or with
+    another count, is stale too.
+    """
+    new, old = read_params(fresh), read_params(committed)
+    stale = []
+    for name in sorted(set(new) | set(old)):
+        if name not in new or name not in old or new[name].size != old[name].size:
+            stale.append(name)
+            continue
+        largest = np.maximum(np.abs(new[name]), np.abs(old[name]))
+        unit = np.where(largest > 0, 10.0 ** (np.floor(np.log10(np.where(largest > 0, largest, 1.0))) - 6), 0.0)
+        if np.any(np.abs(new[name] - old[name]) > unit * (1 + 1e-9)):
+            stale.append(name)
+    return stale
 
 
 def block_figures(blocks):
@@ -1574,8 +1845,13 @@ def block_figures(blocks):
         "path_line_ma": nominal[0]["current"] * 1e3,
         "vreg_v": blocks["regulator"]["vreg_v"],
         "regulator_settle_ps": blocks["regulator"]["settle_ps"],
-        "vref_code0_v": params["vref_ratio"][0] * params["vdd_v"],
-        "vref_code63_v": params["vref_ratio"][63] * params["vdd_v"],
+        "vref_code0_v": params["vref_v"][0],
+        "vref_code63_v": params["vref_v"][63],
+        "vref_supply_coefficient_c32": params["vref_supply_coefficient"][32],
+        "vmid_code8_v": params["vmid_v"][VMID_RESET],
+        "vmid_supply_coefficient": params["vmid_supply_coefficient"],
+        "share_efficiency_fall": channel["share_efficiency_fall"],
+        "strobe_far_mean_v": channel["strobe_mean_v"],
         "slicer_trim_step_mv": params["slicer_trim_step_v"] * 1e3,
         "slicer_sample_offset_ps": params["slicer_sample_offset_ps"],
         "slicer_aperture_ps": params["slicer_aperture_ps"],

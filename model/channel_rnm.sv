@@ -14,6 +14,7 @@ module channel_rnm
   input  longint           newest_ui,
   input  real              origin_ps,
   input  logic [Lines-1:0] wire_bits [HistoryUi],
+  input  real              shared_shift_v [HistoryUi][Lines],
 
   input  logic             sample_even,
   input  logic             sample_odd,
@@ -37,6 +38,8 @@ module channel_rnm
   localparam real EyeStepPs   = 1.0;
   localparam int  MemoryLimit   = 15;      // longest response, UI
   localparam int  ResponseLimit = 4096;    // samples of a response
+  localparam real EyeShiftStepV = 2e-3;    // store drift that rebuilds the eye
+  localparam int  EyeCheckUi    = 128;
 
   // --------------------------------------------------------------------------
   // Pulse responses at the corner
@@ -52,6 +55,7 @@ module channel_rnm
   real fall_cross_v [ResponseLimit];
   real rise_after_fall_v [ResponseLimit];   // added by an edge one UI after the opposite edge
   real fall_after_rise_v [ResponseLimit];
+  real share_v [ResponseLimit];             // far pad per volt of shared pad level
   int  response_length;
   real far_low_v;
   real far_high_v;
@@ -65,6 +69,7 @@ module channel_rnm
   real eye_high_least_v [EyePoints];    // lowest 1 of the reference pattern
   real eye_low_most_v [EyePoints];     // highest 0 of the reference pattern
   bit  eye_bits [PrbsPeriod];
+  real eye_shift_v;                     // shared level's shift that the eye was built with
 
   // Sample and fraction of a delay into the responses, held at the last one
   function automatic void locate(real tau_ps, output int index, output real fraction);
@@ -103,6 +108,14 @@ module channel_rnm
     return fall_after_rise_v[index] + (fall_after_rise_v[index + 1] - fall_after_rise_v[index]) * fraction;
   endfunction
 
+  function automatic real share_response(real tau_ps);
+    int  index;
+    real fraction;
+    if (tau_ps <= 0.0) return 0.0;
+    locate(tau_ps, index, fraction);
+    return share_v[index] + (share_v[index + 1] - share_v[index]) * fraction;
+  endfunction
+
   function automatic real_queue response_table(string name);
     if (count(name) != response_length || response_length > ResponseLimit)
       $fatal(1, "channel_rnm: %s holds %0d samples, not %0d", name, count(name), response_length);
@@ -118,12 +131,16 @@ module channel_rnm
   // shifted by ShiftLeft and ShiftRight bits, as on the bench. A victim edge
   // one UI after the opposite edge adds its pair term, because the driver's
   // window leaves the pad to the line while the first edge still settles.
+  // A victim edge whose store has drifted adds its shared level's shift
+  // through the share response.
   function automatic real far_voltage(logic [MemoryLimit:0] victim, logic [MemoryLimit:0] left,
-                                      logic [MemoryLimit:0] right, real tau_ps);
+                                      logic [MemoryLimit:0] right, const ref real shift [MemoryLimit+1],
+                                      real tau_ps);
     real v;
     v = victim[memory_ui] ? far_high_v : far_low_v;
     for (int i = 0; i < memory_ui; i++) begin
-      if (victim[i] != victim[i + 1]) v += response(1'b0, victim[i], tau_ps + i * UiPs);
+      if (victim[i] != victim[i + 1])
+        v += response(1'b0, victim[i], tau_ps + i * UiPs) + shift[i] * share_response(tau_ps + i * UiPs);
       if (victim[i] != victim[i + 1] && victim[i + 1] != victim[i + 2])
         v += pair_response(victim[i], tau_ps + i * UiPs);
       if (left[i] != left[i + 1])     v += response(1'b1, left[i], tau_ps + i * UiPs);
@@ -137,10 +154,16 @@ module channel_rnm
     return wire_bits[int'(u % HistoryUi)][line];
   endfunction
 
+  function automatic real line_shift(int line, longint u);
+    if (u < 0 || u > newest_ui || u <= newest_ui - HistoryUi) return 0.0;
+    return shared_shift_v[int'(u % HistoryUi)][line];
+  endfunction
+
   function automatic real live_voltage(int pin, real time_ps);
     logic [MemoryLimit:0] victim;
     logic [MemoryLimit:0] left;
     logic [MemoryLimit:0] right;
+    real    shift [MemoryLimit+1];
     longint newest;
     real    tau_ps;
 
@@ -151,12 +174,14 @@ module channel_rnm
     victim = '0;
     left   = '0;
     right  = '0;
+    for (int i = 0; i <= MemoryLimit; i++) shift[i] = 0.0;
     for (int i = 0; i <= memory_ui + 1; i++) begin
       victim[i] = line_bit(pin, newest - i);
       left[i]   = line_bit(pin, newest - i - ShiftLeft);
       right[i]  = line_bit(pin, newest - i - ShiftRight);
+      if (i <= MemoryLimit) shift[i] = line_shift(pin, newest - i);
     end
-    return far_voltage(victim, left, right, tau_ps);
+    return far_voltage(victim, left, right, shift, tau_ps);
   endfunction
 
   // --------------------------------------------------------------------------
@@ -185,6 +210,8 @@ module channel_rnm
     foreach (samples[i]) rise_after_fall_v[i] = samples[i];
     samples = response_table("channel_fall_after_rise_v");
     foreach (samples[i]) fall_after_rise_v[i] = samples[i];
+    samples = response_table("channel_share_v");
+    foreach (samples[i]) share_v[i] = samples[i];
     far_low_v        = scalar("channel_far_low_v");
     far_high_v       = scalar("channel_far_high_v");
     strobe_rise_ps   = scalar("strobe_far_rise_ps");
@@ -226,7 +253,7 @@ module channel_rnm
     $display("channel_rnm: superposition error even %.4f V odd %.4f V, memory %0d UI",
              even_error_v, odd_error_v, memory_ui);
 
-    build_eye_wave();
+    build_eye_wave(0.0);
     strobe_far        = 1'b0;
     sampled_even_done = 1'b0;
     sampled_odd_done  = 1'b0;
@@ -237,14 +264,18 @@ module channel_rnm
   // Eye of the reference pattern
   // --------------------------------------------------------------------------
 
-  function automatic void build_eye_wave();
+  // The reference pattern's edges all carry the slice's present mean shift.
+  function automatic void build_eye_wave(real shift_v);
     logic [MemoryLimit:0] victim;
     logic [MemoryLimit:0] left;
     logic [MemoryLimit:0] right;
+    real shift [MemoryLimit+1];
     int  newest;
     real tau_ps;
     real v;
 
+    eye_shift_v = shift_v;
+    for (int i = 0; i <= MemoryLimit; i++) shift[i] = shift_v;
     for (int u = 0; u < PrbsPeriod; u++) eye_bits[u] = prbs7_bit(u);
     for (int g = 0; g < EyePoints; g++) begin
       eye_high_least_v[g] = 1.0e9;
@@ -266,7 +297,7 @@ module channel_rnm
           left[i]   = eye_bits[(newest - i - ShiftLeft + 8 * PrbsPeriod) % PrbsPeriod];
           right[i]  = eye_bits[(newest - i - ShiftRight + 8 * PrbsPeriod) % PrbsPeriod];
         end
-        v = far_voltage(victim, left, right, tau_ps);
+        v = far_voltage(victim, left, right, shift, tau_ps);
         if (eye_bits[u]) eye_high_least_v[g] = smaller(eye_high_least_v[g], v);
         else             eye_low_most_v[g]   = larger(eye_low_most_v[g], v);
       end
@@ -304,6 +335,36 @@ module channel_rnm
   always @(eye_request) begin
     for (int k = 0; k < Thresholds; k++) eye_at(eye_threshold_v[k], eye_open_ps[k], eye_close_ps[k]);
     eye_done = ~eye_done;
+  end
+
+  // Mean shift of the data lines' recycled edges over the last EyeCheckUi
+  function automatic real mean_shift();
+    real    total;
+    int     edges;
+    total = 0.0;
+    edges = 0;
+    for (longint u = newest_ui - EyeCheckUi + 1; u <= newest_ui; u++)
+      for (int pin = 0; pin < Pins; pin++)
+        if (line_bit(pin, u) != line_bit(pin, u - 1)) begin
+          total += line_shift(pin, u);
+          edges += 1;
+        end
+    return edges > 0 ? total / edges : eye_shift_v;
+  endfunction
+
+  longint eye_checked_ui = 0;
+
+  always @(newest_ui) begin
+    real shift_v;
+    if (newest_ui >= eye_checked_ui + EyeCheckUi) begin
+      eye_checked_ui = newest_ui;
+      shift_v = mean_shift();
+      if (magnitude(shift_v - eye_shift_v) > EyeShiftStepV) begin
+        build_eye_wave(shift_v);
+        for (int k = 0; k < Thresholds; k++) eye_at(eye_threshold_v[k], eye_open_ps[k], eye_close_ps[k]);
+        eye_done = ~eye_done;
+      end
+    end
   end
 
   // --------------------------------------------------------------------------

@@ -152,6 +152,7 @@ module model_harness;
     .pw_code      (pw_code),
     .delay_therm  (delay_therm),
     .vref_code    (vref_code),
+    .vmid_code    (vmid_code),
     .slicer_cal   (slicer_cal),
     .slicer_trim  (slicer_trim),
     .srx_trim     (srx_trim),
@@ -190,6 +191,10 @@ module model_harness;
   int     ramp_start = -1;
   real    least_margin_ui = 1.0e9;
   real    margin_at_step_ui = 1.0e9;
+  real    half_eye_ui = 0.0;
+  real    step_path_ui = 0.0;
+  real    step_vref_ui = 0.0;
+  real    step_vmid_ui = 0.0;
   longint last_errors = 0;
   longint last_decisions = 0;
 
@@ -229,6 +234,7 @@ module model_harness;
     end
 
     if (ramp_start >= 0) begin
+      if (word_clock == ramp_start) half_eye_ui = 0.5 * eye_width_ui;
       temp_c = temp_start_c + (temp_stop_c - temp_start_c) * (word_clock - ramp_start) / ramp_words;
       if (word_clock - ramp_start == ramp_words / 2)
         fork step_supply(vdd_start_v * (1.0 + step_pct / 100.0)); join_none
@@ -236,6 +242,12 @@ module model_harness;
       // Retraining windows probe the eye edges on purpose, so only the live
       // sampling point, while rx_valid has been high for two word clocks, counts.
       if (word_clock > ramp_start && live_words >= 2) least_margin_ui = smaller(least_margin_ui, margin_ui);
+      // The supply terms are taken from the step on, at the codes in use.
+      if (word_clock - ramp_start >= ramp_words / 2) begin
+        step_path_ui = larger(step_path_ui, u_slice.supply_path_ui);
+        step_vref_ui = larger(step_vref_ui, u_slice.supply_vref_ui);
+        step_vmid_ui = larger(step_vmid_ui, u_slice.supply_vmid_ui);
+      end
     end
 
     if (word_clock % trace_every == 0)
@@ -261,10 +273,15 @@ module model_harness;
     if (drift_run) begin
       $display("drift_margin_ui = %.5f", least_margin_ui);
       $display("margin_after_step_ui = %.5f", margin_at_step_ui);
+      $display("drift_half_eye_ui = %.5f", half_eye_ui);
+      $display("drift_strobe_step_ui = %.5f", step_path_ui);
+      $display("drift_vref_step_ui = %.5f", step_vref_ui);
+      $display("drift_vmid_step_ui = %.5f", step_vmid_ui);
     end
     $display("pw_code = %0d", pw_code);
     $display("delay_code = %0d", delay_code_of(delay_therm));
     $display("vref_code = %0d", vref_code);
+    $display("vmid_code = %0d", vmid_code);
     $display("srx_trim = %0d", $signed(srx_trim));
     for (int k = 0; k < 16; k++) $display("slicer_trim_%0d = %0d", k, $signed(slicer_trim[k]));
     $display("cal_failed = %0d", $countones(cal_failed));

@@ -22,6 +22,7 @@ module rnm_check;
   logic [2:0]       pw_code = 3'd4;
   logic [62:0]      delay_therm = '0;
   logic [5:0]       vref_code = 6'd32;
+  logic [3:0]       vmid_code = 4'd8;
   logic [15:0]      slicer_cal = '0;
   logic [15:0][5:0] slicer_trim = '0;
   logic [4:0]       srx_trim = '0;

@@ -15,6 +15,7 @@ module slice_rnm
   input  logic [2:0]          pw_code,
   input  logic [62:0]         delay_therm,
   input  logic [5:0]          vref_code,
+  input  logic [3:0]          vmid_code,
   input  logic [15:0]         slicer_cal,
   input  logic [15:0][5:0]    slicer_trim,
   input  logic [4:0]          srx_trim,
@@ -46,6 +47,7 @@ module slice_rnm
   longint                newest_ui;
   real                   origin_ps;
   logic [Lines-1:0]      wire_bits [HistoryUi];
+  real                   shared_shift_v [HistoryUi][Lines];
   real                   store_v [Lines];
   real                   energy_j;
   longint                rising_edges;
@@ -55,18 +57,25 @@ module slice_rnm
     line_d[Pins] = strobe_d;
   end
 
+  // The PW code counts as chosen from the first delay_ring count on, and
+  // no longer once a pw_ring count starts again.
+  logic pw_settled = 1'b0;
+  always @(posedge ring_en) pw_settled = ring_sel;
+
   dq_driver_rnm #(.Lines(Lines)) u_driver (
-    .clk_ser      (clk_ser),
-    .line_d       (line_d),
-    .oe           (oe),
-    .rec          (rec),
-    .pw_code      (pw_code),
-    .newest_ui    (newest_ui),
-    .origin_ps    (origin_ps),
-    .wire_bits    (wire_bits),
-    .store_v      (store_v),
-    .energy_j     (energy_j),
-    .rising_edges (rising_edges)
+    .clk_ser        (clk_ser),
+    .line_d         (line_d),
+    .oe             (oe),
+    .rec            (rec),
+    .pw_code        (pw_code),
+    .pw_settled     (pw_settled),
+    .newest_ui      (newest_ui),
+    .origin_ps      (origin_ps),
+    .wire_bits      (wire_bits),
+    .shared_shift_v (shared_shift_v),
+    .store_v        (store_v),
+    .energy_j       (energy_j),
+    .rising_edges   (rising_edges)
   );
 
   logic sample_even, sample_odd;
@@ -75,15 +84,16 @@ module slice_rnm
   logic sampled_even_done, sampled_odd_done;
   logic strobe_far;
   real  strobe_slew_v_per_ps;
-  real  eye_threshold_v [Slicers+1];
+  real  eye_threshold_v [Slicers+3];
   logic eye_request, eye_done;
-  real  eye_open_ps [Slicers+1];
-  real  eye_close_ps [Slicers+1];
+  real  eye_open_ps [Slicers+3];
+  real  eye_close_ps [Slicers+3];
 
-  channel_rnm #(.Pins(Pins), .Lines(Lines), .Thresholds(Slicers + 1)) u_channel (
+  channel_rnm #(.Pins(Pins), .Lines(Lines), .Thresholds(Slicers + 3)) u_channel (
     .newest_ui            (newest_ui),
     .origin_ps            (origin_ps),
     .wire_bits            (wire_bits),
+    .shared_shift_v       (shared_shift_v),
     .sample_even          (sample_even),
     .sample_odd           (sample_odd),
     .sampled_even_v       (sampled_even_v),
@@ -107,6 +117,7 @@ module slice_rnm
   logic [Pins-1:0] even_q, odd_q;
   logic            decided_even, decided_odd;
   real             vref_v;
+  real             supply_path_ui, supply_vref_ui, supply_vmid_ui;
   longint          decisions, errors;
 
   receiver_rnm #(.Pins(Pins), .Lines(Lines), .Slicers(Slicers)) u_receiver (
@@ -114,6 +125,7 @@ module slice_rnm
     .strobe_slew_v_per_ps (strobe_slew_v_per_ps),
     .delay_therm          (delay_therm),
     .vref_code            (vref_code),
+    .vmid_code            (vmid_code),
     .slicer_cal           (slicer_cal),
     .slicer_trim          (slicer_trim),
     .srx_trim             (srx_trim),
@@ -142,6 +154,9 @@ module slice_rnm
     .margin_ui            (margin_ui),
     .eye_width_ui         (eye_width_ui),
     .vref_v               (vref_v),
+    .supply_path_ui       (supply_path_ui),
+    .supply_vref_ui       (supply_vref_ui),
+    .supply_vmid_ui       (supply_vmid_ui),
     .decisions            (decisions),
     .errors               (errors)
   );

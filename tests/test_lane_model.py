@@ -27,9 +27,10 @@ def blocks(drift, offset_sigma_v=flow.OFFSET_SIGMA_V, rings=True):
     channel = {"latency_ps": 900.0, "load_cap_f": 1.5e-12, "store_cap_f": 3.7e-12,
                "share_efficiency": 0.35, "store_mean_v": 0.6, "far_low_v": 0.0, "far_high_v": 1.2,
                "strobe_rise_ps": 900.0, "strobe_fall_ps": 940.0, "strobe_rise_slew_v_per_ps": 2.5e-3,
-               "strobe_fall_slew_v_per_ps": 2.8e-3}
+               "strobe_fall_slew_v_per_ps": 2.8e-3, "share_efficiency_fall": 0.33, "pw_code": 2,
+               "share_store_v": 0.58, "strobe_mean_v": 0.6}
     for name in ("rise_self", "fall_self", "rise_after_fall", "fall_after_rise", "rise_cross",
-                 "fall_cross", "rise_even", "fall_even", "rise_odd", "fall_odd"):
+                 "fall_cross", "rise_even", "fall_even", "rise_odd", "fall_odd", "share"):
         channel[name] = response
     ring_values = {"delay": 4.2e7, "pw": list(np.linspace(1.3e8, 5.8e7, 8))}
     if drift:
@@ -41,7 +42,8 @@ def blocks(drift, offset_sigma_v=flow.OFFSET_SIGMA_V, rings=True):
         "path": flow.path_tables(NOMINAL, LOW if drift else None, HOT if drift else None, 27.0, 105.0),
         "regulator": {"present": True, "vreg_v": 0.95, "settle_ps": 26300.0 if drift else None,
                       "step_change_v": 1e-3 if drift else None},
-        "vref": (np.linspace(0.35, 0.65, 64), 0.5, 1.0),
+        "vref": {"vref_v": np.linspace(0.42, 0.78, 64), "vref_supply_coefficient": np.ones(64),
+                 "vmid_v": np.full(16, 0.6), "vmid_supply_coefficient": 1.0},
         "slicer": {"trim_step_v": 2.3e-3, "offset_v": 0.4e-3, "sample_offset_ps": 32.0,
                    "aperture_ps": 7.0},
         "srx": {"offset_v": 9e-3, "trim_step_v": 4.3e-3}, "rings": ring_values,
