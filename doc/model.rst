@@ -27,10 +27,11 @@ schematic runs of the cells and then runs the logic on the model.
 
 dq_driver_rnm keeps the store voltage of each of the nine lanes by charge
 conservation. At a transition the pad closes a measured share eta of its gap
-to the store before the output devices finish the edge. The equations are
-given in the table below, with V_0 the settled pad level before the edge (0
-for a rising edge, VDD for a falling one), V_S the store voltage, C_IO the
-pad's load and C_S the store.
+to the store before the output devices finish the edge, eta_r on a rising
+edge and eta_f on a falling one, because the NMOS and PMOS switches do not
+move equal charge. The equations are given in the table below, with V_0 the
+settled pad level before the edge (0 for a rising edge, VDD for a falling
+one), V_S the store voltage, C_IO the pad's load and C_S the store.
 
 ==================================  ========================================
 Quantity                            Equation
@@ -39,11 +40,27 @@ Pad at the end of the window        V_sh = V_0 + eta (V_S - V_0)
 Charge from the store               Q = C_IO (V_sh - V_0)
 Store after the edge                V_S' = V_S - Q / C_S
 Supply energy of a rising edge      E = C_IO VDD (VDD - V_sh)
+Shift of the shared level           dV_sh = eta (V_S - V_S,ch)
+Physical limit of eta               C_S / (C_S + C_IO)
 ==================================  ========================================
 
-REC low, and the strobe's line at any REC, set V_sh = V_0. The store voltage
-does not feed back into the edge shape, which is the shape measured with the
-store settled.
+REC low, and the strobe's line at any REC, set V_sh = V_0. Sharing stops
+where pad and store meet, so eta can't exceed C_S / (C_S + C_IO), about 0.72
+at tt. The model refuses a parameter file beyond that limit and asserts on
+every edge that the pad has not passed the store. The flow refuses a share
+more than 0.01 beyond it.
+
+The store moves with the data, and V_S,ch is the store at the edge that the
+channel was measured on. Each recycled edge carries its shift dV_sh into
+the channel (section 2), so the store voltage reaches the eye.
+
+The channel's responses hold for one PW code only. From the first delay_ring
+count of bring-up on, when the logic has chosen its PW code, the model stops
+with an error if REC is high at another code than the channel's. The flow
+reads that error, measures the channel again at the code in use and reruns.
+The drift run trains at 0 C, where pw_ring may give another code than at the
+corner's own temperature, so the drift run takes its own parameter file
+(model_params_drift.txt) where that happens.
 
 2. Channel
 ==========
@@ -66,29 +83,70 @@ switches share least. Runs of three or more alternating bits take
 the pair term of each edge from the edge before it only. At load time the
 model asserts that no pair term exceeds the swing.
 
+Each victim edge also adds its shared level's shift times the share
+response, the far-pad difference between a recycled and a plain rising edge
+per volt of shared level (channel run A).
+
 The eye (eye_width_ui) is the far-pad eye at VREF over one PRBS7 period with
 the same aggressor shifts, on a 1 ps grid. The slicer margin uses the eye at
-the slicer's own threshold, less half the aperture.
+the slicer's own threshold, less half the aperture. Every 128 UI the model
+takes the mean shift of the data lines' recycled edges, and where it has
+moved by more than 2 mV since the eye was built, it builds the eye again
+with that shift on every edge.
 
 3. Receiver
 ===========
 
 receiver_rnm holds the equations in the table below. d, S and K_T are linear
-between the measured codes 0, 32 and 63. The odd slicers use the path delay
-of the falling strobe. The slicer offsets V_os,k are drawn once per seed.
+between the measured codes 0, 32 and 63, and c_ref between codes 0, 32 and
+63 of the ladder. The odd slicers use the path delay of the falling strobe.
+The slicer offsets V_os,k are drawn once per seed. dV/V is the receiving
+die's departure from the corner's supply, t the time since it left it, and
+D = -5 % the supply step of the measurement.
 
-==================================  ==============================================
+==================================  ==================================================
 Quantity                            Equation
-==================================  ==============================================
-VREF                                ratio(code) VDD_rx
-strobe_rx threshold                 r_mid VDD_rx + V_os + trim s_srx
-Crossing of that threshold          t_far +- (threshold - VDD/2) / slope
-Path delay                          d(code) (1 + S dV/V) (1 + K_T (T - T_ref))
-Path supply behind strobe_reg       first-order lag of VDD_rx, tau_reg
+==================================  ==================================================
+VREF                                V_ref(code) (1 + c_ref dV/V)
+VMID                                V_mid(vmid_code) (1 + c_mid dV/V)
+strobe_rx threshold                 VMID + V_os + trim s_srx
+Crossing of that threshold          t_far +- (threshold - V_mean) / slope
+Path delay                          d(code) (1 + K_T (T - T_ref)) + shift
+Supply shift of the path            k (h_0(t) + (S d(code) - S_0 d(0)) D (1 - e^(-t/tau_reg)))
+Step scale k                        (dV/V) / D / min(t / 10 ns, 1)
 Slicer threshold                    VREF + V_os,k + trim_k s_trim
 Sampling instant                    clock edge + t_sample + jitter
 Decision                            V_in + noise > threshold
-==================================  ==============================================
+==================================  ==================================================
+
+V_mean is the far-pad strobe's own mean, at which its crossings are
+measured, so the strobe's duty error follows V_mean - VMID - V_os - trim
+s_srx. VMID is the ladder tap that vmid_code selects, from dq_ctrl's
+vmid_code output.
+
+h_0(t) is the measured change of code 0's path delay, edge by edge, through a
+5 % supply step with a 10 ns edge. It carries the transient that a static
+coefficient misses, because strobe_rx sits on VDD and VREG overshoots after
+the step. The other codes add their static difference from code 0 with
+strobe_reg's time constant. The measured step had its own 10 ns ramp, so
+the scale k divides the present departure by the share of that ramp done.
+
+The drift run prints the margin terms of the receiving die's supply in the
+table below, each the largest from the step to the end of the ramp at the
+codes in use, beside half the eye at the start of the ramp and the least
+live margin.
+
+==================================  ==================================================
+Figure                              Term
+==================================  ==================================================
+drift_half_eye_ui                   half the eye at VREF at the start of the ramp
+drift_strobe_step_ui                path delay shift, worst of the two edges
+drift_vref_step_ui                  VREF's move times the eye edges' slope at VREF
+drift_vmid_step_ui                  VMID's move over the slower strobe slope
+drift_margin_ui                     least live margin over the ramp
+==================================  ==================================================
+
+The eye edges' slope comes from the eye at VREF plus and minus 5 mV.
 
 4. Noise and jitter
 ===================

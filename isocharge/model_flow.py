@@ -512,9 +512,9 @@ def quiet_figures(wave, vdd, rec_off):
     plain_rise = step_response(t, far, edge["rise_norec"], length, RESPONSE_STEP)
     result["share_store_v"] = before
     if efficiency > 0:
-        result["share_v"] = (result["rise_self"] - plain_rise) / (efficiency * before)
+        result["share"] = (result["rise_self"] - plain_rise) / (efficiency * before)
     else:
-        result["share_v"] = np.zeros_like(plain_rise)
+        result["share"] = np.zeros_like(plain_rise)
     preamble = (t > FIRST_BOUNDARY + 4 * UI) & (t < FIRST_BOUNDARY + PREAMBLE * UI)
     result["store_mean_v"] = float(np.mean(store[preamble]))
     result["rise_energy_pj"] = recycled * vdd * 1e12
