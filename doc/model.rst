@@ -170,106 +170,152 @@ Slicer offset before trim            10 mV sigma   one draw per slicer and seed
 
 Every run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every cell is
 instantiated by the port names read from its netlist, so a port change needs
-no edit in the flow. A cell that holds no kit device is reported as not
-measured and fails the bench. The runs are listed in the table below with
-their wall time in one ngspice process in the model bench at tt, on a
-machine loaded with other runs. T2 is the far end of the 0 to 105 C
-range from the corner's temperature.
+no edit in the flow. vref_ladder takes a net for every port of the ladder
+with its own VMID select (M0 to M3) and VBG, and a port that the cell in use
+lacks is left out. Where the ladder has a VBG port, strobe_reg drives it. A
+cell that holds no kit device is reported as not measured and fails the
+bench. The runs are listed in the table below with their wall time in one
+ngspice process in the model bench at tt, on a machine loaded with other
+runs. T2 is the far end of the 0 to 105 C range from the corner's
+temperature.
 
 ==================================  =========================================  ==========
 Run                                 Gives                                      tt (s)
 ==================================  =========================================  ==========
-Pad loads (AC, 640 MHz)             near, far and strobe receive loads         1.6
-strobe_reg start-up and step        VREG, tau_reg                              10.0
-VREF (17 operating points)          ratio(code), VMID/VDD                      7.3
-strobe_rx (DC at 3 trims)           V_os, s_srx                                1.2
-Channel A, aggressors held low      quiet and pair responses, strobe, C_IO,     159
-                                    C_S, eta
-Channel B, aggressors replayed      even, odd and crosstalk responses          86
-Strobe path at VDD, 95 % VDD, T2    d, S, K_T at codes 0, 32 and 63            45, 54, 46
-Slicer (bisection)                  s_trim, t_sample, aperture                 31
-delay_ring at T and T2              ring frequency and its coefficient         39, 42
-pw_ring at T and T2                 ring frequency at PW codes 0, 3 and 7      53, 53
+Pad loads (AC, 640 MHz)             near, far and strobe receive loads         2.4
+strobe_reg start-up and step        VREG, tau_reg                              13.7
+VREF and VMID (operating points)    V_ref(code), V_mid(code), c_ref, c_mid     13.8
+strobe_rx (DC at 3 trims)           V_os, s_srx                                2.6
+Channel A, aggressors held low      quiet, pair and share responses, strobe    318
+                                    V_mean, C_IO, C_S, eta_r, eta_f
+Channel B, aggressors replayed      even, odd and crosstalk responses          121
+Strobe path at VDD                  d at codes 0, 32 and 63                    71
+Strobe path through a 5 % step      h_0 at code 0, S at codes 0, 32 and 63     140
+Strobe path at T2                   K_T at codes 0, 32 and 63                  109
+Slicer (bisection)                  s_trim, t_sample, aperture                 48
+delay_ring at T and T2              ring frequency and its coefficient         76, 68
+pw_ring at T and T2                 ring frequency at PW codes 0, 3 and 7      47, 41
 ==================================  =========================================  ==========
 
-Channel run A took 126 s at tt before it carried the two pulses, which add
-18 UI to it. The pw_ring run now lasts 60 ns and the delay_ring run 100 ns. pw_ring runs
-first, and the channel runs start at the PW code that the sequencer should
-take from its counts (the rounded count over 256 word clocks nearest the
-target), so that the channel is measured once wherever the logic agrees.
-With one ngspice process the block runs took 9.5 to 10.3 minutes a corner on
-the present cells (model bench at tt, ss and ff), and 11.5 to 11.9 minutes
-on a machine loaded with other runs.
+VMID is measured at select codes 0, 4, 8, 12 and 15 and taken linear in
+between. The present ladder has no select inputs, so its one VMID stands for
+all 16 codes. The supply coefficients come from the ladder at 95 % of VDD.
+
+The step run holds code 0 for 6 UI, steps VDD by -5 % with a 10 ns edge and
+holds code 0 for 40 UI more, then codes 32 and 63 for 13 UI each at the
+lower supply. Code 0's delay before the step must repeat the nominal run
+within 12 ps, because both start strobe_reg from the same state. VMID is
+held at the corner's mid-rail in every path run, because the model moves
+strobe_rx's threshold with VMID's own coefficient. Before commit 6a8964b
+the low-supply run took VMID from the lowered supply, which counted VMID's
+move in S as well and gave the path the wrong sign at ss (S of +0.067 at
+code 0, a faster path at the lower supply, where the delay_supply bench
+gives a slower one). S at code 0 is now -0.150 at ss.
+
+The share response is the far-pad difference between the recycled rising
+edge and the plain one of channel run A, over the level that sharing gave
+the recycled one. eta_f comes from the store's rise over the falling edge
+with the C_S of the rising edge.
+
+pw_ring runs first, and the channel runs start at the PW code that the
+sequencer should take from its counts (the rounded count over 256 word
+clocks nearest the target), so that the channel is measured once wherever
+the logic agrees. With one ngspice process the block runs took about 17
+minutes a corner (model bench at tt and ss), on a machine loaded with other
+runs.
 
 6. Results
 ==========
 
 The results of the model bench are given in the table below, from the model
-bench at each corner on the present cells (schematic block runs, training and
-drift on the model). The lane bench runs the same training at its corner and
+bench at each corner on commit f74e670 (schematic block runs, training and
+drift on the model). The drift terms are those of section 3. The lane bench runs the same training at its corner and
 prints the model's eye beside its own.
 
-=======================================  ================  ================  ================
-Figure                                   tt                ss                ff
-=======================================  ================  ================  ================
-PW code of the channel runs              2                 0                 5
-Training (word clocks)                   4573              4721              4396
-Least live margin in the drift run       0.358 UI          0.277 UI          0.401 UI
-Model eye width at VREF                  0.878 UI          0.736 UI          0.922 UI
-Codes found: PW, delay, VREF, srx_trim   2, 13, 31, -1     0, 20, 31, -8     5, 0, 31, -1
-C_IO                                     1.456 pF          1.445 pF          1.459 pF
-C_S (from the store step)                3.770 pF          4.029 pF          3.391 pF
-Sharing efficiency eta                   0.430             0.148             0.497
-Far-pad strobe rising / falling          1004 / 999 ps     1359 / 1349 ps    765 / 766 ps
-Strobe path, code 0 / 63                 1721 / 3091 ps    2164 / 3906 ps    1300 / 2273 ps
-Path unit (mean over 63 codes)           21.75 ps          27.65 ps          15.44 ps
-Path S, code 0 / 63                      -0.074 / -0.064   +0.067 / +0.117   +0.030 / +0.009
-Path K_T                                 -1091 ppm/C       -1252 ppm/C       -1032 ppm/C
-VREG / tau_reg                           0.953 V / 36 ns   0.963 V / 57 ns   0.957 V / 48 ns
-VREF, code 0 / 63                        0.420 / 0.780 V   0.401 / 0.739 V   0.439 / 0.821 V
-Slicer trim step                         1.74 mV           2.04 mV           1.26 mV
-Slicer sampling instant / aperture       76.2 / 8.8 ps     89.8 / 14.6 ps    61.0 / 2.0 ps
-strobe_rx trim step / offset             4.27 / 8.98 mV    4.03 / 8.25 mV    4.43 / 12.6 mV
-pw_ring OUT, code 0 / 7                  133.8 / 45.2 MHz  90.9 / 28.5 MHz   188.8 / 69.7 MHz
-delay_ring OUT                           42.5 MHz          35.2 MHz          57.1 MHz
-=======================================  ================  ================  ================
+============================================  ====================  ====================  ====================
+Figure                                        tt                    ss                    ff
+============================================  ====================  ====================  ====================
+PW code of the channel runs                   2                     0                     5
+Training (word clocks)                        4966                  4748                  4293
+Half the eye at the ramp's start              0.440 UI              0.370 UI              0.470 UI
+Strobe path through the step                  0.031 UI              0.043 UI              0.018 UI
+VREF through the step                         0.015 UI              0.022 UI              0.016 UI
+VMID through the step                         0.014 UI              0.019 UI              0.012 UI
+Least live margin in the drift run            0.365 UI              0.291 UI              0.368 UI
+Model eye width at VREF                       0.879 UI              0.740 UI              0.940 UI
+Codes found: PW, delay, VREF, VMID, srx_trim  2, 14, 31, 8, -1      0, 20, 31, 8, -9      5, 1, 31, 8, 0
+C_IO                                          1.456 pF              1.445 pF              1.459 pF
+C_S (from the store step)                     3.770 pF              4.029 pF              3.391 pF
+Sharing efficiency eta_r / eta_f              0.430 / 0.420         0.148 / 0.256         0.497 / 0.517
+Far-pad strobe mean                           0.593 V               0.559 V               0.631 V
+Far-pad strobe rising / falling               1002 / 1002 ps        1353 / 1354 ps        765 / 766 ps
+Strobe path, code 0 / 63                      1721 / 3091 ps        2164 / 3906 ps        1300 / 2273 ps
+Path S, code 0 / 63                           -0.222 / -0.137       -0.150 / +0.080       -0.125 / -0.083
+VREG / tau_reg                                0.953 V / 36 ns       0.963 V / 57 ns       0.957 V / 48 ns
+============================================  ====================  ====================  ====================
 
-The transmitter recycles at every corner at the code the logic takes, PW 0
-included (design notes 2.17 and 2.18), so the driver model shares on every
-edge of a data line with REC high. The strobe's transmitter has REC and PW
-tied low in the slice, so the strobe's line never shares, and the far-pad
-strobe edges above come from a strobe at REC low. At ss the sharing
-efficiency is only 0.148, because the switches conduct for 163 and 215 ps
-there (design notes 2.18.2). The model's eye at ss is 0.736 UI against
-0.695 UI in the lane, and the least live margin in the drift run there is
-0.277 UI, above the 0.2 UI of the drift_margin row. The files come from the
-model bench at each corner on commit 37abe76 (schematic block runs) and are
-committed as tests/cases/model_params_tt.txt, model_params_ss.txt and
-model_params_ff.txt for the logic bench.
+The terms do not add up to the margin, because retraining re-centres the
+delay code after the step and the ramp moves the eye. VREF and VMID follow
+the receiving die's supply on the present ladder (c_ref and c_mid of 1.0),
+which costs 0.015 and 0.014 UI at tt and 0.022 and 0.019 UI at ss. The
+model's strobe step term at ss agrees with the delay_supply bench at ss,
+0.041 UI at code 0 and 0.043 UI at code 32.
 
-7. Fault check
+The model's store ends the drift run at 0.539 V at tt, 0.749 V at ss and
+0.721 V at ff (after a rising edge), against a store 4 mV, 87 mV and 20 mV
+above VDD/2 in the driver bench. At ss the measured eta_f (0.256 against an
+eta_r of 0.148) therefore overstates the falling share, and the store that
+reaches the eye there lies about 90 mV above the driver bench's.
+
+7. Committed parameters
+=======================
+
+The logic bench trains dq_ctrl on tests/cases/model_params_tt.txt,
+model_params_ss.txt and model_params_ff.txt. The model bench compares its
+fresh file with the corner's committed one and prints the number of
+parameters that differ by more than one unit in their seventh significant
+digit, or that one file lacks (params_stale). The row model_params_current
+holds it at 0 at every corner, and the bench lists the names that differ.
+After a cell change the files are regenerated from a model bench run at the
+three corners with one command:
+
+.. code-block:: sh
+
+   python3 benches/model.py --store-params build/signoff/isocharge_dq/spec/model
+
+The folder is the one that holds the tt, ss and ff folders of the model
+bench's run.
+
+8. Fault check
 ==============
 
-tests/faults/strobe_reg_vdd_reference.patch takes the reference of strobe_reg
-from a divider of VDD. On a patched copy the model bench at tt gave a supply
-coefficient S of -2.24 at code 0 and -2.74 at code 63 (against -0.04 on the
-present cell), VREG at 1.040 V, and a least live margin of 0.173 UI in the
-drift run, below the 0.2 UI of the drift_margin row, so the fault is caught
-at tt. It is not entered as a [[fault]] of the sign-off configuration yet,
-because it would rerun the model bench at three corners, about 30
-CPU-minutes.
+tests/faults/strobe_reg_vdd_reference.patch feeds strobe_reg's reference
+node VBG from a rhigh divider of VDD in place of the bandgap's mirrored
+current, so VREG follows VDD. The [[fault]] entry is aimed at the row
+drift_strobe_step (model bench, tt only, at most 0.065 UI), so it reruns
+the model bench at one corner, about 17 CPU-minutes, where the drift_margin
+row would rerun it at three. The slow corner's supply step is held on the
+schematic by the delay_supply_step row.
 
-8. Limitations
+FAULT_RESULT
+
+9. Limitations
 ==============
 
-The model takes the channel's pulse responses at one PW code and one store
-level, so a transmitter whose duty cycle or store moves with the pattern
-(as at ss, where the store moves by up to 260 mV over PRBS7) is modelled only as far
+The model takes the channel's pulse responses at one PW code and moves them
+with the store only through the share response of the rising edge, so a
+transmitter whose duty cycle moves with the pattern is modelled only as far
 as its responses and pair terms at that code show it. The pair term is taken
 from an isolated pulse, so runs of three or more alternating bits are
-modelled from pairs only. The slicer's own nominal offset is
-measured but not written to the parameter file, so the trims that the logic
-finds for slicers without mismatch lie one or two steps from zero. The noise
-(1 mV rms) and jitter (3 ps rms) are assumptions, and every error-rate
-estimate from the model is an estimate with those figures.
-
+modelled from pairs only. The step response h_0 ends 26 ns after the step,
+where code 0's change at ss is still falling (18.6 ps against 9.9 ps at
+40 ns in the delay_supply bench), so the model holds a change that is too
+large for the rest of the ramp. At ss the step run gives S of +0.080 at
+code 63, a faster path about 45 ns after the step, where the delay_supply
+bench gives a path 6.1 ps slower at 40 ns, so the model's static level at
+high codes at ss is not confirmed. The term at the trained code 20 agrees
+with the bench's transient. The slicer's own nominal offset is measured
+but not written to the parameter file, so the trims that the logic finds for
+slicers without mismatch lie one or two steps from zero. The noise (1 mV
+rms) and jitter (3 ps rms) are assumptions, and every error-rate estimate
+from the model is an estimate with those figures.

@@ -535,3 +535,109 @@ def test_harness_digest_needs_verilator(monkeypatch):
     monkeypatch.setattr(flow.shutil, "which", lambda name: None)
     with pytest.raises(SimulationError):
         flow.harness_digest()
+
+
+# ----------------------------------------------------------------------------
+# Falling share, PW stop, supply step and committed parameters
+# ----------------------------------------------------------------------------
+
+def test_fall_sharing_known_answer():
+    load, store, vdd = 1.5e-12, 3.7e-12, 1.2
+    before = 0.6
+    after = before + load * 0.4 * (vdd - before) / store
+    assert flow.fall_sharing(load, store, before, after, vdd) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("store, before, after", [
+    (3.7e-12, 0.6, 0.55),                     # the store falls while it takes charge
+    (3.7e-12, 0.6, 0.85),                     # beyond C_S / (C_S + C_IO)
+    (None, 0.6, 0.62),                        # the store moves with nothing shared on the rise
+])
+def test_fall_sharing_refuses_what_is_not_physical(store, before, after):
+    with pytest.raises(SimulationError):
+        flow.fall_sharing(1.5e-12, store, before, after, 1.2)
+
+
+def test_sharing_refuses_a_pad_that_passes_the_store():
+    vdd, load, store = 1.2, 1.5e-12, 3.7e-12
+    before, efficiency = 0.6, 0.8                     # the limit is 0.712
+    shared = efficiency * before
+    after = before - load * shared / store
+    with pytest.raises(SimulationError):
+        flow.sharing(load * (vdd - shared), load * vdd, before, after, vdd)
+
+
+def test_code_in_use_reads_the_model_stop():
+    stop = SimulationError("[0] %Fatal: dq_driver_rnm: PW code 3 in use with REC high, "
+                           "channel measured at PW code 1")
+    assert flow.code_in_use(stop) == 3
+    assert flow.code_in_use(SimulationError("model run failed (exit 1)")) is None
+
+
+def test_step_holds_take_code_0_from_its_last_edges():
+    nominal = [hold(0, 1.0e-9), hold(32, 1.6e-9), hold(63, 2.2e-9)]
+    step = [hold(0, 1.001e-9), hold(32, 1.62e-9), hold(63, 2.21e-9)]
+    changes = {edge: (np.arange(6) * 1e-9, np.array([0, 30, 25, 20, 16, 14]) * 1e-12)
+               for edge in ("rise", "fall")}
+    low = flow.step_holds(nominal, step, changes)
+    assert low[0]["rise"] == pytest.approx(1.001e-9 + 15e-12)
+    assert low[1]["rise"] == pytest.approx(1.62e-9)
+
+
+def test_step_holds_refuse_a_reference_away_from_the_nominal_run():
+    nominal = [hold(0, 1.0e-9), hold(32, 1.6e-9), hold(63, 2.2e-9)]
+    step = [hold(0, 1.03e-9), hold(32, 1.62e-9), hold(63, 2.21e-9)]
+    changes = {edge: (np.arange(3) * 1e-9, np.zeros(3)) for edge in ("rise", "fall")}
+    with pytest.raises(SimulationError):
+        flow.step_holds(nominal, step, changes)
+
+
+def test_step_tables_of_a_training_set_hold_one_zero():
+    tables = flow.step_tables(None)
+    assert tables["delay_supply_step_rise_ps"] == [0.0]
+    assert tables["delay_supply_step_edge_ps"] == pytest.approx(10000)
+
+
+def write(path, params):
+    path.write_text(flow.format_params(params, ["test"]))
+    return path
+
+
+def test_stale_params_allow_the_rounding_only(tmp_path):
+    old = write(tmp_path / "old.txt", {"a": 1.234567, "b": [0.0, 2.5e-12], "c": 7})
+    same = write(tmp_path / "same.txt", {"a": 1.2345671, "b": [0.0, 2.5000001e-12], "c": 7})
+    assert flow.stale_params(same, old) == []
+    moved = write(tmp_path / "moved.txt", {"a": 1.234569, "b": [0.0, 2.5e-12], "c": 7})
+    assert flow.stale_params(moved, old) == ["a"]
+    assert flow.stale_params(old, moved) == ["a"]
+
+
+def test_stale_params_count_a_missing_or_resized_name(tmp_path):
+    old = write(tmp_path / "old.txt", {"a": 1.0, "b": [1.0, 2.0]})
+    new = write(tmp_path / "new.txt", {"b": [1.0, 2.0, 3.0], "d": 4.0})
+    assert flow.stale_params(new, old) == ["a", "b", "d"]
+
+
+LADDERS = {
+    "present": ".subckt vref_ladder R0 R1 R2 R3 R4 R5 VREF VMID VDD VSS\n"
+               "R1 VDD VREF 1k\nR2 VREF VSS 1k\n.ends vref_ladder\n",
+    "buffered": ".subckt vref_ladder R0 R1 R2 R3 R4 R5 M0 M1 M2 M3 VBG VREF VMID VDD VSS\n"
+                "R1 VBG VREF 1k\nR2 VREF VSS 1k\n.ends vref_ladder\n"
+                ".subckt strobe_reg EN VREG VBG VDD VSS\nR1 VREG VSS 1k\n.ends strobe_reg\n",
+}
+
+
+@pytest.mark.parametrize("kind", ["present", "buffered"])
+def test_ladder_deck_wires_either_ladder_by_port_name(tmp_path, kind):
+    path = tmp_path / "cells.spice"
+    path.write_text(LADDERS[kind])
+    lines, selects = flow.ladder_nets(flow.Netlist(path))
+    ladder = [line for line in lines if line.endswith(" vref_ladder")]
+    assert selects == (kind == "buffered")
+    if kind == "present":
+        assert ladder == ["xref r0 r1 r2 r3 r4 r5 vref vmid sup 0 vref_ladder"]
+        assert not any("strobe_reg" in line for line in lines)
+    else:
+        assert ladder == ["xref r0 r1 r2 r3 r4 r5 m0 m1 m2 m3 vbg vref vmid sup 0 vref_ladder"]
+        assert "xreg sup vreg vbg sup 0 strobe_reg" in lines
+        assert sum(line.startswith("vm") for line in lines) == 4
