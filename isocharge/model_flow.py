@@ -835,18 +835,13 @@ def path_figures(wave, vdd, schedule, rail):
 
 
 def step_schedule(regulated):
-    """Code 0 through the supply step, then codes 32 and 63 at the lower supply.
+    """Code 0 through the supply step.
 
     Returns the schedule, the UI at which the run stops and the UI of the step.
     """
     first = REGULATED_LEAD_UI if regulated else LEAD_UI
     step_ui = first + STEP_LEAD_UI
-    schedule = [(0, first)]
-    ui = step_ui + STEP_HOLD_UI
-    for code in PATH_CODES[1:]:
-        schedule.append((code, ui))
-        ui += CODE_UI
-    return schedule, ui, step_ui
+    return [(0, first)], step_ui + STEP_HOLD_UI, step_ui
 
 
 def step_changes(wave, vdd, rail, reference, step_at, until):
@@ -873,24 +868,25 @@ def step_changes(wave, vdd, rail, reference, step_at, until):
     return result
 
 
-def measure_path(corner, netlist, swing, step=False, temp=None):
-    """Strobe path delay at the corner, through a supply step, or at another temperature.
+def measure_path(corner, netlist, swing, supply_scale=1.0, temp=None, step=False):
+    """Strobe path delay at the corner, at a lower supply, at another temperature or through a step.
 
-    With step, code 0 is held through a 5% supply step with a 10 ns edge and
-    its edges' changes are returned beside the holds, which are code 0 before
-    the step and codes 32 and 63 after it.
+    At a lower supply strobe_reg starts there, so the run gives the static
+    change. With step, code 0 is held through a 5% supply step with a 10 ns
+    edge and its edges' changes are returned beside its hold before the step.
     """
     for cell in ("strobe_rx", "delay_line", "div4"):
         netlist.require(cell)
     regulated = netlist.has_devices("strobe_reg")
-    supply = corner.vdd
+    supply = corner.vdd * supply_scale
     step_at = None
     if step:
         schedule, stop_ui, step_ui = step_schedule(regulated)
         step_at = START + step_ui * UI
     else:
         schedule, stop_ui = path_schedule(HOT_CODES if temp is not None else PATH_CODES, regulated)
-    name = "model_path" + ("_step" if step else "") + ("" if temp is None else "_temp")
+    name = ("model_path" + ("_step" if step else "") + ("" if supply_scale == 1.0 else "_low")
+            + ("" if temp is None else "_temp"))
     load = REGULATOR_LOAD
     for attempt in range(2):
         state = regulator_state(corner, netlist, supply, temp, load) if regulated else None
@@ -909,16 +905,15 @@ def measure_path(corner, netlist, swing, step=False, temp=None):
     holds = path_figures(wave, corner.vdd, schedule, rail)
     if not step:
         return holds, state
-    until = START + (schedule[1][1] - 1) * UI
+    until = START + stop_ui * UI
     return holds, state, step_changes(wave, corner.vdd, rail, holds[0], step_at, until)
 
 
-def step_holds(nominal, step, changes):
-    """The step run's holds at the lower supply, code 0 from its last two edges.
+def check_step_reference(nominal, step):
+    """Code 0 before the supply step must repeat the nominal run.
 
-    step holds code 0 before the supply step and codes 32 and 63 after it.
-    Code 0 before the step must repeat the nominal run, because both start
-    strobe_reg from the same state.
+    Both start strobe_reg from the same state, so the step run's changes
+    are taken against a hold that the nominal run confirms.
     """
     before = step[0]
     allowed = max(SETTLED, SETTLED_SHARE * nominal[0]["rise"])
@@ -927,9 +922,6 @@ def step_holds(nominal, step, changes):
             raise spice.SimulationError(
                 f"code 0 {edge} takes {before[edge] * 1e12:.1f} ps before the supply step against "
                 f"{nominal[0][edge] * 1e12:.1f} ps in the nominal run")
-    static = {edge: float(np.mean(changes[edge][1][-2:])) for edge in ("rise", "fall")}
-    code0 = dict(before, rise=before["rise"] + static["rise"], fall=before["fall"] + static["fall"])
-    return [code0] + list(step[1:])
 
 
 def step_tables(changes):
@@ -1519,10 +1511,11 @@ def measure_blocks(corner, pw_code=None, jobs=1, log=print, drift=True,
         swing = quiet.result()["strobe_swing_v"]
         coupled = pool.submit(timed, "channel, replayed aggressors", measure_coupled, corner, netlist,
                               pw_code, loads.result(), quiet.result())
-        path_runs = [("strobe path", (False,))]
+        path_runs = [("strobe path", (1.0,))]
         if drift:
-            path_runs += [("strobe path through a 5% supply step", (True,)),
-                          ("strobe path at the other temperature", (False, temp_other))]
+            path_runs += [("strobe path at 95% supply", (1 + STEP_PCT / 100,)),
+                          ("strobe path at the other temperature", (1.0, temp_other)),
+                          ("strobe path through a 5% supply step", (1.0, None, True))]
         paths = [pool.submit(timed, name, measure_path, corner, netlist, swing, *args)
                  for name, args in path_runs]
         results = {"loads": loads.result(), "regulator": regulator.result(), "vref": vref.result(),
@@ -1536,10 +1529,11 @@ def measure_blocks(corner, pw_code=None, jobs=1, log=print, drift=True,
         raise spice.SimulationError("no model without " + ", ".join(essential) + ": " + "; ".join(missing))
     channel = dict(results["quiet"], **results["coupled"])
     holds = [path[0] for path in results["paths"]]
-    nominal, low, hot = holds if drift else (holds[0], None, None)
-    changes = results["paths"][1][2] if drift else None
+    nominal, low, hot = holds[:3] if drift else (holds[0], None, None)
+    changes = None
     if drift:
-        low = step_holds(nominal, low, changes)
+        check_step_reference(nominal, holds[3])
+        changes = results["paths"][3][2]
     results.update({
         "channel": channel,
         "path": dict(path_tables(nominal, low, hot, corner.temp, temp_other), **step_tables(changes)),

@@ -130,26 +130,27 @@ module receiver_rnm
          + supply_shift_ps(rising, code);
   endfunction
 
-  // shift = k * (step0(t) + (S(code) * d * table(code) - S(0) * d * table(0)) * (1 - e^(-t/tau)))
+  // shift = k * (step0(t) + (S(code) * d * table(code) - step0(end)) * (1 - e^(-t/tau)))
   // with d the measured step of -5%, t the time since vdd_rx left vdd_v and
-  // k the departure against d. The measured step had a ramp of its own, so
-  // k divides the present departure by the share of that ramp done by t.
+  // k the departure against d. step0 ends tens of ns after the step, before
+  // strobe_reg's reference has followed, so every code moves on from there
+  // to its own static change. The measured step had a ramp of its own, so k
+  // divides the present departure by the share of that ramp done by t.
   function automatic real supply_shift_ps(bit rising, int code);
     real since_ps;
     real scale;
-    real static0_ps;
     real static_ps;
     real lag;
     int  column;
     if (step_start_ps < 0.0) return 0.0;
-    since_ps   = $realtime - step_start_ps;
+    since_ps  = $realtime - step_start_ps;
     if (since_ps < 1.0) return 0.0;
-    column     = rising ? 0 : 1;
-    scale      = (vdd_rx / vdd_v - 1.0) / StepShare / smaller(since_ps / step_edge_ps, 1.0);
-    static0_ps = table_at(2, 0) * StepShare * table_at(column, 0);
-    static_ps  = table_at(2, code) * StepShare * table_at(column, code);
-    lag        = regulator_settle_ps > 0.0 ? 1.0 - $exp(-since_ps / regulator_settle_ps) : 1.0;
-    return scale * (step_at(column, since_ps) + (static_ps - static0_ps) * lag);
+    column    = rising ? 0 : 1;
+    scale     = (vdd_rx / vdd_v - 1.0) / StepShare / smaller(since_ps / step_edge_ps, 1.0);
+    static_ps = table_at(2, code) * StepShare * table_at(column, code);
+    lag       = regulator_settle_ps > 0.0 ? 1.0 - $exp(-since_ps / regulator_settle_ps) : 1.0;
+    return scale * (step_at(column, since_ps)
+                    + (static_ps - step_change_ps[column][step_points[column] - 1]) * lag);
   endfunction
 
   // Linear between the measured edges, 0 before the first, held after the last

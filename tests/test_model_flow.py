@@ -574,22 +574,11 @@ def test_code_in_use_reads_the_model_stop():
     assert flow.code_in_use(SimulationError("model run failed (exit 1)")) is None
 
 
-def test_step_holds_take_code_0_from_its_last_edges():
+def test_step_reference_must_repeat_the_nominal_run():
     nominal = [hold(0, 1.0e-9), hold(32, 1.6e-9), hold(63, 2.2e-9)]
-    step = [hold(0, 1.001e-9), hold(32, 1.62e-9), hold(63, 2.21e-9)]
-    changes = {edge: (np.arange(6) * 1e-9, np.array([0, 30, 25, 20, 16, 14]) * 1e-12)
-               for edge in ("rise", "fall")}
-    low = flow.step_holds(nominal, step, changes)
-    assert low[0]["rise"] == pytest.approx(1.001e-9 + 15e-12)
-    assert low[1]["rise"] == pytest.approx(1.62e-9)
-
-
-def test_step_holds_refuse_a_reference_away_from_the_nominal_run():
-    nominal = [hold(0, 1.0e-9), hold(32, 1.6e-9), hold(63, 2.2e-9)]
-    step = [hold(0, 1.03e-9), hold(32, 1.62e-9), hold(63, 2.21e-9)]
-    changes = {edge: (np.arange(3) * 1e-9, np.zeros(3)) for edge in ("rise", "fall")}
+    flow.check_step_reference(nominal, [hold(0, 1.004e-9)])
     with pytest.raises(SimulationError):
-        flow.step_holds(nominal, step, changes)
+        flow.check_step_reference(nominal, [hold(0, 1.03e-9)])
 
 
 def test_step_tables_of_a_training_set_hold_one_zero():
