@@ -112,7 +112,7 @@ VMID                                V_mid(vmid_code) (1 + c_mid dV/V)
 strobe_rx threshold                 VMID + V_os + trim s_srx
 Crossing of that threshold          t_far +- (threshold - V_mean) / slope
 Path delay                          d(code) (1 + K_T (T - T_ref)) + shift
-Supply shift of the path            k (h_0(t) + (S d(code) - S_0 d(0)) D (1 - e^(-t/tau_reg)))
+Supply shift of the path            k (h_0(t) + (S d(code) D - h_0(end)) (1 - e^(-t/tau_reg)))
 Step scale k                        (dV/V) / D / min(t / 10 ns, 1)
 Slicer threshold                    VREF + V_os,k + trim_k s_trim
 Sampling instant                    clock edge + t_sample + jitter
@@ -127,9 +127,12 @@ vmid_code output.
 h_0(t) is the measured change of code 0's path delay, edge by edge, through a
 5 % supply step with a 10 ns edge. It carries the transient that a static
 coefficient misses, because strobe_rx sits on VDD and VREG overshoots after
-the step. The other codes add their static difference from code 0 with
-strobe_reg's time constant. The measured step had its own 10 ns ramp, so
-the scale k divides the present departure by the share of that ramp done.
+the step. h_0 ends about 26 ns after the step, before strobe_reg's reference
+filter has followed, so every code moves on from h_0's last value to its own
+static change S d(code) D with strobe_reg's time constant. S comes from a run
+with strobe_reg started at 95 % of VDD. The measured step had its own 10 ns
+ramp, so the scale k divides the present departure by the share of that
+ramp done.
 
 The drift run prints the margin terms of the receiving die's supply in the
 table below, each the largest from the step to the end of the ramp at the
@@ -189,9 +192,8 @@ strobe_rx (DC at 3 trims)           V_os, s_srx                                2
 Channel A, aggressors held low      quiet, pair and share responses, strobe    318
                                     V_mean, C_IO, C_S, eta_r, eta_f
 Channel B, aggressors replayed      even, odd and crosstalk responses          121
-Strobe path at VDD                  d at codes 0, 32 and 63                    71
-Strobe path through a 5 % step      h_0 at code 0, S at codes 0, 32 and 63     140
-Strobe path at T2                   K_T at codes 0, 32 and 63                  109
+Strobe path at VDD, 95 % VDD, T2    d, S, K_T at codes 0, 32 and 63            71, 70, 109
+Strobe path through a 5 % step      h_0 at code 0                              about 100
 Slicer (bisection)                  s_trim, t_sample, aperture                 48
 delay_ring at T and T2              ring frequency and its coefficient         76, 68
 pw_ring at T and T2                 ring frequency at PW codes 0, 3 and 7      47, 41
@@ -202,9 +204,8 @@ between. The present ladder has no select inputs, so its one VMID stands for
 all 16 codes. The supply coefficients come from the ladder at 95 % of VDD.
 
 The step run holds code 0 for 6 UI, steps VDD by -5 % with a 10 ns edge and
-holds code 0 for 40 UI more, then codes 32 and 63 for 13 UI each at the
-lower supply. Code 0's delay before the step must repeat the nominal run
-within 12 ps, because both start strobe_reg from the same state. VMID is
+holds code 0 for 40 UI more. Code 0's delay before the step must repeat the
+nominal run within 12 ps, because both start strobe_reg from the same state. VMID is
 held at the corner's mid-rail in every path run, because the model moves
 strobe_rx's threshold with VMID's own coefficient. Before commit 6a8964b
 the low-supply run took VMID from the lowered supply, which counted VMID's
@@ -229,7 +230,11 @@ runs.
 
 The results of the model bench are given in the table below, from the model
 bench at each corner on commit f74e670 (schematic block runs, training and
-drift on the model). The drift terms are those of section 3. The lane bench runs the same training at its corner and
+drift on the model). The drift terms are those of section 3. That commit
+took S from the step run about 45 ns after the step. From commit bf815e9 on,
+S comes from the static run again, and at tt the model bench on bf815e9 gives a
+least live margin of 0.365 UI with a strobe step term of 0.029 UI (S of -0.186
+and -0.128 at codes 0 and 63). The lane bench runs the same training at its corner and
 prints the model's eye beside its own.
 
 ============================================  ====================  ====================  ====================
@@ -297,7 +302,21 @@ the model bench at one corner, about 17 CPU-minutes, where the drift_margin
 row would rerun it at three. The slow corner's supply step is held on the
 schematic by the delay_supply_step row.
 
-FAULT_RESULT
+The attempts are listed in the table below (model bench on a patched copy).
+
+====================  =========  ===================================================
+Commit                Corner     Result
+====================  =========  ===================================================
+f74e670               ss         the bench stops: the strobe path loses its edges at
+                                 code 63 at 0 C, where the patched VREG is 0.917 V
+f74e670               tt         not caught: strobe step 0.042 UI, margin 0.398 UI,
+                                 S of -0.258 and -0.249, because the step run read
+                                 S before the reference filter had followed
+bf815e9               tt         caught: strobe step 0.496 UI against 0.065 UI,
+                                 margin 0.087 UI, S of -2.71 and -3.08
+====================  =========  ===================================================
+
+The bench without the patch on commit bf815e9 at tt is given in section 6.
 
 9. Limitations
 ==============
@@ -308,13 +327,9 @@ transmitter whose duty cycle moves with the pattern is modelled only as far
 as its responses and pair terms at that code show it. The pair term is taken
 from an isolated pulse, so runs of three or more alternating bits are
 modelled from pairs only. The step response h_0 ends 26 ns after the step,
-where code 0's change at ss is still falling (18.6 ps against 9.9 ps at
-40 ns in the delay_supply bench), so the model holds a change that is too
-large for the rest of the ramp. At ss the step run gives S of +0.080 at
-code 63, a faster path about 45 ns after the step, where the delay_supply
-bench gives a path 6.1 ps slower at 40 ns, so the model's static level at
-high codes at ss is not confirmed. The term at the trained code 20 agrees
-with the bench's transient. The slicer's own nominal offset is measured
+and the model's approach from there to the static change follows a single
+time constant, which the delay_supply bench (40 ns after the step) does not
+test. The slicer's own nominal offset is measured
 but not written to the parameter file, so the trims that the logic finds for
 slicers without mismatch lie one or two steps from zero. The noise (1 mV
 rms) and jitter (3 ps rms) are assumptions, and every error-rate estimate
