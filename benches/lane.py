@@ -55,7 +55,7 @@ RIPPLE_WINDOW    = 8 * UI     # one word; slower movement of VREF counts as drif
 OWN_RAILS        = ("v_ser", "v_rp", "v_drv", "v_pad", "sa", "des")
 SHARED_RAILS     = ("s_ser", "s_rp", "s_drv", "s_pad", "srx", "dl", "ref", "div")
 OTHER_PINS       = 7
-VMID_CODE        = 8                # tap 30, until the model flow passes the logic's code
+VMID_CODE        = 8                # tap 30, the reset value of the logic's VMID register
 
 
 class Lane:
@@ -661,6 +661,7 @@ def model_codes(found):
         "vref":        (found["vref_code"], source),
         "trims":       ((trims[0], trims[1]), source),
         "strobe_trim": (found["srx_trim"], source),
+        "vmid":        (found["vmid_code"], source),
     }
 
 
@@ -749,7 +750,7 @@ def segment_deck(cell, number, first, owned, codes, settled, loads, shapes):
     # receiver
     body += cell.strobe_path(cell.thermometer_static(codes["delay"][0]), codes["strobe_trim"][0],
                              cell.spine)
-    body += cell.vref_ladder(codes["vref"][0])
+    body += cell.vref_ladder(codes["vref"][0], codes["vmid"][0])
     trims = codes["trims"][0]
     body += cell.slicer("xsa_e", "vf", "vref", "clk_e", "qe", trims[0], "sa")
     body += cell.slicer("xsa_o", "vf", "vref", "clk_o", "qo", trims[1], "sa")
@@ -893,7 +894,7 @@ def main():
         print(f"lane: {key} code {codes[key][0]}, {codes[key][1]}", flush=True)
     shapes, store, strobe_store = measured["shapes"], measured["store"], measured["strobe_store"]
     delay_codes, delays, skew = measured["delay_codes"], measured["delays"], measured["skew"]
-    reports = run_decks(corner, [("lane_ref", ref_deck(cell, codes["vref"][0]), [])])
+    reports = run_decks(corner, [("lane_ref", ref_deck(cell, codes["vref"][0], codes["vmid"][0]), [])])
     cell.ref_levels = read_ref(cell, reports["lane_ref"])
     settled = {"store": store, "strobe_store": strobe_store, "vref": cell.ref_levels["vref"],
                "vmid": cell.ref_levels["vmid"]}
@@ -946,6 +947,7 @@ def main():
         "slicer_trim_even": codes["trims"][0][0],
         "slicer_trim_odd": codes["trims"][0][1],
         "strobe_trim": codes["strobe_trim"][0],
+        "vmid_code": codes["vmid"][0],
         "strobe_intrinsic_ps": delays[0] * 1e12,
         "strobe_unit_ps": (delays[-1] - delays[0]) / (delay_codes[-1] - delay_codes[0]) * 1e12,
         "vref_from_eye_centre_mv": (settled["vref"] - measured["eye_centre"]) * 1e3,
@@ -998,7 +1000,7 @@ def main():
             f"(pin {result['own'] * 1e12:.3f}, shared {result['shared'] * 1e12:.3f})",
             f"codes            PW {codes['pw'][0]}, delay {codes['delay'][0]}, "
             f"VREF {codes['vref'][0]}, slicer trims {trims[0]} and {trims[1]}, "
-            f"strobe_rx trim {codes['strobe_trim'][0]}",
+            f"strobe_rx trim {codes['strobe_trim'][0]}, VMID {codes['vmid'][0]}",
             f"time             {figures['wall_minutes']:.1f} min wall, "
             f"{figures['cpu_minutes']:.1f} CPU-minutes"):
         print(f"lane summary: {line}", file=sys.stderr, flush=True)

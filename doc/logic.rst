@@ -260,10 +260,11 @@ Each case reads the model parameter file of its corner from tests/cases
 (model_params_tt.txt and so on), and a case whose file is missing fails.
 
 The model has no input for a slicer offset beyond the trim, a shift of the
-strobe path, an added strobe_rx offset, VMID or a late VREG. tb_logic
-therefore writes slicer_offset_v, delay_rise_ps, delay_fall_ps, srx_offset_v
-and ring_delay_hz of the model through hierarchical references. VMID is
-applied as a strobe_rx offset of 0.42 V / 63 per tap from tap 8. A late VREG
+strobe path, an added strobe_rx offset or a late VREG. tb_logic therefore
+writes slicer_offset_v, delay_rise_ps, delay_fall_ps, srx_offset_v and
+ring_delay_hz of the model through hierarchical references. VMID reaches the
+model through its vmid_code input, which takes the ladder's measured level of
+each tap from the parameter file. A late VREG
 slows the delay line and its ring by 25 % at power-up, falling linearly to
 none at 6 us. tb_logic reads slicer_margin_ui, nominal_sample_ps,
 path_delay_ps and the ring period there to judge the margin of the slicers

@@ -123,6 +123,7 @@ module tb_logic;
     .pw_code      (pw_code),
     .delay_therm  (delay_therm),
     .vref_code    (vref_code),
+    .vmid_code    (vmid_code),
     .slicer_cal   (slicer_cal),
     .slicer_trim  (slicer_trim),
     .srx_trim     (srx_trim),
@@ -230,14 +231,6 @@ module tb_logic;
       u_slice.u_receiver.delay_fall_ps[i] = fall_base_ps[i] + shift_ps;
     end
   endtask
-
-  // The model has no VMID input yet, so a VMID tap away from code 8 is added
-  // to the strobe_rx offset, 0.42 V / 63 a tap.
-  localparam real VmidStepV = 0.42 / 63.0;
-  real srx_base_v;
-
-  always @(vmid_code, srx_base_v)
-    u_slice.u_receiver.srx_offset_v = srx_base_v + (real'(vmid_code) - 8.0) * VmidStepV;
 
   // A late VREG slows the delay line and its ring. The slowdown falls
   // linearly from VregSlow to none at vreg_late_us.
@@ -488,7 +481,7 @@ module tb_logic;
       u_slice.u_receiver.slicer_offset_v[fail_slicer] = (fail_high ? -40.0 : 40.0) *
                                                         scalar("slicer_trim_step_v");
     end
-    srx_base_v = scalar("srx_offset_v") + 1e-3 * srx_offset_mv;
+    u_slice.u_receiver.srx_offset_v = scalar("srx_offset_v") + 1e-3 * srx_offset_mv;
     $display("case = %s", case_name);
     if (vreg_late_us > 0.0) begin
       fork
