@@ -30,13 +30,14 @@ def test_segments_own_the_period_once():
 
 
 def test_model_codes_take_pin_zero():
-    found = {"pw_code": 5, "delay_code": 23, "vref_code": 30, "srx_trim": -3,
+    found = {"pw_code": 5, "delay_code": 23, "vref_code": 30, "srx_trim": -3, "vmid_code": 6,
              "slicer_trims": [4, -2] + [9] * 14, "source": "dq_ctrl trained on slice_rnm"}
     codes = lane.model_codes(found)
     assert (codes["pw"][0], codes["delay"][0], codes["vref"][0]) == (5, 23, 30)
     assert codes["trims"][0] == (4, -2)
     assert codes["strobe_trim"][0] == -3
-    for key in ("pw", "delay", "vref", "trims", "strobe_trim"):
+    assert codes["vmid"][0] == 6
+    for key in ("pw", "delay", "vref", "trims", "strobe_trim", "vmid"):
         assert codes[key][1] == "dq_ctrl trained on slice_rnm"
 
 

@@ -134,15 +134,19 @@ def test_model_flow_ladder_deck_takes_vbg_and_vmid_code(tmp_path, monkeypatch):
     def run(corner, name, text, outputs=()):
         decks.append(text)
         levels = [f"vref_{code} = {0.4 + code * 0.42 / 63:.5f}" for code in model_flow.VREF_CODES]
-        return "\n".join(levels + ["vmid_v = 0.6", "vref_low_63 = 0.82"])
+        levels += [f"vmid_{code} = {0.4 + (22 + code) * 0.42 / 63:.5f}" for code in model_flow.VMID_CODES]
+        levels += [f"vref_low_{code} = {0.4 + code * 0.42 / 63:.5f}" for code in model_flow.SUPPLY_CODES]
+        return "\n".join(levels + [f"vmid_low = {0.4 + 30 * 0.42 / 63:.5f}"])
 
     monkeypatch.setattr(model_flow.spice, "run", run)
-    table, vmid, _ = model_flow.measure_vref(corner, model_flow.Netlist(netlist))
-    assert vmid == pytest.approx(0.5)
+    measured = model_flow.measure_vref(corner, model_flow.Netlist(netlist))
+    assert measured["vmid_v"][8] == pytest.approx(0.6, abs=1e-4)
+    assert measured["vmid_v"][0] < measured["vmid_v"][15]
+    assert measured["vmid_supply_coefficient"] == pytest.approx(0.0, abs=1e-3)
     lines = decks[0].splitlines()
     ladder = [line.split() for line in lines if line.startswith("xref ")][0]
     reg = [line.split() for line in lines if line.startswith("xreg ")][0]
     assert ladder[7:15] == ["m0", "m1", "m2", "m3", "vbg", "vref", "vmid", "sup"]
     assert reg[3] == "vbg"
-    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("vm")}
-    assert levels == {"vm0": "0", "vm1": "0", "vm2": "0", "vm3": "1.2"}
+    selects = [line for line in lines if line.startswith("alter vm")][:4]
+    assert selects == ["alter vm0 dc = 0", "alter vm1 dc = 0", "alter vm2 dc = 0", "alter vm3 dc = 1.2"]
