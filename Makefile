@@ -13,7 +13,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DEFAULT_GOAL := help
 
-.PHONY: help setup lane driver channel delay delay_supply slicer strobe model logic sweep train drift \
+.PHONY: help setup lane driver channel delay delay_supply slicer strobe srx_block ladder div4 model logic \
+        sweep train drift \
         test unit signoff pending plots clean
 
 # ----------------------------------------------------------------------------
@@ -25,7 +26,7 @@ help:
 	@echo "make test                unit tests, signoff run on every configuration, open items"
 	@echo "make setup               Python environment in $(VENV)"
 	@echo "make driver ... logic    one bench at CORNER (driver channel delay delay_supply"
-	@echo "                         slicer strobe model logic)"
+	@echo "                         slicer strobe srx_block ladder div4 model logic)"
 	@echo "make sweep               recycling sweep at CORNER"
 	@echo "make train [SEED=3]      training on the model at typical"
 	@echo "make drift               drift run on the model at typical"
@@ -53,7 +54,7 @@ setup: $(VENV)/ready
 # Benches at one corner
 # ----------------------------------------------------------------------------
 
-driver channel delay delay_supply slicer strobe model logic: setup
+driver channel delay delay_supply slicer strobe srx_block ladder div4 model logic: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

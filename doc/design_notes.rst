@@ -19,6 +19,8 @@ real-number model. The ss corner runs at 1.14 V and 105 C, and the ff corner
 at 1.26 V and 0 C. A corner written as ss, 0 C changes only what it names. Two
 further corners set the passives against the process. The corner ss_rbcs is ss
 with resistors and capacitors at bcs, and ff_rwcs is ff with them at wcs.
+In the later entries ss_cold is ss at 0 C with wcs passives, and ff_hot is ff
+at 1.14 V and 105 C with bcs passives.
 
 1. Channel
 ==========
@@ -2902,6 +2904,85 @@ Energy per decision, cell supply      419 fJ    369 fJ    485 fJ    359 fJ
    let const.x does nothing unless x already exists.
 :Fix: The vectors are made in the const plot at the start of the deck.
 
+4.16 Resolution and trim at the ladder's taps
+---------------------------------------------
+
+With the ladder fed from the bandgap, VREF codes 0, 32 and 63 lie at 0.40,
+0.613 and 0.82 V whatever VDD. The slicer bench calibrates and measures at
+each of them, and the row slicer_resolution holds the worst resolution time
+of the three to 400 ps at tt, ss and ff. Figures come from the slicer bench
+and the block testbench on the cell of commit cf3c4a6 (schematic).
+
+4.16.1 Resolution time at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The cell of the corners lane resolved +-5 mV at codes 0, 32 and
+   63 in 468, 448 and 460 ps at ss and 0 C, and in 435 to 446 ps over five
+   samples at ss.
+:Cause: The spine's edge on VREG takes 122 ps from VREG/2 to 0.8 V, clkb
+   fell 94 ps after VREG/2, and the latch stage regenerated slowly at 1.14 V
+   and 0 C. Resets driven from CLK directly made it worse (500 ps at code 0).
+:Fix: The first clock inverter was given a lower trip point (XMCKN 18 um
+   against a 3 um XMCKP), and the latch stage was made stronger (XMLT 24 um,
+   latch PMOS 7 um). The slicer resolves in 378 ps at ss and 0 C, 360 ps at
+   ss, 191 ps at ff and 253 to 262 ps over 30 samples at tt. The CLK pin
+   grew from 20.5 to 42.4 fF and the energy from 419 to 576 fJ a decision.
+   The resets stay on the clock buffers, so the slicer's clock input is not
+   rebuffered at VDD level.
+
+4.16.2 Decisions lost with a strong latch stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With 2 um hold devices and the 7 um latch PMOS, 3 of 30 samples at
+   ss lost the -5 mV decision at code 0.
+:Cause: The hold devices no longer kept the latch behind the input stage.
+:Fix: Hold devices of 3 um. Five samples at ss resolved in 360 to 365 ps,
+   and the cell is 21 ps faster at ss and 0 C than with 4 um.
+
+4.16.3 Trim legs biased from a replica of the pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the resistor bias the trim reached only -49/+45 mV at code 63
+   at ff and stepped 4.1 mV on average at code 0 at ss.
+:Cause: The input stage gains least at high VREF and most at low VREF, and a
+   fixed leg current does not follow it.
+:Fix: A replica of the NMOS pair and its tail, gated by INN, adds leg current
+   that grows with VREF beside a fixed 144 kohm part, into a ten-unit diode.
+   The hysteresis is within +-0.63 mV over 30 samples at tt.
+:Status: Open at code 0 (``slicer_trim``). The table below gives the reach
+   of the block testbench from trim code 0 and the mean step.
+
+======  ====================  ====================  ====================
+Corner  Code 0 (mV, step)     Code 32 (mV, step)    Code 63 (mV, step)
+======  ====================  ====================  ====================
+tt      -46.3/+38.8, 1.35     -82.5/+79.3, 2.57     -70.5/+65.0, 2.15
+ss      -46.5/+40.8, 1.38     -96.3/+78.8, 2.78     -64.5/+64.5, 2.05
+ff      -55.8/+44.5, 1.59     -62.3/+69.8, 2.10     -75.5/+67.0, 2.26
+======  ====================  ====================  ====================
+
+4.16.4 Calibration with the pad in Hi-Z
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: After calibration at code 0 the threshold lies 14.6 to 16.9 mV off
+   over 30 samples at tt and 31 mV off at ff, and 9 mV off at code 32 at ff.
+   With the pad driven at VREF through 300 ohm during calibration it lies
+   within 2.2 mV at every code at tt.
+:Cause: Probably the kick of the PMOS pair's source node, which reaches INP
+   through the driving impedance in operation but only through the pad's
+   capacitance and the shunt gate during calibration. This was not proven
+   by a separate run.
+:Status: Open (``slicer_vref_cal``). Dummy capacitors from the inputs to
+   clkb or clkd made it worse (-19.1 and -35.6 mV at code 0, tt).
+
+4.16.5 Crossed corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+The slicer bench was run once with nominal devices at the crossed corners,
+outside CI (commit 5f64605's cell, the same as cf3c4a6). The worst
+resolution time was 378 ps at ss_cold, 214 ps at ff_hot, 358 ps at ss_rbcs
+and 191 ps at ff_rwcs, and the offset at the VREF ends after calibration was
+4.1, 19.9, 7.2 and 30.4 mV. No decision was lost.
+
 5. Strobe receiver
 ==================
 
@@ -2982,8 +3063,9 @@ divider's midpoint is tied to VMID, the trim stays centred on the ladder's
 own mid tap. The ladder moves ``ref`` by VDD/230 a code and the comparator
 passes 0.82 of a ``ref`` step to its threshold, which therefore moves by
 about VDD/282 a code. The step is set by ratios of like resistors and like
-devices, so it holds over process and temperature and follows VDD as the
-strobe swing does. The divider draws about 31 uA.
+devices, so it holds over process and temperature. It follows the receiving
+die's VDD, while the strobe's swing follows the transmitting die's (entry
+5.8.1). The divider draws about 31 uA.
 
 The output swings on VDD and needs no level shifter, because a full-swing VDD
 clock drives the delay line's first stage on VREG (0.95 V) with no static
@@ -3153,6 +3235,75 @@ and odd edges coincide, not the first code at which they do. A trim code of
    on the same grid refines it, and the trim search takes a secant step after
    its first jump. Every figure is unchanged at tt, ss and ff, in 10 s a
    sample at ss.
+
+5.8 Trim about a VMID tap
+-------------------------
+
+VMID is now a ladder tap that the logic moves to the strobe's far-pad mean,
+so strobe_rx's trim is left for mismatch and must reach 60 mV on either side
+of VMID at every corner. Figures come from srx_block and the strobe bench on
+the cell of commit 575d7fe (schematic). The crossed corners were run outside
+CI.
+
+5.8.1 Trim short below VMID at ff, 105 C and 1.14 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Code -16 reached only -44.4 mV below VMID at ff, 105 C and
+   1.14 V, -57.5 mV at ss and -58.4 mV at ff.
+:Cause: The threshold step was VDD/282 (3.85 mV at ff, 105 C and 1.14 V),
+   and code 0 sits 16.2 mV above VMID there because of the output stage's
+   skew.
+:Fix: The divider's inner resistors went from 10 to 15 squares and its outer
+   ones from 62.7 to 57.7, which widens the trim rails to 0.104 VDD either
+   side of VMID with the same 31 uA. The step is about VDD/188. The reach is
+   given in the table below, and the row strobe_rx_trim_reach holds it to
+   60 mV at tt, ss and ff.
+
+=======  =========  ============  ============  ===========
+Corner   Mean step  Code -16      Code +15      Code 0
+         (mV)       (mV)          (mV)          (mV)
+=======  =========  ============  ============  ===========
+tt       6.32       -93.2         +102.7        +9.0
+ss       5.99       -89.3         +96.5         +8.2
+ff       6.48       -90.4         +110.6        +12.6
+ss_cold  6.19       -95.7         +96.3         +5.4
+ff_hot   5.58       -70.7         +102.3        +16.2
+ss_rbcs  5.99       -89.2         +96.4         +8.2
+ff_rwcs  6.48       -90.4         +110.5        +12.6
+=======  =========  ============  ============  ===========
+
+Here ss_cold is ss at 0 C and ff_hot is ff at 1.14 V and 105 C. Because the
+divider runs from the receiving die's VDD, the threshold at code 0 moves by
+about 0.085 of a VDD step (4.9 mV for 5 % at 1.14 V, computed from the
+resistor ratios, not run), against 0.057 before.
+
+5.8.2 Strobe bench at VMID residues
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench sets VMID from a source through 2.2 kohm of rppd, below the
+far-pad mean by residues of +30, +60, -30 and -60 mV, and leaves the
+transmitter stand-in at its own duty cycle. strobe_rx's divider pulls VMID
+towards VDD/2, so the source is solved from two operating points. Each
+search steps the code until the error changes sign and keeps the better of
+the two codes, and a search that reaches code +15 or -16 first prints its
+figure as failed. dcd_ps is the worst of the four residues. The results over
+mismatch are given in the table below.
+
+=======  =======  ===========  =========  =========  =========  =========
+Corner   Samples  Worst error  Codes +30  Codes +60  Codes -30  Codes -60
+                  (ps)
+=======  =======  ===========  =========  =========  =========  =========
+ss       30       6.85         0 to 6     3 to 9     -7 to -1   -10 to -4
+ff       30       4.08         2 to 8     5 to 11    -4 to 2    -7 to -1
+ff_hot   30       5.04         2 to 9     5 to 12    -5 to 2    -8 to -1
+ss_cold  10       5.67         -2 to 3    1 to 6     -9 to -4   -12 to -7
+ss_rbcs  10       6.81         1 to 5     4 to 8     -6 to -2   -10 to -5
+ff_rwcs  10       3.97         4 to 7     7 to 10    -2 to 1    -5 to -2
+=======  =======  ===========  =========  =========  =========  =========
+
+The old search kept a vector of visited codes that held 0 to 31 instead of
+zeros, so every code but -16 counted as visited. The new search does not
+keep one.
 
 6. Delay line and divider
 =========================
@@ -3453,6 +3604,23 @@ Duty-cycle error (ps), 10 / 20 ps   11.44 / 10.68     -10.87 / -11.64   12.17 / 
 Supply step (UI), 10 / 20 ps        not run           0.0451 / 0.0447   not run
 ==================================  ================  ================  ================
 
+6.8 div4 reset synchronised on its own clock
+--------------------------------------------
+
+:Symptom: div_rst_n reached div4 from the logic's word clock, and div4
+   sampled it on the delayed strobe, so a pulse on it could re-phase CLKDIV
+   under live data. A synchroniser clocked by the divided strobe would hold
+   div4 for ever, because the counter stops while it is in reset.
+:Fix: div4 takes RSTB through two flops of its own on the buffered input
+   clock, which runs through reset, and the second flop's QB is the reset.
+   The block testbench (benches/blocks/div4.sp) resets div4 twice, and
+   CLKDIV restarts 4 CLK periods after each release at tt, ss and ff (row
+   div4_restart, commit f3b7605, schematic). The flops add 30 devices, 35 ps
+   to the rising t_div at tt and 9 % to the energy per cycle. The block
+   testbench at ss_cold, ff_hot, ss_rbcs and ff_rwcs (outside CI, commit
+   5f64605) also restarted after both resets, with t_div of 312 to 567 ps
+   on the rising edge.
+
 7. Reference ladder
 ===================
 
@@ -3556,6 +3724,74 @@ settling at ss and 0 C (57 ns against 100 ns).
    the NMOS.
 :Fix: Every PMOS switch was placed in its own well tied to its ladder side,
    which brings a 10 um device to 2.6 kohm, and every switch was made 30 um.
+
+7.5 Ladder fed from the bandgap
+-------------------------------
+
+The string is held at strobe_reg's VBG by the ladder's own buffer, so its
+taps no longer follow the receiving die's VDD. Tap 28 is regulated to VBG,
+and tap k lies at VBG x (56.5 + k) / 84.5, which is 0.392 V + k x 6.94 mV at
+tt. The span is about 1 % wider than 0.40 to 0.82 V because VBG spreads from
+0.583 to 0.593 V over the corners. The buffer is an NMOS pair in weak
+inversion with a 2 uA tail, driving a 160/1 um PMOS pass device that is
+compensated by 15.6 pF from its gate to VDD. VMID is tap 22 + M through a
+16:1 tree that keeps the main tree's split at tap 31, so it covers 0.539 to
+0.653 V over the corners. The ladder has 178 devices (130 before) and draws
+0.15 to 0.19 mA. Figures come from the ladder bench on the cell of commit
+8eb543e (schematic). The table below gives them at every corner, the crossed
+ones run outside CI.
+
+=======  ======  =======  ===========  ===========  ======  =====  ========
+Corner   Code 0  Code 63  VREF supply  VMID supply  Settle  Kick   Phase
+         (V)     (V)      (mV)         (mV)         (ns)    (mV)   margin
+=======  ======  =======  ===========  ===========  ======  =====  ========
+tt       0.3917  0.8288   3.48         3.21         13.1    1.22   42.5 deg
+ss       0.3946  0.8262   3.91         3.05         29.4    1.12   51.1 deg
+ff       0.3902  0.8329   3.80         4.19         7.2     1.35   35.7 deg
+ss_cold  0.3931  0.8286   3.71         2.85         92.1    1.13   46.8 deg
+ff_hot   0.3907  0.8274   4.46         3.85         10.2    1.35   45.6 deg
+ss_rbcs  0.3879  0.8214   4.43         3.44         22.6    1.36   49.4 deg
+ff_rwcs  0.3959  0.8343   3.32         3.94         9.1     1.12   38.0 deg
+=======  ======  =======  ===========  ===========  ======  =====  ========
+
+The supply figures are the worst move for a 5 % VDD step and its return with
+10 ns edges, static part included, with the code lines falling with VDD as
+they do from the logic. The phase margins come from AC runs with the loop
+broken at the amplifier's input, outside the bench.
+
+7.5.1 VREF moved with a fast supply edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A 5 % step with a 10 ns edge moved VREF by 6.4 mV at tt, and after
+   the first fixes by 6.27 mV (VMID) at ff and 6.15 mV at ff_hot.
+:Cause: The edge couples into the tap-switch gates while the code lines fall
+   with VDD, and the pass device turns the gate's small lag into about 4 mV
+   on the string, faster than a loop of 1 to 2 MHz corrects.
+:Fix: 15.6 pF on the string top, and 200 fF from the amplifier's mirror gate
+   to ground, so that the mirror sources less current during the edge and
+   the pass gate keeps up. The worst move is 4.5 mV (ff_hot and ss_rbcs).
+   Ten attempts are kept in the run notes of the ladder bench.
+
+7.5.2 Downward step at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With 7.8 pF on VREF the step from code 32 to 31 did not settle
+   within 114 ns at ss and 0 C.
+:Cause: The NMOS path to tap 31 (0.61 V) has little gate drive at 1.14 V and
+   0 C.
+:Fix: VREF decoupling of 5.8 pF, which settles in 92 ns there with a kickback
+   of 1.1 to 1.4 mV. The margin is 8 ns at a corner outside CI.
+
+7.5.3 Start-up
+~~~~~~~~~~~~~~
+
+:Symptom: The compensated pass gate took microseconds to slew down from VDD,
+   and VREF had not settled 6 us after a 1 us ramp of VDD at tt and ss.
+:Cause: The gate slews on the amplifier's 2 uA, and VBG itself settles to
+   half an LSB only 4.3 to 4.9 us after the ramp (strobe_reg, section 11.2).
+:Fix: A pull-down on the gate while the string top is below 0.4 V, so VREF
+   follows VBG within 0.2 us.
+:Status: Open (``vref_start``) until VBG starts faster.
 
 8. Deserialiser
 ===============
@@ -4346,6 +4582,86 @@ tt, res, cap and hbt at wcs            0.950   0.12 %      0.16 %
    the diode needs, so the fast pair holds a standing offset.
 :Status: Open. A weaker or degenerated sink is the likely fix.
 
+11.2 Load, start-up and burst start
+-----------------------------------
+
+The delay bench now prints VREG from the idle line to full load
+(vreg_load_pct), the start-up time to 1 % of the level at 20 us
+(vreg_start_us) and the delay of each of the first 16 strobe edges after an
+idle line against the settled delay, with the preamble that brings every
+later edge within 0.05 UI (burst_preamble_ui). The burst run starts from the
+operating point of the idle line, which stands in for an idle longer than
+the loop's settling (100 to 170 ns in development decks). A simulated 1 us
+idle would cost about 40 minutes a corner and was not run. Figures come from
+the delay bench on the cell of commit f880201 (schematic), and the table
+below gives them. The crossed corners were run outside CI.
+
+=======  ========  ===============  ========  ========  ================
+Corner   VREG      VREG idle /      Start-up  Preamble  Worst of first
+         load (%)  loaded (V)       (us)      (UI)      16 edges (UI)
+=======  ========  ===============  ========  ========  ================
+tt       4.38      0.989 / 0.948    5.28      64        -0.43
+ss       8.86      1.041 / 0.956    6.67      80        -1.01
+ff       4.09      0.991 / 0.952    3.95      22        -0.27
+ss_cold  3.63      0.974 / 0.940    7.17      169       -0.60
+ff_hot   10.28     1.138 / 1.032    2.64      47        -0.40
+ss_rbcs  14.65     1.135 / 0.990    3.17      58        -1.23
+ff_rwcs  3.87      0.984 / 0.948    7.21      74        -0.28
+=======  ========  ===============  ========  ========  ================
+
+At ss_cold and ss_rbcs the code sweep stopped on edges of one code that
+differed by 9.8 and 9.1 ps, so their start-up and burst figures were taken
+from the finished runs with the bench's own functions. The range at ff_hot
+is 0.972 UI and the duty-cycle error there -25.0 ps (``delay_crossed``).
+Over 30 mismatch samples at tt, VREG is 0.986 V with a sigma of 46 mV and
+VBG 0.585 V with a sigma of 27 mV, so the spread is the bandgap's and it
+reaches the reference ladder too.
+
+11.2.1 VREG rises with the line idle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: VREG moves 4.1 to 8.9 % at tt, ss and ff from the idle line to the
+   line at code 63, and idles at 1.138 V at ff_hot.
+:Cause: XMM1 needs about 0.8 V of source-gate voltage for the fast pair's
+   tail, so ``mir`` sits at 0.32 to 0.34 V and XM1 runs in triode. The pair
+   cannot steer, and the loop is proportional with a gain of 10 to 20. The
+   integrator's output also sits at its floor at light load.
+:Fix tried: XMM1 and XMM2 at 120 um, a cascoded integrator and a 0.8 mA
+   bleeder on EN held VREG within 0.29 to 0.98 % over seven corners
+   (development decks) and 0.42 % at tt in the delay bench (commit
+   d764720). That loop then recovered over 100 to 150 ns after the strobe
+   started, so the delay moved by 0.177 UI through the supply step at ss
+   against 0.065 UI, and the cell was put back. A supply feed-forward with a
+   lower-impedance reference (attempt k1) still gave 0.120 UI.
+:Status: Open (``vreg_load``). A loop that settles within a few
+   nanoseconds, or a load held across bursts, is needed.
+
+11.2.2 Strobe delay at the start of a burst
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first edge after an idle line is 0.43 UI early at tt and
+   1.01 UI early at ss, and the delay settles within 0.05 UI only after 22
+   to 80 UI at tt, ss and ff.
+:Cause: VREG idles high, and the 0.9 mA load step then droops it until the
+   loop responds. A device inside strobe_reg can hand over the load within
+   10 mV only with a standing current of 3 to 4 mA.
+:Status: Open (``burst_preamble``). A dummy load handed over at the first
+   strobe edges needs a signal that the strobe has started, which
+   strobe_reg does not receive.
+
+11.2.3 Start-up after EN
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: VREG reaches 1 % of its level at 20 us 5.28 us after the start of a
+   1 us ramp of VDD and EN at tt, 6.67 us at ss and 7.17 us at ss and 0 C.
+:Cause: VBG charges XCR and, through XRF, XCF from the 146 kohm of R3.
+:Fix tried: XCF at 0.25 pF gave 1.63 us at tt but doubled the VREG dip of a
+   10 ns supply edge (5.1 to 9.7 mV). R3 at a quarter and four times the
+   current with XCF at 1 pF gave 1.57 us at ss and 0 C. A bypass of XRF
+   alone does not help, because XCF then charges through R3.
+:Status: Open (``strobe_reg_start``). The logic waits 3.2 us and then repeats
+   the ring count until two counts agree (section 12.8).
+
 12. Logic
 =========
 
@@ -4426,6 +4742,52 @@ the real-number model of the slice.
    at ss and code 7 at ff. The logic bench checks the code against the one
    nearest the target on the model's ring, and the model flow's first
    channel code follows the same rule.
+
+12.8 Control lines decoded from the state
+-----------------------------------------
+
+:Symptom: oe and rec came from an OR of the sequencer's state bits and
+   div_rst_n from a comparison of them, and pw_code, srx_trim and
+   slicer_trim from multiplexers. At the end of every retraining window the
+   state goes from 01111 to 10000, so skew between the flops could pulse
+   them.
+:Fix: Every line to an analog cell leaves dq_ctrl from a flop, one word clock
+   after its source. rtl/synth.ys fails when a gate drives any of the 14
+   ports, and the logic bench prints the count (row
+   logic_outputs_from_flops). A unit test applies a decoded oe to a copy and
+   sees the script name it.
+
+12.9 Ring count taken while VREG settled
+----------------------------------------
+
+:Symptom: The delay ring was counted once, right after the start, while VREG
+   could still be settling (section 11.2.3).
+:Fix: Bring-up waits SUPPLY_WAIT (3.2 us) and repeats the count until two
+   counts agree within 1 %, with a time-out after eight. With a VREG that
+   settles 6 us late the ring count is 136 against 136.1 settled (logic
+   bench case vreg_late, model).
+
+12.10 RING_UNITS was a typical constant
+---------------------------------------
+
+:Symptom: RING_UNITS, the unit delays per ring period, was the typical
+   corner's figure and 5.4 % off at ss, and ring_units_i[15:12] was cut
+   silently.
+:Fix: It is measured at every sweep from same-kind edges one UI apart and
+   divided by the ring count. The register stands where no full UI is
+   visible, and a write above 4,095 saturates.
+:Status: Open (``logic_ring_units``). The measurement lands within 8 % of the
+   model's mean step, because each span is quantised to one code and covers
+   only part of the line, so at ss it is no better than the constant.
+
+12.11 Retraining windows counted from the previous window's end
+----------------------------------------------------------------
+
+:Symptom: The warming run had 22 windows in 98,304 word clocks.
+:Cause: The retraining timer restarted at the end of each window.
+:Fix: The timer runs through the windows, so a window starts every 4,096 word
+   clocks. With two VREF probes per window the windows take 6.4 % of the
+   word clocks in delay_ramp against 4.5 % before.
 
 13. Models
 ==========
@@ -4673,3 +5035,45 @@ The real-number models of the slice are given in the document
    and built in 91 and 65 CPU seconds against 106, but at -O0 the training
    ran about 3.6 times slower. With one build a run, the flags were left as
    they were (harness builds, committed tt parameters).
+
+13.20 Strobe-path supply coefficient with the wrong sign
+--------------------------------------------------------
+
+:Symptom: The model's strobe path got faster at the lower supply at ss (S of
+   +0.067 at code 0), while the delay_supply bench gives a path 0.041 UI
+   slower through the step.
+:Cause: The model flow's low-supply run took VMID from the lowered supply,
+   so strobe_rx's threshold fell by 28 mV and the rising crossing came early,
+   and the model then counted VMID's move a second time.
+:Fix: VMID is held at the corner's mid-rail in every path run, and the model
+   takes code 0's measured change through a 5 % step with a 10 ns edge for
+   the transient. S at code 0 is -0.150 at ss, and the model's term at the
+   trained code is 0.043 UI against 0.041 to 0.043 UI in the delay_supply
+   bench (model bench on commit f74e670, delay_supply bench, ss).
+
+13.21 Supply coefficient read before strobe_reg's reference follows
+-------------------------------------------------------------------
+
+:Symptom: With strobe_reg's reference on a VDD divider (the planted fault of
+   tests/faults/strobe_reg_vdd_reference.patch) the model bench at tt gave S
+   of -0.26 and a drift margin of 0.398 UI, so the fault was not seen (model
+   bench on a patched copy of commit f74e670, tt).
+:Cause: S was read from the step run 45 ns after the step, while the
+   reference filter takes far longer to follow VDD.
+:Fix: S comes from a run with strobe_reg started at 95 % of VDD, and the
+   model moves from the step run's last edge to each code's static change
+   with strobe_reg's time constant. On the patched copy of commit bf815e9
+   the strobe-path term is 0.496 UI and the margin 0.087 UI, against
+   0.029 UI and 0.365 UI without the patch (model bench, tt).
+
+13.22 Store above the driver bench's at ss
+------------------------------------------
+
+:Symptom: The model's store ends at 0.749 V at ss, against about 0.657 V in
+   the driver bench.
+:Cause: The falling share, taken from the store's rise over a falling edge,
+   is 0.256 against a rising share of 0.148. Why the two differ so much was
+   not found.
+:Status: Open (``model_store_fall``). The store's shift now reaches the eye
+   through a measured share response, so the ss eye in the model carries
+   this error.

@@ -457,7 +457,7 @@ The smaller findings of the same reading are kept below.
 The corners lane was read again cell by cell, and its transmitter and logic
 were run apart from CI. The findings on the transmitter are kept below, with
 the plan's review that followed (P3, P5). The findings on the receive side and
-the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
+the logic (C6 to C15, P1, P2, P4) are kept in section 7.
 
 .. list-table:: Findings on the corners, transmitter
    :header-rows: 1
@@ -541,3 +541,153 @@ the logic (C6 to C15, P1, P2, P4) are open in ``signoff/pending``.
        with its cost per volt checked at a second code.
      - ``tests/test_driver_saving.py`` (known answer, extrapolation, swapped
        modes, missing inputs); row ``reference_cost_match`` at tt.
+
+7. Findings on the corners, receive side and logic
+==================================================
+
+The findings of the same reading on the receive side and the logic, with the
+plan's review that followed (P1, P2, P4) and the lesser findings, are kept
+below with the run or test that covers each. Where a fix missed its target,
+the pending key of ``signoff/pending`` is named.
+
+.. list-table:: Findings on the corners, receive side and logic
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C6
+     - strobe_reg idled at 1.041 V at ss and fell to 0.952 V within 35 ns
+       of the strobe starting, which moved the strobe path by 0.35 UI at
+       the start of every burst.
+     - high
+     - None kept. A two-sided loop with a bleeder on EN held VREG within
+       1 % but recovered over 100 to 150 ns after a burst started, which
+       broke delay_supply_step at ss (0.177 UI), so the cell was put back
+       (design notes 11.2.1).
+     - Row ``vreg_load`` in the ``delay`` bench at every corner, open
+       (``vreg_load``, 4.1 to 8.9 % at tt, ss and ff).
+   * - C7
+     - VREG reached 99 % only 6.9 to 7.2 us after a 1 us ramp at ss and
+       0 C.
+     - medium
+     - The sequencer waits 3.2 us and repeats the ring count until two
+       counts agree. The regulator's own start was not made faster
+       (design notes 11.2.3).
+     - ``delay`` bench figure ``vreg_start_us`` at every corner, logic bench
+       case ``vreg_late``. Open (``strobe_reg_start``, 3.95 to 7.21 us).
+   * - C8
+     - The slicer took 434 to 449 ps at ss and 474 to 497 ps at ss and 0 C
+       to resolve 5 mV.
+     - medium
+     - A low-trip first clock inverter and a stronger latch stage
+       (design notes 4.16.1).
+     - Row ``slicer_resolution`` (400 ps) at tt, ss and ff: 262, 360 and
+       191 ps. At ss and 0 C 378 ps, outside CI.
+   * - C9
+     - With a -30 mV residue at ff, 105 C and 1.14 V the strobe_rx trim ran
+       out, and its static reach was -44.4 mV there.
+     - medium
+     - Trim rails at 0.104 VDD (design notes 5.8.1).
+     - Row ``strobe_rx_trim_reach`` (60 mV) at tt, ss and ff; the strobe
+       bench at residues of +-30 and +-60 mV (rows ``strobe_dcd_trimmed``
+       at ss over 30 samples and ``strobe_dcd_trimmed_fast`` at ff).
+   * - C10
+     - The slicer's trim reached -41.8/+46.3 mV at 0.5 VDD and
+       -31.8/+28.5 mV at 0.65 VDD at ff.
+     - medium
+     - Trim legs biased from a replica of the pair and tail, calibration at
+       the VREF in use (design notes 4.16.3).
+     - Slicer bench at VREF codes 0, 32 and 63 (``offset_ends_mv``), block
+       testbench. Open at code 0 (``slicer_trim``, ``slicer_vref_cal``).
+   * - C11
+     - VREF moved 29 mV and VMID with it for a 5 % step of the receiving
+       die's VDD, which cost 0.066 UI of drift margin at ss.
+     - high
+     - The ladder is fed from strobe_reg's bandgap through its own buffer,
+       and VMID is a ladder tap that the logic chooses (design notes 7.5).
+     - Rows ``vref_supply`` and ``vmid_supply`` (6 mV) at every corner in
+       the ``ladder`` bench. The model's drift run prints its terms (half the
+       eye, strobe path, VREF, VMID) at every corner, and drift_margin is met
+       at tt, ss and ff.
+   * - C12
+     - The drift run at ss trained at 0 C and took PW 1 while the channel
+       was measured at PW 0, and the channel model had no PW input.
+     - medium
+     - The channel is measured at the code the logic takes, the drift run
+       gets its own parameter file, and dq_driver_rnm stops the run when REC
+       is high at another PW code, after which the flow measures the
+       channel again at that code.
+     - ``tests/test_model_rnm.py`` (the model stops on another code) and
+       ``tests/test_model_flow.py`` (the flow reads the stop).
+   * - C13
+     - div_rst_n, oe and rec were decoded from the sequencer's state and
+       could pulse when several state bits changed.
+     - high
+     - Every line to an analog cell leaves dq_ctrl from a flop, and div4
+       synchronises its reset on its own input clock (design notes 12.8,
+       6.8).
+     - Row ``logic_outputs_from_flops`` (rtl/synth.ys in the logic bench)
+       and a unit test on a copy with a decoded oe; row ``div4_restart``.
+   * - C14
+     - tb_reset never read the register block, so a register without reset
+       went unseen.
+     - medium
+     - The reset test reads all 64 addresses after each reset and again
+       1,500 word clocks later.
+     - Row ``reset_unknowns``; a unit test runs Icarus on a copy without the
+       reset of err_word_q and sees the unknowns.
+   * - C15
+     - The supply step ran only at ff, a calibration failure only at the
+       negative trim end, and nothing kept the model's parameter files
+       current.
+     - medium
+     - Logic-bench cases supply_step_ss, cal_fail_high and vreg_late.
+       The model bench compares its fresh parameters with the committed
+       files and prints the count that differ by more than their rounding.
+     - Logic bench (14 cases); a unit test on a copy whose slicer_cal never
+       flags +31. Row
+       ``model_params_current`` at every corner.
+   * - P1
+     - A reset synchroniser on the divided strobe would lock div4 in reset.
+     - high
+     - div4 takes RSTB through two flops on its input clock.
+     - ``div4`` bench resets div4 twice and sees CLKDIV restart (row
+       ``div4_restart`` at tt, ss and ff).
+   * - P2
+     - The 1.3 mA load step at a burst's first edge droops VREG by about
+       13.5 mV a strobe period until the loop responds.
+     - high
+     - None yet. The delay bench prints the first 16 edges' delay after an
+       idle line and the preamble that brings them within 0.05 UI.
+     - ``delay`` bench figures ``burst_edge00_ui`` to ``burst_edge15_ui``
+       and ``burst_preamble_ui``. Open (``burst_preamble``, 22 to 80 UI
+       against an aim of 8 UI).
+   * - P4
+     - A VMID that ignores VDD leaves the strobe up to 60 mV off it at 1.14
+       or 1.26 V.
+     - medium
+     - VMID is tap 22 + M of the ladder, set at bring-up from the even and
+       odd slicers' edges before the strobe_rx trim.
+     - Ladder bench at VMID codes 0, 8 and 15; strobe bench at residues of
+       +-60 mV at 1.14 and 1.26 V; logic bench's bring-up cases.
+   * - L
+     - The model's strobe path got faster at the lower supply at ss, its
+       sharing efficiency could reach 1, its store did not reach the eye, and
+       three single-line errors survived the measurement tests. RING_UNITS
+       was a typical constant, the recount skipped bring-up's warm-up and
+       ring_units_i[15:12] was cut silently.
+     - lesser
+     - VMID held in the path runs and the step's transient taken (design
+       notes 13.20, 13.21); sharing held to C_S / (C_S + C_IO); the store's
+       shift reaches the eye through a measured share response; RING_UNITS
+       measured from the sweep (12.10); the recount warms up; the field
+       saturates.
+     - Model bench at every corner; ``tests/test_model_rnm.py``,
+       ``tests/test_model_flow.py`` and ``tests/test_measure.py`` (each of
+       the three errors fails a test); logic bench cases warming and
+       bringup_ring_units_saturate. Open: ``logic_ring_units``,
+       ``model_store_fall``.

@@ -54,9 +54,11 @@ The store moves with the data, and V_S,ch is the store at the edge that the
 channel was measured on. Each recycled edge carries its shift dV_sh into
 the channel (section 2), so the store voltage reaches the eye.
 
-The channel's responses hold for one PW code only. From the first delay_ring
-count of bring-up on, when the logic has chosen its PW code, the model stops
-with an error if REC is high at another code than the channel's. The flow
+The channel's responses hold for one PW code only. Once the logic turns
+from its pw_ring search back to delay_ring, when it has chosen its PW code,
+the model stops with an error if REC is high at another code than the
+channel's. The delay_ring counts of bring-up come before the PW search and
+do not arm the check. The flow
 reads that error, measures the channel again at the code in use and reruns.
 The drift run trains at 0 C, where pw_ring may give another code than at the
 corner's own temperature, so the drift run takes its own parameter file

@@ -57,10 +57,15 @@ module slice_rnm
     line_d[Pins] = strobe_d;
   end
 
-  // The PW code counts as chosen from the first delay_ring count on, and
-  // no longer once a pw_ring count starts again.
+  // The PW code counts as chosen once the logic turns from a pw_ring count
+  // back to delay_ring, and no longer once it selects pw_ring again. The
+  // delay_ring counts of bring-up come before the PW search, so they do not
+  // arm it.
   logic pw_settled = 1'b0;
-  always @(posedge ring_en) pw_settled = ring_sel;
+  logic pw_counted = 1'b0;
+  always @(posedge ring_en) if (!ring_sel) pw_counted = 1'b1;
+  always @(negedge ring_sel) pw_settled = 1'b0;
+  always @(posedge ring_sel) pw_settled <= #1 pw_counted;
 
   dq_driver_rnm #(.Lines(Lines)) u_driver (
     .clk_ser        (clk_ser),
