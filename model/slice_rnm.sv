@@ -58,13 +58,17 @@ module slice_rnm
   end
 
   // The PW code counts as chosen once the logic turns from a pw_ring count
-  // back to delay_ring, and no longer once it selects pw_ring again. The
-  // delay_ring counts of bring-up come before the PW search, so they do not
-  // arm it.
+  // back to delay_ring. The delay_ring counts of bring-up come before the
+  // PW search, so they do not arm it, and a new bring-up disarms it at its
+  // divider reset, well ahead of the search, because the search's first
+  // code and its turn to pw_ring come on the same word clock.
   logic pw_settled = 1'b0;
   logic pw_counted = 1'b0;
   always @(posedge ring_en) if (!ring_sel) pw_counted = 1'b1;
-  always @(negedge ring_sel) pw_settled = 1'b0;
+  always @(negedge div_rst_n) begin
+    pw_settled = 1'b0;
+    pw_counted = 1'b0;
+  end
   always @(posedge ring_sel) pw_settled <= #1 pw_counted;
 
   dq_driver_rnm #(.Lines(Lines)) u_driver (
