@@ -3607,19 +3607,29 @@ Supply step (UI), 10 / 20 ps        not run           0.0451 / 0.0447   not run
 6.8 div4 reset synchronised on its own clock
 --------------------------------------------
 
-:Symptom: div_rst_n reached div4 from the logic's word clock, and div4
-   sampled it on the delayed strobe, so a pulse on it could re-phase CLKDIV
+:Symptom: div_rst_n reaches div4 from the logic's word clock, and div4
+   samples it on the delayed strobe, so a pulse on it could re-phase CLKDIV
    under live data. A synchroniser clocked by the divided strobe would hold
    div4 for ever, because the counter stops while it is in reset.
-:Fix: div4 takes RSTB through two flops of its own on the buffered input
-   clock, which runs through reset, and the second flop's QB is the reset.
-   The block testbench (benches/blocks/div4.sp) resets div4 twice, and
-   CLKDIV restarts 4 CLK periods after each release at tt, ss and ff (row
-   div4_restart, commit f3b7605, schematic). The flops add 30 devices, 35 ps
-   to the rising t_div at tt and 9 % to the energy per cycle. The block
-   testbench at ss_cold, ff_hot, ss_rbcs and ff_rwcs (outside CI, commit
-   5f64605) also restarted after both resets, with t_div of 312 to 567 ps
-   on the rising edge.
+:Fix tried: div4 took RSTB through two flops of its own on the buffered
+   input clock, which runs through reset, with the second flop's QB as the
+   reset. The block testbench (benches/blocks/div4.sp) resets div4 twice,
+   and CLKDIV restarted 4 CLK periods after each release at tt, ss, ff and
+   the four crossed corners (row div4_restart, commits f3b7605 and 5f64605,
+   schematic). The flops added 30 devices, 35 ps to the rising t_div at tt
+   and 9 % to the energy per cycle.
+:Failure: With that cell the lane at ss gave 39 errors in 95 compared bits,
+   all on the even slicer, whose first segment aligned at a lag of 26
+   against 10 to 11 for every other slicer, while tt and ff were error-free
+   (lane bench, commit 9bf2a35, schematic). The same lane with the earlier
+   strongarm gave exactly the same errors and lags, so the slicer is not the
+   cause. The lane places div4's release by time, and with the synchroniser
+   the first CLKDIV edge comes 2 CLK periods later, which at ss moves the
+   words against the lane's bookkeeping. This cause was inferred from the
+   two runs and the bits compared, not shown by a run of its own.
+:Status: Open (``div4_sync``). The release keeps the earlier div4, whose
+   reset is taken into the counter's gates on its own clock without a
+   synchroniser. The block testbench and its row stay.
 
 7. Reference ladder
 ===================

@@ -627,11 +627,10 @@ the pending key of ``signoff/pending`` is named.
      - div_rst_n, oe and rec were decoded from the sequencer's state and
        could pulse when several state bits changed.
      - high
-     - Every line to an analog cell leaves dq_ctrl from a flop, and div4
-       synchronises its reset on its own input clock (design notes 12.8,
-       6.8).
+     - Every line to an analog cell leaves dq_ctrl from a flop (design
+       notes 12.8).
      - Row ``logic_outputs_from_flops`` (rtl/synth.ys in the logic bench)
-       and a unit test on a copy with a decoded oe; row ``div4_restart``.
+       and a unit test on a copy with a decoded oe.
    * - C14
      - tb_reset never read the register block, so a register without reset
        went unseen.
@@ -654,9 +653,12 @@ the pending key of ``signoff/pending`` is named.
    * - P1
      - A reset synchroniser on the divided strobe would lock div4 in reset.
      - high
-     - div4 takes RSTB through two flops on its input clock.
+     - A div4 that took RSTB through two flops on its input clock restarted
+       after every reset, but the lane at ss then gave 39 errors on the even
+       slicer, so the release keeps the earlier div4 without a synchroniser
+       (design notes 6.8).
      - ``div4`` bench resets div4 twice and sees CLKDIV restart (row
-       ``div4_restart`` at tt, ss and ff).
+       ``div4_restart`` at tt, ss and ff). Open (``div4_sync``).
    * - P2
      - The 1.3 mA load step at a burst's first edge droops VREG by about
        13.5 mV a strobe period until the loop responds.

@@ -63,7 +63,7 @@ line position to clk_word     two-flop synchroniser, gives delay_ready
 slicer_q to clk_word          two-flop synchroniser, majority of 8 samples per step
 ring_out count to clk_word    16-bit Gray counter on ring_out, two-flop synchroniser
 rst_n                         one reset synchroniser per clock
-div_rst_n to div4             two flops inside div4 on its input clock
+div_rst_n to div4             taken on div4's input clock, no synchroniser
 ============================  ======================================================
 
 The clocks that timing must know are given in the table below.
@@ -97,11 +97,11 @@ slicer_cal, slicer_trim and srx_trim. The override multiplexers and the REC
 gating of pw_code sit in front of these flops, so each line changes one word
 clock after its source.
 
-div4 holds its counter while div_rst_n is low and synchronises div_rst_n
-through two flops clocked by its own input clock, the delayed strobe, which
-keeps running while div4 is held. The first CLKDIV edge therefore comes 4 CLK
-periods after a release (div4 block bench, schematic, tt, ss and ff). The two
-flops add 30 devices to div4, which now has 80.
+div4 holds its counter while div_rst_n is low and takes div_rst_n into the
+counter's gates on its own input clock, the delayed strobe. It has no
+synchroniser of its own. A div4 with two synchronising flops on its input
+clock was built and restarted after every reset, but the lane at ss then
+gave errors on the even slicer, so it was not kept (design notes 6.8).
 
 4. Registers
 ============

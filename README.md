@@ -37,53 +37,104 @@ The table below gives every row of the specification with the value this
 release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
-All of them come from the run of `.ci/run` on a clean clone of this release
-(`signoff run signoff/isocharge_dq.toml`, 21 December 2026), from the
-schematic of every cell with the kit's models, except the rows marked model,
-which come from the real-number models with parameters measured at the same
-corner. No layout is drawn yet. The lane compares the 127 bits of one PRBS7
+They come from `signoff sim` runs of the lane and model benches at tt, ss
+and ff on the cells and logic of commit 9bf2a35 (7679913 for the model
+bench, whose parameter files are committed), and from the block benches of
+the same cells named in the design notes, all on the schematic of every cell
+with the kit's models, except the rows marked model, which come from the
+real-number models with parameters measured at the same corner. No layout is drawn yet. The lane compares the 127 bits of one PRBS7
 period at each corner, which proves no low error rate.
 
 | Figure | Value | Limit | Source | Run | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
-| PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ss, ff) | 0, extracted driver | schematic (no layout drawn yet) | lane | met on the schematic |
-| Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
-| Eye width at the far pad at VREF | 0.85 (tt), 0.695 (ss), 0.90 (ff) UI | 0.6 UI at ss | schematic | lane | met |
-| DQ slice energy, strobe path over 8 | 1.469 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ff); at ss see below | 0, extracted driver | schematic (no layout drawn yet) | lane | met at tt and ff on the schematic |
+| Bits compared | 127 (tt, ff); at ss see below | at least 127 | schematic | lane | met at tt and ff |
+| Eye width at the far pad at VREF | 0.8375 (tt), 0.6975 (ss), 0.915 (ff) UI | 0.6 UI at ss | schematic | lane | met |
+| DQ slice energy, strobe path over 8 | 1.641 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
 | Recycling saving at equal far-pad swing | -3.06 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.04 dB (far pad 302 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
-| Slicer offset after trim, 30 samples | 6.41 mV worst | 12 mV | schematic | slicer | met |
+| Slicer offset after trim, 30 samples | 7.81 mV worst | 12 mV | schematic | slicer, tt | met |
 | Delay step at ss | 34.6 ps largest | 40 ps | schematic | delay, ss | met |
 | Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
 | Smallest delay step | 16.4 (tt), 22.3 (ss), 12.8 (ff) ps | above 0 | schematic | delay | met |
-| Drift margin, 5% step in a 0 to 105 C ramp | 0.358 (tt), 0.277 (ss), 0.401 (ff) UI | 0.2 UI | model | model | met |
-| Training time | 4,573 (tt), 4,721 (ss), 4,396 (ff) word clocks | 20,000 | model | model | met |
-| Model against transistors, eye width | 3.3 % (tt), 5.9 % (ss), 2.4 % (ff) | 20 % | model and schematic | lane | met |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.354 (tt), 0.307 (ss), 0.388 (ff) UI | 0.2 UI | model | model | met |
+| Training time | 5,316 (tt), 5,660 (ss), 4,997 (ff) word clocks | 20,000 | model | model | met |
+| Model against transistors, eye width | 3.8 % (tt), 6.1 % (ss), 2.5 % (ff) | 20 % | model and schematic | lane | met |
 | Logic bench failures | 0 | 0 | model | logic | met |
-| Logic bench cases | 10 | at least 3 | model | logic | met |
+| Logic bench cases | 14 | at least 3 | model | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
 | OpenROAD flow, routing and slack | not built | see `signoff/pending` | none | none | *open* |
 
-The project's own rows add the strobe receiver's duty-cycle error after
-trim, 4.3 ps worst over 30 samples at ss (limit 10 ps), the strobe delay
-change through a 5% supply step with a 10 ns edge, 0.045 UI worst of codes 0,
-32 and 63 at ss (limit 0.065 UI), one VREF code step settled to half an LSB
-in 25.6 ns at ss (limit 100 ns), and a VREF kickback ripple of 1.04 mV at ff
-(limit 2 mV). The two faults in the sign-off (a swapped delay unit and a
-training bug that takes the last valid eye) are caught. The driver bench adds
-rows at every corner for the least gap between a switch and an output device
-(34.1 ps at tt, 61.2 ps at ss, 24.5 ps at ff, at least 20 ps), the near-pad
-duty error with REC low (1.2, 3.0 and 5.0 ps, at most 10 ps) and the store's
-offset from VDD/2 (4.4, 87.0 and 19.7 mV, at most 100 mV), all met, and at
-tt for recpulse's energy (0.183 pJ/b, at most 0.08), its extra energy against
-the driver's saving (not defined, because the saving is negative; at most
-0.2) and the cost per volt of the reference (0.03 % apart, at most 3 %).
-recpulse's energy and share are open.
+The driver bench adds rows at every corner for the least gap between a
+switch and an output device (34.1 ps at tt, 61.2 ps at ss, 24.5 ps at ff, at
+least 20 ps), the near-pad duty error with REC low (1.2, 3.0 and 5.0 ps, at
+most 10 ps) and the store's offset from VDD/2 (4.4, 87.0 and 19.7 mV, at most
+100 mV), all met, and at tt for recpulse's energy (0.183 pJ/b, at most 0.08),
+its extra energy against the driver's saving (not defined, because the saving
+is negative; at most 0.2) and the cost per volt of the reference (0.03 %
+apart, at most 3 %). recpulse's energy and share are open. The three faults
+in the sign-off (a swapped delay unit, a training bug that takes the last
+valid eye, and strobe_reg's reference taken from a divider of VDD) are each
+caught by a row: delay_monotonic, logic_bench and drift_strobe_step. The
+last of these reruns the model bench at tt, where the strobe-path term of the
+drift run grew from 0.029 to 0.496 UI on a patched copy (model bench, tt).
+
+The project's own rows on the receive side are given in the table below, at
+the corners that each row names. They come from the benches of this release's
+cells (design notes 4.16, 5.8, 6.8, 7.5 and 11.2 name each run), and the
+logic and model rows from the runs of commit 9bf2a35.
+
+| Row | Figure | Limit | Corners | Status |
+|---|---|---|---|---|
+| strobe_dcd_trimmed | 6.85 ps worst over 30 samples and residues of +-30 and +-60 mV | 10 ps | ss | met |
+| strobe_dcd_trimmed_fast | 2.78 ps | 10 ps | ff | met |
+| strobe_rx_trim_reach | 93.2, 89.3, 90.4 mV | at least 60 mV | tt, ss, ff | met |
+| delay_supply_step | 0.0447 UI | 0.065 UI | ss | met |
+| vreg_load | 4.38, 8.86, 4.09 % | 1 % | tt, ss, ff | *open* |
+| vref_settle | 13.1, 29.4, 7.2 ns | 100 ns | tt, ss, ff | met |
+| vref_kick | 1.22, 1.12, 1.35 mV | 2 mV | tt, ss, ff | met |
+| vref_supply | 3.48, 3.91, 3.80 mV | 6 mV | tt, ss, ff | met |
+| vmid_supply | 3.21, 3.05, 4.19 mV | 6 mV | tt, ss, ff | met |
+| vref_span_low, vref_span_high | 0.3917 to 0.8288 V (tt), 0.3946 to 0.8262 V (ss), 0.3902 to 0.8329 V (ff) | 0.40 and 0.82 V | tt, ss, ff | met |
+| vref_start | VBG not settled by 6 us (tt, ss), 5.07 us (ff) | 2 us | tt, ss, ff | *open* |
+| slicer_resolution | 262 (tt, worst of 30 samples), 360 (ss), 191 (ff) ps | 400 ps | tt, ss, ff | met |
+| div4_restart | 2 restarts after 2 resets (earlier div4, block testbench) | 2 | tt, ss, ff | met |
+| logic_outputs_from_flops | 0 ports | 0 | tt | met |
+| drift_strobe_step | 0.0288 UI | 0.065 UI | tt | met |
+| model_params_current | 0 figures | 0 | tt, ss, ff | met |
+
+The receive side takes its reference from strobe_reg's bandgap. The ladder's
+own buffer holds the string at VBG, so VREF and VMID move by at most 4.5 mV
+for a 5 % step of the receiving die's supply at any corner, crossed ones
+included, and VMID is a ladder tap (22 + code, about 6.9 mV a step) that the
+logic moves to the strobe's far-pad mean at bring-up before the strobe_rx
+trim. strobe_rx's trim then reaches 70.7 mV or more on either side of VMID at
+every corner. The slicers resolve 5 mV in 378 ps at ss and 0 C, and every
+line from the logic to an analog cell leaves a flop.
+
+The strobe path needs a preamble at the start of every burst. After an idle
+line the first strobe edges are early, because strobe_reg idles above its
+loaded level, and the delay comes within 0.05 UI of its settled value only
+after 64 UI at tt, 80 UI at ss and 22 UI at ff (169 UI at ss and 0 C), so a
+burst must start with a toggling strobe preamble of at least 80 UI at the
+locked corners, against an aim of 8 UI (delay bench, `burst_preamble_ui`,
+cells of commit f880201, schematic). The regulator's start-up (5.3 us at tt,
+6.7 us at ss) is longer than the 2 us planned, so bring-up waits 3.2 us and
+then repeats the delay ring count until two counts agree.
+
+At ss the lane of commit 9bf2a35 gave 39 errors in 95 compared bits, all on
+the even slicer, with a div4 that synchronised its reset on its own clock
+(design notes 6.8). The same lane with the earlier slicer gave the same
+errors. This release keeps the earlier div4, which was error-free at ss in
+the lane of the previous release, but the lane at ss was not run again on
+this release's cells outside the clean CI run, whose verdict is the one to
+read for that row.
 
 The lane takes its codes from the logic trained on the model at its corner:
-PW 2, delay 14, VREF 31, strobe_rx trim -1 at tt; PW 0, delay 20, VREF 31,
-trim -9 at ss; PW 5, delay 0, VREF 31, trim 0 at ff. The logic takes the PW
+PW 2, delay 14, VREF 31, VMID 8, strobe_rx trim -1 at tt; PW 0, delay 21,
+VREF 26, VMID 8, trim -11 at ss; PW 5, delay 2, VREF 31, VMID 13, trim -1 at
+ff. The logic takes the PW
 code whose pw_ring count lies nearest its target of 266, and pw_ring is a
 ring of the stages that set the window, so the window follows typical's
 within 1 % at ff and lies 10.7 % short at ss. recpulse launches a window only
@@ -116,8 +167,8 @@ pattern. The far-pad eye is 0.8925 UI and 668 mV with REC high. At ss the
 switches conduct for 163 and 215 ps, 24 % apart against 10 %, because their
 closing gaps are timed (design notes 2.18.2). Crossed corners (slow and cold,
 fast and hot at 1.14 V, passives against transistors) are in design notes
-2.18.1. The strobe path from the pad to the delay line's output is 1.73 ns
-at code 0 at typical (delay bench). The model assumes 1 mV rms of slicer
+2.18.1. The strobe path from the pad to the delay line's output is 1.69 ns
+at code 0 at typical (lane bench). The model assumes 1 mV rms of slicer
 noise and 3 ps rms of random jitter, which no run has measured.
 The clean CI run of commit dbc22ed took 45 minutes 58 seconds of wall time
 and 304 CPU-minutes on 8 cores, against aims of 30 minutes and 180
