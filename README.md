@@ -48,8 +48,8 @@ period at each corner, which proves no low error rate.
 | Figure | Value | Limit | Source | Run | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
-| PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ff); at ss see below | 0, extracted driver | schematic (no layout drawn yet) | lane | met at tt and ff on the schematic |
-| Bits compared | 127 (tt, ff); at ss see below | at least 127 | schematic | lane | met at tt and ff |
+| PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ff), 3 of 127 (ss) | 0, extracted driver | schematic (no layout drawn yet) | lane | *open* at ss |
+| Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
 | Eye width at the far pad at VREF | 0.8375 (tt), 0.6975 (ss), 0.915 (ff) UI | 0.6 UI at ss | schematic | lane | met |
 | DQ slice energy, strobe path over 8 | 1.641 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
 | Recycling saving at equal far-pad swing | -3.06 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
@@ -126,10 +126,9 @@ then repeats the delay ring count until two counts agree.
 At ss the lane of commit 9bf2a35 gave 39 errors in 95 compared bits, all on
 the even slicer, with a div4 that synchronised its reset on its own clock
 (design notes 6.8). The same lane with the earlier slicer gave the same
-errors. This release keeps the earlier div4, which was error-free at ss in
-the lane of the previous release, but the lane at ss was not run again on
-this release's cells outside the clean CI run, whose verdict is the one to
-read for that row.
+errors. This release keeps the earlier div4, and with it the lane at ss in
+the clean CI run of commit e2a46fc compared all 127 bits with 3 errors, so
+the row is open at ss (`prbs_corners` in `signoff/pending`).
 
 The lane takes its codes from the logic trained on the model at its corner:
 PW 2, delay 14, VREF 31, VMID 8, strobe_rx trim -1 at tt; PW 0, delay 21,
