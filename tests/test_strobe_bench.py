@@ -67,11 +67,11 @@ def expected(offset, step, mean, figures):
     """Best code and error at each residue, from the triangle's closed form."""
     # the tanh crosses VREG/2 a fixed fraction of its width below the threshold,
     # and VMID is set from the bench's own reading of the mean
-    lead = WIDTH * math.atanh(2 * 0.475 / VDD - 1)
+    crossing_shift = WIDTH * math.atanh(2 * 0.475 / VDD - 1)
     misread = mean - (VDD / 2 + number(figures, "far_mean_mv") / 1000)
     result = {}
     for tag, residue in RESIDUES.items():
-        errors = {code: PERIOD * (residue + misread - offset - step * code - lead) / (2 * AMPLITUDE) * 1e12
+        errors = {code: PERIOD * (residue + misread - offset - step * code - crossing_shift) / (2 * AMPLITUDE) * 1e12
                   for code in range(-16, 16)}
         code = min(errors, key=lambda key: abs(errors[key]))
         result[tag] = (code, abs(errors[code]))
@@ -107,8 +107,8 @@ def test_search_finds_known_codes(tmp_path, offset):
 
 def test_error_at_code_zero_has_sign_and_scale(tmp_path):
     figures = run_bench(tmp_path, 0.0, 0.0065, mean=VDD / 2 + 0.020)
-    lead = WIDTH * math.atanh(2 * 0.475 / VDD - 1)
-    error = PERIOD * (0.020 - lead) / (2 * AMPLITUDE) * 1e12
+    crossing_shift = WIDTH * math.atanh(2 * 0.475 / VDD - 1)
+    error = PERIOD * (0.020 - crossing_shift) / (2 * AMPLITUDE) * 1e12
     assert number(figures, "dcd0_ps") == pytest.approx(error, abs=0.3)
     assert number(figures, "residue0_mv") == pytest.approx(20, abs=0.5)
 
