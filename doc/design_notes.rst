@@ -4799,6 +4799,23 @@ the real-number model of the slice.
    clocks. With two VREF probes per window the windows take 6.4 % of the
    word clocks in delay_ramp against 4.5 % before.
 
+12.12 First-eye check from an average code count
+------------------------------------------------
+
+:Symptom: The logic bench failed insertion_12_first_eye at ss (code 29)
+   on the parameter files of commit e2a46fc, after the same cases had passed
+   on earlier files (logic bench, model, tt run of all cases).
+:Cause: A fault of the bench's check, not of the logic. At insertion step 12
+   the first eye's centre lay one code below code 0, so the sequencer
+   rightly took the eye one UI later (codes 19 to 39). The check bounded the
+   code by the count of codes per UI averaged over the whole line (28.25),
+   but the ss delay table is steeper at high codes (25.5 ps a code from 0 to
+   32, 29.9 ps from 32 to 63), so one UI spans 30.6 codes near code 0.
+:Fix: The check now takes the model's own path delay: the chosen code must
+   lie less than one UI plus half a local code step above code 0, so no eye
+   centre one UI earlier was in reach. All 14 cases pass (logic bench, tt
+   run of all cases, on commit b209943's parameter files).
+
 13. Models
 ==========
 

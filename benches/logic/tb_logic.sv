@@ -254,6 +254,18 @@ module tb_logic;
     return UiPs * 63.0 / (last_ps - first_ps);
   endfunction
 
+  // True where the code lies less than one UI of delay above code 0, half a
+  // local code step allowed, so that no eye centre one UI earlier was in
+  // reach. The model's delay table is piecewise linear with unequal slopes,
+  // so a count of codes per UI averaged over the range does not bound it.
+  function automatic bit first_eye(input int code);
+    real above_ps, step_ps;
+    above_ps = u_slice.u_receiver.path_delay_ps(1'b1, code) - u_slice.u_receiver.path_delay_ps(1'b1, 0);
+    step_ps  = (code > 0) ? u_slice.u_receiver.path_delay_ps(1'b1, code) - u_slice.u_receiver.path_delay_ps(1'b1, code - 1)
+                          : u_slice.u_receiver.path_delay_ps(1'b1, 1) - u_slice.u_receiver.path_delay_ps(1'b1, 0);
+    return above_ps < UiPs + 0.5 * step_ps;
+  endfunction
+
   // PW code whose pw_ring count over the ring window lies nearest the
   // target, from the model's ring frequencies; a tie takes the longer code.
   // Returns -1 where two codes lie within a count of a tie, because the
@@ -380,7 +392,7 @@ module tb_logic;
     $display("%s_margin_ui = %.4f", label, live_margin);
     check({label, "_codes_per_ui"}, logic_cpu > 0.85 * truth_cpu && logic_cpu < 1.15 * truth_cpu,
           $sformatf("%.2f against %.2f", logic_cpu, truth_cpu));
-    check({label, "_first_eye"}, delay_code < truth_cpu + 0.5, $sformatf("code %0d", delay_code));
+    check({label, "_first_eye"}, first_eye(delay_code), $sformatf("code %0d", delay_code));
     check({label, "_margin"}, live_margin >= min_margin_ui, $sformatf("%.4f", live_margin));
     expected_pw = model_pw_code(real'(u_ctrl.u_train_seq.pw_target_i));
     check({label, "_pw_code"}, expected_pw < 0 || (rec ? pw_code == expected_pw : pw_code == 3'd0),
