@@ -57,16 +57,13 @@ CW2  CKB VSS 3f
 CW3  LD  VSS 2f
 
 * CLKDIV retiming
-* CLKDIV rises 50 to 300 ps after a rising edge of OUT, which is a falling
-* CLK edge for the odd slicer and a rising one for the even slicer. It is
-* delayed here by about 170 ps and then sampled on the falling CLK edge, which
-* keeps at least 0.2 ns of setup and hold for both slicers.
+* CLKDIV rises 290 to 560 ps after a rising edge of OUT (ff to ss), which is a
+* falling CLK edge for the odd slicer and a rising one for the even slicer.
+* It is only buffered here, so it changes about midway between the falling
+* CLK edges at which the odd and the even deserialiser sample it. A longer
+* delay put it on the even deserialiser's sampling edge at ss.
 XDL1 CLKDIV DV1  VDD VSS deser4_inv
-XDL2 DV1    DV2  VDD VSS deser4_inv
-XDL3 DV2    DV3  VDD VSS deser4_inv
-XDL4 DV3    DV4  VDD VSS deser4_inv
-XDL5 DV4    DV5  VDD VSS deser4_inv
-XDL6 DV5    DIVD VDD VSS deser4_inv
+XDL2 DV1    DIVD VDD VSS deser4_inv
 XRA  DIVD   CKB CK RA VDD VSS deser4_dff
 XRB  RA     CKB CK RB VDD VSS deser4_dff
 XIA  RA RAB VDD VSS deser4_inv

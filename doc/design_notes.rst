@@ -3908,6 +3908,32 @@ above were taken again from the same waveforms.
 :Fix: Every latch was given the same opening and closing (entry 8.6.1), which
    also removed the load race of entry 8.3.
 
+8.7 CLKDIV sampled on the even deserialiser's edge at ss
+-------------------------------------------------------
+
+:Symptom: The lane at ss gave 3 errors in 127 compared bits, all in the first
+   30 ns of each segment and all on the even slicer (lane bench, CI run of
+   commit e2a46fc, schematic). A rerun of its two segment decks with the
+   slicer clocks probed showed that every slicer decision was right, at
+   least 244 ps from either data crossing and 167 mV from VREF, but the even
+   deserialiser's state-11 latch never opened before 32 ns, while the
+   state-00 latch opened twice a word.
+:Cause: CLKDIV rose 554 ps after the even slicer's clock at ss in the lane,
+   and the six-inverter chain put its retimed copy on the falling CLK edge
+   that samples it (824 to 849 ps after the rising edge while the strobe
+   path settled). RA then stayed high for one CLK period instead of two.
+   The chain had been sized for a t_div of 50 to 300 ps (entry 8.2), but
+   the reworked div4 gives 286 ps at ff, 381 ps at tt and 523 ps at ss (div4
+   bench), and the heavier slicer clock pins of the reworked strongarm
+   slowed the spine's edges further.
+:Fix: The chain is two inverters, so the retimed CLKDIV falls about midway
+   between the odd and the even deserialiser's sampling edges over the whole
+   t_div range. The block testbench now places CLKDIV 250, 420 and 600 ps
+   after OUT. The earlier cell failed its 600 ps even case at ss (54 bit
+   errors), the new one made no error in any case at tt, ss and ff, and its
+   energy is 67.5 fJ/b at tt against 71.7 (block testbench outside CI,
+   schematic).
+
 9. Lane
 =======
 

@@ -14,11 +14,11 @@ deser4 testbench: even and odd slicer clocks, word check and energy
 * (0.65 ns in the last two cases, 0.13 ns before the falling edge),
 * and each output carries 10 fF as a stand-in for a gearbox flop and its route.
 
-* case 0: CLK = OUT, CLKDIV 150 ps after OUT rises
+* case 0: CLK = OUT, CLKDIV 420 ps after OUT rises
 VDUT0 vdut0 0 {vdd}
 VCLK0 clksrc0 0 PULSE(0 {vdd} {t0 - tedge/2 + 0*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK0 clksrc0 clk0 100
-VDIV0 divsrc0 0 PULSE(0 {vdd} {t0 + 150p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV0 divsrc0 0 PULSE(0 {vdd} {t0 + 420p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV0 divsrc0 clkdiv0 100
 VD0 dsrc0 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -73,11 +73,11 @@ CL1_0 q1_0 0 10f
 CL2_0 q2_0 0 10f
 CL3_0 q3_0 0 10f
 
-* case 1: CLK = OUTB, CLKDIV 150 ps after OUT rises
+* case 1: CLK = OUTB, CLKDIV 420 ps after OUT rises
 VDUT1 vdut1 0 {vdd}
 VCLK1 clksrc1 0 PULSE(0 {vdd} {t0 - tedge/2 + 1*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK1 clksrc1 clk1 100
-VDIV1 divsrc1 0 PULSE(0 {vdd} {t0 + 150p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV1 divsrc1 0 PULSE(0 {vdd} {t0 + 420p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV1 divsrc1 clkdiv1 100
 VD1 dsrc1 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -132,11 +132,11 @@ CL1_1 q1_1 0 10f
 CL2_1 q2_1 0 10f
 CL3_1 q3_1 0 10f
 
-* case 2: CLK = OUT, CLKDIV 50 ps after OUT rises
+* case 2: CLK = OUT, CLKDIV 250 ps after OUT rises
 VDUT2 vdut2 0 {vdd}
 VCLK2 clksrc2 0 PULSE(0 {vdd} {t0 - tedge/2 + 0*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK2 clksrc2 clk2 100
-VDIV2 divsrc2 0 PULSE(0 {vdd} {t0 + 50p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV2 divsrc2 0 PULSE(0 {vdd} {t0 + 250p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV2 divsrc2 clkdiv2 100
 VD2 dsrc2 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -191,11 +191,11 @@ CL1_2 q1_2 0 10f
 CL2_2 q2_2 0 10f
 CL3_2 q3_2 0 10f
 
-* case 3: CLK = OUTB, CLKDIV 50 ps after OUT rises
+* case 3: CLK = OUTB, CLKDIV 250 ps after OUT rises
 VDUT3 vdut3 0 {vdd}
 VCLK3 clksrc3 0 PULSE(0 {vdd} {t0 - tedge/2 + 1*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK3 clksrc3 clk3 100
-VDIV3 divsrc3 0 PULSE(0 {vdd} {t0 + 50p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV3 divsrc3 0 PULSE(0 {vdd} {t0 + 250p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV3 divsrc3 clkdiv3 100
 VD3 dsrc3 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -250,11 +250,11 @@ CL1_3 q1_3 0 10f
 CL2_3 q2_3 0 10f
 CL3_3 q3_3 0 10f
 
-* case 4: CLK = OUT, CLKDIV 300 ps after OUT rises
+* case 4: CLK = OUT, CLKDIV 600 ps after OUT rises
 VDUT4 vdut4 0 {vdd}
 VCLK4 clksrc4 0 PULSE(0 {vdd} {t0 - tedge/2 + 0*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK4 clksrc4 clk4 100
-VDIV4 divsrc4 0 PULSE(0 {vdd} {t0 + 300p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV4 divsrc4 0 PULSE(0 {vdd} {t0 + 600p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV4 divsrc4 clkdiv4 100
 VD4 dsrc4 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -309,11 +309,11 @@ CL1_4 q1_4 0 10f
 CL2_4 q2_4 0 10f
 CL3_4 q3_4 0 10f
 
-* case 5: CLK = OUTB, CLKDIV 300 ps after OUT rises
+* case 5: CLK = OUTB, CLKDIV 600 ps after OUT rises
 VDUT5 vdut5 0 {vdd}
 VCLK5 clksrc5 0 PULSE(0 {vdd} {t0 - tedge/2 + 1*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK5 clksrc5 clk5 100
-VDIV5 divsrc5 0 PULSE(0 {vdd} {t0 + 300p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV5 divsrc5 0 PULSE(0 {vdd} {t0 + 600p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV5 divsrc5 clkdiv5 100
 VD5 dsrc5 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -368,11 +368,11 @@ CL1_5 q1_5 0 10f
 CL2_5 q2_5 0 10f
 CL3_5 q3_5 0 10f
 
-* case 6: CLK = OUT, CLKDIV 150 ps after OUT rises, D late
+* case 6: CLK = OUT, CLKDIV 420 ps after OUT rises, D late
 VDUT6 vdut6 0 {vdd}
 VCLK6 clksrc6 0 PULSE(0 {vdd} {t0 - tedge/2 + 0*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK6 clksrc6 clk6 100
-VDIV6 divsrc6 0 PULSE(0 {vdd} {t0 + 150p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV6 divsrc6 0 PULSE(0 {vdd} {t0 + 420p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV6 divsrc6 clkdiv6 100
 VD6 dsrc6 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -427,11 +427,11 @@ CL1_6 q1_6 0 10f
 CL2_6 q2_6 0 10f
 CL3_6 q3_6 0 10f
 
-* case 7: CLK = OUTB, CLKDIV 150 ps after OUT rises, D late
+* case 7: CLK = OUTB, CLKDIV 420 ps after OUT rises, D late
 VDUT7 vdut7 0 {vdd}
 VCLK7 clksrc7 0 PULSE(0 {vdd} {t0 - tedge/2 + 1*tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 RCLK7 clksrc7 clk7 100
-VDIV7 divsrc7 0 PULSE(0 {vdd} {t0 + 150p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+VDIV7 divsrc7 0 PULSE(0 {vdd} {t0 + 420p - tedge/2} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
 RDIV7 divsrc7 clkdiv7 100
 VD7 dsrc7 0 PWL(
 +   0.0000n     0   0.0500n {vdd}
@@ -492,7 +492,7 @@ CL3_7 q3_7 0 10f
 
 .control
 compose pattern values 1 0 1 1 0 0 1 1 1 0 0 0 1 1 1 1 0 0 0 0 1 0 1 0 0 1 1 0 1 0 0 1 1 0 1 1 0 0 1 1 1 0 0 0
-compose case_tdiv values 150p 150p 50p 50p 300p 300p 150p 150p
+compose case_tdiv values 420p 420p 250p 250p 600p 600p 420p 420p
 let tclk = 1.5625n
 let t0   = 1n
 let worst_before = 1
@@ -513,7 +513,7 @@ let energy_pj_per_word = -1e12 * vsup * charge / 7
 let energy_fj_per_bit  = 1e3 * energy_pj_per_word / 4
 
 set index = 0
-foreach name even_t150 odd_t150 even_t50 odd_t50 even_t300 odd_t300 even_late odd_late
+foreach name even_t420 odd_t420 even_t250 odd_t250 even_t600 odd_t600 even_late odd_late
   let td = case_tdiv[$index]
   let b0 = v(q0_$index) gt vhalf
   let b1 = v(q1_$index) gt vhalf
