@@ -1,5 +1,5 @@
 * ============================================================================
-* div4.spice               strobe divide-by-four with synchronous reset
+* div4.spice               strobe divide-by-four with synchronised reset
 * ============================================================================
 
 .subckt div4 CLK RSTB CLKDIV VDD VSS
@@ -13,11 +13,13 @@
 * stays slightly on at a high CLK, from lifting ckb.
 XMPC1  ckb    CLK    VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u       $ skewed for a 0 to VREG clock
 XMNC1  ckb    CLK    VSS    VSS    sg13_lv_nmos w=1u l=0.13u         $ skewed for a 0 to VREG clock
-XMPC2  ck     ckb    VDD    VDD    sg13_lv_pmos w=1u l=0.13u         $ drives eight pass-gate gates
+XMPC2  ck     ckb    VDD    VDD    sg13_lv_pmos w=1u l=0.13u         $ drives sixteen pass-gate gates
 XMNC2  ck     ckb    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u       $ half of XMPC2
 
-XMPR   rst    RSTB   VDD    VDD    sg13_lv_pmos w=0.3u l=0.13u       $ static, two gates
-XMNR   rst    RSTB   VSS    VSS    sg13_lv_nmos w=0.15u l=0.13u      $ static, two gates
+* RSTB is synchronised on CLK, which keeps running while div4 is held. A
+* synchroniser on CLKDIV would stop with the counter and never release it.
+XS1    RSTB   ck     ckb    rs1    rs1b   VDD  VSS  div4_dff
+XS2    rs1    ck     ckb    rs2    rst    VDD  VSS  div4_dff
 
 * ----------------------------------------------------------------------------
 * Two-stage Johnson counter

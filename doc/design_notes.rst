@@ -3627,9 +3627,15 @@ Supply step (UI), 10 / 20 ps        not run           0.0451 / 0.0447   not run
    the first CLKDIV edge comes 2 CLK periods later, which at ss moves the
    words against the lane's bookkeeping. This cause was inferred from the
    two runs and the bits compared, not shown by a run of its own.
-:Status: Open (``div4_sync``). The release keeps the earlier div4, whose
-   reset is taken into the counter's gates on its own clock without a
-   synchroniser. The block testbench and its row stay.
+:Cause found: The errors came from deser4, not from the lane's bookkeeping.
+   The synchroniser added about 45 ps to t_div at ss (567 ps in the div4
+   bench), which put the retimed CLKDIV on the even deserialiser's sampling
+   edge (entry 8.7).
+:Fix: With deser4's shorter CLKDIV chain the synchronised div4 is back. The
+   lane gave 0 errors in 127 bits at tt, ss and ff with it (lane bench, cells
+   of commit c7d1e7a with this div4, schematic), and the block testbench saw
+   CLKDIV restart 4 CLK periods after each of its two releases at tt, ss and
+   ff, with t_div 416, 567 and 312 ps.
 
 7. Reference ladder
 ===================
@@ -3932,7 +3938,11 @@ above were taken again from the same waveforms.
    after OUT. The earlier cell failed its 600 ps even case at ss (54 bit
    errors), the new one made no error in any case at tt, ss and ff, and its
    energy is 67.5 fJ/b at tt against 71.7 (block testbench outside CI,
-   schematic).
+   schematic). At ss_rbcs, ff_hot and ff_rwcs it made no error either. At ss
+   and 0 C the first word after power-up held one wrong bit in every case
+   and words 2 to 10 were right, while the earlier cell's run there did not
+   converge. The lane at ss then gave 0 errors in 127 bits, and so did tt
+   and ff (lane bench, commit c7d1e7a, schematic).
 
 9. Lane
 =======

@@ -653,12 +653,13 @@ the pending key of ``signoff/pending`` is named.
    * - P1
      - A reset synchroniser on the divided strobe would lock div4 in reset.
      - high
-     - A div4 that took RSTB through two flops on its input clock restarted
-       after every reset, but the lane at ss then gave 39 errors on the even
-       slicer, so the release keeps the earlier div4 without a synchroniser
-       (design notes 6.8).
+     - div4 takes RSTB through two flops on its input clock, which runs
+       through reset. Its extra t_div had put deser4's retimed CLKDIV on the
+       even deserialiser's sampling edge at ss, so deser4's CLKDIV chain
+       was shortened (design notes 6.8 and 8.7).
      - ``div4`` bench resets div4 twice and sees CLKDIV restart (row
-       ``div4_restart`` at tt, ss and ff). Open (``div4_sync``).
+       ``div4_restart`` at tt, ss and ff); the lane is error-free at tt, ss
+       and ff with this div4 (row ``prbs_corners``).
    * - P2
      - The 1.3 mA load step at a burst's first edge droops VREG by about
        13.5 mV a strobe period until the loop responds.
