@@ -38,9 +38,9 @@ release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
 They come from `signoff sim` runs of the lane and model benches at tt, ss
-and ff on the cells and logic of commit 9bf2a35 (7679913 for the model
-bench, whose parameter files are committed), and from the block benches of
-the same cells named in the design notes, all on the schematic of every cell
+and ff on the cells and logic of commit 5377647 (the model bench's runs also
+gave the committed parameter files), and from the block benches of the
+cells named in the design notes, all on the schematic of every cell
 with the kit's models, except the rows marked model, which come from the
 real-number models with parameters measured at the same corner. No layout is drawn yet. The lane compares the 127 bits of one PRBS7
 period at each corner, which proves no low error rate.
@@ -48,10 +48,10 @@ period at each corner, which proves no low error rate.
 | Figure | Value | Limit | Source | Run | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
-| PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ff), 3 of 127 (ss) | 0, extracted driver | schematic (no layout drawn yet) | lane | *open* at ss |
+| PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ss, ff) | 0, extracted driver | schematic (no layout drawn yet) | lane | met on the schematic |
 | Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
 | Eye width at the far pad at VREF | 0.8375 (tt), 0.6975 (ss), 0.915 (ff) UI | 0.6 UI at ss | schematic | lane | met |
-| DQ slice energy, strobe path over 8 | 1.641 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| DQ slice energy, strobe path over 8 | 1.637 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
 | Recycling saving at equal far-pad swing | -3.06 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.04 dB (far pad 302 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 7.81 mV worst | 12 mV | schematic | slicer, tt | met |
@@ -83,7 +83,7 @@ drift run grew from 0.029 to 0.496 UI on a patched copy (model bench, tt).
 The project's own rows on the receive side are given in the table below, at
 the corners that each row names. They come from the benches of this release's
 cells (design notes 4.16, 5.8, 6.8, 7.5 and 11.2 name each run), and the
-logic and model rows from the runs of commit 9bf2a35.
+logic and model rows from the runs on the cells of commit 5377647.
 
 | Row | Figure | Limit | Corners | Status |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ logic and model rows from the runs of commit 9bf2a35.
 | vref_span_low, vref_span_high | 0.3917 to 0.8288 V (tt), 0.3946 to 0.8262 V (ss), 0.3902 to 0.8329 V (ff) | 0.40 and 0.82 V | tt, ss, ff | met |
 | vref_start | VBG not settled by 6 us (tt, ss), 5.07 us (ff) | 2 us | tt, ss, ff | *open* |
 | slicer_resolution | 262 (tt, worst of 30 samples), 360 (ss), 191 (ff) ps | 400 ps | tt, ss, ff | met |
-| div4_restart | 2 restarts after 2 resets (earlier div4, block testbench) | 2 | tt, ss, ff | met |
+| div4_restart | 2 restarts after 2 resets (block testbench) | 2 | tt, ss, ff | met |
 | logic_outputs_from_flops | 0 ports | 0 | tt | met |
 | drift_strobe_step | 0.0288 UI | 0.065 UI | tt | met |
 | model_params_current | 0 figures | 0 | tt, ss, ff | met |
@@ -123,12 +123,13 @@ cells of commit f880201, schematic). The regulator's start-up (5.3 us at tt,
 6.7 us at ss) is longer than the 2 us planned, so bring-up waits 3.2 us and
 then repeats the delay ring count until two counts agree.
 
-At ss the lane of commit 9bf2a35 gave 39 errors in 95 compared bits, all on
-the even slicer, with a div4 that synchronised its reset on its own clock
-(design notes 6.8). The same lane with the earlier slicer gave the same
-errors. This release keeps the earlier div4, and with it the lane at ss in
-the clean CI run of commit e2a46fc compared all 127 bits with 3 errors, so
-the row is open at ss (`prbs_corners` in `signoff/pending`).
+div4 takes its reset through two flops on its own input clock, and deser4
+retimes CLKDIV through two inverters only. div4's t_div is 312 ps at ff,
+416 ps at tt and 567 ps at ss (div4 bench), and with the earlier six-inverter
+chain the retimed CLKDIV fell on the even deserialiser's sampling edge at ss,
+which gave 3 to 39 errors on the even slicer there (design notes 6.8 and
+8.7). With the shorter chain the lane compares all 127 bits without an error
+at tt, ss and ff (lane bench on commit 5377647's cells, schematic).
 
 The lane takes its codes from the logic trained on the model at its corner:
 PW 2, delay 14, VREF 31, VMID 8, strobe_rx trim -1 at tt; PW 0, delay 21,
