@@ -6,6 +6,7 @@
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -31,15 +32,40 @@ PREAMBLE = 32                # toggling bits, the strobe's pattern
 PERIOD = 127
 SKIP = 4                     # PRBS bits before the energy window
 TAIL = 8                     # bits after the window, for the pipeline
-TOGGLE_SPAN = (12, 28)       # preamble bits judged for duty and store
+TOGGLE_SPAN = (12, 28)       # preamble bits judged for duty and the store's start
 SHORTEST = 0                 # the product's code whenever REC is low
 SECOND = 4                   # REC-low check code when the logic takes the shortest
 STATIC_TIME = 5e-6
 STATIC_BURST = 8             # toggling bits after each static run
 STATIC_STEP = 5e-9           # largest step; 1 ns moved the first crossings by 3e-6 ps
 
-STREAM = measure.toggle(PREAMBLE, first=1) + (measure.prbs7(PERIOD) * 2)[:SKIP + PERIOD + TAIL]
-STOP = START + len(STREAM) * UI
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Toggling preamble, PRBS7 bits ahead of the judged period, judged preamble bits."""
+    preamble: int
+    settle: int
+    toggle_span: tuple
+
+    @property
+    def stream(self):
+        prbs = (measure.prbs7(PERIOD) * 3)[:self.settle + SKIP + PERIOD + TAIL]
+        return measure.toggle(self.preamble, first=1) + prbs
+
+    @property
+    def stop(self):
+        return START + len(self.stream) * UI
+
+
+# The store climbs over the first PRBS7 period with REC high, so that run
+# settles it for a whole period and judges the next one, which at ss and tt
+# agreed with a third period within 5 mV. Its toggling store is judged after
+# 28 bits and compared with the 16 bits before.
+PLAIN = Plan(PREAMBLE, 0, TOGGLE_SPAN)
+SETTLED = Plan(48, PERIOD, (28, 44))
+STREAM = PLAIN.stream
+STOP = PLAIN.stop
 
 GATES = {                    # gate node, off rail (1 = VDD)
     "pg": ("xdrv.pg", 1),
@@ -131,8 +157,8 @@ def far_end(far_load):
 def analysis(vdd, wave, stop, probes, max_step=None):
     step = f"tran 20p {stop:.6e}" + (f" 0 {max_step:.3e}" if max_step else "")
     return [
-        # The keeper holds the store at mid-rail while the pin is idle, so the
-        # run starts it there instead of spending bits on the settling.
+        # The keeper holds the store at mid-rail while the pin is idle, so
+        # every run starts it there, as a burst after a pause does.
         f".ic v(xdrv.store)={vdd / 2:.4g}",
         ".control",
         "set wr_vecnames",
@@ -144,17 +170,17 @@ def analysis(vdd, wave, stop, probes, max_step=None):
     ]
 
 
-def stream_deck(corner, rec, pw_code, wave, far_load, params=""):
+def stream_deck(corner, rec, pw_code, wave, far_load, params="", plan=PLAIN):
     vdd = corner.vdd
     lines = transmitter(vdd, rec, pw_code, params) + far_end(far_load)
     lines += phase_sources(vdd, START)
     for index in range(4):
-        lines += bit_source(f"d{index}", f"d{index}", STREAM[index::4], vdd,
+        lines += bit_source(f"d{index}", f"d{index}", plan.stream[index::4], vdd,
                             START - DATA_LEAD, PHASE_PERIOD)
     probes = ["v(dcur)", "v(padn)", "v(padf)", "v(xdrv.store)"]
     probes += [f"v({node})" for node, _ in GATES.values()]
     probes += [f"i({source})" for source in SUPPLIES.values()]
-    lines += analysis(vdd, wave, STOP, probes)
+    lines += analysis(vdd, wave, plan.stop, probes)
     return "\n".join(lines)
 
 
@@ -267,9 +293,9 @@ def simulate(corner, name, text, wave):
     return spice.read_wrdata(corner.workdir / wave)
 
 
-def stream_run(corner, name, rec, pw_code, far_load, params=""):
+def stream_run(corner, name, rec, pw_code, far_load, params="", plan=PLAIN):
     text = spice.deck(corner, f"dq_driver bench, REC={rec}, PW={pw_code}",
-                      stream_deck(corner, rec, pw_code, f"{name}.txt", far_load, params))
+                      stream_deck(corner, rec, pw_code, f"{name}.txt", far_load, params, plan))
     return simulate(corner, name, text, f"{name}.txt")
 
 
@@ -321,39 +347,61 @@ def supplies_of(data, vdd):
             for name, source in SUPPLIES.items()}
 
 
-def evaluate(data, vdd, swing_required=True):
+def evaluate(data, vdd, plan=PLAIN, swing_required=True):
     """Figures of one stream run; without swing_required an unmeasurable swing is NaN."""
     t = data["time"]
-    first = align(t, data["v(dcur)"], vdd)
-    t0 = first + (PREAMBLE + SKIP) * UI
+    stream = plan.stream
+    first = align(t, data["v(dcur)"], vdd, stream)
+    judged = plan.preamble + plan.settle
+    t0 = first + (judged + SKIP) * UI
     t1 = t0 + PERIOD * UI
     if t1 > t[-1]:
         raise spice.SimulationError("the run ends before the energy window")
-    toggle0 = first + TOGGLE_SPAN[0] * UI
-    toggle1 = first + TOGGLE_SPAN[1] * UI
+    toggle0 = first + plan.toggle_span[0] * UI
+    toggle1 = first + plan.toggle_span[1] * UI
     keep = (t >= t0) & (t <= t1)
-    store = data["v(xdrv.store)"]
     gates = {name: driver.on_intervals(t[keep], data[f"v({node})"][keep], vdd, rail)
              for name, (node, rail) in GATES.items()}
-    bits = STREAM[PREAMBLE:PREAMBLE + SKIP + PERIOD]
-    eye = measure.eye_opening(t, data["v(padf)"], vdd / 2, UI, first + PREAMBLE * UI, bits)
+    bits = stream[judged:judged + SKIP + PERIOD]
+    eye = measure.eye_opening(t, data["v(padf)"], vdd / 2, UI, first + judged * UI, bits)
     try:
-        swing = driver.far_swing(t, data["v(padf)"], vdd / 2, first + PREAMBLE * UI, bits, UI)
+        swing = driver.far_swing(t, data["v(padf)"], vdd / 2, first + judged * UI, bits, UI)
     except measure.MeasureError:
         if swing_required:
             raise
         swing = float("nan")
-    return {
+    run = {
         "energy": driver.energy_split(t, supplies_of(data, vdd), t0, t1, PERIOD),
         "swing": swing,
         "eye": eye,
-        "store": (float(store[keep].min()), float(store[keep].max()),
-                  driver.mean_level(t, store, t0, t1)),
-        "store_toggle": driver.mean_level(t, store, toggle0, toggle1),
         "gates": gates,
         "span": (t0, t1),
         "toggle": (toggle0, toggle1),
         "first": first,
+    }
+    if plan.settle:
+        run.update(store_levels(t, data["v(xdrv.store)"], first, plan))
+    return run
+
+
+def store_levels(t, store, first, plan):
+    """Settled store means, and the means over the first PRBS7 period and early preamble."""
+    if plan.settle < PERIOD:
+        raise spice.SimulationError("the store is judged only after a whole PRBS7 period")
+    t0 = first + (plan.preamble + plan.settle + SKIP) * UI
+    t1 = t0 + PERIOD * UI
+    mean = driver.mean_level(t, store, t0, t1)
+    keep = (t >= t0) & (t <= t1)
+    toggle, toggle_change = driver.settled_level(t, store, first + plan.toggle_span[0] * UI,
+                                                 first + plan.toggle_span[1] * UI)
+    start = first + (plan.preamble + SKIP) * UI
+    return {
+        "store": (float(store[keep].min()), float(store[keep].max()), mean),
+        "store_toggle": toggle,
+        "store_toggle_change": toggle_change,
+        "store_start": driver.mean_level(t, store, start, start + PERIOD * UI),
+        "store_start_toggle": driver.mean_level(t, store, first + TOGGLE_SPAN[0] * UI,
+                                                first + TOGGLE_SPAN[1] * UI),
     }
 
 
@@ -410,12 +458,14 @@ def main():
     static = args.static or (corner.process == "ff" and not args.no_static)
     if static:
         static_job = pool.submit(static_run, corner, pw_code, far_load)
-    on_job = pool.submit(stream_run, corner, "driver_rec1", 1, pw_code, far_load, args.params)
+    on_job = pool.submit(stream_run, corner, "driver_rec1", 1, pw_code, far_load, args.params,
+                         SETTLED)
     second_job = pool.submit(stream_run, corner, "driver_rec0", 0, second, far_load, args.params)
     waves = {"on": on_job.result(), "second": second_job.result(), "short": short_job.result()}
     # At ss REC low at a long window can close the far-pad eye, which leaves
     # that run's swing, and with it the check of the cost per volt, unmeasured.
-    runs = {case: evaluate(wave, vdd, swing_required=case != "second")
+    runs = {case: evaluate(wave, vdd, SETTLED if case == "on" else PLAIN,
+                           swing_required=case != "second")
             for case, wave in waves.items()}
     on, off, short = runs["on"], runs["second"], runs["short"]
 
@@ -479,6 +529,11 @@ def main():
     figures["store_toggle_mean_v"] = on["store_toggle"]
     figures["store_offset_mv"] = driver.worst_offset([on["store"][2], on["store_toggle"]],
                                                      vdd / 2) * 1e3
+    figures["store_toggle_change_mv"] = on["store_toggle_change"] * 1e3
+    figures["store_start_mean_v"] = on["store_start"]
+    figures["store_start_toggle_mean_v"] = on["store_start_toggle"]
+    figures["store_start_offset_mv"] = driver.worst_offset(
+        [on["store_start"], on["store_start_toggle"]], vdd / 2) * 1e3
     figures["sn_conduction_ps"] = sn.mean() * 1e12
     figures["sn_conduction_min_ps"] = sn.min() * 1e12
     figures["sp_conduction_ps"] = sp.mean() * 1e12

@@ -289,6 +289,18 @@ def mean_level(t, v, t0, t1):
     return window_integral(t, v, t0, t1) / (t1 - t0)
 
 
+def settled_level(t, v, t0, t1):
+    """Mean of v over [t0, t1] and its change from the equal window just before.
+
+    Over a repeating pattern a settled level gives the same mean in two whole
+    periods in a row, so the change shows what is left of the settling.
+    """
+    if not t1 > t0:
+        raise MeasureError("the judged window is empty or reversed")
+    level = mean_level(t, v, t0, t1)
+    return level, level - mean_level(t, v, 2 * t0 - t1, t0)
+
+
 def first_edge_shift(edges, ui, burst):
     """Lag of the first of a burst of edges one UI apart, against the later ones."""
     edges = np.asarray(edges, dtype=float)

@@ -162,3 +162,46 @@ def test_first_edge_shift_fails_on_a_broken_burst():
     edges[5] += 0.5 * UI
     with pytest.raises(MeasureError):
         driver.first_edge_shift(edges, UI, 8)
+
+
+# ----------------------------------------------------------------------------
+# Settled store
+# ----------------------------------------------------------------------------
+
+def test_settled_level_of_a_climbing_store():
+    t = np.linspace(0, 300e-9, 30001)
+    v = 0.5 + 1e6 * t
+    level, drift = driver.settled_level(t, v, 200e-9, 300e-9)
+    assert level == pytest.approx(0.75, abs=1e-6)
+    assert drift == pytest.approx(0.1, abs=1e-6)
+    level, drift = driver.settled_level(t, 1.0 - 1e6 * t, 200e-9, 300e-9)
+    assert level == pytest.approx(0.75, abs=1e-6)
+    assert drift == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_settled_level_of_a_settling_toggle():
+    t = np.arange(0, 200e-9, 1e-12)
+    tau = 10e-9
+    v = 0.65 - 0.1 * np.exp(-t / tau) + square(t, 2 * UI, 0.5, low=0.0, high=0.04)
+    t0, t1 = 100 * UI, 200 * UI
+    level, drift = driver.settled_level(t, v, t0, t1)
+
+    def tail(a, b):
+        return tau / (b - a) * (np.exp(-a / tau) - np.exp(-b / tau))
+
+    assert level == pytest.approx(0.67 - 0.1 * tail(t0, t1), abs=2e-5)
+    assert drift == pytest.approx(0.1 * (tail(0, t0) - tail(t0, t1)), abs=2e-5)
+    assert drift > 0.01
+
+
+def test_settled_level_rejects_bad_windows_and_samples():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.full_like(t, 0.6)
+    for t0, t1 in ((60e-9, 40e-9), (50e-9, 50e-9), (20e-9, 60e-9), (60e-9, 110e-9)):
+        with pytest.raises(MeasureError):
+            driver.settled_level(t, v, t0, t1)
+    v[500] = np.nan
+    with pytest.raises(MeasureError):
+        driver.settled_level(t, v, 60e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        driver.settled_level(t, v[:-1], 60e-9, 90e-9)

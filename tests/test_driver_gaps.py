@@ -121,3 +121,56 @@ def test_alignment_rejects_dead_dcur():
     t = np.arange(0, driver.STOP, 5e-12)
     with pytest.raises(spice.SimulationError):
         driver.align(t, np.zeros_like(t), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Store windows of the REC-high run
+# ----------------------------------------------------------------------------
+
+def stepped_store(plan, levels):
+    """Store at levels[name] in each named stretch of the plan's bits."""
+    first = driver.START
+    t = np.arange(0, plan.stop, 5e-12)
+    bit = (t - first) / driver.UI
+    prbs = plan.preamble + driver.SKIP
+    judged = plan.preamble + plan.settle + driver.SKIP
+    span = plan.toggle_span
+    v = np.full_like(t, levels["rest"])
+    v[(bit >= driver.TOGGLE_SPAN[0]) & (bit < driver.TOGGLE_SPAN[1])] = levels["start_toggle"]
+    v[(bit >= span[0]) & (bit < span[1])] = levels["toggle"]
+    v[(bit >= judged - driver.PERIOD) & (bit < judged)] = levels["before"]
+    v[(bit >= prbs) & (bit < prbs + driver.PERIOD)] = levels["start"]
+    v[(bit >= judged) & (bit < judged + driver.PERIOD)] = levels["judged"]
+    return t, v
+
+
+def test_store_levels_take_each_stretch():
+    plan = driver.SETTLED
+    levels = {"rest": 0.5, "start_toggle": 0.55, "toggle": 0.58, "before": 0.62,
+              "start": 0.61, "judged": 0.70}
+    t, v = stepped_store(plan, levels)
+    found = driver.store_levels(t, v, driver.START, plan)
+    assert found["store"][2] == pytest.approx(0.70, abs=1e-3)
+    assert found["store"][:2] == pytest.approx((0.70, 0.70), abs=1e-9)
+    assert found["store_toggle"] == pytest.approx(0.58, abs=1e-3)
+    assert found["store_start"] == pytest.approx(0.61, abs=1e-3)
+    assert found["store_start_toggle"] == pytest.approx(0.55, abs=1e-3)
+    assert found["store_toggle_change"] == pytest.approx(0.03, abs=1e-3)
+
+
+def test_store_levels_need_a_settle_period():
+    t, v = stepped_store(driver.SETTLED, {"rest": 0.6, "start_toggle": 0.6, "toggle": 0.6,
+                                          "before": 0.6, "start": 0.6, "judged": 0.6})
+    with pytest.raises(spice.SimulationError):
+        driver.store_levels(t, v, driver.START, driver.PLAIN)
+    with pytest.raises(measure.MeasureError):
+        driver.store_levels(t[t < 100e-9], v[t < 100e-9], driver.START, driver.SETTLED)
+
+
+def test_settled_run_judges_the_same_bits():
+    plain, settled = driver.PLAIN, driver.SETTLED
+    count = driver.SKIP + driver.PERIOD
+    judged = settled.preamble + settled.settle
+    assert settled.stream[judged:judged + count] == plain.stream[plain.preamble:plain.preamble + count]
+    assert settled.stream[:settled.preamble] == measure.toggle(settled.preamble, first=1)
+    assert len(settled.stream) == judged + count + driver.TAIL
