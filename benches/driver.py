@@ -60,10 +60,11 @@ class Plan:
 
 # The store climbs over the first PRBS7 period with REC high, so that run
 # settles it for a whole period and judges the next one, which at ss and tt
-# agreed with a third period within 5 mV. Its toggling store is judged after
-# 28 bits and compared with the 16 bits before.
+# agreed with a third period within 5 mV. On the toggling pattern the store
+# settles over about 50 bits at ss, so that run judges the last 24 preamble
+# bits and compares them with the 24 before.
 PLAIN = Plan(PREAMBLE, 0, TOGGLE_SPAN)
-SETTLED = Plan(48, PERIOD, (28, 44))
+SETTLED = Plan(96, PERIOD, (72, 96))
 STREAM = PLAIN.stream
 STOP = PLAIN.stop
 

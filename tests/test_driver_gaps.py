@@ -137,8 +137,8 @@ def stepped_store(plan, levels):
     span = plan.toggle_span
     v = np.full_like(t, levels["rest"])
     v[(bit >= driver.TOGGLE_SPAN[0]) & (bit < driver.TOGGLE_SPAN[1])] = levels["start_toggle"]
+    v[(bit >= 2 * span[0] - span[1]) & (bit < span[0])] = levels["toggle_before"]
     v[(bit >= span[0]) & (bit < span[1])] = levels["toggle"]
-    v[(bit >= judged - driver.PERIOD) & (bit < judged)] = levels["before"]
     v[(bit >= prbs) & (bit < prbs + driver.PERIOD)] = levels["start"]
     v[(bit >= judged) & (bit < judged + driver.PERIOD)] = levels["judged"]
     return t, v
@@ -146,7 +146,7 @@ def stepped_store(plan, levels):
 
 def test_store_levels_take_each_stretch():
     plan = driver.SETTLED
-    levels = {"rest": 0.5, "start_toggle": 0.55, "toggle": 0.58, "before": 0.62,
+    levels = {"rest": 0.5, "start_toggle": 0.55, "toggle_before": 0.56, "toggle": 0.58,
               "start": 0.61, "judged": 0.70}
     t, v = stepped_store(plan, levels)
     found = driver.store_levels(t, v, driver.START, plan)
@@ -155,12 +155,12 @@ def test_store_levels_take_each_stretch():
     assert found["store_toggle"] == pytest.approx(0.58, abs=1e-3)
     assert found["store_start"] == pytest.approx(0.61, abs=1e-3)
     assert found["store_start_toggle"] == pytest.approx(0.55, abs=1e-3)
-    assert found["store_toggle_change"] == pytest.approx(0.03, abs=1e-3)
+    assert found["store_toggle_change"] == pytest.approx(0.02, abs=1e-3)
 
 
 def test_store_levels_need_a_settle_period():
-    t, v = stepped_store(driver.SETTLED, {"rest": 0.6, "start_toggle": 0.6, "toggle": 0.6,
-                                          "before": 0.6, "start": 0.6, "judged": 0.6})
+    t, v = stepped_store(driver.SETTLED, dict.fromkeys(
+        ("rest", "start_toggle", "toggle_before", "toggle", "start", "judged"), 0.6))
     with pytest.raises(spice.SimulationError):
         driver.store_levels(t, v, driver.START, driver.PLAIN)
     with pytest.raises(measure.MeasureError):
