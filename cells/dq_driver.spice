@@ -43,7 +43,7 @@ XD2  d1    NG    VDDPRE VSS dq_driver_inv wn=4u   wp=8u   ngn=2 ngp=2
 * final stage.
 XS0  NG    ngoff VDDSW  VSS dq_driver_inv   wn=0.5u wp=3u
 XS1  ngoff SWN   s1     VDDSW  VSS dq_driver_nand2 wn=4u wp=2u
-XS3  SWN   snoff VDDSW  VSS dq_driver_inv   wn=1u   wp=1u
+XS3  SWN   snoff VDDSW  VSS dq_driver_inv   wn=1u   wp=0.8u  $ slow rise ends SN nearer PG at ss
 XP1  SN    s1    VDDSW  VDDSW sg13_lv_pmos w={12e-6*sdrive} l=0.13u ng=2
 XN1  SN    snoff VSS    VSS   sg13_lv_nmos w={6e-6*sdrive}  l=0.13u ng=2
 
@@ -76,7 +76,8 @@ XCS1 store VSS   cap_cmim w=35u l=35u                          $ two halves of 3
 XCS2 store VSS   cap_cmim w=35u l=35u
 
 * The keeper stays on in every state, because the store leaks while a pin
-* is held static or receives.
-XRKU VDD   store VSS rppd w=0.5u l=38u b=9                     $ 200 kohm to each rail
-XRKD store VSS   VSS rppd w=0.5u l=38u b=9
+* is held static or receives. At ss the switches pull the store back with
+* only about 80 uS, so the keeper is made of the same order, for 25 uA.
+XRKU VDD   store VSS rppd w=0.5u l=23u b=1                     $ 24 kohm to each rail
+XRKD store VSS   VSS rppd w=0.5u l=23u b=1
 .ends dq_driver
