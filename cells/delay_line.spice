@@ -161,6 +161,23 @@ XB4    b3     OUTB   VDD    VSS    delay_line_buf4
 CSA    OUT    VSS    100f
 CSB    OUTB   VSS    100f
 
+* ----------------------------------------------------------------------------
+* Idle load
+* ----------------------------------------------------------------------------
+
+* The line draws its own load from VREG while the strobe is idle, so
+* strobe_reg sees one load across bursts. The stages start to load VREG
+* when IN toggles, the spine only one line delay (up to 4 ns) later, so
+* each part of the dummy is released by the edges of its own part.
+XWIN   IN     idle_in   VDD    VSS    delay_line_watch
+XWOUT  OUT    idle_out  VDD    VSS    delay_line_watch
+
+* matched at code 63 and 640 MHz, tt (0.3 and 0.73 mA at 0.945 V)
+XMDS   dstage idle_in   VSS    VSS    sg13_lv_nmos w=6u l=0.13u ng=2
+XRDS   VDD    dstage    VSS    rppd   w=2u l=22u
+XMDP   dspine idle_out  VSS    VSS    sg13_lv_nmos w=16u l=0.13u ng=8
+XRDP   VDD    dspine    VSS    rppd   w=4u l=18.5u
+
 .ends delay_line
 
 * ----------------------------------------------------------------------------
@@ -195,3 +212,31 @@ XMN    Y      A      VSS    VSS    sg13_lv_nmos w=4u l=0.13u ng=2
 XMP    Y      A      VDD    VDD    sg13_lv_pmos w=28u l=0.13u ng=14
 XMN    Y      A      VSS    VSS    sg13_lv_nmos w=14u l=0.13u ng=7
 .ends delay_line_buf4
+
+* Every edge on A opens one of the two stacks for three inverter delays and
+* pulls act low, and the pull-up brings act back about 10 ns after the last
+* edge, so IDLE is high only while A is still.
+.subckt delay_line_watch A IDLE VDD VSS
+XMD1P  d1     A      VDD    VDD    sg13_lv_pmos w=0.3u l=0.5u
+XMD1N  d1     A      VSS    VSS    sg13_lv_nmos w=0.15u l=0.5u
+XMD2P  d2     d1     VDD    VDD    sg13_lv_pmos w=0.3u l=0.5u
+XMD2N  d2     d1     VSS    VSS    sg13_lv_nmos w=0.15u l=0.5u
+XMD3P  d3     d2     VDD    VDD    sg13_lv_pmos w=0.3u l=0.5u
+XMD3N  d3     d2     VSS    VSS    sg13_lv_nmos w=0.15u l=0.5u
+XMD4P  d4     d3     VDD    VDD    sg13_lv_pmos w=0.3u l=0.5u
+XMD4N  d4     d3     VSS    VSS    sg13_lv_nmos w=0.15u l=0.5u
+
+* edge stacks
+XMRA   act    A      sr     VSS    sg13_lv_nmos w=2u l=0.13u
+XMRB   sr     d3     VSS    VSS    sg13_lv_nmos w=2u l=0.13u
+XMFA   act    d1     sf     VSS    sg13_lv_nmos w=2u l=0.13u
+XMFB   sf     d4     VSS    VSS    sg13_lv_nmos w=2u l=0.13u
+
+XMUP   act    VSS    VDD    VDD    sg13_lv_pmos w=0.15u l=8u           $ about 2 uA, sets the 10 ns release
+XCACT  act    VSS    cap_cmim w=5u l=5u                                  $ 37 fF, holds act low between edges
+
+XMI1P  actb   act    VDD    VDD    sg13_lv_pmos w=1u l=0.13u
+XMI1N  actb   act    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u
+XMI2P  IDLE   actb   VDD    VDD    sg13_lv_pmos w=1u l=0.13u
+XMI2N  IDLE   actb   VSS    VSS    sg13_lv_nmos w=2u l=0.13u           $ releases the dummy within one edge
+.ends delay_line_watch
