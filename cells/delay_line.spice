@@ -214,8 +214,8 @@ XMN    Y      A      VSS    VSS    sg13_lv_nmos w=14u l=0.13u ng=7
 .ends delay_line_buf4
 
 * Every edge on A opens one of the two stacks for three inverter delays and
-* pulls act low, and the pull-up brings act back about 10 ns after the last
-* edge, so IDLE is high only while A is still.
+* pulls act low, and the pull-up brings act back about 75 ns after the last
+* edge (tt), so IDLE is high only while A is still.
 .subckt delay_line_watch A IDLE VDD VSS
 XMD1P  d1     A      VDD    VDD    sg13_lv_pmos w=0.3u l=0.5u
 XMD1N  d1     A      VSS    VSS    sg13_lv_nmos w=0.15u l=0.5u
@@ -232,7 +232,7 @@ XMRB   sr     d3     VSS    VSS    sg13_lv_nmos w=2u l=0.13u
 XMFA   act    d1     sf     VSS    sg13_lv_nmos w=2u l=0.13u
 XMFB   sf     d4     VSS    VSS    sg13_lv_nmos w=2u l=0.13u
 
-XMUP   act    VSS    VDD    VDD    sg13_lv_pmos w=0.15u l=8u           $ about 2 uA, sets the 10 ns release
+XMUP   act    VSS    VDD    VDD    sg13_lv_pmos w=0.15u l=8u           $ about 0.3 uA, sets the release
 XCACT  act    VSS    cap_cmim w=5u l=5u                                  $ 37 fF, holds act low between edges
 
 XMI1P  actb   act    VDD    VDD    sg13_lv_pmos w=1u l=0.13u
