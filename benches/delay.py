@@ -176,34 +176,37 @@ def simulate(corner, name, title, body, stop):
 # ----------------------------------------------------------------------------
 
 def measure_pins(corner):
-    """Clock-pin capacitance of a slicer and a deserialiser, charge over swing."""
+    """Clock-pin capacitance of a slicer and a deserialiser, charge over swing.
+
+    Each pin gets a deck of its own, because the three instances together
+    have no operating point at ss, 1.14 V and 0 C.
+    """
     vdd = corner.vdd
     swing = 0.95
     rise = 1e-9
     fall = 3e-9
-    body = levels() + [
-        f"vsup sup 0 {vdd:.4g}",
-        "vmid mid 0 {vdd/2}",
-    ]
-    pins = {"slicer_clk": "xsa", "deser_clk": "xdes", "deser_clkdiv": "xdes2"}
-    for name in pins:
-        body += [f"v{name} {name}_src 0 pwl(0 0 {rise:.3e} 0 {rise + EDGE:.3e} {swing} "
-                 f"{fall:.3e} {swing} {fall + EDGE:.3e} 0)",
-                 f"r{name} {name}_src {name} {SOURCE_OHMS}"]
     trims = " ".join(["lo"] * 6)
-    body += [f"xsa mid mid slicer_clk lo {trims} q qb sup 0 strongarm",
-             "xdes lo deser_clk lo d0 d1 d2 d3 sup 0 deser4",
-             "xdes2 lo lo deser_clkdiv e0 e1 e2 e3 sup 0 deser4",
-             ".control", "tran 5p 5n"]
-    for name in pins:
-        body += [f"meas tran q_{name}_r integ i(v{name}) from={rise - EDGE:.3e} to={fall - EDGE:.3e}",
-                 f"meas tran q_{name}_f integ i(v{name}) from={fall - EDGE:.3e} to=5n",
-                 f"let c_{name} = (q_{name}_f - q_{name}_r)/2/{swing}",
-                 f'echo "pin_{name} = $&c_{name}"']
-    body.append(".endc")
-    report = spice.run(corner, "delay_pins", spice.deck(corner, "delay clock pins", "\n".join(body)))
-    figures = spice.read_figures(report, [f"pin_{name}" for name in pins])
-    values = {name: figures[f"pin_{name}"] for name in pins}
+    pins = {"slicer_clk": f"xsa mid mid slicer_clk lo {trims} q qb sup 0 strongarm",
+            "deser_clk": "xdes lo deser_clk lo d0 d1 d2 d3 sup 0 deser4",
+            "deser_clkdiv": "xdes2 lo lo deser_clkdiv e0 e1 e2 e3 sup 0 deser4"}
+    values = {}
+    for name, instance in pins.items():
+        body = levels() + [
+            f"vsup sup 0 {vdd:.4g}",
+            "vmid mid 0 {vdd/2}",
+            f"v{name} {name}_src 0 pwl(0 0 {rise:.3e} 0 {rise + EDGE:.3e} {swing} "
+            f"{fall:.3e} {swing} {fall + EDGE:.3e} 0)",
+            f"r{name} {name}_src {name} {SOURCE_OHMS}",
+            instance,
+            ".control", "tran 5p 5n",
+            f"meas tran q_{name}_r integ i(v{name}) from={rise - EDGE:.3e} to={fall - EDGE:.3e}",
+            f"meas tran q_{name}_f integ i(v{name}) from={fall - EDGE:.3e} to=5n",
+            f"let c_{name} = (q_{name}_f - q_{name}_r)/2/{swing}",
+            f'echo "pin_{name} = $&c_{name}"',
+            ".endc"]
+        report = spice.run(corner, f"delay_pin_{name}",
+                           spice.deck(corner, f"delay clock pin {name}", "\n".join(body)))
+        values[name] = spice.read_figures(report, [f"pin_{name}"])[f"pin_{name}"]
     for name, value in values.items():
         if not 0.2e-15 < value < 100e-15:
             raise spice.SimulationError(f"{name} pin measured {value:.3e} F")
