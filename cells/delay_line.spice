@@ -167,7 +167,7 @@ CSB    OUTB   VSS    100f
 
 * The line draws its own load from VREG while the strobe is idle, so
 * strobe_reg sees one load across bursts. The stages start to load VREG
-* when IN toggles, the spine only one line delay (up to 4 ns) later, so
+* when IN toggles, the spine only one line delay (1.2 to 4.5 ns) later, so
 * each part of the dummy is released by the edges of its own part.
 XWIN   IN     idle_in   VDD    VSS    delay_line_watch
 XWOUT  OUT    idle_out  VDD    VSS    delay_line_watch
