@@ -2244,7 +2244,8 @@ against XAD, the three DN inverters and the two NG stages). XSN and XSP were
 widened, because they drive 8 to 10 um of dq_driver's inputs and their slow
 edges had set the closing gap (entry 3.15.3). XWI sets the closing gap of
 SP, and its width was chosen between 1 and 1.5 um for the least gap at ff.
-The 16/32 um switch, the 3.7 pF store and the 2 x 200 kohm keeper are kept.
+The 16/32 um switch, the 3.7 pF store and the 2 x 200 kohm keeper are kept
+(entry 3.16.2 later made the keeper 2 x 24 kohm).
 
 The device counts are given in the table below (kit devices, without the
 route capacitors).
@@ -2468,6 +2469,66 @@ switches conduct 25 and 22 ps longer at tt, and the load draws the same
    11.5 um of dq_driver's inputs.
 :Status: Open. The switch drive was not split into the switch's gate, the
    final devices and any crossing current.
+
+3.16 Store centred at the slow process
+--------------------------------------
+
+The driver bench judged the store over the first PRBS7 period after a start at VDD/2, while
+the store was still climbing, so at ss its figure of 111.5 mV lay on a trajectory that had
+not settled (driver bench, ss, commit ecf41c4). The REC-high run now toggles for 96 bits,
+runs one whole PRBS7 period and is judged over the next. Its toggling store is judged over
+preamble bits 72 to 96. The start-of-burst figures are printed beside the settled ones.
+
+The table below gives the settled store on the product's cells and on the reworked
+dq_driver (schematic, kit models, driver bench on commit 1e0ee9a, and the scratch REC-high
+runs named in the text for the earlier cells).
+
+======================  ==========================  ==========================
+Figure                  Earlier cells               24 kohm keeper, 0.8 um XS3
+======================  ==========================  ==========================
+PRBS7 store, tt         0.606 V (+6 mV)             0.598 V (-2 mV)
+Toggling store, tt      0.570 V (-30 mV)            0.568 V (-32 mV)
+PRBS7 store, ss         0.740 V (+170 mV)           0.658 V (+88 mV)
+Toggling store, ss      above 0.647 V, rising       0.603 V (+33 mV)
+Store, ff               not run                     0.643/0.635 V (+13/+5 mV)
+SN/SP at ss             163/215 ps                  173/214 ps
+Keeper current, tt      3.1 uA                      25.1 uA
+======================  ==========================  ==========================
+
+3.16.1 Store figure taken before it settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Two driver runs at ss that agreed within 0.1 % in every other figure gave store
+   offsets of 111.5 and 87.0 mV, and both stores kept climbing through the PRBS7 window.
+:Cause: The store started at VDD/2 and was judged over the first PRBS7 period. At ss the
+   switches restore the store with about 50 to 80 uS against 3.7 pF, so it needs tens of
+   nanoseconds to settle, and the first period's mean (0.685 V) lay 55 mV under the next
+   ones (0.739 and 0.740 V, scratch REC-high run, ss).
+:Fix: The REC-high run settles for one PRBS7 period and 72 toggling bits before its judged
+   stretches. At ss and tt the second and third PRBS7 periods agreed within 0.2 and 5.3 mV.
+   The toggling store still moves by 6 mV between bits 48 to 72 and 72 to 96 at ss
+   (``store_toggle_change_mv``).
+
+3.16.2 Store high at the slow process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The settled PRBS7 store sat 170 mV above VDD/2 at ss, and the toggling store
+   30 mV under it at tt.
+:Cause: At ss PW 0 the switch gates reach full swing for only 40 to 60 ps of each window,
+   and SN conducts 163 ps against SP's 215 ps, because SN's timed closing gap is 91 ps
+   (entry 2.18.2). Each pulse moves the store by about 25 mV at ss against 80 mV at tt.
+   A change of the switch widths shifts the store at every corner, and it moves tt more than
+   ss: a 24 um XSWP with a 0.8 um XS3 put ss at +29 mV but tt at -145 mV.
+:Fix: The keeper is 23.9 kohm to each rail instead of 196 kohm, of the same order as the
+   switches' restoring conductance at ss and a third of it at tt, so it pulls the ss offset
+   down far more than the tt one. XS3's PMOS is 0.8 um, which ends SN 10 ps later at tt and
+   ss and 5 ps later at ff. The keeper costs 0.021 pJ/b more at 1.28 Gb/s and 26 uW more per pin
+   while idle.
+:Status: Met at tt, ss and ff. Scratch REC-high runs at the crossed corners put the settled store at
+   +92 mV (ss_rbcs), +53/-41 mV (ss_cold), +16 mV (ff_rwcs) and +23 mV (ff_hot). The lane at
+   ss on these cells alone gave an eye of 0.6975 UI and 4 errors in 127 bits, on the even
+   slicer, from deser4's retiming of CLKDIV (entry 8.7). With the shorter deser4 chain the
+   lane is error-free at tt, ss and ff (lane bench, commit 2638c5c, schematic).
 
 4. Slicer
 =========
@@ -3915,7 +3976,7 @@ above were taken again from the same waveforms.
    also removed the load race of entry 8.3.
 
 8.7 CLKDIV sampled on the even deserialiser's edge at ss
--------------------------------------------------------
+--------------------------------------------------------
 
 :Symptom: The lane at ss gave 3 errors in 127 compared bits, all in the first
    30 ns of each segment and all on the even slicer (lane bench, CI run of
@@ -4679,8 +4740,8 @@ reaches the reference ladder too.
    started, so the delay moved by 0.177 UI through the supply step at ss
    against 0.065 UI, and the cell was put back. A supply feed-forward with a
    lower-impedance reference (attempt k1) still gave 0.120 UI.
-:Status: Open (``vreg_load``). A loop that settles within a few
-   nanoseconds, or a load held across bursts, is needed.
+:Status: Mended by a load held across bursts in the delay line (entry
+   11.2.4).
 
 11.2.2 Strobe delay at the start of a burst
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -4691,9 +4752,8 @@ reaches the reference ladder too.
 :Cause: VREG idles high, and the 0.9 mA load step then droops it until the
    loop responds. A device inside strobe_reg can hand over the load within
    10 mV only with a standing current of 3 to 4 mA.
-:Status: Open (``burst_preamble``). A dummy load handed over at the first
-   strobe edges needs a signal that the strobe has started, which
-   strobe_reg does not receive.
+:Status: Mended by the delay line's own dummy load, released by edge
+   watchers on its input and output (entry 11.2.4).
 
 11.2.3 Start-up after EN
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -4707,6 +4767,42 @@ reaches the reference ladder too.
    alone does not help, because XCF then charges through R3.
 :Status: Open (``strobe_reg_start``). The logic waits 3.2 us and then repeats
    the ring count until two counts agree (section 12.8).
+
+11.2.4 Load held by the delay line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: VREG moved 4.1 to 8.9 % between the idle line and the line at code 63
+   (entry 11.2.1), and the first strobe edges of a burst were up to 1.01 UI early
+   (entry 11.2.2).
+:Cause: The load of strobe_reg went from nothing to about 1.1 mA at the start of
+   each burst. Its loop only regulates near full load, and a loop that hands
+   over the step within a few nanoseconds needs a standing current of 3 to 4 mA.
+:Fix: The delay line draws its own load from VREG while the strobe is idle. Two
+   edge watchers, one on IN and one on OUT, release a stage dummy of 0.3 mA and
+   a spine dummy of 0.73 mA (rppd resistors behind NMOS switches) at the first
+   edges of their own part of the line. The spine is watched on its own because
+   it starts one line delay after IN. VREG then moves 0.174 % at tt, 0.503 % at
+   ss and 0.012 % at ff, and 0.16 to 0.38 % at the crossed corners. The preamble
+   is 0 to 6 UI, and the worst of the first 16 edges is 0.078 UI (delay bench,
+   schematic, commit 034060b at tt, 5049d7d at ss_cold, cf3da9f elsewhere). The dummy
+   costs 0.94 to 1.23 mA from VREG while the strobe is idle, which is
+   0.109 pJ/b at tt over nine pins at 1.28 Gb/s. The step of 5 % of VDD moves
+   the delay by 0.0541 UI at ss (delay_supply bench).
+:Status: Met (``vreg_load``). The dummy has one value for every code, and it
+   returns about 75 ns after the last edge (development deck at tt), which no
+   bench covers.
+
+11.2.5 Regulation lost at ss, 105 C and bcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the supply stepped from 1.14 to 1.083 V at ss, 105 C and bcs
+   passives, VREG rises from 0.9785 to 1.005 V and keeps rising. The strobe
+   delay falls by 0.268 UI, and the held run drifts by 23 ps (delay_supply
+   bench outside CI, commit cf3da9f).
+:Cause: Not analysed. VREG already sits 3 % high there at 1.14 V, where the
+   integrator's output is at its floor (entry 11.1.10), and VBG moves only 2 mV.
+:Status: Open. The same bench on the earlier delay line failed its own check at
+   this corner, so there is no earlier figure.
 
 12. Logic
 =========
@@ -5139,4 +5235,6 @@ The real-number models of the slice are given in the document
    not found.
 :Status: Open (``model_store_fall``). The store's shift now reaches the eye
    through a measured share response, so the ss eye in the model carries
-   this error.
+   this error. The driver bench's 0.657 V was taken before the store had
+   settled, and the same cells settle at 0.740 V (scratch run of the
+   driver's deck, entry 3.16.1), so the model's store lies close to it.

@@ -120,7 +120,8 @@ instead, and the finding stays open there.
      - The store drifts towards a rail during a receive burst and shifts the
        first crossings of the next burst by up to 190 ps.
      - medium
-     - A weak rppd keeper holds the store at mid-rail in every state.
+     - An rppd keeper of 24 kohm to each rail holds the store at mid-rail in
+       every state (200 kohm before design notes 3.16.2).
      - ``driver`` bench at ff: first crossings after 5 us of static 0 and 1
        (16 and 22 ps late at 0 C). The 105 C case is open as
        ``driver_static``.
@@ -499,13 +500,14 @@ the logic (C6 to C15, P1, P2, P4) are kept in section 7.
      - A window that is the launched pulse itself, single-stack merge and
        output gates, a switch that turns on once its output device is sensed
        off, faster switch drivers and a longer bank step (design notes 2.15,
-       2.17). At ss and PW 0 the switches conduct for 163 and 215 ps and the
-       store sits 87 mV above VDD/2. The lane at ss gave errors on the even
+       2.17). At ss and PW 0 the switches conduct for 173 and 214 ps, and
+       with the 24 kohm keeper the settled store sits 88 mV above VDD/2
+       (design notes 3.16). The lane at ss gave errors on the even
        slicer until the strobe's transmitter was given REC and PW tied low
        (design notes 2.18); it is now error-free with a 0.695 UI eye.
      - ``driver`` bench at tt, ss and ff with the logic's code (rows
        ``driver_gap``, ``store_centre``), and the lane at ss. The conduction
-       at ss stays 24 % apart (``conduction_ss``).
+       at ss stays 19 % apart (``conduction_ss``).
    * - C4
      - pw_ring copied only the loaded stages, so its count chose a 619 ps
        window at the fast process, 1.14 V and 105 C, where the eye closed.
@@ -521,9 +523,12 @@ the logic (C6 to C15, P1, P2, P4) are kept in section 7.
      - The store sat at 0.273 V at PW 2, because fixed delays in the switch
        paths shrank the two switches' pulses unequally as the code changed.
      - medium
-     - The gap sensed at the output gates (design notes 3.13, 3.15). The
-       store's offset is 4.4 mV (tt), 87.0 mV (ss) and 19.7 mV (ff).
-     - Row ``store_centre`` at every corner, met.
+     - The gap sensed at the output gates (design notes 3.13, 3.15) and the
+       24 kohm keeper (design notes 3.16). The driver bench judges the store
+       after one PRBS7 period of settling, and its settled offset is 32.3 mV
+       (tt), 88.4 mV (ss) and 13.3 mV (ff).
+     - Row ``store_centre`` at every corner, met; scratch runs at the crossed
+       corners put it at 92 mV or less.
    * - P3
      - A window measured against a ladder that no longer follows VDD, by an
        uncalibrated slicer, would land at 387 to 466 ps.
@@ -564,12 +569,14 @@ the pending key of ``signoff/pending`` is named.
        of the strobe starting, which moved the strobe path by 0.35 UI at
        the start of every burst.
      - high
-     - None kept. A two-sided loop with a bleeder on EN held VREG within
-       1 % but recovered over 100 to 150 ns after a burst started, which
-       broke delay_supply_step at ss (0.177 UI), so the cell was put back
-       (design notes 11.2.1).
-     - Row ``vreg_load`` in the ``delay`` bench at every corner, open
-       (``vreg_load``, 4.1 to 8.9 % at tt, ss and ff).
+     - The delay line draws its own load from VREG while the strobe is
+       idle, and two edge watchers release the stage and spine dummies at
+       the first edges, so strobe_reg sees one load across bursts (design
+       notes 11.2.4). It costs about 1 mA while the strobe is idle.
+     - Row ``vreg_load`` in the ``delay`` bench at every corner (0.17, 0.50
+       and 0.01 % at tt, ss and ff, 0.16 to 0.38 % at the crossed corners
+       outside CI). One dummy value serves every code
+       (``delay_dummy_code``).
    * - C7
      - VREG reached 99 % only 6.9 to 7.2 us after a 1 us ramp at ss and
        0 C.
@@ -664,11 +671,13 @@ the pending key of ``signoff/pending`` is named.
      - The 1.3 mA load step at a burst's first edge droops VREG by about
        13.5 mV a strobe period until the loop responds.
      - high
-     - None yet. The delay bench prints the first 16 edges' delay after an
-       idle line and the preamble that brings them within 0.05 UI.
+     - The delay line's idle dummy holds the load across bursts (design
+       notes 11.2.4). The delay bench prints the first 16 edges' delay after
+       an idle line and the preamble that brings them within 0.05 UI.
      - ``delay`` bench figures ``burst_edge00_ui`` to ``burst_edge15_ui``
-       and ``burst_preamble_ui``. Open (``burst_preamble``, 22 to 80 UI
-       against an aim of 8 UI).
+       and ``burst_preamble_ui`` (0 to 6 UI at every corner run, against
+       an aim of 8 UI). The run starts from the idle operating point
+       (``burst_idle``).
    * - P4
      - A VMID that ignores VDD leaves the strobe up to 60 mV off it at 1.14
        or 1.26 V.

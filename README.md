@@ -38,7 +38,7 @@ release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
 They come from `signoff sim` runs of the lane and model benches at tt, ss
-and ff on the cells and logic of commit 5377647 (the model bench's runs also
+and ff on the cells and logic of commit 2638c5c (the model bench's runs also
 gave the committed parameter files), and from the block benches of the
 cells named in the design notes, all on the schematic of every cell
 with the kit's models, except the rows marked model, which come from the
@@ -50,30 +50,32 @@ period at each corner, which proves no low error rate.
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
 | PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ss, ff) | 0, extracted driver | schematic (no layout drawn yet) | lane | met on the schematic |
 | Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
-| Eye width at the far pad at VREF | 0.8375 (tt), 0.6975 (ss), 0.915 (ff) UI | 0.6 UI at ss | schematic | lane | met |
-| DQ slice energy, strobe path over 8 | 1.637 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
-| Recycling saving at equal far-pad swing | -3.06 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
+| Eye width at the far pad at VREF | 0.84 (tt), 0.6975 (ss), 0.9175 (ff) UI | 0.6 UI at ss | schematic | lane | met |
+| DQ slice energy, strobe path over 8 | 1.660 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| Recycling saving at equal far-pad swing | -2.57 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.04 dB (far pad 302 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 7.81 mV worst | 12 mV | schematic | slicer, tt | met |
-| Delay step at ss | 34.6 ps largest | 40 ps | schematic | delay, ss | met |
-| Delay range at ff | 1.24 UI | 1.1 UI | schematic | delay, ff | met |
-| Smallest delay step | 16.4 (tt), 22.3 (ss), 12.8 (ff) ps | above 0 | schematic | delay | met |
-| Drift margin, 5% step in a 0 to 105 C ramp | 0.354 (tt), 0.307 (ss), 0.388 (ff) UI | 0.2 UI | model | model | met |
-| Training time | 5,316 (tt), 5,660 (ss), 4,997 (ff) word clocks | 20,000 | model | model | met |
-| Model against transistors, eye width | 3.8 % (tt), 6.1 % (ss), 2.5 % (ff) | 20 % | model and schematic | lane | met |
+| Delay step at ss | 35.3 ps largest | 40 ps | schematic | delay, ss | met |
+| Delay range at ff | 1.26 UI | 1.1 UI | schematic | delay, ff | met |
+| Smallest delay step | 17.4 (tt), 21.9 (ss), 13.2 (ff) ps | above 0 | schematic | delay | met |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.331 (tt), 0.262 (ss), 0.383 (ff) UI | 0.2 UI | model | model | met |
+| Training time | 5,163 (tt), 5,711 (ss), 4,995 (ff) word clocks | 20,000 | model | model | met |
+| Model against transistors, eye width | 3.3 % (tt), 6.3 % (ss), 1.6 % (ff) | 20 % | model and schematic | lane | met |
 | Logic bench failures | 0 | 0 | model | logic | met |
 | Logic bench cases | 14 | at least 3 | model | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
 | OpenROAD flow, routing and slack | not built | see `signoff/pending` | none | none | *open* |
 
 The driver bench adds rows at every corner for the least gap between a
-switch and an output device (34.1 ps at tt, 61.2 ps at ss, 24.5 ps at ff, at
+switch and an output device (33.0 ps at tt, 62.1 ps at ss, 24.7 ps at ff, at
 least 20 ps), the near-pad duty error with REC low (1.2, 3.0 and 5.0 ps, at
-most 10 ps) and the store's offset from VDD/2 (4.4, 87.0 and 19.7 mV, at most
-100 mV), all met, and at tt for recpulse's energy (0.183 pJ/b, at most 0.08),
-its extra energy against the driver's saving (not defined, because the saving
-is negative; at most 0.2) and the cost per volt of the reference (0.03 %
-apart, at most 3 %). recpulse's energy and share are open. The three faults
+most 10 ps) and the settled store's offset from VDD/2 (32.3, 88.4 and
+13.3 mV, at most 100 mV), all met, and at tt for recpulse's energy
+(0.182 pJ/b, at most 0.08), its extra energy against the driver's saving (not
+defined, because the saving is negative; at most 0.2) and the cost per volt
+of the reference (0.42 % apart, at most 3 %). These come from the driver
+bench at tt, ss and ff on this release's transmitter cells (commit 1e0ee9a,
+schematic). recpulse's energy and share are open. The three faults
 in the sign-off (a swapped delay unit, a training bug that takes the last
 valid eye, and strobe_reg's reference taken from a divider of VDD) are each
 caught by a row: delay_monotonic, logic_bench and drift_strobe_step. The
@@ -83,15 +85,15 @@ drift run grew from 0.029 to 0.496 UI on a patched copy (model bench, tt).
 The project's own rows on the receive side are given in the table below, at
 the corners that each row names. They come from the benches of this release's
 cells (design notes 4.16, 5.8, 6.8, 7.5 and 11.2 name each run), and the
-logic and model rows from the runs on the cells of commit 5377647.
+logic and model rows from the runs on the cells of commit 2638c5c.
 
 | Row | Figure | Limit | Corners | Status |
 |---|---|---|---|---|
 | strobe_dcd_trimmed | 6.85 ps worst over 30 samples and residues of +-30 and +-60 mV | 10 ps | ss | met |
 | strobe_dcd_trimmed_fast | 2.78 ps | 10 ps | ff | met |
 | strobe_rx_trim_reach | 93.2, 89.3, 90.4 mV | at least 60 mV | tt, ss, ff | met |
-| delay_supply_step | 0.0447 UI | 0.065 UI | ss | met |
-| vreg_load | 4.38, 8.86, 4.09 % | 1 % | tt, ss, ff | *open* |
+| delay_supply_step | 0.0541 UI | 0.065 UI | ss | met |
+| vreg_load | 0.174, 0.503, 0.012 % | 1 % | tt, ss, ff | met |
 | vref_settle | 13.1, 29.4, 7.2 ns | 100 ns | tt, ss, ff | met |
 | vref_kick | 1.22, 1.12, 1.35 mV | 2 mV | tt, ss, ff | met |
 | vref_supply | 3.48, 3.91, 3.80 mV | 6 mV | tt, ss, ff | met |
@@ -101,7 +103,7 @@ logic and model rows from the runs on the cells of commit 5377647.
 | slicer_resolution | 262 (tt, worst of 30 samples), 360 (ss), 191 (ff) ps | 400 ps | tt, ss, ff | met |
 | div4_restart | 2 restarts after 2 resets (block testbench) | 2 | tt, ss, ff | met |
 | logic_outputs_from_flops | 0 ports | 0 | tt | met |
-| drift_strobe_step | 0.0288 UI | 0.065 UI | tt | met |
+| drift_strobe_step | 0.0280 UI | 0.065 UI | tt | met |
 | model_params_current | 0 figures | 0 | tt, ss, ff | met |
 
 The receive side takes its reference from strobe_reg's bandgap. The ladder's
@@ -113,15 +115,18 @@ trim. strobe_rx's trim then reaches 70.7 mV or more on either side of VMID at
 every corner. The slicers resolve 5 mV in 378 ps at ss and 0 C, and every
 line from the logic to an analog cell leaves a flop.
 
-The strobe path needs a preamble at the start of every burst. After an idle
-line the first strobe edges are early, because strobe_reg idles above its
-loaded level, and the delay comes within 0.05 UI of its settled value only
-after 64 UI at tt, 80 UI at ss and 22 UI at ff (169 UI at ss and 0 C), so a
-burst must start with a toggling strobe preamble of at least 80 UI at the
-locked corners, against an aim of 8 UI (delay bench, `burst_preamble_ui`,
-cells of commit f880201, schematic). The regulator's start-up (5.3 us at tt,
-6.7 us at ss) is longer than the 2 us planned, so bring-up waits 3.2 us and
-then repeats the delay ring count until two counts agree.
+While the strobe is idle the delay line draws its own load from VREG through
+two dummies, which edge watchers on its input and output release at the first
+edges of a burst, so strobe_reg sees one load across bursts. VREG then moves
+by 0.17 % at tt, 0.50 % at ss and 0.01 % at ff between the idle line and the
+line at code 63, and the strobe delay comes within 0.05 UI of its settled
+value within 0 to 6 UI of a burst's start at every corner run, crossed ones
+included, so a strobe preamble of 8 UI suffices (delay bench,
+`burst_preamble_ui`, delay line of commit 034060b, schematic). The dummies
+cost about 1 mA from VREG while the strobe is idle, 0.109 pJ/b at tt over
+nine pins at 1.28 Gb/s. The regulator's start-up (5.0 us at tt, 5.9 us at ss)
+is longer than the 2 us planned, so bring-up waits 3.2 us and then repeats
+the delay ring count until two counts agree.
 
 div4 takes its reset through two flops on its own input clock, and deser4
 retimes CLKDIV through two inverters only. div4's t_div is 312 ps at ff,
@@ -129,11 +134,11 @@ retimes CLKDIV through two inverters only. div4's t_div is 312 ps at ff,
 chain the retimed CLKDIV fell on the even deserialiser's sampling edge at ss,
 which gave 3 to 39 errors on the even slicer there (design notes 6.8 and
 8.7). With the shorter chain the lane compares all 127 bits without an error
-at tt, ss and ff (lane bench on commit 5377647's cells, schematic).
+at tt, ss and ff (lane bench on commits 5377647 and 2638c5c, schematic).
 
 The lane takes its codes from the logic trained on the model at its corner:
-PW 2, delay 14, VREF 31, VMID 8, strobe_rx trim -1 at tt; PW 0, delay 21,
-VREF 26, VMID 8, trim -11 at ss; PW 5, delay 2, VREF 31, VMID 13, trim -1 at
+PW 2, delay 14, VREF 31, VMID 8, strobe_rx trim 0 at tt; PW 0, delay 19,
+VREF 26, VMID 8, trim -11 at ss; PW 5, delay 1, VREF 31, VMID 12, trim 0 at
 ff. The logic takes the PW
 code whose pw_ring count lies nearest its target of 266, and pw_ring is a
 ring of the stages that set the window, so the window follows typical's
@@ -148,34 +153,37 @@ slicer at ss (design notes 2.18).
 The driver bench judges the recycling saving at equal far-pad swing
 (architecture section 5.1) and takes its PW code by the logic's own rule from
 pw_ring's counts at its corner. At typical that is PW 2. With REC high the
-driver draws 0.519 pJ/b (load 0.334, pre-drive 0.083, switch drive
-0.102 pJ/b) and swings the far pad by 1.005 V. REC low costs 0.416 pJ/b per
-volt of far-pad swing at both the shortest window and PW 2, so the
-equal-swing reference is 0.504 pJ/b and the saving -3.06 %: the load saves
+driver draws 0.538 pJ/b (load 0.354, pre-drive 0.083, switch drive
+0.100 pJ/b) over a PRBS7 period judged after one period of settling, and
+swings the far pad by 1.008 V. REC low costs 0.436 pJ/b per volt of far-pad
+swing at both the shortest window and PW 2, so the equal-swing reference is
+0.524 pJ/b and the saving -2.57 %: the load saves
 about 0.085 pJ/b and the switch drive, which charges the two switch gates,
 their final stages and the sensing gates at every transition, takes more
 than that (design notes 2.17.2). Against REC low at the same code the saving
-is -3.54 % and against the shortest window 4.59 %, figures printed for
-information only; it is 2.44 % at ff and -15.5 % at ss. recpulse draws
-0.183 pJ/b with REC high, 0.142 pJ/b with REC low at PW 2 and 0.134 pJ/b
+is -3.02 % and against the shortest window 4.77 %, figures printed for
+information only; it is 2.58 % at ff and -13.85 % at ss. recpulse draws
+0.182 pJ/b with REC high, 0.142 pJ/b with REC low at PW 2 and 0.134 pJ/b
 in the product's REC-low mode (PW 0). With REC low on
 the toggling pattern the near pad is high for 782.9 ps and low for 781.7 ps,
-a duty error of 1.2 ps. The switches conduct for 274 ps (NMOS) and 298 ps
-(PMOS) at their gates, 7.9 % apart, the least gap to an output device is
-34 ps, and the store averages 0.596 V on PRBS7 and 0.604 V on the toggling
-pattern. The far-pad eye is 0.8925 UI and 668 mV with REC high. At ss the
-switches conduct for 163 and 215 ps, 24 % apart against 10 %, because their
-closing gaps are timed (design notes 2.18.2). Crossed corners (slow and cold,
+a duty error of 1.2 ps. The switches conduct for 283 ps (NMOS) and 297 ps
+(PMOS) at their gates, 4.6 % apart, the least gap to an output device is
+33 ps, and the settled store averages 0.598 V on PRBS7 and 0.568 V on the
+toggling pattern. The far-pad eye is 0.89 UI and 663 mV with REC high. At ss
+the switches conduct for 173 and 214 ps, 19 % apart against 10 %, because
+their closing gaps are timed (design notes 2.18.2), and a keeper of 24 kohm
+to each rail holds the settled store within 88 mV of VDD/2 there (design
+notes 3.16); it draws 25 uA in every state. Crossed corners (slow and cold,
 fast and hot at 1.14 V, passives against transistors) are in design notes
 2.18.1. The strobe path from the pad to the delay line's output is 1.69 ns
 at code 0 at typical (lane bench). The model assumes 1 mV rms of slicer
 noise and 3 ps rms of random jitter, which no run has measured.
-The clean CI run of commit dbc22ed took 45 minutes 58 seconds of wall time
-and 304 CPU-minutes on 8 cores, against aims of 30 minutes and 180
-CPU-minutes (`runtime` in `signoff/pending`). It ended SIGNOFF OPEN with
-every failing row on that list, and gave every figure of the table and of
-the paragraphs above, except the crossed corners, which come from the runs of
-design notes 2.18.1.
+The CI run of commit 22b8c5b took 62 minutes 40 seconds of wall time on 8
+cores, against aims of 30 minutes and 180 CPU-minutes (`runtime` in
+`signoff/pending`), and failed on the store's offset at ss, which this
+release mends (design notes 3.16). The figures of the table and of the
+paragraphs above come from the bench runs that each names, on this release's
+cells.
 
 The sweep below plots the driver's energy against the far-pad eye for REC
 high and REC low at PW 0 to 7 (sweep bench at tt on the cells of commit
