@@ -14,7 +14,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 .DEFAULT_GOAL := help
 
 .PHONY: help setup lane driver channel delay delay_supply slicer strobe srx_block ladder div4 model logic \
-        sweep train drift \
+        sweep crossed train drift \
         test unit signoff pending plots clean
 
 # ----------------------------------------------------------------------------
@@ -28,6 +28,7 @@ help:
 	@echo "make driver ... logic    one bench at CORNER (driver channel delay delay_supply"
 	@echo "                         slicer strobe srx_block ladder div4 model logic)"
 	@echo "make sweep               recycling sweep at CORNER"
+	@echo "make crossed             block benches at the four crossed corners"
 	@echo "make train [SEED=3]      training on the model at typical"
 	@echo "make drift               drift run on the model at typical"
 	@echo "make plots               figures in doc/figures from the newest runs"
@@ -111,6 +112,15 @@ sweep: setup
 	$(PYTHON) doc/figures/plot_sweep.py $(SWEEP_OUT)/spec/sweep/$(CORNER)/sweep.csv \
 		--output doc/figures/sweep_$(CORNER).png \
 		--run "sweep bench at $(CORNER), schematic cells, commit $$(git rev-parse --short HEAD)"
+
+# Crossed corners (slow and cold, fast and hot at 1.14 V, passives against
+# the process), every block bench once, outside the sign-off run.
+CROSSED_OUT     := build/crossed
+CROSSED_BENCHES ?= channel ser4_recpulse strongarm slicer srx_block strobe strobe_reg \
+                   delay_line delay delay_supply ladder div4 deser4 driver
+
+crossed: setup
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) -j 2 --out $(CROSSED_OUT)
 
 train: setup
 	$(PYTHON) benches/model.py --train --seed $(SEED)
