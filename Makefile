@@ -120,7 +120,8 @@ CROSSED_BENCHES ?= channel ser4_recpulse strongarm slicer srx_block strobe strob
                    delay_line delay delay_supply ladder div4 deser4 driver
 
 crossed: setup
-	signoff sim benches/crossed.toml $(CROSSED_BENCHES) -j 2 --out $(CROSSED_OUT)
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner ss_cold,ff_hot,ss_rbcs,ff_rwcs \
+		-j 2 --out $(CROSSED_OUT)
 
 train: setup
 	$(PYTHON) benches/model.py --train --seed $(SEED)
