@@ -92,20 +92,130 @@ let ui = 781.25e-12
 let tck = 4*ui
 let t0 = 1e-9
 let tb = t0 + 3*tck
+let slot = 2*ui
 let nbits = 32
 let bits = vector(32)
 compose bits values 1 1 1 1 1 0 0 0 1 1 0 1 1 1 0 1 0 1 0 0 0 0 1 0 0 1 0 1 1 0 0 0
 
-* ---- recycling on, PW at its typical code -----------------------------------
-tran 2p 36n
-set run = $curplot
-let vtmp = v(vdd_ser)[0]
-set vddtxt = "$&vtmp"
+* Every edge of a transition is looked for from its phase edge on and must
+* arrive within two UI, which the next transition of the same direction
+* can't reach. An edge outside that slot, out of order, or not found at all
+* counts as a missed window, and each time is preset to zero so that a
+* failed measure never leaves an earlier transition's value behind.
+
+* ---- window at puln against the code ----------------------------------------
+* Each code runs the first 12 bits of the word. Its window is timed at the
+* transitions with no other transition within two UI (bits 0, 5 and 8),
+* because at the slow process the longer codes merge the windows of
+* back-to-back transitions.
+let wcode = vector(8)
+let code_lost = 0
+let k = 0
+while k < 8
+  alterparam code = $&k
+  reset
+  tran 5p 20n
+  if k eq 0
+    set run = $curplot
+    let vtmp = v(vdd_ser)[0]
+    set vddtxt = "$&vtmp"
+    setplot const
+    let vdd = $vddtxt
+    let vh = vdd/2
+    let vlo = 0.1*vdd
+    let vhi = 0.9*vdd
+    set vh = "$&vh"
+    set vlo = "$&vlo"
+    set vhi = "$&vhi"
+    setplot $run
+  end
+  let pw_sum = 0
+  let np = 0
+  let n = 0
+  while n < 12
+    let m = n - 1
+    let mm = n - 2
+    if m < 0
+      let m = m + nbits
+    end
+    if mm < 0
+      let mm = mm + nbits
+    end
+    let ta = tb + n*ui
+    if (bits[n] ne bits[m]) and (bits[m] eq bits[mm]) and (bits[n+1] eq bits[n])
+      let p_open = 0
+      let p_close = 0
+      meas tran p_open  when v(xrep.puln)=$vh fall=1 td=$&ta
+      meas tran p_close when v(xrep.puln)=$vh rise=1 td=$&p_open
+      if (p_open gt ta) and (p_close gt p_open) and (p_close lt ta + slot)
+        let pw_sum = pw_sum + p_close - p_open
+        let np = np + 1
+      else
+        let code_lost = code_lost + 1
+      end
+    end
+    let n = n + 1
+  end
+  if np gt 0
+    let wcode[k] = pw_sum/np*1e12
+  end
+  let k = k + 1
+end
+
+* every code must lengthen the window
 setplot const
-let vdd = $vddtxt
-let vh = vdd/2
-set vh = "$&vh"
-setplot $run
+let code_steps_short = 0
+let k = 1
+while k < 8
+  let km = k - 1
+  if wcode[k] - wcode[km] lt 10
+    let code_steps_short = code_steps_short + 1
+  end
+  let k = k + 1
+end
+let w0 = wcode[0]
+let w1 = wcode[1]
+let w2 = wcode[2]
+let w3 = wcode[3]
+let w4 = wcode[4]
+let w5 = wcode[5]
+let w6 = wcode[6]
+let w7 = wcode[7]
+
+* The logic takes the PW code whose pw_ring count lies nearest its target,
+* the count of code 2 at tt, and the ring copies the window path. The checks
+* below therefore run at the code whose window at puln lies nearest tt's at
+* code 2 (408 ps), a tie keeping the longer code. At the slow process code 2
+* itself runs each window into the next UI.
+let target_ps = 408
+let pw_code = 0
+let best = 1e6
+let k = 0
+while k < 8
+  let dist = abs(wcode[k] - target_ps)
+  if dist le best
+    let best = dist
+    let pw_code = k
+  end
+  let k = k + 1
+end
+
+echo "window_puln_code0_ps = $&w0"
+echo "window_puln_code1_ps = $&w1"
+echo "window_puln_code2_ps = $&w2"
+echo "window_puln_code3_ps = $&w3"
+echo "window_puln_code4_ps = $&w4"
+echo "window_puln_code5_ps = $&w5"
+echo "window_puln_code6_ps = $&w6"
+echo "window_puln_code7_ps = $&w7"
+echo "code_steps_short = $&code_steps_short"
+echo "code_windows_missed = $&code_lost"
+echo "pw_code = $&pw_code"
+
+* ---- recycling on, PW at the corner's code ----------------------------------
+alterparam code = $&pw_code
+reset
+tran 2p 36n
 
 * serialiser, bit centres
 let errors_cur = 0
@@ -153,17 +263,16 @@ end
 * bench takes it. At tt a window at the gates ends about 0.92 ns after its
 * phase edge and puln falls about 0.16 ns after the next one, so the quiet
 * check runs from 0.8 to 1.1 UI after the edge, which leaves room for the
-* later tail at ss and the earlier opening at ff.
-let vlo = 0.1*vdd
-let vhi = 0.9*vdd
-set vlo = "$&vlo"
-set vhi = "$&vhi"
+* later tail at ss and the earlier opening at ff. Where a transition follows
+* one a UI earlier, its output device must turn off after the previous
+* window has turned it on, and the time between is the drive of that bit.
 let wmin = 1
 let wmax = 0
 let pmin = 1
 let pmax = 0
 let g1min = 1
 let g2min = 1
+let dmin = 1
 let lat_sum = 0
 let cq_sum = 0
 let wr_sum = 0
@@ -172,6 +281,9 @@ let pr_sum = 0
 let pf_sum = 0
 let nr = 0
 let nf = 0
+let lost = 0
+let n_prev = -2
+let on_prev = 0
 let spurious = 0
 let n = 0
 while n < nbits
@@ -183,47 +295,79 @@ while n < nbits
   let tq = ta + 0.8*ui
   let tz = ta + 1.1*ui
   if bits[n] ne bits[m]
+    let e_off = 0
+    let e_s1 = 0
+    let e_s2 = 0
+    let e_on = 0
+    let e_cur = 0
     if bits[n] eq 1
       meas tran e_off when v(xdrv.ng)=$vlo fall=1 td=$&ta
-      meas tran e_s1  when v(xdrv.sn)=$vlo rise=1 td=$&ta
-      meas tran e_s2  when v(xdrv.sn)=$vlo fall=1 td=$&ta
-      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&ta
-      let wr_sum = wr_sum + e_on - e_off
-      let pr_sum = pr_sum + e_s2 - e_s1
-      let nr = nr + 1
+      meas tran e_s1  when v(xdrv.sn)=$vlo rise=1 td=$&e_off
+      meas tran e_s2  when v(xdrv.sn)=$vlo fall=1 td=$&e_s1
+      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&e_off
     else
       meas tran e_off when v(xdrv.pg)=$vhi rise=1 td=$&ta
-      meas tran e_s1  when v(xdrv.sp)=$vhi fall=1 td=$&ta
-      meas tran e_s2  when v(xdrv.sp)=$vhi rise=1 td=$&ta
-      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&ta
-      let wf_sum = wf_sum + e_on - e_off
-      let pf_sum = pf_sum + e_s2 - e_s1
-      let nf = nf + 1
+      meas tran e_s1  when v(xdrv.sp)=$vhi fall=1 td=$&e_off
+      meas tran e_s2  when v(xdrv.sp)=$vhi rise=1 td=$&e_s1
+      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&e_off
     end
     meas tran e_cur when v(dcur)=$vh cross=1 td=$&ta
-    let cq_sum = cq_sum + e_cur - ta
-    let lat_sum = lat_sum + e_on - ta
-    let w = e_on - e_off
-    let p = e_s2 - e_s1
-    let g1 = e_s1 - e_off
-    let g2 = e_on - e_s2
-    if w lt wmin
-      let wmin = w
+    let paired = 0
+    if (e_off gt ta) and (e_s1 gt e_off) and (e_s2 gt e_s1) and (e_on gt e_off) and (e_s2 lt ta + slot) and (e_on lt ta + slot)
+      let paired = 1
     end
-    if w gt wmax
-      let wmax = w
+    if (n_prev eq n - 1) and (e_off le on_prev)
+      let paired = 0
     end
-    if p lt pmin
-      let pmin = p
+    if (e_cur le ta) or (e_cur ge ta + ui)
+      let errors_cur = errors_cur + 1
+      let paired = 0
     end
-    if p gt pmax
-      let pmax = p
-    end
-    if g1 lt g1min
-      let g1min = g1
-    end
-    if g2 lt g2min
-      let g2min = g2
+    if paired eq 1
+      if bits[n] eq 1
+        let wr_sum = wr_sum + e_on - e_off
+        let pr_sum = pr_sum + e_s2 - e_s1
+        let nr = nr + 1
+      else
+        let wf_sum = wf_sum + e_on - e_off
+        let pf_sum = pf_sum + e_s2 - e_s1
+        let nf = nf + 1
+      end
+      let cq_sum = cq_sum + e_cur - ta
+      let lat_sum = lat_sum + e_on - ta
+      let w = e_on - e_off
+      let p = e_s2 - e_s1
+      let g1 = e_s1 - e_off
+      let g2 = e_on - e_s2
+      if w lt wmin
+        let wmin = w
+      end
+      if w gt wmax
+        let wmax = w
+      end
+      if p lt pmin
+        let pmin = p
+      end
+      if p gt pmax
+        let pmax = p
+      end
+      if g1 lt g1min
+        let g1min = g1
+      end
+      if g2 lt g2min
+        let g2min = g2
+      end
+      if n_prev eq n - 1
+        let drive = e_off - on_prev
+        if drive lt dmin
+          let dmin = drive
+        end
+      end
+      let n_prev = n
+      let on_prev = e_on
+    else
+      let lost = lost + 1
+      let n_prev = -2
     end
   else
     meas tran sn_hi max v(swn) from=$&tq to=$&tz
@@ -242,8 +386,18 @@ while n < nbits
   let n = n + 1
 end
 let transitions = nr + nf
-let dcur_delay_ps = cq_sum/transitions*1e12
-let latency_ps = lat_sum/transitions*1e12
+if nr eq 0
+  let nr = 1
+end
+if nf eq 0
+  let nf = 1
+end
+let paired_all = transitions
+if paired_all eq 0
+  let paired_all = 1
+end
+let dcur_delay_ps = cq_sum/paired_all*1e12
+let latency_ps = lat_sum/paired_all*1e12
 
 * window at puln: one launch at every transition, none elsewhere
 * A launch that starts later than 0.6 UI after its phase edge is counted as
@@ -255,6 +409,7 @@ let launched_spurious = 0
 let pw_sum = 0
 let pwmin = 1
 let pwmax = 0
+let np = 0
 let n = 0
 while n < nbits
   let m = n - 1
@@ -263,18 +418,22 @@ while n < nbits
   end
   let ta = tb + n*ui
   if bits[n] ne bits[m]
+    let p_open = 0
+    let p_close = 0
     meas tran p_open  when v(xrep.puln)=$vh fall=1 td=$&ta
     meas tran p_close when v(xrep.puln)=$vh rise=1 td=$&p_open
-    if p_open - ta gt 0.6*ui
+    if (p_open gt ta) and (p_open lt ta + 0.6*ui) and (p_close gt p_open) and (p_close lt ta + slot)
+      let pw = p_close - p_open
+      let pw_sum = pw_sum + pw
+      let np = np + 1
+      if pw lt pwmin
+        let pwmin = pw
+      end
+      if pw gt pwmax
+        let pwmax = pw
+      end
+    else
       let missed = missed + 1
-    end
-    let pw = p_close - p_open
-    let pw_sum = pw_sum + pw
-    if pw lt pwmin
-      let pwmin = pw
-    end
-    if pw gt pwmax
-      let pwmax = pw
     end
   else
     let tq = ta + 0.3*ui
@@ -286,7 +445,10 @@ while n < nbits
   end
   let n = n + 1
 end
-let puln_ps     = pw_sum/transitions*1e12
+if np eq 0
+  let np = 1
+end
+let puln_ps     = pw_sum/np*1e12
 let puln_min_ps = pwmin*1e12
 let puln_max_ps = pwmax*1e12
 
@@ -324,6 +486,7 @@ let pmin_ps   = pmin*1e12
 let pmax_ps   = pmax*1e12
 let g1_ps     = g1min*1e12
 let g2_ps     = g2min*1e12
+let drive_ps  = dmin*1e12
 let glitch_mv = glitch*1000
 
 echo "dcur_errors = $&errors_cur"
@@ -332,6 +495,7 @@ echo "bits_checked = $&nbits"
 echo "dcur_glitch_mv = $&glitch_mv"
 echo "transitions = $&transitions"
 echo "missed_windows = $&missed"
+echo "output_windows_missed = $&lost"
 echo "spurious_launches = $&launched_spurious"
 echo "spurious_outputs = $&spurious"
 echo "window_puln_ps = $&puln_ps"
@@ -349,6 +513,7 @@ echo "conduction_min_ps = $&pmin_ps"
 echo "conduction_max_ps = $&pmax_ps"
 echo "gap_open_min_ps = $&g1_ps"
 echo "gap_close_min_ps = $&g2_ps"
+echo "drive_min_ps = $&drive_ps"
 echo "dcur_delay_ps = $&dcur_delay_ps"
 echo "window_end_latency_ps = $&latency_ps"
 echo "ser4_cell_pj_per_bit = $&ser4_cell_pj"
@@ -365,6 +530,9 @@ let wr_sum0 = 0
 let wf_sum0 = 0
 let nr0 = 0
 let nf0 = 0
+let lost0 = 0
+let n_prev = -2
+let on_prev = 0
 let n = 0
 while n < 16
   let m = n - 1
@@ -373,19 +541,44 @@ while n < 16
   end
   let ta = tb + n*ui
   if bits[n] ne bits[m]
+    let e_off = 0
+    let e_on = 0
     if bits[n] eq 1
       meas tran e_off when v(xdrv.ng)=$vlo fall=1 td=$&ta
-      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&ta
-      let wr_sum0 = wr_sum0 + e_on - e_off
-      let nr0 = nr0 + 1
+      meas tran e_on  when v(xdrv.pg)=$vhi fall=1 td=$&e_off
     else
       meas tran e_off when v(xdrv.pg)=$vhi rise=1 td=$&ta
-      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&ta
-      let wf_sum0 = wf_sum0 + e_on - e_off
-      let nf0 = nf0 + 1
+      meas tran e_on  when v(xdrv.ng)=$vlo rise=1 td=$&e_off
+    end
+    let paired = 0
+    if (e_off gt ta) and (e_on gt e_off) and (e_on lt ta + slot)
+      let paired = 1
+    end
+    if (n_prev eq n - 1) and (e_off le on_prev)
+      let paired = 0
+    end
+    if paired eq 1
+      if bits[n] eq 1
+        let wr_sum0 = wr_sum0 + e_on - e_off
+        let nr0 = nr0 + 1
+      else
+        let wf_sum0 = wf_sum0 + e_on - e_off
+        let nf0 = nf0 + 1
+      end
+      let n_prev = n
+      let on_prev = e_on
+    else
+      let lost0 = lost0 + 1
+      let n_prev = -2
     end
   end
   let n = n + 1
+end
+if nr0 eq 0
+  let nr0 = 1
+end
+if nf0 eq 0
+  let nf0 = 1
 end
 let ta = tb
 let tz = tb + 16*ui
@@ -400,6 +593,7 @@ let rec0_shift_ps = w0_ps - $window_typ
 let rec0_swn_mv = rec0_swn_max*1000
 let rec0_swpb_mv = (vdd - rec0_swpb_min)*1000
 
+echo "rec0_windows_missed = $&lost0"
 echo "recpulse_rec0_pj_per_bit = $&rep0_pj"
 echo "rec0_window_shift_ps = $&rec0_shift_ps"
 echo "rec0_sn_mv = $&rec0_swn_mv"
@@ -428,63 +622,5 @@ if 1000*(vdd - oe0_swp) gt oe0_worst_mv
 end
 
 echo "oe0_worst_mv = $&oe0_worst_mv"
-
-* ---- window at puln against the code ----------------------------------------
-* Each code runs the first 12 bits of the word, which hold 5 transitions.
-* Codes 6 and 7 are range for the fast corners. At tt their window is
-* longer than a UI and merges with the next one, so the sweep stops at 5.
-alterparam oe = 1
-setplot const
-let wcode = vector(6)
-let k = 0
-while k < 6
-  alterparam code = $&k
-  reset
-  tran 5p 24n
-  let pw_sum = 0
-  let np = 0
-  let n = 0
-  while n < 12
-    let m = n - 1
-    if m < 0
-      let m = nbits - 1
-    end
-    let ta = tb + n*ui
-    if bits[n] ne bits[m]
-      meas tran p_open  when v(xrep.puln)=$vh fall=1 td=$&ta
-      meas tran p_close when v(xrep.puln)=$vh rise=1 td=$&p_open
-      let pw_sum = pw_sum + p_close - p_open
-      let np = np + 1
-    end
-    let n = n + 1
-  end
-  let wcode[k] = pw_sum/np*1e12
-  let k = k + 1
-end
-
-* every code must lengthen the window
-let code_steps_short = 0
-let k = 1
-while k < 6
-  let km = k - 1
-  if wcode[k] - wcode[km] lt 10
-    let code_steps_short = code_steps_short + 1
-  end
-  let k = k + 1
-end
-let w0 = wcode[0]
-let w1 = wcode[1]
-let w2 = wcode[2]
-let w3 = wcode[3]
-let w4 = wcode[4]
-let w5 = wcode[5]
-
-echo "window_puln_code0_ps = $&w0"
-echo "window_puln_code1_ps = $&w1"
-echo "window_puln_code2_ps = $&w2"
-echo "window_puln_code3_ps = $&w3"
-echo "window_puln_code4_ps = $&w4"
-echo "window_puln_code5_ps = $&w5"
-echo "code_steps_short = $&code_steps_short"
 .endc
 .end
