@@ -108,7 +108,7 @@ compose bits values 1 1 1 1 1 0 0 0 1 1 0 1 1 1 0 1 0 1 0 0 0 0 1 0 0 1 0 1 1 0 
 * transitions with no other transition within two UI (bits 0, 5 and 8),
 * because at the slow process the longer codes merge the windows of
 * back-to-back transitions.
-let wcode = vector(8)
+let wcode = 0*vector(8)
 let code_lost = 0
 let k = 0
 while k < 8
