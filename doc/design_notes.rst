@@ -1502,6 +1502,104 @@ worst output moves by 31 mV.
 :Status: Open (``sweep_codes``). No corner run here takes a code above 5,
    and ff takes code 5, where the window is within 1 % of typical's.
 
+2.19 Block testbench at the slow crossed corners
+------------------------------------------------
+
+:Symptom: On commit 2733e23 the block testbench stopped at ss_cold and
+   ss_rbcs, because measures of the gate edges and of puln's closing edge
+   found nothing (e_off, e_s1, e_s2, e_on and p_close at ss_cold, e_on,
+   e_off and p_close at ss_rbcs). Before it stopped, its REC-high run at
+   ss_cold had printed no missed window, no spurious output and no bit
+   error, beside windows at the gates of -8031 to 6841 ps. ff_hot and
+   ff_rwcs passed (block testbench, commit 2733e23, schematic). The same
+   deck failed in the same way at ss (copy of commit 87ff513's deck, ss).
+:Cause: The testbench ran code 2 at every corner, which the logic takes
+   only at tt. At the slow process code 2 gives a window at puln of 616 to
+   684 ps at ss_cold and 577 to 621 ps at ss_rbcs, against 404 to 413 ps at
+   tt, and with the closing gap the window at the gates runs into the next
+   UI. A copy of the deck with the nodes probed showed the cells dropping
+   bits at that code. At ss_cold puln ended the window of bit 10 (a 0
+   between two 1s) at 19.034 ns and opened that of bit 11 at 19.141 ns, so
+   winn stayed low from 18.553 to 19.950 ns, DN never rose and the pad
+   stayed high through the 0. At ss_rbcs winn rose for 150 ps between the
+   two windows, NG was on for 175 ps while SP still conducted, and through
+   the toggling bits 14 to 17 UP and DN stayed low, so that neither output
+   device drove the pad, which did not cross mid-rail in either mode. The
+   measures took each edge as the first one after the phase edge, so an
+   edge that never came was replaced by one of a later transition, and the
+   missed-window count looked only at puln's launch. The code sweep timed
+   every transition of its first 12 bits, and from code 3 at the slow
+   process the windows of bits 10 and 11 merge at puln, which is where
+   p_close found nothing.
+   The cells are not at fault at the code that the logic takes there. With
+   the code set to 0, the deck found no missed window, spurious launch or
+   output and no bit error at ss_cold and ss_rbcs, with the figures that
+   the mended deck gives below (copies of commit 2733e23's deck at code 0,
+   stopped during the sweep).
+:Fix: The testbench first sweeps codes 0 to 7 and times puln's window at
+   bits 0, 5 and 8, which have no other transition within 2 UI. It then
+   runs its checks at the code whose window at puln lies nearest tt's at
+   code 2 (408 ps), a tie keeping the longer code. pw_ring copies the
+   window path, so this stands in for the logic's count, and it took the
+   codes that the driver bench's logic took at all seven corners (entry
+   2.18.1). Every edge of a transition is looked for from its phase edge
+   and must arrive in order within 2 UI, which the next transition of the
+   same direction can't reach. Where a transition follows another one a UI
+   earlier, its output device must also turn off after the previous window
+   turned it on, and drive_min_ps gives the least time between. A
+   transition that fails is counted in output_windows_missed (REC high),
+   rec0_windows_missed (REC low) or code_windows_missed (sweep), and
+   missed_windows now also counts a window at puln that does not close
+   within 2 UI. A DCUR edge later than a UI after its phase edge counts as
+   a DCUR error. Each time is preset to zero before its measure, so a
+   measure that finds nothing fails the run and leaves no earlier value
+   behind. Three rows of the crossed configuration hold missed_windows,
+   output_windows_missed and rec0_windows_missed at 0 at all seven of its
+   corners.
+:Runs: Block testbench, commit 90969d3, at every corner of the crossed
+   configuration, schematic. Windows at the gates are rise/fall means over
+   the 16 transitions of the 32-bit word, energies are per bit over the
+   word, and the REC-low figures come from its first 16 bits (7
+   transitions). The three rows were met at every corner.
+
+   ===================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+   Figure                               tt           ss           ff           ss_cold      ff_hot       ss_rbcs      ff_rwcs
+   ===================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+   PW code taken                        2            0            5            0            3            0            4
+   DCUR/DNXT errors of 32               0/0          0/0          0/0          0/0          0/0          0/0          0/0
+   Late or open puln windows            0            0            0            0            0            0            0
+   Output windows missed, REC high/low  0/0          0/0          0/0          0/0          0/0          0/0          0/0
+   Sweep windows missed                 0            0            0            0            0            0            0
+   Spurious launches/outputs            0/0          0/0          0/0          0/0          0/0          0/0          0/0
+   Window at puln (ps)                  408.9        388.6        401.6        381.6        391.4        387.0        396.8
+   Window at the gates (ps)             370.1/383.1  329.3/355.9  369.9/378.1  333.1/366.4  346.9/358.5  327.6/355.4  365.1/373.3
+   Shortest/longest window (ps)         367/386      324/396      368/379      327/443      345/360      323/403      363/374
+   SN/SP conduction (ps)                280.4/294.2  172.8/212.4  305.1/317.0  179.4/208.1  269.5/285.7  169.6/210.3  300.3/312.1
+   Least open/close gap (ps)            48.4/39.4    68.7/66.2    33.6/27.0    72.1/71.1    40.0/32.1    68.7/66.4    33.6/27.1
+   Least drive (ps)                     366.8        397.6        378.8        371.6        392.8        399.4        383.7
+   recpulse, REC high/low (pJ/b)        0.181/0.123  0.152/0.103  0.216/0.148  0.151/0.103  0.172/0.117  0.152/0.103  0.216/0.147
+   ser4 with phases (pJ/b)              0.0388       0.0338       0.0446       0.0334       0.0369       0.0338       0.0446
+   OE low, worst output (mV)            31.1         27.8         32.5         28.5         27.3         27.8         32.5
+   puln at codes 0 and 7 (ps)           260/749      384/1187     183/482      376/1192     228/590      382/1040     184/548
+   Code steps under 10 ps               0            0            0            0            0            0            0
+   ===================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+   With the code held at 2 at ss_cold the mended deck counted 12 of 16
+   output windows missed with REC high and 4 of 7 with REC low, and with
+   REC low its measures of NG's rise found nothing after bit 10, so the run
+   fails as it should (copy of commit a893a4b's deck with the code held at
+   2, ss_cold).
+:Status: Mended. At the ss process one falling window of the word, at bit
+   16 in the middle of the toggling bits 14 to 18, closes 122 ps (ss), 132
+   ps (ss_rbcs) and 175 ps (ss_cold) after SP turns off, against 66 to 74
+   ps at the other falling transitions, so NG turns on about 55 to 100 ps
+   late there and that window is the longest in the table. It is the only
+   falling transition of the word that CK0 launches. DCUR reaches that
+   boundary no later than at the other falling ones (402 ps after the
+   phase edge at ss, against 379 to 411 ps). The gap and drive checks hold
+   it, tt and ff do not show it (39 to 41 and 27 to 30 ps at every
+   transition), and its cause was not traced (``window_pattern_ss``).
+
 3. Driver and pad
 =================
 
