@@ -69,21 +69,21 @@ XMS5   va     pbg    VDD    VDD    sg13_lv_pmos w=1u l=8u
 XMTL   tail   nbias  VSS    VSS    sg13_lv_nmos w=2u l=2u m=96
 XM1    mir    fb     tail   VSS    sg13_lv_nmos w=60u l=0.4u ng=12        $ weak inversion, sets the loop's crossover
 XM2    gate   reff   tail   VSS    sg13_lv_nmos w=60u l=0.4u ng=12
-XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=15u l=0.5u ng=3
-XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=15u l=0.5u ng=3
+XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9         $ keeps XM1 saturated at 0.5 mA of tail (ss, bcs, 105 C)
+XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9
 XMTF   gate   slow   VSS    VSS    sg13_lv_nmos w=2u l=2u m=4
 XMD0   gate   gate   VDD    VDD    sg13_lv_pmos w=25u l=0.2u ng=5
 XMPASS VREG   gate   VDD    VDD    sg13_lv_pmos w=25u l=0.2u ng=5 m=32     $ 0.2 um for output resistance at 133 mV of headroom
 
 * integrating path
 XMT2   tslow  pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u m=2
-XM3    slow   fbl    tslow  VDD    sg13_lv_pmos w=4u l=4u
-XM4    mslow  refl   tslow  VDD    sg13_lv_pmos w=4u l=4u
+XM3    slow   fbl    tslow  tslow  sg13_lv_pmos w=8u l=1u              $ low Vsg leaves XMT2 saturated at 1.083 V
+XM4    mslow  refl   tslow  tslow  sg13_lv_pmos w=8u l=1u
 XMM3   mslow  mslow  VSS    VSS    sg13_lv_nmos w=2u l=4u
 XMM4   slow   mslow  VSS    VSS    sg13_lv_nmos w=2u l=4u
 
 * feedback divider
-XRA    VREG   fb     VSS    rhigh  w=1u l=26u
+XRA    VREG   fb     VSS    rhigh  w=1u l=26.7u                          $ VREG at 0.946 V at tt
 XRB1   fb     fbl    VSS    rhigh  w=1u l=22u
 XRB2   fbl    VSS    VSS    rhigh  w=1u l=22u
 
@@ -91,6 +91,12 @@ XRB2   fbl    VSS    VSS    rhigh  w=1u l=22u
 * input pair's overlap lands on a stiff node and fb follows VREG at speed.
 XCFA   VREG   fb     cap_cmim w=40u l=40u
 XCFB   fb     VSS    cap_cmim w=29u l=29u
+
+* supply feed-forward
+* A 10 ns supply step leaves the pass device about 5 % short of current
+* before the loop can answer, so a falling VDD pulls fb down through XCX and
+* the loop opens the pass device in step with it.
+XCX    VDD    fb     cap_cmim w=10u l=10u
 
 * ----------------------------------------------------------------------------
 * Decoupling
