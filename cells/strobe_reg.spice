@@ -96,7 +96,7 @@ XCFB   fb     VSS    cap_cmim w=29u l=29u
 * A 10 ns supply step leaves the pass device about 5 % short of current
 * before the loop can answer, so a falling VDD pulls fb down through XCX and
 * the loop opens the pass device in step with it.
-XCX    VDD    fb     cap_cmim w=10u l=10u
+XCX    VDD    fb     cap_cmim w=12u l=12u
 
 * ----------------------------------------------------------------------------
 * Decoupling
