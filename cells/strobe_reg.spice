@@ -66,10 +66,10 @@ XMS5   va     pbg    VDD    VDD    sg13_lv_pmos w=1u l=8u
 * Error amplifier and pass device
 * ----------------------------------------------------------------------------
 
-XMTL   tail   nbias  VSS    VSS    sg13_lv_nmos w=2u l=2u m=96
-XM1    mir    fb     tail   VSS    sg13_lv_nmos w=60u l=0.4u ng=12        $ weak inversion, sets the loop's crossover
-XM2    gate   reff   tail   VSS    sg13_lv_nmos w=60u l=0.4u ng=12
-XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9         $ keeps XM1 saturated at 0.5 mA of tail (ss, bcs, 105 C)
+XMTL   tail   nbias  VSS    VSS    sg13_lv_nmos w=2u l=2u m=120             $ fast-path gain to recover from a burst start within 8 UI at ss, 0 C
+XM1    mir    fb     tail   VSS    sg13_lv_nmos w=120u l=0.4u ng=24       $ weak inversion, sets the loop's crossover
+XM2    gate   reff   tail   VSS    sg13_lv_nmos w=120u l=0.4u ng=24
+XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9         $ keeps XM1 saturated at 0.6 mA of tail (ss, bcs, 105 C)
 XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9
 XMTF   gate   slow   VSS    VSS    sg13_lv_nmos w=2u l=1u m=2             $ small gate, so slow settles within a burst's first 30 ns
 XMD0   gate   gate   VDD    VDD    sg13_lv_pmos w=17.5u l=0.2u ng=5       $ 1:46 to the pass device, more fast-path gain at 55 deg of margin
@@ -83,7 +83,7 @@ XMM3   mslow  mslow  VSS    VSS    sg13_lv_nmos w=2u l=4u
 XMM4   slow   mslow  VSS    VSS    sg13_lv_nmos w=2u l=4u
 
 * feedback divider
-XRA    VREG   fb     VSS    rhigh  w=1u l=26.6u                          $ VREG at 0.947 V at tt
+XRA    VREG   fb     VSS    rhigh  w=1u l=26.4u                          $ VREG at 0.947 V at tt
 XRB1   fb     fbl    VSS    rhigh  w=1u l=22u
 XRB2   fbl    VSS    VSS    rhigh  w=1u l=22u
 
