@@ -72,7 +72,7 @@ XM2    gate   reff   tail   VSS    sg13_lv_nmos w=120u l=0.4u ng=24
 XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9         $ keeps XM1 saturated at 0.6 mA of tail (ss, bcs, 105 C)
 XMM2   gate   mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9
 XMTF   gate   slow   VSS    VSS    sg13_lv_nmos w=2u l=1u m=2             $ small gate, so slow settles within a burst's first 30 ns
-XMD0   gate   gate   VDD    VDD    sg13_lv_pmos w=17.5u l=0.2u ng=5       $ 1:46 to the pass device, more fast-path gain at 55 deg of margin
+XMD0   gate   gate   VDD    VDD    sg13_lv_pmos w=17.5u l=0.2u ng=5       $ 1:46 to the pass device, for fast-path gain
 XMPASS VREG   gate   VDD    VDD    sg13_lv_pmos w=25u l=0.2u ng=5 m=32     $ 0.2 um for output resistance at 133 mV of headroom
 
 * integrating path

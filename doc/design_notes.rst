@@ -4684,10 +4684,15 @@ tt, res, cap and hbt at wcs            0.950   0.12 %      0.16 %
 :Symptom: At ff, 105 C and 1.14 V, VREG settles at 1.039 V (resistive-load
    deck), about 9 % above the other corners, although it still rejects the
    supply step.
-:Cause: The integrator's output reaches its floor there, and the smallest
-   current of the gate-node sink is still more than the 32nd of the load that
-   the diode needs, so the fast pair holds a standing offset.
-:Status: Open. A weaker or degenerated sink is the likely fix.
+:Cause: First taken for the integrator at its floor with a sink that drew
+   more than the diode needs. The operating point shows the opposite (entry
+   11.3.1). ``slow`` sits at 205 mV and XMTF draws 5.7 uA while the diode
+   needs 45 uA, so the fast pair carries the diode's current as an imbalance.
+   XM1 has only 76 mV across it and runs in triode, because XMM1 needs 0.79 V
+   of source-gate voltage for the 0.55 mA tail of the hot, bcs corner. The
+   loop gain is then 8 dB at 1.14 V and -13 dB at 1.083 V.
+:Fix: Entry 11.3. With XMM1 and XMM2 three times wider, VREG is 0.956 V
+   there under the 860 ohm load and 0.953 V under the line (delay bench).
 
 11.2 Load, start-up and burst start
 -----------------------------------
@@ -4799,10 +4804,16 @@ reaches the reference ladder too.
    passives, VREG rises from 0.9785 to 1.005 V and keeps rising. The strobe
    delay falls by 0.268 UI, and the held run drifts by 23 ps (delay_supply
    bench outside CI, commit cf3da9f).
-:Cause: Not analysed. VREG already sits 3 % high there at 1.14 V, where the
-   integrator's output is at its floor (entry 11.1.10), and VBG moves only 2 mV.
-:Status: Open. The same bench on the earlier delay line failed its own check at
-   this corner, so there is no earlier figure.
+:Cause: The fast pair's XM1 runs in triode at this corner (entry 11.3.1),
+   with 94 mV across it at 1.14 V and 59 mV at 1.083 V, because the bcs
+   resistors raise the bandgap current and with it the 0.50 mA tail. ``mir``
+   follows VDD through XMM1, so XM1 loses current as VDD falls, and the loop,
+   with 16 dB of gain at 1.14 V and -4 dB at 1.083 V, lets VREG rise by
+   28 mV to make it up. The integrator cannot hold the level, because its
+   sink XMTF draws 0.9 to 2.3 uA of the 42 to 58 uA that the diode needs, and
+   its finite gain lets ``slow`` drift for hundreds of ns.
+:Fix: Entry 11.3. The supply step now moves the delay by 0.048 UI there
+   (delay_supply bench, ss_rbcs, schematic, commit b7178e5).
 
 12. Logic
 =========
