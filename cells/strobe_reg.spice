@@ -66,7 +66,11 @@ XMS5   va     pbg    VDD    VDD    sg13_lv_pmos w=1u l=8u
 * Error amplifier and pass device
 * ----------------------------------------------------------------------------
 
-XMTL   tail   nbias  VSS    VSS    sg13_lv_nmos w=2u l=2u m=120             $ fast-path gain to recover from a burst start within 8 UI at ss, 0 C
+* The tail's 480 um2 of gate hangs on a bias leg of its own, because on
+* nbias it slowed the bandgap's start-up.
+XMP5   nbt    pbg    VDD    VDD    sg13_lv_pmos w=4u l=2u
+XMNB2  nbt    nbt    VSS    VSS    sg13_lv_nmos w=2u l=2u
+XMTL   tail   nbt    VSS    VSS    sg13_lv_nmos w=2u l=2u m=120             $ fast-path gain to recover from a burst start within 8 UI at ss, 0 C
 XM1    mir    fb     tail   VSS    sg13_lv_nmos w=120u l=0.4u ng=24       $ weak inversion, sets the loop's crossover
 XM2    gate   reff   tail   VSS    sg13_lv_nmos w=120u l=0.4u ng=24
 XMM1   mir    mir    VDD    VDD    sg13_lv_pmos w=45u l=0.5u ng=9         $ keeps XM1 saturated at 0.6 mA of tail (ss, bcs, 105 C)
