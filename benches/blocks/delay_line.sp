@@ -197,9 +197,14 @@ CDIV   clkdiv 0      80f
 * Code sweep
 * ----------------------------------------------------------------------------
 
-* Delays run from the delay line input to OUT at the second strobe period.
-* OUT starts low and follows every input edge, so the second OUT edge belongs
-* to the second input edge even where the delay exceeds one period.
+* Each code measures the strobe edge that the source launches at the start
+* of its fourth period, because the line leaves its operating point over the
+* first three edges (the second edge read 10 ps long at ss, 0 C and code 63).
+* The edge is followed through every second loaded stage and the splitter,
+* each tap taking its first crossing after the tap before, and a hop longer
+* than half a strobe period fails the code. Edges are therefore paired by
+* time however many periods the line holds. A measure that finds nothing
+* fails the code, and a failed code fails every figure.
 .control
 set noaskquit
 op
@@ -209,6 +214,8 @@ let vs = v(vdddl)
 set vsup = "$&vs"
 let vq = v(vdddl)/2
 set qhalf = "$&vq"
+set launch = 5.1875e-9
+set halfper = 781.25e-12
 setplot new
 set home = $curplot
 let per = 2*781.25e-12
@@ -216,18 +223,87 @@ let rise = vector(64)
 let fall = vector(64)
 let dcd = vector(64)
 let energy = vector(64)
+let failed_codes = 0
+let hop_max_ps = 0
 let code = 0
 while code < 64
   alterparam code = $&code
   reset
-  tran 5p 7.2n
-  meas tran tin   WHEN v(dlin)=$vhalf RISE=2
-  meas tran tinf  WHEN v(dlin)=$vhalf FALL=2
-  meas tran tpad  WHEN v(pad)=$vhalf RISE=2
-  meas tran tout  WHEN v(out)=$qhalf RISE=2
-  meas tran toutf WHEN v(out)=$qhalf FALL=2
-  meas tran tbr   WHEN v(outb)=$qhalf RISE=1 FROM=$&tout
-  meas tran qdl   INTEG i(VREG) FROM=2n TO=5.125n
+  tran 5p 12n
+  let bad = 0
+
+  * launched edges
+  let tpad = -1
+  let tin = -1
+  let tinf = -1
+  meas tran tpad WHEN v(pad)=$vhalf RISE=1 FROM=$launch
+  meas tran tin  WHEN v(dlin)=$vhalf RISE=1 FROM=$launch
+  meas tran tinf WHEN v(dlin)=$vhalf FALL=1 FROM=$&tin
+  if min(tpad, min(tin, tinf)) < 0
+    let bad = bad + 1
+  end
+
+  * A tap that finds nothing stays at -1 and shows as a negative hop.
+  let hop_most = 0
+  let hop_least = 1
+
+  * rising input edge to OUT
+  let tap = tin
+  foreach node xdl.n1 xdl.n3 xdl.n5 xdl.n7 xdl.n9 xdl.n11 xdl.n13 xdl.n15 xdl.a1
+    let from = tap
+    let tap = -1
+    meas tran tap WHEN v($node)=$qhalf FALL=1 FROM=$&from
+    let hop_most = max(hop_most, tap - from)
+    let hop_least = min(hop_least, tap - from)
+  end
+  let tout = -1
+  meas tran tout WHEN v(out)=$qhalf RISE=1 FROM=$&tap
+  let hop_most = max(hop_most, tout - tap)
+  let hop_least = min(hop_least, tout - tap)
+
+  * falling input edge to OUT, and through b1 to OUTB
+  let tap = tinf
+  foreach node xdl.n1 xdl.n3 xdl.n5 xdl.n7 xdl.n9 xdl.n11 xdl.n13 xdl.n15
+    let from = tap
+    let tap = -1
+    meas tran tap WHEN v($node)=$qhalf RISE=1 FROM=$&from
+    let hop_most = max(hop_most, tap - from)
+    let hop_least = min(hop_least, tap - from)
+  end
+  let n15 = tap
+  let ta1 = -1
+  let tb1 = -1
+  let toutf = -1
+  let tbr = -1
+  meas tran ta1   WHEN v(xdl.a1)=$qhalf RISE=1 FROM=$&n15
+  meas tran tb1   WHEN v(xdl.b1)=$qhalf FALL=1 FROM=$&n15
+  meas tran toutf WHEN v(out)=$qhalf FALL=1 FROM=$&ta1
+  meas tran tbr   WHEN v(outb)=$qhalf RISE=1 FROM=$&tb1
+  let hops = vector(4)
+  let hops[0] = ta1 - n15
+  let hops[1] = tb1 - n15
+  let hops[2] = toutf - ta1
+  let hops[3] = tbr - tb1
+  let hop_most = max(hop_most, vecmax(hops))
+  let hop_least = min(hop_least, vecmin(hops))
+  if hop_least < 0
+    let bad = bad + 1
+  end
+  if hop_most > $halfper
+    let bad = bad + 1
+  end
+
+  * VREG charge over two settled periods
+  let tend = tin + 2*1.5625e-9
+  let qdl = 1
+  meas tran qdl INTEG i(VREG) FROM=$&tin TO=$&tend
+  if qdl > 0
+    let bad = bad + 1
+  end
+
+  set codebad = "$&bad"
+  let hop_ps = hop_most*1e12
+  set hop = "$&hop_ps"
   set run = $curplot
   setplot $home
   let r = {$run}.tout - {$run}.tin
@@ -236,13 +312,19 @@ while code < 64
   let fall[code] = f
   let dcd[code] = {$run}.tbr - {$run}.tout - per/2
   let energy[code] = -{$run}.qdl*$vsup/2
+  let hop_max_ps = max(hop_max_ps, {$run}.hop_ps)
   if code = 0
     let pad2out = r + {$run}.tin - {$run}.tpad
   end
-  let rps = r*1e12
-  let fps = f*1e12
-  let dps = dcd[code]*1e12
-  echo code $&code rise_ps $&rps fall_ps $&fps dcd_ps $&dps
+  if $codebad > 0
+    let failed_codes = failed_codes + 1
+    echo code $&code failed: a measure found nothing, or the longest hop of $hop ps passed half a period
+  else
+    let rps = r*1e12
+    let fps = f*1e12
+    let dps = dcd[code]*1e12
+    echo code $&code rise_ps $&rps fall_ps $&fps dcd_ps $&dps hop_ps $hop
+  end
   destroy $run
   let code = code + 1
 end
@@ -268,9 +350,17 @@ let dcd_c63_ps = dcd[63]*1e12
 let dcd_max_ps = max(abs(vecmax(dcd)), abs(vecmin(dcd)))*1e12
 let energy_c0_pj = energy[0]*1e12
 let energy_c63_pj = energy[63]*1e12
-print step_min_ps step_max_ps range_ps range_ui intrinsic_ps path_ps
-print delay_c0_ps delay_c1_ps delay_c31_ps delay_c32_ps delay_c62_ps delay_c63_ps
-print dcd_c0_ps dcd_c31_ps dcd_c63_ps dcd_max_ps energy_c0_pj energy_c63_pj
+echo "failed_codes = $&failed_codes"
+if failed_codes > 0
+  foreach figure step_min_ps step_max_ps range_ps range_ui intrinsic_ps path_ps delay_c0_ps delay_c1_ps delay_c31_ps delay_c32_ps delay_c62_ps delay_c63_ps dcd_c0_ps dcd_c31_ps dcd_c63_ps dcd_max_ps energy_c0_pj energy_c63_pj hop_max_ps
+    echo "$figure = failed"
+  end
+else
+  print step_min_ps step_max_ps range_ps range_ui intrinsic_ps path_ps
+  print delay_c0_ps delay_c1_ps delay_c31_ps delay_c32_ps delay_c62_ps delay_c63_ps
+  print dcd_c0_ps dcd_c31_ps dcd_c63_ps dcd_max_ps energy_c0_pj energy_c63_pj
+  print hop_max_ps
+end
 .endc
 
 .end
