@@ -490,6 +490,13 @@ CL3_7 q3_7 0 10f
 * Word check at every CLKDIV falling edge
 * ----------------------------------------------------------------------------
 
+* The bits of word 1 are not checked, only its Q timing. CLK and CLKDIV start
+* together here, so the first bit goes to the latch that the state flops'
+* power-up state selects, and at ss and 0 C that state is 11, which leaves
+* Q0 of word 1 at the state-00 latch's power-up value. In the slice CLK runs
+* while div4 is held in reset, which walks the state to 00, and rx_gearbox
+* never reads the first four words after div4 is released.
+
 .control
 compose pattern values 1 0 1 1 0 0 1 1 1 0 0 0 1 1 1 1 0 0 0 0 1 0 1 0 0 1 1 0 1 0 0 1 1 0 1 1 0 0 1 1 1 0 0 0
 compose case_tdiv values 420p 420p 250p 250p 600p 600p 420p 420p
@@ -528,12 +535,14 @@ foreach name even_t420 odd_t420 even_t250 odd_t250 even_t600 odd_t600 even_late 
   while j le 10
     let tfall = t0 + (4*j + 2)*tclk + td
     let n = 4*j - 4
-    let s = -1
-    while s le 1
-      let i = floor((tfall + s*1.5n)/step + 0.5)
-      let errors = errors + abs(b0[i] - pattern[n]) + abs(b1[i] - pattern[n+1])
-      let errors = errors + abs(b2[i] - pattern[n+2]) + abs(b3[i] - pattern[n+3])
-      let s = s + 1
+    if j > 1
+      let s = -1
+      while s le 1
+        let i = floor((tfall + s*1.5n)/step + 0.5)
+        let errors = errors + abs(b0[i] - pattern[n]) + abs(b1[i] - pattern[n+1])
+        let errors = errors + abs(b2[i] - pattern[n+2]) + abs(b3[i] - pattern[n+3])
+        let s = s + 1
+      end
     end
     let before = tfall - vecmax(moved * (tmove lt tfall) * tmove)
     let after  = vecmin(moved * (tmove gt tfall) * tmove + (1 - moved * (tmove gt tfall))) - tfall
