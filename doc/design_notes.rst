@@ -4005,6 +4005,55 @@ above were taken again from the same waveforms.
    converge. The lane at ss then gave 0 errors in 127 bits, and so did tt
    and ff (lane bench, commit c7d1e7a, schematic).
 
+8.8 First word after power-up at ss, 0 C
+----------------------------------------
+
+:Symptom: The block testbench at ss_cold counted 3 errors in every one of its
+   eight cases, 24 in all, while ff_hot, ss_rbcs and ff_rwcs counted none
+   (crossed run, commit 2733e23, schematic). Every error was Q0 of word 1,
+   once at each of its three sample times, and words 2 to 10 were right.
+:Cause: The power-up state of the state flops, which the testbench let
+   through. RA and RB are dynamic flops whose master nodes have no DC path at
+   the operating point. At ss_cold the operating point left both high (state
+   11), and at ff_hot, ss_rbcs and ff_rwcs it left both low (state 00). The
+   deck starts CLK and CLKDIV together. In a copy of the deck probed at
+   ss_cold (even case, CLKDIV 420 ps after OUT), E11 opened in each of the
+   first three CLK periods, so bits 0 to 2 all went to the state-11 latch,
+   and E00 and E10 first opened at 7.57 and 9.14 ns, after the first load at
+   7.09 ns. Word 1 was therefore loaded with C0 and C1 still at their
+   power-up 0 V, which made Q0 wrong (1 sent) and left Q1 right by chance
+   (0 sent). The odd case went through the same sequence half a period
+   later. A second copy, in which CLK runs for four periods before CLKDIV and
+   the data start, as it does in the slice while div4 is held in reset,
+   walked the state to 00 and made no error in any of the ten words of any
+   case at ss_cold, with the same stable window (2.585/2.505 ns). The cell's
+   timing is not at fault.
+:Fix: The first word never reaches a user of the slice. rx_gearbox starts
+   to read only once it has seen the synchronised write pointer move on from
+   a non-zero value, and it starts two entries past that pointer, so the
+   first four entries written after div4's release are overwritten before
+   they are read. It starts again at every reset of div4. rx_valid is raised
+   only after rx_align has locked on the training word, and the lane bench
+   reads words only from two words after div4's release. The testbench
+   therefore leaves the bits of word 1 unchecked, says why in its comments,
+   and still judges the Q timing of all ten words. The cell is unchanged, so
+   the lane and the model bench need no new run. The row
+   deser4_errors_crossed of the crossed configuration holds errors_total at 0
+   at the four crossed corners.
+
+The testbench gave the figures in the table below at the seven corners of the
+crossed configuration (block testbench, commit 6324223, schematic). The
+passives do not enter the cell, so ss_rbcs repeats ss and ff_rwcs repeats ff.
+
+==================================  ======  ======  ======  =======  ======  =======  =======
+Figure                              tt      ss      ff      ss_cold  ff_hot  ss_rbcs  ff_rwcs
+==================================  ======  ======  ======  =======  ======  =======  =======
+Bit errors in each of eight cases   0       0       0       0        0       0        0
+Q still before CLKDIV falls (ns)    2.795   2.555   2.955   2.585    2.855   2.555    2.955
+Q still after CLKDIV falls (ns)     2.295   2.535   2.145   2.505    2.245   2.535    2.145
+Energy (fJ/b)                       67.53   58.31   76.97   58.15    63.61   58.31    76.97
+==================================  ======  ======  ======  =======  ======  =======  =======
+
 9. Lane
 =======
 
