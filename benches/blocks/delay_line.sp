@@ -228,6 +228,7 @@ let hop_max_ps = 0
 let code = 0
 while code < 64
   alterparam code = $&code
+  set codenum = "$&code"
   reset
   tran 5p 12n
   let bad = 0
@@ -293,12 +294,23 @@ while code < 64
     let bad = bad + 1
   end
 
-  * VREG charge over two settled periods
-  let tend = tin + 2*1.5625e-9
-  let qdl = 1
-  meas tran qdl INTEG i(VREG) FROM=$&tin TO=$&tend
-  if qdl > 0
+  * The spine's idle dummy lets go only after the first OUT edge (5.65 ns at
+  * ss, 0 C and code 63), so the charge is taken from one period after the
+  * measured edge, and the two periods must agree within 2 %.
+  let tq0 = tin + 1.5625e-9
+  let tq1 = tin + 2*1.5625e-9
+  let tq2 = tin + 3*1.5625e-9
+  let qa = 1
+  let qb = 1
+  meas tran qa INTEG i(VREG) FROM=$&tq0 TO=$&tq1
+  meas tran qb INTEG i(VREG) FROM=$&tq1 TO=$&tq2
+  let qdl = qa + qb
+  if max(qa, qb) > 0
     let bad = bad + 1
+  end
+  if abs(qa - qb) > 0.01*abs(qdl)
+    let bad = bad + 1
+    echo code $codenum: VREG charge still moving between periods
   end
 
   set codebad = "$&bad"
@@ -318,7 +330,7 @@ while code < 64
   end
   if $codebad > 0
     let failed_codes = failed_codes + 1
-    echo code $&code failed: a measure found nothing, or the longest hop of $hop ps passed half a period
+    echo code $&code failed with its longest hop at $hop ps
   else
     let rps = r*1e12
     let fps = f*1e12
