@@ -454,14 +454,16 @@ def vreg_deck(cell):
     corner = cell.corner
     body = [f"vsup sup 0 {corner.vdd:.4g}", f"vhi hi 0 {corner.vdd:.4g}",
             cell.x("xreg", "strobe_reg", EN="hi", VREG="vreg", VBG="vbg", VDD="sup", VSS="0"),
-            f"rload vreg 0 {0.95 / 1.3e-3:.4g}", ".control", "op", 'echo "vreg_v = $&v(vreg)"']
+            f"rload vreg 0 {0.95 / 1.3e-3:.4g}", ".control", "op", 'echo "vreg_v = $&v(vreg)"',
+            'echo "vbg_v = $&v(vbg)"']
     body += [f'echo "node {net} = $&v(xreg.{net})"' for net in regulator_nodes(cell)]
     body.append(".endc")
     return spice.deck(corner, "lane strobe_reg level", "\n".join(body))
 
 
 def read_regulator(cell, report):
-    levels = {"vreg": spice.read_figures(report, ["vreg_v"])["vreg_v"]}
+    figures = spice.read_figures(report, ["vreg_v", "vbg_v"])
+    levels = {"vreg": figures["vreg_v"], "vbg": figures["vbg_v"]}
     if not 0.5 * cell.vdd < levels["vreg"] < cell.vdd:
         raise spice.SimulationError(f"strobe_reg settled at {levels['vreg']:.3f} V")
     for net in regulator_nodes(cell):

@@ -635,7 +635,10 @@ def initial_state(state, instance):
         return []
     parts = [f"v({instance}.{node[5:]})={value:.5g}" for node, value in state.items()
              if node.startswith("xreg.")]
-    return [f".ic v(vreg)={state['vreg']:.5g} " + " ".join(parts)]
+    # VBG is a port of strobe_reg, not an inner net, and without it on the
+    # .ic line the bandgap found no initial point beside the delay line (model
+    # bench at tt, ss and ff on the regulator of commit 3fe8828).
+    return [f".ic v(vreg)={state['vreg']:.5g} v(vbg)={state['vbg']:.5g} " + " ".join(parts)]
 
 
 def regulator_deck(corner, netlist, supply, load, temp=None, state=None, step=False):
@@ -681,14 +684,14 @@ def start_regulator(corner, netlist, supply, temp, load):
     body += [".control", f"tran 1n {REGULATOR_START:.4e}",
              f"meas tran vreg_late find v(vreg) at={0.8 * REGULATOR_START:.4e}",
              'echo "reg_settle = $&vreg_late"']
-    for node in ["vreg"] + [f"xreg.{node}" for node in nodes]:
+    for node in ["vreg", "vbg"] + [f"xreg.{node}" for node in nodes]:
         label = node.replace(".", "__")
         body += [f"let {label}_end = v({node})[length(v({node}))-1]",
                  f'echo "reg_{label} = $&{label}_end"']
     body.append(".endc")
     name = f"model_reg_{supply * 1000:.0f}mv" + ("" if temp is None else f"_{temp:.0f}c")
     report = spice.run(corner, name, spice.deck(corner, "model strobe_reg start-up", "\n".join(body)))
-    labels = ["vreg"] + [f"xreg__{node}" for node in nodes]
+    labels = ["vreg", "vbg"] + [f"xreg__{node}" for node in nodes]
     figures = spice.read_figures(report, [f"reg_{label}" for label in labels] + ["reg_settle"])
     state = {label.replace("__", "."): figures[f"reg_{label}"] for label in labels}
     if not 0.5 * corner.vdd < state["vreg"] < supply:

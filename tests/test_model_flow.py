@@ -66,6 +66,16 @@ def test_inner_nodes_leave_out_ports(netlist):
     assert netlist.inner_nodes("pair") == ["mid"]
 
 
+def test_initial_state_holds_vreg_vbg_and_inner_nets():
+    state = {"vreg": 0.95, "vbg": 0.585, "xreg.fb": 0.594, "xreg.nbt": 0.37}
+    line, = flow.initial_state(state, "xreg")
+    assert line.startswith(".ic v(vreg)=0.95 v(vbg)=0.585 ")
+    assert "v(xreg.fb)=0.594" in line and "v(xreg.nbt)=0.37" in line
+    assert flow.initial_state(None, "xreg") == []
+    with pytest.raises(KeyError):
+        flow.initial_state({"vreg": 0.95, "xreg.fb": 0.594}, "xreg")
+
+
 TRANSMIT_CELLS = """* port stubs of the transmit cells
 .subckt ser4 D0 D1 D2 D3 CK0 CK90 CK180 CK270 DCUR DNXT VDD VSS
 R1 DCUR VSS 1meg
