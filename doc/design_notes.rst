@@ -3796,6 +3796,72 @@ Supply step (UI), 10 / 20 ps        not run           0.0451 / 0.0447   not run
    CLKDIV restart 4 CLK periods after each of its two releases at tt, ss and
    ff, with t_div 416, 567 and 312 ps.
 
+6.9 Block testbench ran past its window at ss, 0 C
+--------------------------------------------------
+
+:Symptom: At ss_cold the block testbench (benches/blocks/delay_line.sp) ended
+   with 29 ngspice errors, the first of them 'RHS "tran1.toutf - tran1.tinf"
+   invalid' (crossed run, commit 2733e23, schematic). From code 55 on, the
+   measure of the second falling OUT edge found nothing, and from code 58 on
+   that of the OUTB edge as well. Those codes kept the falling delay of code
+   54, so the deck printed a stale smallest step of 0 ps. The runs at ff_hot,
+   ss_rbcs and ff_rwcs finished.
+:Cause: The testbench's window, not the cell. A copy of the deck run for 14 ns
+   at codes 0, 55 and 63 at ss_cold gave one OUT edge and one OUTB edge for
+   every input edge, none lost and none added. The line takes 2.16 ns at code
+   0 and 4.10 ns at code 63 there, so the second falling OUT edge of code 55
+   came at 7.203 ns, after the end of the 7.2 ns run. The deck paired the
+   second input edge with the second OUT edge by their count and carried on
+   when a measure found nothing. The same waveforms showed the line leaving
+   its operating point over three edges. The second edge read 9.7 ps long at
+   code 63 (4101.5 against 4091.8 ps), and from the fourth edge on the delays
+   agree within 0.5 ps.
+:Fix: Each code now measures the edge that the source launches at the start
+   of its fourth period. The edge is followed through every second loaded
+   stage (n1 to n15) and a1 to OUT, and the falling edge also through b1 to
+   OUTB, each tap taking its first crossing after the tap before, so edges
+   are paired by time whatever the number of periods inside the line. A
+   measure left at its preset of -1, or a hop longer than half a strobe
+   period, fails the code, and a failed code prints every figure as failed.
+   A copy that stopped at 10.4 ns failed codes 62 and 63 in this way. The
+   VREG charge is taken over the two periods that start one period after the
+   measured edge, because the spine's idle dummy lets go only after the first
+   OUT edge (5.65 ns at ss_cold and code 63), and the two periods must agree
+   within 2 %. The earlier window of 2 to 5.125 ns held the dummy and the
+   start-up, and at ss_cold it gave 1.359 pJ at code 0 and 1.409 pJ at code
+   63 against 0.944 and 1.244 pJ now.
+   A first version of the fix took the two periods from the measured edge
+   itself, which still held the dummy's release at code 63 (1.351 pJ at
+   ss_cold), and its runs were repeated. The run now lasts 12 ns and took 31
+   to 38 minutes a corner on the shared machine, so the bench may take 90
+   minutes. The longest hop was 442 ps (two loaded
+   stages at code 63, ss_cold). The row delay_line_monotonic_crossed of the
+   crossed configuration holds the smallest step at or above 0 ps at the four
+   crossed corners.
+
+The testbench gave the timing figures in the table below at the seven
+corners of the crossed configuration (block testbench with VREG held at
+0.95 V, deck of commit 2f28c2a, schematic; no code failed at any corner).
+The energy was taken again with the deck of commit e97247b at tt, ss and
+ss_cold (@@E1@@), and those runs repeated the timing figures of the
+table to the last digit. The line's own duty-cycle error is that of OUTB
+against OUT less the input's, which the source skews by 30 to 54 ps.
+
+==================================  ======  ======  ======  =======  ======  =======  =======
+Figure                              tt      ss      ff      ss_cold  ff_hot  ss_rbcs  ff_rwcs
+==================================  ======  ======  ======  =======  ======  =======  =======
+Smallest step (ps)                  17.5    22.6    13.2    24.7     11.5    20.2     14.9
+Largest step (ps)                   25.4    33.4    18.1    36.2     16.8    29.7     20.5
+Range (UI)                          1.744   2.289   1.255   2.474    1.145   2.018    1.433
+Delay at code 0 (ps)                1587    2021    1210    2159     1172    2021     1210
+Delay at code 63 (ps)               2949    3809    2191    4092     2066    3597     2330
+Line's own duty-cycle error (ps)    24.7    24.6    27.8    -1.9     19.4    24.7     27.6
+  to                                36.4    39.8    36.5    33.6     31.8    39.1     37.6
+Longest hop (ps)                    317     411     243     442      231     385      255
+Energy at code 0 (pJ)               @@EC0@@
+Energy at code 63 (pJ)              @@EC63@@
+==================================  ======  ======  ======  =======  ======  =======  =======
+
 7. Reference ladder
 ===================
 
@@ -4962,6 +5028,248 @@ reaches the reference ladder too.
 :Fix: Entry 11.3. The supply step now moves the delay by 0.048 UI there
    (delay_supply bench, ss_rbcs, schematic, commit b7178e5).
 
+11.3 Rework of the regulator loop
+---------------------------------
+
+The loop of entry 11.1 lost its gain at the hot corners with bcs passives, and
+at ss and 0 C a supply step pulled VREG down while strobe_rx slowed. The rework
+keeps the topology of entry 11.1.1 and changes the devices in the table below.
+
+==============  ============================  ====================================
+Device          Entry 11.1                    Rework
+==============  ============================  ====================================
+XMM1, XMM2      15 um / 0.5 um                45 um / 0.5 um
+XM1, XM2        60 um / 0.4 um                120 um / 0.4 um
+XMTL            96 x 2 um / 2 um on nbias     120 x 2 um / 2 um on ``nbt``
+XMP5, XMNB2     none                          bias leg of ``nbt``, as XMP4, XMNB
+XM3, XM4        4 um / 4 um, well on VDD      8 um / 1 um, well on ``tslow``
+XMTF            4 x 2 um / 2 um               2 x 2 um / 1 um
+XMD0            25 um / 0.2 um (1:32)         17.5 um / 0.2 um (1:46)
+XCX             none                          216 fF of cap_cmim from VDD to ``fb``
+XRA             26 um                         26.4 um
+==============  ============================  ====================================
+
+The wider mirror keeps XM1 saturated at every corner, so the fast path no
+longer loses its gain at the hot corners with bcs passives (entry 11.3.1). The
+integrator's inputs sit in a well of their own with 0.3 V or more of headroom
+left for XMT2, so a supply edge no longer reaches ``refl`` and VBG (entry
+11.3.2). XCX pulls ``fb`` down with a falling VDD, so the loop opens the pass
+device before VREG sags (entries 11.3.3 and 11.3.4). The smaller sink, the
+1:46 mirror and the larger fast pair let VREG settle within the first few ns
+of a burst (entries 11.3.5 and 11.3.6), and the tail's own bias leg keeps its
+gate off the bandgap's start-up (entry 11.3.7). XRA brings VREG back to 0.947 V at
+tt, because the balanced pair no longer adds the 1 % of standing offset that
+the earlier trim relied on. The cell draws 0.47 mA from VDD besides its load
+at tt (0.38 mA before) and 0.71 mA at ss_rbcs (0.55 mA), most of the rise in
+the fast pair's tail (development deck).
+
+The loop was checked broken at the divider input in a development deck with
+an 860 ohm load, at the nominal supply and at 95 % of it. The worst figures
+over the seven corners are given in the table below.
+
+=====================  ==========================  ========================
+Figure                 Entry 11.1                  Rework
+=====================  ==========================  ========================
+Gain at 1 kHz          -13.3 dB (ff_hot, 95 %)     23.1 dB (ff_hot, 95 %)
+Crossover              below 0 dB to 34 MHz        24 to 47 MHz
+Phase margin           72 deg (ff)                 58 deg (ff)
+Gain margin            34.6 dB (ff)                27.1 dB (ff)
+=====================  ==========================  ========================
+
+The figures of the rework at the seven corners are given in the table below.
+They come from the schematic runs of the delay bench and, for the supply step,
+of the delay_supply bench on commit 3fe8828, at tt, ss and ff in the sign-off
+configuration and at the crossed corners in the configuration of the crossed
+corners. The delay bench at ss_cold stops in its code sweep (entry 11.3.8),
+so its figures there were taken by hand from the finished runs with the
+bench's own functions, and those of the sweep with its spread check relaxed
+from 6 to 12 ps.
+
+@@TABLE@@
+
+The duty-cycle error of the strobe path was 10.83, -13.80 and 12.27 ps at tt,
+ss and ff on the cell of entry 11.1 (delay bench on commit 2733e23), and the
+start-up took 5.05, 5.89 and 3.80 us.
+
+11.3.1 Loop gain lost at the hot corners with bcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: VREG sat at 1.013 V under the line at ff_hot and 0.978 V at
+   ss_rbcs, and a 5 % supply step raised it by 28 mV at ss_rbcs (entries
+   11.1.10 and 11.2.5).
+:Cause: The operating points of the development deck (860 ohm load) are
+   given in the table below. The bcs resistors raise the bandgap current, so
+   the fast pair's tail draws 0.50 to 0.55 mA there against 0.32 mA at ss.
+   XMM1 then needs 0.79 to 0.86 V of source-gate voltage, ``mir`` falls to
+   0.28 to 0.35 V, and XM1 runs in triode with 54 to 94 mV across it. XM1's
+   current then follows ``mir``, which follows VDD, so the pair cannot steer
+   and the loop gain falls below 0 dB at 1.083 V. The integrating path cannot
+   make up for it, because XMTF carries only 1 to 6 uA of the 42 to 76 uA that
+   the diode needs.
+:Fix: XMM1 and XMM2 at 45 um. With that change alone, VREG lay between 0.933
+   and 0.948 V over the seven corners and moved by 0.7 to 4.7 mV for the
+   5 % step (development deck).
+
+The operating points of the cell of entry 11.1 are given in the table below
+(development deck, 860 ohm load), at 1.14 V and at 1.083 V.
+
+=========  ===============  =================  ===========  ============  ==========
+Corner     VREG (mV)        XM1 drain-source   XMTF (uA)    Diode (uA)    Loop gain
+                            (mV)                                          (dB)
+=========  ===============  =================  ===========  ============  ==========
+ss         952.3 / 951.3    166 / 119          8.4 / 6.6    40.0 / 43.1   24.9 / 19.0
+ss_rbcs    977.4 / 1005.6   94 / 59            2.3 / 0.9    42.5 / 57.6   16.2 / -4.1
+ff_hot     1017.8 / 1031.2  76 / 54            5.7 / 4.1    45.4 / 75.7   8.2 / -13.3
+=========  ===============  =================  ===========  ============  ==========
+
+11.3.2 Supply edge coupled into the integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: On the cell of entry 11.1 the step moved the delay at code 63 by
+   0.111 UI at ss_cold, of which strobe_rx made 26 ps and the line 60 ps,
+   while VREG fell by 3.2 mV and VBG by 1.8 mV (delay_supply bench, ss_cold,
+   commit 2733e23). With the wider mirror alone VREG fell by 4.5 to 4.8 mV
+   within 50 ns at ss and ss_cold (development deck).
+:Cause: XM3 and XM4 sat in the VDD well, so their gate-to-well capacitance
+   coupled the 10 ns edge into ``refl``, which fell by 12 mV during the edge.
+   That charge came from VBG through XR3A, so VBG fell by 1.8 mV and recovered
+   with the reference's own time constant of about 0.7 us. XMT2 also had only
+   0.12 to 0.17 V across it, so the integrator's tail current, and ``slow``
+   with it, followed VDD.
+:Fix tried: Inputs of 16 um by 2 um in the VDD well saturate XMT2 but still
+   kicked ``refl`` by 15 mV at ss_cold.
+:Fix: Inputs of 8 um by 1 um in a well tied to ``tslow``. The kick on
+   ``refl`` is 0.5 mV and VBG falls by 0.7 mV (development deck, ss_cold).
+
+11.3.3 VREG sag during the supply edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: After entry 11.3.2, VREG still fell by 2.6 to 2.7 mV within the
+   10 ns edge at ss and ss_cold (development deck).
+:Cause: The pass device works with 0.15 to 0.20 V across it, and its current
+   falls by 5.7 % when that drops from 0.205 to 0.148 V (ss_cold). It is
+   therefore about 60 uA short during the edge, and the output sags before a
+   loop with a crossover of 17 to 19 MHz can answer. XMTF also loses about
+   1 uA as its drain falls with the gate.
+:Fix tried: The changes in the table below, each on the cell of entry 11.3.2
+   (development deck, largest fall of VREG within 50 ns of the step). Only
+   the capacitor from VDD to ``fb`` helped.
+:Fix: XCX (entry 11.3.4).
+
+=====================================================  ============  ============
+Change                                                 ss_cold (mV)  ss (mV)
+=====================================================  ============  ============
+none (cell of entry 11.3.2)                            -2.68         -2.58
+XMTF at 4 x 2 um / 0.5 um                              -4.14         -3.87
+XMD0 at 12.5 um (1:64)                                 -2.68         -2.65
+XMM3 and XMM4 at 8 um length                           -2.85         -2.83
+XMPASS at 1600 um, XMD0 at 25 um                       -3.84         -3.70
+XMPASS at 1600 um, XMD0 at 50 um                       -3.45         -3.28
+XMPASS and XMD0 doubled at 0.3 um length               -3.35         -3.25
+0.25 pF from VDD to the gate                           -2.75         -2.66
+0.94 pF from VDD to the gate                           -2.92         -2.85
+PMOS from VDD through 20.8 kohm into the gate          -2.30         -2.29
+XMD0 doubled, XMTF at 8 x 2 um / 2 um                  -3.81         -3.72
+XMTF at 8 x 2 um / 4 um                                -2.52         -2.48
+96 fF from VDD to fb                                   -1.60         -1.60
+150 fF from VDD to fb                                  -1.16         -1.19
+216 fF from VDD to fb                                  -0.72         -0.78
+=====================================================  ============  ============
+
+11.3.4 Size of the supply feed-forward
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With 150 fF the step moved the delay by 0.0594 UI at ss, 0.0565 UI
+   at ss_cold, 0.0477 UI at ss_rbcs and 0.0291 UI at ff_hot (delay_supply
+   bench, commit 6df9634), close to the 0.065 UI that the slow corner is held
+   to.
+:Cause: The worst edges still see about 1.0 to 1.3 mV of sag while strobe_rx
+   has slowed by 20 to 27 ps.
+:Fix: 216 fF, which gave 0.0499 UI at ss, 0.0438 UI at ss_cold, 0.0395 UI at
+   ss_rbcs, 0.0248 UI at ff_hot, 0.0289 UI at tt and 0.0174 UI at ff
+   (delay_supply bench, commit b7178e5). After the edge VREG rises by up to
+   5.5 mV above its level (development deck, ff), which offsets part of
+   strobe_rx's change, and it settles to its static change once XCX has
+   discharged through the divider, in about 90 ns. XCX changes no DC figure
+   and no loop figure.
+
+11.3.5 Slow settling at the start of a burst
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the cell of commit b7178e5 the preamble at ss grew to 27 UI
+   against 3 UI before, and the 16th edge of a burst sat 0.049 UI late
+   against the settled delay (delay bench, ss).
+:Cause: At the start of a burst the line's load rises by about 70 uA, after
+   a 0.4 mA peak while the dummies are released. The fast path's droop is the
+   same as before, about 6 mV, but the integrator now restores 3.3 mV of it
+   over 100 to 200 ns, where the earlier integrator restored only 1.7 mV, so
+   edges 15 to 35 lay more than 0.05 UI from the settled delay.
+:Fix tried: XMTF at 2 x 2 um / 1 um alone gave a preamble of 0 but edges up
+   to 0.046 UI late. With XMD0 at 12.5 um as well, the phase margin fell to
+   49 deg at ff (development decks, and the bench's burst deck at ss).
+:Fix: XMTF at 2 x 2 um / 1 um, whose smaller gate lets ``slow`` move faster,
+   and XMD0 at 17.5 um, which raises the pass mirror's ratio from 32 to 46.
+   The preamble at ss is 0 UI and the worst of the first 16 edges 0.042 UI
+   (delay bench, commit ef68456).
+
+11.3.6 Burst start at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: On the cell of commit ef68456 the burst at ss_cold needed a
+   preamble of 15 UI, and edges 5 to 12 sat up to 0.057 UI late (delay bench,
+   ss_cold, figures taken by hand with the bench's own functions from the
+   finished burst run, because the bench stopped in its code sweep).
+:Cause: The 0.4 mA peak at the dummies' release pulls VREG down by 4.1 mV
+   within 10 ns, and the loop needs about 25 ns to restore it. The line at
+   ss_cold moves by about 22 ps per mV at code 63, so a sag of 2.3 mV below
+   the settled level is 0.05 UI. The cell of entry 11.1 idled 0.16 to 0.50 %
+   above its loaded level, so the same sag left VREG near its settled value.
+:Fix tried: The fast pair at 120 um alone gave 11 UI. The tail at 144 units
+   alone, or with XMD0 at 15 um, gave 0 UI but raised VREG at ff_hot to 1.8 %
+   above tt, where the range has little margin (bench's burst deck at
+   ss_cold, development decks).
+:Fix: The fast pair at 120 um and its tail at 120 units, which raise the
+   crossover to 24 to 47 MHz. The preamble at ss_cold is @@COLDPRE@@ UI and
+   the worst of the first 16 edges @@COLDWORST@@ UI (delay bench, commit
+   3fe8828, by hand as above).
+
+11.3.7 Start-up slowed by the larger tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the tail at 120 units on nbias, the start-up at ss took
+   5.97 us against 5.89 us before, and VBG 5.79 us against 5.70 us (delay
+   bench, ss, commit 2df2c30).
+:Cause: XMTL's 480 um2 of gate hangs on nbias, which XMP4 charges with a few
+   uA and which also biases the bandgap's amplifier, so the amplifier starves
+   while the tail's gate charges.
+:Fix tried: XMTL at 60 x 2 um / 1 um gave 5.78 us but a third less tail
+   current at ss_cold (bench's start-up deck at ss, development deck).
+:Fix: XMTL on a bias leg of its own (XMP5, XMNB2), as XMP4 and XMNB. The
+   start-up at ss takes @@SSSTART@@ us and VBG @@SSVBG@@ us (delay bench,
+   commit 3fe8828).
+
+11.3.8 Code sweep stopped at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The delay bench at ss_cold stops because the two rising edges of
+   code 52 differ by 8.7 to 9.1 ps against the 6 ps that the bench allows
+   (delay bench, ss_cold, commits 6df9634, ef68456 and 3fe8828).
+:Cause: Not strobe_reg. VREG moves by less than 0.05 mV over the edges of
+   codes 50 to 53, and the same deck with an ideal 0.9434 V source in place
+   of strobe_reg gives 8.9 ps, and 8.7 ps with a 10 ps time step. The two
+   edges differ only in the hop from n5 to n6 (7.4 ps). The second edge makes
+   that hop while line 52 switches in on n4, 0.3 ns after the edge has left
+   n4, so the bench counts it as an edge that missed line 52 although the
+   switch-in still disturbs it. On an ideal 0.965 V source the edges fall
+   elsewhere against the switches and the worst spread is 3.8 ps.
+:Status: Open (``delay_crossed``). The bench would have to treat edges still
+   downstream of a switched stage as mixed, or the unit would have to switch
+   in without disturbing its stage. Neither is part of strobe_reg. With the
+   spread check relaxed to 12 ps by hand on the waveforms of commit 3fe8828,
+   the largest step at ss_cold is @@COLDSTEP@@ ps, the smallest
+   @@COLDMIN@@ ps, the range @@COLDRANGE@@ UI and the duty-cycle error
+   @@COLDDCD@@ ps.
+
 12. Logic
 =========
 
@@ -5396,3 +5704,21 @@ The real-number models of the slice are given in the document
    this error. The driver bench's 0.657 V was taken before the store had
    settled, and the same cells settle at 0.740 V (scratch run of the
    driver's deck, entry 3.16.1), so the model's store lies close to it.
+
+13.23 Regulator start state without VBG
+---------------------------------------
+
+:Symptom: With the strobe_reg of commit 3fe8828 the model bench stopped at
+   tt, ss and ff in the strobe path run, where ngspice found no initial time
+   point ('Timestep too small; initial timepoint: trouble with xreg.xq1'),
+   and the clean CI run of that cell failed on drift_strobe_step for want
+   of the figure.
+:Cause: The decks start strobe_reg from the node voltages of its own
+   start-up run with a .ic line, and that line held VREG and every inner net
+   but not VBG, which is a port. The earlier bandgap found its point from
+   the others; the reworked one, whose fast pair's tail has a bias leg of
+   its own, did not. Hand runs of the tt deck found an initial point with
+   VBG added to the line, and with no .ic line at all, and failed with the
+   line as it was and with ``tslow`` or ``fb`` left out of it.
+:Fix: The start-up run records VBG, and the .ic line of the model's decks
+   and of the lane's holds it beside VREG (commit 7484ad4).
