@@ -5710,9 +5710,9 @@ The real-number models of the slice are given in the document
 
 :Symptom: With the strobe_reg of commit 3fe8828 the model bench stopped at
    tt, ss and ff in the strobe path run, where ngspice found no initial time
-   point ('Timestep too small; initial timepoint: trouble with xreg.xq1'),
-   and the clean CI run of that cell failed on drift_strobe_step for want
-   of the figure.
+   point ('Timestep too small; initial timepoint: trouble with xreg.xq1').
+   The CI run of that cell failed its spec stage, and its fault stage found
+   drift_strobe_step failing without the fault as well.
 :Cause: The decks start strobe_reg from the node voltages of its own
    start-up run with a .ic line, and that line held VREG and every inner net
    but not VBG, which is a port. The earlier bandgap found its point from
