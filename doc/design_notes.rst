@@ -3842,9 +3842,10 @@ Supply step (UI), 10 / 20 ps        not run           0.0451 / 0.0447   not run
 The testbench gave the timing figures in the table below at the seven
 corners of the crossed configuration (block testbench with VREG held at
 0.95 V, deck of commit 2f28c2a, schematic; no code failed at any corner).
-The energy was taken again with the deck of commit e97247b at tt, ss and
-ss_cold (@@E1@@), and those runs repeated the timing figures of the
-table to the last digit. The line's own duty-cycle error is that of OUTB
+The energy was taken again with the deck of commit e97247b at every corner
+but ff, which was not run with it, and those runs repeated the timing
+figures of the table to the last digit and moved no code's charge by more
+than 1 % between its two periods. The line's own duty-cycle error is that of OUTB
 against OUT less the input's, which the source skews by 30 to 54 ps.
 
 ==================================  ======  ======  ======  =======  ======  =======  =======
@@ -3858,8 +3859,8 @@ Delay at code 63 (ps)               2949    3809    2191    4092     2066    359
 Line's own duty-cycle error (ps)    24.7    24.6    27.8    -1.9     19.4    24.7     27.6
   to                                36.4    39.8    36.5    33.6     31.8    39.1     37.6
 Longest hop (ps)                    317     411     243     442      231     385      255
-Energy at code 0 (pJ)               @@EC0@@
-Energy at code 63 (pJ)              @@EC63@@
+Energy at code 0 (pJ)               0.962   0.937   -       0.944    0.987   0.937    0.984
+Energy at code 63 (pJ)              1.252   1.242   -       1.244    1.261   1.204    1.297
 ==================================  ======  ======  ======  =======  ======  =======  =======
 
 7. Reference ladder
@@ -4904,8 +4905,9 @@ tt, res, cap and hbt at wcs            0.950   0.12 %      0.16 %
    XM1 has only 76 mV across it and runs in triode, because XMM1 needs 0.79 V
    of source-gate voltage for the 0.55 mA tail of the hot, bcs corner. The
    loop gain is then 8 dB at 1.14 V and -13 dB at 1.083 V.
-:Fix: Entry 11.3. With XMM1 and XMM2 three times wider, VREG is 0.956 V
-   there under the 860 ohm load and 0.953 V under the line (delay bench).
+:Fix: Entry 11.3. With XMM1 and XMM2 three times wider, and the rest of
+   the rework, VREG is 0.964 V there under the line (delay bench, ff_hot,
+   strobe_reg of commit 3fe8828).
 
 11.2 Load, start-up and burst start
 -----------------------------------
@@ -5025,8 +5027,8 @@ reaches the reference ladder too.
    28 mV to make it up. The integrator cannot hold the level, because its
    sink XMTF draws 0.9 to 2.3 uA of the 42 to 58 uA that the diode needs, and
    its finite gain lets ``slow`` drift for hundreds of ns.
-:Fix: Entry 11.3. The supply step now moves the delay by 0.048 UI there
-   (delay_supply bench, ss_rbcs, schematic, commit b7178e5).
+:Fix: Entry 11.3. The supply step now moves the delay by 0.0277 UI there
+   (delay_supply bench, ss_rbcs, schematic, strobe_reg of commit 3fe8828).
 
 11.3 Rework of the regulator loop
 ---------------------------------
@@ -5078,14 +5080,29 @@ Gain margin            34.6 dB (ff)                27.1 dB (ff)
 
 The figures of the rework at the seven corners are given in the table below.
 They come from the schematic runs of the delay bench and, for the supply step,
-of the delay_supply bench on commit 3fe8828, at tt, ss and ff in the sign-off
-configuration and at the crossed corners in the configuration of the crossed
-corners. The delay bench at ss_cold stops in its code sweep (entry 11.3.8),
+of the delay_supply bench on the strobe_reg of commit 3fe8828 (runs on that
+commit and on commits 10975e9 and e095cc9, whose cells are the same), at tt,
+ss and ff in the sign-off configuration and at the crossed corners in the
+configuration of the crossed corners. The delay bench at ss_cold stops in its code sweep (entry 11.3.8),
 so its figures there were taken by hand from the finished runs with the
 bench's own functions, and those of the sweep with its spread check relaxed
 from 6 to 12 ps.
 
-@@TABLE@@
+========  =====  =========  ========  =====  ==================  ==========  ========  ========  ===========
+Corner    VREG   Supply     VREG      Range  Largest /           Duty-cycle  Start-up  Preamble  Worst of 16
+          (V)    step (UI)  load (%)  (UI)   smallest step (ps)  error (ps)  (us)      (UI)      edges (UI)
+========  =====  =========  ========  =====  ==================  ==========  ========  ========  ===========
+tt        0.948  0.0232     0.103     1.766  26.2 / 17.5         10.20       5.00      0         0.025
+ss        0.953  0.0375     0.277     2.283  34.5 / 21.2         -12.86      5.75      0         -0.045
+ff        0.950  0.0174     0.007     1.256  18.1 / 12.9         12.27       3.75      0         0.019
+ss_cold+  0.944  0.0378     0.150     2.526  38.9 / 24.6         -27.05      6.95      0         0.050
+ff_hot    0.964  0.0207     0.043     1.108  16.6 / 10.6         -14.97      3.44      0         0.014
+ss_rbcs   0.954  0.0277     0.070     2.011  30.5 / 19.0         -13.23      3.30      0         0.038
+ff_rwcs   0.950  0.0201     0.218     1.431  20.5 / 13.9         12.97       6.86      0         0.024
+========  =====  =========  ========  =====  ==================  ==========  ========  ========  ===========
+
+The row marked ss_cold+ was taken by hand from the finished runs of the delay
+bench, as described above.
 
 The duty-cycle error of the strobe path was 10.83, -13.80 and 12.27 ps at tt,
 ss and ff on the cell of entry 11.1 (delay bench on commit 2733e23), and the
@@ -5229,8 +5246,8 @@ XMTF at 8 x 2 um / 4 um                                -2.52         -2.48
    above tt, where the range has little margin (bench's burst deck at
    ss_cold, development decks).
 :Fix: The fast pair at 120 um and its tail at 120 units, which raise the
-   crossover to 24 to 47 MHz. The preamble at ss_cold is @@COLDPRE@@ UI and
-   the worst of the first 16 edges @@COLDWORST@@ UI (delay bench, commit
+   crossover to 24 to 47 MHz. The preamble at ss_cold is 0 UI and
+   the worst of the first 16 edges 0.050 UI (delay bench, commit
    3fe8828, by hand as above).
 
 11.3.7 Start-up slowed by the larger tail
@@ -5245,14 +5262,14 @@ XMTF at 8 x 2 um / 4 um                                -2.52         -2.48
 :Fix tried: XMTL at 60 x 2 um / 1 um gave 5.78 us but a third less tail
    current at ss_cold (bench's start-up deck at ss, development deck).
 :Fix: XMTL on a bias leg of its own (XMP5, XMNB2), as XMP4 and XMNB. The
-   start-up at ss takes @@SSSTART@@ us and VBG @@SSVBG@@ us (delay bench,
+   start-up at ss takes 5.75 us and VBG 5.58 us (delay bench,
    commit 3fe8828).
 
 11.3.8 Code sweep stopped at ss and 0 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The delay bench at ss_cold stops because the two rising edges of
-   code 52 differ by 8.7 to 9.1 ps against the 6 ps that the bench allows
+   code 52 differ by 8.7 to 9.2 ps against the 6 ps that the bench allows
    (delay bench, ss_cold, commits 6df9634, ef68456 and 3fe8828).
 :Cause: Not strobe_reg. VREG moves by less than 0.05 mV over the edges of
    codes 50 to 53, and the same deck with an ideal 0.9434 V source in place
@@ -5266,9 +5283,9 @@ XMTF at 8 x 2 um / 4 um                                -2.52         -2.48
    downstream of a switched stage as mixed, or the unit would have to switch
    in without disturbing its stage. Neither is part of strobe_reg. With the
    spread check relaxed to 12 ps by hand on the waveforms of commit 3fe8828,
-   the largest step at ss_cold is @@COLDSTEP@@ ps, the smallest
-   @@COLDMIN@@ ps, the range @@COLDRANGE@@ UI and the duty-cycle error
-   @@COLDDCD@@ ps.
+   the largest step at ss_cold is 38.9 ps, the smallest
+   24.6 ps, the range 2.526 UI and the duty-cycle error
+   -27.05 ps.
 
 12. Logic
 =========
@@ -5722,3 +5739,108 @@ The real-number models of the slice are given in the document
    line as it was and with ``tslow`` or ``fb`` left out of it.
 :Fix: The start-up run records VBG, and the .ic line of the model's decks
    and of the lane's holds it beside VREG (commit 7484ad4).
+
+14. Crossed corners
+===================
+
+The specification's ranges (1.14 to 1.26 V, 0 to 105 C, the kit's process
+and passive corners) allow corners that the sign-off does not run. The
+configuration of the crossed corners (benches/crossed.toml, run by ``make
+crossed``) runs each block's shortest bench at the four corners in the table
+below, once and outside CI, beside tt, ss and ff for the rows that need
+them. Its rows hold the cases mended here. The sign-off's corners are
+unchanged.
+
+=========  =======  ======  =====  ========  ========================================
+Corner     Process  VDD     Temp   Passives  Crossing
+=========  =======  ======  =====  ========  ========================================
+ss_cold    ss       1.14 V  0 C    wcs       slow and cold
+ff_hot     ff       1.14 V  105 C  bcs       fast and hot at the low supply
+ss_rbcs    ss       1.14 V  105 C  bcs       slow transistors, fast passives
+ff_rwcs    ff       1.26 V  0 C    wcs       fast transistors, slow passives
+=========  =======  ======  =====  ========  ========================================
+
+14.1 What failed
+----------------
+
+The first run of every block bench at the four corners (commit 2733e23,
+schematic) found the failures below.
+Each is mended and held by a row of the crossed configuration, or listed in
+signoff/pending.
+
+- ser4_recpulse block testbench at ss_cold and ss_rbcs: missed windows, a
+  fault of the testbench, which ran PW code 2 at every corner and paired
+  edges by count. Mended (entry 2.19); rows ser4_recpulse_launches,
+  ser4_recpulse_windows and ser4_recpulse_windows_rec0.
+- strobe_reg at ff_hot and ss_rbcs: VREG 1.013 V and a range of 0.991 UI at
+  ff_hot, and a supply step that moved the delay by 0.268 UI at ss_rbcs and
+  0.111 UI at ss_cold (entries 11.1.10, 11.2.5, 11.3). Mended by the rework
+  of entry 11.3; rows supply_step_crossed, vreg_level_crossed,
+  vreg_load_crossed, delay_range_ff_hot, delay_step_ss_rbcs and
+  delay_monotonic_crossed.
+- delay_line block testbench at ss_cold: measures that found nothing, a
+  fault of the testbench's window (entry 6.9). Mended; row
+  delay_line_monotonic_crossed.
+- deser4 block testbench at ss_cold: Q0 of the first word after power-up
+  (entry 8.8), which no user of the slice reads. The testbench leaves word
+  1's bits unchecked; row deser4_errors_crossed.
+- delay bench at ss_cold: the code sweep stops on two edges of code 52 that
+  differ by 9.2 ps against 6 ps (entry 11.3.8). Open (``delay_crossed``).
+- Slicer trim and calibration at the crossed corners: listed under
+  ``slicer_trim`` and ``slicer_vref_cal``.
+- The reference's start-up at the crossed corners: listed under
+  ``vref_start`` and ``strobe_reg_start``.
+- The driver at the slow crossed corners: the switches conduct 14.7 and
+  19.9 % apart at ss_cold and ss_rbcs against 10 %, and the windows lie up
+  to 11.5 % short of typical's (as at ss, entry 2.18.1), listed under
+  ``conduction_ss`` and ``window_ss``. The saving at equal swing is negative
+  there, as at ss (``recycle_saving``).
+
+14.2 Figures
+------------
+
+The figures of each block at the four corners are given in the table below
+(schematic). The rows of blocks that the rework of strobe_reg does not reach
+come from the first run (commit 2733e23); the
+others from the runs named in their entries: ser4_recpulse entry 2.19,
+delay_line entry 6.9, deser4 entry 8.8, delay and delay_supply entry 11.3,
+and the ladder and strobe_reg block testbenches @@LADRUN@@.
+
+=============================================  =========  =========  =========  =========
+Figure                                         ss_cold    ff_hot     ss_rbcs    ff_rwcs
+=============================================  =========  =========  =========  =========
+Channel loss at 640 MHz (dB; 2.04 at tt)       1.70       3.08       3.07       1.70
+Driver PW code                                 0          3          0          4
+Driver least gap (ps; at least 20)             66.7       29.6       62.1       24.5
+Driver near-pad duty error (ps; at most 10)    3.44       5.24       3.27       5.30
+Driver store offset (mV; at most 100)          52.6       22.7       92.0       16.1
+Driver far-pad eye, REC high (UI)              0.815      0.885      0.7225     0.9375
+Driver saving at equal swing                   -9.48 %    -6.18 %    -13.92 %   +2.73 %
+strongarm trim reach at VREF code 0 (mV)       -33/+31    -60/+49    -57/+50    -48/+39
+Slicer resolution of 5 mV (ps; at most 400)    378        214        358        191
+Slicer threshold off at the code ends (mV)     4.1        19.9       7.2        30.4
+strobe_rx trim reach (mV; at least 60)         95.7       70.7       89.2       90.4
+Strobe duty error after trim (ps; at most 10)  5.02       4.39       6.03       2.78
+div4 restarts after two resets                 2          2          2          2
+div4 t_div, rising (ps)                        562        366        567        312
+deser4 errors, words 2 to 10                   0          0          0          0
+delay_line smallest step (ps)                  24.7       11.5       20.2       14.9
+Strobe delay range (UI)                        2.526 (a)  1.108      2.011      1.431
+Strobe delay largest step (ps)                 38.9 (a)   16.6       30.5       20.5
+VREG under the line (V)                        0.943 (a)  0.964      0.954      0.950
+Supply step (UI; at most 0.065)                0.0378     0.0207     0.0277     0.0201
+Burst preamble (UI)                            0 (a)      0          0          0
+Regulator start-up (us)                        6.95 (a)   3.44       3.30       6.86
+VREF at code 0 (V; at most 0.40)               0.393      0.391      0.388      0.396
+VREF at code 63 (V; at least 0.82)             0.829      0.827      0.821      0.834
+VREF half-step settling (ns; at most 100)      92.1       10.2       22.6       9.1
+VREF kick (mV; at most 2)                      1.13       1.35       1.36       1.12
+VREF move for a 5 % supply step (mV; 6)        3.70       4.41       4.35       3.32
+VMID move for a 5 % supply step (mV; 6)        2.84       3.85       3.37       3.94
+VREF start-up (us; 2)                          (b)        4.44       4.34       (b)
+=============================================  =========  =========  =========  =========
+
+(a) taken by hand from the delay bench's finished runs at ss_cold, the sweep
+with its spread check at 12 ps (entry 11.3.8).
+(b) VBG had not settled to half an LSB by the end of the 6 us run
+(``vref_start``).
