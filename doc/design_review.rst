@@ -573,10 +573,10 @@ the pending key of ``signoff/pending`` is named.
        idle, and two edge watchers release the stage and spine dummies at
        the first edges, so strobe_reg sees one load across bursts (design
        notes 11.2.4). It costs about 1 mA while the strobe is idle.
-     - Row ``vreg_load`` in the ``delay`` bench at every corner (0.17, 0.50
-       and 0.01 % at tt, ss and ff, 0.16 to 0.38 % at the crossed corners
-       outside CI). One dummy value serves every code
-       (``delay_dummy_code``).
+     - Row ``vreg_load`` in the ``delay`` bench at every corner (0.10, 0.28
+       and 0.01 % at tt, ss and ff on the strobe_reg of commit 3fe8828, 0.04
+       to 0.22 % at the crossed corners outside CI and 0.15 % at ss and 0 C
+       by hand). One dummy value serves every code (``delay_dummy_code``).
    * - C7
      - VREG reached 99 % only 6.9 to 7.2 us after a 1 us ramp at ss and
        0 C.
@@ -585,7 +585,8 @@ the pending key of ``signoff/pending`` is named.
        counts agree. The regulator's own start was not made faster
        (design notes 11.2.3).
      - ``delay`` bench figure ``vreg_start_us`` at every corner, logic bench
-       case ``vreg_late``. Open (``strobe_reg_start``, 3.95 to 7.21 us).
+       case ``vreg_late``. Open (``strobe_reg_start``, 3.30 to 6.95 us over
+       the seven corners of design notes 14).
    * - C8
      - The slicer took 434 to 449 ps at ss and 474 to 497 ps at ss and 0 C
        to resolve 5 mV.
@@ -657,6 +658,20 @@ the pending key of ``signoff/pending`` is named.
      - Logic bench (14 cases); a unit test on a copy whose slicer_cal never
        flags +31. Row
        ``model_params_current`` at every corner.
+   * - C16
+     - The blocks had been run only at tt, ss and ff. At the crossed corners
+       (ss at 0 C, ff at 1.14 V and 105 C, ss with bcs and ff with wcs
+       passives) strobe_reg lost its loop gain (VREG 1.013 V at ff_hot, a
+       supply step that moved the delay by 0.27 UI at ss_rbcs), and the
+       ser4_recpulse, delay_line and deser4 testbenches failed on faults of
+       their own.
+     - high
+     - strobe_reg's loop reworked (design notes 11.3); the three testbenches
+       mended (design notes 2.19, 6.9, 8.8).
+     - ``make crossed`` outside CI, with rows of its own for each mended
+       case (design notes 14). Open: ``delay_crossed``, and the crossed
+       figures of ``slicer_trim``, ``slicer_vref_cal``, ``vref_start``,
+       ``conduction_ss`` and ``window_ss``.
    * - P1
      - A reset synchroniser on the divided strobe would lock div4 in reset.
      - high
@@ -675,9 +690,9 @@ the pending key of ``signoff/pending`` is named.
        notes 11.2.4). The delay bench prints the first 16 edges' delay after
        an idle line and the preamble that brings them within 0.05 UI.
      - ``delay`` bench figures ``burst_edge00_ui`` to ``burst_edge15_ui``
-       and ``burst_preamble_ui`` (0 to 6 UI at every corner run, against
-       an aim of 8 UI). The run starts from the idle operating point
-       (``burst_idle``).
+       and ``burst_preamble_ui`` (0 UI at the seven corners of design notes
+       14 on the strobe_reg of commit 3fe8828, against an aim of 8 UI). The
+       run starts from the idle operating point (``burst_idle``).
    * - P4
      - A VMID that ignores VDD leaves the strobe up to 60 mV off it at 1.14
        or 1.26 V.
