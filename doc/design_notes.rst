@@ -5083,10 +5083,10 @@ They come from the schematic runs of the delay bench and, for the supply step,
 of the delay_supply bench on the strobe_reg of commit 3fe8828 (runs on that
 commit and on commits 10975e9 and e095cc9, whose cells are the same), at tt,
 ss and ff in the sign-off configuration and at the crossed corners in the
-configuration of the crossed corners. The delay bench at ss_cold stops in its code sweep (entry 11.3.8),
-so its figures there were taken by hand from the finished runs with the
-bench's own functions, and those of the sweep with its spread check relaxed
-from 6 to 12 ps.
+configuration of the crossed corners. The delay bench at ss_cold stops in its
+code sweep (entry 11.3.8), so its figures there were taken by hand from the
+finished runs with the bench's own functions, and those of the sweep with its
+spread check relaxed from 6 to 12 ps.
 
 ========  =====  =========  ========  =====  ==================  ==========  ========  ========  ===========
 Corner    VREG   Supply     VREG      Range  Largest /           Duty-cycle  Start-up  Preamble  Worst of 16
@@ -5804,7 +5804,8 @@ The figures of each block at the four corners are given in the table below
 come from the first run (commit 2733e23); the
 others from the runs named in their entries: ser4_recpulse entry 2.19,
 delay_line entry 6.9, deser4 entry 8.8, delay and delay_supply entry 11.3,
-and the ladder and strobe_reg block testbenches @@LADRUN@@.
+and the ladder and strobe_reg block testbenches from runs on commit e095cc9,
+whose cells are those of commit 3fe8828.
 
 =============================================  =========  =========  =========  =========
 Figure                                         ss_cold    ff_hot     ss_rbcs    ff_rwcs
@@ -5838,6 +5839,11 @@ VREF kick (mV; at most 2)                      1.13       1.35       1.36       
 VREF move for a 5 % supply step (mV; 6)        3.70       4.41       4.35       3.32
 VMID move for a 5 % supply step (mV; 6)        2.84       3.85       3.37       3.94
 VREF start-up (us; 2)                          (b)        4.44       4.34       (b)
+strobe_reg: VREG at the code-63 load (V)        0.945      0.966      0.955      0.952
+strobe_reg: static change, 5 % step (%)        -0.084     -0.174     -0.205     -0.056
+strobe_reg: peak move in the step (%)          0.458      0.485      0.492      0.604
+strobe_reg: load-step dip (mV)                 4.38       4.67       4.45       4.17
+strobe_reg: quiescent current (uA)             345        778        717        375
 =============================================  =========  =========  =========  =========
 
 (a) taken by hand from the delay bench's finished runs at ss_cold, the sweep

@@ -364,8 +364,9 @@ the lane printed and names the bench, the corner, the netlists and the commit.
 driver`, `delay`, `delay_supply`, `slicer`, `strobe`, `model`, `logic`,
 `channel`, with `CORNER=`), the recycling sweep (`make sweep`), training
 and drift on the model (`make train SEED=3`, `make drift`), and every block
-bench at the four crossed corners (`make crossed`, about two and a half hours
-on two cores; see "Crossed corners" in section 2).
+bench at the four crossed corners (`make crossed`; about 95 CPU-minutes a
+corner by the sum of the single runs of design notes 14, so about three hours
+on two cores; see the crossed corners in section 2).
 
 ## 5. Design documents
 
