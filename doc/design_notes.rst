@@ -5763,19 +5763,19 @@ ff_rwcs    ff       1.26 V  0 C    wcs       fast transistors, slow passives
 14.1 What failed
 ----------------
 
-The first run of every block bench at the four corners (commit 2733e23,
-schematic) found the failures below.
-Each is mended and held by a row of the crossed configuration, or listed in
-signoff/pending.
+The first runs at the four corners (every block bench on commit 2733e23, and
+the delay and delay_supply benches of entries 11.1.10 and 11.2.5, schematic)
+found the failures below. Each is mended and held by a row of the crossed
+configuration, or listed in signoff/pending.
 
 - ser4_recpulse block testbench at ss_cold and ss_rbcs: missed windows, a
   fault of the testbench, which ran PW code 2 at every corner and paired
   edges by count. Mended (entry 2.19); rows ser4_recpulse_launches,
   ser4_recpulse_windows and ser4_recpulse_windows_rec0.
-- strobe_reg at ff_hot and ss_rbcs: VREG 1.013 V and a range of 0.991 UI at
-  ff_hot, and a supply step that moved the delay by 0.268 UI at ss_rbcs and
-  0.111 UI at ss_cold (entries 11.1.10, 11.2.5, 11.3). Mended by the rework
-  of entry 11.3; rows supply_step_crossed, vreg_level_crossed,
+- strobe_reg at ff_hot, ss_rbcs and ss_cold: VREG 1.013 V and a range of 0.991
+  UI at ff_hot, and a supply step that moved the delay by 0.268 UI at ss_rbcs
+  and 0.111 UI at ss_cold (entries 11.1.10, 11.2.5, 11.3). Mended by the
+  rework of entry 11.3; rows supply_step_crossed, vreg_level_crossed,
   vreg_load_crossed, delay_range_ff_hot, delay_step_ss_rbcs and
   delay_monotonic_crossed.
 - delay_line block testbench at ss_cold: measures that found nothing, a
@@ -5801,11 +5801,11 @@ signoff/pending.
 
 The figures of each block at the four corners are given in the table below
 (schematic). The rows of blocks that the rework of strobe_reg does not reach
-come from the first run (commit 2733e23); the
-others from the runs named in their entries: ser4_recpulse entry 2.19,
-delay_line entry 6.9, deser4 entry 8.8, delay and delay_supply entry 11.3,
-and the ladder and strobe_reg block testbenches from runs on commit e095cc9,
-whose cells are those of commit 3fe8828.
+come from the first run (commit 2733e23); the others from the runs named in
+their entries: ser4_recpulse entry 2.19, delay_line entry 6.9, deser4 entry
+8.8, delay and delay_supply entry 11.3, and the ladder and strobe_reg block
+testbenches from runs on commit e095cc9, whose cells are those of commit
+3fe8828.
 
 =============================================  =========  =========  =========  =========
 Figure                                         ss_cold    ff_hot     ss_rbcs    ff_rwcs
