@@ -181,8 +181,8 @@ fast and hot at 1.14 V, passives against transistors) are in design notes
 2.18.1. The strobe path from the pad to the delay line's output is 1.73 ns
 at code 0 at typical (lane bench). The model assumes 1 mV rms of slicer
 noise and 3 ps rms of random jitter, which no run has measured.
-The clean CI run of commit 3b630c1 took 65 minutes 2 seconds of wall time and
-363 CPU-minutes on 8 cores, against aims of 30 minutes and 180 CPU-minutes
+The clean CI run of commit 7d6c92b took 72 minutes 47 seconds of wall time and
+413 CPU-minutes on 8 cores, against aims of 30 minutes and 180 CPU-minutes
 (`runtime` in `signoff/pending`). It ended SIGNOFF OPEN with every failing
 row on that list, and its three faults were each caught. The figures of the table and of the
 paragraphs above come from the bench runs that each names, on this release's
