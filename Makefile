@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DEFAULT_GOAL := help
 
-.PHONY: help setup lane driver channel delay delay_supply slicer strobe srx_block ladder div4 model logic \
+.PHONY: help setup lane driver channel delay delay_supply spine slicer strobe srx_block ladder div4 model logic \
         sweep crossed train drift \
         test unit signoff pending plots clean
 
@@ -26,7 +26,7 @@ help:
 	@echo "make test                unit tests, signoff run on every configuration, open items"
 	@echo "make setup               Python environment in $(VENV)"
 	@echo "make driver ... logic    one bench at CORNER (driver channel delay delay_supply"
-	@echo "                         slicer strobe srx_block ladder div4 model logic)"
+	@echo "                         spine slicer strobe srx_block ladder div4 model logic)"
 	@echo "make sweep               recycling sweep at CORNER"
 	@echo "make crossed             block benches at the four crossed corners"
 	@echo "make train [SEED=3]      training on the model at typical"
@@ -55,7 +55,7 @@ setup: $(VENV)/ready
 # Benches at one corner
 # ----------------------------------------------------------------------------
 
-driver channel delay delay_supply slicer strobe srx_block ladder div4 model logic: setup
+driver channel delay delay_supply spine slicer strobe srx_block ladder div4 model logic: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -117,7 +117,7 @@ sweep: setup
 # the process), every block bench once, outside the sign-off run.
 CROSSED_OUT     := build/crossed
 CROSSED_BENCHES ?= channel ser4_recpulse strongarm slicer srx_block strobe strobe_reg \
-                   delay_line delay delay_supply ladder div4 deser4 driver
+                   delay_line delay delay_supply spine ladder div4 deser4 driver
 
 crossed: setup
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner ss_cold,ff_hot,ss_rbcs,ff_rwcs \

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from isocharge import delay, spice                                # noqa: E402
+from isocharge import delay, measure, spice                       # noqa: E402
 from isocharge.delay import DelayError                            # noqa: E402
 from isocharge.stimulus import EDGE, SOURCE_OHMS, UI              # noqa: E402
 
@@ -59,6 +59,16 @@ RING_EN = 1e-9
 RING_STOP = 120e-9
 RING_SETTLED = 50e-9              # VREG has taken the ring's load by then
 RING_STAGES = 5
+
+SLICER_CODES = (0, 63)
+SLICER_PILOT = 8                  # strobe periods that time OUT before the data is placed
+SLICER_PERIODS = 40
+SLICER_FIRST = 6                  # periods before the first judged decision
+SLICER_LEAST = 30                 # decisions that each slicer must make at each code
+SLICER_INPUT = 0.1                # V either side of the reference
+SLICER_RECHARGED = 0.9            # of VDD, dn1 and dn2 before an evaluation
+VBG_GUESS = 0.585                 # nodesets for strobe_reg's operating point
+VREG_GUESS = 0.95
 
 PAD_BAND = 0.08                   # far-pad edge thresholds about VMID, volts
 SLICERS_PER_PHASE = 8
@@ -140,9 +150,9 @@ def thermometer(switch_times, vdd, code=None, high=None):
     return lines
 
 
-def spine_loads(pins):
+def spine_loads(pins, slicers=SLICERS_PER_PHASE):
     """Slicer and deserialiser clock pins as their measured capacitance, div4 as itself."""
-    per_phase = SLICERS_PER_PHASE * pins["slicer_clk"] + DESERIALISERS_PER_PHASE * pins["deser_clk"]
+    per_phase = slicers * pins["slicer_clk"] + DESERIALISERS_PER_PHASE * pins["deser_clk"]
     return [
         f"cpins_out out 0 {per_phase:.4g}",
         f"cpins_outb outb 0 {per_phase:.4g}",
@@ -169,6 +179,134 @@ def simulate(corner, name, title, body, stop):
     text = spice.deck(corner, title, "\n".join(body + analysis(stop, wave)), includes=[CHANNEL])
     spice.run(corner, name, text, outputs=[wave])
     return spice.read_wrdata(corner.workdir / wave)
+
+
+def slicer_deck(corner, pins, code, periods, data, wave):
+    """The line on strobe_reg from a strobe of even duty, with a slicer on each spine.
+
+    The strobe comes from a source at VDD levels, the slicers compare
+    data with a reference at VDD/2, and the other clock pins stand in as
+    their capacitance. data is a PWL of the slicers' input, or None for a
+    steady input above the reference.
+    """
+    vdd = corner.vdd
+    high = UI - EDGE
+    trims = " ".join(["lo"] * 6)
+    steady = f"{vdd / 2 + SLICER_INPUT:.4g}"
+    body = levels() + [
+        f"vsup sup 0 {vdd:.4g}",
+        "xreg sup vreg_reg vbg sup 0 strobe_reg",
+        "vload vreg_reg vreg 0",
+        f"vstrobe strobe_src 0 pulse(0 {vdd:.4g} {START - EDGE / 2:.4e} {EDGE:.3e} "
+        f"{EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        f"rstrobe strobe_src dlin {SOURCE_OHMS}",
+        f"vdata data_src 0 {data if data else steady}",
+        f"rdata data_src data {SOURCE_OHMS}",
+        "vref ref_src 0 {vdd/2}",
+        f"rref ref_src ref {SOURCE_OHMS}",
+        "cref ref 0 2p",
+        f"xsa_e data ref out lo {trims} qe qeb sup 0 strongarm",
+        f"xsa_o data ref outb lo {trims} qo qob sup 0 strongarm",
+    ]
+    body += thermometer(None, vdd, code) + spine_loads(pins, SLICERS_PER_PHASE - 1)
+    probes = ["v(out)", "v(outb)", "v(vreg)", "v(data)", "v(ref)", "v(qe)", "v(qo)"]
+    probes += [f"v({slicer}.{node})" for slicer in ("xsa_e", "xsa_o")
+               for node in ("dn1", "dn2", "op", "on")]
+    stop = START + periods * PERIOD
+    # The bandgap finds no operating point at ff, 1.14 V and 105 C without a start.
+    body += [f".nodeset v(vbg)={VBG_GUESS} v(vreg)={VREG_GUESS}"]
+    body += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=8",
+             f"tran {TIME_STEP:.3e} {stop:.6e}", f"wrdata {wave} " + " ".join(probes), ".endc"]
+    return "\n".join(body)
+
+
+def slicer_run(corner, pins, code):
+    """A pilot run times OUT's rising edges, then PRBS7 data is placed half a
+    UI from them, so that the even slicer takes the even bits and the odd
+    slicer the odd ones."""
+    name = f"delay_slicers_c{code}"
+    wave = f"{name}_pilot.txt"
+    text = spice.deck(corner, f"slicer pilot at code {code}",
+                      slicer_deck(corner, pins, code, SLICER_PILOT, None, wave))
+    spice.run(corner, f"{name}_pilot", text, outputs=[wave])
+    pilot = spice.read_wrdata(corner.workdir / wave)
+    vreg = float(np.median(pilot["v(vreg)"]))
+    rises = delay.edges(pilot["time"], pilot["v(out)"], 0.2 * vreg, 0.8 * vreg).rise
+    if rises.size < 2:
+        raise DelayError(f"OUT gave {rises.size} rising edges in the pilot at code {code}")
+    first = rises[-1] + UI / 2 - UI * np.ceil((rises[-1] - START) / UI)
+
+    level = {1: corner.vdd / 2 + SLICER_INPUT, 0: corner.vdd / 2 - SLICER_INPUT}
+    bits = measure.prbs7(2 * SLICER_PERIODS + 8)
+    points = [(0.0, level[bits[0]])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            middle = first + k * UI
+            points += [(middle - EDGE / 2, level[bits[k - 1]]), (middle + EDGE / 2, level[bits[k]])]
+    data = "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
+    wave = f"{name}.txt"
+    text = spice.deck(corner, f"slicers on the spine at code {code}",
+                      slicer_deck(corner, pins, code, SLICER_PERIODS, data, wave))
+    spice.run(corner, name, text, outputs=[wave])
+    return spice.read_wrdata(corner.workdir / wave)
+
+
+def slicer_figures(corner, data, code):
+    t = data["time"]
+    vdd = corner.vdd
+    vreg = float(np.median(data["v(vreg)"]))
+    judged_from = START + SLICER_FIRST * PERIOD
+    figures, errors, decisions, levels_all, margins_all, lows = {}, 0, 0, [], [], []
+    for side, clock, slicer, q in (("even", "v(out)", "xsa_e", "v(qe)"),
+                                   ("odd", "v(outb)", "xsa_o", "v(qo)")):
+        spine = delay.edges(t, data[clock], 0.2 * vreg, 0.8 * vreg)
+        high, low = delay.phase_times(delay.Edges(spine.rise[spine.rise > judged_from],
+                                                  spine.fall[spine.fall > judged_from], spine.runts))
+        rises = spine.rise[spine.rise > judged_from]
+        falls = spine.fall[spine.fall > judged_from]
+        wrong, count = delay.slicer_errors(t, data["v(data)"], data["v(ref)"], data[q], rises,
+                                           vdd / 2, SLICER_INPUT / 2)
+        if count < SLICER_LEAST:
+            raise DelayError(f"the {side} slicer made only {count} decisions at code {code}")
+        nodes = [data[f"v({slicer}.dn1)"], data[f"v({slicer}.dn2)"]]
+        levels_here = delay.precharge_levels(t, nodes, rises)
+        margins = delay.recharge_margins(t, nodes, falls, rises, SLICER_RECHARGED * vdd)
+        figures[f"{side}_errors_c{code}"] = wrong
+        figures[f"{side}_high_ps_c{code}"] = float(np.mean(high)) * 1e12
+        figures[f"{side}_low_ps_c{code}"] = float(np.mean(low)) * 1e12
+        figures[f"{side}_precharge_pct_c{code}"] = float(levels_here.min()) / vdd * 100
+        figures[f"{side}_recharge_margin_ps_c{code}"] = float(margins.min()) * 1e12
+        errors += wrong
+        decisions += count
+        levels_all.append(levels_here.min())
+        margins_all.append(margins.min())
+        lows.append(low.min())
+    out = delay.edges(t, data["v(out)"], 0.2 * vreg, 0.8 * vreg).rise
+    outb = delay.edges(t, data["v(outb)"], 0.2 * vreg, 0.8 * vreg).rise
+    spacing = delay.rise_spacing(out[out > judged_from], outb[outb > judged_from], PERIOD)
+    figures[f"rise_spacing_error_ps_c{code}"] = (float(np.mean(spacing)) - UI) * 1e12
+    return figures, errors, decisions, min(levels_all), min(margins_all), min(lows)
+
+
+def slicer_bench(corner, pins):
+    with ThreadPoolExecutor(max_workers=SUPPLY_JOBS) as pool:
+        runs = {code: pool.submit(slicer_run, corner, pins, code) for code in SLICER_CODES}
+        waves = {code: runs[code].result() for code in SLICER_CODES}
+    figures, errors, decisions, levels, margins, lows = {}, 0, 0, [], [], []
+    for code in SLICER_CODES:
+        part, wrong, count, level, margin, low = slicer_figures(corner, waves[code], code)
+        figures.update(part)
+        errors += wrong
+        decisions += count
+        levels.append(level)
+        margins.append(margin)
+        lows.append(low)
+    figures["slicer_errors"] = errors
+    figures["slicer_decisions"] = decisions
+    figures["precharge_min_pct"] = min(levels) / corner.vdd * 100
+    figures["recharge_margin_ps"] = min(margins) * 1e12
+    figures["spine_low_min_ps"] = min(lows) * 1e12
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -529,6 +667,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--supply", action="store_true",
                         help="supply steps at codes 0, 32 and 63, and the ring")
+    parser.add_argument("--slicers", action="store_true",
+                        help="a slicer on each spine, clocked from a strobe of even duty")
     parser.add_argument("--operating-point", action="store_true",
                         help="VREG and VBG at the operating point only")
     options = parser.parse_args()
@@ -538,6 +678,8 @@ def main():
         report(operating_point(corner, pins))
     elif options.supply:
         report(supply_bench(corner, pins))
+    elif options.slicers:
+        report(slicer_bench(corner, pins))
     else:
         report(steps_bench(corner, pins))
 

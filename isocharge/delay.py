@@ -451,3 +451,138 @@ def preamble(launch, deviation, unit, tolerance):
         return 0.0
     first_inside = int(np.nonzero(outside)[0][-1]) + 1
     return float((launch[first_inside] - launch[0]) / unit)
+
+
+# ----------------------------------------------------------------------------
+# Slicers on the spine
+# ----------------------------------------------------------------------------
+
+def phase_times(clock):
+    """High and low time of a clock from its full-swing edges.
+
+    Each rising edge is paired with the first falling edge after it for a
+    high time, and each falling edge with the first rising edge after it for
+    a low time.
+    """
+    rise = np.asarray(clock.rise, dtype=float)
+    fall = np.asarray(clock.fall, dtype=float)
+    if clock.runts:
+        raise DelayError(f"the clock has {clock.runts} runts")
+    for name, times in (("rising", rise), ("falling", fall)):
+        if times.ndim != 1 or times.size < 2:
+            raise DelayError(f"fewer than two {name} edges")
+        if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise DelayError(f"the {name} edges are not finite times in order")
+
+    def after(starts, ends):
+        index = np.searchsorted(ends, starts, side="right")
+        kept = index < ends.size
+        return ends[index[kept]] - starts[kept]
+
+    high, low = after(rise, fall), after(fall, rise)
+    if high.size == 0 or low.size == 0:
+        raise DelayError("no whole high or low phase")
+    return high, low
+
+
+def rise_spacing(first, second, period):
+    """Time from each rising edge of one clock to the next one of a second.
+
+    Every spacing must lie inside one period, so that a lost edge shows.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or second.ndim != 1 or first.size < 2 or second.size < 2:
+        raise DelayError("a spacing needs two edges or more of each clock")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise DelayError("the edges are not finite")
+    index = np.searchsorted(second, first, side="right")
+    kept = index < second.size
+    spacing = second[index[kept]] - first[kept]
+    if spacing.size == 0 or np.any(spacing >= period):
+        raise DelayError("a rising edge of the second clock is missing")
+    return spacing
+
+
+def sample(t, v, times):
+    """Waveform values at the given times, which must lie inside it."""
+    t, v = _waveform(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise DelayError("a sampling time lies outside the waveform")
+    return np.interp(times, t, v)
+
+
+def slicer_errors(t, data, reference, q, rises, level, least):
+    """Wrong decisions of a slicer that evaluates at each rising clock edge.
+
+    The expected bit is data above reference at the rising edge, where the
+    two must lie at least least apart, so that no edge falls inside a data
+    transition. The decision is q above level at the next rising edge, the
+    latest time at which the output still holds it. Returns the count of
+    wrong decisions and of decisions compared.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 2:
+        raise DelayError("a decision needs two rising edges")
+    if least <= 0:
+        raise DelayError("the least input must be positive")
+    difference = sample(t, data, rises[:-1]) - sample(t, reference, rises[:-1])
+    if np.any(np.abs(difference) < least):
+        at = rises[int(np.argmin(np.abs(difference)))]
+        raise DelayError(f"the input at {at:.4e} s lies within {least:.3g} V of the reference")
+    expected = difference > 0
+    decided = sample(t, q, rises[1:]) > level
+    return int(np.count_nonzero(expected != decided)), int(expected.size)
+
+
+def precharge_levels(t, nodes, rises):
+    """The lowest of the given nodes at each rising clock edge."""
+    if not nodes:
+        raise DelayError("no precharged nodes given")
+    return np.min([sample(t, v, rises) for v in nodes], axis=0)
+
+
+def recharge_margins(t, nodes, falls, rises, level):
+    """Time left in each low phase once every node has recharged above level.
+
+    Each low phase runs from a falling edge to the first rising edge after
+    it. A node counts as recharged from its last upward crossing of level
+    in that phase. A phase in which a node is still below level at the
+    rising edge gives minus the time that the node would need at its last
+    slope there, so a short recharge reads as a small negative margin and a
+    stuck node as a large one.
+    """
+    falls = np.asarray(falls, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if not nodes:
+        raise DelayError("no precharged nodes given")
+    waves = [_waveform(t, v) for v in nodes]
+    t = waves[0][0]
+    index = np.searchsorted(rises, falls, side="right")
+    kept = index < rises.size
+    margins = []
+    for fall, rise in zip(falls[kept], rises[index[kept]]):
+        inside = (t >= fall) & (t <= rise)
+        if np.count_nonzero(inside) < 3:
+            raise DelayError(f"fewer than three samples in the low phase at {fall:.4e} s")
+        worst = np.inf
+        for _, v in waves:
+            tt, vv = t[inside], v[inside]
+            if vv[-1] > level:
+                below = np.nonzero(vv <= level)[0]
+                if below.size == 0:
+                    margin = rise - fall
+                else:
+                    k = below[-1]
+                    crossed = tt[k] + (level - vv[k]) / (vv[k + 1] - vv[k]) * (tt[k + 1] - tt[k])
+                    margin = rise - crossed
+            else:
+                slope = (vv[-1] - vv[-2]) / (tt[-1] - tt[-2])
+                margin = -(level - vv[-1]) / slope if slope > 0 else -(rise - fall)
+                margin = max(margin, -(rise - fall))
+            worst = min(worst, margin)
+        margins.append(worst)
+    if not margins:
+        raise DelayError("no whole low phase")
+    return np.array(margins)

@@ -476,3 +476,146 @@ def test_preamble_never_settling_fails():
     deviation[-1] = 50e-12
     with pytest.raises(DelayError):
         delay.preamble(result.launch, deviation, BURST_UI, 0.05 * BURST_UI)
+
+
+# ----------------------------------------------------------------------------
+# Slicers on the spine
+# ----------------------------------------------------------------------------
+
+CLOCK = 1.6e-9
+
+
+def clock_edges(high=1.0e-9, count=6, runts=0):
+    rise = np.arange(count) * CLOCK
+    return delay.Edges(rise, rise + high, runts)
+
+
+def test_phase_times_known():
+    high, low = delay.phase_times(clock_edges(1.0e-9))
+    assert high == pytest.approx([1.0e-9] * 6)
+    assert low == pytest.approx([0.6e-9] * 5)
+
+
+def test_phase_times_garbled_fail():
+    with pytest.raises(DelayError):
+        delay.phase_times(clock_edges(runts=1))
+    with pytest.raises(DelayError):
+        delay.phase_times(delay.Edges(np.array([1e-9]), np.array([1.5e-9]), 0))
+    edges = clock_edges()
+    edges.rise[2] = np.nan
+    with pytest.raises(DelayError):
+        delay.phase_times(edges)
+
+
+def test_rise_spacing_known_and_order():
+    first = np.arange(6) * CLOCK
+    second = first + 0.9e-9
+    assert delay.rise_spacing(first, second, CLOCK) == pytest.approx([0.9e-9] * 6)
+    assert delay.rise_spacing(second, first, CLOCK) == pytest.approx([0.7e-9] * 5)
+
+
+def test_rise_spacing_lost_edge_fails():
+    first = np.arange(6) * CLOCK
+    second = np.delete(first + 0.9e-9, 3)
+    with pytest.raises(DelayError):
+        delay.rise_spacing(first, second, CLOCK)
+    with pytest.raises(DelayError):
+        delay.rise_spacing(first[:1], second, CLOCK)
+
+
+def decisions_wave(bits, wrong=(), delay_after=0.3e-9):
+    """Data held about each rising edge and q taking each decision delay_after later."""
+    t = np.linspace(0, (len(bits) + 1) * CLOCK, 20001)
+    rises = np.arange(len(bits) + 1) * CLOCK + 0.2e-9
+    data = 0.6 + 0.1 * (2 * np.array(bits)[np.clip(np.searchsorted(rises, t + 0.5 * CLOCK) - 1,
+                                                   0, len(bits) - 1)] - 1)
+    decided = [b ^ (k in wrong) for k, b in enumerate(bits)]
+    q = np.zeros_like(t)
+    for k, b in enumerate(decided):
+        q[t >= rises[k] + delay_after] = 1.2 * b
+    return t, data, np.full_like(t, 0.6), q, rises
+
+
+def test_slicer_errors_known():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    t, data, ref, q, rises = decisions_wave(bits, wrong=(3, 6))
+    wrong, count = delay.slicer_errors(t, data, ref, q, rises, 0.6, 0.05)
+    assert (wrong, count) == (2, len(bits))
+
+
+def test_slicer_errors_swapped_sign():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    t, data, ref, q, rises = decisions_wave(bits)
+    assert delay.slicer_errors(t, data, ref, q, rises, 0.6, 0.05) == (0, len(bits))
+    wrong, _ = delay.slicer_errors(t, ref, data, q, rises, 0.6, 0.05)
+    assert wrong == len(bits)
+
+
+def test_slicer_errors_read_at_next_edge():
+    # a slicer that decides 1.5 clock periods late shows the previous,
+    # opposite decision at every edge
+    bits = [1, 0, 1, 0, 1, 0, 1, 0]
+    t, data, ref, q, rises = decisions_wave(bits, delay_after=1.5 * CLOCK)
+    wrong, count = delay.slicer_errors(t, data, ref, q, rises, 0.6, 0.05)
+    assert wrong == count == len(bits)
+
+
+def test_slicer_errors_edge_in_transition_fails():
+    bits = [1, 0, 0, 1, 1, 1]
+    t, data, ref, q, rises = decisions_wave(bits)
+    with pytest.raises(DelayError):
+        delay.slicer_errors(t, data, ref, q, rises + 0.5 * CLOCK, 0.6, 0.05)
+    with pytest.raises(DelayError):
+        delay.slicer_errors(t, data, ref, q, rises + 10 * CLOCK, 0.6, 0.05)
+
+
+def recharge_wave(reach):
+    """A node discharged in 50 ps from each rising edge and recharged
+    linearly from each falling edge, to 1.2 V in reach, or as far as the
+    next rising edge lets it."""
+    t = np.linspace(0, 4 * CLOCK, 8001)
+    rises = np.arange(4) * CLOCK
+    falls = rises + 0.8e-9
+    v = np.full_like(t, 1.2)
+    top = 1.2
+    for rise, fall in zip(rises, falls):
+        high = (t >= rise) & (t < fall)
+        v[high] = np.maximum(0.0, top * (1 - (t[high] - rise) / 50e-12))
+        after = (t >= fall) & (t < rise + CLOCK)
+        v[after] = np.minimum(1.2, 1.2 * (t[after] - fall) / reach)
+        top = min(1.2, 1.2 * (rise + CLOCK - fall) / reach)
+    return t, v, falls, rises
+
+
+def test_precharge_levels_worst_in_both_orders():
+    t, fast, falls, rises = recharge_wave(0.3e-9)
+    _, slow, _, _ = recharge_wave(1.6e-9)
+    expected = 1.2 * 0.8e-9 / 1.6e-9
+    for nodes in ([fast, slow], [slow, fast]):
+        assert delay.precharge_levels(t, nodes, rises[1:]) == pytest.approx([expected] * 3, rel=1e-3)
+
+
+def test_recharge_margins_known():
+    # 90% of 1.2 V is reached 0.27 ns after the fall, 0.53 ns before the rise
+    t, fast, falls, rises = recharge_wave(0.3e-9)
+    margins = delay.recharge_margins(t, [fast], falls, rises, 1.08)
+    assert margins == pytest.approx([0.53e-9] * 3, abs=2e-12)
+
+
+def test_recharge_margins_short_and_worst():
+    # reach 1.6 ns: 1.08 V at 1.44 ns after the fall, 0.64 ns past the 0.8 ns low phase
+    t, fast, falls, rises = recharge_wave(0.3e-9)
+    _, slow, _, _ = recharge_wave(1.6e-9)
+    for nodes in ([fast, slow], [slow, fast]):
+        margins = delay.recharge_margins(t, nodes, falls, rises, 1.08)
+        assert margins == pytest.approx([-0.64e-9] * 3, abs=5e-12)
+
+
+def test_recharge_margins_garbled_fail():
+    t, v, falls, rises = recharge_wave(0.3e-9)
+    with pytest.raises(DelayError):
+        delay.recharge_margins(t, [], falls, rises, 1.08)
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(DelayError):
+        delay.recharge_margins(t, [v], falls, rises, 1.08)
