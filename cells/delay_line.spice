@@ -145,16 +145,19 @@ XMNX2  b1     a1     VSS    VSS    sg13_lv_nmos w=0.15u l=0.13u
 * Spine drivers
 * ----------------------------------------------------------------------------
 
-* Only the rising edges clock the slicers, so the OUTB chain is skewed to
-* bring its rising edge level with the one on OUT.
+* A slicer evaluates on its clock's rising edge and precharges while the
+* clock is low, and at ss it needs about 680 ps of the 781 ps half period to
+* recharge. The OUTB chain is skewed to bring its rising edge level with the
+* one on OUT, and its falling edge is kept fast, so both spines stay within
+* 2 % of even duty.
 XA2    a1     a2     VDD    VSS    delay_line_buf2
 XA3    a2     a3     VDD    VSS    delay_line_buf3
 XA4    a3     OUT    VDD    VSS    delay_line_buf4
 
-XMPB2  b2     b1     VDD    VDD    sg13_lv_pmos w=3.35u l=0.13u
-XMNB2  b2     b1     VSS    VSS    sg13_lv_nmos w=0.46u l=0.13u
+XMPB2  b2     b1     VDD    VDD    sg13_lv_pmos w=3.35u l=0.13u       $ fast rising b2 for OUTB's rising edge
+XMNB2  b2     b1     VSS    VSS    sg13_lv_nmos w=1.32u l=0.13u       $ OUTB high within 20 ps of half a period
 XMPB3  b3     b2     VDD    VDD    sg13_lv_pmos w=4.4u l=0.13u ng=4
-XMNB3  b3     b2     VSS    VSS    sg13_lv_nmos w=7.6u l=0.13u ng=4
+XMNB3  b3     b2     VSS    VSS    sg13_lv_nmos w=7.6u l=0.13u ng=4   $ fast falling b3 for OUTB's rising edge
 XB4    b3     OUTB   VDD    VSS    delay_line_buf4
 
 * spine routes to 16 slicers, 16 deserialisers and div4, estimated from the floorplan
@@ -172,11 +175,11 @@ CSB    OUTB   VSS    100f
 XWIN   IN     idle_in   VDD    VSS    delay_line_watch
 XWOUT  OUT    idle_out  VDD    VSS    delay_line_watch
 
-* matched at code 63 and 640 MHz, tt (0.3 and 0.73 mA at 0.945 V)
+* matched at code 63 and 640 MHz, tt (0.3 and 0.77 mA at 0.945 V)
 XMDS   dstage idle_in   VSS    VSS    sg13_lv_nmos w=6u l=0.13u ng=2
 XRDS   VDD    dstage    VSS    rppd   w=2u l=22u
 XMDP   dspine idle_out  VSS    VSS    sg13_lv_nmos w=16u l=0.13u ng=8
-XRDP   VDD    dspine    VSS    rppd   w=4u l=18.5u
+XRDP   VDD    dspine    VSS    rppd   w=4u l=17.6u
 
 .ends delay_line
 
@@ -200,7 +203,7 @@ XC     c      VSS    cap_cmim w=1.55u l=1.55u                          $ 3.6 fF,
 
 .subckt delay_line_buf2 A Y VDD VSS
 XMP    Y      A      VDD    VDD    sg13_lv_pmos w=2u l=0.13u
-XMN    Y      A      VSS    VSS    sg13_lv_nmos w=1u l=0.13u
+XMN    Y      A      VSS    VSS    sg13_lv_nmos w=1.8u l=0.13u        $ OUT's falling edge early, for an even duty
 .ends delay_line_buf2
 
 .subckt delay_line_buf3 A Y VDD VSS
@@ -210,7 +213,7 @@ XMN    Y      A      VSS    VSS    sg13_lv_nmos w=4u l=0.13u ng=2
 
 .subckt delay_line_buf4 A Y VDD VSS
 XMP    Y      A      VDD    VDD    sg13_lv_pmos w=28u l=0.13u ng=14
-XMN    Y      A      VSS    VSS    sg13_lv_nmos w=14u l=0.13u ng=7
+XMN    Y      A      VSS    VSS    sg13_lv_nmos w=24u l=0.13u ng=12   $ fast spine fall starts the slicers' precharge early
 .ends delay_line_buf4
 
 * Every edge on A opens one of the two stacks for three inverter delays and
