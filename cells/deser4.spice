@@ -57,14 +57,11 @@ CW2  CKB VSS 3f
 CW3  LD  VSS 2f
 
 * CLKDIV retiming
-* CLKDIV rises 290 to 560 ps after a rising edge of OUT (ff to ss), which is a
-* falling CLK edge for the odd slicer and a rising one for the even slicer.
-* It is only buffered here, so it changes about midway between the falling
-* CLK edges at which the odd and the even deserialiser sample it. A longer
-* delay put it on the even deserialiser's sampling edge at ss.
-XDL1 CLKDIV DV1  VDD VSS deser4_inv
-XDL2 DV1    DIVD VDD VSS deser4_inv
-XRA  DIVD   CKB CK RA VDD VSS deser4_dff
+* CLKDIV rises 310 to 610 ps after a rising edge of OUT (ff to ss), which is
+* a falling CLK edge for the odd deserialiser. The even one samples on OUT's
+* falling edge half a period later, so CLKDIV goes to the retiming flop
+* unbuffered, and any added delay moves it towards that edge at ss.
+XRA  CLKDIV CKB CK RA VDD VSS deser4_dff
 XRB  RA     CKB CK RB VDD VSS deser4_dff
 XIA  RA RAB VDD VSS deser4_inv
 XIB  RB RBB VDD VSS deser4_inv
