@@ -113,20 +113,6 @@ class Netlist:
         if not self.has_devices(cell):
             raise CellMissing(f"{cell} holds no kit device in this netlist, so it is not built yet")
 
-    def inner_nodes(self, cell):
-        """Nets of a cell's own devices that are not its ports."""
-        ports = {port.upper() for port in self.ports(cell)}
-        nodes = []
-        for line in self.cells[cell.lower()]["body"]:
-            words = [word for word in line.split("$")[0].split() if "=" not in word]
-            if not words or words[0][0] not in "xXrRcCmM":
-                continue
-            nets = words[1:-1] if words[0][0] in "xXmM" else words[1:3]
-            for net in nets:
-                if net.upper() not in ports and net != "0" and net.lower() not in nodes:
-                    nodes.append(net.lower())
-        return nodes
-
     def instance(self, name, cell, nets):
         """An instance line; every port must have a net, matched without case."""
         table = {key.upper(): value for key, value in nets.items()}
@@ -629,16 +615,17 @@ def path_schedule(codes, regulated):
     return schedule, ui
 
 
-def initial_state(state, instance):
-    """A .ic line that starts an instance of strobe_reg where regulator_state left it."""
+def initial_state(state):
+    """A .ic line that starts strobe_reg at the VREG and VBG of regulator_state.
+
+    The operating point finds the inner nets from these two. Holding the
+    inner nets as well left the bandgap with no initial point at tt and
+    105 C (design notes 13.24), and leaving VBG free did at every corner
+    (13.23).
+    """
     if not state:
         return []
-    parts = [f"v({instance}.{node[5:]})={value:.5g}" for node, value in state.items()
-             if node.startswith("xreg.")]
-    # VBG is a port of strobe_reg, not an inner net, and without it on the
-    # .ic line the bandgap found no initial point beside the delay line (model
-    # bench at tt, ss and ff on the regulator of commit 3fe8828).
-    return [f".ic v(vreg)={state['vreg']:.5g} v(vbg)={state['vbg']:.5g} " + " ".join(parts)]
+    return [f".ic v(vreg)={state['vreg']:.5g} v(vbg)={state['vbg']:.5g}"]
 
 
 def regulator_deck(corner, netlist, supply, load, temp=None, state=None, step=False):
@@ -651,7 +638,7 @@ def regulator_deck(corner, netlist, supply, load, temp=None, state=None, step=Fa
         body.append(f"vsup sup 0 pwl(0 0 10n {supply:.4g})")
         body.append(f"iload vreg 0 pwl(0 0 50n {load:.4g})")
     body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VBG="vbg", VDD="sup", VSS="0")))
-    return body + initial_state(state, "xreg")
+    return body + initial_state(state)
 
 
 def regulator_state(corner, netlist, supply, temp=None, load=REGULATOR_LOAD):
@@ -679,21 +666,18 @@ STARTING = threading.Lock()
 
 
 def start_regulator(corner, netlist, supply, temp, load):
-    nodes = netlist.inner_nodes("strobe_reg")
     body = regulator_deck(corner, netlist, supply, load, temp)
     body += [".control", f"tran 1n {REGULATOR_START:.4e}",
              f"meas tran vreg_late find v(vreg) at={0.8 * REGULATOR_START:.4e}",
              'echo "reg_settle = $&vreg_late"']
-    for node in ["vreg", "vbg"] + [f"xreg.{node}" for node in nodes]:
-        label = node.replace(".", "__")
-        body += [f"let {label}_end = v({node})[length(v({node}))-1]",
-                 f'echo "reg_{label} = $&{label}_end"']
+    for node in ("vreg", "vbg"):
+        body += [f"let {node}_end = v({node})[length(v({node}))-1]",
+                 f'echo "reg_{node} = $&{node}_end"']
     body.append(".endc")
     name = f"model_reg_{supply * 1000:.0f}mv" + ("" if temp is None else f"_{temp:.0f}c")
     report = spice.run(corner, name, spice.deck(corner, "model strobe_reg start-up", "\n".join(body)))
-    labels = ["vreg", "vbg"] + [f"xreg__{node}" for node in nodes]
-    figures = spice.read_figures(report, [f"reg_{label}" for label in labels] + ["reg_settle"])
-    state = {label.replace("__", "."): figures[f"reg_{label}"] for label in labels}
+    figures = spice.read_figures(report, ["reg_vreg", "reg_vbg", "reg_settle"])
+    state = {"vreg": figures["reg_vreg"], "vbg": figures["reg_vbg"]}
     if not 0.5 * corner.vdd < state["vreg"] < supply:
         raise spice.SimulationError(f"strobe_reg settles at {state['vreg']:.3f} V")
     moving = abs(state["vreg"] - figures["reg_settle"])
@@ -776,7 +760,7 @@ def path_deck(corner, netlist, swing, schedule, stop_ui, supply, temp=None, stat
     if regulated:
         body.append(netlist.instance("reg", "strobe_reg", dict(EN="sup_rx", VREG="vreg", VBG="vbg", VDD="sup_rx",
                                                                VSS="0")))
-        body += initial_state(state, "xreg")
+        body += initial_state(state)
     body.append(f"vline {rail} line 0")
     nets = {"IN": "pad", "VMID": "vmid", "EN": "sup_rx", "OUT": "dlin", "VDD": "sup_rx", "VSS": "0"}
     nets.update({f"TRIM{k}": "lo" for k in range(5)})
@@ -1236,7 +1220,7 @@ def measure_delay_ring(corner, netlist, temp=None):
     rail = "sup"
     if netlist.has_devices("strobe_reg"):
         cells.append(netlist.instance("reg", "strobe_reg", dict(EN="sup", VREG="vreg", VBG="vbg", VDD="sup", VSS="0")))
-        cells += initial_state(regulator_state(corner, netlist, corner.vdd, temp), "xreg")
+        cells += initial_state(regulator_state(corner, netlist, corner.vdd, temp))
         rail = "vreg"
     cells += [netlist.instance("dring", "delay_ring", dict(EN="en", OUT="dout", VREG=rail, VDD="sup",
                                                           VSS="0")), "cdout dout 0 5f"]

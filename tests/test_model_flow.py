@@ -62,18 +62,13 @@ def test_instance_by_port_name(netlist):
         netlist.instance("b", "pair", {"IN": "i", "VDD": "s", "VSS": "0"})
 
 
-def test_inner_nodes_leave_out_ports(netlist):
-    assert netlist.inner_nodes("pair") == ["mid"]
-
-
-def test_initial_state_holds_vreg_vbg_and_inner_nets():
-    state = {"vreg": 0.95, "vbg": 0.585, "xreg.fb": 0.594, "xreg.nbt": 0.37}
-    line, = flow.initial_state(state, "xreg")
-    assert line.startswith(".ic v(vreg)=0.95 v(vbg)=0.585 ")
-    assert "v(xreg.fb)=0.594" in line and "v(xreg.nbt)=0.37" in line
-    assert flow.initial_state(None, "xreg") == []
+def test_initial_state_holds_vreg_and_vbg_only():
+    state = {"vreg": 0.95, "vbg": 0.585}
+    line, = flow.initial_state(state)
+    assert line == ".ic v(vreg)=0.95 v(vbg)=0.585"
+    assert flow.initial_state(None) == []
     with pytest.raises(KeyError):
-        flow.initial_state({"vreg": 0.95, "xreg.fb": 0.594}, "xreg")
+        flow.initial_state({"vreg": 0.95})
 
 
 TRANSMIT_CELLS = """* port stubs of the transmit cells
