@@ -205,6 +205,10 @@ CDIV   clkdiv 0      80f
 * than half a strobe period fails the code. Edges are therefore paired by
 * time however many periods the line holds. A measure that finds nothing
 * fails the code, and a failed code fails every figure.
+*
+* KLU finds the operating point at every code at ss, 0 C, where the default
+* solver failed at five codes on the line's high-impedance idle watchers.
+.options klu
 .control
 set noaskquit
 op
