@@ -3863,6 +3863,111 @@ Energy at code 0 (pJ)               0.962   0.937   -       0.944    0.987   0.9
 Energy at code 63 (pJ)              1.252   1.242   -       1.244    1.261   1.204    1.297
 ==================================  ======  ======  ======  =======  ======  =======  =======
 
+6.10 Odd slicers starved of precharge at ss
+------------------------------------------
+
+:Symptom: With the line on strobe_reg fed a strobe of even duty, the slicer
+   clocked by OUTB made 36 wrong decisions in 131 at ss, all with Q stuck
+   high, while the slicer on OUT made none. OUTB was high for 1031 to 1046 ps
+   of the 1562.5 ps period and OUT for 875 to 892 ps, and dn1 and dn2 of the
+   OUTB slicer had recharged only to 41 % of VDD when its next evaluation
+   began (spine bench, ``signoff sim`` at tt, ss and ff with the delay_line
+   of commit beb7f41, schematic). At tt and ff both slicers were right, with
+   57.1 and 237.5 ps of reset margin. The lane at ss had passed with the same
+   cells because its spine phases differ from the bench's by a few tens of
+   ps. Before this entry no bench reported a spine's high time: the delay
+   benches timed OUT and OUTB by their rising edges only, and the slicer
+   benches clocked the slicer from a source of even duty.
+:Cause: The OUTB chain brought its rising edge level with OUT's through a
+   weak NMOS in b2 (0.46 um against a 3.35 um PMOS) and a weak PMOS in b3,
+   on the assumption of entry 6.7.5 that no slicer uses OUTB's falling edge.
+   That edge starts the slicer's precharge. The same skew delayed it by
+   about 300 ps at ss, and OUT's own chain kept its falling edge about 90 ps
+   late. The slicer needs about 680 ps of the low phase at ss to bring dn1
+   and dn2 to 90 % of VDD (about 190 ps until clkb rises, 80 ps more until
+   clkd falls, and 400 ps through XMR1 and XMR2), and XMH1 and XMH2 pull op
+   and on low only once dn1 and dn2 are high. With 516 ps of low time the
+   output latch therefore kept its last decision.
+:Fix tried: The b2 and b3 skew was removed (XMNB2 1.7 um, XMPB3 15 um). OUTB
+   was then high for 654 ps at ss, but its rising edge came 92 ps late
+   (hand run of the spine bench, ss).
+:Fix tried: OUT's rising edge was slowed to match (XMNA1 0.35 um) and the
+   NMOS of buf4 was widened. Both spines were then high for 763 to 787 ps at
+   the seven corners, with at least 114 ps of reset margin. The rising edges,
+   however, moved 12 to 24 ps closer together, and the untrimmed duty-cycle
+   error of the delay bench went from 10.2, -12.9 and 12.3 ps to -20.7,
+   -36.4 and -11.7 ps at tt, ss and ff, which the strobe_rx trim would have
+   had to take up (hand runs of the spine and delay benches).
+:Fix: Only the falling paths were made faster. XMNB2 is 1.32 um, the NMOS
+   of buf2 in OUT's chain 1.8 um and the NMOS of buf4 in both chains 24 um,
+   which also starts each slicer's precharge earlier. Both rising edges come
+   about 30 to 55 ps later and keep their spacing within 7 ps. The spine drivers
+   draw 0.04 mA more from VREG, so the spine's idle dummy was matched again
+   (XRDP 17.6 um). Without that, the first burst edges at ss lay 0.052 UI off
+   their settled delay and VREG moved 0.335 % from the idle line.
+
+The spine bench (``benches/delay.py --slicers``, rows spine_slicer_errors and
+slicer_reset_margin) gave the figures in the table below before and after
+the fix. High times are those at code 0. Before the fix the sign-off corners
+come from ``signoff sim`` runs on the cells of commit beb7f41, and after it
+from the clean CI run of commit 4a97567, whose delay line is this entry's.
+The crossed corners after the fix come from the crossed runs of commit
+a59b322, all on the schematic.
+
+==================================  =========  =========  =========  =========  =========  =========  =========
+Figure                              tt         ss         ff         ss_cold    ff_hot     ss_rbcs    ff_rwcs
+==================================  =========  =========  =========  =========  =========  =========  =========
+Before: OUT / OUTB high (ps)        862/997    875/1046   849/951    882/1079   845/944    876/1045   849/951
+Before: wrong decisions             0          36         0          24         0          33         0
+Before: reset margin (ps)           57.1       -216.6     237.5      -164.0     143.9      -212.3     239.5
+After: OUT / OUTB high (ps)         766/788    756/783    772/787    755/787    769/788    756/783    771/787
+After: wrong decisions              0          0          0          0          0          0          0
+After: reset margin (ps)            282.5      104.3      411.5      157.0      316.1      96.9       413.6
+Before: rising-edge spacing (ps)    22.5/29.6  25.5/43.7  17.3/25.9  30.5/49.5  11.5/22.0  26.5/39.1  16.9/24.9
+After: rising-edge spacing (ps)     18.3/25.2  20.7/40.1  13.1/19.6  28.6/49.4  5.9/17.7   20.8/35.5  12.9/20.9
+==================================  =========  =========  =========  =========  =========  =========  =========
+
+The crossed figures before the fix come from hand runs of the same bench
+with the corner headers of the crossed configuration (at ss_cold, ss_rbcs
+and ff_rwcs without the nodeset that the bench now places on VBG and VREG,
+because the run at ff_hot found no operating point without it). The
+rising-edge spacing is OUTB's rising edge less OUT's, less one UI, at codes
+0 and 63.
+
+The delay bench gave the figures in the table below, before and after the
+fix in each cell. Those before come from hand runs of the bench with the
+sign-off's corner headers on the cells of commit beb7f41, and those after
+from the clean CI run of commit 4a97567 (schematic). The duty-cycle error is
+that of the whole untrimmed path from the pad, which the strobe_rx trim
+takes up, and the burst figure is the worst of the first 16 edges in UI.
+
+=================================  ===============  ===============  ===============
+Figure                             tt               ss               ff
+=================================  ===============  ===============  ===============
+Largest step (ps)                  26.15/26.24      34.53/34.71      18.12/18.18
+Smallest step (ps)                 17.52/17.61      21.20/22.09      12.87/12.39
+Range (UI)                         1.766/1.769      2.283/2.287      1.256/1.258
+Pad to OUT at code 0 (ps)          1775/1818        2239/2293        1352/1386
+Worst duty-cycle error (ps)        10.2/-7.8        -12.9/-16.5      12.3/7.4
+VREG from idle to loaded (%)       0.103/0.102      0.277/0.281      0.007/0.006
+First burst edges (UI)             0.025/0.028      -0.045/-0.044    0.019/0.021
+=================================  ===============  ===============  ===============
+
+With this cell the line's block testbench found no operating point at codes
+2, 27, 29, 43 and 52 at ss_cold ('trouble with node vdddl'), which left
+delay_line_monotonic_crossed unmeasured there (crossed run, commit 41cbbf9).
+The idle watchers hold their act nodes through a 0.3 uA pull-up only, and
+hand runs of the failing codes found the point with KLU, and with the
+earlier cell without it. The testbench now takes KLU. It then failed no code
+at ss_cold (smallest step 24.7 ps, largest 36.7 ps, range 2.476 UI), and at
+ff_hot, ss_rbcs and ff_rwcs it gave the smallest steps of the runs without
+KLU to the last digit (11.583, 20.252 and 14.872 ps; crossed runs of the
+testbench of commit 4a97567, schematic).
+
+The even duty moved OUT's falling edge, on which the even deserialiser
+samples CLKDIV, about 120 ps earlier, and the lane at ss then failed, as
+entry 8.9 describes.
+
 7. Reference ladder
 ===================
 
@@ -4218,6 +4323,29 @@ Q still before CLKDIV falls (ns)    2.795   2.555   2.955   2.585    2.855   2.5
 Q still after CLKDIV falls (ns)     2.295   2.535   2.145   2.505    2.245   2.535    2.145
 Energy (fJ/b)                       67.53   58.31   76.97   58.15    63.61   58.31    76.97
 ==================================  ======  ======  ======  =======  ======  =======  =======
+
+8.9 CLKDIV retiming after the spines took even duty
+---------------------------------------------------
+
+:Symptom: With the delay line of entry 6.10 the lane at ss compared 95 bits
+   with 40 errors, all on the even slicer, whose first segment aligned at a
+   lag of 26. The even deserialiser's state-11 latch did not open before
+   72 ns, while its state-00 latch opened twice a word (lane bench, commit
+   41cbbf9, schematic). tt and ff were error-free.
+:Cause: The even deserialiser samples CLKDIV on OUT's falling edge. In the
+   lane at ss CLKDIV rose 612 ps after OUT's rising edge, and OUT now fell
+   740 ps after it, against about 875 ps before. The two retiming inverters
+   added about 70 ps, so the retimed CLKDIV reached the flop about 60 ps
+   before its sampling edge, as in entry 8.7 (probe of the lane's strobe
+   deck at ss).
+:Fix: CLKDIV goes to the retiming flop unbuffered. It then changes 312 ps
+   (div4 bench, ff) to 612 ps (lane, ss) after OUT's rising edge, which is
+   also the odd deserialiser's sampling edge, and about 130 ps before the
+   even one at ss.
+   The block testbench made no error in its eight cases at tt, ss and ff,
+   and its energy fell from 67.5 to 64.9 fJ/b at tt (block testbench,
+   schematic). The lane then compared 127 bits without error at tt, ss and
+   ff (lane bench, commit a59b322, schematic).
 
 9. Lane
 =======
@@ -5740,6 +5868,29 @@ The real-number models of the slice are given in the document
 :Fix: The start-up run records VBG, and the .ic line of the model's decks
    and of the lane's holds it beside VREG (commit 7484ad4).
 
+13.24 Regulator start state over-held at tt, 105 C
+-------------------------------------------------
+
+:Symptom: With the delay line of entry 6.10 the model bench stopped at tt in
+   the strobe path run at 105 C, where ngspice found no initial time point
+   ('trouble with xreg.xq1'). ss and ff finished (model bench, commit
+   a59b322, schematic).
+:Cause: The .ic line held VREG, VBG and every inner net of strobe_reg at the
+   values of its start-up run into a fixed current. The delay line and
+   strobe_rx load it differently, and holding all of its nets at once left
+   the bandgap's transistor with no consistent point. Hand runs of the deck
+   found an initial point with only VREG and VBG on the line, or with KLU,
+   and none with a nodeset of the same values or more gmin steps. A run with
+   uic let VREG fall to 0.195 V, because the decoupling's inner nets started
+   at 0 V.
+:Fix: The .ic line holds VREG and VBG only, and the operating point finds
+   the inner nets. All twelve strobe path decks of the three corners and the
+   regulator step and ring decks found their initial points that way. At ss
+   the OUT edges of the path and path-step runs moved by at most 0.05 ps
+   against the full line, and VREG in the step runs by at most 10 uV. The
+   ring runs keep their period but start in another phase of their divider,
+   by up to 3 ns.
+
 14. Crossed corners
 ===================
 
@@ -5800,12 +5951,14 @@ configuration, or listed in signoff/pending.
 ------------
 
 The figures of each block at the four corners are given in the table below
-(schematic). The rows of blocks that the rework of strobe_reg does not reach
-come from the first run (commit 2733e23); the others from the runs named in
-their entries: ser4_recpulse entry 2.19, delay_line entry 6.9, deser4 entry
-8.8, delay and delay_supply entry 11.3, and the ladder and strobe_reg block
-testbenches from runs on commit e095cc9, whose cells are those of commit
-3fe8828.
+(schematic). The rows of blocks that neither the rework of strobe_reg nor
+the spine fix of entries 6.10 and 8.9 reach come from the first run (commit
+2733e23), the ser4_recpulse rows from entry 2.19, and the ladder and
+strobe_reg block testbenches from runs on commit e095cc9, whose cells are
+those of commit 3fe8828. The deser4, spine, delay and delay_supply rows
+come from the crossed runs on commit a59b322, whose delay line is that of
+commit 41cbbf9, and the delay_line row from the testbench with KLU on commit
+4a97567 (entry 6.10).
 
 =============================================  =========  =========  =========  =========
 Figure                                         ss_cold    ff_hot     ss_rbcs    ff_rwcs
@@ -5825,13 +5978,16 @@ Strobe duty error after trim (ps; at most 10)  5.02       4.39       6.03       
 div4 restarts after two resets                 2          2          2          2
 div4 t_div, rising (ps)                        562        366        567        312
 deser4 errors, words 2 to 10                   0          0          0          0
-delay_line smallest step (ps)                  24.7       11.5       20.2       14.9
-Strobe delay range (UI)                        2.526 (a)  1.108      2.011      1.431
-Strobe delay largest step (ps)                 38.9 (a)   16.6       30.5       20.5
-VREG under the line (V)                        0.943 (a)  0.964      0.954      0.950
-Supply step (UI; at most 0.065)                0.0378     0.0207     0.0277     0.0201
-Burst preamble (UI)                            0 (a)      0          0          0
-Regulator start-up (us)                        6.95 (a)   3.44       3.30       6.86
+Spine slicers' wrong decisions                 0          0          0          0
+Spine slicers' reset margin (ps; 50)           157.0      316.1      96.9       413.6
+OUT / OUTB high at code 0 (ps)                 755/787    769/788    756/783    771/787
+delay_line smallest step (ps)                  24.7       11.6       20.3       14.9
+Strobe delay range (UI)                        (a)        1.110      2.015      1.433
+Strobe delay largest step (ps)                 (a)        16.8       30.6       21.1
+VREG under the line (V)                        (a)        0.963      0.953      0.950
+Supply step (UI; at most 0.065)                0.0387     0.0204     0.0274     0.0201
+Burst preamble (UI)                            (a)        0          0          0
+Regulator start-up (us)                        (a)        3.44       3.29       6.85
 VREF at code 0 (V; at most 0.40)               0.393      0.391      0.388      0.396
 VREF at code 63 (V; at least 0.82)             0.829      0.827      0.821      0.834
 VREF half-step settling (ns; at most 100)      92.1       10.2       22.6       9.1
@@ -5846,7 +6002,7 @@ strobe_reg: load-step dip (mV)                 4.38       4.67       4.45       
 strobe_reg: quiescent current (uA)             345        778        717        375
 =============================================  =========  =========  =========  =========
 
-(a) taken by hand from the delay bench's finished runs at ss_cold, the sweep
-with its spread check at 12 ps (entry 11.3.8).
+(a) not measured: the delay bench stops in its code sweep at ss_cold, on two
+edges of code 52 that differ by 9.7 ps against 6 ps (``delay_crossed``).
 (b) VBG had not settled to half an LSB by the end of the 6 us run
 (``vref_start``).

@@ -672,6 +672,12 @@ the pending key of ``signoff/pending`` is named.
        case (design notes 14). Open: ``delay_crossed``, and the crossed
        figures of ``slicer_trim``, ``slicer_vref_cal``, ``vref_start``,
        ``conduction_ss`` and ``window_ss``.
+   * - C17
+     - At ss OUTB was high for 1046 of 1562.5 ps, and its slicer, left
+       516 ps to precharge, stuck (36 errors in 131 decisions).
+     - high
+     - OUTB's falling edge made fast (design notes 6.10, 8.9).
+     - Rows spine_slicer_errors and slicer_reset_margin.
    * - P1
      - A reset synchroniser on the divided strobe would lock div4 in reset.
      - high

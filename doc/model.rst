@@ -274,27 +274,28 @@ above VDD/2 in the driver bench. At ss the measured eta_f (0.256 against an
 eta_r of 0.148) therefore overstates the falling share, and the store that
 reaches the eye there lies about 90 mV above the driver bench's.
 
-With the reworked strobe_reg (design notes 11.3) the model bench on commit
-7484ad4 gave the figures in the table below, from which the committed
-parameter files were taken. The regulator's time constant is now about
-200 ns, because the feed-forward capacitor XCX lifts VREG by up to 5 mV
-after a falling supply edge and that lift decays through the divider. The
-model's strobe step term at ss, 0.052 UI, lies above the delay_supply
-bench's 0.0375 UI on the same cell.
+With the reworked strobe_reg (design notes 11.3) and the delay line of even
+spine duty (design notes 6.10), the model bench in the clean CI run of
+commit 4a97567 gave the figures in the table below, and a model bench run on
+the same cells gave the committed parameter files. The regulator's time
+constant is about 200 ns, because the feed-forward capacitor XCX lifts VREG
+by up to 5 mV after a falling supply edge and that lift decays through the
+divider. The model's strobe step term at ss, 0.052 UI, lies above the
+delay_supply bench's 0.0376 UI on the same cells.
 
 ============================================  ===============  ===============  ===============
 Figure                                        tt               ss               ff
 ============================================  ===============  ===============  ===============
-Training (word clocks)                        5700             5767             4995
+Training (word clocks)                        5672             5766             4924
 Half the eye at the ramp's start              0.434 UI         0.371 UI         0.466 UI
-Strobe path through the step                  0.0245 UI        0.0518 UI        0.0107 UI
+Strobe path through the step                  0.0246 UI        0.0522 UI        0.0121 UI
 VREF through the step                         0.0006 UI        0.0014 UI        0.0004 UI
 VMID through the step                         0.0004 UI        0.0012 UI        0.0003 UI
-Least live margin in the drift run            0.351 UI         0.299 UI         0.380 UI
+Least live margin in the drift run            0.351 UI         0.251 UI         0.413 UI
 Model eye width at VREF                       0.868 UI         0.741 UI         0.932 UI
-Codes found: PW, delay, VREF, VMID, srx_trim  2, 14, 31, 7, 0  0, 18, 26, 8,    5, 0, 31, 12, 0
-                                                               -10
-Strobe path, code 0 / 63                      1744 / 3119 ps   2224 / 3987 ps   1322 / 2303 ps
+Codes found: PW, delay, VREF, VMID, srx_trim  2, 12, 31, 6, 0  0, 16, 26, 8,    5, 45, 31, 11, 0
+                                                               -11
+Strobe path, code 0 / 63                      1786 / 3162 ps   2274 / 4040 ps   1355 / 2337 ps
 VREG / tau_reg                                0.951 V / 204    0.958 V / 200    0.953 V / 165
                                               ns               ns               ns
 ============================================  ===============  ===============  ===============
@@ -344,6 +345,9 @@ bf815e9               tt         caught: strobe step 0.496 UI against 0.065 UI,
 7484ad4               tt         caught on the reworked strobe_reg: strobe step
                                  0.572 UI against 0.0245 UI without the patch,
                                  margin 0.050 UI against 0.351 UI
+4a97567               tt         caught with the delay line of even spine duty:
+                                 strobe step 0.569 UI against 0.0246 UI without
+                                 the patch, margin 0.064 UI against 0.351 UI
 ====================  =========  ===================================================
 
 The bench without the patch on commit bf815e9 at tt is given in section 6.

@@ -37,10 +37,10 @@ The table below gives every row of the specification with the value this
 release reaches. Rows marked *open* stand in `signoff/pending` with their
 reasons.
 
-They come from `signoff sim` runs of the lane and model benches at tt, ss
-and ff on the cells and logic of commit 7484ad4 (the model bench's runs also
-gave the committed parameter files), and from the block benches of the
-cells named in the design notes, all on the schematic of every cell
+They come from the clean CI run of commit 4a97567 (lane, model, delay,
+spine, logic and the other sign-off benches at tt, ss and ff; the committed
+parameter files come from a model bench run on the same cells), and from the
+block benches of the cells named in the design notes, all on the schematic of every cell
 with the kit's models, except the rows marked model, which come from the
 real-number models with parameters measured at the same corner. No layout is drawn yet. The lane compares the 127 bits of one PRBS7
 period at each corner, which proves no low error rate.
@@ -50,17 +50,17 @@ period at each corner, which proves no low error rate.
 | PRBS7 errors, transistor lane, tt | 0 of 127 bits | 0 | schematic | lane, tt | met |
 | PRBS7 errors, transistor lane, every corner | 0 of 127 (tt, ss, ff) | 0, extracted driver | schematic (no layout drawn yet) | lane | met on the schematic |
 | Bits compared | 127 (tt, ss, ff) | at least 127 | schematic | lane | met |
-| Eye width at the far pad at VREF | 0.84 (tt), 0.6975 (ss), 0.9175 (ff) UI | 0.6 UI at ss | schematic | lane | met |
-| DQ slice energy, strobe path over 8 | 1.673 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
+| Eye width at the far pad at VREF | 0.84 (tt), 0.70 (ss), 0.915 (ff) UI | 0.6 UI at ss | schematic | lane | met |
+| DQ slice energy, strobe path over 8 | 1.682 pJ/b (tt) | 8 pJ/b (stretch 5) | schematic | lane, tt | met |
 | Recycling saving at equal far-pad swing | -2.57 % (PW 2) | 15 % (stretch 25) | schematic | driver, tt | *open* |
 | Channel loss at 640 MHz | 2.04 dB (far pad 302 fF) | 1.9 to 2.1 dB | schematic | channel, tt | met |
 | Slicer offset after trim, 30 samples | 7.81 mV worst | 12 mV | schematic | slicer, tt | met |
-| Delay step at ss | 34.5 ps largest | 40 ps | schematic | delay, ss | met |
-| Delay range at ff | 1.256 UI | 1.1 UI | schematic | delay, ff | met |
-| Smallest delay step | 17.5 (tt), 21.2 (ss), 12.9 (ff) ps | above 0 | schematic | delay | met |
-| Drift margin, 5% step in a 0 to 105 C ramp | 0.351 (tt), 0.299 (ss), 0.380 (ff) UI | 0.2 UI | model | model | met |
-| Training time | 5,700 (tt), 5,767 (ss), 4,995 (ff) word clocks | 20,000 | model | model | met |
-| Model against transistors, eye width | 3.3 % (tt), 6.3 % (ss), 1.6 % (ff) | 20 % | model and schematic | lane | met |
+| Delay step at ss | 34.7 ps largest | 40 ps | schematic | delay, ss | met |
+| Delay range at ff | 1.258 UI | 1.1 UI | schematic | delay, ff | met |
+| Smallest delay step | 17.6 (tt), 22.1 (ss), 12.4 (ff) ps | above 0 | schematic | delay | met |
+| Drift margin, 5% step in a 0 to 105 C ramp | 0.351 (tt), 0.251 (ss), 0.413 (ff) UI | 0.2 UI | model | model | met |
+| Training time | 5,672 (tt), 5,766 (ss), 4,924 (ff) word clocks | 20,000 | model | model | met |
+| Model against transistors, eye width | 3.3 % (tt), 5.9 % (ss), 1.8 % (ff) | 20 % | model and schematic | lane | met |
 | Logic bench failures | 0 | 0 | model | logic | met |
 | Logic bench cases | 14 | at least 3 | model | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | met |
@@ -80,22 +80,25 @@ in the sign-off (a swapped delay unit, a training bug that takes the last
 valid eye, and strobe_reg's reference taken from a divider of VDD) are each
 caught by a row: delay_monotonic, logic_bench and drift_strobe_step. The
 last of these reruns the model bench at tt, where the strobe-path term of the
-drift run grew from 0.0245 to 0.572 UI on a patched copy (model bench, tt,
-commit 7484ad4).
+drift run grew from 0.0246 to 0.569 UI on a patched copy (fault stage of
+the clean CI run of commit 4a97567).
 
 The project's own rows on the receive side are given in the table below, at
 the corners that each row names. They come from the benches of this release's
-cells (design notes 4.16, 5.8, 6.8, 7.5 and 11.3 name each run; the ladder,
-delay and delay_supply rows come from runs on the strobe_reg of commit
-3fe8828), and the logic and model rows from the runs on commit 7484ad4.
+cells (design notes 4.16, 5.8, 6.8, 7.5 and 11.3 name each run; the ladder
+rows come from runs on the strobe_reg of commit 3fe8828), and the delay,
+delay_supply, spine, logic and model rows from the clean CI run of commit
+4a97567.
 
 | Row | Figure | Limit | Corners | Status |
 |---|---|---|---|---|
 | strobe_dcd_trimmed | 6.85 ps worst over 30 samples and residues of +-30 and +-60 mV | 10 ps | ss | met |
 | strobe_dcd_trimmed_fast | 2.78 ps | 10 ps | ff | met |
 | strobe_rx_trim_reach | 93.2, 89.3, 90.4 mV | at least 60 mV | tt, ss, ff | met |
-| delay_supply_step | 0.0375 UI | 0.065 UI | ss | met |
-| vreg_load | 0.103, 0.277, 0.007 % | 1 % | tt, ss, ff | met |
+| delay_supply_step | 0.0376 UI | 0.065 UI | ss | met |
+| vreg_load | 0.102, 0.281, 0.006 % | 1 % | tt, ss, ff | met |
+| spine_slicer_errors | 0 of 132, 131 and 132 decisions | 0 | tt, ss, ff | met |
+| slicer_reset_margin | 282.5, 104.3, 411.5 ps | at least 50 ps | tt, ss, ff | met |
 | vref_settle | 13.1, 29.4, 7.2 ns | 100 ns | tt, ss, ff | met |
 | vref_kick | 1.22, 1.12, 1.35 mV | 2 mV | tt, ss, ff | met |
 | vref_supply | 3.48, 3.87, 3.79 mV | 6 mV | tt, ss, ff | met |
@@ -105,7 +108,7 @@ delay and delay_supply rows come from runs on the strobe_reg of commit
 | slicer_resolution | 262 (tt, worst of 30 samples), 360 (ss), 191 (ff) ps | 400 ps | tt, ss, ff | met |
 | div4_restart | 2 restarts after 2 resets (block testbench) | 2 | tt, ss, ff | met |
 | logic_outputs_from_flops | 0 ports | 0 | tt | met |
-| drift_strobe_step | 0.0245 UI | 0.065 UI | tt | met |
+| drift_strobe_step | 0.0246 UI | 0.065 UI | tt | met |
 | model_params_current | 0 figures | 0 | tt, ss, ff | met |
 
 The receive side takes its reference from strobe_reg's bandgap. The ladder's
@@ -117,32 +120,45 @@ trim. strobe_rx's trim then reaches 70.7 mV or more on either side of VMID at
 every corner. The slicers resolve 5 mV in 378 ps at ss and 0 C, and every
 line from the logic to an analog cell leaves a flop.
 
+Each slicer evaluates on its clock's rising edge and precharges while the
+clock is low, which takes it about 680 ps of the 781 ps half period at ss.
+The delay line therefore keeps OUT and OUTB within 2 % of even duty at every
+corner, crossed ones included, with their rising edges half a period apart
+within 50 ps. The spine bench clocks a slicer on each spine through the line
+on strobe_reg from a strobe of even duty, with PRBS7 data 100 mV either side
+of the reference, and holds the slicers' decisions and the time left once
+dn1 and dn2 have recharged to 90 % of VDD (rows spine_slicer_errors and
+slicer_reset_margin, design notes 6.10). An earlier line kept OUTB high for
+about 1040 ps at ss, and its slicer made 36 wrong decisions in 131 there.
+
 While the strobe is idle the delay line draws its own load from VREG through
 two dummies, which edge watchers on its input and output release at the first
 edges of a burst, so strobe_reg sees one load across bursts. VREG then moves
 by 0.10 % at tt, 0.28 % at ss and 0.01 % at ff between the idle line and the
 line at code 63, and the strobe delay lies within 0.05 UI of its settled
-value from a burst's first edge at every corner run, crossed ones included,
-so a strobe preamble of 8 UI suffices (delay bench, `burst_preamble_ui`,
-strobe_reg of commit 3fe8828, schematic). The dummies
+value from a burst's first edge at every corner run but ss at 0 C, where the
+delay bench stops before its burst run, so a strobe preamble of 8 UI
+suffices (delay bench, `burst_preamble_ui`, clean CI run of commit 4a97567
+and crossed runs of commit a59b322, schematic). The dummies
 cost about 1 mA from VREG while the strobe is idle, 0.109 pJ/b at tt over
 nine pins at 1.28 Gb/s. The regulator's start-up (5.0 us at tt, 5.75 us at ss)
 is longer than the 2 us planned, so bring-up waits 3.2 us and then repeats
 the delay ring count until two counts agree.
 
-div4 takes its reset through two flops on its own input clock, and deser4
-retimes CLKDIV through two inverters only. div4's t_div is 312 ps at ff,
-416 ps at tt and 567 ps at ss (div4 bench), and with the earlier six-inverter
-chain the retimed CLKDIV fell on the even deserialiser's sampling edge at ss,
-which gave 3 to 39 errors on the even slicer there (design notes 6.8 and
-8.7). With the shorter chain the lane compares all 127 bits without an error
-at tt, ss and ff (lane bench on commits 5377647, 2638c5c and 7484ad4,
-schematic).
+div4 takes its reset through two flops on its own input clock, and CLKDIV
+reaches deser4's retiming flop unbuffered. div4's t_div is 312 ps at ff,
+416 ps at tt and 567 ps at ss (div4 bench) and 612 ps at ss in the lane, and
+the even deserialiser samples CLKDIV on OUT's falling edge, half a period
+after the rising edge that div4 follows. A retiming chain of six inverters
+put CLKDIV on that edge at ss, and so did a chain of two once the spines had
+even duty, which gave 3 to 40 errors on the even slicer there (design notes
+6.8, 8.7 and 8.9). Without it the lane compares all 127 bits without an error at tt, ss
+and ff (clean CI run of commit 4a97567, schematic).
 
 The lane takes its codes from the logic trained on the model at its corner:
-PW 2, delay 14, VREF 31, VMID 7, strobe_rx trim 0 at tt; PW 0, delay 18,
-VREF 26, VMID 8, trim -11 at ss; PW 5, delay 0, VREF 31, VMID 12, trim 0 at
-ff. The logic takes the PW
+PW 2, delay 12, VREF 31, VMID 5, strobe_rx trim 1 at tt; PW 0, delay 16,
+VREF 26, VMID 8, trim -11 at ss; PW 5, delay 45, VREF 31, VMID 11, trim 0 at
+ff, with slicer trims of 1 and 1, 1 and -1, and -1 and -1. The logic takes the PW
 code whose pw_ring count lies nearest its target of 266, and pw_ring is a
 ring of the stages that set the window, so the window follows typical's
 within 1 % at ff and lies 10.7 % short at ss. recpulse launches a window only
@@ -178,11 +194,11 @@ their closing gaps are timed (design notes 2.18.2), and a keeper of 24 kohm
 to each rail holds the settled store within 88 mV of VDD/2 there (design
 notes 3.16); it draws 25 uA in every state. Crossed corners (slow and cold,
 fast and hot at 1.14 V, passives against transistors) are in design notes
-2.18.1. The strobe path from the pad to the delay line's output is 1.73 ns
+2.18.1. The strobe path from the pad to the delay line's output is 1.77 ns
 at code 0 at typical (lane bench). The model assumes 1 mV rms of slicer
 noise and 3 ps rms of random jitter, which no run has measured.
-The clean CI run of commit 7d6c92b took 72 minutes 47 seconds of wall time and
-413 CPU-minutes on 8 cores, against aims of 30 minutes and 180 CPU-minutes
+The clean CI run of commit 4a97567 took 46 minutes 50 seconds of wall time and
+235 CPU-minutes on 8 cores, against aims of 30 minutes and 180 CPU-minutes
 (`runtime` in `signoff/pending`). It ended SIGNOFF OPEN with every failing
 row on that list, and its three faults were each caught. The figures of the table and of the
 paragraphs above come from the bench runs that each names, on this release's
@@ -201,11 +217,10 @@ after writing its table, from which the plot was drawn.
 ![driver energy against far-pad eye](doc/figures/sweep_tt.png)
 
 The far-pad eyes below are folded from the two segments' own bits of the
-lane at tt and at ss, from runs of the lane bench (`signoff sim
-signoff/isocharge_dq.toml lane --corner tt`, and `ss`) on the cells and
-logic of this release (commit 37abe76, whose cells are this release's), and
-the channel loss after them comes from the channel bench at typical in the
-clean CI run of commit dbc22ed.
+lane at tt and at ss, from the lane bench's runs in the clean CI run of
+commit 4a97567, whose cells are this release's, and the channel loss after
+them comes from the channel bench at typical in the clean CI run of commit
+dbc22ed.
 
 ![far-pad eye at tt](doc/figures/eye_tt.png)
 
@@ -234,11 +249,14 @@ reads, so its testbench now leaves that word's bits unchecked (design notes
 8.8). strobe_reg lost its loop gain at the hot corners with bcs passives:
 VREG sat at 1.013 V and the delay range at 0.99 UI at ff, 1.14 V and 105 C,
 and a 5 % supply step moved the delay by 0.27 UI at ss with bcs passives.
-After its rework (design notes 11.3) VREG lies between 0.944 and 0.964 V,
-the supply step moves the delay by at most 0.0378 UI, and a burst needs no
-preamble, at all seven corners (delay and delay_supply benches on the
-strobe_reg of commit 3fe8828, schematic). These cases are rows of the
-crossed configuration. Still open there: the delay bench's code sweep stops
+After its rework (design notes 11.3) and with the delay line of this
+release, VREG lies between 0.947 and 0.963 V and a burst needs no preamble at
+the six corners where the delay bench finishes, and the supply step moves the
+delay by at most 0.0387 UI at ss and the four crossed corners. At the crossed corners the spine
+bench's slicers make no wrong decision and keep at least 96.9 ps of reset
+margin, and deser4 makes no error (delay, delay_supply, spine and deser4
+benches, clean CI run of commit 4a97567 and crossed runs of commit a59b322,
+schematic). These cases are rows of the crossed configuration. Still open there: the delay bench's code sweep stops
 at ss and 0 C on a fault of its own edge bookkeeping (`delay_crossed`), and
 the slicer's trim reach and calibration at VREF code 0, the reference's
 start-up and the slow process's switch conduction and window miss their
